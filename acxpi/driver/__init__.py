@@ -1,0 +1,128 @@
+"""driver/: the current-source driver of one cell's arc, fitted from at most 8 points
+(architecture, section 3.3)."""
+from __future__ import annotations
+
+import hashlib
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .form import FORMS, Surface, fit, simulate
+from .measure import Point, run_drive
+
+FORM = "phys-caps-timed"     # chosen by the form study (report "Driver-form study")
+
+# The 8 fit points (slew, load): the four corners of the range and four inside, spread
+# over the ratio of input ramp to load that decides the path through the (vin, vout) plane.
+FIT_POINTS = [Point(f"f{i}", s * 1e-12, c * 1e-15) for i, (s, c) in enumerate(
+    [(10, 1), (10, 1000), (1500, 1), (1500, 1000), (80, 50), (500, 400), (1000, 15), (200, 4)])]
+EDGES = ("rise", "fall")
+
+
+@dataclass
+class Driver:
+    """One cell's driver at one corner: the fitted surface and which input edge makes
+    each output edge."""
+    kit: str
+    cell: str
+    corner: str
+    input: str
+    output: str
+    surface: Surface
+    rising_input: dict        # output edge -> True when the input rises
+    rms: float = float("nan")
+
+    @property
+    def vdd(self) -> float:
+        return self.surface.vdd
+
+    def crossings(self, edge: str, slews, loads) -> np.ndarray:
+        return simulate(self.surface, self.rising_input[edge], slews, loads)
+
+    def predict(self, edge: str, slews, loads) -> tuple[np.ndarray, np.ndarray]:
+        """(delay, slew) in s: input 50 % to output 50 %, output 20-80 %."""
+        x = self.crossings(edge, slews, loads)
+        return x[:, 4], x[:, 7] - x[:, 1]
+
+    def rd(self, edge: str, slew: float = 10e-12, loads=(400e-15, 1000e-15)) -> float:
+        """Effective resistance: delay difference over load difference between two heavy
+        loads at one input slew, in ohms."""
+        d, _ = self.predict(edge, [slew, slew], list(loads))
+        return float((d[1] - d[0]) / (loads[1] - loads[0]))
+
+    def intrinsic(self, edge: str, slew: float = 10e-12) -> float:
+        """Delay at zero load, s."""
+        d, _ = self.predict(edge, [slew], [0.0])
+        return float(d[0])
+
+    def hold(self, state: str) -> float:
+        """Holding resistance of the output held at a rail ('low' or 'high') by its input
+        at the other rail: 1 / (dI/dvout) at that corner of the surface, in ohms."""
+        v, h = self.vdd, 1e-3
+        if state not in ("low", "high"):
+            raise ValueError(f"hold state must be 'low' or 'high', not {state!r}")
+        rising = self.rising_input["fall"]           # the input level that holds it low
+        vi = v if (state == "low") == rising else 0.0
+        vo = 0.0 if state == "low" else v
+        s = self.surface
+        g = (s.current(np.array([vi]), np.array([vo + h])) - s.current(np.array([vi]), np.array([vo - h]))) / (2 * h)
+        return float(-1 / g[0])
+
+    def to_json(self) -> dict:
+        return {"kit": self.kit, "cell": self.cell, "corner": self.corner, "input": self.input,
+                "output": self.output, "surface": self.surface.to_json(),
+                "rising_input": self.rising_input, "rms": self.rms}
+
+    @classmethod
+    def from_json(cls, d: dict) -> "Driver":
+        return cls(d["kit"], d["cell"], d["corner"], d["input"], d["output"],
+                   Surface.from_json(d["surface"]), d["rising_input"], d.get("rms", float("nan")))
+
+
+def fit_edges(meas: dict, points: list[str] | None = None) -> list[dict]:
+    """The fit-point edges of a run_drive result, as form.samples() takes them."""
+    edges = []
+    for name, p in meas["points"].items():
+        if points is not None and name not in points:
+            continue
+        for arc, e in p["edges"].items():
+            edges.append({"slew": p["slew"], "load": p["load"], "wave": e["wave"],
+                          "cross": e["cross"],
+                          "rising": arc.endswith("fall") == _inverting(meas, arc)})
+    return edges
+
+
+def _inverting(meas, arc) -> bool:
+    """Edge 1 of every point is the input rising; for an inverting arc that is the output
+    falling. The measurement names the output edge of edge 1 first."""
+    first = next(iter(next(iter(meas["points"].values()))["edges"]))
+    return first.endswith("fall")
+
+
+def fit_driver(meas: dict, form: str = FORM, root=None) -> Driver:
+    """Fit the driver of a run_drive result. With root, the fit is kept in
+    <root>/cache/fit-<key>.json, key = sha256 of the measurements, the form's name and
+    the bytes of the driver code, so that a re-run with the same inputs gives the same
+    driver without fitting again."""
+    key = None
+    if root is not None:
+        h = hashlib.sha256(json.dumps(meas, sort_keys=True).encode() + form.encode())
+        for f in sorted(Path(__file__).parent.glob("*.py")):
+            h.update(f.read_bytes())
+        key = Path(root) / "cache" / f"fit-{h.hexdigest()}.json"
+        if key.is_file():
+            return Driver.from_json(json.loads(key.read_text()))
+    surf, rms = fit(fit_edges(meas), meas["vdd"], form)
+    inv = _inverting(meas, None)
+    drv = Driver(meas["kit"], meas["cell"], meas["corner"], meas["input"], meas["output"],
+                 surf, {"fall": inv, "rise": not inv}, rms)
+    if key is not None:
+        key.parent.mkdir(parents=True, exist_ok=True)
+        key.write_text(json.dumps(drv.to_json(), sort_keys=True))
+    return drv
+
+
+__all__ = ["Driver", "fit_driver", "fit_edges", "FIT_POINTS", "FORM", "FORMS", "EDGES",
+           "Point", "run_drive"]

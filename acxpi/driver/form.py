@@ -1,0 +1,341 @@
+"""Driver forms: the output current of a cell's output stage as a current source
+I(Vin, Vout) with output and Miller capacitance, sampled along the whole output edges of
+the fit points (architecture, section 3.3; review R1).
+
+At every sample of a fit point's waveform the load current io = C_load dVout/dt is known,
+and so is the input slope (a straight ramp). The form says
+    io = I(vin, vout) - Cs(vin, vout) dvout/dt + Cm(vin, vout) (dvin/dt - dvout/dt)
+and its parameters are fitted to all samples of all fit points at once. Forms:
+
+  spline      the pilot's: I as a tensor cubic B-spline over the (vin, vout) plane,
+              constant Cs and Cm, linear least squares (no physical prior)
+  phys        I = Ip - In, each a transistor current with a smooth overdrive
+              (subthreshold to strong inversion), alpha-power saturation current,
+              a saturation voltage, channel-length modulation and DIBL; constant Cs, Cm;
+              fitted with lmfit. Signs and monotonicity in vin and vout hold by
+              construction, between the paths too.
+  phys-caps   phys, with Cs and Cm each a constant plus a part of each transistor's
+              channel charge that is present while it is on and in its linear region.
+  phys-caps-timed-vt
+              phys-caps, then its capacitances and both thresholds refitted with lmfit to
+              the fit points' own measured delays and slews (the same 8 points; the
+              sweep's other points are not used).
+  phys-caps-timed
+              the same refit of the capacitances, thresholds, slope factors and DIBL.
+  phys-caps-timed-all
+              the same refit of every parameter but the saturation shape and the
+              channel-length modulation.
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+PHI_T = 0.02585          # thermal voltage at 300 K, V; scaled by the fitted slope factor n
+C_REF = 5e-15            # F: weight of dvout/dt in each edge's sample weight (see samples())
+FORMS = ("spline", "phys", "phys-caps", "phys-caps-timed-vt", "phys-caps-timed",
+         "phys-caps-timed-all")
+_CAPS_VT = ("cm", "cmn", "cmp", "cs", "csn", "csp", "n_vt", "p_vt")
+_SLOPE = ("n_eta", "p_eta", "n_n", "p_n")
+TIMED = {"phys-caps-timed-vt": _CAPS_VT,
+         "phys-caps-timed": _CAPS_VT + _SLOPE,
+         "phys-caps-timed-all": _CAPS_VT + _SLOPE + ("n_a", "p_a", "n_kv", "p_kv", "n_k", "p_k")}
+TIMED_STEPS = 1500
+
+
+def _softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def device(vgs, vds, p: dict, pre: str, region: bool = False):
+    """Drain current of one network (n or p), >= 0 for vds >= 0, 0 at vds = 0; with
+    region, also its (on, linear) factors in [0, 1]: gate above threshold, drain below
+    saturation."""
+    nphi = p[pre + "n"] * PHI_T
+    vov = 2 * nphi * _softplus((vgs - p[pre + "vt"] + p[pre + "eta"] * vds) / (2 * nphi))
+    idsat = p[pre + "k"] * vov ** p[pre + "a"]
+    vdsat = p[pre + "kv"] * vov ** (p[pre + "a"] / 2) + 0.02
+    u = vds / vdsat
+    m = p[pre + "m"]
+    f = u / (1 + np.abs(u) ** m) ** (1 / m)
+    i = idsat * f * (1 + p[pre + "lam"] * np.abs(vds))
+    if not region:
+        return i
+    on = 1 / (1 + np.exp(-(vgs - p[pre + "vt"]) / (2 * nphi)))
+    lin = 1 / (1 + u * u)
+    return i, on, lin
+
+
+# name: (start, min, max); k in A, vt in V, capacitances in fF
+PHYS_PARAMS = {
+    "k": (3e-3, 1e-5, 0.1), "vt": (0.5, 0.1, 1.2), "a": (1.3, 0.8, 2.2),
+    "kv": (0.8, 0.05, 3.0), "lam": (0.05, 0.0, 1.0), "m": (2.0, 0.7, 6.0),
+    "n": (1.4, 1.0, 2.5), "eta": (0.02, 0.0, 0.3),
+}
+CAP_PARAMS = {"cs": (1.0, 0.0, 50.0), "cm": (3.0, 0.0, 50.0)}
+REGION_CAP_PARAMS = {"cmn": (0.5, 0.0, 50.0), "cmp": (0.5, 0.0, 50.0),
+                     "csn": (0.5, 0.0, 50.0), "csp": (0.5, 0.0, 50.0)}
+
+
+@dataclass
+class Surface:
+    """A fitted form: output current and capacitances as functions of (vin, vout)."""
+    form: str
+    vdd: float
+    params: dict = field(default_factory=dict)
+    spline: dict | None = None       # knots and coefficients of the spline form
+
+    def current(self, vi, vo):
+        return self.terms(vi, vo)[0]
+
+    def caps(self, vi, vo):
+        return self.terms(vi, vo)[1:]
+
+    def terms(self, vi, vo):
+        """(I, Cs, Cm) at (vin, vout): output current in A, capacitances in F."""
+        p, v = self.params, self.vdd
+        shape = np.shape(vo)
+        cs = np.full(shape, p["cs"] * 1e-15)
+        cm = np.full(shape, p["cm"] * 1e-15)
+        if self.form == "spline":
+            return _spline_eval(self.spline, vi, vo), cs, cm
+        if not self.form.startswith("phys-caps"):
+            return device(v - vi, v - vo, p, "p_") - device(vi, vo, p, "n_"), cs, cm
+        i_n, on_n, lin_n = device(vi, vo, p, "n_", True)
+        i_p, on_p, lin_p = device(v - vi, v - vo, p, "p_", True)
+        cm = cm + 1e-15 * (p["cmn"] * on_n * lin_n + p["cmp"] * on_p * lin_p)
+        cs = cs + 1e-15 * (p["csn"] * on_n * lin_n + p["csp"] * on_p * lin_p)
+        return i_p - i_n, cs, cm
+
+    def to_json(self) -> dict:
+        return {"form": self.form, "vdd": self.vdd, "params": self.params, "spline": self.spline}
+
+    @classmethod
+    def from_json(cls, d: dict) -> "Surface":
+        return cls(d["form"], d["vdd"], d["params"], d.get("spline"))
+
+
+# ---- samples ---------------------------------------------------------------------
+
+def samples(edges: list[dict], vdd: float) -> np.ndarray:
+    """Rows (vi, vo, dvi, dvo, io, weight) from fit-point edges. Each edge is a dict with
+    slew, load, rising (input direction) and wave {t, vi, vo, io}. dvo = io / load; dvi is
+    the ramp's slope inside the ramp. Each edge's samples weigh 1 / max |(load + C_REF) dvo|
+    so that a light load's edge counts as much as a heavy one's."""
+    rows = []
+    for e in edges:
+        w = e["wave"]
+        t = np.asarray(w["t"]); vi = np.asarray(w["vi"]); vo = np.asarray(w["vo"])
+        io = np.asarray(w["io"])
+        if not (len(t) == len(vi) == len(vo) == len(io)) or len(t) < 10:
+            raise ValueError("garbled waveform")
+        ramp = e["slew"] / 0.6
+        slope = (vdd / ramp) * (1 if e["rising"] else -1)
+        dvi = np.where((t > 0) & (t < ramp), slope, 0.0)
+        dvo = io / e["load"]
+        q = np.abs((e["load"] + C_REF) * dvo).max()
+        rows.append(np.c_[vi, vo, dvi, dvo, io, np.full(len(t), 1 / q)])
+    return np.vstack(rows)
+
+
+# ---- fitting ---------------------------------------------------------------------
+
+def fit(edges: list[dict], vdd: float, form: str) -> tuple[Surface, float]:
+    """Fit a form to the samples of the given edges; returns the surface and the weighted
+    rms residual as a share of the largest load current."""
+    if form not in FORMS:
+        raise ValueError(f"unknown driver form {form!r}")
+    D = samples(edges, vdd)
+    if form == "spline":
+        return _fit_spline(D, vdd)
+    if form in TIMED:
+        surf, rms = _fit_phys(D, vdd, "phys-caps")
+        return _refit_timing(surf, edges, form), rms
+    return _fit_phys(D, vdd, form)
+
+
+def _refit_timing(surf: Surface, edges: list[dict], form: str) -> Surface:
+    """Refit the form's TIMED parameters to the fit edges' measured 50 % delay and 20-80 %
+    slew, each error taken as a multiple of max(5 %, 2 ps). Capacitances stay >= 0,
+    thresholds within 0.1 V of the current fit, other parameters within their PHYS_PARAMS
+    range; an edge the trial surface cannot finish counts 50."""
+    import lmfit
+    surf = Surface(form, surf.vdd, dict(surf.params))
+    groups = {}
+    for e in edges:
+        groups.setdefault(e["rising"], []).append(e)
+    meas = {r: np.array([[e["cross"][q] for q in ("20", "50", "80")] for e in g])
+            for r, g in groups.items()}
+    pars = lmfit.Parameters()
+    for n in TIMED[form]:
+        v = surf.params[n]
+        if n.endswith("vt"):
+            pars.add(n, v, min=v - 0.1, max=v + 0.1)
+        elif n[0] == "c":
+            pars.add(n, v, min=0.0, max=3 * v + 2)
+        else:
+            lo, hi = PHYS_PARAMS[n[2:]][1:]
+            pars.add(n, v, min=lo, max=hi)
+
+    def resid(p):
+        surf.params.update(p.valuesdict())
+        out = []
+        for r, g in groups.items():
+            s = np.array([e["slew"] for e in g]); c = np.array([e["load"] for e in g])
+            m = meas[r]
+            try:
+                x = simulate(surf, r, s, c, n_steps=TIMED_STEPS)
+            except RuntimeError:
+                out.append(np.full(2 * len(g), 50.0))
+                continue
+            d, sl = x[:, 4], x[:, 7] - x[:, 1]
+            md, ms = m[:, 1], m[:, 2] - m[:, 0]
+            out += [(d - md) / np.maximum(0.05 * np.abs(md), 2e-12),
+                    (sl - ms) / np.maximum(0.05 * np.abs(ms), 2e-12)]
+        return np.concatenate(out)
+
+    out = lmfit.minimize(resid, pars, method="least_squares", diff_step=1e-3, max_nfev=40)
+    surf.params.update({k: float(v.value) for k, v in out.params.items()})
+    return surf
+
+
+def _fit_phys(D, vdd, form):
+    import lmfit
+    vi, vo, dvi, dvo, io, w = D.T
+    scale = np.abs(io).max()
+    w = w / w.mean()
+    pars = lmfit.Parameters()
+    for pre, vt in (("n_", 0.45), ("p_", 0.6)):
+        for k, (v0, lo, hi) in PHYS_PARAMS.items():
+            pars.add(pre + k, vt if k == "vt" else v0, min=lo, max=hi)
+    for k, (v0, lo, hi) in CAP_PARAMS.items():
+        pars.add(k, v0, min=lo, max=hi)
+    if form == "phys-caps":
+        for k, (v0, lo, hi) in REGION_CAP_PARAMS.items():
+            pars.add(k, v0, min=lo, max=hi)
+    surf = Surface(form, vdd)
+
+    def resid(p):
+        surf.params = p.valuesdict()
+        i, cs, cm = surf.terms(vi, vo)
+        return w * (i - cs * dvo + cm * (dvi - dvo) - io) / scale
+
+    out = lmfit.minimize(resid, pars, method="least_squares")
+    if not out.success:
+        raise RuntimeError(f"driver fit ({form}) did not converge: {out.message}")
+    surf.params = {k: float(v.value) for k, v in out.params.items()}
+    r = resid(out.params)
+    return surf, float(np.sqrt(np.mean(r ** 2)))
+
+
+SPLINE_KNOTS, SPLINE_LAMBDA = 8, 1e-4
+DEG = 3
+
+
+def _knots(n, lo, hi):
+    return np.r_[[lo] * DEG, np.linspace(lo, hi, n), [hi] * DEG]
+
+
+def _basis(x, kn):
+    from scipy.interpolate import BSpline
+    return BSpline.design_matrix(np.clip(x, kn[0], kn[-1] - 1e-12), kn, DEG).toarray()
+
+
+def _spline_eval(sp, vi, vo):
+    ki, ko = np.asarray(sp["ki"]), np.asarray(sp["ko"])
+    c = np.asarray(sp["coef"])
+    vi = np.broadcast_to(np.asarray(vi, float), np.shape(vo)).ravel()
+    vo_ = np.asarray(vo, float).ravel()
+    return np.einsum("ni,ij,nj->n", _basis(vi, ki), c, _basis(vo_, ko)).reshape(np.shape(vo))
+
+
+def _fit_spline(D, vdd):
+    """The pilot's trajectory-sampled form: linear least squares of a tensor B-spline with
+    a second-difference penalty, constant Cs and Cm; vout spans the rails +-0.5 V."""
+    vi, vo, dvi, dvo, io, w = D.T
+    ki, ko = _knots(SPLINE_KNOTS, 0.0, vdd), _knots(SPLINE_KNOTS, -0.5, vdd + 0.5)
+    nb = len(ki) - DEG - 1
+    Bi, Bo = _basis(vi, ki), _basis(vo, ko)
+    B = (Bi[:, :, None] * Bo[:, None, :]).reshape(len(vi), -1)
+    X = np.c_[B, -dvo * 1e-15, (dvi - dvo) * 1e-15]
+    scale = np.abs(io).max()
+    I = np.eye(nb); D2 = np.diff(I, 2, axis=0)
+    P = np.vstack([np.kron(D2, I), np.kron(I, D2)])
+    P = np.c_[P, np.zeros((len(P), 2))]
+    A = np.vstack([X / scale, math.sqrt(SPLINE_LAMBDA) * P])
+    b = np.r_[io / scale, np.zeros(len(P))]
+    cn = np.linalg.norm(A, axis=0); cn[cn == 0] = 1
+    sol = np.linalg.lstsq(A / cn, b, rcond=None)[0] / cn
+    surf = Surface("spline", vdd, {"cs": float(sol[-2]), "cm": float(sol[-1])},
+                   {"ki": ki.tolist(), "ko": ko.tolist(),
+                    "coef": sol[:-2].reshape(nb, nb).tolist()})
+    r = (X @ sol - io) / scale
+    return surf, float(np.sqrt(np.mean(r ** 2)))
+
+
+# ---- simulation ------------------------------------------------------------------
+
+N_STEPS = 4000
+FRACTIONS = np.arange(1, 10) / 10
+
+
+def simulate(surf: Surface, rising_input: bool, slews, loads, n_steps: int = N_STEPS):
+    """Output crossings at 10 %..90 % of the swing, in s after the input's 50 % point,
+    for each (slew, load): the input ramps rail to rail in slew/0.6, the output starts at
+    the other rail and obeys (C_load + Cs + Cm) dvo/dt = I + Cm dvi/dt. A point whose
+    edge does not finish is run again over twice the time, up to 6 times, then raises. Each step is the linearised trapezoid rule (second order,
+    A-stable) about the input at the middle of the step."""
+    slews = np.atleast_1d(np.asarray(slews, float))
+    loads = np.atleast_1d(np.asarray(loads, float))
+    slews, loads = np.broadcast_arrays(slews, loads)
+    out = np.full(slews.shape + (9,), np.nan)
+    imax = abs(float(surf.current(np.array([surf.vdd if rising_input else 0.0]),
+                                  np.array([surf.vdd / 2]))[0])) or 1e-3
+    span = slews / 0.6 + 4 * (loads + 20e-15) * surf.vdd / imax + 20e-12
+    todo = np.ones(slews.shape, bool)
+    for _ in range(7):
+        idx = np.nonzero(todo)[0]
+        if not len(idx):
+            break
+        out[idx] = _integrate(surf, rising_input, slews[idx], loads[idx], span[idx], n_steps)
+        todo = np.isnan(out).any(axis=1)
+        span = span * 2
+    if todo.any():
+        bad = [(float(s), float(c)) for s, c in zip(slews[todo], loads[todo])]
+        raise RuntimeError(f"driver simulation did not finish the edge at (slew, load) {bad[:3]}")
+    return out
+
+
+def _integrate(surf, rising_input, slews, loads, span, n_steps):
+    v = surf.vdd
+    T = slews / 0.6
+    dt = span / n_steps
+    vo = np.full(slews.shape, v if rising_input else 0.0)
+    sgn = 1.0 if rising_input else -1.0
+    targets = (v * (1 - FRACTIONS)) if rising_input else (v * FRACTIONS)
+    out = np.full(slews.shape + (9,), np.nan)
+    h = 2e-3
+    for k in range(1, n_steps + 1):
+        t = (k - 0.5) * dt
+        x = np.clip(t / T, 0, 1)
+        vin = x * v if rising_input else (1 - x) * v
+        dvin = np.where(t <= T, sgn * v / T, 0.0)
+
+        def rate(u):
+            i, cs, cm = surf.terms(vin, u)
+            return (i + cm * dvin) / (loads + cs + cm)
+
+        f = rate(vo)
+        df = (rate(vo + h) - rate(vo - h)) / (2 * h)
+        vn = vo + dt * f / (1 - 0.5 * dt * np.minimum(df, 0))   # linearised trapezoid
+        for j, tg in enumerate(targets):
+            hit = ((vo > tg) & (vn <= tg)) if rising_input else ((vo < tg) & (vn >= tg))
+            sel = hit & np.isnan(out[:, j])
+            if sel.any():
+                fr = (vo[sel] - tg) / (vo[sel] - vn[sel])
+                out[sel, j] = (k - 1) * dt[sel] + fr * dt[sel]
+        vo = vn
+    return out - (T / 2)[:, None]

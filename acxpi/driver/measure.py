@@ -1,0 +1,215 @@
+"""Drive decks: one deck per cell and corner holding all of that cell's points and its
+pin-capacitance measurement (architecture, section 3.2). Each point is one transient in
+which the switching input rises and then falls, so one point gives one edge of each arc;
+its whole output waveform and load current are kept for the driver fit."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from acxpi import kit as kitmod
+from acxpi.spice import render, run_deck, SpiceError
+
+FRACTIONS = (10, 20, 30, 40, 50, 60, 70, 80, 90)   # output crossings, % of the swing
+POST_VERSION = "drive-post-1"
+# Window and step rule (architecture, section 3.2; review R8, R9). The predicted 80 %
+# crossing uses a deliberately low current per square of the output devices and a high
+# self-load per micron of their width, so that ten times it always holds the whole edge.
+I_PER_SQUARE = 20e-6      # A
+C_SELF_PER_UM = 1e-15     # F
+WINDOW = 10.0             # stop = input ramp + WINDOW x predicted 80 % crossing
+STEP_MIN, STEP_MAX = 0.25e-12, 2e-12
+STEP_SHARE = 400          # max step = predicted 80 % crossing / STEP_SHARE, within the two
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    slew: float     # s, 20-80 % of the input
+    load: float     # F
+
+    @property
+    def ramp(self) -> float:
+        return self.slew / 0.6
+
+
+def ports(subckt: str) -> list[str]:
+    head = subckt.strip().splitlines()[0].split()
+    if head[0].lower() != ".subckt":
+        raise kitmod.KitError(f"not a .subckt: {head!r}")
+    return head[2:]
+
+
+def _nodes(cell, subckt: str, inp: str, out: str) -> str:
+    """The instance's node list: switching input -> inp, output -> out, side inputs tied."""
+    nodes = []
+    for p in ports(subckt):
+        up = p.upper()
+        if up in ("VGND", "VNB"):
+            nodes.append("vgnd")
+        elif up in ("VPWR", "VPB"):
+            nodes.append("vpwr")
+        elif p == cell.switching:
+            nodes.append(inp)
+        elif cell.pins.get(p) == "output":
+            nodes.append(out)
+        elif p in cell.side:
+            nodes.append("vpwr" if int(cell.side[p]) else "vgnd")
+        else:
+            raise kitmod.KitError(f"{cell.name}: pin {p} has no side state")
+    return " ".join(nodes)
+
+
+def output_stage(subckt: str, out: str) -> tuple[float, float]:
+    """(squares W*m/L of the weaker network on the output, total width in um)."""
+    sq = {"n": 0.0, "p": 0.0}
+    width = 0.0
+    for d in kitmod.devices(subckt):
+        if out not in (d["nodes"][0], d["nodes"][2]):
+            continue
+        p = d["params"]
+        w = _um(p["w"]); l = _um(p["l"]); m = float(p.get("m", 1)) * float(p.get("mult", 1))
+        kind = "p" if "pfet" in d["model"] else "n"
+        sq[kind] += w * m / l
+        width += w * m
+    if not sq["n"] or not sq["p"]:
+        raise kitmod.KitError(f"no output devices on {out}")
+    return min(sq.values()), width
+
+
+def _um(v: str) -> float:
+    v = v.lower()
+    return float(v[:-1]) * 1e-6 if v.endswith("u") else float(v)
+
+
+def predicted_t80(point: Point, squares: float, width_um: float, vdd: float) -> float:
+    i = I_PER_SQUARE * squares
+    return point.ramp + 0.8 * vdd * (point.load + C_SELF_PER_UM * width_um) / i
+
+
+def arc_names(cell) -> tuple[str, str, str, str]:
+    """(input, output, output edge while the input rises, output edge while it falls)."""
+    inp = cell.switching
+    arc = next(a for a in cell.arcs if a["related"] == inp and "sense" in a)
+    out = arc["pin"]
+    if arc["sense"] == "negative_unate":
+        return inp, out, "fall", "rise"
+    if arc["sense"] == "positive_unate":
+        return inp, out, "rise", "fall"
+    raise kitmod.KitError(f"{cell.name}: arc {inp}->{out} is {arc['sense']}")
+
+
+def drive_deck(kit, cell, corner, points: list[Point], waves: bool = True,
+               pincap: bool = True) -> tuple[str, list[str], dict]:
+    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+    sub = kitmod.subckt_text(k, c)
+    name = kitmod.full_name(k, c)
+    inp, out, e1, e2 = arc_names(c)
+    squares, width = output_stage(sub, out)
+    vdd = cn.vdd
+    plan = {}
+    blocks = []
+    for pt in points:
+        t80 = predicted_t80(pt, squares, width, vdd)
+        window = WINDOW * t80
+        t1 = 20e-12
+        t2 = t1 + pt.ramp + window
+        stop = t2 + pt.ramp + window
+        step = min(STEP_MAX, max(STEP_MIN, t80 / STEP_SHARE))
+        plan[pt.name] = dict(slew=pt.slew, load=pt.load, t1=t1, t2=t2, stop=stop, step=step)
+        cross = [f"meas tran tin1 when v(a)={vdd / 2:.6g} rise=1\n",
+                 f"meas tran tin2 when v(a)={vdd / 2:.6g} fall=1\n"]
+        for edge_no, (edge, in_edge, t0) in enumerate(((e1, "rise", t1), (e2, "fall", t2)), 1):
+            arc = f"{inp}->{out}_{edge}"
+            for f in FRACTIONS:
+                v = vdd * f / 100 if edge == "rise" else vdd * (1 - f / 100)
+                cross.append(f"meas tran e{edge_no}x{f} when v(y)={v:.6g} {edge}=1 from={t0:.6e}\n")
+                cross.append(f'echo "ACXPI meas {pt.name} {arc} e{edge_no}x{f} $&e{edge_no}x{f}"\n')
+            cross.append(f'echo "ACXPI meas {pt.name} {arc} tin{edge_no} $&tin{edge_no}"\n')
+        save = f"wrdata {pt.name}.txt v(a) v(y) i(Vm)\n" if waves else ""
+        blocks.append(render("drive_point.sp", point=pt.name, slew_ps=pt.slew * 1e12,
+                             load_ff=pt.load * 1e15, t1_ps=t1 * 1e12, t2_ps=t2 * 1e12,
+                             slew_s=pt.slew, load_f=pt.load, t1_s=t1, t2_s=t2, tpc_s=1.0,
+                             step_s=step, stop_s=stop, measures="".join(cross), save=save))
+    pc_text = ""
+    pc_ramp = 100e-12 / 0.6
+    if pincap:
+        pc_text = render("pincap.sp", pin=inp, pc_slew_ps=100, pc_load_ff=1,
+                         pc_ramp_s=pc_ramp, pc_side_sources="",
+                         pc_ports=_nodes(c, sub, "apc", "ypc"), subckt=name)
+        tpc = 20e-12
+        meas = render("pincap_meas.sp", point="pincap", pin=inp, pc_r0=tpc - 1e-12, pc_r1=tpc + 2e-9 - 1e-12,
+                      pc_f0=tpc + 2e-9 - 1e-12, pc_f1=tpc + 4e-9 - 1e-12)
+        blocks.append(render("drive_point.sp", point="pincap", slew_ps=0, load_ff=0,
+                             t1_ps=1e12, t2_ps=2e12, slew_s=1e-10, load_f=1e-15, t1_s=1.0,
+                             t2_s=2.0, tpc_s=tpc, step_s=1e-12, stop_s=tpc + 4e-9,
+                             measures=meas, save=""))
+    deck = render("drive.sp", cell=name, kit=k.name, corner=cn.name, npoints=len(points),
+                  pin=inp, models=k.models, process=cn.process, netlist=sub.strip(),
+                  temp=cn.temp, vdd=vdd, side_sources="",
+                  dut_ports=_nodes(c, sub, "a", "y"), subckt=name, pincap=pc_text,
+                  points="\n".join(blocks))
+    names = [p.name for p in points] + (["pincap"] if pincap else [])
+    return deck, names, plan
+
+
+def _edge_samples(t, vi, vo, io, t0, t_end, n_arc=500, n_time=300):
+    m = (t >= t0) & (t < t_end)
+    tt, x, y, i = t[m], vi[m], vo[m], io[m]
+    if len(tt) < 10:
+        raise SpiceError("waveform too short")
+    s = np.r_[0, np.cumsum(np.hypot(np.diff(x), np.diff(y)))]
+    idx = set(np.searchsorted(s, np.linspace(0, s[-1], n_arc)).clip(0, len(tt) - 1).tolist())
+    # time-uniform samples until the output has settled to 0.1 % of its swing
+    final = y[-1]
+    moving = np.nonzero(np.abs(y - final) > 1e-3 * abs(y[0] - final))[0]
+    t_settle = tt[moving[-1]] if len(moving) else tt[-1]
+    idx |= set(np.searchsorted(tt, np.linspace(tt[0], t_settle, n_time)).clip(0, len(tt) - 1).tolist())
+    idx = sorted(idx)
+    r = lambda a: [float(f"{v:.7g}") for v in a]
+    return {"t": r(tt[idx] - t0), "vi": r(x[idx]), "vo": r(y[idx]), "io": r(i[idx])}
+
+
+def deck_label(kit, cell, corner, waves: bool = True) -> str:
+    """The drive deck's name in logs, run folders and written files."""
+    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+    return f"{k.signoff_name}-{c.name}-{cn.name}" + ("" if waves else "-sweep")
+
+
+def run_drive(kit, cell, corner, points: list[Point], waves: bool = True, pincap: bool = True,
+              root="build", log=print) -> dict:
+    """Run (or read from the cache) the drive deck; returns JSON-able measurements."""
+    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+    deck, names, plan = drive_deck(k, c, cn, points, waves, pincap)
+    inp, out, e1, e2 = arc_names(c)
+    label = deck_label(k, c, cn, waves)
+
+    def post(res):
+        value = {"kit": k.name, "cell": c.name, "corner": cn.name, "vdd": cn.vdd,
+                 "input": inp, "output": out, "points": {}}
+        for pt in points:
+            p = plan[pt.name]
+            vals = res.values[pt.name]
+            edges = {}
+            for no, edge, t0, t_end in ((1, e1, p["t1"], p["t2"]), (2, e2, p["t2"], p["stop"] + 1)):
+                arc = f"{inp}->{out} {edge}"
+                x = {f: vals[f"e{no}x{f}"] - vals[f"tin{no}"] for f in FRACTIONS}
+                e = {"delay": x[50], "slew": x[80] - x[20], "cross": {str(f): x[f] for f in FRACTIONS}}
+                if waves:
+                    d = np.loadtxt(res.folder / f"{pt.name}.txt", skiprows=1)
+                    if d.ndim != 2 or d.shape[1] != 4:
+                        raise SpiceError(f"{label}: point {pt.name}: garbled waveform file")
+                    e["wave"] = _edge_samples(d[:, 0], d[:, 1], d[:, 2], d[:, 3], t0, t_end)
+                    e["t_in"] = vals[f"tin{no}"] - t0
+                edges[arc] = e
+            value["points"][pt.name] = {"slew": pt.slew, "load": pt.load, "edges": edges,
+                                        "step": p["step"], "stop": p["stop"]}
+        if pincap:
+            v = res.values["pincap"]
+            value["pincap"] = {inp: {"rise": -v["qpc_rise"] / cn.vdd, "fall": v["qpc_fall"] / cn.vdd}}
+        return value
+
+    return run_deck(deck, label, names, post=post, post_version=POST_VERSION, root=root, log=log)

@@ -1,0 +1,163 @@
+"""Cell LEF (macro size and pin use) and technology LEF (routing layer minimum width and spacing).
+
+Dimensions are in microns, as LEF writes them. Each file is parsed once per path.
+"""
+from __future__ import annotations
+
+import functools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from acxpi.kit import KitError, catalogue
+
+
+@dataclass(frozen=True)
+class Macro:
+    area_um2: float
+    width_um: float
+    height_um: float
+    pins: dict           # pin -> USE (SIGNAL, POWER, GROUND, ...)
+
+
+def _words(line: str) -> list[str]:
+    return line.split("#", 1)[0].replace(";", " ; ").split()
+
+
+def _float(value: str, where: str) -> float:
+    try:
+        return float(value)
+    except ValueError:
+        raise KitError(f"{where}: not a number: {value!r}") from None
+
+
+@functools.cache
+def _macros(path: Path) -> dict[str, dict]:
+    """Macro name -> {size, pins, errors} as read from a cell LEF."""
+    if not path.is_file():
+        raise KitError(f"LEF: file not found: '{path}'")
+    macros: dict[str, dict] = {}
+    current = pin = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = _words(line)
+        if not words:
+            continue
+        where = f"{path.name}:{number}"
+        if words[0] == "MACRO" and len(words) == 2:
+            if current is not None:
+                raise KitError(f"{where}: MACRO {words[1]} inside MACRO {current['name']}")
+            current = {"name": words[1], "size": None, "pins": {}, "errors": []}
+            if words[1] in macros:
+                macros[words[1]]["errors"].append(f"MACRO {words[1]!r} defined twice")
+                current["errors"] = macros[words[1]]["errors"]
+        elif current is None:
+            continue
+        elif words[0] == "SIZE":
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise KitError(f"{where}: unparsed SIZE: {line.strip()!r}")
+            current["size"] = (_float(words[1], where), _float(words[3], where))
+        elif words[0] == "PIN" and len(words) == 2 and pin is None:
+            pin = words[1]
+            current["pins"][pin] = None
+        elif words[0] == "USE" and pin is not None:
+            current["pins"][pin] = words[1]
+        elif words[0] == "END" and len(words) == 2:
+            if pin is not None and words[1] == pin:
+                if current["pins"][pin] is None:
+                    current["errors"].append(f"PIN {pin} has no USE")
+                pin = None
+            elif pin is None and words[1] == current["name"]:
+                if current["size"] is None:
+                    current["errors"].append("no SIZE")
+                macros[current["name"]] = current
+                current = None
+    if current is not None:
+        raise KitError(f"{path.name}: MACRO {current['name']} has no END")
+    if not macros:
+        raise KitError(f"{path.name}: no MACRO")
+    return macros
+
+
+def macro(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> Macro:
+    """Size and pins of one cell from the kit's cell LEF."""
+    k = catalogue.kit(kit)
+    name = catalogue.full_name(k, cell)
+    entry = _macros(k.lef).get(name)
+    if entry is None:
+        raise KitError(f"{k.name}: no MACRO {name!r} in '{k.lef}'")
+    if entry["errors"]:
+        raise KitError(f"{k.lef.name}: MACRO {name}: {entry['errors'][0]}")
+    width, height = entry["size"]
+    return Macro(width * height, width, height, dict(entry["pins"]))
+
+
+@functools.cache
+def _techlef_layers(path: Path) -> dict[str, tuple[float, float]]:
+    if not path.is_file():
+        raise KitError(f"techlef: file not found: '{path}'")
+    # comments and quoted strings (LEF58 properties) hold no statement of interest
+    lines = [re.sub(r'"[^"]*"', '""', line.split("#", 1)[0])
+             for line in path.read_text().splitlines()]
+    layers: dict[str, tuple[float, float]] = {}
+    name = None
+    body: list[str] = []
+    for line in lines:
+        words = line.split()
+        if name is None:
+            if len(words) == 2 and words[0] == "LAYER":
+                name, body = words[1], []
+            continue
+        if words == ["END", name]:
+            result = _routing_layer(name, " ".join(body), path.name)
+            if result is not None:
+                if name in layers:
+                    raise KitError(f"{path.name}: LAYER {name} defined twice")
+                layers[name] = result
+            name = None
+            continue
+        body.append(line)
+    if name is not None:
+        raise KitError(f"{path.name}: LAYER {name} has no END")
+    if not layers:
+        raise KitError(f"{path.name}: no routing layer")
+    return layers
+
+
+def _routing_layer(name: str, body: str, filename: str) -> tuple[float, float] | None:
+    """(minimum width, minimum spacing) of a TYPE ROUTING layer, None for any other layer."""
+    where = f"{filename}: LAYER {name}"
+    statements = [s.split() for s in body.split(";") if s.strip()]
+    if ["TYPE", "ROUTING"] not in statements:
+        return None
+    width = minwidth = spacing = table = None
+    for s in statements:
+        if s[0] == "WIDTH" and len(s) == 2 and width is None:
+            width = _float(s[1], where)
+        elif s[0] == "MINWIDTH" and len(s) == 2:
+            minwidth = _float(s[1], where)
+        elif s[0] == "SPACING" and len(s) == 2 and spacing is None:
+            spacing = _float(s[1], where)
+        elif s[0] == "SPACINGTABLE" and table is None:
+            # PARALLELRUNLENGTH l0 l1 ... WIDTH 0 s00 s01 ...: s00 is the minimum spacing
+            if len(s) < 5 or s[1] != "PARALLELRUNLENGTH" or "WIDTH" not in s:
+                raise KitError(f"{where}: unparsed SPACINGTABLE: {' '.join(s)!r}")
+            first = s.index("WIDTH")
+            if first + 2 >= len(s):
+                raise KitError(f"{where}: unparsed SPACINGTABLE: {' '.join(s)!r}")
+            table = _float(s[first + 2], where)
+    if minwidth is not None:
+        width = minwidth
+    if spacing is None:
+        spacing = table
+    if width is None or spacing is None:
+        raise KitError(f"{where}: no {'WIDTH' if width is None else 'SPACING'}")
+    return width, spacing
+
+
+def techlef_layers(path: str | Path) -> dict[str, tuple[float, float]]:
+    """Routing layers of a technology LEF: name -> (minimum width, minimum spacing) in um.
+
+    The minimum spacing is the layer's first plain `SPACING s ;`; a layer with none (sky130
+    comments them out) takes the first entry of its SPACINGTABLE, the width-0 spacing.
+    """
+    return dict(_techlef_layers(Path(path)))

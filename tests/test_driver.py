@@ -1,0 +1,72 @@
+"""The committed fitted drivers of inv_8 (tests/cases/drivers, made by make_drivers.py)
+against the committed sweeps: Rd, holding resistance, step convergence, edge order."""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from acxpi.driver import Driver
+from acxpi.driver.form import simulate
+
+CASES = Path(__file__).resolve().parent / "cases"
+KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
+
+
+def driver(kit):
+    return Driver.from_json(json.loads((CASES / "drivers" / f"{kit}__inv_8.json").read_text()))
+
+
+def sweep_point(kit, slew_ps, load_ff):
+    pts = json.loads((CASES / "sweeps" / f"{kit}__inv_8.json").read_text())["points"]
+    return next(p for p in pts if p["slew_ps"] == slew_ps and p["load_ff"] == load_ff)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_rd_matches_hand_calculation(kit, edge):
+    d400 = sweep_point(kit, 10.0, 400.0)[f"{edge}_delay_ps"]
+    d1000 = sweep_point(kit, 10.0, 1000.0)[f"{edge}_delay_ps"]
+    hand = (d1000 - d400) * 1e-12 / 600e-15         # ohms
+    rd = driver(kit).rd(edge, slew=10e-12, loads=(400e-15, 1000e-15))
+    assert rd == pytest.approx(hand, rel=0.10)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_hold_below_rd_of_edge_toward_rail(kit):
+    drv = driver(kit)
+    low, high = drv.hold("low"), drv.hold("high")
+    assert 0 < low < math.inf and 0 < high < math.inf
+    assert low < drv.rd("fall")
+    assert high < drv.rd("rise")
+
+
+@pytest.mark.parametrize("state", ["Low", "mid", ""])
+def test_hold_bad_state_raises(state):
+    with pytest.raises(ValueError, match="low"):
+        driver("sky130_fd_sc_hd").hold(state)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("rising_input", [True, False])
+def test_simulation_converged_in_steps(kit, rising_input):
+    slews = [10e-12, 10e-12, 1.5e-9, 1.5e-9]
+    loads = [1e-15, 1e-12, 1e-15, 1e-12]
+    surf = driver(kit).surface
+    coarse = simulate(surf, rising_input, slews, loads, n_steps=4000)
+    fine = simulate(surf, rising_input, slews, loads, n_steps=16000)
+    assert np.isfinite(fine).all()
+    # multiple of the bound max(0.2 %, 0.1 ps) per point (row) and crossing (column)
+    err = np.abs(coarse - fine) / np.maximum(2e-3 * np.abs(fine), 0.1e-12)
+    assert err.max() <= 1.0, f"4000 vs 16000 steps, multiples of the bound:\n{err.round(2)}"
+
+
+def test_predict_fall_faster_than_rise_hd():
+    # the sweep: fall 411 ps, rise 937 ps at 10 ps / 1 pF
+    p = sweep_point("sky130_fd_sc_hd", 10.0, 1000.0)
+    assert p["fall_delay_ps"] < p["rise_delay_ps"]
+    drv = driver("sky130_fd_sc_hd")
+    fall, _ = drv.predict("fall", [10e-12], [1e-12])
+    rise, _ = drv.predict("rise", [10e-12], [1e-12])
+    assert fall[0] < rise[0]

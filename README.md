@@ -1,0 +1,46 @@
+# acxpi
+
+acxpi predicts crosstalk on a pair of coupled RC wires with the closed-form model of
+"Noise and Delay Uncertainty Studies for Coupled RC Interconnects" (Kahng, Muddu,
+Vidhani), driven by kit cells. Its first product is Liberty of `sky130_fd_sc_hdll`
+drivers beside their `sky130_fd_sc_hd` twins: from a handful of ngspice runs per cell
+(one deck: the fit points and a pin-capacitance run) it fits a current-source driver and
+writes the cell's delay and slew tables from it. Nothing is copied from the kits'
+Liberty. The coupled-wire tables are not built yet.
+
+## Commands
+
+    make run     # .venv with acxpi, then `acxpi run`: Liberty of the default study
+    make test    # .venv with acxpi, then pytest
+
+`acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
+`acxpi run STUDY.toml` any study file; `--workers N` sets how many ngspice decks run at
+once, `--root DIR` where outputs go. A cell of the study that is not built in this
+version is printed as such and skipped; `signoff/pending` lists it.
+
+## What the machine needs
+
+- Python 3.11 or later, with `venv`
+- ngspice (`ngspice`), OpenSTA (`sta`), Yosys (`yosys`)
+- the sky130 kits under `$PDK_ROOT`: `sky130A` (device models, `sky130_fd_sc_hd`) and
+  `sky130_fd_sc_hdll`
+- `signoff`, the project's sign-off tool:
+
+      signoff run signoff/hdll.toml
+      signoff run signoff/hd.toml
+
+  Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
+  failed stands on `signoff/pending`.
+
+CI runs `.ci/run`: the tests, `acxpi run ci`, both signoff runs, then prints
+`signoff/pending`.
+
+## Outputs
+
+| path | what |
+|---|---|
+| `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
+| `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
+| `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver and its fit report: Rd, intrinsic delay, holding resistance, pin capacitance, tables |
+| `build/cache/` | ngspice measurements, keyed by deck, included files and ngspice's version |
+| `build/signoff/<kit>/` | signoff's report.json and tool logs |
