@@ -142,7 +142,9 @@ def run_deck(deck: str, name: str, points: list[str], post: Callable | None = No
 
 def workers() -> int:
     n = os.environ.get("ACXPI_WORKERS")
-    return max(1, int(n)) if n else max(1, os.cpu_count() or 1)
+    if n:
+        return max(1, int(n))
+    return max(1, len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1))
 
 
 def run_decks(jobs: list[dict], nworkers: int | None = None):
