@@ -44,3 +44,59 @@ def test_tables_orientation_units_and_edges():
                 for j, c in enumerate(LOADS):
                     want = (OFFSET[edge] + k_slew * s + k_load * c) * 1e9
                     assert math.isclose(t.values[i][j], want, rel_tol=1e-12), (name, i, j)
+
+
+# ---- interpolation and index refinement -------------------------------------------
+
+from acxpi.liberty.build import _bilinear, refine_axes  # noqa: E402
+
+XS = np.array([1.0, 2.0, 4.0])
+YS = np.array([10.0, 20.0, 40.0, 80.0])
+# a table whose corners all differ: v = 3 x + 0.1 y + 0.01 x y (bilinear, so exact)
+V = np.array([[3 * x + 0.1 * y + 0.01 * x * y for y in YS] for x in XS])
+
+
+def _exact(x, y):
+    return 3 * x + 0.1 * y + 0.01 * x * y
+
+
+def test_bilinear_off_grid_both_axes_and_last_interval():
+    for x, y in ((1.5, 15.0), (3.0, 60.0), (3.9, 79.0), (1.0, 10.0), (4.0, 80.0)):
+        got = _bilinear(np.array([x]), np.array([y]), XS, YS, V)[0]
+        assert math.isclose(got, _exact(x, y), rel_tol=1e-12), (x, y)
+    # a value that is not bilinear shows the interpolation error in the last interval
+    W = XS[:, None] ** 2 + 0 * YS[None, :]
+    got = _bilinear(np.array([3.0]), np.array([50.0]), XS, YS, W)[0]
+    assert math.isclose(got, 10.0)          # chord between 4 and 16, not 9
+
+
+class Bend:
+    """Delay in s: a straight line in slew except a bend of height h ps in the middle of
+    the last slew interval; slew = delay. Both edges alike."""
+
+    def __init__(self, h_ps, slews):
+        self.h = h_ps * 1e-12
+        self.mid = math.sqrt(slews[-2] * slews[-1])
+        self.lo, self.hi = slews[-2], slews[-1]
+
+    def predict(self, edge, slews, loads):
+        s = np.asarray(slews, float)
+        tent = np.clip(1 - np.abs(np.log(s / self.mid)) / math.log(self.hi / self.mid), 0, None)
+        d = 100e-12 + 0.1 * s + self.h * tent
+        return d, d
+
+
+def test_refine_adds_a_point_just_past_the_share_and_none_just_under():
+    slews, loads = np.array([10e-12, 100e-12, 1e-9]), np.array([1e-15, 10e-15])
+    # the line is straight in slew, so the table's chord lies on it and the only miss at
+    # the middle of the last interval is the bend h; it is added when h exceeds a quarter
+    # of 5 % of the value there, base + h, base = 100 ps + 0.1 x 316.2 ps = 131.6 ps:
+    # h* = 0.0125 base / (1 - 0.0125) = 1.666 ps
+    s_mid = math.sqrt(100e-12 * 1e-9)
+    base = 100e-12 + 0.1 * s_mid
+    h_star = 0.0125 * base / (1 - 0.0125)
+    s1, l1 = refine_axes(Bend(1.01 * h_star / 1e-12, slews), slews, loads, rounds=1)
+    s2, l2 = refine_axes(Bend(0.99 * h_star / 1e-12, slews), slews, loads, rounds=1)
+    assert len(s1) == 4 and math.isclose(s1[2], s_mid)
+    assert len(s2) == 3
+    assert len(l1) == len(l2) == 2

@@ -70,3 +70,14 @@ def test_predict_fall_faster_than_rise_hd():
     fall, _ = drv.predict("fall", [10e-12], [1e-12])
     rise, _ = drv.predict("rise", [10e-12], [1e-12])
     assert fall[0] < rise[0]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_intrinsic_delay_against_sweep_extrapolated_to_zero_load(kit, edge):
+    # hand calculation: the sweep's delays at 1 fF and 4 fF (10 ps input), extended as a
+    # straight line to zero load
+    d1 = sweep_point(kit, 10.0, 1.0)[f"{edge}_delay_ps"]
+    d4 = sweep_point(kit, 10.0, 4.0)[f"{edge}_delay_ps"]
+    d0 = d1 - (d4 - d1) / 3
+    assert driver(kit).intrinsic(edge, slew=10e-12) * 1e12 == pytest.approx(d0, rel=0.10)
