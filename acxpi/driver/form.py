@@ -28,7 +28,6 @@ and its parameters are fitted to all samples of all fit points at once. Forms:
 """
 from __future__ import annotations
 
-import json
 import math
 from dataclasses import dataclass, field
 
@@ -161,7 +160,8 @@ def _refit_timing(surf: Surface, edges: list[dict], form: str) -> Surface:
     """Refit the form's TIMED parameters to the fit edges' measured 50 % delay and 20-80 %
     slew, each error taken as a multiple of max(5 %, 2 ps). Capacitances stay >= 0,
     thresholds within 0.1 V of the current fit, other parameters within their PHYS_PARAMS
-    range; an edge the trial surface cannot finish counts 50."""
+    range. While searching, an edge that a trial surface cannot finish counts 50; the
+    fitted surface itself must finish every fit edge, or the fit raises."""
     import lmfit
     surf = Surface(form, surf.vdd, dict(surf.params))
     groups = {}
@@ -199,6 +199,8 @@ def _refit_timing(surf: Surface, edges: list[dict], form: str) -> Surface:
 
     out = lmfit.minimize(resid, pars, method="least_squares", diff_step=1e-3, max_nfev=40)
     surf.params.update({k: float(v.value) for k, v in out.params.items()})
+    for r, g in groups.items():       # raises if the fitted surface leaves an edge unfinished
+        simulate(surf, r, [e["slew"] for e in g], [e["load"] for e in g], n_steps=TIMED_STEPS)
     return surf
 
 
