@@ -90,11 +90,11 @@ def fit_edges(meas: dict, points: list[str] | None = None) -> list[dict]:
         for arc, e in p["edges"].items():
             edges.append({"slew": p["slew"], "load": p["load"], "wave": e["wave"],
                           "cross": e["cross"],
-                          "rising": arc.endswith("fall") == _inverting(meas, arc)})
+                          "rising": arc.endswith("fall") == _inverting(meas)})
     return edges
 
 
-def _inverting(meas, arc) -> bool:
+def _inverting(meas) -> bool:
     """Edge 1 of every point is the input rising; for an inverting arc that is the output
     falling. The measurement names the output edge of edge 1 first."""
     first = next(iter(next(iter(meas["points"].values()))["edges"]))
@@ -115,7 +115,7 @@ def fit_driver(meas: dict, form: str = FORM, root=None) -> Driver:
         if key.is_file():
             return Driver.from_json(json.loads(key.read_text()))
     surf, rms = fit(fit_edges(meas), meas["vdd"], form)
-    inv = _inverting(meas, None)
+    inv = _inverting(meas)
     drv = Driver(meas["kit"], meas["cell"], meas["corner"], meas["input"], meas["output"],
                  surf, {"fall": inv, "rise": not inv}, rms)
     if key is not None:

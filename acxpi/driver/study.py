@@ -93,17 +93,14 @@ def _worst(pts, md, ms, u):
 
 def one(kit: str, form: str, root="build") -> dict:
     """Fit one form on one kit's fit points and judge it on that kit's sweep."""
-    from acxpi.driver import FIT_POINTS, Driver, fit_edges, run_drive
-    from acxpi.driver.form import fit
+    from acxpi.driver import FIT_POINTS, fit_driver, run_drive
     from acxpi.spice.runner import ngspice_version
     sweep = load_sweep(SWEEPS / f"{kit}__inv_8.json")
     meas = run_drive(kit, "inv_8", sweep["corner"], FIT_POINTS, root=root, log=lambda *_: None)
-    inv = next(iter(next(iter(meas["points"].values()))["edges"])).endswith("fall")
-    surf, rms = fit(fit_edges(meas), meas["vdd"], form)
-    drv = Driver(kit, "inv_8", sweep["corner"], meas["input"], meas["output"], surf,
-                 {"fall": inv, "rise": not inv}, rms)
+    drv = fit_driver(meas, form)
+    surf = drv.surface
     res = evaluate(drv, sweep, FIT_POINTS)
-    return {"kit": kit, "form": form, "rms": rms, "result": res,
+    return {"kit": kit, "form": form, "rms": drv.rms, "result": res,
             "rd": {e: drv.rd(e) for e in ("rise", "fall")},
             "intrinsic": {e: drv.intrinsic(e) for e in ("rise", "fall")},
             "hold": {s: drv.hold(s) for s in ("low", "high")},

@@ -1,7 +1,7 @@
 """spice/: deck templates, the cache and the ngspice runner (architecture, section 3.2)."""
 from .deck import render, template, include_files
 from .cache import cache_key, Cache
-from .runner import SpiceError, run_deck, run_decks, ngspice_version
+from .runner import SpiceError, run_deck, ngspice_version
 
 __all__ = ["render", "template", "include_files", "cache_key", "Cache", "SpiceError",
-           "run_deck", "run_decks", "ngspice_version"]
+           "run_deck", "ngspice_version"]

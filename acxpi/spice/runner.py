@@ -13,7 +13,6 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -145,12 +144,3 @@ def workers() -> int:
     if n:
         return max(1, int(n))
     return max(1, len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1))
-
-
-def run_decks(jobs: list[dict], nworkers: int | None = None):
-    """Run several decks at once, one thread (and one ngspice process, one folder) each.
-    jobs: keyword arguments of run_deck. Returns the values in order; the first error raises."""
-    n = min(nworkers or workers(), max(1, len(jobs)))
-    with ThreadPoolExecutor(max_workers=n) as ex:
-        futures = [ex.submit(run_deck, **job) for job in jobs]
-        return [f.result() for f in futures]

@@ -9,7 +9,7 @@ import json
 from pathlib import Path
 
 from acxpi.driver.measure import Point, run_drive
-from acxpi.spice.runner import ngspice_version, run_decks
+from acxpi.spice.runner import ngspice_version
 
 SLEWS_PS = [10, 30, 80, 200, 500, 1000, 1500]
 LOADS_FF = [1, 4, 15, 50, 150, 400, 1000]
