@@ -1,62 +1,230 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Cases from the second review of the plan ("Cases from a second review of the plan"),
-each checked by the shortest run that shows it, or by arithmetic where the part is not
-built. The first review's findings are in the project's "Review table".
+We keep every finding on the plan in one table: the first review of the architecture
+(R1-R14), the cases of the second review (C1-C6) and the review of the change made for
+them (F1-F5), all from "Design review of the architecture" and its two later sections.
+Each row gives the case that fails, how bad it is, what was changed (or why nothing
+was), and the test or run that covers it now. Where the part is not built, the row names
+the ``signoff/pending`` row under which it stays open.
 
-Case 1: playback searches only near the model's offset
-------------------------------------------------------
-Held, by reasoning (playback is not built). With the alpha sign inverted, the model's
-worst offset lies where the edges do not overlap; seven offsets around it never reach the
-true worst. Rule for verify/: playback sweeps a fixed offset range that covers the whole
-overlap of both edges, chosen without the model's offset, then refines around the ngspice
-extreme. Pending row ``acxpi:verify:offset-search``.
+Figures in a failing case are those the review quoted from its own readings and runs,
+unless the row names an acxpi command that made them.
 
-Case 2: which 50 % crossing counts
-----------------------------------
-Held, by reasoning (coupled/ and ``pair.sp`` are not built). A plain root search and a
-``.meas`` with RISE=1 both take the first crossing, so a worst delay taken that way is too
-small where the aggressor pushes the victim back through 50 %. Rule: the worst delay uses
-the victim's last 50 % crossing, the best delay its first, in coupled/ and ``pair.sp``
-alike, with a test on one waveform that crosses three times. Pending row
-``acxpi:coupled:crossing-rule``.
+Severity is *high* where a wrong model could pass every gate, or a correct one fail a
+gate, *medium* where a part cannot be built or a gate cannot run as planned but the
+failure shows, and *low* for cost and planning.
 
-Case 3: junction capacitance in hdll and hd netlists
-----------------------------------------------------
-Wrong as stated for the kits on this machine: the hd SPICE as shipped gives only ``w`` and
-``l`` for every device of the six catalogue cells, with no ``ad``, ``as``, ``pd`` or
-``ps``, like the hdll CDL; both are simulated without drain junction area
-(``tests/test_kit.py`` names any device that carries one). A related difference does hold:
-the hdll CDL gives every device ``sa``, ``sb`` and ``sd`` (the length-of-diffusion stress
-parameters), which the hd SPICE lacks, so the models switch that effect on in hdll only.
-Both netlists are kept as signoff simulates them. A run of hdll ``inv_8`` with and without
-those three parameters (50 ps input, 50 fF, tt, ngspice-45) gave a fall delay of 47.3 ps
-against 44.9 ps and a rise delay of 77.0 ps against 86.4 ps. The hdll-versus-hd report
-must say so; pending row ``acxpi:report:hdll-vs-hd-glitch``.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
 
-Case 4: CI does not play back what the gates name
--------------------------------------------------
-Held, by reading the plan (playback is not built). Rule: CI plays back every three-state
-disable arc and rebuilds every table, failing when the committed full-study report has no
-passing result for that exact table content. Pending row ``acxpi:verify:ci-playback``.
-
-Case 5: no holding resistance for the quiet victim
---------------------------------------------------
-Held. hd ``inv_8``, tt: the fitted driver's effective resistance for the falling edge
-(delay difference over load difference, 10 ps input, 400 fF to 1 pF) is 397 ohm; its
-holding resistance at the low rail, ``driver.hold("low")``, is 189 ohm, and a DC sweep of
-the transistors with the output forced 10 and 20 mV off the rail gives 178 ohm
-(``tests/test_second_sim.py``). The edge's resistance is about twice the holding one, as
-the case says. ``hold(state)`` is built in driver/; its use for the quiet victim and the
-quiet aggressor of the noise model is not. Pending row ``acxpi:coupled:hold-resistance``.
-
-Case 6: dropping higher powers of s
------------------------------------
-Held, by a numerical calculation of the case's own circuit (not yet in the project's
-code): two equal lines, Rd 200 ohm, R 300 ohm, Cg 150 fF, Cc 200 fF, no receiver, step
-aggressor. Time constants 7.5, 27.5, 45 and 165 ps; exact peak 0.263 VDD; truncated
-(b1 70 ps, a1 245 ps, a2 14980 ps^2) peak 0.210 VDD; matched to the first three moments
-(a1 215 ps, a2 8531 ps^2) peak 0.251 VDD. Rule for coupled/: fit b1, a1 and a2 to the
-exact circuit's first three moments, and hold the closed form to a limit well inside
-0.03 VDD against ``pi.sp``. Pending row ``acxpi:coupled:noise-moments``.
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, or open under
+   * - R1
+     - A ramp behind a resistor, fitted per slew, missed the driver pilot by 24x on hd
+       ``inv_8``; one ``(t0, ramp, Rd)`` cannot serve a 28 fF local load and a 600 fF
+       global one.
+     - high
+     - Current-source driver sampled along the whole edges of 8 runs, with a form study
+       and a stop rule.
+     - ``python -m acxpi.driver.study`` and the report "Driver-form study";
+       ``tests/test_driver_study.py`` (judge and ``evaluate``); ``tests/test_driver.py``
+       (Rd against a hand calculation, for the committed and for a fresh fit).
+       Open: ``acxpi:driver:thevenin``.
+   * - R2
+     - Ground capacitance of an isolated wire puts the drawn ``Cc/Cg`` at 1.33 instead of
+       2.4-3.8 and the global glitch 19 % low, and no test sees it because model,
+       ladder, SPEF and playback share the number.
+     - high
+     - ``cc`` and ``cg`` from the kit's OpenRCX tables with the one-neighbour rule;
+       Magic extraction as a second source.
+     - Open: ``acxpi:process-data:rc``, ``acxpi:process-data:magic``.
+   * - R3
+     - At zero offset the aggressor-slew invariant fails on the first pair (hd
+       ``inv_8``, global, +32 % from a 10 ps to a 1.5 ns aggressor), and an opposite
+       aggressor can be faster than quiet.
+     - high
+     - Alpha -1 and +1 tables are worst and best over the offset; zero-offset tables
+       only for the paper comparison; invariants also on playback values.
+     - Open: ``acxpi:table:*``, ``acxpi:verify:invariants``,
+       ``acxpi:verify:offset-search``.
+   * - R4
+     - The two-pole denominator has complex roots at low ``Cc/Cg`` and always at
+       ``Cc = 0`` (where the lumped-coupling fault puts it): NaN or a crash, and a crash
+       is no catch.
+     - high
+     - Closed forms for real, repeated and complex pairs; tests at ``Cc = 0`` and both
+       ends of the ratio axis.
+     - Open: ``acxpi:coupled:model``, ``acxpi:coupled:pi-check``.
+   * - R5
+     - hdll has no technology LEF and lies outside ``sky130A/libs.ref``.
+     - medium
+     - Layer RC is sky130A process data for both kits; per-kit paths in the catalogue.
+     - ``acxpi/data/catalogue.toml`` (hdll uses the sky130A technology LEF);
+       ``tests/test_study.py`` (hdll net widths and spacings against it).
+       Open: ``acxpi:process-data:rc``.
+   * - R6
+     - A build that drops its own misses would hide a regression or a planted fault
+       (signoff only notes a missing arc), and one that writes rows turns a regression
+       into SIGNOFF OPEN.
+     - high
+     - Only committed rows leave items out; the build reads the list and never writes
+       it; verify fails on a miss without a row and on a row whose item passes.
+     - ``acxpi run`` has no code that writes ``signoff/pending``; no item is left out
+       for a miss in this version. ``tests/test_pending.py`` checks that every unbuilt
+       table has its row. Open: ``acxpi:verify:playback``.
+   * - R7
+     - Planted faults too small to see: local-net noise at the drawn ratio is 0.021 VDD,
+       so lumping the coupling passes a 0.03 VDD bound; a ramp fault in the driver fit
+       is absorbed by the fit.
+     - high
+     - Each fault sits in ``coupled/`` and names items where its effect is at least
+       twice the bound; playback reads ``.meas`` values only.
+     - Open: ``acxpi:fault:alpha-sign``, ``acxpi:fault:coupling-lumped``,
+       ``acxpi:fault:ramp-not-subtracted``.
+   * - R8
+     - One failed ``.meas`` (a disable edge with no 50 % crossing, a fixed stop time
+       that misses 80 % at the slow corner) loses a whole cell with no error to list.
+     - high
+     - Errors name deck, point and arc and are never cached; stop time per point.
+     - ``tests/test_spice.py``; window rule in ``acxpi/driver/measure.py`` and
+       ``tests/test_measure.py``. Open: ``acxpi:liberty:three-state``.
+   * - R9
+     - Playback of every table at every corner is about 62 minutes on 2 cores at a
+       20 ps step before signoff runs.
+     - medium
+     - A named CI sample, the full study outside CI with a committed report, a step
+       rule and a window rule.
+     - ``acxpi/data/studies/ci.toml``; ``tests/test_drive_step.py`` (drive deck against
+       a 10x finer step). Open: the pair decks' step rule under ``acxpi:table:*``.
+   * - R10
+     - signoff notes ``three_state_disable`` as not simulated, so nothing judges it; a
+       load axis at 1.5x the global load is four times what ``einvp_2`` is sized for.
+     - medium
+     - acxpi's own disable measure and playback; a load axis per cell with
+       ``max_capacitance`` at its end.
+     - Open: ``acxpi:liberty:three-state``,
+       ``hdll:liberty:sky130_fd_sc_hdll__einvp_2/tt_025C_1v80/present`` and its hd
+       twin, ``acxpi:process-data:rc`` (the load axis).
+   * - R11
+     - Yosys cannot map with a one-cell library, nor with the five cells without a
+       buffer, and skips ``einvp_2`` as three-state.
+     - medium
+     - ``buf_2`` in each kit, a merged library per kit and corner, a ``tribuf``
+       techmap rule.
+     - The merged library is written (``build/lib/<kit>/<corner>.lib``).
+       Open: the ``buf_2`` rows of both kits, ``acxpi:synth:yosys``.
+   * - R12
+     - A full CharLib sweep of every transition is about 8 core-hours.
+     - low
+     - Its own work item, a 3 x 3 subset, never in CI.
+     - Open: ``acxpi:report:charlib-peer``.
+   * - R13
+     - The stored paper has no equations.
+     - medium
+     - acxpi derives them in ``doc/method.md`` and checks them against the exact pi in
+       ngspice.
+     - Open: ``acxpi:docs:method``, ``acxpi:coupled:pi-check``.
+   * - R14
+     - Work items held too much for one session.
+     - low
+     - The order of work in nine steps, process data moved out of the first.
+     - The issues follow that order; every later step stands in ``signoff/pending``.
+   * - C1
+     - With the alpha sign inverted, the model's worst offset lies where the edges do not
+       overlap, and a search around it never reaches the true worst, so a too-fast
+       worst table passes.
+     - high
+     - ngspice finds its own extreme: a fixed sweep of 15 offsets over the whole overlap,
+       set without the model's offset, then a golden-section refinement. Held by
+       reasoning; playback is not built.
+     - Open: ``acxpi:verify:offset-search``.
+   * - C2
+     - A victim pushed back through 50 % crosses three times; a first-crossing search
+       and a ``.meas`` with ``RISE=1`` agree and are about 20 % short of the worst.
+     - high
+     - Worst delay at the last 50 % crossing, best at the first, in ``coupled/`` and
+       ``pair.sp`` alike, with a test waveform that crosses three times. Held by
+       reasoning; neither block is built.
+     - Open: ``acxpi:coupled:crossing-rule``.
+   * - C3
+     - Said that hd netlists carry junction areas and hdll ones do not. Wrong on this
+       machine: neither kit gives ``ad``, ``as``, ``pd`` or ``ps`` for any catalogue
+       cell. The hdll CDL does carry ``sa``, ``sb``, ``sd``, which the hd SPICE lacks.
+       On hdll ``inv_8`` (tt, 50 ps input, 50 fF) they move the rise delay from 86.5 to
+       77.1 ps and the fall delay from 44.9 to 47.3 ps.
+     - low
+     - None for the netlists: both are kept as signoff simulates them. The
+       hdll-versus-hd report must name the difference.
+     - ``tests/test_kit.py`` (no junction geometry in either kit, hd devices carry
+       ``w`` and ``l`` only); the delays from
+       ``.venv/bin/python tests/cases/hdll_diffusion_params.py`` (ngspice-45).
+       Open: ``acxpi:report:hdll-vs-hd-glitch``.
+   * - C4
+     - CI plays back only ``inv_8`` and ``mux2_1``, so a driver change that moves
+       ``nor2_4``'s worst delay 20 % or doubles a disable arc passes CI.
+     - high
+     - CI rebuilds every table and plays back every three-state disable arc; tables
+       outside the sample are judged as F5 says.
+     - Open: ``acxpi:verify:ci-playback``.
+   * - C5
+     - The noise model had no holding resistance for a quiet victim; an edge's ``Rd`` is
+       about twice it, enough to fail the 0.03 VDD noise bound.
+     - high
+     - ``hold(state)`` in ``driver/``, for the quiet victim and the quiet aggressor.
+       Held: in the report "Driver-form study" hd ``inv_8`` falls through 396 ohm on
+       an edge and holds low through 189 ohm.
+     - ``Driver.hold``; ``tests/test_second_sim.py`` (within 20 % of a DC sweep of the
+       transistors, either rail); ``tests/test_driver.py``. Open: ``acxpi:coupled:hold-resistance``.
+   * - C6
+     - Dropping the higher powers of ``s`` misses the noise bound. On the case's circuit
+       (Rd 200 ohm, R 300 ohm, Cg 150 fF, Cc 200 fF, step aggressor) the exact pi peaks
+       at 0.263 VDD, the truncated form (b1 70 ps, a1 245 ps, a2 14981 ps^2) at 0.210
+       and the form matched to the moments (a1 215 ps, a2 8531 ps^2) at 0.251.
+     - high
+     - The tables use the matched form; the paper's truncation only for the paper's
+       figures; the closed form is held to 0.01 VDD against ``pi.sp``.
+     - Figures from ``.venv/bin/python tests/cases/pi_truncation.py``.
+       Open: ``acxpi:coupled:noise-moments``, ``acxpi:coupled:pi-check``.
+   * - F1
+     - The four-moment form can get a right-half-plane pole for a parallel run of
+       3-55 % of the length on met1 and 3-29 % on met4 (50 um met1, 10 um run: a 50 %
+       crossing at 8.5 ps against 15.3 ps for the exact pi).
+     - high
+     - A form with ``a1 <= 0``, ``a2 <= 0`` or an unstable pole is replaced by the pi's
+       two dominant exact poles with residues that hold ``m0`` and ``m1``; tests at a
+       parallel run of 0.2 on both nets.
+     - Open: ``acxpi:coupled:stable-form``.
+   * - F2
+     - The matched aggressor transfer is 0/0 at ``Cc = 0``, so the solve raises, also in
+       the lumped-coupling fault build.
+     - medium
+     - Match ``Cc s G(s)`` with ``G`` on its own moments.
+     - Open: ``acxpi:coupled:zero-coupling``.
+   * - F3
+     - A last-crossing search over a window that reaches the settled victim makes the
+       worst delay hang on small changes (2 % of noise moves it 6-7 %; the settled
+       victim behind ``Rd`` instead of its holding resistance moves it 27 %).
+     - high
+     - The worst delay's offset range ends where the victim's quiet far end passes
+       90 %; each driver is behind ``Rd`` during its ramp and behind ``hold()`` after.
+     - Open: ``acxpi:coupled:settled-victim``.
+   * - F4
+     - 15 + 8 offsets make the CI sample about 4,600 runs, and one process per search
+       step and point would spend about 115 minutes on model loads on 2 cores.
+     - medium
+     - Each search step runs every point of a pair and net in one deck, or the search
+       runs in one ngspice session.
+     - Open: ``acxpi:verify:offset-search``.
+   * - F5
+     - A 1 % equality rule for rebuilt tables lets a table at 4.6 % error drift to 5.6 %
+       without a gate seeing it.
+     - medium
+     - Rebuilt tables outside the CI sample are judged at their fixed unseen points with
+       the standard bound, against the ngspice values of the committed full-study
+       report, keyed by each pair deck's hash.
+     - Open: ``acxpi:verify:ci-playback``.

@@ -1,5 +1,3 @@
-"""The committed fitted drivers of inv_8 (tests/cases/drivers, made by make_drivers.py)
-against the committed sweeps: Rd, holding resistance, step convergence, edge order."""
 import json
 import math
 from pathlib import Path
@@ -11,6 +9,7 @@ from acxpi.driver import Driver
 from acxpi.driver.form import simulate
 
 CASES = Path(__file__).resolve().parent / "cases"
+BUILD = Path(__file__).resolve().parents[1] / "build"
 KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
 
 
@@ -23,14 +22,36 @@ def sweep_point(kit, slew_ps, load_ff):
     return next(p for p in pts if p["slew_ps"] == slew_ps and p["load_ff"] == load_ff)
 
 
+def hand_rd(kit, edge):
+    """Delay difference over load difference between the sweep's 400 fF and 1 pF points
+    at a 10 ps input, in ohms."""
+    d400 = sweep_point(kit, 10.0, 400.0)[f"{edge}_delay_ps"]
+    d1000 = sweep_point(kit, 10.0, 1000.0)[f"{edge}_delay_ps"]
+    return (d1000 - d400) * 1e-12 / 600e-15
+
+
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_rd_matches_hand_calculation(kit, edge):
-    d400 = sweep_point(kit, 10.0, 400.0)[f"{edge}_delay_ps"]
-    d1000 = sweep_point(kit, 10.0, 1000.0)[f"{edge}_delay_ps"]
-    hand = (d1000 - d400) * 1e-12 / 600e-15         # ohms
     rd = driver(kit).rd(edge, slew=10e-12, loads=(400e-15, 1000e-15))
-    assert rd == pytest.approx(hand, rel=0.10)
+    assert rd == pytest.approx(hand_rd(kit, edge), rel=0.10)
+
+
+@pytest.fixture(scope="module")
+def ci_build():
+    # The CI sample is built here into the project's build folder, so that a change of the
+    # fit shows in the tests; CI's own `acxpi run ci` afterwards takes it from the cache.
+    from acxpi.cli import main
+    assert main(["run", "ci", "--root", str(BUILD)]) == 0
+    return BUILD
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fresh_fit_rd_matches_hand_calculation(ci_build, kit, edge):
+    path = ci_build / "drivers" / kit / "tt_025C_1v80" / "inv_8.json"
+    report = json.loads(path.read_text())["report"]
+    assert report["rd_ohm"][edge] == pytest.approx(hand_rd(kit, edge), rel=0.10)
 
 
 @pytest.mark.parametrize("kit", KITS)

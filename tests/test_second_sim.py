@@ -45,7 +45,7 @@ def test_hold_resistance_against_dc_sweep(tmp_path, kitname):
     deck = _header(k, "inv_8") + (
         f"Val al 0 {v}\nVyl yl 0 0\nXl al vgnd vgnd vpwr vpwr yl {name}\n"
         f"Vah ah 0 0\nVyh yh 0 {v}\nXh ah vgnd vgnd vpwr vpwr yh {name}\n"
-        ".control\n"
+        ".control\nset num_threads=1\n"
         "dc Vyl 0.01 0.02 0.01\n"
         "let l0 = vyl#branch[0]\nlet l1 = vyl#branch[1]\n"
         "echo \"LOW $&l0 $&l1\"\n"
@@ -75,7 +75,7 @@ def test_pin_capacitance_against_resistor_fed_input(tmp_path, kitname):
     deck = _header(k, "inv_8") + (
         f"Vs s 0 PWL(0 0 10p 0 11p {v} 5n {v} 5.001n 0)\nR1 s r 10k\nVr r a 0\n"
         f"X1 a vgnd vgnd vpwr vpwr y {name}\nCy y 0 1f\n"
-        ".control\ntran 1p 10n 0 2p\n"
+        ".control\nset num_threads=1\ntran 1p 10n 0 2p\n"
         "meas tran qr integ i(Vr) from=0 to=5n\n"
         "meas tran qf integ i(Vr) from=5n to=10n\n"
         "echo \"Q $&qr $&qf\"\n.endc\n.end\n")

@@ -13,6 +13,7 @@ V1 a 0 PWL(0 0 1n 1)
 R1 a b 1k
 C1 b 0 1p
 .control
+set num_threads=1
 tran 10p 5n
 echo "ACXPI begin {point}"
 meas tran x when v(b)={level} rise=1

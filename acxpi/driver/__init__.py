@@ -1,5 +1,4 @@
-"""driver/: the current-source driver of one cell's arc, fitted from at most 8 points
-(architecture, section 3.3)."""
+"""The current-source driver of one cell's arc, fitted from at most 8 points."""
 from __future__ import annotations
 
 import hashlib
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .form import FORMS, Surface, fit, simulate
+from .form import C_REF, FORMS, Surface, fit, simulate
 from .measure import Point, run_drive
 
 FORM = "phys-caps-timed"     # chosen by the form study (report "Driver-form study")
@@ -38,12 +37,13 @@ class Driver:
     def vdd(self) -> float:
         return self.surface.vdd
 
-    def crossings(self, edge: str, slews, loads) -> np.ndarray:
-        return simulate(self.surface, self.rising_input[edge], slews, loads)
+    def crossings(self, edge: str, slews, loads, strict: bool = True) -> np.ndarray:
+        return simulate(self.surface, self.rising_input[edge], slews, loads, strict=strict)
 
-    def predict(self, edge: str, slews, loads) -> tuple[np.ndarray, np.ndarray]:
-        """(delay, slew) in s: input 50 % to output 50 %, output 20-80 %."""
-        x = self.crossings(edge, slews, loads)
+    def predict(self, edge: str, slews, loads, strict: bool = True) -> tuple[np.ndarray, np.ndarray]:
+        """(delay, slew) in s: input 50 % to output 50 %, output 20-80 %; with strict
+        False an edge that never finishes gives nan."""
+        x = self.crossings(edge, slews, loads, strict)
         return x[:, 4], x[:, 7] - x[:, 1]
 
     def rd(self, edge: str, slew: float = 10e-12, loads=(400e-15, 1000e-15)) -> float:
@@ -83,38 +83,41 @@ class Driver:
 
 def fit_edges(meas: dict, points: list[str] | None = None) -> list[dict]:
     """The fit-point edges of a run_drive result, as form.samples() takes them."""
+    # sorted, so that a fresh measurement and its cached copy give the same fit
     edges = []
-    for name, p in meas["points"].items():
+    for name, p in sorted(meas["points"].items()):
         if points is not None and name not in points:
             continue
-        for arc, e in p["edges"].items():
+        for _, e in sorted(p["edges"].items()):
+            if e.get("input_edge") not in ("rise", "fall"):
+                raise ValueError(f"point {name}: edge without its input edge")
             edges.append({"slew": p["slew"], "load": p["load"], "wave": e["wave"],
-                          "cross": e["cross"],
-                          "rising": arc.endswith("fall") == _inverting(meas)})
+                          "cross": e["cross"], "rising": e["input_edge"] == "rise"})
     return edges
 
 
 def _inverting(meas) -> bool:
-    """Edge 1 of every point is the input rising; for an inverting arc that is the output
-    falling. The measurement names the output edge of edge 1 first."""
-    first = next(iter(next(iter(meas["points"].values()))["edges"]))
-    return first.endswith("fall")
+    senses = {"negative_unate": True, "positive_unate": False}
+    if meas.get("sense") not in senses:
+        raise ValueError(f"measurement of {meas.get('cell')}: sense {meas.get('sense')!r}")
+    return senses[meas["sense"]]
 
 
-def fit_driver(meas: dict, form: str = FORM, root=None) -> Driver:
+def fit_driver(meas: dict, form: str = FORM, root=None, c_ref: float = C_REF) -> Driver:
     """Fit the driver of a run_drive result. With root, the fit is kept in
     <root>/cache/fit-<key>.json, key = sha256 of the measurements, the form's name and
     the bytes of the driver code, so that a re-run with the same inputs gives the same
     driver without fitting again."""
     key = None
     if root is not None:
-        h = hashlib.sha256(json.dumps(meas, sort_keys=True).encode() + form.encode())
+        h = hashlib.sha256(json.dumps(meas, sort_keys=True).encode() + form.encode()
+                           + repr(c_ref).encode())
         for f in sorted(Path(__file__).parent.glob("*.py")):
             h.update(f.read_bytes())
         key = Path(root) / "cache" / f"fit-{h.hexdigest()}.json"
         if key.is_file():
             return Driver.from_json(json.loads(key.read_text()))
-    surf, rms = fit(fit_edges(meas), meas["vdd"], form)
+    surf, rms = fit(fit_edges(meas), meas["vdd"], form, c_ref)
     inv = _inverting(meas)
     drv = Driver(meas["kit"], meas["cell"], meas["corner"], meas["input"], meas["output"],
                  surf, {"fall": inv, "rise": not inv}, rms)

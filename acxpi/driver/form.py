@@ -1,6 +1,6 @@
 """Driver forms: the output current of a cell's output stage as a current source
 I(Vin, Vout) with output and Miller capacitance, sampled along the whole output edges of
-the fit points (architecture, section 3.3; review R1).
+the fit points.
 
 At every sample of a fit point's waveform the load current io = C_load dVout/dt is known,
 and so is the input slope (a straight ramp). The form says
@@ -25,6 +25,11 @@ and its parameters are fitted to all samples of all fit points at once. Forms:
   phys-caps-timed-all
               the same refit of every parameter but the saturation shape and the
               channel-length modulation.
+  phys-spline phys, plus a tensor B-spline correction of I fitted to what phys leaves
+              of the load current (same knots and penalty as spline).
+  phys-caps-sample-weight
+              phys-caps with each sample weighed by its own current instead of its
+              edge's largest (see samples()).
 """
 from __future__ import annotations
 
@@ -36,7 +41,8 @@ import numpy as np
 PHI_T = 0.02585          # thermal voltage at 300 K, V; scaled by the fitted slope factor n
 C_REF = 5e-15            # F: weight of dvout/dt in each edge's sample weight (see samples())
 FORMS = ("spline", "phys", "phys-caps", "phys-caps-timed-vt", "phys-caps-timed",
-         "phys-caps-timed-all")
+         "phys-caps-timed-all", "phys-spline", "phys-caps-sample-weight")
+SAMPLE_FLOOR = 0.05      # phys-caps-sample-weight: a sample's weight is capped at 1 / (this x edge peak)
 _CAPS_VT = ("cm", "cmn", "cmp", "cs", "csn", "csp", "n_vt", "p_vt")
 _SLOPE = ("n_eta", "p_eta", "n_n", "p_n")
 TIMED = {"phys-caps-timed-vt": _CAPS_VT,
@@ -102,7 +108,10 @@ class Surface:
         if self.form == "spline":
             return _spline_eval(self.spline, vi, vo), cs, cm
         if not self.form.startswith("phys-caps"):
-            return device(v - vi, v - vo, p, "p_") - device(vi, vo, p, "n_"), cs, cm
+            i = device(v - vi, v - vo, p, "p_") - device(vi, vo, p, "n_")
+            if self.form == "phys-spline":
+                i = i + _spline_eval(self.spline, vi, vo)
+            return i, cs, cm
         i_n, on_n, lin_n = device(vi, vo, p, "n_", True)
         i_p, on_p, lin_p = device(v - vi, v - vo, p, "p_", True)
         cm = cm + 1e-15 * (p["cmn"] * on_n * lin_n + p["cmp"] * on_p * lin_p)
@@ -119,11 +128,14 @@ class Surface:
 
 # ---- samples ---------------------------------------------------------------------
 
-def samples(edges: list[dict], vdd: float) -> np.ndarray:
+def samples(edges: list[dict], vdd: float, c_ref: float = C_REF,
+            per_sample: bool = False) -> np.ndarray:
     """Rows (vi, vo, dvi, dvo, io, weight) from fit-point edges. Each edge is a dict with
     slew, load, rising (input direction) and wave {t, vi, vo, io}. dvo = io / load; dvi is
-    the ramp's slope inside the ramp. Each edge's samples weigh 1 / max |(load + C_REF) dvo|
-    so that a light load's edge counts as much as a heavy one's."""
+    the ramp's slope inside the ramp. Each edge's samples weigh 1 / max |(load + c_ref) dvo|
+    so that a light load's edge counts as much as a heavy one's; with per_sample, each
+    sample weighs 1 / |(load + c_ref) dvo| at that sample, at most 1 / (SAMPLE_FLOOR x the
+    edge's largest)."""
     rows = []
     for e in edges:
         w = e["wave"]
@@ -135,24 +147,27 @@ def samples(edges: list[dict], vdd: float) -> np.ndarray:
         slope = (vdd / ramp) * (1 if e["rising"] else -1)
         dvi = np.where((t > 0) & (t < ramp), slope, 0.0)
         dvo = io / e["load"]
-        q = np.abs((e["load"] + C_REF) * dvo).max()
-        rows.append(np.c_[vi, vo, dvi, dvo, io, np.full(len(t), 1 / q)])
+        q = np.abs((e["load"] + c_ref) * dvo)
+        weight = 1 / np.maximum(q, SAMPLE_FLOOR * q.max()) if per_sample else np.full(len(t), 1 / q.max())
+        rows.append(np.c_[vi, vo, dvi, dvo, io, weight])
     return np.vstack(rows)
 
 
 # ---- fitting ---------------------------------------------------------------------
 
-def fit(edges: list[dict], vdd: float, form: str) -> tuple[Surface, float]:
+def fit(edges: list[dict], vdd: float, form: str, c_ref: float = C_REF) -> tuple[Surface, float]:
     """Fit a form to the samples of the given edges; returns the surface and the weighted
     rms residual as a share of the largest load current."""
     if form not in FORMS:
         raise ValueError(f"unknown driver form {form!r}")
-    D = samples(edges, vdd)
+    D = samples(edges, vdd, c_ref, per_sample=form == "phys-caps-sample-weight")
     if form == "spline":
         return _fit_spline(D, vdd)
     if form in TIMED:
         surf, rms = _fit_phys(D, vdd, "phys-caps")
         return _refit_timing(surf, edges, form), rms
+    if form == "phys-spline":
+        return _fit_phys_spline(D, vdd)
     return _fit_phys(D, vdd, form)
 
 
@@ -215,7 +230,7 @@ def _fit_phys(D, vdd, form):
             pars.add(pre + k, vt if k == "vt" else v0, min=lo, max=hi)
     for k, (v0, lo, hi) in CAP_PARAMS.items():
         pars.add(k, v0, min=lo, max=hi)
-    if form == "phys-caps":
+    if form.startswith("phys-caps"):
         for k, (v0, lo, hi) in REGION_CAP_PARAMS.items():
             pars.add(k, v0, min=lo, max=hi)
     surf = Surface(form, vdd)
@@ -254,27 +269,56 @@ def _spline_eval(sp, vi, vo):
     return np.einsum("ni,ij,nj->n", _basis(vi, ki), c, _basis(vo_, ko)).reshape(np.shape(vo))
 
 
-def _fit_spline(D, vdd):
-    """The pilot's trajectory-sampled form: linear least squares of a tensor B-spline with
-    a second-difference penalty, constant Cs and Cm; vout spans the rails +-0.5 V."""
-    vi, vo, dvi, dvo, io, w = D.T
+def _spline_lstsq(vi, vo, target, weight, vdd, penalty, extra=None):
+    """Least squares of a tensor B-spline over (vi, vo), vout spanning the rails +-0.5 V,
+    with `penalty` on its second differences, plus the columns of `extra` unpenalised;
+    returns (spline, extra coefficients, fitted values)."""
     ki, ko = _knots(SPLINE_KNOTS, 0.0, vdd), _knots(SPLINE_KNOTS, -0.5, vdd + 0.5)
     nb = len(ki) - DEG - 1
     Bi, Bo = _basis(vi, ki), _basis(vo, ko)
-    B = (Bi[:, :, None] * Bo[:, None, :]).reshape(len(vi), -1)
-    X = np.c_[B, -dvo * 1e-15, (dvi - dvo) * 1e-15]
-    scale = np.abs(io).max()
+    X = (Bi[:, :, None] * Bo[:, None, :]).reshape(len(vi), -1)
+    n_extra = 0 if extra is None else extra.shape[1]
+    if n_extra:
+        X = np.c_[X, extra]
     I = np.eye(nb); D2 = np.diff(I, 2, axis=0)
     P = np.vstack([np.kron(D2, I), np.kron(I, D2)])
-    P = np.c_[P, np.zeros((len(P), 2))]
-    A = np.vstack([X / scale, math.sqrt(SPLINE_LAMBDA) * P])
-    b = np.r_[io / scale, np.zeros(len(P))]
+    P = np.c_[P, np.zeros((len(P), n_extra))]
+    A = np.vstack([weight[:, None] * X, math.sqrt(penalty) * P])
+    b = np.r_[weight * target, np.zeros(len(P))]
     cn = np.linalg.norm(A, axis=0); cn[cn == 0] = 1
     sol = np.linalg.lstsq(A / cn, b, rcond=None)[0] / cn
-    surf = Surface("spline", vdd, {"cs": float(sol[-2]), "cm": float(sol[-1])},
-                   {"ki": ki.tolist(), "ko": ko.tolist(),
-                    "coef": sol[:-2].reshape(nb, nb).tolist()})
-    r = (X @ sol - io) / scale
+    spline = {"ki": ki.tolist(), "ko": ko.tolist(),
+              "coef": sol[:nb * nb].reshape(nb, nb).tolist()}
+    return spline, sol[nb * nb:], X @ sol
+
+
+def _fit_spline(D, vdd):
+    """The pilot's trajectory-sampled form: constant Cs and Cm, unweighted samples."""
+    vi, vo, dvi, dvo, io, w = D.T
+    scale = np.abs(io).max()
+    extra = np.c_[-dvo * 1e-15, (dvi - dvo) * 1e-15] / scale
+    # the pilot penalised the coefficients in amperes: SPLINE_LAMBDA x scale^2 on them in
+    # units of the largest current
+    spline, caps, fitted = _spline_lstsq(vi, vo, io / scale, np.ones(len(io)), vdd,
+                                         SPLINE_LAMBDA * scale ** 2, extra)
+    spline["coef"] = (np.asarray(spline["coef"]) * scale).tolist()
+    surf = Surface("spline", vdd, {"cs": float(caps[0]), "cm": float(caps[1])}, spline)
+    r = fitted - io / scale
+    return surf, float(np.sqrt(np.mean(r ** 2)))
+
+
+def _fit_phys_spline(D, vdd):
+    """phys, then a spline over what it leaves of the load current, with phys's weights."""
+    surf, _ = _fit_phys(D, vdd, "phys")
+    vi, vo, dvi, dvo, io, w = D.T
+    i, cs, cm = surf.terms(vi, vo)
+    left = io - (i - cs * dvo + cm * (dvi - dvo))
+    scale = np.abs(io).max()
+    w = w / w.mean()
+    spline, _, fitted = _spline_lstsq(vi, vo, left / scale, w, vdd, SPLINE_LAMBDA * scale ** 2)
+    spline["coef"] = (np.asarray(spline["coef"]) * scale).tolist()
+    surf = Surface("phys-spline", vdd, surf.params, spline)
+    r = w * (fitted - left / scale)
     return surf, float(np.sqrt(np.mean(r ** 2)))
 
 
@@ -284,12 +328,14 @@ N_STEPS = 4000
 FRACTIONS = np.arange(1, 10) / 10
 
 
-def simulate(surf: Surface, rising_input: bool, slews, loads, n_steps: int = N_STEPS):
+def simulate(surf: Surface, rising_input: bool, slews, loads, n_steps: int = N_STEPS,
+             strict: bool = True):
     """Output crossings at 10 %..90 % of the swing, in s after the input's 50 % point,
     for each (slew, load): the input ramps rail to rail in slew/0.6, the output starts at
     the other rail and obeys (C_load + Cs + Cm) dvo/dt = I + Cm dvi/dt. A point whose
-    edge does not finish is run again over twice the time, up to 6 times, then raises. Each step is the linearised trapezoid rule (second order,
-    A-stable) about the input at the middle of the step."""
+    edge does not finish is run again over twice the time, up to 6 times; then it raises,
+    or with strict False its crossings stay nan. Each step is the linearised trapezoid
+    rule (second order, A-stable) about the input at the middle of the step."""
     slews = np.atleast_1d(np.asarray(slews, float))
     loads = np.atleast_1d(np.asarray(loads, float))
     slews, loads = np.broadcast_arrays(slews, loads)
@@ -305,7 +351,7 @@ def simulate(surf: Surface, rising_input: bool, slews, loads, n_steps: int = N_S
         out[idx] = _integrate(surf, rising_input, slews[idx], loads[idx], span[idx], n_steps)
         todo = np.isnan(out).any(axis=1)
         span = span * 2
-    if todo.any():
+    if todo.any() and strict:
         bad = [(float(s), float(c)) for s, c in zip(slews[todo], loads[todo])]
         raise RuntimeError(f"driver simulation did not finish the edge at (slew, load) {bad[:3]}")
     return out

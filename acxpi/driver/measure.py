@@ -1,7 +1,4 @@
-"""Drive decks: one deck per cell and corner holding all of that cell's points and its
-pin-capacitance measurement (architecture, section 3.2). Each point is one transient in
-which the switching input rises and then falls, so one point gives one edge of each arc;
-its whole output waveform and load current are kept for the driver fit."""
+"""Drive decks: one per cell and corner, every fit point and the pin capacitance."""
 from __future__ import annotations
 
 import math
@@ -14,10 +11,10 @@ from acxpi import kit as kitmod
 from acxpi.spice import render, run_deck, SpiceError
 
 FRACTIONS = (10, 20, 30, 40, 50, 60, 70, 80, 90)   # output crossings, % of the swing
-POST_VERSION = "drive-post-1"
-# Window and step rule (architecture, section 3.2; review R8, R9). The predicted 80 %
-# crossing uses a deliberately low current per square of the output devices and a high
-# self-load per micron of their width, so that ten times it always holds the whole edge.
+POST_VERSION = "drive-post-2"
+# The predicted 80 % crossing uses a deliberately low current per square of the output
+# devices and a high self-load per micron of their width, so that ten times it always
+# holds the whole edge.
 I_PER_SQUARE = 20e-6      # A
 C_SELF_PER_UM = 1e-15     # F
 WINDOW = 10.0             # stop = input ramp + WINDOW x predicted 80 % crossing
@@ -100,6 +97,11 @@ def arc_names(cell) -> tuple[str, str, str, str]:
     if arc["sense"] == "positive_unate":
         return inp, out, "rise", "fall"
     raise kitmod.KitError(f"{cell.name}: arc {inp}->{out} is {arc['sense']}")
+
+
+def sense(cell) -> str:
+    e1 = arc_names(cell)[2]
+    return "negative_unate" if e1 == "fall" else "positive_unate"
 
 
 def drive_deck(kit, cell, corner, points: list[Point], waves: bool = True,
@@ -188,16 +190,19 @@ def run_drive(kit, cell, corner, points: list[Point], waves: bool = True, pincap
     label = deck_label(k, c, cn, waves)
 
     def post(res):
+        # the cache writes sorted keys, so the sense is stored and never read from key order
         value = {"kit": k.name, "cell": c.name, "corner": cn.name, "vdd": cn.vdd,
-                 "input": inp, "output": out, "points": {}}
+                 "input": inp, "output": out, "sense": sense(c), "points": {}}
         for pt in points:
             p = plan[pt.name]
             vals = res.values[pt.name]
             edges = {}
-            for no, edge, t0, t_end in ((1, e1, p["t1"], p["t2"]), (2, e2, p["t2"], p["stop"] + 1)):
+            for no, edge, in_edge, t0, t_end in ((1, e1, "rise", p["t1"], p["t2"]),
+                                                 (2, e2, "fall", p["t2"], p["stop"] + 1)):
                 arc = f"{inp}->{out} {edge}"
                 x = {f: vals[f"e{no}x{f}"] - vals[f"tin{no}"] for f in FRACTIONS}
-                e = {"delay": x[50], "slew": x[80] - x[20], "cross": {str(f): x[f] for f in FRACTIONS}}
+                e = {"delay": x[50], "slew": x[80] - x[20], "input_edge": in_edge,
+                     "cross": {str(f): x[f] for f in FRACTIONS}}
                 if waves:
                     d = np.loadtxt(res.folder / f"{pt.name}.txt", skiprows=1)
                     if d.ndim != 2 or d.shape[1] != 4:

@@ -1,9 +1,4 @@
-"""The driver-form study (architecture, section 3.3; review R1): each candidate form is
-fitted on the same 8 points of a 7 x 7 sweep of inv_8 A->Y and judged on the 41 other
-points, delay and slew separately, as a multiple of max(5 %, 2 ps).
-
-    python -m acxpi.driver.study [--root build] [--report reports/driver-fit.md]
-"""
+"""Driver-form study on the inv_8 sweeps: python -m acxpi.driver.study [--root build]"""
 from __future__ import annotations
 
 import argparse
@@ -15,6 +10,7 @@ import numpy as np
 
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 SWEEPS = Path(__file__).resolve().parents[2] / "tests" / "cases" / "sweeps"
+WEIGHTS_FF = (2, 5, 10, 20)      # edge weights (form.C_REF) tried on phys-caps
 KEYS = ("slew_ps", "load_ff", "rise_delay_ps", "rise_slew_ps", "fall_delay_ps", "fall_slew_ps")
 
 
@@ -64,7 +60,8 @@ def load_sweep(path) -> dict:
 
 def evaluate(driver, sweep: dict, fit_points) -> dict:
     """Per output edge: worst unseen multiple for delay and slew, failing count, and the
-    worst multiple on the fit points themselves."""
+    worst multiple on the fit points themselves. A point whose predicted edge never
+    finishes counts as an infinite error."""
     pts = sweep["points"]
     s = np.array([p["slew_ps"] for p in pts]) * 1e-12
     c = np.array([p["load_ff"] for p in pts]) * 1e-15
@@ -72,60 +69,92 @@ def evaluate(driver, sweep: dict, fit_points) -> dict:
     seen = np.array([(p["slew_ps"], p["load_ff"]) in fit for p in pts])
     if seen.sum() != len(fit):
         raise ValueError("the fit points are not all points of the sweep")
+    unseen = ~seen
     out = {}
     for edge in ("rise", "fall"):
-        d, sl = driver.predict(edge, s, c)
-        md = multiples(d * 1e12, [p[f"{edge}_delay_ps"] for p in pts])
-        ms = multiples(sl * 1e12, [p[f"{edge}_slew_ps"] for p in pts])
-        u = ~seen
-        out[edge] = {"delay": float(md[u].max()), "slew": float(ms[u].max()),
-                     "failing": int(((md > 1) | (ms > 1))[u].sum()), "unseen": int(u.sum()),
-                     "fit_delay": float(md[seen].max()), "fit_slew": float(ms[seen].max()),
-                     "worst": [_worst(pts, md, ms, u)]}
+        d, sl = driver.predict(edge, s, c, strict=False)
+        d, sl = np.asarray(d) * 1e12, np.asarray(sl) * 1e12
+        md = np.array([p[f"{edge}_delay_ps"] for p in pts])
+        ms = np.array([p[f"{edge}_slew_ps"] for p in pts])
+        delay, _ = judge(d[unseen], md[unseen])
+        slew, _ = judge(sl[unseen], ms[unseen])
+        fit_delay, _ = judge(d[seen], md[seen])
+        fit_slew, _ = judge(sl[seen], ms[seen])
+        worst = np.maximum(multiples(d, md), multiples(sl, ms))
+        out[edge] = {"delay": delay, "slew": slew,
+                     "failing": int((worst[unseen] > 1.0).sum()), "unseen": int(unseen.sum()),
+                     "fit_delay": fit_delay, "fit_slew": fit_slew,
+                     "worst": [_worst(pts, worst, unseen)]}
     return out
 
 
-def _worst(pts, md, ms, u):
-    m = np.where(u, np.maximum(md, ms), -1)
-    i = int(np.argmax(m))
-    return {"slew_ps": pts[i]["slew_ps"], "load_ff": pts[i]["load_ff"], "multiple": float(m[i])}
+def _worst(pts, worst, unseen):
+    i = int(np.argmax(np.where(unseen, worst, -1.0)))
+    return {"slew_ps": pts[i]["slew_ps"], "load_ff": pts[i]["load_ff"], "multiple": float(worst[i])}
 
 
-def one(kit: str, form: str, root="build") -> dict:
+def one(kit: str, form: str, root="build", c_ref: float | None = None) -> dict:
     """Fit one form on one kit's fit points and judge it on that kit's sweep."""
-    from acxpi.driver import FIT_POINTS, fit_driver, run_drive
+    from acxpi.driver import C_REF, FIT_POINTS, fit_driver, run_drive
     from acxpi.spice.runner import ngspice_version
+    c_ref = C_REF if c_ref is None else c_ref
     sweep = load_sweep(SWEEPS / f"{kit}__inv_8.json")
     meas = run_drive(kit, "inv_8", sweep["corner"], FIT_POINTS, root=root, log=lambda *_: None)
-    drv = fit_driver(meas, form)
-    surf = drv.surface
+    drv = fit_driver(meas, form, c_ref=c_ref)
     res = evaluate(drv, sweep, FIT_POINTS)
-    return {"kit": kit, "form": form, "rms": drv.rms, "result": res,
-            "rd": {e: drv.rd(e) for e in ("rise", "fall")},
-            "intrinsic": {e: drv.intrinsic(e) for e in ("rise", "fall")},
+    return {"kit": kit, "form": form, "c_ref_ff": round(c_ref * 1e15, 6), "rms": drv.rms,
+            "result": res,
+            "rd": {e: _finished(drv.rd, e) for e in ("rise", "fall")},
+            "intrinsic": {e: _finished(drv.intrinsic, e) for e in ("rise", "fall")},
             "hold": {s: drv.hold(s) for s in ("low", "high")},
-            "params": surf.params if form != "spline" else None,
+            "params": drv.surface.params,
             "ngspice": ngspice_version(), "sweep_ngspice": sweep.get("ngspice")}
 
 
-def run(kits, forms, root="build", log=print, workers=None) -> list[dict]:
-    """Every (kit, form), one process each (the fit points' deck comes from the cache or
-    runs first, once per kit)."""
+def _finished(figure, edge):
+    try:
+        return figure(edge)
+    except RuntimeError:
+        return None
+
+
+def run(kits, forms, root="build", log=print, workers=None, weights_ff=WEIGHTS_FF) -> list[dict]:
+    """Every (kit, form) at the default edge weight, and phys-caps at each edge weight,
+    one process each (the fit points' deck comes from the cache or runs first, once per
+    kit)."""
     from concurrent.futures import ProcessPoolExecutor
-    from acxpi.driver import FIT_POINTS, run_drive
+    from acxpi.driver import C_REF, FIT_POINTS, run_drive
     from acxpi.spice.runner import workers as nworkers
     for k in kits:
         run_drive(k, "inv_8", load_sweep(SWEEPS / f"{k}__inv_8.json")["corner"], FIT_POINTS,
                   root=root, log=log)
-    jobs = [(k, f) for k in kits for f in forms]
+    jobs = [(k, f, C_REF) for k in kits for f in forms]
+    jobs += [(k, "phys-caps", w * 1e-15) for k in kits for w in weights_ff
+             if not math.isclose(w * 1e-15, C_REF)]
     with ProcessPoolExecutor(max_workers=min(workers or nworkers(), len(jobs))) as ex:
-        rows = list(ex.map(one, *zip(*jobs), [root] * len(jobs)))
+        rows = list(ex.map(one, *zip(*[(k, f) for k, f, _ in jobs]), [root] * len(jobs),
+                           [w for _, _, w in jobs]))
     for r in rows:
         res = r["result"]
-        log(f"{r['kit']} {r['form']}: " + "  ".join(
+        log(f"{r['kit']} {r['form']} ({r['c_ref_ff']:g} fF): " + "  ".join(
             f"{e} delay {res[e]['delay']:.2f} slew {res[e]['slew']:.2f} "
             f"failing {res[e]['failing']}/{res[e]['unseen']}" for e in ("rise", "fall")))
     return rows
+
+
+def markdown(rows) -> str:
+    """The report's table rows: kit, form, edge weight, then per edge the worst unseen
+    delay and slew multiples, the failing count and the fit points' worst."""
+    short = {"sky130_fd_sc_hdll": "hdll", "sky130_fd_sc_hd": "hd"}
+    lines = []
+    for r in rows:
+        cells = [short.get(r["kit"], r["kit"]), r["form"], f"{r['c_ref_ff']:g}"]
+        for e in ("rise", "fall"):
+            x = r["result"][e]
+            cells += [f"{x['delay']:.2f}", f"{x['slew']:.2f}", str(x["failing"]),
+                      f"{x['fit_delay']:.2f}/{x['fit_slew']:.2f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -137,6 +166,7 @@ def main(argv=None):
     rows = run(["sky130_fd_sc_hdll", "sky130_fd_sc_hd"], FORMS, a.root)
     Path(a.json).parent.mkdir(parents=True, exist_ok=True)
     Path(a.json).write_text(json.dumps(rows, indent=1))
+    print(markdown(rows))
     print(f"wrote {a.json}")
 
 

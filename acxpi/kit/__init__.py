@@ -9,13 +9,13 @@ from acxpi.kit.catalogue import (  # noqa: E402
     Cell, Corner, Kit, cell, cells, corner, corners, full_name, kit, kits,
 )
 from acxpi.kit.cdl import cdl_to_spice, devices, subckt_text  # noqa: E402
-from acxpi.kit.lef import Macro, macro, techlef_layers  # noqa: E402
+from acxpi.kit.lef import Macro, check_pins, macro, techlef_layers  # noqa: E402
 from acxpi.kit.study import Net, Study, load_study  # noqa: E402
 
 __all__ = [
     "KitError",
     "Kit", "Corner", "Cell", "kit", "corner", "cell", "kits", "corners", "cells", "full_name",
     "cdl_to_spice", "subckt_text", "devices",
-    "Macro", "macro", "techlef_layers",
+    "Macro", "macro", "check_pins", "techlef_layers",
     "Net", "Study", "load_study",
 ]

@@ -1,4 +1,5 @@
-"""Cell LEF (macro size and pin use) and technology LEF (routing layer minimum width and spacing).
+"""Cell LEF (macro size, pin use and direction) and technology LEF (routing layer minimum
+width and spacing).
 
 Dimensions are in microns, as LEF writes them. Each file is parsed once per path.
 """
@@ -18,10 +19,23 @@ class Macro:
     width_um: float
     height_um: float
     pins: dict           # pin -> USE (SIGNAL, POWER, GROUND, ...)
+    directions: dict     # pin -> DIRECTION (INPUT, OUTPUT, OUTPUT TRISTATE, INOUT) or None
+
+
+# LEF pin direction -> catalogue direction
+DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "OUTPUT TRISTATE": "output", "INOUT": "inout"}
+SIGNAL_USES = ("SIGNAL", "CLOCK")
+SUPPLY_USES = ("POWER", "GROUND")
 
 
 def _words(line: str) -> list[str]:
     return line.split("#", 1)[0].replace(";", " ; ").split()
+
+
+def _value(words: list[str]) -> str | None:
+    """The words of a statement after its keyword, up to the semicolon."""
+    end = words.index(";") if ";" in words else len(words)
+    return " ".join(words[1:end]) or None
 
 
 def _float(value: str, where: str) -> float:
@@ -46,7 +60,8 @@ def _macros(path: Path) -> dict[str, dict]:
         if words[0] == "MACRO" and len(words) == 2:
             if current is not None:
                 raise KitError(f"{where}: MACRO {words[1]} inside MACRO {current['name']}")
-            current = {"name": words[1], "size": None, "pins": {}, "errors": []}
+            current = {"name": words[1], "size": None, "pins": {}, "directions": {},
+                       "errors": []}
             if words[1] in macros:
                 macros[words[1]]["errors"].append(f"MACRO {words[1]!r} defined twice")
                 current["errors"] = macros[words[1]]["errors"]
@@ -58,9 +73,14 @@ def _macros(path: Path) -> dict[str, dict]:
             current["size"] = (_float(words[1], where), _float(words[3], where))
         elif words[0] == "PIN" and len(words) == 2 and pin is None:
             pin = words[1]
+            if pin in current["pins"]:
+                current["errors"].append(f"PIN {pin} defined twice")
             current["pins"][pin] = None
+            current["directions"][pin] = None
         elif words[0] == "USE" and pin is not None:
-            current["pins"][pin] = words[1]
+            current["pins"][pin] = _value(words)
+        elif words[0] == "DIRECTION" and pin is not None:
+            current["directions"][pin] = _value(words)
         elif words[0] == "END" and len(words) == 2:
             if pin is not None and words[1] == pin:
                 if current["pins"][pin] is None:
@@ -88,7 +108,49 @@ def macro(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> Macro:
     if entry["errors"]:
         raise KitError(f"{k.lef.name}: MACRO {name}: {entry['errors'][0]}")
     width, height = entry["size"]
-    return Macro(width * height, width, height, dict(entry["pins"]))
+    return Macro(width * height, width, height, dict(entry["pins"]), dict(entry["directions"]))
+
+
+def check_pins(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> Macro:
+    """Refuse a catalogue cell whose signal pins or directions differ from the kit's cell LEF.
+
+    A catalogue inout pin must be INOUT in the LEF and the reverse; OUTPUT TRISTATE is an
+    output. CLOCK pins count as signal pins.
+    """
+    k, c = catalogue.kit(kit), catalogue.cell(cell)
+    found = macro(k, c)
+    problems = []
+
+    # pin use and direction in the LEF
+    signals = {}
+    for pin, use in found.pins.items():
+        if use in SUPPLY_USES:
+            continue
+        if use not in SIGNAL_USES:
+            problems.append(f"pin {pin} has USE {use} in the LEF")
+            continue
+        direction = found.directions[pin]
+        if direction is None:
+            problems.append(f"pin {pin} has no DIRECTION in the LEF")
+        elif direction not in DIRECTIONS:
+            problems.append(f"pin {pin} has unknown DIRECTION {direction!r} in the LEF")
+        else:
+            signals[pin] = direction
+
+    # pin names and directions against the catalogue
+    for pin in c.pins:
+        if pin not in found.pins or found.pins[pin] in SUPPLY_USES:
+            problems.append(f"pin {pin} is in the catalogue, not a signal pin in the LEF")
+    for pin in found.pins:
+        if found.pins[pin] not in SUPPLY_USES and pin not in c.pins:
+            problems.append(f"pin {pin} is a signal pin in the LEF, not in the catalogue")
+    for pin, direction in signals.items():
+        if pin in c.pins and DIRECTIONS[direction] != c.pins[pin]:
+            problems.append(f"pin {pin} is {c.pins[pin]} in the catalogue, {direction} in the LEF")
+
+    if problems:
+        raise KitError(f"{k.name} {c.name}: {'; '.join(problems)} ({k.lef.name})")
+    return found
 
 
 @functools.cache

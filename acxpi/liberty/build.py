@@ -1,12 +1,7 @@
-"""Liberty of kit cells from acxpi's own drive decks (architecture, section 3.4).
+"""Liberty of kit cells from acxpi's own drive decks and fitted drivers.
 
-For each cell: the drive deck (acxpi.driver.run_drive at FIT_POINTS, through the cache),
-the fitted driver, and tables of delay and output slew predicted by that driver on a 7 x 7
-grid (input slew 10 ps-1.5 ns, load 0.5 fF-1 pF, geometric), with index points added where
-the table's own interpolation would use more than a quarter of the arc bound (refine_axes).
-Pin capacitance is the deck's own charge-over-swing measurement; area comes from the kit
-LEF. Nothing is read from the kit's Liberty. The grid points of the tables are predicted
-by the driver, not simulated one by one: signoff's arcs check simulates them again.
+Tables are predicted by the driver, not simulated point by point; signoff's arcs check
+simulates them again. Nothing is read from the kit's Liberty.
 """
 from __future__ import annotations
 
@@ -19,6 +14,7 @@ import numpy as np
 from acxpi import kit as kitmod
 from acxpi.driver import FIT_POINTS, fit_driver, run_drive
 from acxpi.driver.measure import deck_label
+from acxpi.kit.lef import check_pins
 from acxpi.spice.runner import ngspice_version, workers
 
 from .model import Arc, Cell, Library, Pin, Table
@@ -110,6 +106,7 @@ def build_cell(kit, cell, corner, root="build", log=print) -> tuple[Cell, dict]:
     k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
     if c.name not in BUILT:
         raise kitmod.KitError(_not_built(k, c))
+    check_pins(k, c)
     meas = run_drive(k, c, cn, FIT_POINTS, root=root, log=log)
     label = deck_label(k, c, cn)
     driver = fit_driver(meas, root=root)

@@ -1,4 +1,4 @@
-"""spice/: deck templates, the cache and the ngspice runner (architecture, section 3.2)."""
+"""Deck templates, the cache and the ngspice runner."""
 from .deck import render, template, include_files
 from .cache import cache_key, Cache
 from .runner import SpiceError, run_deck, ngspice_version

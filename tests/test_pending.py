@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from acxpi.kit import load_study
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+# delay over the offset (quiet, same, opposite), peak noise, and the paper's zero-offset setup
+TABLES = ("delay_quiet", "delay_same", "delay_opposite", "noise_peak",
+          "delay_same_zero_offset", "delay_opposite_zero_offset")
+
+
+def keys(text: str) -> set[str]:
+    rows = set()
+    for line in text.splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            rows.add(line.split()[0])
+    return rows
+
+
+def missing_tables(rows: set[str]) -> list[str]:
+    study = load_study(None)
+    return [f"acxpi:table:{k}/{c}/{n.name}/{t}" for k in study.kits for c in study.cells
+            for n in study.nets for t in TABLES
+            if f"acxpi:table:{k}/{c}/{n.name}/{t}" not in rows]
+
+
+def test_every_unbuilt_table_of_the_default_study_stands_on_the_list():
+    # no crosstalk table is built yet, so each one must have its row
+    missing = missing_tables(keys(PENDING.read_text()))
+    assert not missing, f"{len(missing)} tables without a row, first {missing[:4]}"
+
+
+def test_a_dropped_zero_offset_row_is_seen():
+    text = PENDING.read_text()
+    row = "acxpi:table:sky130_fd_sc_hd/inv_8/global/delay_opposite_zero_offset"
+    assert row in keys(text)
+    cut = "\n".join(l for l in text.splitlines() if not l.startswith(row + " "))
+    assert missing_tables(keys(cut)) == [row]
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n"])
+def test_an_empty_list_misses_every_table(text):
+    assert len(missing_tables(keys(text))) == 2 * 5 * 2 * len(TABLES)

@@ -13,6 +13,9 @@ Liberty. The coupled-wire tables are not built yet.
     make run     # .venv with acxpi, then `acxpi run`: Liberty of the default study
     make test    # .venv with acxpi, then pytest
 
+The tests include a fresh build of the CI sample into `build/` (through the cache), so
+that a change of the driver fit shows as a failed test.
+
 `acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
 `acxpi run STUDY.toml` any study file; `--workers N` sets how many ngspice decks run at
 once, `--root DIR` where outputs go. A cell of the study that is not built in this
