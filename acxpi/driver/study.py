@@ -112,10 +112,11 @@ def one(kit: str, form: str, root="build", c_ref: float | None = None) -> dict:
 
 
 def _finished(figure, edge):
+    # a form whose simulated edge never finishes has no such figure; say so in the record
     try:
         return figure(edge)
-    except RuntimeError:
-        return None
+    except RuntimeError as exc:
+        return f"unfinished: {exc}"
 
 
 def run(kits, forms, root="build", log=print, workers=None, weights_ff=WEIGHTS_FF) -> list[dict]:
