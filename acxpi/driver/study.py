@@ -93,11 +93,10 @@ def _worst(pts, worst, unseen):
     return {"slew_ps": pts[i]["slew_ps"], "load_ff": pts[i]["load_ff"], "multiple": float(worst[i])}
 
 
-def one(kit: str, form: str, root="build", c_ref: float | None = None) -> dict:
+def one(kit: str, form: str, root: str, c_ref: float) -> dict:
     """Fit one form on one kit's fit points and judge it on that kit's sweep."""
-    from acxpi.driver import C_REF, FIT_POINTS, fit_driver, run_drive
+    from acxpi.driver import FIT_POINTS, fit_driver, run_drive
     from acxpi.spice.runner import ngspice_version
-    c_ref = C_REF if c_ref is None else c_ref
     sweep = load_sweep(SWEEPS / f"{kit}__inv_8.json")
     meas = run_drive(kit, "inv_8", sweep["corner"], FIT_POINTS, root=root, log=lambda *_: None)
     drv = fit_driver(meas, form, c_ref=c_ref)
@@ -129,12 +128,11 @@ def run(kits, forms, root="build", log=print, workers=None, weights_ff=WEIGHTS_F
     for k in kits:
         run_drive(k, "inv_8", load_sweep(SWEEPS / f"{k}__inv_8.json")["corner"], FIT_POINTS,
                   root=root, log=log)
-    jobs = [(k, f, C_REF) for k in kits for f in forms]
-    jobs += [(k, "phys-caps", w * 1e-15) for k in kits for w in weights_ff
+    jobs = [(k, f, root, C_REF) for k in kits for f in forms]
+    jobs += [(k, "phys-caps", root, w * 1e-15) for k in kits for w in weights_ff
              if not math.isclose(w * 1e-15, C_REF)]
     with ProcessPoolExecutor(max_workers=min(workers or nworkers(), len(jobs))) as ex:
-        rows = list(ex.map(one, *zip(*[(k, f) for k, f, _ in jobs]), [root] * len(jobs),
-                           [w for _, _, w in jobs]))
+        rows = list(ex.map(one, *zip(*jobs)))
     for r in rows:
         res = r["result"]
         log(f"{r['kit']} {r['form']} ({r['c_ref_ff']:g} fF): " + "  ".join(
