@@ -10,6 +10,7 @@ from acxpi.kit.catalogue import (  # noqa: E402
 )
 from acxpi.kit.cdl import cdl_to_spice, devices, subckt_text  # noqa: E402
 from acxpi.kit.lef import Macro, check_pins, macro, techlef_layers  # noqa: E402
+from acxpi.kit.process import RCX_LAYERS, ProcessData, process_data  # noqa: E402
 from acxpi.kit.study import Net, Study, load_study  # noqa: E402
 
 __all__ = [
@@ -17,5 +18,6 @@ __all__ = [
     "Kit", "Corner", "Cell", "kit", "corner", "cell", "kits", "corners", "cells", "full_name",
     "cdl_to_spice", "subckt_text", "devices",
     "Macro", "macro", "check_pins", "techlef_layers",
+    "RCX_LAYERS", "ProcessData", "process_data",
     "Net", "Study", "load_study",
 ]

@@ -15,7 +15,8 @@ from pathlib import Path
 
 from acxpi.kit import KitError
 
-KIT_KEYS = ("prefix", "netlist", "netlist_format", "lef", "models", "techlef", "signoff_name")
+KIT_KEYS = ("prefix", "netlist", "netlist_format", "lef", "models", "techlef", "rcx_rules",
+            "magic_tech", "signoff_name")
 CORNER_KEYS = ("process", "vdd", "temp")
 CELL_KEYS = ("pins", "function", "switching", "side", "arcs")
 CELL_OPTIONAL = ("three_state",)
@@ -37,10 +38,15 @@ class Kit:
     lef: Path
     models: Path
     techlef: str            # path pattern holding {rc}
+    rcx_rules: str          # path pattern holding {rc}
+    magic_tech: Path
     signoff_name: str
 
     def techlef_path(self, rc: str) -> Path:
         return Path(self.techlef.format(rc=rc))
+
+    def rcx_rules_path(self, rc: str) -> Path:
+        return Path(self.rcx_rules.format(rc=rc))
 
 
 @dataclass(frozen=True)
@@ -133,8 +139,9 @@ def kit(name: str | Kit) -> Kit:
         raise KitError(f"{where}.prefix: {entry['prefix']!r} is not {name + '__'!r}")
     if entry["netlist_format"] not in NETLIST_FORMATS:
         raise KitError(f"{where}.netlist_format: unknown format {entry['netlist_format']!r}")
-    if "{rc}" not in entry["techlef"]:
-        raise KitError(f"{where}.techlef: no {{rc}} in {entry['techlef']!r}")
+    for key in ("techlef", "rcx_rules"):
+        if "{rc}" not in entry[key]:
+            raise KitError(f"{where}.{key}: no {{rc}} in {entry[key]!r}")
     return Kit(
         name=name,
         prefix=entry["prefix"],
@@ -143,6 +150,8 @@ def kit(name: str | Kit) -> Kit:
         lef=_expand(entry["lef"], f"{where}.lef"),
         models=_expand(entry["models"], f"{where}.models"),
         techlef=str(_expand(entry["techlef"], f"{where}.techlef")),
+        rcx_rules=str(_expand(entry["rcx_rules"], f"{where}.rcx_rules")),
+        magic_tech=_expand(entry["magic_tech"], f"{where}.magic_tech"),
         signoff_name=entry["signoff_name"],
     )
 

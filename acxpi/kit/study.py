@@ -1,7 +1,8 @@
 """Study files (data/studies/*.toml): which kits, cells, corners, RC corners and nets to run.
 
 A study is checked in full when it is loaded, before anything runs: names against the
-catalogue, files on disk, and each net against the routing layers of the technology LEF.
+catalogue, files on disk, and each net against the technology LEF and the OpenRCX tables
+of every RC corner.
 """
 from __future__ import annotations
 
@@ -12,7 +13,8 @@ from pathlib import Path
 
 from acxpi.kit import KitError, catalogue
 from acxpi.kit.cdl import subckt_text
-from acxpi.kit.lef import macro, techlef_layers
+from acxpi.kit.lef import macro
+from acxpi.kit.process import process_data
 
 RC = ("nom", "min", "max")
 STUDY_KEYS = ("kits", "cells", "corners", "rc")
@@ -99,20 +101,6 @@ def _net(index: int, entry) -> Net:
     return net
 
 
-def _check_layer(net: Net, techlef: Path) -> None:
-    where = f"net {net.name}"
-    layers = techlef_layers(techlef)
-    if net.layer not in layers:
-        raise KitError(f"{where}: layer {net.layer!r} is not a routing layer of {techlef.name}")
-    width, spacing = layers[net.layer]
-    if net.width_um < width - TOLERANCE_UM:
-        raise KitError(f"{where}: width_um {net.width_um:g} < {net.layer} minimum width "
-                       f"{width:g} ({techlef.name})")
-    if net.spacing_um < spacing - TOLERANCE_UM:
-        raise KitError(f"{where}: spacing_um {net.spacing_um:g} < {net.layer} minimum spacing "
-                       f"{spacing:g} ({techlef.name})")
-
-
 def load_study(path: str | Path | None = None) -> Study:
     """Read and check a study: None is the default study, a bare name such as `ci` is
     data/studies/ci.toml, anything else a path. Any refusal raises KitError."""
@@ -163,7 +151,7 @@ def load_study(path: str | Path | None = None) -> Study:
                 raise KitError(f"study.rc: technology LEF of {rc!r} for {name} not found: "
                                f"'{techlef}'")
             for net in nets:
-                _check_layer(net, techlef)
+                process_data(net, rc, kit)
         for cell in cells:
             subckt_text(kit, cell)
             macro(kit, cell)
