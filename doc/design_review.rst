@@ -42,7 +42,12 @@ failure shows, and *low* for cost and planning.
      - high
      - ``cc`` and ``cg`` from the kit's OpenRCX tables with the one-neighbour rule;
        Magic extraction as a second source.
-     - Open: ``acxpi:process-data:rc``, ``acxpi:process-data:magic``.
+     - ``acxpi/kit/process.py``; ``tests/test_process.py`` (the layer map, ``r``,
+       ``cc`` and ``cg`` against a hand calculation from the file's rows, refusals, and
+       the Magic extraction of both default nets against the 1.5 bound); the report
+       "Process data" (``python -m acxpi.reports.process_data``). Magic's ``cg`` misses
+       the bound on both nets (1.65 and 1.56): open under
+       ``acxpi:process-data:magic/local/cg`` and ``acxpi:process-data:magic/global/cg``.
    * - R3
      - At zero offset the aggressor-slew invariant fails on the first pair (hd
        ``inv_8``, global, +32 % from a 10 ps to a 1.5 ns aggressor), and an opposite
@@ -59,14 +64,18 @@ failure shows, and *low* for cost and planning.
      - high
      - Closed forms for real, repeated and complex pairs; tests at ``Cc = 0`` and both
        ends of the ratio axis.
-     - Open: ``acxpi:coupled:model``, ``acxpi:coupled:pi-check``.
+     - ``tests/test_coupled.py`` (each pole kind against an ODE integration, the ramp
+       continuous at its end, ``Cc = 0`` and a ratio of 20 finite);
+       ``tests/test_coupled_pi.py`` (real, complex and repeated pairs against ``pi.sp``).
+       Over the report grid the matched form gives real pairs only; the complex and
+       repeated cases are small-``CL`` circuits built for the test.
    * - R5
      - hdll has no technology LEF and lies outside ``sky130A/libs.ref``.
      - medium
      - Layer RC is sky130A process data for both kits; per-kit paths in the catalogue.
      - ``acxpi/data/catalogue.toml`` (hdll uses the sky130A technology LEF);
-       ``tests/test_study.py`` (hdll net widths and spacings against it).
-       Open: ``acxpi:process-data:rc``.
+       ``tests/test_study.py`` (hdll net widths and spacings against it);
+       ``tests/test_process.py`` (both kits read the same process data).
    * - R6
      - A build that drops its own misses would hide a regression or a planted fault
        (signoff only notes a missing arc), and one that writes rows turns a regression
@@ -128,7 +137,10 @@ failure shows, and *low* for cost and planning.
      - medium
      - acxpi derives them in ``doc/method.md`` and checks them against the exact pi in
        ngspice.
-     - Open: ``acxpi:docs:method``, ``acxpi:coupled:pi-check``.
+     - ``doc/method.md``; ``tests/test_coupled_pi.py`` and the report "Coupled model
+       against the exact pi" (``python -m acxpi.reports.coupled_model``). The matched
+       form misses 2.5 % or 1 ps on the global net's delays (worst 3.47x at zero
+       offset): open under ``acxpi:coupled:pi-check/global/*``.
    * - R14
      - Work items held too much for one session.
      - low
@@ -149,8 +161,10 @@ failure shows, and *low* for cost and planning.
      - high
      - Worst delay at the last 50 % crossing, best at the first, in ``coupled/`` and
        ``pair.sp`` alike, with a test waveform that crosses three times. Held by
-       reasoning; neither block is built.
-     - Open: ``acxpi:coupled:crossing-rule``.
+       reasoning.
+     - ``coupled/``: ``tests/test_coupled.py`` (a global-net waveform that crosses three
+       times, worst at the last and best at the first), ``pi.sp`` measures both
+       crossings. ``pair.sp`` is not built: open under ``acxpi:coupled:crossing-rule``.
    * - C3
      - Said that hd netlists carry junction areas and hdll ones do not. Wrong on this
        machine: neither kit gives ``ad``, ``as``, ``pd`` or ``ps`` for any catalogue
@@ -179,7 +193,9 @@ failure shows, and *low* for cost and planning.
        Held: in the report "Driver-form study" hd ``inv_8`` falls through 396 ohm on
        an edge and holds low through 189 ohm.
      - ``Driver.hold``; ``tests/test_second_sim.py`` (within 20 % of a DC sweep of the
-       transistors, either rail); ``tests/test_driver.py``. Open: ``acxpi:coupled:hold-resistance``.
+       transistors, either rail); ``tests/test_driver.py``. The closed form seats a quiet
+       source behind its holding resistance (``tests/test_coupled.py``, the resistance
+       schedule). Open: ``acxpi:coupled:hold-resistance`` (the tables).
    * - C6
      - Dropping the higher powers of ``s`` misses the noise bound. On the case's circuit
        (Rd 200 ohm, R 300 ohm, Cg 150 fF, Cc 200 fF, step aggressor) the exact pi peaks
@@ -189,7 +205,10 @@ failure shows, and *low* for cost and planning.
      - The tables use the matched form; the paper's truncation only for the paper's
        figures; the closed form is held to 0.01 VDD against ``pi.sp``.
      - Figures from ``.venv/bin/python tests/cases/pi_truncation.py``.
-       Open: ``acxpi:coupled:noise-moments``, ``acxpi:coupled:pi-check``.
+       ``tests/test_coupled.py`` (the matched forms hold four moments);
+       ``tests/test_coupled_pi.py`` (every noise point of the report grid within
+       0.01 VDD of ``pi.sp``, worst 0.73x; the truncation reaches 7.58x and gates
+       nothing).
    * - F1
      - The four-moment form can get a right-half-plane pole for a parallel run of
        3-55 % of the length on met1 and 3-29 % on met4 (50 um met1, 10 um run: a 50 %
@@ -198,13 +217,19 @@ failure shows, and *low* for cost and planning.
      - A form with ``a1 <= 0``, ``a2 <= 0`` or an unstable pole is replaced by the pi's
        two dominant exact poles with residues that hold ``m0`` and ``m1``; tests at a
        parallel run of 0.2 on both nets.
-     - Open: ``acxpi:coupled:stable-form``.
+     - ``tests/test_coupled.py`` and ``tests/test_coupled_pi.py`` (a parallel run of
+       0.2 on both nets: the four-moment form is unstable, the replacement is within the
+       bound of ``pi.sp``). Probed further, the replacement and the four-moment form
+       just past its range miss 2.5 % on the global net at runs of 0.1-0.3: open under
+       ``acxpi:coupled:pi-check/global/partial_*``.
    * - F2
      - The matched aggressor transfer is 0/0 at ``Cc = 0``, so the solve raises, also in
        the lumped-coupling fault build.
      - medium
      - Match ``Cc s G(s)`` with ``G`` on its own moments.
-     - Open: ``acxpi:coupled:zero-coupling``.
+     - ``tests/test_coupled.py`` (moments at ``Cc = 0`` against a linear solve, zero
+       noise and equal delays at ``Cc = 0``); the report grid's ``Cc/Cg = 0`` points
+       against ``pi.sp``.
    * - F3
      - A last-crossing search over a window that reaches the settled victim makes the
        worst delay hang on small changes (2 % of noise moves it 6-7 %; the settled
@@ -212,7 +237,9 @@ failure shows, and *low* for cost and planning.
      - high
      - The worst delay's offset range ends where the victim's quiet far end passes
        90 %; each driver is behind ``Rd`` during its ramp and behind ``hold()`` after.
-     - Open: ``acxpi:coupled:settled-victim``.
+     - ``coupled/``: the resistance schedule and the quiet victim's 90 % time
+       (``tests/test_coupled.py``). The offset range of the worst-delay search is not
+       built: open under ``acxpi:coupled:settled-victim``.
    * - F4
      - 15 + 8 offsets make the CI sample about 4,600 runs, and one process per search
        step and point would spend about 115 minutes on model loads on 2 cores.

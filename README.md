@@ -6,7 +6,10 @@ Vidhani), driven by kit cells. Its first product is Liberty of `sky130_fd_sc_hdl
 drivers beside their `sky130_fd_sc_hd` twins: from a handful of ngspice runs per cell
 (one deck: the fit points and a pin-capacitance run) it fits a current-source driver and
 writes the cell's delay and slew tables from it. Nothing is copied from the kits'
-Liberty. The coupled-wire tables are not built yet.
+Liberty. The wire resistance and capacitances are read from the kit's technology LEF
+and OpenRCX rule tables, with a Magic extraction as a second source, and the paper's
+coupled-pi closed form is coded and checked against the same pi in ngspice (derivation
+in `doc/method.md`). The coupled-wire tables are not built yet.
 
 ## Commands
 
@@ -16,6 +19,11 @@ Liberty. The coupled-wire tables are not built yet.
 The tests include a fresh build of the CI sample into `build/` (through the cache), so
 that a change of the driver fit shows as a failed test.
 
+Two reports are made by their own commands, outside CI:
+
+    .venv/bin/python -m acxpi.reports.process_data     # reports/process-data.md
+    .venv/bin/python -m acxpi.reports.coupled_model    # reports/coupled-model.md
+
 `acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
 `acxpi run STUDY.toml` any study file; `--workers N` sets how many ngspice decks run at
 once, `--root DIR` where outputs go. A cell of the study that is not built in this
@@ -24,9 +32,9 @@ version is printed as such and skipped; `signoff/pending` lists it.
 ## What the machine needs
 
 - Python 3.11 or later, with `venv`
-- ngspice (`ngspice`), OpenSTA (`sta`), Yosys (`yosys`)
-- the sky130 kits under `$PDK_ROOT`: `sky130A` (device models, `sky130_fd_sc_hd`) and
-  `sky130_fd_sc_hdll`
+- ngspice (`ngspice`), OpenSTA (`sta`), Yosys (`yosys`), Magic (`magic`)
+- the sky130 kits under `$PDK_ROOT`: `sky130A` (device models, `sky130_fd_sc_hd`, the
+  OpenRCX rule tables and Magic tech file under `libs.tech`) and `sky130_fd_sc_hdll`
 - `signoff`, the project's sign-off tool:
 
       signoff run signoff/hdll.toml
