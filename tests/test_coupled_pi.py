@@ -9,8 +9,9 @@ from acxpi.coupled.pair import Pair
 from acxpi.coupled.pispice import PiPoint, run_pi
 from acxpi.coupled.response import kind
 from acxpi.reports.coupled_model import (
-    CHECK_PREFIX, GROUPS, ORDER_PREFIX, default_nets, evaluate, group, pending_keys,
+    CHECK_PREFIX, GROUPS, ORDER_PREFIX, default_nets, evaluate, group,
 )
+from acxpi.pending import pending_keys
 
 GLOBAL = Pi(313.3, 51.65e-15, 216.62e-15, 16.45e-15)
 LOCAL = Pi(44.6, 1.40e-15, 5.27e-15, 16.45e-15)

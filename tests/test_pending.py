@@ -42,3 +42,13 @@ def test_a_dropped_zero_offset_row_is_seen():
 @pytest.mark.parametrize("text", ["", "# only a comment\n"])
 def test_an_empty_list_misses_every_table(text):
     assert len(missing_tables(keys(text))) == 2 * 5 * 2 * len(TABLES)
+
+
+def test_pending_keys_reader(tmp_path):
+    from acxpi.pending import pending_keys
+    listed = tmp_path / "pending"
+    listed.write_text("# note\nacxpi:a:x/1  why\n\nacxpi:a:x/2 why\nacxpi:b:y  why\n")
+    assert pending_keys(path=listed) == {"acxpi:a:x/1", "acxpi:a:x/2", "acxpi:b:y"}
+    assert pending_keys("acxpi:a:x", listed) == {"1", "2"}
+    with pytest.raises(FileNotFoundError, match="pending list not found"):
+        pending_keys(path=tmp_path / "absent")

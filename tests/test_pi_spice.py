@@ -67,7 +67,7 @@ def test_rising_victim_is_one_rc(tmp_path):
 
 
 def test_falling_victim_after_an_early_aggressor(tmp_path):
-    # with cc = 0 the aggressor only moves the lead time, which must cancel
+    # with cc = 0 the early aggressor only shifts the lead time, so the victim reads as one RC
     victim = Ramp(0, 80 * PS, -1)
     point = rc_point("fall", victim, Ramp(-50 * PS, 10 * PS, 1))
     assert pispice.lead(point) > 50 * PS

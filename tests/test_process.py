@@ -9,9 +9,9 @@ from acxpi.kit import (
     RCX_LAYERS, KitError, Net, kit, load_study, process_data, techlef_layers,
 )
 from acxpi.kit.magic import MAGIC_BOUND, Extraction, compare, extract, judge, read_ext
+from acxpi.pending import pending_keys
 
 HD = "sky130_fd_sc_hd"
-PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 NETS = {net.name: net for net in load_study(None).nets}
 LOCAL, GLOBAL = NETS["local"], NETS["global"]
 
@@ -217,11 +217,6 @@ def test_compare_only_at_nom():
 def extractions(tmp_path_factory):
     root = tmp_path_factory.mktemp("magic")
     return {name: extract(n, HD, root) for name, n in NETS.items()}
-
-
-def pending_keys():
-    return {line.split()[0] for line in PENDING.read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}
 
 
 @pytest.mark.parametrize("name", ["local", "global"])

@@ -64,7 +64,7 @@ def victim_moments(pi: Pi, rv: float, ra: float, count: int = MOMENTS) -> list[f
 def coupling_moments(pi: Pi, rv: float, ra: float, count: int = MOMENTS) -> list[float]:
     """g0..g(count-1) of G, where H_va = Cc s G(s) is the aggressor source to the victim's
     far end. H_va's moments are m0 = 0 and m(j+1) = Cc g(j)."""
-    # first step by hand: the victim's nodes take Cc (rv, rv + r/2), divided by Cc
+    # first step written out: the victim's nodes take Cc (rv, rv + r/2), divided by Cc
     k = pi.cc / 2
     c1 = pi.cg / 2 + k
     c2 = c1 + pi.cl

@@ -6,6 +6,7 @@ Dimensions are in microns, as LEF writes them. Each file is parsed once per path
 from __future__ import annotations
 
 import functools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -154,13 +155,13 @@ def check_pins(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> Macro:
 
 
 @functools.cache
-def _techlef_layers(path: Path) -> dict[str, tuple[float, float]]:
+def _techlef_layers(path: Path) -> dict[str, tuple[float, float, str | None]]:
     if not path.is_file():
         raise KitError(f"techlef: file not found: '{path}'")
     # comments and quoted strings (LEF58 properties) hold no statement of interest
     lines = [re.sub(r'"[^"]*"', '""', line.split("#", 1)[0])
              for line in path.read_text().splitlines()]
-    layers: dict[str, tuple[float, float]] = {}
+    layers: dict[str, tuple[float, float, str | None]] = {}
     name = None
     body: list[str] = []
     for line in lines:
@@ -185,13 +186,15 @@ def _techlef_layers(path: Path) -> dict[str, tuple[float, float]]:
     return layers
 
 
-def _routing_layer(name: str, body: str, filename: str) -> tuple[float, float] | None:
-    """(minimum width, minimum spacing) of a TYPE ROUTING layer, None for any other layer."""
+def _routing_layer(name: str, body: str,
+                   filename: str) -> tuple[float, float, str | None] | None:
+    """(minimum width, minimum spacing, RPERSQ as written) of a TYPE ROUTING layer, None for
+    any other layer."""
     where = f"{filename}: LAYER {name}"
     statements = [s.split() for s in body.split(";") if s.strip()]
     if ["TYPE", "ROUTING"] not in statements:
         return None
-    width = minwidth = spacing = table = None
+    width = minwidth = spacing = table = rpersq = None
     for s in statements:
         if s[0] == "WIDTH" and len(s) == 2 and width is None:
             width = _float(s[1], where)
@@ -199,6 +202,8 @@ def _routing_layer(name: str, body: str, filename: str) -> tuple[float, float] |
             minwidth = _float(s[1], where)
         elif s[0] == "SPACING" and len(s) == 2 and spacing is None:
             spacing = _float(s[1], where)
+        elif s[:2] == ["RESISTANCE", "RPERSQ"] and rpersq is None:
+            rpersq = " ".join(s[2:])
         elif s[0] == "SPACINGTABLE" and table is None:
             # PARALLELRUNLENGTH l0 l1 ... WIDTH 0 s00 s01 ...: s00 is the minimum spacing
             if len(s) < 5 or s[1] != "PARALLELRUNLENGTH" or "WIDTH" not in s:
@@ -213,7 +218,7 @@ def _routing_layer(name: str, body: str, filename: str) -> tuple[float, float] |
         spacing = table
     if width is None or spacing is None:
         raise KitError(f"{where}: no {'WIDTH' if width is None else 'SPACING'}")
-    return width, spacing
+    return width, spacing, rpersq
 
 
 def techlef_layers(path: str | Path) -> dict[str, tuple[float, float]]:
@@ -222,4 +227,19 @@ def techlef_layers(path: str | Path) -> dict[str, tuple[float, float]]:
     The minimum spacing is the layer's first plain `SPACING s ;`; a layer with none (sky130
     comments them out) takes the first entry of its SPACINGTABLE, the width-0 spacing.
     """
-    return dict(_techlef_layers(Path(path)))
+    return {name: values[:2] for name, values in _techlef_layers(Path(path)).items()}
+
+
+def techlef_rpersq(path: str | Path, layer: str) -> float:
+    """Sheet resistance (ohm per square) of a routing layer of a technology LEF."""
+    path = Path(path)
+    layers = _techlef_layers(path)
+    if layer not in layers:
+        raise KitError(f"{path.name}: no routing layer {layer!r}")
+    text = layers[layer][2]
+    if text is None:
+        raise KitError(f"{path.name}: LAYER {layer} has no RESISTANCE RPERSQ")
+    value = _float(text, f"{path.name}: LAYER {layer}: RPERSQ")
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"{path.name}: LAYER {layer}: RPERSQ {value:g} not positive")
+    return value

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from acxpi.kit import KitError, catalogue
-from acxpi.kit.lef import techlef_layers
+from acxpi.kit.lef import techlef_layers, techlef_rpersq
 
 # OpenRCX counts li1 as its first metal
 RCX_LAYERS = {"li1": "Metal 1", "met1": "Metal 2", "met2": "Metal 3", "met3": "Metal 4",
@@ -48,30 +48,6 @@ class ProcessData:
 class _Table:
     width_um: float
     rows: tuple[tuple[float, float, float, float], ...]    # spacing, cc, cg, res
-
-
-# TECHNOLOGY LEF
-@functools.cache
-def _rpersq(path: Path, layer: str) -> float:
-    if not path.is_file():
-        raise KitError(f"techlef: file not found: '{path}'")
-    inside = False
-    for line in path.read_text().splitlines():
-        words = line.split("#", 1)[0].replace(";", " ; ").split()
-        if words[:2] == ["LAYER", layer]:
-            inside = True
-        elif inside and words[:2] == ["END", layer]:
-            break
-        elif inside and words[:2] == ["RESISTANCE", "RPERSQ"]:
-            try:
-                value = float(words[2])
-            except (IndexError, ValueError):
-                raise KitError(f"{path.name}: LAYER {layer}: RPERSQ not a number: "
-                               f"{line.strip()!r}") from None
-            if not math.isfinite(value) or value <= 0:
-                raise KitError(f"{path.name}: LAYER {layer}: RPERSQ {value:g} not positive")
-            return value
-    raise KitError(f"{path.name}: LAYER {layer} has no RESISTANCE RPERSQ")
 
 
 # OPENRCX RULE TABLES
@@ -184,7 +160,7 @@ def process_data(net, rc: str, kit: str | catalogue.Kit = "sky130_fd_sc_hd") -> 
                        f"{spacing:g} ({techlef.name})")
 
     # resistance from the LEF, capacitance from the OVER 0 table
-    r_per_um = _rpersq(techlef, net.layer) / net.width_um
+    r_per_um = techlef_rpersq(techlef, net.layer) / net.width_um
     table = _over0(rules, net.layer, net.width_um, where)
     name = f"{RCX_LAYERS[net.layer]} OVER 0 ({rules.name})"
     cc, cg_drawn = _interpolate(table, net.spacing_um, where, name)

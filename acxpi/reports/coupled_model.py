@@ -18,7 +18,6 @@ from acxpi.kit import load_study, process_data
 from acxpi.spice import ngspice_version
 
 COMMAND = "python -m acxpi.reports.coupled_model"
-PENDING = Path("signoff/pending")
 CHECK_PREFIX = "acxpi:coupled:pi-check"
 ORDER_PREFIX = "acxpi:coupled:invariant"
 RC = "nom"
@@ -79,17 +78,6 @@ def evaluate(nets: dict[str, Pi], root: Path | str = "build", log=print) -> Eval
     for form in ("matched", "truncated"):
         result.model[form] = {c.name: closed_form(c, form) for c in cases}
     return result
-
-
-def pending_keys(prefix: str, path: Path = PENDING) -> set[str]:
-    if not path.is_file():
-        return set()
-    keys = set()
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and not words[0].startswith("#") and words[0].startswith(prefix + "/"):
-            keys.add(words[0][len(prefix) + 1:])
-    return keys
 
 
 # REPORT

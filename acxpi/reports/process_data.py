@@ -8,10 +8,10 @@ from pathlib import Path
 
 from acxpi.kit import catalogue, load_study, process_data
 from acxpi.kit.magic import MAGIC_BOUND, compare, extract, magic_version
+from acxpi.pending import PENDING, pending_keys
 
 RC = "nom"
 COMMAND = "python -m acxpi.reports.process_data"
-PENDING = Path("signoff/pending")
 PENDING_PREFIX = "acxpi:process-data:magic"
 WIDTH = 90
 
@@ -20,13 +20,6 @@ def _pdk(path: Path) -> str:
     root = os.environ.get("PDK_ROOT", "")
     text = str(path)
     return "$PDK_ROOT" + text[len(root):] if root and text.startswith(root + "/") else text
-
-
-def _pending_keys(path: Path) -> set[str]:
-    if not path.is_file():
-        return set()
-    return {line.split()[0] for line in path.read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}
 
 
 def _groups(kits) -> list[tuple[list[str], catalogue.Kit]]:
@@ -82,7 +75,7 @@ def _paragraph(text: str) -> list[str]:
 
 def report(root: str | Path = "build", pending_path: Path = PENDING) -> str:
     study = load_study(None)
-    pending = _pending_keys(pending_path)
+    pending = pending_keys(path=pending_path)
     version = magic_version()
     today = datetime.date.today().isoformat()
     groups = _groups(study.kits)

@@ -165,7 +165,7 @@ j_2 = c_2 q_2 - k C_c\, \tilde p_2,
 $$
 
 followed by the same four updates with $\tilde i$ in place of $i$. `coupling_moments`
-takes the first step by hand, which gives $\tilde p = (R_v,\ R_v + R/2)$,
+writes the first step out, which gives $\tilde p = (R_v,\ R_v + R/2)$,
 $q_1 = -R_a (c_1 + c_2)$ and $q_2 = q_1 - R\, c_2$, so $g_0 = R_v + R/2$.
 
 ## Two-pole forms
