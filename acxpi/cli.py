@@ -1,23 +1,32 @@
-"""acxpi command line: `acxpi run [STUDY]` builds the Liberty of a study's cells."""
+"""acxpi command line: `acxpi run [STUDY]` and `acxpi verify [STUDY]`."""
 from __future__ import annotations
 
 import argparse
 import os
 import sys
 
+from acxpi.coupled.circuit import CoupledError
+from acxpi.coupled.tables import build_tables
+from acxpi.driver import TheveninError
+from acxpi.driver.stage import characterise_study
 from acxpi.kit import KitError, load_study
 from acxpi.liberty.build import build_library
 from acxpi.spice import SpiceError
+
+STUDY_HELP = "a study file, or a packaged study name such as 'ci' (default: the default study)"
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="acxpi")
     sub = parser.add_subparsers(dest="command", required=True)
-    run = sub.add_parser("run", help="fit the drivers of a study's cells and write their Liberty")
-    run.add_argument("study", nargs="?", default=None,
-                     help="a study file, or a packaged study name such as 'ci' (default: the default study)")
-    run.add_argument("--root", default="build", help="output folder (default: build)")
-    run.add_argument("--workers", type=int, help="ngspice decks run at once (sets ACXPI_WORKERS)")
+    run = sub.add_parser("run", help="fit the drivers of a study's cells, write their Liberty "
+                                     "and their crosstalk delay tables")
+    verify = sub.add_parser("verify", help="play back the written tables of a study in ngspice")
+    for command in (run, verify):
+        command.add_argument("study", nargs="?", default=None, help=STUDY_HELP)
+        command.add_argument("--root", default="build", help="output folder (default: build)")
+        command.add_argument("--workers", type=int,
+                             help="ngspice decks run at once (sets ACXPI_WORKERS)")
     args = parser.parse_args(argv)
 
     if args.workers is not None:
@@ -28,11 +37,28 @@ def main(argv: list[str] | None = None) -> int:
         study = load_study(args.study)
         print(f"study {study.path}: kits {', '.join(study.kits)}; cells {', '.join(study.cells)}; "
               f"corners {', '.join(study.corners)}", flush=True)
-        build_library(study, root=args.root)
-    except (KitError, SpiceError) as exc:
+        if args.command == "run":
+            characterise_study(study, root=args.root)
+            build_library(study, root=args.root)
+            build_tables(study, root=args.root, command=_command(args))
+            return 0
+        from acxpi.verify.run import verify_study
+        from acxpi.verify.judge import VerifyError
+        try:
+            return verify_study(study, root=args.root)
+        except VerifyError as exc:
+            print(f"acxpi: {exc}", file=sys.stderr)
+            return 1
+    except (KitError, SpiceError, CoupledError, TheveninError) as exc:
         print(f"acxpi: {exc}", file=sys.stderr)
         return 1
-    return 0
+
+
+def _command(args) -> str:
+    words = ["acxpi", args.command]
+    if args.study:
+        words.append(str(args.study))
+    return " ".join(words)
 
 
 if __name__ == "__main__":

@@ -34,7 +34,10 @@ failure shows, and *low* for cost and planning.
      - ``python -m acxpi.driver.study`` and the report "Driver-form study";
        ``tests/test_driver_study.py`` (judge and ``evaluate``); ``tests/test_driver.py``
        (Rd against a hand calculation, for the committed and for a fresh fit).
-       Open: ``acxpi:driver:thevenin``.
+       ``Driver.thevenin`` by an effective-capacitance iteration per net, the other line
+       held behind its holding resistance: ``tests/test_thevenin.py`` (a pi with no wire
+       resistance against the driver's own ``predict`` within 2 ps, the near end against
+       an ODE integration with and without the held line, the round limit refused).
    * - R2
      - Ground capacitance of an isolated wire puts the drawn ``Cc/Cg`` at 1.33 instead of
        2.4-3.8 and the global glitch 19 % low, and no test sees it because model,
@@ -55,8 +58,14 @@ failure shows, and *low* for cost and planning.
      - high
      - Alpha -1 and +1 tables are worst and best over the offset; zero-offset tables
        only for the paper comparison; invariants also on playback values.
-     - Open: ``acxpi:table:*``, ``acxpi:verify:invariants``,
-       ``acxpi:verify:offset-search``.
+     - ``acxpi/coupled/tables.py`` writes quiet, best and worst over the offset, and the
+       zero-offset tables. ``acxpi verify ci`` (in ``.ci/run``) checks worst >= quiet >=
+       best and a worst that does not grow with the aggressor slew on every table and on
+       the playback values, with the bound as tolerance; ``tests/test_verify_judge.py``
+       tests both judges just past the tolerance in both orders. ngspice's own values
+       break the second rule on the global net (hd rising victim): listed under
+       ``acxpi:invariant:*``, as are the model's breaks. Noise: open under
+       ``acxpi:verify:invariants``.
    * - R4
      - The two-pole denominator has complex roots at low ``Cc/Cg`` and always at
        ``Cc = 0`` (where the lumped-coupling fault puts it): NaN or a crash, and a crash
@@ -83,9 +92,11 @@ failure shows, and *low* for cost and planning.
      - high
      - Only committed rows leave items out; the build reads the list and never writes
        it; verify fails on a miss without a row and on a row whose item passes.
-     - ``acxpi run`` has no code that writes ``signoff/pending``; no item is left out
-       for a miss in this version. ``tests/test_pending.py`` checks that every unbuilt
-       table has its row. Open: ``acxpi:verify:playback``.
+     - ``acxpi run`` has no code that writes ``signoff/pending``; a delay table is left
+       out only where a committed row names it (``tests/test_tables.py``). ``acxpi
+       verify`` fails on a miss with no row and on a row whose item passes
+       (``tests/test_verify_judge.py``, both ways). ``tests/test_pending.py`` checks
+       that every unbuilt table has its row.
    * - R7
      - Planted faults too small to see: local-net noise at the drawn ratio is 0.021 VDD,
        so lumping the coupling passes a 0.03 VDD bound; a ramp fault in the driver fit
@@ -109,7 +120,11 @@ failure shows, and *low* for cost and planning.
      - A named CI sample, the full study outside CI with a committed report, a step
        rule and a window rule.
      - ``acxpi/data/studies/ci.toml``; ``tests/test_drive_step.py`` (drive deck against
-       a 10x finer step). Open: the pair decks' step rule under ``acxpi:table:*``.
+       a 10x finer step). Pair decks: 2 ps local and 20 ps global, each against a 10x
+       finer step within 0.5 % (``tests/test_pair_deck.py``; -0.043 % and -0.085 % on
+       the run that made it), stop times from the deck's own window rule or from
+       ngspice's own far-end 90 % times. Deck wall times: the report "Crosstalk delay
+       tables against playback".
    * - R10
      - signoff notes ``three_state_disable`` as not simulated, so nothing judges it; a
        load axis at 1.5x the global load is four times what ``einvp_2`` is sized for.
@@ -153,8 +168,13 @@ failure shows, and *low* for cost and planning.
      - high
      - ngspice finds its own extreme: a fixed sweep of 15 offsets over the whole overlap,
        set without the model's offset, then a golden-section refinement. Held by
-       reasoning; playback is not built.
-     - Open: ``acxpi:verify:offset-search``.
+       reasoning.
+     - ``pair_sweep.sp`` measures the range in the same ngspice session and sweeps it;
+       ``acxpi/coupled/search.py`` refines, for the model and for playback alike.
+       ``tests/test_search.py`` (an extreme 820 ps from the model's offset is found
+       within 5 ps); ``tests/test_pair_deck.py`` (the sweep spans the overlap). The
+       offsets each side chose are in the report "Crosstalk delay tables against
+       playback".
    * - C2
      - A victim pushed back through 50 % crosses three times; a first-crossing search
        and a ``.meas`` with ``RISE=1`` agree and are about 20 % short of the worst.
@@ -164,7 +184,8 @@ failure shows, and *low* for cost and planning.
        reasoning.
      - ``coupled/``: ``tests/test_coupled.py`` (a global-net waveform that crosses three
        times, worst at the last and best at the first), ``pi.sp`` measures both
-       crossings. ``pair.sp`` is not built: open under ``acxpi:coupled:crossing-rule``.
+       crossings. ``pair.sp``: ``tests/test_pair_deck.py`` renders its measurement lines
+       on a waveform that crosses 50 % three times, and takes the first and the third.
    * - C3
      - Said that hd netlists carry junction areas and hdll ones do not. Wrong on this
        machine: neither kit gives ``ad``, ``as``, ``pd`` or ``ps`` for any catalogue
@@ -195,7 +216,10 @@ failure shows, and *low* for cost and planning.
      - ``Driver.hold``; ``tests/test_second_sim.py`` (within 20 % of a DC sweep of the
        transistors, either rail); ``tests/test_driver.py``. The closed form seats a quiet
        source behind its holding resistance (``tests/test_coupled.py``, the resistance
-       schedule). Open: ``acxpi:coupled:hold-resistance`` (the tables).
+       schedule). The delay tables seat the quiet aggressor and every driver outside its
+       ramp behind ``hold()``, and the effective-capacitance iteration holds the other line
+       behind it (``acxpi/coupled/tables.py``, ``tests/test_thevenin.py``). Noise tables:
+       open under ``acxpi:table:*/noise_peak``.
    * - C6
      - Dropping the higher powers of ``s`` misses the noise bound. On the case's circuit
        (Rd 200 ohm, R 300 ohm, Cg 150 fF, Cc 200 fF, step aggressor) the exact pi peaks
@@ -238,15 +262,21 @@ failure shows, and *low* for cost and planning.
      - The worst delay's offset range ends where the victim's quiet far end passes
        90 %; each driver is behind ``Rd`` during its ramp and behind ``hold()`` after.
      - ``coupled/``: the resistance schedule and the quiet victim's 90 % time
-       (``tests/test_coupled.py``). The offset range of the worst-delay search is not
-       built: open under ``acxpi:coupled:settled-victim``.
+       (``tests/test_coupled.py``). The range ends there in the model
+       (``Setup.offset_range``) and in ngspice (``pair_sweep.sp``, ``tests/test_pair_deck.py``).
+       On the global net ngspice's worst lies at that end and grows past it (hd, rising
+       victim): open under ``acxpi:pair:sweep-worst-inside/sky130_fd_sc_hd/global/rise``.
    * - F4
      - 15 + 8 offsets make the CI sample about 4,600 runs, and one process per search
        step and point would spend about 115 minutes on model loads on 2 cores.
      - medium
      - Each search step runs every point of a pair and net in one deck, or the search
        runs in one ngspice session.
-     - Open: ``acxpi:verify:offset-search``.
+     - ``acxpi/verify/playback.py``: one deck with the fixed points and the sweeps, then
+       one deck per golden-section step with every searched point, so 9 model loads per
+       pair and net (2 more for the ladder check). Points change sources by ``alter``,
+       without a reset. Wall times: the report "Crosstalk delay tables against
+       playback".
    * - F5
      - A 1 % equality rule for rebuilt tables lets a table at 4.6 % error drift to 5.6 %
        without a gate seeing it.

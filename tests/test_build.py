@@ -1,8 +1,5 @@
-"""liberty/build.py: tables from a driver, with a stand-in driver of made-up values.
-
-build_cell itself runs the drive deck (about a minute); it is run by `acxpi run`, and its
-libraries are judged by signoff. Here only the driver-to-table step is tested.
-"""
+# Liberty tables from a stand-in driver of made-up values. build_cell reads the driver
+# record that `acxpi run` writes, and its libraries are judged by signoff.
 import math
 
 import numpy as np

@@ -9,7 +9,6 @@ from acxpi.driver import Driver
 from acxpi.driver.form import simulate
 
 CASES = Path(__file__).resolve().parent / "cases"
-BUILD = Path(__file__).resolve().parents[1] / "build"
 KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
 
 
@@ -35,15 +34,6 @@ def hand_rd(kit, edge):
 def test_rd_matches_hand_calculation(kit, edge):
     rd = driver(kit).rd(edge, slew=10e-12, loads=(400e-15, 1000e-15))
     assert rd == pytest.approx(hand_rd(kit, edge), rel=0.10)
-
-
-@pytest.fixture(scope="module")
-def ci_build():
-    # The CI sample is built here into the project's build folder, so that a change of the
-    # fit shows in the tests; CI's own `acxpi run ci` afterwards takes it from the cache.
-    from acxpi.cli import main
-    assert main(["run", "ci", "--root", str(BUILD)]) == 0
-    return BUILD
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from acxpi.coupled.tables import BUILT, KINDS
 from acxpi.kit import load_study
 
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
@@ -18,22 +19,33 @@ def keys(text: str) -> set[str]:
     return rows
 
 
+def built(cell: str, table: str) -> bool:
+    return cell in BUILT and table in KINDS
+
+
 def missing_tables(rows: set[str]) -> list[str]:
     study = load_study(None)
     return [f"acxpi:table:{k}/{c}/{n.name}/{t}" for k in study.kits for c in study.cells
             for n in study.nets for t in TABLES
-            if f"acxpi:table:{k}/{c}/{n.name}/{t}" not in rows]
+            if not built(c, t) and f"acxpi:table:{k}/{c}/{n.name}/{t}" not in rows]
 
 
 def test_every_unbuilt_table_of_the_default_study_stands_on_the_list():
-    # no crosstalk table is built yet, so each one must have its row
     missing = missing_tables(keys(PENDING.read_text()))
     assert not missing, f"{len(missing)} tables without a row, first {missing[:4]}"
 
 
+def test_no_built_table_keeps_a_not_built_row():
+    study = load_study(None)
+    stale = [f"acxpi:table:{k}/{c}/{n.name}/{t}" for k in study.kits for c in study.cells
+             for n in study.nets for t in TABLES
+             if built(c, t) and f"acxpi:table:{k}/{c}/{n.name}/{t}" in keys(PENDING.read_text())]
+    assert not stale, stale
+
+
 def test_a_dropped_zero_offset_row_is_seen():
     text = PENDING.read_text()
-    row = "acxpi:table:sky130_fd_sc_hd/inv_8/global/delay_opposite_zero_offset"
+    row = "acxpi:table:sky130_fd_sc_hd/nor2_4/global/delay_opposite_zero_offset"
     assert row in keys(text)
     cut = "\n".join(l for l in text.splitlines() if not l.startswith(row + " "))
     assert missing_tables(keys(cut)) == [row]
@@ -41,7 +53,8 @@ def test_a_dropped_zero_offset_row_is_seen():
 
 @pytest.mark.parametrize("text", ["", "# only a comment\n"])
 def test_an_empty_list_misses_every_table(text):
-    assert len(missing_tables(keys(text))) == 2 * 5 * 2 * len(TABLES)
+    # inv_8's five delay tables are built on both nets of both kits
+    assert len(missing_tables(keys(text))) == 2 * 5 * 2 * len(TABLES) - 2 * 2 * len(KINDS)
 
 
 def test_pending_keys_reader(tmp_path):

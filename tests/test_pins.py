@@ -88,8 +88,8 @@ def test_missing_lef_refused(tmp_path):
 
 
 def test_build_refuses_before_any_run(tmp_path):
-    from acxpi.liberty.build import build_cell
+    from acxpi.driver.stage import characterise
     with pytest.raises(KitError, match="pin Q"):
-        build_cell(HD, inv_8_with(A="input", Y="output", Q="output"), "tt_025C_1v80",
-                   root=tmp_path, log=lambda *_: None)
+        characterise(HD, inv_8_with(A="input", Y="output", Q="output"), "tt_025C_1v80",
+                     root=tmp_path, log=lambda *_: None)
     assert not (tmp_path / "cache").exists()

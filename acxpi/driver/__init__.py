@@ -18,6 +18,10 @@ FORM = "phys-caps-timed"     # chosen by the form study (report "Driver-form stu
 FIT_POINTS = [Point(f"f{i}", s * 1e-12, c * 1e-15) for i, (s, c) in enumerate(
     [(10, 1), (10, 1000), (1500, 1), (1500, 1000), (80, 50), (500, 400), (1000, 15), (200, 4)])]
 EDGES = ("rise", "fall")
+RD_LOADS = (400e-15, 1000e-15)   # F, the two heavy loads of rd()
+FIT_CODE = ("__init__.py", "form.py")   # hashed into the fit's cache key
+
+from .thevenin import ITERATIONS, Thevenin, TheveninError, thevenin  # noqa: E402  after EDGES, RD_LOADS
 
 
 @dataclass
@@ -46,7 +50,7 @@ class Driver:
         x = self.crossings(edge, slews, loads, strict)
         return x[:, 4], x[:, 7] - x[:, 1]
 
-    def rd(self, edge: str, slew: float = 10e-12, loads=(400e-15, 1000e-15)) -> float:
+    def rd(self, edge: str, slew: float = 10e-12, loads=RD_LOADS) -> float:
         """Effective resistance: delay difference over load difference between two heavy
         loads at one input slew, in ohms."""
         d, _ = self.predict(edge, [slew, slew], list(loads))
@@ -69,6 +73,12 @@ class Driver:
         s = self.surface
         g = (s.current(np.array([vi]), np.array([vo + h])) - s.current(np.array([vi]), np.array([vo - h]))) / (2 * h)
         return float(-1 / g[0])
+
+    def thevenin(self, edge: str, slew: float, pi, net: str = "", limit: int = ITERATIONS,
+                 neighbour: float | None = None) -> Thevenin:
+        """The paper's source of this output edge on a net's pi: a ramp behind rd, found
+        by an effective-capacitance iteration."""
+        return thevenin(self, edge, slew, pi, net, limit, neighbour)
 
     def to_json(self) -> dict:
         return {"kit": self.kit, "cell": self.cell, "corner": self.corner, "input": self.input,
@@ -106,14 +116,14 @@ def _inverting(meas) -> bool:
 def fit_driver(meas: dict, form: str = FORM, root=None, c_ref: float = C_REF) -> Driver:
     """Fit the driver of a run_drive result. With root, the fit is kept in
     <root>/cache/fit-<key>.json, key = sha256 of the measurements, the form's name and
-    the bytes of the driver code, so that a re-run with the same inputs gives the same
-    driver without fitting again."""
+    the bytes of the fit code (FIT_CODE), so that a re-run with the same inputs gives the
+    same driver without fitting again."""
     key = None
     if root is not None:
         h = hashlib.sha256(json.dumps(meas, sort_keys=True).encode() + form.encode()
                            + repr(c_ref).encode())
-        for f in sorted(Path(__file__).parent.glob("*.py")):
-            h.update(f.read_bytes())
+        for name in FIT_CODE:
+            h.update((Path(__file__).parent / name).read_bytes())
         key = Path(root) / "cache" / f"fit-{h.hexdigest()}.json"
         if key.is_file():
             return Driver.from_json(json.loads(key.read_text()))
@@ -128,4 +138,4 @@ def fit_driver(meas: dict, form: str = FORM, root=None, c_ref: float = C_REF) ->
 
 
 __all__ = ["Driver", "fit_driver", "fit_edges", "FIT_POINTS", "FORM", "FORMS", "EDGES",
-           "Point", "run_drive"]
+           "RD_LOADS", "Point", "run_drive", "Thevenin", "TheveninError", "ITERATIONS"]

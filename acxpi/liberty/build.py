@@ -5,24 +5,18 @@ simulates them again. Nothing is read from the kit's Liberty.
 """
 from __future__ import annotations
 
-import json
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from acxpi import kit as kitmod
-from acxpi.driver import FIT_POINTS, fit_driver, run_drive
-from acxpi.driver.measure import deck_label
-from acxpi.kit.lef import check_pins
-from acxpi.spice.runner import ngspice_version, workers
+from acxpi.driver import FIT_POINTS
+from acxpi.driver.stage import BUILT, load, not_built
+from acxpi.spice.runner import workers
 
 from .model import Arc, Cell, Library, Pin, Table
 from .writer import merge, write_library
-
-# Cells that can be built now: every input has a measured capacitance (the drive deck
-# measures the switching input only) and every arc starts at the switching input.
-BUILT = {"inv_8"}
 
 SLEWS = np.geomspace(10e-12, 1.5e-9, 7)      # s, index_1 (input_net_transition)
 LOADS = np.geomspace(0.5e-15, 1e-12, 7)      # F, index_2 (total_output_net_capacitance)
@@ -96,36 +90,28 @@ def refine_axes(driver, slews, loads, share=INTERP_SHARE, rounds=REFINE_ROUNDS):
     return slews, loads
 
 
-def _not_built(kit, cell) -> str:
-    return f"{kitmod.kit(kit).name} {kitmod.cell(cell).name}: not built in this version (signoff/pending)"
-
-
-def build_cell(kit, cell, corner, root="build", log=print) -> tuple[Cell, dict]:
-    """The Liberty cell of one kit cell at one corner and its fit report; the report and
-    the driver are written to <root>/drivers/<kit>/<corner>/<cell>.json."""
-    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
-    if c.name not in BUILT:
-        raise kitmod.KitError(_not_built(k, c))
-    check_pins(k, c)
-    meas = run_drive(k, c, cn, FIT_POINTS, root=root, log=log)
-    label = deck_label(k, c, cn)
-    driver = fit_driver(meas, root=root)
+def build_cell(kit, cell, corner, root="build") -> tuple[Cell, dict]:
+    """The Liberty cell of one kit cell at one corner from its driver record, and the
+    record's report."""
+    k, c = kitmod.kit(kit), kitmod.cell(cell)
+    record = load(k, c, corner, root)
+    driver, report = record.driver, record.report
 
     inputs = [p for p, d in c.pins.items() if d == "input"]
-    missing = [p for p in inputs if p not in meas["pincap"]]
+    missing = [p for p in inputs if p not in report["pincap_F"]]
     if missing:
-        raise kitmod.KitError(f"{_not_built(k, c)}: no measured capacitance of {missing}")
+        raise kitmod.KitError(f"{not_built(k, c)}: no measured capacitance of {missing}")
     arcs = [a for a in c.arcs if a["related"] == driver.input and a["pin"] == driver.output
             and "sense" in a]
     if len(arcs) != len(c.arcs):
-        raise kitmod.KitError(f"{_not_built(k, c)}: arcs other than "
+        raise kitmod.KitError(f"{not_built(k, c)}: arcs other than "
                               f"{driver.input}->{driver.output} have no measurement")
 
     slews, loads = refine_axes(driver, SLEWS, LOADS)
     tables = tables_from_driver(driver, slews, loads)
     pins = []
     for p in inputs:
-        cap = meas["pincap"][p]
+        cap = report["pincap_F"][p]
         pins.append(Pin(p, "input", capacitance=(cap["rise"] + cap["fall"]) / 2 * PF,
                         rise_capacitance=cap["rise"] * PF, fall_capacitance=cap["fall"] * PF))
     for p, d in c.pins.items():
@@ -135,25 +121,10 @@ def build_cell(kit, cell, corner, root="build", log=print) -> tuple[Cell, dict]:
                         max_capacitance=float(loads[-1]) * PF,
                         arcs=[Arc(a["related"], a["sense"], "combinational", **tables)
                               for a in arcs if a["pin"] == p]))
-    lib_cell = Cell(kitmod.full_name(k, c), kitmod.macro(k, c).area_um2, pins)
-
-    report = {
-        "kit": k.name, "cell": c.name, "corner": cn.name, "deck": label,
-        "form": driver.surface.form, "rms": driver.rms,
-        "rd_ohm": {e: driver.rd(e) for e in ("rise", "fall")},
-        "intrinsic_s": {e: driver.intrinsic(e) for e in ("rise", "fall")},
-        "hold_ohm": {s: driver.hold(s) for s in ("low", "high")},
-        "pincap_F": meas["pincap"],
-        "tables": {"units": {"index_1": "ns", "index_2": "pF", "values": "ns"},
-                   **{name: vars(t) for name, t in tables.items()}},
-    }
-    path = Path(root) / "drivers" / k.name / cn.name / f"{c.name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"report": report, "driver": driver.to_json()}, indent=1) + "\n")
-    return lib_cell, report
+    return Cell(kitmod.full_name(k, c), kitmod.macro(k, c).area_um2, pins), report
 
 
-def _comment(form: str, decks: list[str]) -> str:
+def _comment(form: str, decks: list[str], simulators: list[str]) -> str:
     points = ", ".join(f"{p.name} ({p.slew * 1e12:g} ps, {p.load * 1e15:g} fF)" for p in FIT_POINTS)
     return "\n".join([
         "Written by `acxpi run` (module acxpi.liberty.build).",
@@ -161,31 +132,22 @@ def _comment(form: str, decks: list[str]) -> str:
         "point by point. Pin capacitance: charge over swing in the drive deck. Area: kit LEF.",
         "Nothing is read from the kit's Liberty.",
         f"Fit points (input slew, load): {points}.",
-        f"Simulator: {ngspice_version()}.",
+        f"Simulator: {', '.join(simulators)}.",
         f"Drive decks: {', '.join(decks)}.",
     ])
 
 
-def _print(line):
-    print(line, flush=True)
-
-
 def build_library(study, root="build", log=print) -> list[Path]:
-    """Build every buildable cell of the study at every kit and corner; write one library
-    per cell and one merged library per kit and corner. Returns the written paths."""
-    jobs = []
-    for k in study.kits:
-        for c in study.cells:
-            if c in BUILT:
-                jobs += [(k, c, cn) for cn in study.corners]
-            else:
-                log(_not_built(k, c))
+    """Write one library per buildable cell of the study and one merged library per kit
+    and corner, from the driver records of characterise_study. Returns the written paths."""
+    jobs = [(k, c, cn) for k in study.kits for c in study.cells if c in BUILT
+            for cn in study.corners]
     if not jobs:
         raise kitmod.KitError(f"{study.path.name}: no cell of the study is built in this version")
 
-    # one process per (kit, cell, corner): its deck runs in ngspice, its fit in Python
+    # one process per (kit, cell, corner) for the driver's table predictions
     with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as ex:
-        futures = [ex.submit(build_cell, k, c, cn, root, _print) for k, c, cn in jobs]
+        futures = [ex.submit(build_cell, k, c, cn, root) for k, c, cn in jobs]
         built = [f.result() for f in futures]
 
     written = []
@@ -196,21 +158,14 @@ def build_library(study, root="build", log=print) -> list[Path]:
             for (kj, c, cnj), (cell, report) in zip(jobs, built):
                 if (kj, cnj) != (k, cn):
                     continue
-                cap = " ".join(f"{p} {(v['rise'] + v['fall']) / 2 * 1e15:.2f} fF"
-                               for p, v in report["pincap_F"].items())
-                log(f"{k} {c} {cn}: form {report['form']}, "
-                    f"Rd rise {report['rd_ohm']['rise']:.0f} fall {report['rd_ohm']['fall']:.0f} ohm, "
-                    f"intrinsic rise {report['intrinsic_s']['rise'] * 1e12:.1f} "
-                    f"fall {report['intrinsic_s']['fall'] * 1e12:.1f} ps, "
-                    f"holding low {report['hold_ohm']['low']:.0f} high {report['hold_ohm']['high']:.0f} ohm, "
-                    f"pin {cap}")
                 lib = Library(f"{k}__{cn}__{c}", cn, corner.vdd, corner.temp, cells=[cell],
-                              comment=_comment(report["form"], [report["deck"]]))
+                              comment=_comment(report["form"], [report["deck"]], [report["simulator"]]))
                 written.append(write_library(Path(root) / "lib" / k / cn / f"{c}.lib", lib))
                 libs.append((lib, report))
             merged = merge([lib for lib, _ in libs], f"{k}__{cn}")
             forms = sorted({r["form"] for _, r in libs})
-            merged.comment = _comment(", ".join(forms), [r["deck"] for _, r in libs])
+            simulators = sorted({r["simulator"] for _, r in libs})
+            merged.comment = _comment(", ".join(forms), [r["deck"] for _, r in libs], simulators)
             written.append(write_library(Path(root) / "lib" / k / f"{cn}.lib", merged))
     for path in written:
         log(f"wrote {path}")

@@ -1,0 +1,234 @@
+"""Playback of written delay tables in pair.sp at fixed points the tables were not built on."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from acxpi.coupled import tables as tab
+from acxpi.coupled.search import STEPS, SWEEP, Search
+from acxpi.verify.judge import VerifyError, bound, growth_breaks, multiple, order_breaks, worst
+from acxpi.verify.pairdeck import (WALL, Input, Run, Sweep, deck_hash, deck_label, pair_deck,
+                                   point_names, run_pair, segments_for)
+
+PS = tab.PS
+START = 20e-12          # the first input ramp starts here
+STOP_FACTOR = 10        # stop = last input ramp end + this many of ngspice's far-end 90 % times
+LADDER_SHARE = 0.005    # 2N segments may move the ladder point by this share
+
+# two corners and two inside points of the grid (the inside pair shares a victim slew, so
+# that the worst delay's trend over the aggressor slew is seen), then the middle of one
+# interval and of the last interval of both axes
+GRID = ((0, 0), (len(tab.AGGRESSOR_SLEWS) - 1, len(tab.VICTIM_SLEWS) - 1), (2, 2), (4, 2))
+BETWEEN = ((1, 1), (len(tab.AGGRESSOR_SLEWS) - 2, len(tab.VICTIM_SLEWS) - 2))
+
+
+@dataclass(frozen=True)
+class Unseen:
+    name: str
+    aggressor_slew: float       # s
+    victim_slew: float          # s
+    grid: tuple | None          # (row, column) of a grid point
+
+
+def unseen_points() -> list[Unseen]:
+    xs, ys = tab.AGGRESSOR_SLEWS, tab.VICTIM_SLEWS
+    points = [Unseen(f"g{i}_{j}", xs[i], ys[j], (i, j)) for i, j in GRID]
+    points += [Unseen(f"b{i}_{j}", (xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2, None)
+               for i, j in BETWEEN]
+    return points
+
+
+def _stop(ends, times) -> float:
+    return max(ends) + STOP_FACTOR * max(times)
+
+
+class Playback:
+    """All playback runs of one setup: one deck of fixed runs and sweeps, then one deck per
+    golden-section step holding every searched point."""
+
+    def __init__(self, setup: tab.Setup, root="build", log=print):
+        self.setup, self.root, self.log = setup, Path(root), log
+        self.decks = []
+
+    def _run(self, tag: str, items, **kw) -> dict:
+        s = self.setup
+        label = f"{deck_label(s.kit, s.cell, s.corner, s.net, s.rc)}-{tag}"
+        hit = []
+
+        def log(line):
+            hit.append("cache hit" in line)
+            self.log(line)
+
+        deck, _ = pair_deck(s.kit, s.cell, s.corner, s.net, s.rc, items, **kw)
+        values = run_pair(s.kit, s.cell, s.corner, s.net, s.rc, items, root=self.root, log=log,
+                          label=label, **kw)
+        self.decks.append({"deck": label, "points": len(point_names(items)),
+                           "hash": deck_hash(deck), "wall_s": _num(values, WALL, label),
+                           "cached": any(hit)})
+        return values
+
+    def run(self, edges=tab.EDGES, kinds=tuple(tab.KINDS)) -> dict:
+        s = self.setup
+        points = unseen_points()
+        items, searches = {}, {}
+        for edge in edges:
+            for kind in kinds:
+                k = tab.KINDS[kind]
+                other = tab.aggressor_edge(edge, k.alpha)
+                for p in points:
+                    if k.alpha == 0:
+                        name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
+                        items[name] = Run(name, Input(edge, p.victim_slew, START),
+                                          Input(None, held=tab.START_LEVEL[edge]))
+                    elif k.search is None:
+                        name = f"{edge}.{kind}.{p.name}"
+                        items[name] = Run(name, Input(edge, p.victim_slew, START),
+                                          Input(other, p.aggressor_slew, START))
+                    else:
+                        name = f"{edge}.{kind}.{p.name}"
+                        items[name] = Sweep(name, Input(edge, p.victim_slew),
+                                            Input(other, p.aggressor_slew), SWEEP)
+                        searches[name] = (edge, kind, p)
+        values = self._run("fixed", list(items.values()))
+
+        # golden-section steps, every searched point in one deck per step
+        found = {}
+        for name, (edge, kind, p) in searches.items():
+            k = tab.KINDS[kind]
+            sweep = _get(values, name)
+            found[name] = Search(_num(sweep, "lo", name), _num(sweep, "hi", name), k.search)
+            found[name].tell_sweep(_list(sweep, _measure(k), name, SWEEP))
+        for step in range(STEPS):
+            runs = {}
+            for name, search in found.items():
+                edge, kind, p = searches[name]
+                offset = search.next()
+                if offset is None:
+                    continue
+                victim_start = START + max(0.0, -offset)
+                ends = (victim_start + p.victim_slew / 0.6,
+                        victim_start + offset + p.aggressor_slew / 0.6)
+                runs[name] = Run(f"{name}.g{step}", Input(edge, p.victim_slew, victim_start),
+                                 Input(tab.aggressor_edge(edge, tab.KINDS[kind].alpha),
+                                       p.aggressor_slew, victim_start + offset),
+                                 _stop(ends, (search.hi, -search.lo)))
+            if not runs:
+                break
+            step_values = self._run(f"step{step}", list(runs.values()))
+            for name, run in runs.items():
+                k = tab.KINDS[searches[name][1]]
+                found[name].tell(_num(_get(step_values, run.name), _measure(k), run.name))
+
+        # ngspice value of every table point
+        spice = {}
+        for edge in edges:
+            for kind in kinds:
+                k = tab.KINDS[kind]
+                for p in points:
+                    if k.alpha == 0:
+                        name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
+                        spice[(edge, kind, p.name)] = (_num(_get(values, name), "delay_last", name) * PS, 0.0)
+                    elif k.search is None:
+                        name = f"{edge}.{kind}.{p.name}"
+                        spice[(edge, kind, p.name)] = (_num(_get(values, name), _measure(k), name) * PS, 0.0)
+                    else:
+                        offset, value = found[f"{edge}.{kind}.{p.name}"].extreme
+                        spice[(edge, kind, p.name)] = (value * PS, offset * PS)
+        return spice
+
+    def ladder(self, edge="rise") -> dict:
+        """One zero-offset opposite point on the ladder of N and of 2N segments."""
+        s = self.setup
+        n = segments_for(s.net)
+        slew = tab.VICTIM_SLEWS[0]
+        other = tab.aggressor_edge(edge, -1)
+        run = Run("ladder", Input(edge, slew, START), Input(other, slew, START))
+        base = _num(_get(self._run("ladder-n", [run], segments=n), "ladder"), "delay_last", "ladder")
+        fine = _num(_get(self._run("ladder-2n", [run], segments=2 * n), "ladder"), "delay_last", "ladder")
+        return {"segments": n, "delay_ps": base * PS, "delay_2n_ps": fine * PS,
+                "change": abs(fine - base) / abs(fine)}
+
+
+def _measure(kind: tab.Kind) -> str:
+    return "delay_first" if kind.which == "first" else "delay_last"
+
+
+def _get(values: dict, name: str) -> dict:
+    if name not in values or not isinstance(values[name], dict):
+        raise VerifyError(f"playback point {name}: no values")
+    return values[name]
+
+
+def _num(point: dict, key: str, name: str) -> float:
+    value = point.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+        raise VerifyError(f"playback point {name}: {key} missing or garbled ({value!r})")
+    return float(value)
+
+
+def _list(point: dict, key: str, name: str, count: int) -> list[float]:
+    value = point.get(key)
+    if not isinstance(value, list) or len(value) != count:
+        raise VerifyError(f"playback point {name}: {key} is not a list of {count} values")
+    return [_num({key: v}, key, name) for v in value]
+
+
+def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
+                kinds=tuple(tab.KINDS)) -> dict:
+    """Errors of every table at every unseen point, and the delay invariants on the tables
+    and on the playback values. `written` holds {(edge, kind): table} as lookup() takes it."""
+    points = unseen_points()
+    result = {"tables": {}, "invariants": {}}
+    for edge in edges:
+        for kind in kinds:
+            table = written[(edge, kind)]
+            rows = []
+            for p in points:
+                value = tab.lookup(table, p.aggressor_slew * PS, p.victim_slew * PS)
+                ngspice, offset = spice[(edge, kind, p.name)]
+                if p.grid is not None:
+                    model_offset = table["offsets"][p.grid[0]][p.grid[1]]
+                elif tab.KINDS[kind].search is not None:
+                    model_offset = setup.point(kind, edge, p.victim_slew, p.aggressor_slew)[1] * PS
+                else:
+                    model_offset = 0.0
+                rows.append({"point": p.name, "aggressor_slew_ps": p.aggressor_slew * PS,
+                             "victim_slew_ps": p.victim_slew * PS, "table_ps": value,
+                             "ngspice_ps": ngspice,
+                             "multiple": multiple(f"{edge}/{kind}/{p.name}", value, ngspice),
+                             "ngspice_offset_ps": offset, "model_offset_ps": model_offset})
+            at, top = worst([(r["point"], r["multiple"]) for r in rows])
+            result["tables"][f"{edge}/{kind}"] = {"points": rows, "worst": top, "at": at}
+
+        # invariants on the written tables, then on the playback values
+        have = {k for k in ("delay_opposite", "delay_quiet", "delay_same") if (edge, k) in written}
+        breaks = []
+        if len(have) == 3:
+            w, q, b = (written[(edge, k)]["values"] for k in ("delay_opposite", "delay_quiet", "delay_same"))
+            for i, aslew in enumerate(tab.AGGRESSOR_SLEWS):
+                for j, vslew in enumerate(tab.VICTIM_SLEWS):
+                    for text in order_breaks(w[i][j], q[i][j], b[i][j], bound(q[i][j])):
+                        breaks.append(f"a{aslew * PS:g}_v{vslew * PS:g}: {text}")
+            for j, vslew in enumerate(tab.VICTIM_SLEWS):
+                column = [(aslew * PS, w[i][j]) for i, aslew in enumerate(tab.AGGRESSOR_SLEWS)]
+                for text in growth_breaks(column, min(bound(d) for _, d in column)):
+                    breaks.append(f"v{vslew * PS:g}: {text}")
+        result["invariants"][f"{edge}/table"] = breaks
+
+        breaks = []
+        if {"delay_opposite", "delay_quiet", "delay_same"} <= set(kinds):
+            for p in points:
+                w, q, b = (spice[(edge, k, p.name)][0] for k in ("delay_opposite", "delay_quiet", "delay_same"))
+                for text in order_breaks(w, q, b, bound(q)):
+                    breaks.append(f"{p.name}: {text}")
+            column = {}
+            for p in points:
+                if p.grid is not None:
+                    column.setdefault(p.grid[1], []).append(
+                        (p.aggressor_slew * PS, spice[(edge, "delay_opposite", p.name)][0]))
+            for j, pairs in column.items():
+                if len(pairs) > 1:
+                    for text in growth_breaks(pairs, min(bound(d) for _, d in pairs)):
+                        breaks.append(f"v{tab.VICTIM_SLEWS[j] * PS:g}: {text}")
+        result["invariants"][f"{edge}/playback"] = breaks
+    return result

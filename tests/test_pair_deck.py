@@ -1,0 +1,189 @@
+import re
+
+import pytest
+
+from acxpi.kit import KitError, Net, process_data
+from acxpi.spice import SpiceError, render, run_deck
+from acxpi.verify import pairdeck
+from acxpi.verify.pairdeck import Input, PairError, Run, Sweep, pair_deck, run_pair
+
+PS = 1e-12
+HD, CELL, CORNER = "sky130_fd_sc_hd", "inv_8", "tt_025C_1v80"
+GLOBAL = Net("global", "met4", 0.30, 0.30, 2000, 2000)
+LOCAL = Net("local", "met1", 0.14, 0.14, 50, 50)
+
+# victim rising and aggressor falling, both 10 ps, at zero offset
+OPPOSED = Run("opposed", Input("rise", 10 * PS, 20 * PS), Input("fall", 10 * PS, 20 * PS),
+              3e-9)
+NOISE = Run("noise", Input(None, held="low"), Input("rise", 10 * PS, 20 * PS), 3e-9)
+LOCAL_OPPOSED = Run("opposed", OPPOSED.victim, OPPOSED.aggressor, 0.5e-9)
+SWEEPS = [Sweep("sweep", Input("rise", 10 * PS), Input("fall", 10 * PS)),
+          Sweep("swap", Input("fall", 10 * PS), Input("rise", 10 * PS))]
+
+
+def quiet(*_):
+    pass
+
+
+def pair(root, net, items, **options):
+    return run_pair(HD, CELL, CORNER, net, "nom", items, root=root, log=quiet, **options)
+
+
+@pytest.fixture(scope="module")
+def global_runs(tmp_path_factory):
+    return pair(tmp_path_factory.mktemp("global"), GLOBAL, [OPPOSED, NOISE] + SWEEPS)
+
+
+def close(coarse, fine, share=0.005):
+    return {name: (coarse[name], fine[name]) for name in ("delay_first", "delay_last", "far90")
+            if abs(coarse[name] - fine[name]) > share * abs(fine[name])}
+
+
+# CROSSING RULE
+def test_first_and_last_crossing(tmp_path):
+    # the far end bumps over half VDD before the victim input starts at 100 ps, then
+    # crosses at 300, 600 and 900 ps; the input passes half VDD at 150 ps
+    block = render("pair_run.sp", point="bounce",
+                   victim_pwl="0 0 100p 0 200p 1.8",
+                   aggressor_pwl="0 0 20p 0 40p 1.8 60p 0 200p 0 400p 1.8 500p 1.8 700p 0 "
+                                 "800p 0 1000p 1.8",
+                   step=1e-12, stop=1.1e-9,
+                   measures=render("pair_meas.sp", input="vin", far="ain", half=0.9,
+                                   start="1.000000e-10", point="bounce",
+                                   arc="victim:A->Y_rise"))
+    deck = ("* crossing rule\nVvin vin 0 PWL(0 0 1p 0 2p 0)\nVain ain 0 PWL(0 0 1p 0 2p 0)\n"
+            "Rv vin 0 1k\nRa ain 0 1k\n.control\nset num_threads=1\noption noinit\n"
+            f"{block}.endc\n.end\n")
+    values = run_deck(deck, "bounce", ["bounce"], root=tmp_path, log=quiet)["bounce"]
+    assert values["delay_first"] == pytest.approx(150 * PS, abs=0.01 * PS)
+    assert values["delay_last"] == pytest.approx(750 * PS, abs=0.01 * PS)
+
+
+# LADDER
+def ladder_sums(deck):
+    sums = dict.fromkeys(("Rv", "Ra", "Cv", "Ca", "Cc"), 0.0)
+    coupled = []
+    for line in deck.splitlines():
+        m = re.fullmatch(r"(Rv|Ra|Cv|Ca|Cc)(\d+) \w+ \w+ (\S+)", line)
+        if m:
+            sums[m.group(1)] += float(m.group(3))
+            if m.group(1) == "Cc":
+                coupled.append(int(m.group(2)))
+    return sums, coupled
+
+
+@pytest.mark.parametrize("parallel, nodes", [(2000, 51), (710, 19)])
+def test_ladder_sums_to_net(parallel, nodes):
+    # 50 segments of 40 um: a run of 710 um reaches 10 um into node 18's share
+    net = Net("global", "met4", 0.30, 0.30, 2000, parallel)
+    deck, _ = pair_deck(HD, CELL, CORNER, net, "nom", [OPPOSED])
+    r, cg, cc = process_data(net, "nom", HD).for_net(net)
+    sums, coupled = ladder_sums(deck)
+    for line in "va":
+        assert sums[f"R{line}"] == pytest.approx(r, rel=1e-8)
+        assert sums[f"C{line}"] == pytest.approx(cg, rel=1e-8)
+    assert sums["Cc"] == pytest.approx(cc, rel=1e-8)
+    assert coupled == list(range(nodes))
+    shares = pairdeck.ladder(process_data(net, "nom", HD), net, 50).coupling
+    assert shares[nodes - 1] == pytest.approx(cc / parallel * (10 if parallel == 710 else 20))
+
+
+def test_net_class_limit():
+    assert pairdeck.net_class(Net("n", "met1", 0.14, 0.14, 499.9, 10)) == (20, 2 * PS)
+    assert pairdeck.net_class(Net("n", "met1", 0.14, 0.14, 500, 10)) == (50, 20 * PS)
+
+
+# STEP AND LADDER COUNT
+def test_global_step(global_runs, tmp_path):
+    fine = pair(tmp_path, GLOBAL, [OPPOSED], step=2 * PS)["opposed"]
+    assert not close(global_runs["opposed"], fine)
+
+
+def test_local_step(tmp_path):
+    coarse = pair(tmp_path / "coarse", LOCAL, [LOCAL_OPPOSED])["opposed"]
+    fine = pair(tmp_path / "fine", LOCAL, [LOCAL_OPPOSED], step=0.2 * PS)["opposed"]
+    assert not close(coarse, fine)
+
+
+def test_twice_the_segments(global_runs, tmp_path):
+    doubled = pair(tmp_path, GLOBAL, [OPPOSED], segments=100)["opposed"]
+    assert not close(global_runs["opposed"], doubled)
+
+
+def test_quiet_victim_bumps_with_the_aggressor(global_runs):
+    noise = global_runs["noise"]
+    assert noise["vmin"] < 0.01 < noise["vmax"] < 0.9
+    assert 0 < noise["aggressor_far90"] < 3e-9
+
+
+# SWEEP
+def test_sweep_spans_the_overlap(global_runs):
+    s = global_runs["sweep"]
+    assert len(s["offsets"]) == len(s["delay_first"]) == len(s["delay_last"]) == 15
+    assert s["lo"] == pytest.approx(-s["a90"]) and s["hi"] == pytest.approx(s["v90"])
+    assert s["lo"] < 0 < s["hi"]
+    pitch = (s["hi"] - s["lo"]) / 14
+    for index, offset in enumerate(s["offsets"]):
+        assert offset == pytest.approx(s["lo"] + index * pitch, abs=0.01 * PS)
+
+
+def test_sweep_window_takes_the_greater(global_runs):
+    # a90 < v90 in one sweep and a90 > v90 in the other; the offsets change sign in each
+    a90 = [global_runs[name]["a90"] for name in ("sweep", "swap")]
+    v90 = [global_runs[name]["v90"] for name in ("sweep", "swap")]
+    assert a90[0] < v90[0] and a90[1] > v90[1]
+    ramp = 10 * PS / 0.6
+    for name in ("sweep", "swap"):
+        s = global_runs[name]
+        victim = 20 * PS + s["a90"]
+        for offset, stop in zip(s["offsets"], s["stops"]):
+            last = max(victim, victim + offset) + ramp
+            assert stop == pytest.approx(last + 10 * max(s["a90"], s["v90"]), rel=1e-5)
+
+
+# Listed miss (signoff/pending, acxpi:pair:sweep-worst-inside/sky130_fd_sc_hd/global/rise):
+# the opposite aggressor keeps pulling the victim back under 50 % past the range's end,
+# where the plan ends the worst-delay range, so the sweep's greatest value is its last.
+@pytest.mark.xfail(strict=True, reason="listed miss: the worst lies at the offset range's end")
+def test_sweep_worst_inside(global_runs):
+    late = global_runs["sweep"]["delay_last"]
+    assert 0 < late.index(max(late)) < len(late) - 1, late
+
+
+# REFUSALS AND FAILURES
+def test_short_stop_names_the_point(tmp_path):
+    short = Run("short", Input("rise", 10 * PS, 20 * PS), Input(None), 20 * PS + 10 * PS / 0.6 + PS)
+    with pytest.raises(SpiceError, match="point short"):
+        pair(tmp_path, LOCAL, [short])
+
+
+def test_missing_measurement_names_the_point():
+    values = {"opposed": {"delay_first": 1e-10, "far90": 2e-10}}
+    with pytest.raises(SpiceError, match="point opposed: no measurement delay_last"):
+        pairdeck.results([OPPOSED], values, "deck")
+
+
+@pytest.mark.parametrize("item, message", [
+    (Run("a", Input("up", 10 * PS, 20 * PS), Input(None), 1e-9), "edge 'up'"),
+    (Run("a", Input(None), Input(None, held="high"), 1e-9), "both quiet"),
+    (Run("a", Input("rise", 10 * PS, 20 * PS), Input(None, held="mid"), 1e-9), "held 'mid'"),
+    (Run("a", Input("rise", 10 * PS, 20 * PS), Input(None), 30 * PS), "stop"),
+    (Run("a", Input("rise", 0.0, 20 * PS), Input(None), 1e-9), "slew"),
+    (Sweep("a", Input("rise", 10 * PS), Input(None)), "sweep needs"),
+    (Sweep("a", Input("rise", 10 * PS), Input("fall", 10 * PS), count=1), "count"),
+    (Run("a b", Input("rise", 10 * PS, 20 * PS), Input(None), 1e-9), "not one word"),
+])
+def test_bad_item_refused(item, message):
+    with pytest.raises(PairError, match=message):
+        pair_deck(HD, CELL, CORNER, LOCAL, "nom", [item])
+
+
+def test_repeated_point_refused():
+    items = [SWEEPS[0], Run("sweep.3", OPPOSED.victim, OPPOSED.aggressor, 1e-9)]
+    with pytest.raises(PairError, match="repeat"):
+        pair_deck(HD, CELL, CORNER, LOCAL, "nom", items)
+
+
+def test_unknown_kit_refused():
+    with pytest.raises(KitError, match="nokit"):
+        pair_deck("nokit", CELL, CORNER, LOCAL, "nom", [OPPOSED])

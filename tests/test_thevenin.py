@@ -1,0 +1,181 @@
+import json
+import math
+from functools import cache
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from acxpi.coupled.circuit import Pi
+from acxpi.driver import EDGES, Driver, TheveninError
+from acxpi.driver.stage import REPORT_KEYS, load
+from acxpi.driver.thevenin import LOAD_GRID, near_end_time, prepare
+from acxpi.kit import KitError
+
+CASES = Path(__file__).resolve().parent / "cases" / "drivers"
+KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
+SLEWS = (10e-12, 400e-12)
+LOADS = (5e-15, 200e-15)
+GLOBAL = Pi(313.0, 51.65e-15, 216.6e-15, 16.45e-15)
+REPORT = {key: 0 for key in REPORT_KEYS} | {"kit": "sky130_fd_sc_hd", "cell": "inv_8",
+                                            "corner": "tt_025C_1v80"}
+
+
+@cache
+def driver(kit):
+    drv = Driver.from_json(json.loads((CASES / f"{kit}__inv_8.json").read_text()))
+    for edge in EDGES:
+        prepare(drv, edge, SLEWS)
+    return drv
+
+
+def wireless(load):
+    return Pi(1e-6, 0.2 * load, 0.3 * load, 0.5 * load)
+
+
+# SOURCE AGAINST THE DRIVER
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("edge", EDGES)
+def test_wireless_pi_matches_driver(kit, edge):
+    drv = driver(kit)
+    slews, loads = np.meshgrid(SLEWS, LOADS, indexing="ij")
+    delays, _ = drv.predict(edge, slews.ravel(), loads.ravel())
+    for slew, load, delay in zip(slews.ravel(), loads.ravel(), delays):
+        th = drv.thevenin(edge, slew, wireless(load), net="wireless")
+        crossing = th.t0 + near_end_time(0.5, th.ramp, th.rd, wireless(load))
+        assert abs(crossing - delay) <= 2e-12, (slew, load, crossing, delay)
+        assert th.ceff == pytest.approx(load, rel=1e-3)
+
+
+def test_rd_is_the_drivers():
+    drv = driver("sky130_fd_sc_hd")
+    assert drv.thevenin("rise", 400e-12, GLOBAL).rd == pytest.approx(drv.rd("rise", 400e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("edge", EDGES)
+def test_global_pi_shields(kit, edge):
+    th = driver(kit).thevenin(edge, 10e-12, GLOBAL, net="global")
+    c1 = (GLOBAL.cg + GLOBAL.cc) / 2
+    total = 2 * c1 + GLOBAL.cl
+    assert c1 <= th.ceff <= total
+    assert th.ceff < 0.95 * total
+
+
+# LIMITS
+
+def test_iteration_limit():
+    drv = driver("sky130_fd_sc_hd")
+    th = drv.thevenin("fall", 10e-12, GLOBAL, net="global")
+    assert th.iterations > 1
+    assert drv.thevenin("fall", 10e-12, GLOBAL, net="global", limit=th.iterations) == th
+    with pytest.raises(TheveninError, match=r"inv_8 fall slew 10 ps net global: .* 1 round "):
+        drv.thevenin("fall", 10e-12, GLOBAL, net="global", limit=1)
+    with pytest.raises(TheveninError, match=f"settle in {th.iterations - 1} round"):
+        drv.thevenin("fall", 10e-12, GLOBAL, net="global", limit=th.iterations - 1)
+
+
+def test_load_grid_end():
+    drv = driver("sky130_fd_sc_hd")
+    drv.thevenin("rise", 10e-12, wireless(0.999 * LOAD_GRID[-1]))
+    with pytest.raises(TheveninError, match="beyond the load grid"):
+        drv.thevenin("rise", 10e-12, wireless(1.001 * LOAD_GRID[-1]))
+
+
+@pytest.mark.parametrize("edge, slew", [("Rise", 10e-12), ("", 10e-12), ("up", 10e-12),
+                                        ("rise", -10e-12), ("rise", 0.0), ("rise", math.nan)])
+def test_bad_edge_or_slew_refused(edge, slew):
+    with pytest.raises(TheveninError, match="inv_8"):
+        driver("sky130_fd_sc_hd").thevenin(edge, slew, GLOBAL)
+
+
+# NEAR END AGAINST INTEGRATION
+
+@pytest.mark.parametrize("ramp", [0.0, 150e-12])
+def test_near_end_against_integration(ramp):
+    rd, pi = 900.0, GLOBAL
+    c1 = (pi.cg + pi.cc) / 2
+    c2 = c1 + pi.cl
+
+    def source(t):
+        return 1.0 if ramp == 0 else min(max(t / ramp, 0.0), 1.0)
+
+    def rates(t, v):
+        wire = (v[0] - v[1]) / pi.r
+        return [((source(t) - v[0]) / rd - wire) / c1, wire / c2]
+
+    def half(t, v):
+        return v[0] - 0.5
+
+    half.terminal = True
+    run = solve_ivp(rates, (0, 5e-9), [0.0, 0.0], method="Radau", events=half,
+                    rtol=1e-10, atol=1e-13, max_step=0.5e-12)
+    assert abs(near_end_time(0.5, ramp, rd, pi) - run.t_events[0][0]) <= 0.1e-12
+
+
+@pytest.mark.parametrize("ramp", [0.0, 150e-12])
+def test_near_end_with_a_held_neighbour_against_integration(ramp):
+    # the other line held behind 600 ohm: nodes victim near, victim far, other near, other far
+    rd, rn, pi = 420.0, 600.0, GLOBAL
+    k = pi.cc / 2
+    c1 = pi.cg / 2 + k
+    c2 = c1 + pi.cl
+    cap = np.array([[c1, 0, -k, 0], [0, c2, 0, -k], [-k, 0, c1, 0], [0, -k, 0, c2]])
+
+    def source(t):
+        return 1.0 if ramp == 0 else min(max(t / ramp, 0.0), 1.0)
+
+    def rates(t, v):
+        wire_v, wire_a = (v[0] - v[1]) / pi.r, (v[2] - v[3]) / pi.r
+        current = [(source(t) - v[0]) / rd - wire_v, wire_v, -v[2] / rn - wire_a, wire_a]
+        return np.linalg.solve(cap, current)
+
+    def half(t, v):
+        return v[0] - 0.5
+
+    half.terminal = True
+    run = solve_ivp(rates, (0, 5e-9), [0.0] * 4, method="Radau", events=half,
+                    rtol=1e-10, atol=1e-13, max_step=0.5e-12)
+    held = near_end_time(0.5, ramp, rd, pi, neighbour=rn)
+    assert abs(held - run.t_events[0][0]) <= 0.1e-12
+    # a neighbour that gives way makes the near end faster than a grounded coupling
+    assert held < 0.9 * near_end_time(0.5, ramp, rd, pi)
+
+
+def test_neighbour_lowers_ceff():
+    drv = driver("sky130_fd_sc_hd")
+    grounded = drv.thevenin("fall", 10e-12, GLOBAL, net="global")
+    held = drv.thevenin("fall", 10e-12, GLOBAL, net="global", neighbour=drv.hold("high"))
+    assert held.ceff < 0.7 * grounded.ceff
+
+
+# DRIVER RECORDS
+
+def test_missing_record_refused(tmp_path):
+    with pytest.raises(KitError, match=r"inv_8\.json: no driver record; run `acxpi run` first"):
+        load("sky130_fd_sc_hd", "inv_8", "tt_025C_1v80", root=tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"report": {}}', '{"report": {}, "driver": {}}'])
+def test_garbled_record_refused(tmp_path, text):
+    path = tmp_path / "drivers" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "inv_8.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(KitError, match=r"inv_8\.json: .*; run `acxpi run` first"):
+        load("sky130_fd_sc_hd", "inv_8", "tt_025C_1v80", root=tmp_path)
+
+
+@pytest.mark.parametrize("report, message", [
+    ({"kit": "sky130_fd_sc_hd", "cell": "inv_8", "corner": "tt_025C_1v80"}, "without deck"),
+    ({**REPORT, "cell": "inv_4"}, "record of sky130_fd_sc_hd inv_4 tt_025C_1v80"),
+])
+def test_record_of_other_content_refused(tmp_path, report, message):
+    path = tmp_path / "drivers" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "inv_8.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"report": report, "driver": driver("sky130_fd_sc_hd").to_json()}))
+    with pytest.raises(KitError, match=message):
+        load("sky130_fd_sc_hd", "inv_8", "tt_025C_1v80", root=tmp_path)
+    path.write_text(json.dumps({"report": REPORT, "driver": driver("sky130_fd_sc_hd").to_json()}))
+    assert load("sky130_fd_sc_hd", "inv_8", "tt_025C_1v80", root=tmp_path).report == REPORT

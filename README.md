@@ -9,7 +9,12 @@ writes the cell's delay and slew tables from it. Nothing is copied from the kits
 Liberty. The wire resistance and capacitances are read from the kit's technology LEF
 and OpenRCX rule tables, with a Magic extraction as a second source, and the paper's
 coupled-pi closed form is coded and checked against the same pi in ngspice (derivation
-in `doc/method.md`). The coupled-wire tables are not built yet.
+in `doc/method.md`). From the fitted driver, seen on each net as the paper's ramp behind a
+resistance, acxpi writes victim delay tables of `inv_8` pairs on the study's nets: quiet,
+best and worst over the aggressor offset, and at zero offset. `acxpi verify` plays them
+back in ngspice with the kit's transistors and RC ladders, with ngspice searching its own
+worst offset; a table that misses is left out and stands on `signoff/pending` with its
+error. The noise tables are not built yet.
 
 ## Commands
 
@@ -19,13 +24,16 @@ in `doc/method.md`). The coupled-wire tables are not built yet.
 The tests include a fresh build of the CI sample into `build/` (through the cache), so
 that a change of the driver fit shows as a failed test.
 
-Two reports are made by their own commands, outside CI:
+Three reports are made by their own commands, outside CI:
 
     .venv/bin/python -m acxpi.reports.process_data     # reports/process-data.md
     .venv/bin/python -m acxpi.reports.coupled_model    # reports/coupled-model.md
+    .venv/bin/python -m acxpi.reports.crosstalk_delay  # reports/crosstalk-delay.md, after acxpi verify ci
 
 `acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
-`acxpi run STUDY.toml` any study file; `--workers N` sets how many ngspice decks run at
+`acxpi run STUDY.toml` any study file; `acxpi verify ci` plays back the tables that
+`acxpi run ci` wrote and fails on a miss that no `signoff/pending` row names, or on a row
+whose item passes; `--workers N` sets how many ngspice decks run at
 once, `--root DIR` where outputs go. A cell of the study that is not built in this
 version is printed as such and skipped; `signoff/pending` lists it.
 
@@ -43,8 +51,8 @@ version is printed as such and skipped; `signoff/pending` lists it.
   Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
   failed stands on `signoff/pending`.
 
-CI runs `.ci/run`: the tests, `acxpi run ci`, both signoff runs, then prints
-`signoff/pending`.
+CI runs `.ci/run`: the tests, `acxpi run ci`, `acxpi verify ci`, both signoff runs, then
+prints `signoff/pending`.
 
 ## Outputs
 
@@ -52,6 +60,8 @@ CI runs `.ci/run`: the tests, `acxpi run ci`, both signoff runs, then prints
 |---|---|
 | `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
 | `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
-| `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver and its fit report: Rd, intrinsic delay, holding resistance, pin capacitance, tables |
+| `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
+| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), with axes, offsets, the pi and the Thevenin sources used; a plot beside it |
+| `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times |
 | `build/cache/` | ngspice measurements, keyed by deck, included files and ngspice's version |
 | `build/signoff/<kit>/` | signoff's report.json and tool logs |

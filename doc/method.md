@@ -436,8 +436,7 @@ $$
 
 as in the paper (Section 3). A victim pushed back through 50 % crosses more than once.
 The worst delay takes the last crossing and the best delay the first (design review,
-C2). The driver's intrinsic delay is not part of $D$. The architecture has the delay
-tables add it (section 3.5).
+C2). The driver's intrinsic delay is not part of $D$. The delay tables add it.
 
 Peak noise is the quiet victim's largest excursion in the aggressor's direction,
 $\max_t s_a v(t)$, as a share of VDD. The largest sample is refined by a bounded search
@@ -448,6 +447,44 @@ a quiet source behind its holding resistance, first passes 90 % of its swing. Th
 offsets searched for the worst delay end with an aggressor that starts at this time
 (architecture, section 3.7). An aggressor that arrives later disturbs a settled net,
 which the noise tables judge (design review, F3).
+
+## The driver as a source
+
+Each line's source comes from its fitted current-source driver (`acxpi/driver/thevenin.py`)
+by an effective-capacitance iteration, as STA delay calculators do. $R_d$ is the driver's
+delay slope between 400 fF and 1 pF at the input slew. Starting from $C_{eff} = C_1 +
+C_2$, each round reads the driver's output 50 % time and 20-80 % slew into the lumped
+$C_{eff}$, fits a ramp of length $T$ behind $R_d$ to them ($T = 0$ when even a step is
+slower than the driver), and sets the new $C_{eff}$ to the lumped capacitance that this
+source charges to 50 % at the same time as it charges the near end of the π. The near end
+is solved on the whole coupled π with the other line held behind its holding resistance
+at the level this edge leaves. On the global net with the coupling counted to ground,
+$C_{eff}$ came out 1.85 times as large and the quiet far-end delay 26 ps slower than the
+playback's 85 ps, against 12 ps slower with the other line held (hdll `inv_8`, falling,
+10 ps input; `acxpi verify ci` and a scratch computation of both models on 2026-12-20). The iteration stops when $C_{eff}$ moves by under
+$10^{-4}$ of $C_1 + C_2$ and is refused after 20 rounds. The source's ramp starts $t_0$
+after the input's 50 % crossing, and $t_0 + T/2$ is the intrinsic delay added to $D$.
+
+## Tables
+
+The delay tables (`acxpi/coupled/tables.py`) run from the victim input's 50 % crossing to
+the victim receiver's input at 50 %, over the aggressor's input slew (rows, 10 ps to 1 ns)
+and the victim's input slew (columns, 10 ps to 400 ps), per victim edge:
+
+| table | aggressor | crossing | offset |
+|---|---|---|---|
+| `delay_quiet` | held at the level the victim leaves | last | none |
+| `delay_same` | same edge | first | the least delay over the range |
+| `delay_opposite` | opposite edge | last | the greatest delay over the range |
+| `delay_same_zero_offset` | same edge | first | zero |
+| `delay_opposite_zero_offset` | opposite edge | last | zero |
+
+The offset is the aggressor input's start less the victim input's start. Its range runs
+from $-a_{90}$, where the aggressor's far end has passed 90 % as the victim input starts,
+to $+v_{90}$, where the aggressor starts as the quiet victim's far end passes 90 %
+(`settled`). Over it the model searches its own waveforms as playback searches ngspice's
+(`acxpi/coupled/search.py`): 15 equal offsets, then at most 8 golden-section steps around
+the greatest or least of them.
 
 ## Check against ngspice
 
