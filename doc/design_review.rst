@@ -216,10 +216,12 @@ failure shows, and *low* for cost and planning.
      - ``Driver.hold``; ``tests/test_second_sim.py`` (within 20 % of a DC sweep of the
        transistors, either rail); ``tests/test_driver.py``. The closed form seats a quiet
        source behind its holding resistance (``tests/test_coupled.py``, the resistance
-       schedule). The delay tables seat the quiet aggressor and every driver outside its
-       ramp behind ``hold()``, and the effective-capacitance iteration holds the other line
-       behind it (``acxpi/coupled/tables.py``, ``tests/test_thevenin.py``). Noise tables:
-       open under ``acxpi:table:*/noise_peak``.
+       schedule). The delay tables seat every driver outside its ramp behind ``hold()``.
+       The quiet line beside a moving one, in the effective-capacitance iteration and as
+       the quiet aggressor, sits behind the chord of the fitted current at the peak of its
+       own bounce, which is ``hold()`` for a small bounce (``acxpi/coupled/tables.py``,
+       ``tests/test_thevenin.py``, ``tests/test_tables.py``). Noise tables: open under
+       ``acxpi:table:*/noise_peak``.
    * - C6
      - Dropping the higher powers of ``s`` misses the noise bound. On the case's circuit
        (Rd 200 ohm, R 300 ohm, Cg 150 fF, Cc 200 fF, step aggressor) the exact pi peaks

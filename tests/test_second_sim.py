@@ -78,8 +78,16 @@ def test_pin_capacitance_against_resistor_fed_input(tmp_path, kitname):
         ".control\nset num_threads=1\ntran 1p 10n 0 2p\n"
         "meas tran qr integ i(Vr) from=0 to=5n\n"
         "meas tran qf integ i(Vr) from=5n to=10n\n"
-        "echo \"Q $&qr $&qf\"\n.endc\n.end\n")
+        f"meas tran hr when v(a)={v / 2} rise=1\n"
+        f"meas tran hf when v(a)={v / 2} fall=1\n"
+        "meas tran qhr integ i(Vr) from=0 to=$&hr\n"
+        "meas tran qhf integ i(Vr) from=5n to=$&hf\n"
+        "echo \"Q $&qr $&qf $&qhr $&qhf\"\n.endc\n.end\n")
     out = _ngspice(tmp_path, deck)
-    qr, qf = (float(x) for x in re.search(r"^Q (\S+) (\S+)", out, re.M).groups())
+    qr, qf, qhr, qhf = (float(x) for x in re.search(r"^Q (\S+) (\S+) (\S+) (\S+)", out, re.M).groups())
     assert cap["rise"] == pytest.approx(abs(qr) / v, rel=0.05)
     assert cap["fall"] == pytest.approx(abs(qf) / v, rel=0.05)
+    # up to the input's 50 % point, the capacitance the coupled model loads each line with
+    half = meas["pincap_half"]["A"]
+    assert half["rise"] == pytest.approx(abs(qhr) / (v / 2), rel=0.10)
+    assert half["fall"] == pytest.approx(abs(qhf) / (v / 2), rel=0.10)

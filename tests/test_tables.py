@@ -47,3 +47,28 @@ def test_a_missing_driver_record_is_refused(tmp_path):
     net = load_study("ci").nets[0]
     with pytest.raises(KitError, match="acxpi run"):
         tab.Setup.build("sky130_fd_sc_hd", "tt_025C_1v80", "nom", "inv_8", net, tmp_path)
+
+
+def committed_setup(kit="sky130_fd_sc_hd"):
+    from acxpi.coupled.circuit import Pi
+    from acxpi.driver import Driver
+    cases = Path(__file__).resolve().parent / "cases" / "drivers"
+    drv = Driver.from_json(json.loads((cases / f"{kit}__inv_8.json").read_text()))
+    net = next(n for n in load_study("ci").nets if n.name == "global")
+    wire = Pi(313.3, 51.65e-15, 216.62e-15, 15.0e-15)
+    return tab.Setup(kit, "tt_025C_1v80", "nom", "inv_8", net, drv, wire,
+                     {"rise": 15.7e-15, "fall": 13.0e-15})
+
+
+def test_the_held_line_settles_above_its_small_signal_resistance():
+    setup = committed_setup()
+    # a falling victim pushes the line held high down; its chord exceeds the slope at the rail
+    assert setup.held("fall", 10e-12) > 1.1 * setup.driver.hold("high")
+    assert setup.held("rise", 10e-12) >= setup.driver.hold("low")
+
+
+def test_a_held_line_that_does_not_settle_is_refused(monkeypatch):
+    from acxpi.coupled.circuit import CoupledError
+    monkeypatch.setattr(tab, "HOLD_ROUNDS", 1)
+    with pytest.raises(CoupledError, match="global.*did not settle in 1 rounds"):
+        committed_setup().held("fall", 10e-12)

@@ -10,7 +10,8 @@ from scipy.integrate import solve_ivp
 from acxpi.coupled.circuit import Pi
 from acxpi.driver import EDGES, Driver, TheveninError
 from acxpi.driver.stage import REPORT_KEYS, load
-from acxpi.driver.thevenin import LOAD_GRID, near_end_time, prepare
+from acxpi.driver.thevenin import (LOAD_GRID, chord_hold, near_end_time, neighbour_peak,
+                                   prepare)
 from acxpi.kit import KitError
 
 CASES = Path(__file__).resolve().parent / "cases" / "drivers"
@@ -115,10 +116,8 @@ def test_near_end_against_integration(ramp):
     assert abs(near_end_time(0.5, ramp, rd, pi) - run.t_events[0][0]) <= 0.1e-12
 
 
-@pytest.mark.parametrize("ramp", [0.0, 150e-12])
-def test_near_end_with_a_held_neighbour_against_integration(ramp):
-    # the other line held behind 600 ohm: nodes victim near, victim far, other near, other far
-    rd, rn, pi = 420.0, 600.0, GLOBAL
+def held_line_run(ramp, rd, rn, pi, stop, events=None):
+    # nodes: victim near, victim far, other near, other far; the other line behind rn
     k = pi.cc / 2
     c1 = pi.cg / 2 + k
     c2 = c1 + pi.cl
@@ -132,16 +131,51 @@ def test_near_end_with_a_held_neighbour_against_integration(ramp):
         current = [(source(t) - v[0]) / rd - wire_v, wire_v, -v[2] / rn - wire_a, wire_a]
         return np.linalg.solve(cap, current)
 
+    return solve_ivp(rates, (0, stop), [0.0] * 4, method="Radau", events=events,
+                     rtol=1e-10, atol=1e-13, max_step=0.5e-12)
+
+
+@pytest.mark.parametrize("ramp", [0.0, 150e-12])
+def test_near_end_with_a_held_neighbour_against_integration(ramp):
+    rd, rn, pi = 420.0, 600.0, GLOBAL
+
     def half(t, v):
         return v[0] - 0.5
 
     half.terminal = True
-    run = solve_ivp(rates, (0, 5e-9), [0.0] * 4, method="Radau", events=half,
-                    rtol=1e-10, atol=1e-13, max_step=0.5e-12)
+    run = held_line_run(ramp, rd, rn, pi, 5e-9, half)
     held = near_end_time(0.5, ramp, rd, pi, neighbour=rn)
     assert abs(held - run.t_events[0][0]) <= 0.1e-12
     # a neighbour that gives way makes the near end faster than a grounded coupling
     assert held < 0.9 * near_end_time(0.5, ramp, rd, pi)
+
+
+@pytest.mark.parametrize("ramp", [0.0, 150e-12])
+def test_held_line_peak_against_integration(ramp):
+    rd, rn, pi = 420.0, 600.0, GLOBAL
+    run = held_line_run(ramp, rd, rn, pi, 3e-9)
+    assert neighbour_peak(ramp, rd, pi, rn) == pytest.approx(run.y[2].max(), abs=2e-4)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_chord_hold_by_hand_and_at_small_excursions(kit, state):
+    drv = driver(kit)
+    v = drv.vdd
+    # the input level that holds the output there, and the current read off the surface
+    vin = v if (state == "low") == drv.rising_input["fall"] else 0.0
+    vout = 0.3 * v if state == "low" else 0.7 * v
+    current = drv.surface.current(np.array([vin]), np.array([vout]))[0]
+    assert chord_hold(drv, state, 0.3 * v) == pytest.approx(abs(0.3 * v / current), rel=1e-12)
+    assert chord_hold(drv, state, 1e-4 * v) == pytest.approx(drv.hold(state), rel=0.02)
+    assert chord_hold(drv, state, 0.3 * v) > drv.hold(state)
+
+
+@pytest.mark.parametrize("state, excursion", [("mid", 0.5), ("low", 0.0), ("high", -0.1),
+                                              ("low", 1.8)])
+def test_chord_hold_refuses(state, excursion):
+    with pytest.raises(TheveninError):
+        chord_hold(driver("sky130_fd_sc_hd"), state, excursion)
 
 
 def test_neighbour_lowers_ceff():

@@ -13,7 +13,7 @@ from acxpi.coupled.circuit import CoupledError, Pi, Ramp, Source
 from acxpi.coupled.pair import Pair, delay, settled
 from acxpi.coupled.search import extreme
 from acxpi.driver.stage import load
-from acxpi.driver.thevenin import prepare
+from acxpi.driver.thevenin import chord_hold, neighbour_peak, prepare
 from acxpi.kit.process import process_data
 from acxpi.pending import PENDING, pending_keys
 from acxpi.spice.runner import workers
@@ -28,6 +28,8 @@ END_LEVEL = {"rise": "high", "fall": "low"}
 SETTLED = 0.9           # the worst offset range ends as the victim's quiet far end passes this
 BUILT = {"inv_8"}       # cells whose pair tables are built in this version
 LIST_PREFIX = "acxpi:table"
+HOLD_ROUNDS = 10        # count limit of the held line's chord iteration
+HOLD_TOLERANCE = 1e-3   # share of the resistance it may still move in the last round
 
 
 @dataclass(frozen=True)
@@ -64,7 +66,8 @@ class Setup:
     cell: str
     net: object                 # kit.study.Net
     driver: object              # driver.Driver
-    pi: Pi
+    wire: Pi                    # the net's pi; each edge's receiver load in `receiver`
+    receiver: dict              # edge at the receiver input -> F
     deck: str = ""
     _thevenin: dict = field(default_factory=dict)
 
@@ -72,23 +75,49 @@ class Setup:
     def build(cls, kit, corner, rc, cell, net, root="build") -> "Setup":
         record = load(kit, cell, corner, root)
         r, cg, cc = process_data(net, rc, kit).for_net(net)
-        pin = record.report["pincap_F"][record.driver.input]
-        cl = (pin["rise"] + pin["fall"]) / 2
+        # The receiver's input draws its Miller charge only once its output moves, so up
+        # to the 50 % point it loads the line with less than its pin capacitance.
+        pin = record.report["pincap_half_F"][record.driver.input]
         # one driver simulation per edge over every slew of both axes
         for edge in EDGES:
             prepare(record.driver, edge, sorted({*AGGRESSOR_SLEWS, *VICTIM_SLEWS}))
         return cls(kitmod.kit(kit).name, kitmod.corner(corner).name, rc,
-                   kitmod.cell(cell).name, net, record.driver, Pi(r, cg, cc, cl),
+                   kitmod.cell(cell).name, net, record.driver,
+                   Pi(r, cg, cc, (pin["rise"] + pin["fall"]) / 2), dict(pin),
                    record.report["deck"])
+
+    def pi(self, edge: str) -> Pi:
+        """The net's pi with the receivers' load for a line moving on `edge`."""
+        return Pi(self.wire.r, self.wire.cg, self.wire.cc, self.receiver[edge])
 
     def thevenin(self, edge: str, slew: float):
         key = (edge, slew)
         if key not in self._thevenin:
-            # the other line sits behind its holding resistance at the level this edge leaves
-            self._thevenin[key] = self.driver.thevenin(
-                edge, slew, self.pi, net=self.net.name,
-                neighbour=self.driver.hold(START_LEVEL[edge]))
-        return self._thevenin[key]
+            self._thevenin[key] = self._settle_hold(edge, slew)
+        return self._thevenin[key][0]
+
+    def held(self, edge: str, slew: float) -> float:
+        """Resistance of the quiet line beside a driver moving on `edge`: held at the level
+        this edge leaves, at the chord of its own bounce."""
+        self.thevenin(edge, slew)
+        return self._thevenin[(edge, slew)][1]
+
+    def _settle_hold(self, edge: str, slew: float):
+        # The held line is pushed a good share of the swing off its rail on a long net,
+        # where its small-signal resistance is too stiff, so the chord of the fitted
+        # current at the bounce's peak is found together with the source.
+        level, pi, v = START_LEVEL[edge], self.pi(edge), self.driver.vdd
+        hold = self.driver.hold(level)
+        for _ in range(HOLD_ROUNDS):
+            th = self.driver.thevenin(edge, slew, pi, net=self.net.name, neighbour=hold)
+            peak = neighbour_peak(th.ramp, th.rd, pi, hold) * v
+            moved = chord_hold(self.driver, level, peak)
+            if abs(moved - hold) <= HOLD_TOLERANCE * hold:
+                return self.driver.thevenin(edge, slew, pi, net=self.net.name, neighbour=moved), moved
+            hold = moved
+        raise CoupledError(f"{self.kit} {self.cell} {edge} slew {slew * PS:g} ps net "
+                           f"{self.net.name}: the held line's resistance did not settle in "
+                           f"{HOLD_ROUNDS} rounds (last {hold:.1f} ohm)")
 
     def source(self, edge: str, slew: float, start: float) -> Source:
         """The driver's output edge for an input ramp starting at `start`."""
@@ -105,10 +134,10 @@ class Setup:
         victim = self.source(edge, victim_slew, 0.0)
         other = aggressor_edge(edge, alpha)
         if other is None:
-            aggressor = self.quiet(START_LEVEL[edge])
+            aggressor = Source.quiet(self.held(edge, victim_slew))
         else:
             aggressor = self.source(other, aggressor_slew, offset)
-        return Pair(self.pi, victim, aggressor)
+        return Pair(self.pi(edge), victim, aggressor)
 
     def delay(self, edge, victim_slew, alpha, aggressor_slew=0.0, offset=0.0, which="last") -> float:
         """Victim input 50 % to the victim's far end at 50 %: the closed form's delay past
@@ -121,7 +150,8 @@ class Setup:
         """From the aggressor's far-end edge over (90 %) as the victim input starts, to the
         aggressor starting as the victim's quiet far end passes 90 %."""
         other = aggressor_edge(edge, alpha)
-        alone = Pair(self.pi, self.source(other, aggressor_slew, 0.0), self.quiet(START_LEVEL[edge]))
+        alone = Pair(self.pi(other), self.source(other, aggressor_slew, 0.0),
+                     self.quiet(START_LEVEL[edge]))
         lo = -settled(alone, SETTLED)
         hi = settled(self.pair(edge, victim_slew, alpha, aggressor_slew, 0.0), SETTLED)
         return lo, hi
@@ -208,10 +238,14 @@ def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
                   "offsets": "ps, aggressor input start minus victim input start"},
         "axes": {"aggressor_slew": [s * PS for s in AGGRESSOR_SLEWS],
                  "victim_slew": [s * PS for s in VICTIM_SLEWS]},
-        "pi": {"r_ohm": round(setup.pi.r, 4), "cg_fF": round(setup.pi.cg * 1e15, 4),
-               "cc_fF": round(setup.pi.cc * 1e15, 4), "cl_fF": round(setup.pi.cl * 1e15, 4)},
+        "pi": {"r_ohm": round(setup.wire.r, 4), "cg_fF": round(setup.wire.cg * 1e15, 4),
+               "cc_fF": round(setup.wire.cc * 1e15, 4),
+               "cl_fF": {e: round(setup.receiver[e] * 1e15, 4) for e in EDGES}},
         "driver": {"hold_ohm": {s: round(setup.driver.hold(s), 3) for s in ("low", "high")},
-                   "thevenin": th},
+                   "thevenin": th,
+                   "held_line_ohm": {e: {f"{s * PS:g}": round(setup.held(e, s), 3)
+                                         for s in sorted({*AGGRESSOR_SLEWS, *VICTIM_SLEWS})}
+                                     for e in EDGES}},
         "tables": {e: {k: {"alpha": KINDS[k].alpha, "crossing": KINDS[k].which,
                            "over_offset": KINDS[k].search,
                            "values": _rounded(t["values"]), "offsets": _rounded(t["offsets"])}
@@ -242,7 +276,7 @@ def plot(doc: dict, path: Path) -> None:
 
     xs = doc["axes"]["aggressor_slew"]
     ys = doc["axes"]["victim_slew"]
-    edges = list(doc["tables"])
+    edges = [e for e in doc["tables"] if doc["tables"][e]] or list(doc["tables"])
     fig, axes = plt.subplots(1, len(edges), figsize=(5.5 * len(edges), 4), squeeze=False)
     for ax, edge in zip(axes[0], edges):
         for kind, style in (("delay_opposite", "-"), ("delay_quiet", ":"), ("delay_same", "--")):
@@ -257,7 +291,8 @@ def plot(doc: dict, path: Path) -> None:
         ax.set_ylabel("victim delay (ps)")
         ax.set_title(f"{doc['kit']} {doc['cell']} {doc['net']['name']}: victim {edge}")
         ax.grid(True, which="both", alpha=0.3)
-        ax.legend(fontsize=7)
+        if ax.get_lines():
+            ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
     plt.close(fig)

@@ -11,7 +11,7 @@ from acxpi import kit as kitmod
 from acxpi.spice import render, run_deck, SpiceError
 
 FRACTIONS = (10, 20, 30, 40, 50, 60, 70, 80, 90)   # output crossings, % of the swing
-POST_VERSION = "drive-post-2"
+POST_VERSION = "drive-post-3"
 # The predicted 80 % crossing uses a deliberately low current per square of the output
 # devices and a high self-load per micron of their width, so that ten times it always
 # holds the whole edge.
@@ -144,7 +144,8 @@ def drive_deck(kit, cell, corner, points: list[Point], waves: bool = True,
                          pc_ports=_nodes(c, sub, "apc", "ypc"), subckt=name)
         tpc = 20e-12
         meas = render("pincap_meas.sp", point="pincap", pin=inp, pc_r0=tpc - 1e-12, pc_r1=tpc + 2e-9 - 1e-12,
-                      pc_f0=tpc + 2e-9 - 1e-12, pc_f1=tpc + 4e-9 - 1e-12)
+                      pc_f0=tpc + 2e-9 - 1e-12, pc_f1=tpc + 4e-9 - 1e-12,
+                      pc_rh=tpc + pc_ramp / 2, pc_fh=tpc + 2e-9 + pc_ramp / 2)
         blocks.append(render("drive_point.sp", point="pincap", slew_ps=0, load_ff=0,
                              t1_ps=1e12, t2_ps=2e12, slew_s=1e-10, load_f=1e-15, t1_s=1.0,
                              t2_s=2.0, tpc_s=tpc, step_s=1e-12, stop_s=tpc + 4e-9,
@@ -215,6 +216,9 @@ def run_drive(kit, cell, corner, points: list[Point], waves: bool = True, pincap
         if pincap:
             v = res.values["pincap"]
             value["pincap"] = {inp: {"rise": -v["qpc_rise"] / cn.vdd, "fall": v["qpc_fall"] / cn.vdd}}
+            half = cn.vdd / 2
+            value["pincap_half"] = {inp: {"rise": -v["qpc_rise_half"] / half,
+                                          "fall": v["qpc_fall_half"] / half}}
         return value
 
     return run_deck(deck, label, names, post=post, post_version=POST_VERSION, root=root, log=log)

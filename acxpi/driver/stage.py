@@ -17,7 +17,7 @@ from .measure import deck_label, run_drive
 # measures the switching input only) and every arc starts at the switching input.
 BUILT = {"inv_8"}
 REPORT_KEYS = ("kit", "cell", "corner", "deck", "simulator", "form", "rms", "rd_ohm",
-               "intrinsic_s", "hold_ohm", "pincap_F")
+               "intrinsic_s", "hold_ohm", "pincap_F", "pincap_half_F")
 
 
 @dataclass
@@ -53,6 +53,7 @@ def characterise(kit, cell, corner, root="build", log=print) -> Path:
         "intrinsic_s": {e: driver.intrinsic(e) for e in EDGES},
         "hold_ohm": {s: driver.hold(s) for s in ("low", "high")},
         "pincap_F": meas["pincap"],
+        "pincap_half_F": meas["pincap_half"],
     }
     path = record_path(k, c, cn, root)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 from scipy.interpolate import CubicSpline
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 from scipy.special import lambertw
 
 from acxpi.coupled.transfer import matrices
@@ -116,10 +116,11 @@ def _fit_ramp(slew: float, tau: float) -> float:
     return tau * brentq(lambda q: _lumped_slew(q) - target, 0.0, hi, xtol=1e-12, rtol=1e-12)
 
 
-def _pi_modes(rd, pi, neighbour=None):
-    """Poles and residues of the near end's step response 1 + sum(k exp(p t)). Without a
+def _pi_modes(rd, pi, neighbour=None, node=0):
+    """Poles and residues of a node's step response final + sum(k exp(p t)). Without a
     neighbour the coupling capacitance counts to ground; with one, the other line of the
-    pair is held behind `neighbour` ohms and moves with the coupling."""
+    pair is held behind `neighbour` ohms and moves with the coupling (nodes: 0 near end,
+    1 far end, 2 and 3 the other line's)."""
     if neighbour is None:
         c1 = (pi.cg + pi.cc) / 2
         c2 = c1 + pi.cl
@@ -139,24 +140,61 @@ def _pi_modes(rd, pi, neighbour=None):
     weights = np.linalg.solve(vectors.real, -final)
     order = np.argsort(-poles.real)         # slowest first
     return (tuple(float(poles.real[i]) for i in order),
-            tuple(float(weights[i] * vectors.real[0, i]) for i in order))
+            tuple(float(weights[i] * vectors.real[node, i]) for i in order))
+
+
+def _ramp_wave(poles, residues, final, ramp):
+    def integral(u):
+        if u <= 0:
+            return 0.0
+        return final * u + sum(k / p * math.expm1(p * u) for p, k in zip(poles, residues))
+
+    def wave(u):
+        if ramp == 0:
+            return final + sum(k * math.exp(p * u) for p, k in zip(poles, residues)) if u > 0 else 0.0
+        return (integral(u) - integral(u - ramp)) / ramp
+
+    return wave
+
+
+def neighbour_peak(ramp: float, rd: float, pi, neighbour: float) -> float:
+    """Largest excursion of the held line's near end while a unit ramp of length `ramp`
+    behind `rd` drives the other line, as a share of the swing."""
+    poles, residues = _pi_modes(rd, pi, neighbour, node=2)
+    wave = _ramp_wave(poles, residues, 0.0, ramp)
+    t = np.linspace(0.0, ramp - 12 / poles[0], 4001)
+    values = np.array([wave(u) for u in t])
+    k = int(np.argmax(values))
+    lo, hi = t[max(k - 1, 0)], t[min(k + 1, len(t) - 1)]
+    best = minimize_scalar(lambda u: -wave(u), bounds=(lo, hi), method="bounded",
+                           options={"xatol": 1e-16})
+    return max(float(values[k]), -float(best.fun))
+
+
+def chord_hold(driver, state: str, excursion: float) -> float:
+    """Holding resistance of the output held at a rail ('low' or 'high') and pushed
+    `excursion` volts off it: the excursion over the current the fitted surface gives
+    there, in ohms. At small excursions it tends to Driver.hold()."""
+    if state not in ("low", "high"):
+        raise TheveninError(f"hold state must be 'low' or 'high', not {state!r}")
+    v = driver.vdd
+    if not 0 < excursion < v:
+        raise TheveninError(f"{driver.kit} {driver.cell}: excursion {excursion!r} V off the rail")
+    rising = driver.rising_input["fall"]
+    vi = v if (state == "low") == rising else 0.0
+    vo = excursion if state == "low" else v - excursion
+    current = float(driver.surface.current(np.array([vi]), np.array([vo]))[0])
+    if not current * (1 if state == "high" else -1) > 0:
+        raise TheveninError(f"{driver.kit} {driver.cell}: held {state} pushed {excursion:g} V "
+                            f"draws {current!r} A the wrong way")
+    return abs(excursion / current)
 
 
 def near_end_time(level: float, ramp: float, rd: float, pi, neighbour=None) -> float:
     """Time from the start of a unit ramp of length `ramp` behind `rd` until the near end
     of the pi (C1 = cg/2 + cc/2, r, C2 = C1 + cl) reaches `level`, s."""
     poles, residues = _pi_modes(rd, pi, neighbour)
-
-    def integral(u):
-        if u <= 0:
-            return 0.0
-        return u + sum(k / p * math.expm1(p * u) for p, k in zip(poles, residues))
-
-    def wave(u):
-        if ramp == 0:
-            return 1 + sum(k * math.exp(p * u) for p, k in zip(poles, residues)) if u > 0 else 0.0
-        return (integral(u) - integral(u - ramp)) / ramp
-
+    wave = _ramp_wave(poles, residues, 1.0, ramp)
     hi = ramp - 40 / poles[0]
     return brentq(lambda u: wave(u) - level, 0.0, hi, xtol=1e-20, rtol=1e-12)
 

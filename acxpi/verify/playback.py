@@ -68,7 +68,6 @@ class Playback:
         return values
 
     def run(self, edges=tab.EDGES, kinds=tuple(tab.KINDS)) -> dict:
-        s = self.setup
         points = unseen_points()
         items, searches = {}, {}
         for edge in edges:

@@ -457,11 +457,25 @@ C_2$, each round reads the driver's output 50 % time and 20-80 % slew into the l
 $C_{eff}$, fits a ramp of length $T$ behind $R_d$ to them ($T = 0$ when even a step is
 slower than the driver), and sets the new $C_{eff}$ to the lumped capacitance that this
 source charges to 50 % at the same time as it charges the near end of the π. The near end
-is solved on the whole coupled π with the other line held behind its holding resistance
-at the level this edge leaves. On the global net with the coupling counted to ground,
-$C_{eff}$ came out 1.85 times as large and the quiet far-end delay 26 ps slower than the
-playback's 85 ps, against 12 ps slower with the other line held (hdll `inv_8`, falling,
-10 ps input; `acxpi verify ci` and a scratch computation of both models on 2026-12-20). The iteration stops when $C_{eff}$ moves by under
+is solved on the whole coupled π with the other line held at the level this edge leaves.
+On the global net with the coupling counted to ground, $C_{eff}$ came out 1.85 times as
+large and the quiet far-end delay 26 ps slower than the playback's 85 ps, against 12 ps
+slower with the other line held behind its small-signal holding resistance (hdll
+`inv_8`, falling, 10 ps input; `acxpi verify ci` and a scratch computation of both models
+on 2026-12-20).
+
+The held line is pushed well off its rail on the global net (0.66 V of 1.8 V in that
+playback), where the small-signal slope at the rail is too stiff. Its resistance is
+therefore the chord of the fitted current at the peak of its own bounce
+(`chord_hold`), found together with the source: the source on the π with the line behind
+$R_h$ gives the line's peak excursion, the chord there gives a new $R_h$, and the rounds
+stop when $R_h$ moves by under $10^{-3}$ of itself (at most 10 rounds). The quiet
+aggressor of the `delay_quiet` table sits behind the same resistance.
+
+$C_L$ at each far end is the receiver input's charge up to its own 50 % point over half
+the swing, measured in the drive deck for the receiver's input edge. Up to that point the
+receiver's output has hardly moved and its Miller charge is still to come, so this is 78 to
+95 % of the pin capacitance that Liberty carries (hd and hdll `inv_8`, `acxpi run ci`). The iteration stops when $C_{eff}$ moves by under
 $10^{-4}$ of $C_1 + C_2$ and is refused after 20 rounds. The source's ramp starts $t_0$
 after the input's 50 % crossing, and $t_0 + T/2$ is the intrinsic delay added to $D$.
 
