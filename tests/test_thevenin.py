@@ -213,3 +213,18 @@ def test_record_of_other_content_refused(tmp_path, report, message):
         load("sky130_fd_sc_hd", "inv_8", "tt_025C_1v80", root=tmp_path)
     path.write_text(json.dumps({"report": REPORT, "driver": driver("sky130_fd_sc_hd").to_json()}))
     assert load("sky130_fd_sc_hd", "inv_8", "tt_025C_1v80", root=tmp_path).report == REPORT
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_load_splines_off_the_grid_and_in_the_last_interval(edge):
+    from acxpi.driver.thevenin import _curve
+    drv = driver("sky130_fd_sc_hdll")
+    loads = [7.3e-15, 83e-15, 1.8e-12]
+    assert not any(np.isclose(load, LOAD_GRID, rtol=1e-3, atol=0).any() for load in loads)
+    assert LOAD_GRID[-2] < loads[-1] < LOAD_GRID[-1]
+    for slew in SLEWS:
+        curve = _curve(drv, edge, slew)
+        delay, out_slew = drv.predict(edge, [slew] * len(loads), loads)
+        for load, d, s in zip(loads, delay, out_slew):
+            assert abs(curve.mid(load) - d) <= max(0.002 * d, 0.1e-12), (slew, load)
+            assert abs(curve.slew(load) - s) <= max(0.002 * s, 0.1e-12), (slew, load)

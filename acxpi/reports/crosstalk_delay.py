@@ -24,7 +24,7 @@ def _table_rows(result: dict) -> list[str]:
         edge, kind = name.split("/")
         row = next(r for r in t["points"] if r["point"] == t["at"])
         listed = " (listed)" if name in result.get("listed", []) else ""
-        lines.append(f"| {s['kit']} | {s['net']} | {edge} | {kind}{listed} | {t['worst']:.2f} | "
+        lines.append(f"| {s['kit']} | {s['net']} | {edge} | {kind}{listed} | {t['worst']:.3f} | "
                      f"{t['at']} | {row['table_ps']:.2f} | {row['ngspice_ps']:.2f} |")
     return lines
 
@@ -43,7 +43,7 @@ def _offset_rows(result: dict) -> list[str]:
     return lines
 
 
-def render(all_results: list[dict], command: str) -> str:
+def render(all_results: list[dict], command: str, where: str = "") -> str:
     out = ["# Crosstalk delay tables against playback", ""]
     out += [
         "Every written victim delay table of `inv_8` is played back in `pair.sp` (transistor",
@@ -54,7 +54,8 @@ def render(all_results: list[dict], command: str) -> str:
         "interpolation between grid points. ngspice searches its own worst and best offsets:",
         "15 offsets over the whole overlap, then at most 8 golden-section steps.",
         "",
-        f"Made by `{command}` with {ngspice_version()}, then `python -m acxpi.reports.crosstalk_delay`.",
+        f"Made by `{command}`{where} with {ngspice_version().split(' :')[0]}, then",
+        "`python -m acxpi.reports.crosstalk_delay`.",
         "",
         "## Worst error per table",
         "",
@@ -86,7 +87,9 @@ def render(all_results: list[dict], command: str) -> str:
         out += _offset_rows(result)
     out += ["", "## Decks", "",
             "Wall time of each deck when ngspice ran it, on the machine and load of that run; a",
-            "deck that the run named above read from the cache is marked.", "",
+            "deck that the run named above read from the cache is marked. The hd netlist gives",
+            "`inv_8` as 16 transistors and the hdll CDL as 2 with m=8, which is why an hd deck",
+            "runs several times as long as its hdll twin.", "",
             "| kit | net | deck | points | wall (s) | from cache |", "|---|---|---|---|---|---|"]
     for result in all_results:
         s = result["setup"]
@@ -102,8 +105,9 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default="reports/crosstalk-delay.md")
     parser.add_argument("--command", default="acxpi verify ci",
                         help="the verify command whose results are reported")
+    parser.add_argument("--where", default="", help="where and on what it ran, as a clause")
     args = parser.parse_args(argv)
-    text = render(results(Path(args.root)), args.command)
+    text = render(results(Path(args.root)), args.command, args.where and f" {args.where}")
     Path(args.out).write_text(text)
     print(f"wrote {args.out}")
     return 0
