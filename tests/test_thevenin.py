@@ -10,8 +10,7 @@ from scipy.integrate import solve_ivp
 from acxpi.coupled.circuit import Pi
 from acxpi.driver import EDGES, Driver, TheveninError
 from acxpi.driver.stage import REPORT_KEYS, load
-from acxpi.driver.thevenin import (LOAD_GRID, chord_hold, near_end_time, neighbour_peak,
-                                   prepare)
+from acxpi.driver.thevenin import LOAD_GRID, near_end_time, neighbour_peak, prepare
 from acxpi.kit import KitError
 
 CASES = Path(__file__).resolve().parent / "cases" / "drivers"
@@ -166,16 +165,16 @@ def test_chord_hold_by_hand_and_at_small_excursions(kit, state):
     vin = v if (state == "low") == drv.rising_input["fall"] else 0.0
     vout = 0.3 * v if state == "low" else 0.7 * v
     current = drv.surface.current(np.array([vin]), np.array([vout]))[0]
-    assert chord_hold(drv, state, 0.3 * v) == pytest.approx(abs(0.3 * v / current), rel=1e-12)
-    assert chord_hold(drv, state, 1e-4 * v) == pytest.approx(drv.hold(state), rel=0.02)
-    assert chord_hold(drv, state, 0.3 * v) > drv.hold(state)
+    assert drv.chord(state, 0.3 * v) == pytest.approx(abs(0.3 * v / current), rel=1e-12)
+    assert drv.chord(state, 1e-4 * v) == pytest.approx(drv.hold(state), rel=0.02)
+    assert drv.chord(state, 0.3 * v) > drv.hold(state)
 
 
 @pytest.mark.parametrize("state, excursion", [("mid", 0.5), ("low", 0.0), ("high", -0.1),
                                               ("low", 1.8)])
 def test_chord_hold_refuses(state, excursion):
     with pytest.raises(TheveninError):
-        chord_hold(driver("sky130_fd_sc_hd"), state, excursion)
+        driver("sky130_fd_sc_hd").chord(state, excursion)
 
 
 def test_neighbour_lowers_ceff():

@@ -13,7 +13,7 @@ from acxpi.coupled.circuit import CoupledError, Pi, Ramp, Source
 from acxpi.coupled.pair import Pair, delay, settled
 from acxpi.coupled.search import extreme
 from acxpi.driver.stage import load
-from acxpi.driver.thevenin import chord_hold, neighbour_peak, prepare
+from acxpi.driver.thevenin import neighbour_peak, prepare
 from acxpi.kit.process import process_data
 from acxpi.pending import PENDING, pending_keys
 from acxpi.spice.runner import workers
@@ -111,7 +111,7 @@ class Setup:
         for _ in range(HOLD_ROUNDS):
             th = self.driver.thevenin(edge, slew, pi, net=self.net.name, neighbour=hold)
             peak = neighbour_peak(th.ramp, th.rd, pi, hold) * v
-            moved = chord_hold(self.driver, level, peak)
+            moved = self.driver.chord(level, peak)
             if abs(moved - hold) <= HOLD_TOLERANCE * hold:
                 return self.driver.thevenin(edge, slew, pi, net=self.net.name, neighbour=moved), moved
             hold = moved

@@ -61,18 +61,35 @@ class Driver:
         d, _ = self.predict(edge, [slew], [0.0])
         return float(d[0])
 
+    def _held(self, state: str) -> tuple[float, float]:
+        """(input, output) voltages of the output held at a rail ('low' or 'high')."""
+        if state not in ("low", "high"):
+            raise TheveninError(f"hold state must be 'low' or 'high', not {state!r}")
+        v = self.vdd
+        rising = self.rising_input["fall"]           # the input level that holds it low
+        return (v if (state == "low") == rising else 0.0), (0.0 if state == "low" else v)
+
     def hold(self, state: str) -> float:
         """Holding resistance of the output held at a rail ('low' or 'high') by its input
         at the other rail: 1 / (dI/dvout) at that corner of the surface, in ohms."""
-        v, h = self.vdd, 1e-3
-        if state not in ("low", "high"):
-            raise ValueError(f"hold state must be 'low' or 'high', not {state!r}")
-        rising = self.rising_input["fall"]           # the input level that holds it low
-        vi = v if (state == "low") == rising else 0.0
-        vo = 0.0 if state == "low" else v
-        s = self.surface
+        vi, vo = self._held(state)
+        h, s = 1e-3, self.surface
         g = (s.current(np.array([vi]), np.array([vo + h])) - s.current(np.array([vi]), np.array([vo - h]))) / (2 * h)
         return float(-1 / g[0])
+
+    def chord(self, state: str, excursion: float) -> float:
+        """Holding resistance of the output held at a rail and pushed `excursion` volts off
+        it: the excursion over the current the fitted surface gives there, in ohms. At
+        small excursions it tends to hold()."""
+        vi, rail = self._held(state)
+        if not 0 < excursion < self.vdd:
+            raise TheveninError(f"{self.kit} {self.cell}: excursion {excursion!r} V off the rail")
+        vo = rail + excursion if state == "low" else rail - excursion
+        current = float(self.surface.current(np.array([vi]), np.array([vo]))[0])
+        if not current * (1 if state == "high" else -1) > 0:
+            raise TheveninError(f"{self.kit} {self.cell}: held {state} pushed {excursion:g} V "
+                                f"draws {current!r} A the wrong way")
+        return abs(excursion / current)
 
     def thevenin(self, edge: str, slew: float, pi, net: str = "", limit: int = ITERATIONS,
                  neighbour: float | None = None) -> Thevenin:

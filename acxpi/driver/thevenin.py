@@ -171,25 +171,6 @@ def neighbour_peak(ramp: float, rd: float, pi, neighbour: float) -> float:
     return max(float(values[k]), -float(best.fun))
 
 
-def chord_hold(driver, state: str, excursion: float) -> float:
-    """Holding resistance of the output held at a rail ('low' or 'high') and pushed
-    `excursion` volts off it: the excursion over the current the fitted surface gives
-    there, in ohms. At small excursions it tends to Driver.hold()."""
-    if state not in ("low", "high"):
-        raise TheveninError(f"hold state must be 'low' or 'high', not {state!r}")
-    v = driver.vdd
-    if not 0 < excursion < v:
-        raise TheveninError(f"{driver.kit} {driver.cell}: excursion {excursion!r} V off the rail")
-    rising = driver.rising_input["fall"]
-    vi = v if (state == "low") == rising else 0.0
-    vo = excursion if state == "low" else v - excursion
-    current = float(driver.surface.current(np.array([vi]), np.array([vo]))[0])
-    if not current * (1 if state == "high" else -1) > 0:
-        raise TheveninError(f"{driver.kit} {driver.cell}: held {state} pushed {excursion:g} V "
-                            f"draws {current!r} A the wrong way")
-    return abs(excursion / current)
-
-
 def near_end_time(level: float, ramp: float, rd: float, pi, neighbour=None) -> float:
     """Time from the start of a unit ramp of length `ramp` behind `rd` until the near end
     of the pi (C1 = cg/2 + cc/2, r, C2 = C1 + cl) reaches `level`, s."""

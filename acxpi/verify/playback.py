@@ -7,12 +7,11 @@ from pathlib import Path
 from acxpi.coupled import tables as tab
 from acxpi.coupled.search import STEPS, SWEEP, Search
 from acxpi.verify.judge import VerifyError, bound, growth_breaks, multiple, order_breaks, worst
-from acxpi.verify.pairdeck import (WALL, Input, Run, Sweep, deck_hash, deck_label, pair_deck,
+from acxpi.verify.pairdeck import (WALL, WINDOW, Input, Run, Sweep, deck_hash, deck_label, pair_deck,
                                    point_names, run_pair, segments_for)
 
 PS = tab.PS
 START = 20e-12          # the first input ramp starts here
-STOP_FACTOR = 10        # stop = last input ramp end + this many of ngspice's far-end 90 % times
 LADDER_SHARE = 0.005    # 2N segments may move the ladder point by this share
 
 # two corners and two inside points of the grid (the inside pair shares a victim slew, so
@@ -39,7 +38,8 @@ def unseen_points() -> list[Unseen]:
 
 
 def _stop(ends, times) -> float:
-    return max(ends) + STOP_FACTOR * max(times)
+    # the sweep's own rule (pair_offset.sp), with ngspice's far-end 90 % times
+    return max(ends) + WINDOW * max(times)
 
 
 class Playback:

@@ -467,7 +467,7 @@ on 2026-12-20).
 The held line is pushed well off its rail on the global net (0.66 V of 1.8 V in that
 playback), where the small-signal slope at the rail is too stiff. Its resistance is
 therefore the chord of the fitted current at the peak of its own bounce
-(`chord_hold`), found together with the source: the source on the π with the line behind
+(`Driver.chord`), found together with the source: the source on the π with the line behind
 $R_h$ gives the line's peak excursion, the chord there gives a new $R_h$, and the rounds
 stop when $R_h$ moves by under $10^{-3}$ of itself (at most 10 rounds). The quiet
 aggressor of the `delay_quiet` table sits behind the same resistance.
