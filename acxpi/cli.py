@@ -7,7 +7,7 @@ import sys
 
 from acxpi.coupled.circuit import CoupledError
 from acxpi.coupled.tables import build_tables
-from acxpi.driver import TheveninError
+from acxpi.coupled.thevenin import TheveninError
 from acxpi.driver.stage import characterise_study
 from acxpi.kit import KitError, load_study
 from acxpi.liberty.build import build_library

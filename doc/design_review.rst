@@ -2,8 +2,9 @@ Design review
 =============
 
 We keep every finding on the plan in one table: the first review of the architecture
-(R1-R14), the cases of the second review (C1-C6) and the review of the change made for
-them (F1-F5), all from "Design review of the architecture" and its two later sections.
+(R1-R14), the cases of the second review (C1-C6), the review of the change made for
+them (F1-F5) and the change to the tables' form (G1-G13), all from "Design review of the
+architecture" and its later sections.
 Each row gives the case that fails, how bad it is, what was changed (or why nothing
 was), and the test or run that covers it now. Where the part is not built, the row names
 the ``signoff/pending`` row under which it stays open.
@@ -287,3 +288,117 @@ failure shows, and *low* for cost and planning.
        the standard bound, against the ngspice values of the committed full-study
        report, keyed by each pair deck's hash.
      - Open: ``acxpi:verify:ci-playback``.
+   * - G1
+     - A linear source cannot hold a switching victim: the closed form's tables missed
+       playback on 30 of 40 ``inv_8`` delay tables by 1.05x to 92x, ``delay_same`` too
+       slow and rising ``delay_opposite`` too fast on every net of 300 um or longer.
+     - high
+     - The written tables integrate the fitted driver surfaces on the coupled network
+       (``acxpi/coupled/model.py``, ``integrate.py``, ``network.py``); the closed form
+       stands beside every value as the ``paper`` column.
+     - ``acxpi verify ci`` (in ``.ci/run``) on the new tables: 28 of 40 meet the bound
+       at their six unseen points (run of 2026-12-20); the report "Crosstalk delay
+       tables against playback" shows the ``paper`` values beside each table value. The
+       12 tables that still miss stand on ``signoff/pending`` with their errors.
+   * - G2
+     - The matched two-pole form misses ``pi.sp`` on the global net (13 of 100 opposite
+       points, worst 3.47x; quiet 1.39x), while the pi's exact poles agree within
+       0.02 ps.
+     - medium
+     - The closed form also carries the pi's exact poles (form ``exact``, a modal sum),
+       and the ``paper`` column holds both.
+     - ``tests/test_coupled_pi.py`` (the exact form within the check's bound of
+       ``pi.sp`` at the matched form's listed misses). The matched form's misses stay
+       under ``acxpi:coupled:pi-check/global/*``.
+   * - G3
+     - One pi section costs 2-4 % of a global delay against the 50-segment ladder.
+     - medium
+     - Each line as ``N`` sections, ``N`` the smallest power of two for which doubling it
+       moves the quiet delay and the noise peak by under 0.5 % (``choose_sections``),
+       stored in the table record.
+     - ``tests/test_integrate.py`` (the rule stops at 1 on the 50 um met1 net and
+       doubles on the 2 mm met4 net, and refuses at its limit); the table record's
+       ``network.section_rule``.
+   * - G4
+     - The fitted surface saturates past a rail, so a rising victim pushes a held-high
+       aggressor to 2.76 V against 2.25 V in ngspice and the worst delay comes out 42.9x
+       off.
+     - high
+     - Each channel of the surface exchanges source and drain where its drain-source
+       voltage turns negative (``channel`` in ``acxpi/driver/form.py``), in the fit and
+       in every use.
+     - ``tests/test_driver_rails.py``: the fitted surface against an ngspice DC sweep of
+       the kit's output from -0.5 V to VDD + 0.5 V at both held input levels, within 1.5x
+       past each rail in both kits, and the old saturating form failing the same bound.
+   * - G8
+     - The falling ``delay_same`` table of the global net misses in both kits: the
+       linear receiver alone costs 2.28x, the surface alone 3.36x, because no lumped fit
+       point crosses the dragged mid-swing region.
+     - high
+     - The form study tries the receiver as the charge to half swing, as the full pin
+       capacitance and as the receiver cell's own surface; a table that still misses is
+       listed with each form's error.
+     - The report "The form of the crosstalk delay tables"
+       (``python -m acxpi.reports.coupled_form``): at six study points a table, the
+       surfaces on ``N`` sections meet 35 of 40 tables with the charge to half swing, 17
+       with the whole pin capacitance and 25 with the receiver's own surface; the
+       tables take the first. The falling ``delay_same`` table of the global net still
+       misses with it in both kits (4.47x hdll, 4.68x hd) and meets the bound with the
+       whole pin capacitance (0.79x, 0.36x): listed. The fit-point set with one coupled
+       point, the plan's next lever, is not tried: open under
+       ``acxpi:driver:coupled-fit-point``.
+   * - G9
+     - Integrating the tables by a generic BDF2 would take the paper's solution out of
+       the path of every written value.
+     - medium
+     - The network is carried by its exact modes, each step applying the port currents
+       as ramps through every mode's closed-form ramp response, with Newton on the
+       driver nodes only, limited by a count; BDF2 is the second simulation.
+     - ``tests/test_integrate.py``: the modal integration against a BDF2 integration of
+       the same network and surfaces (within 0.1 ps, both nets), halving the step (no
+       delay moves 0.1 ps), a linear resistor in place of each surface against the
+       closed form with the exact poles (0.5 %), the Newton and step count limits.
+   * - G10
+     - Faults patched only in the tables' form would never touch the paper's coupling
+       split and ramp subtraction.
+     - medium
+     - ``aggressor_edge``, ``split`` and ``time_origin`` in ``acxpi/coupled/circuit.py``
+       are the one place each form takes them from. Playback keeps its own aggressor
+       rule, so that a planted fault never moves ngspice.
+     - ``tests/test_shared.py``: each of the three, changed as its fault changes it,
+       moves the closed form (three two-pole forms and the paper model) and the tables'
+       form by more than twice the bound. The planted faults themselves: open under
+       ``acxpi:fault:*``.
+   * - G5, G11, G13
+     - The worst delay has cliffs; a search that refines around one sweep point stops
+       on either side of one; a band of 5 % of a best near zero collapses; a two-sided
+       dense check flags correct searches.
+     - high
+     - A 64-offset scan in the model and 31 in ngspice, refinement around up to two
+       extremes within max(5 % of the best, 2 ps), a one-sided 121-offset dense check.
+     - Not built: the tables and playback search 15 offsets and refine around one
+       extreme. Open under ``acxpi:coupled:offset-search`` and
+       ``acxpi:verify:dense-check``.
+   * - G6
+     - The hd netlist gives ``inv_8`` as 16 devices, so its local pair deck runs 14.5
+       minutes against 2.6 for hdll.
+     - medium
+     - Merge identical parallel devices into ``m`` for every deck.
+     - Not built: open under ``acxpi:kit:device-merge``.
+   * - G7
+     - CI comes to 46 minutes at best on 2 cores with fault rebuilds at the pilot's
+       integrator rates.
+     - high
+     - CI plays back ``inv_8`` on both nets in hdll and the global net in hd; a fault's
+       build computes only its named items; the table-set benchmark is measured.
+     - The benchmark in the report "The form of the crosstalk delay tables": one table
+       set of 420 points on one core in 65 to 96 s on the four setups of the CI sample.
+       The CI cut and the faults are not built: open under ``acxpi:verify:ci-playback``
+       and ``acxpi:fault:*``.
+   * - G12
+     - Between points can sit across a cliff of the worst delay, where the table's
+       bilinear value spans grid corners on both sides of a re-crossing.
+     - medium
+     - A delay table gains rows or columns where the model's midpoint differs from its
+       bilinear value by more than 0.2 of the bound, at most 4 each way.
+     - Not built: open under ``acxpi:coupled:grid-refinement``.

@@ -9,7 +9,7 @@ from acxpi.coupled import check, transfer
 from acxpi.coupled.circuit import CoupledError, Pi, Ramp, Source
 from acxpi.coupled.pair import Pair, crossing, crossings, delay, peak_noise, settled
 from acxpi.coupled.response import kind, ramp, ramp_integral, step
-from acxpi.coupled.transfer import TwoPole
+from acxpi.coupled.transfer import Modal, TwoPole
 
 # the default nets at nominal RC, rounded as reports/process-data.md prints them, with an
 # assumed 16.45 fF receiver
@@ -128,6 +128,101 @@ def test_ratio_axis_ends_are_finite(ratio):
     slow = delay(Pair(pi, Source(Ramp(0, RISE, 1), 918, 189, 591),
                       Source(Ramp(0, RISE, -1), 396, 591, 189)), "last")
     assert math.isfinite(slow) and slow > 0
+
+
+# EXACT POLES
+@pytest.mark.parametrize("pi", [GLOBAL, LOCAL, Pi(313.3, 51.65e-15, 0.0, 16.45e-15)],
+                         ids=["global", "local", "uncoupled"])
+@pytest.mark.parametrize("rv,ra", [(189, 918), (396, 396)])
+def test_modal_form_is_the_exact_circuit(pi, rv, ra):
+    for source in ("victim", "aggressor"):
+        form = transfer.modal_form(pi, rv, ra, source)
+        for s in (1e8, 2e10, 3e10j, 1e11 + 1e11j, 1e13):
+            wanted = transfer.exact_response(pi, rv, ra, source, s)
+            assert abs(form(s) - wanted) <= 1e-9 * max(abs(wanted), 1e-6), (source, s)
+        gain = -sum(r / p for p, r in zip(form.poles, form.residues))
+        assert gain == pytest.approx(1.0 if source == "victim" else 0.0, abs=1e-12)
+    # without coupling the two lines' poles coincide when rv = ra, and are taken once
+    if pi.cc == 0 and rv == ra:
+        assert len(transfer.modal_form(pi, rv, ra, "victim").poles) == 2
+
+
+def two_pole_as_modal(form: TwoPole) -> Modal:
+    p1, p2 = (p.real for p in form.poles())
+    return Modal((p1, p2), ((form.n0 + form.n1 * p1) / (form.a2 * (p1 - p2)),
+                            (form.n0 + form.n1 * p2) / (form.a2 * (p2 - p1))))
+
+
+def test_modal_responses_are_the_real_pairs():
+    form = TwoPole(1.0, 2e-11, 1e-10, 1e-21)
+    modal = two_pole_as_modal(form)
+    t = np.linspace(-1e-10, 1e-9, 301)
+    assert step(modal, t) == pytest.approx(step(form, t), abs=1e-12)
+    assert ramp_integral(modal, t) == pytest.approx(ramp_integral(form, t), abs=1e-22)
+    assert ramp(modal, t, 20e-12, 80e-12) == pytest.approx(ramp(form, t, 20e-12, 80e-12), abs=1e-12)
+    assert modal.m1 == pytest.approx(form.m1, rel=1e-12)
+
+
+def test_modal_ramp_continuous_and_step_its_limit():
+    modal = transfer.modal_form(GLOBAL, 918, 396, "aggressor")
+    length = 50e-12
+    near = ramp(modal, [length - 1e-18, length, length + 1e-18], 0.0, length)
+    assert np.ptp(near) < 1e-6
+    t = np.linspace(0, 1e-9, 11)[1:]
+    assert ramp(modal, t, 0.0, 1e-16) == pytest.approx(step(modal, t), abs=1e-5)
+
+
+@pytest.mark.parametrize("poles, residues, message", [
+    ((-1e10, -1e10), (1.0, 2.0), "repeated"),
+    ((-1e10, -1e10 * (1 + 1e-12)), (1.0, 2.0), "repeated"),
+    ((-1e10 + 1e9j, -1e10 - 1e9j), (1.0, 1.0), "complex pole"),
+    ((-1e10, 1e10), (1.0, 1.0), "< 0"),
+    ((-1e10, 0.0), (1.0, 1.0), "< 0"),
+    ((-1e10, float("nan")), (1.0, 1.0), "< 0"),
+    ((-1e10,), (1.0, 1.0), "residues"),
+    ((), (), "residues"),
+])
+def test_modal_form_refuses(poles, residues, message):
+    with pytest.raises(CoupledError, match=message):
+        Modal(poles, residues)
+
+
+def test_modal_form_takes_two_close_poles():
+    modal = Modal((-1e10, -1e10 * (1 + 1e-6)), (1.0, 2.0))
+    assert modal.poles == (-1e10, -1e10 * (1 + 1e-6))
+
+
+def test_exact_form_against_the_matched_one_on_the_local_net():
+    """The matched form is within its bound of pi.sp over the local grid, so the exact form
+    must come within that bound of it at every point."""
+    cases = check.grid({"local": LOCAL}) + check.partial_runs({"local": LOCAL})
+    worst = check.worst([(c.name, check.error_multiple(c.quantity, check.closed_form(c, "exact"),
+                                                       check.closed_form(c, "matched")))
+                         for c in cases])
+    assert worst[1] <= 1, worst
+
+
+def test_exact_form_throughout_a_pair():
+    pair = Pair(GLOBAL, Source(Ramp(0, RISE, 1), 918, 189, 591),
+                Source(Ramp(200e-12, RISE, -1), 396, 591, 189), "exact")
+    assert isinstance(pair.victim_transfer, Modal) and isinstance(pair.coupling_transfer, Modal)
+    assert len(crossings(pair, 0.5)) == 3
+    assert settled(pair) > crossing(pair, "first")
+    noise = Pair(GLOBAL, Source.quiet(591), Source(Ramp(0, RISE, -1), 396, 591, 189), "exact")
+    assert 0.3 < peak_noise(noise) < 1
+    begin, end = noise.window()
+    assert begin == 0 and end < 5e-9
+
+
+def test_exact_form_without_coupling():
+    zero = Pi(GLOBAL.r, GLOBAL.cg, 0.0, GLOBAL.cl)
+    victim = Source(Ramp(0, RISE, 1), 918, 189, 591)
+    noise = Pair(zero, Source.quiet(189), Source(Ramp(0, RISE, 1), 918, 189, 591), "exact")
+    assert peak_noise(noise) == pytest.approx(0.0, abs=1e-12)
+    values = [delay(Pair(zero, victim, aggressor, "exact"), "last") for aggressor in
+              (Source.quiet(189), Source(Ramp(0, RISE, 1), 918, 189, 591),
+               Source(Ramp(0, RISE, -1), 396, 591, 189))]
+    assert max(values) - min(values) < 1e-15
 
 
 # RESPONSES

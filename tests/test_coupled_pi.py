@@ -1,4 +1,6 @@
 """The closed form against pi.sp, the same pi with ideal ramps in ngspice."""
+from dataclasses import replace
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -145,6 +147,31 @@ def test_report_grid_invariants_or_listed(report_grid):
     listed = pending_keys(ORDER_PREFIX)
     assert set(breaks) - listed == set(), {k: breaks[k] for k in set(breaks) - listed}
     assert listed - set(breaks) == set(), f"listed but holding: {sorted(listed - set(breaks))}"
+
+
+# the worst points of the global rows of the list, where the matched form misses
+NAMED_MISSES = {"global_r6.290_dfall10_am100", "global_r6.290_dfall10_a0",
+                "global_r4.194_dfall400_ap100", "global_p0.3_dfall10_am10",
+                "global_p0.1_dfall10_a0", "global_p0.1_dfall10_ap10"}
+
+
+def test_exact_form_within_bounds_where_the_matched_form_misses(report_grid):
+    listed = {key for key in pending_keys(CHECK_PREFIX) if key.startswith("global/")}
+    matched = report_grid.errors("matched")
+    misses = [c for c in report_grid.cases
+              if f"{c.net}/{group(c)}" in listed and matched[c.name] > 1]
+    assert NAMED_MISSES <= {c.name for c in misses}
+    for case in misses:
+        model = check.closed_form(case, "exact")
+        assert check.error_multiple(case.quantity, model, report_grid.spice[case.name]) <= 1, \
+            case.name
+
+
+def test_exact_form_waveform_against_pi_sp(root):
+    case = next(c for c in check.grid(default_nets()) if c.name == "global_r6.290_dfall10_am100")
+    pair = replace(case.pair, form="exact")
+    # within pi.sp's own step bound (1e-4 VDD), which the matched form misses here
+    waveform_agrees(pair, *pair.victim_resistances, root, "exact_wave", share=1e-4)
 
 
 def test_grid_groups():

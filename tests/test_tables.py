@@ -30,6 +30,11 @@ def test_a_listed_table_is_left_out(ci_build, tmp_path):
     net = next(n for n in study.nets if n.name == "local")
     kit = "sky130_fd_sc_hd"
     shutil.copytree(ci_build / "drivers" / kit, tmp_path / "drivers" / kit)
+    # the computed table sets, so that the build reads them instead of integrating again
+    (tmp_path / "cache").mkdir()
+    for kept in (ci_build / "cache").glob("*-*.json"):
+        if kept.name.startswith(("tables-", "sections-")):
+            shutil.copy(kept, tmp_path / "cache" / kept.name)
     key = tab.table_key(kit, "tt_025C_1v80", "nom", "inv_8", "local", "rise", "delay_same")
     pending = tmp_path / "pending"
     pending.write_text(f"# a listed miss\n{tab.LIST_PREFIX}:{key}  worst 1.20x\n")
@@ -49,26 +54,51 @@ def test_a_missing_driver_record_is_refused(tmp_path):
         tab.Setup.build("sky130_fd_sc_hd", "tt_025C_1v80", "nom", "inv_8", net, tmp_path)
 
 
-def committed_setup(kit="sky130_fd_sc_hd"):
+RECEIVER = {"rise": 15.7e-15, "fall": 13.0e-15}
+
+
+def committed_paper(kit="sky130_fd_sc_hd"):
     from acxpi.coupled.circuit import Pi
+    from acxpi.coupled.paper import Paper
     from acxpi.driver import Driver
     cases = Path(__file__).resolve().parent / "cases" / "drivers"
     drv = Driver.from_json(json.loads((cases / f"{kit}__inv_8.json").read_text()))
-    net = next(n for n in load_study("ci").nets if n.name == "global")
     wire = Pi(313.3, 51.65e-15, 216.62e-15, 15.0e-15)
-    return tab.Setup(kit, "tt_025C_1v80", "nom", "inv_8", net, drv, wire,
-                     {"rise": 15.7e-15, "fall": 13.0e-15})
+    return Paper(drv, wire, RECEIVER, "global")
 
 
 def test_the_held_line_settles_above_its_small_signal_resistance():
-    setup = committed_setup()
+    paper = committed_paper()
     # a falling victim pushes the line held high down; its chord exceeds the slope at the rail
-    assert setup.held("fall", 10e-12) > 1.1 * setup.driver.hold("high")
-    assert setup.held("rise", 10e-12) >= setup.driver.hold("low")
+    assert paper.held("fall", 10e-12) > 1.1 * paper.driver.hold("high")
+    assert paper.held("rise", 10e-12) >= paper.driver.hold("low")
 
 
 def test_a_held_line_that_does_not_settle_is_refused(monkeypatch):
     from acxpi.coupled.circuit import CoupledError
-    monkeypatch.setattr(tab, "HOLD_ROUNDS", 1)
+    from acxpi.coupled import paper
+    monkeypatch.setattr(paper, "HOLD_ROUNDS", 1)
     with pytest.raises(CoupledError, match="global.*did not settle in 1 rounds"):
-        committed_setup().held("fall", 10e-12)
+        committed_paper().held("fall", 10e-12)
+
+
+def test_paper_model_refuses_garbled_inputs():
+    from acxpi.coupled.circuit import CoupledError, Pi
+    from acxpi.coupled.paper import Paper
+    model = committed_paper()
+    wire = Pi(313.3, 51.65e-15, 216.62e-15, 15.0e-15)
+    with pytest.raises(CoupledError, match="unknown two-pole form 'pade'"):
+        Paper(model.driver, wire, RECEIVER, "global", "pade")
+    with pytest.raises(CoupledError, match="no receiver load for fall"):
+        Paper(model.driver, wire, {"rise": 15.7e-15}, "global")
+    with pytest.raises(CoupledError, match="table kind 'delay_worst'"):
+        model.point("delay_worst", "rise", 10e-12, 10e-12)
+    with pytest.raises(CoupledError, match="alpha 0 has no aggressor edge"):
+        model.offset_range("rise", 10e-12, 0, 10e-12)
+
+
+def test_another_paper_form_shares_the_sources_and_moves_the_delay():
+    model = committed_paper()
+    exact = model.with_form("exact")
+    assert exact.thevenin("rise", 10e-12) is model.thevenin("rise", 10e-12)
+    assert exact.delay("rise", 10e-12, 0) != model.delay("rise", 10e-12, 0)

@@ -8,9 +8,10 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from acxpi.coupled.circuit import Pi
-from acxpi.driver import EDGES, Driver, TheveninError
+from acxpi.coupled.thevenin import (LOAD_GRID, TheveninError, near_end_time, neighbour_peak,
+                                    prepare, thevenin)
+from acxpi.driver import EDGES, Driver
 from acxpi.driver.stage import REPORT_KEYS, load
-from acxpi.driver.thevenin import LOAD_GRID, near_end_time, neighbour_peak, prepare
 from acxpi.kit import KitError
 
 CASES = Path(__file__).resolve().parent / "cases" / "drivers"
@@ -43,7 +44,7 @@ def test_wireless_pi_matches_driver(kit, edge):
     slews, loads = np.meshgrid(SLEWS, LOADS, indexing="ij")
     delays, _ = drv.predict(edge, slews.ravel(), loads.ravel())
     for slew, load, delay in zip(slews.ravel(), loads.ravel(), delays):
-        th = drv.thevenin(edge, slew, wireless(load), net="wireless")
+        th = thevenin(drv, edge, slew, wireless(load), net="wireless")
         crossing = th.t0 + near_end_time(0.5, th.ramp, th.rd, wireless(load))
         assert abs(crossing - delay) <= 2e-12, (slew, load, crossing, delay)
         assert th.ceff == pytest.approx(load, rel=1e-3)
@@ -51,13 +52,35 @@ def test_wireless_pi_matches_driver(kit, edge):
 
 def test_rd_is_the_drivers():
     drv = driver("sky130_fd_sc_hd")
-    assert drv.thevenin("rise", 400e-12, GLOBAL).rd == pytest.approx(drv.rd("rise", 400e-12), rel=1e-9)
+    assert thevenin(drv, "rise", 400e-12, GLOBAL).rd == pytest.approx(drv.rd("rise", 400e-12), rel=1e-9)
+
+
+# From 4da4be0's acxpi/driver/thevenin.py, before the move, with the surface past the
+# rails of this commit's form.py: driver(kit).thevenin(edge, slew, GLOBAL, net="global").
+BEFORE_MOVE = {     # (kit, edge, slew): (rd ohm, t0 s, ramp s, ceff F)
+    ("sky130_fd_sc_hdll", "rise", 10e-12): (860.4412889946028, -2.9215234967351646e-11, 2.155831923274174e-10, 2.6239749443843994e-13),
+    ("sky130_fd_sc_hdll", "rise", 400e-12): (862.0392298074152, 1.3894197139144065e-10, 2.450445488152349e-10, 2.620766146091302e-13),
+    ("sky130_fd_sc_hdll", "fall", 10e-12): (423.4650303035414, 4.032480753310132e-11, 0.0, 2.309463537872067e-13),
+    ("sky130_fd_sc_hdll", "fall", 400e-12): (423.19672116966245, 6.384370198107262e-11, 2.2991490089332326e-10, 2.5139548751389934e-13),
+    ("sky130_fd_sc_hd", "rise", 10e-12): (918.1966083828762, -3.683231786092387e-11, 2.388168204635536e-10, 2.64054731243478e-13),
+    ("sky130_fd_sc_hd", "rise", 400e-12): (919.7391558464724, 1.2847898966099766e-10, 2.6442828129934433e-10, 2.637800926890245e-13),
+    ("sky130_fd_sc_hd", "fall", 10e-12): (395.97724242357253, 3.691763373365492e-11, 0.0, 2.2638190279517766e-13),
+    ("sky130_fd_sc_hd", "fall", 400e-12): (396.1640041171326, 4.435105446884598e-11, 2.418434111139936e-10, 2.529358065294156e-13),
+}
+
+
+@pytest.mark.parametrize("key", BEFORE_MOVE, ids=lambda k: f"{k[0]}-{k[1]}-{k[2] * 1e12:g}")
+def test_the_moved_source_is_the_one_before_the_move(key):
+    kit, edge, slew = key
+    th = thevenin(driver(kit), edge, slew, GLOBAL, net="global")
+    rd, t0, ramp, ceff = BEFORE_MOVE[key]
+    assert (th.rd, th.t0, th.ramp, th.ceff) == pytest.approx((rd, t0, ramp, ceff), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("edge", EDGES)
 def test_global_pi_shields(kit, edge):
-    th = driver(kit).thevenin(edge, 10e-12, GLOBAL, net="global")
+    th = thevenin(driver(kit), edge, 10e-12, GLOBAL, net="global")
     c1 = (GLOBAL.cg + GLOBAL.cc) / 2
     total = 2 * c1 + GLOBAL.cl
     assert c1 <= th.ceff <= total
@@ -68,27 +91,27 @@ def test_global_pi_shields(kit, edge):
 
 def test_iteration_limit():
     drv = driver("sky130_fd_sc_hd")
-    th = drv.thevenin("fall", 10e-12, GLOBAL, net="global")
+    th = thevenin(drv, "fall", 10e-12, GLOBAL, net="global")
     assert th.iterations > 1
-    assert drv.thevenin("fall", 10e-12, GLOBAL, net="global", limit=th.iterations) == th
+    assert thevenin(drv, "fall", 10e-12, GLOBAL, net="global", limit=th.iterations) == th
     with pytest.raises(TheveninError, match=r"inv_8 fall slew 10 ps net global: .* 1 round "):
-        drv.thevenin("fall", 10e-12, GLOBAL, net="global", limit=1)
+        thevenin(drv, "fall", 10e-12, GLOBAL, net="global", limit=1)
     with pytest.raises(TheveninError, match=f"settle in {th.iterations - 1} round"):
-        drv.thevenin("fall", 10e-12, GLOBAL, net="global", limit=th.iterations - 1)
+        thevenin(drv, "fall", 10e-12, GLOBAL, net="global", limit=th.iterations - 1)
 
 
 def test_load_grid_end():
     drv = driver("sky130_fd_sc_hd")
-    drv.thevenin("rise", 10e-12, wireless(0.999 * LOAD_GRID[-1]))
+    thevenin(drv, "rise", 10e-12, wireless(0.999 * LOAD_GRID[-1]))
     with pytest.raises(TheveninError, match="beyond the load grid"):
-        drv.thevenin("rise", 10e-12, wireless(1.001 * LOAD_GRID[-1]))
+        thevenin(drv, "rise", 10e-12, wireless(1.001 * LOAD_GRID[-1]))
 
 
 @pytest.mark.parametrize("edge, slew", [("Rise", 10e-12), ("", 10e-12), ("up", 10e-12),
                                         ("rise", -10e-12), ("rise", 0.0), ("rise", math.nan)])
 def test_bad_edge_or_slew_refused(edge, slew):
     with pytest.raises(TheveninError, match="inv_8"):
-        driver("sky130_fd_sc_hd").thevenin(edge, slew, GLOBAL)
+        thevenin(driver("sky130_fd_sc_hd"), edge, slew, GLOBAL)
 
 
 # NEAR END AGAINST INTEGRATION
@@ -179,8 +202,8 @@ def test_chord_hold_refuses(state, excursion):
 
 def test_neighbour_lowers_ceff():
     drv = driver("sky130_fd_sc_hd")
-    grounded = drv.thevenin("fall", 10e-12, GLOBAL, net="global")
-    held = drv.thevenin("fall", 10e-12, GLOBAL, net="global", neighbour=drv.hold("high"))
+    grounded = thevenin(drv, "fall", 10e-12, GLOBAL, net="global")
+    held = thevenin(drv, "fall", 10e-12, GLOBAL, net="global", neighbour=drv.hold("high"))
     assert held.ceff < 0.7 * grounded.ceff
 
 
@@ -216,7 +239,7 @@ def test_record_of_other_content_refused(tmp_path, report, message):
 
 @pytest.mark.parametrize("edge", EDGES)
 def test_load_splines_off_the_grid_and_in_the_last_interval(edge):
-    from acxpi.driver.thevenin import _curve
+    from acxpi.coupled.thevenin import _curve
     drv = driver("sky130_fd_sc_hdll")
     loads = [7.3e-15, 83e-15, 1.8e-12]
     assert not any(np.isclose(load, LOAD_GRID, rtol=1e-3, atol=0).any() for load in loads)

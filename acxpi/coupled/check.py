@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, replace
 
+from acxpi.coupled import circuit
 from acxpi.coupled.circuit import CoupledError, Pi, Ramp, Source
 from acxpi.coupled.pair import Pair, delay, peak_noise
 from acxpi.coupled.pispice import PiPoint
@@ -54,6 +55,16 @@ def edge_source(edge: str, slew: float, start: float = 0.0, driver=DRIVER) -> So
     raise CoupledError(f"edge must be rise or fall, got {edge!r}")
 
 
+def aggressor_source(edge: str, alpha: int, slew: float, start: float = 0.0,
+                     driver=DRIVER) -> Source:
+    """The aggressor beside a victim moving on `edge`: held at the victim's starting rail for
+    alpha 0, else its driver's output edge."""
+    other = circuit.aggressor_edge(edge, alpha)
+    if other is None:
+        return Source.quiet(driver["rh"]["low" if edge == "rise" else "high"])
+    return edge_source(other, slew, start, driver)
+
+
 def ratios(drawn: float) -> list[float]:
     return sorted(set(RATIO_STEPS) | {drawn, ABOVE_DRAWN * drawn})
 
@@ -69,14 +80,12 @@ def grid(nets: dict[str, Pi], driver=DRIVER) -> list[Case]:
             for edge in ("rise", "fall"):
                 for vslew in VICTIM_SLEWS:
                     victim = edge_source(edge, vslew, driver=driver)
-                    held = "low" if edge == "rise" else "high"
-                    quiet = Source.quiet(driver["rh"][held])
+                    quiet = aggressor_source(edge, 0, 0.0, driver=driver)
                     cases.append(Case(f"{tag}_d{edge}{vslew * 1e12:.0f}_a0", net, "delay",
                                       edge, 0, vslew, 0.0, ratio, Pair(pi, victim, quiet)))
                     for aslew in AGGRESSOR_SLEWS:
                         for alpha in (1, -1):
-                            aedge = edge if alpha > 0 else ("fall" if edge == "rise" else "rise")
-                            aggressor = edge_source(aedge, aslew, driver=driver)
+                            aggressor = aggressor_source(edge, alpha, aslew, driver=driver)
                             cases.append(Case(
                                 f"{tag}_d{edge}{vslew * 1e12:.0f}_a{'p' if alpha > 0 else 'm'}"
                                 f"{aslew * 1e12:.0f}", net, "delay", edge, alpha, vslew, aslew,
@@ -102,16 +111,16 @@ def partial_runs(nets: dict[str, Pi], driver=DRIVER) -> list[Case]:
             tag = f"{net}_p{share:g}"
             for edge in ("rise", "fall"):
                 victim = edge_source(edge, slew, driver=driver)
-                held = "low" if edge == "rise" else "high"
                 cases.append(Case(f"{tag}_d{edge}{slew * 1e12:.0f}_a0", net, "delay", edge, 0,
                                   slew, 0.0, pi.cc / pi.cg,
-                                  Pair(pi, victim, Source.quiet(driver["rh"][held])), share))
+                                  Pair(pi, victim, aggressor_source(edge, 0, 0.0, driver=driver)),
+                                  share))
                 for alpha in (1, -1):
-                    aedge = edge if alpha > 0 else ("fall" if edge == "rise" else "rise")
                     cases.append(Case(
                         f"{tag}_d{edge}{slew * 1e12:.0f}_a{'p' if alpha > 0 else 'm'}"
                         f"{slew * 1e12:.0f}", net, "delay", edge, alpha, slew, slew,
-                        pi.cc / pi.cg, Pair(pi, victim, edge_source(aedge, slew, driver=driver)),
+                        pi.cc / pi.cg,
+                        Pair(pi, victim, aggressor_source(edge, alpha, slew, driver=driver)),
                         share))
     return cases
 

@@ -7,9 +7,10 @@ from functools import cached_property
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
+from acxpi.coupled import circuit
 from acxpi.coupled.circuit import CoupledError, Pi, Source
 from acxpi.coupled.response import ramp
-from acxpi.coupled.transfer import TwoPole, coupling_form, victim_form
+from acxpi.coupled.transfer import Modal, TwoPole, coupling_form, victim_form
 
 SAMPLES = 8000          # grid over the window before each crossing or peak is refined
 SETTLE = 15             # window ends this many slowest time constants after the last ramp
@@ -48,11 +49,11 @@ class Pair:
         return self._other(self.aggressor, self.victim), self.aggressor.rd
 
     @cached_property
-    def victim_transfer(self) -> TwoPole:
+    def victim_transfer(self) -> TwoPole | Modal:
         return victim_form(self.pi, *self.victim_resistances, self.form)
 
     @cached_property
-    def coupling_transfer(self) -> TwoPole:
+    def coupling_transfer(self) -> TwoPole | Modal:
         return coupling_form(self.pi, *self.coupling_resistances, self.form)
 
     def far_end(self, t) -> np.ndarray:
@@ -79,9 +80,14 @@ class Pair:
                 max(s.end for s in moving) + SETTLE * slowest)
 
 
-def _settling_time(form: TwoPole) -> float:
+def _settling_time(form: TwoPole | Modal) -> float:
     """Time constant of the slowest pole that carries weight in the step response. A pole
     whose zero nearly cancels it would stretch the window, and so the grid, for nothing."""
+    if isinstance(form, Modal):
+        weights = [abs(r / p) for p, r in zip(form.poles, form.residues)]
+        if not sum(weights):
+            return max(1 / abs(p) for p in form.poles)
+        return max(1 / abs(p) for p, w in zip(form.poles, weights) if w >= WEIGHT * sum(weights))
     p1, p2 = form.poles()
     if abs(p1 - p2) <= 1e-9 * abs(p1):
         return 1 / abs(p1.real)
@@ -126,7 +132,7 @@ def crossing(pair: Pair, which: str) -> float:
 def delay(pair: Pair, which: str) -> float:
     """Far-end 50 % crossing less the victim ramp's own time to 50 %."""
     v = pair.victim.ramp
-    return crossing(pair, which) - (v.start + 0.5 * v.length)
+    return crossing(pair, which) - circuit.time_origin(v.start, v.length)
 
 
 def peak_noise(pair: Pair) -> float:

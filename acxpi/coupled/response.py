@@ -1,10 +1,11 @@
-"""Step and ramp responses of a two-pole form, in closed form per kind of pole pair."""
+"""Step and ramp responses of a two-pole form, in closed form per kind of pole pair, and of
+a modal sum."""
 from __future__ import annotations
 
 import numpy as np
 
 from acxpi.coupled.circuit import CoupledError
-from acxpi.coupled.transfer import TwoPole
+from acxpi.coupled.transfer import Modal, TwoPole
 
 # a pair whose discriminant is within this share of a1^2 is taken as repeated; the step
 # response then moves by about a tenth of this share, far below any bound
@@ -51,23 +52,41 @@ def _terms(form: TwoPole, t: np.ndarray, derivative: int) -> np.ndarray:
     return 2 * np.exp(-sigma * t) * (c.real * np.cos(omega * t) - c.imag * np.sin(omega * t))
 
 
-def ramp_integral(form: TwoPole, t) -> np.ndarray:
+def _modal(form: Modal, t: np.ndarray, derivative: int) -> np.ndarray:
+    """rho(t) = sum r (exp(p t) - 1 - p t) / p^2 (derivative 0) or the step response
+    sum r (exp(p t) - 1) / p (derivative 1), for t >= 0."""
+    value = np.zeros_like(t)
+    for p, r in zip(form.poles, form.residues):
+        if derivative:
+            value = value + r * np.expm1(p * t) / p
+        else:
+            value = value + r * (np.expm1(p * t) - p * t) / (p * p)
+    return value
+
+
+def ramp_integral(form: TwoPole | Modal, t) -> np.ndarray:
     """rho(t), the response to a unit ramp u(t) = t; zero before t = 0."""
     t = np.asarray(t, dtype=float)
     after = np.maximum(t, 0.0)
-    value = form.n0 * after + form.m1 + _terms(form, after, 0)
+    if isinstance(form, Modal):
+        value = _modal(form, after, 0)
+    else:
+        value = form.n0 * after + form.m1 + _terms(form, after, 0)
     return np.where(t > 0, value, 0.0)
 
 
-def step(form: TwoPole, t) -> np.ndarray:
+def step(form: TwoPole | Modal, t) -> np.ndarray:
     """Response to a unit step at t = 0."""
     t = np.asarray(t, dtype=float)
     after = np.maximum(t, 0.0)
-    value = form.n0 + _terms(form, after, 1)
+    if isinstance(form, Modal):
+        value = _modal(form, after, 1)
+    else:
+        value = form.n0 + _terms(form, after, 1)
     return np.where(t > 0, value, 0.0)
 
 
-def ramp(form: TwoPole, t, start: float, length: float) -> np.ndarray:
+def ramp(form: TwoPole | Modal, t, start: float, length: float) -> np.ndarray:
     """Response to a straight 0 -> 1 ramp from `start` lasting `length`: rho(t')/T in the
     linear region (0 <= t' <= T) and (rho(t') - rho(t' - T))/T in the saturated region."""
     t = np.asarray(t, dtype=float) - start

@@ -1,19 +1,21 @@
-"""Victim delay tables of a cell pair on a study net, from the fitted driver and the closed form."""
+"""Victim delay tables of a cell pair on a study net: the fitted drivers on the coupled
+network, with the paper's closed form beside every value."""
 from __future__ import annotations
 
+import hashlib
 import json
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from acxpi import kit as kitmod
-from acxpi.coupled.circuit import CoupledError, Pi, Ramp, Source
-from acxpi.coupled.pair import Pair, delay, settled
-from acxpi.coupled.search import extreme
+from acxpi.coupled import model as cs
+from acxpi.coupled.circuit import CoupledError, Pi
+from acxpi.coupled.network import Wire
+from acxpi.coupled.paper import EDGES, KINDS, START_LEVEL, Kind, Paper  # noqa: F401  playback's
 from acxpi.driver.stage import load
-from acxpi.driver.thevenin import neighbour_peak, prepare
 from acxpi.kit.process import process_data
 from acxpi.pending import PENDING, pending_keys
 from acxpi.spice.runner import workers
@@ -21,34 +23,22 @@ from acxpi.spice.runner import workers
 PS = 1e12
 AGGRESSOR_SLEWS = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1000e-12)    # rows
 VICTIM_SLEWS = (10e-12, 25e-12, 50e-12, 100e-12, 200e-12, 400e-12)                 # columns
-EDGES = ("rise", "fall")
 OTHER = {"rise": "fall", "fall": "rise"}
-START_LEVEL = {"rise": "low", "fall": "high"}
-END_LEVEL = {"rise": "high", "fall": "low"}
-SETTLED = 0.9           # the worst offset range ends as the victim's quiet far end passes this
 BUILT = {"inv_8"}       # cells whose pair tables are built in this version
 LIST_PREFIX = "acxpi:table"
-HOLD_ROUNDS = 10        # count limit of the held line's chord iteration
-HOLD_TOLERANCE = 1e-3   # share of the resistance it may still move in the last round
-
-
-@dataclass(frozen=True)
-class Kind:
-    alpha: int
-    search: str | None      # "max" or "min" over the offset, None at zero offset
-    which: str              # the 50 % crossing a delay takes: "first" or "last"
-
-
-KINDS = {
-    "delay_quiet": Kind(0, None, "last"),
-    "delay_same": Kind(1, "min", "first"),
-    "delay_opposite": Kind(-1, "max", "last"),
-    "delay_same_zero_offset": Kind(1, None, "first"),
-    "delay_opposite_zero_offset": Kind(-1, None, "last"),
-}
+RECEIVER = "half"       # far-end load of the tables' form, chosen by the coupled-form study
+PAPER_FORMS = ("matched", "exact")      # the closed form as built, and with the pi's exact poles
+# the table cache is keyed by these sources as well as by the driver and the net
+MODEL_CODE = ("coupled/circuit.py", "coupled/network.py", "coupled/integrate.py",
+              "coupled/model.py", "coupled/search.py", "coupled/paper.py", "coupled/pair.py",
+              "coupled/transfer.py", "coupled/response.py", "coupled/thevenin.py",
+              "coupled/tables.py", "driver/__init__.py", "driver/form.py")
+CACHE_VERSION = "tables-1"
 
 
 def aggressor_edge(edge: str, alpha: int) -> str | None:
+    # Playback's own rule for the aggressor's input in pair.sp. It must not follow a fault
+    # planted in circuit.aggressor_edge, or ngspice would move with the model it judges.
     return None if alpha == 0 else (edge if alpha > 0 else OTHER[edge])
 
 
@@ -59,135 +49,143 @@ def table_key(kit, corner, rc, cell, net, edge, kind) -> str:
 
 @dataclass
 class Setup:
-    """One cell pair on one net at one kit, corner and RC corner."""
+    """One cell pair on one net at one kit, corner and RC corner: the tables' form (`model`)
+    and the paper's closed form (`paper`) on the same driver record and process data."""
     kit: str
     corner: str
     rc: str
     cell: str
     net: object                 # kit.study.Net
-    driver: object              # driver.Driver
-    wire: Pi                    # the net's pi; each edge's receiver load in `receiver`
-    receiver: dict              # edge at the receiver input -> F
-    deck: str = ""
-    _thevenin: dict = field(default_factory=dict)
+    record: object              # driver.stage.DriverRecord
+    wire: Wire
+    model: cs.Model
+    sections: list              # the N rule's figures per N tried
+    paper: Paper
+    root: Path
+
+    @property
+    def driver(self):
+        return self.record.driver
+
+    @property
+    def deck(self) -> str:
+        return self.record.report["deck"]
 
     @classmethod
     def build(cls, kit, corner, rc, cell, net, root="build") -> "Setup":
-        record = load(kit, cell, corner, root)
-        r, cg, cc = process_data(net, rc, kit).for_net(net)
-        # The receiver's input draws its Miller charge only once its output moves, so up
-        # to the 50 % point it loads the line with less than its pin capacitance.
+        k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+        record = load(k, c, cn, root)
+        r, cg, cc = process_data(net, rc, k).for_net(net)
+        wire = Wire(r, cg, cc, net.parallel_um / net.length_um)
+        where = f"{k.name} {c.name} {cn.name} {rc} net {net.name}"
+        key = _key(record, wire, net, "sections")
+        tried = _cached(root, key, lambda: [
+            [n, figures] for n, figures in
+            cs.build_model(record, wire, net, RECEIVER, where=where)[1]])
+        count = _chosen(tried)
+        model, _ = cs.build_model(record, wire, net, RECEIVER, sections=count, where=where)
+        # The paper's form as built: the receiver's charge up to its own 50 % point.
         pin = record.report["pincap_half_F"][record.driver.input]
-        # one driver simulation per edge over every slew of both axes
-        for edge in EDGES:
-            prepare(record.driver, edge, sorted({*AGGRESSOR_SLEWS, *VICTIM_SLEWS}))
-        return cls(kitmod.kit(kit).name, kitmod.corner(corner).name, rc,
-                   kitmod.cell(cell).name, net, record.driver,
-                   Pi(r, cg, cc, (pin["rise"] + pin["fall"]) / 2), dict(pin),
-                   record.report["deck"])
+        paper = Paper(record.driver, Pi(r, cg, cc, (pin["rise"] + pin["fall"]) / 2), dict(pin),
+                      net.name)
+        return cls(k.name, cn.name, rc, c.name, net, record, wire, model, tried, paper, Path(root))
 
-    def pi(self, edge: str) -> Pi:
-        """The net's pi with the receivers' load for a line moving on `edge`."""
-        return Pi(self.wire.r, self.wire.cg, self.wire.cc, self.receiver[edge])
-
-    def thevenin(self, edge: str, slew: float):
-        key = (edge, slew)
-        if key not in self._thevenin:
-            self._thevenin[key] = self._settle_hold(edge, slew)
-        return self._thevenin[key][0]
-
-    def held(self, edge: str, slew: float) -> float:
-        """Resistance of the quiet line beside a driver moving on `edge`: held at the level
-        this edge leaves, at the chord of its own bounce."""
-        self.thevenin(edge, slew)
-        return self._thevenin[(edge, slew)][1]
-
-    def _settle_hold(self, edge: str, slew: float):
-        # The held line is pushed a good share of the swing off its rail on a long net,
-        # where its small-signal resistance is too stiff, so the chord of the fitted
-        # current at the bounce's peak is found together with the source.
-        level, pi, v = START_LEVEL[edge], self.pi(edge), self.driver.vdd
-        hold = self.driver.hold(level)
-        for _ in range(HOLD_ROUNDS):
-            th = self.driver.thevenin(edge, slew, pi, net=self.net.name, neighbour=hold)
-            peak = neighbour_peak(th.ramp, th.rd, pi, hold) * v
-            moved = self.driver.chord(level, peak)
-            if abs(moved - hold) <= HOLD_TOLERANCE * hold:
-                return self.driver.thevenin(edge, slew, pi, net=self.net.name, neighbour=moved), moved
-            hold = moved
-        raise CoupledError(f"{self.kit} {self.cell} {edge} slew {slew * PS:g} ps net "
-                           f"{self.net.name}: the held line's resistance did not settle in "
-                           f"{HOLD_ROUNDS} rounds (last {hold:.1f} ohm)")
-
-    def source(self, edge: str, slew: float, start: float) -> Source:
-        """The driver's output edge for an input ramp starting at `start`."""
-        th = self.thevenin(edge, slew)
-        swing = 1 if edge == "rise" else -1
-        begin = start + 0.5 * slew / 0.6 + th.t0
-        return Source(Ramp(begin, th.ramp, swing), th.rd,
-                      self.driver.hold(START_LEVEL[edge]), self.driver.hold(END_LEVEL[edge]))
-
-    def quiet(self, level: str) -> Source:
-        return Source.quiet(self.driver.hold(level))
-
-    def pair(self, edge, victim_slew, alpha, aggressor_slew=0.0, offset=0.0) -> Pair:
-        victim = self.source(edge, victim_slew, 0.0)
-        other = aggressor_edge(edge, alpha)
-        if other is None:
-            aggressor = Source.quiet(self.held(edge, victim_slew))
-        else:
-            aggressor = self.source(other, aggressor_slew, offset)
-        return Pair(self.pi(edge), victim, aggressor)
-
-    def delay(self, edge, victim_slew, alpha, aggressor_slew=0.0, offset=0.0, which="last") -> float:
-        """Victim input 50 % to the victim's far end at 50 %: the closed form's delay past
-        the Thevenin ramp's own 50 % point, plus the driver's intrinsic delay."""
-        th = self.thevenin(edge, victim_slew)
-        intrinsic = th.t0 + 0.5 * th.ramp
-        return delay(self.pair(edge, victim_slew, alpha, aggressor_slew, offset), which) + intrinsic
-
-    def offset_range(self, edge, victim_slew, alpha, aggressor_slew) -> tuple[float, float]:
-        """From the aggressor's far-end edge over (90 %) as the victim input starts, to the
-        aggressor starting as the victim's quiet far end passes 90 %."""
-        other = aggressor_edge(edge, alpha)
-        alone = Pair(self.pi(other), self.source(other, aggressor_slew, 0.0),
-                     self.quiet(START_LEVEL[edge]))
-        lo = -settled(alone, SETTLED)
-        hi = settled(self.pair(edge, victim_slew, alpha, aggressor_slew, 0.0), SETTLED)
-        return lo, hi
+    def points(self, items) -> list[tuple[float, float]]:
+        """(delay, offset) in s of (kind, edge, victim slew, aggressor slew) items by the
+        tables' form, all in one batch."""
+        return cs.evaluate(self.model, [cs.point(e, k, v, a) for k, e, v, a in items])
 
     def point(self, kind: str, edge: str, victim_slew: float, aggressor_slew: float) -> tuple[float, float]:
-        """(delay, offset) of one table point."""
-        k = KINDS[kind]
-        if k.search is None:
-            return self.delay(edge, victim_slew, k.alpha, aggressor_slew, 0.0, k.which), 0.0
-        lo, hi = self.offset_range(edge, victim_slew, k.alpha, aggressor_slew)
-        found = extreme(lambda x: self.delay(edge, victim_slew, k.alpha, aggressor_slew, x, k.which),
-                        lo, hi, k.search)
-        offset, value = found.extreme
-        return value, offset
+        return self.points([(kind, edge, victim_slew, aggressor_slew)])[0]
+
+
+def _chosen(tried) -> int:
+    """N of the rule: the first N whose doubling moved every figure by under the share."""
+    for (n, figures), (_, finer) in zip(tried, tried[1:]):
+        if cs.close_enough(figures, finer):
+            return n
+    raise CoupledError(f"sections: no N settled within {tried[-1][0]}")
+
+
+def _key(record, wire: Wire, net, what: str) -> str:
+    h = hashlib.sha256()
+    h.update(f"{CACHE_VERSION}\0{what}\0".encode())
+    h.update(json.dumps({"driver": record.driver.to_json(), "report": record.report,
+                         "wire": [wire.r, wire.cg, wire.cc, wire.parallel],
+                         "net": repr(net), "receiver": RECEIVER,
+                         "axes": [AGGRESSOR_SLEWS, VICTIM_SLEWS]}, sort_keys=True).encode())
+    base = Path(__file__).resolve().parents[1]
+    for name in MODEL_CODE:
+        h.update(b"\0" + name.encode() + b"\0" + (base / name).read_bytes())
+    return f"{what}-{h.hexdigest()}"
+
+
+def _cached(root, key: str, make):
+    """A computed value kept in <root>/cache/<key>.json, so that a rerun on the same driver,
+    net and code gives the same bytes without integrating again."""
+    path = Path(root) / "cache" / f"{key}.json"
+    if path.is_file():
+        return json.loads(path.read_text())
+    value = make()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(value))
+    tmp.replace(path)
+    return value
+
+
+def _grid(kinds, edges):
+    """(edge, kind, row, column) of every point the kinds need; the quiet delay has no
+    aggressor, so it takes the first row only."""
+    out = []
+    for edge in edges:
+        for kind in kinds:
+            for i in range(len(AGGRESSOR_SLEWS)):
+                if kind == "delay_quiet" and i:
+                    continue
+                out += [(edge, kind, i, j) for j in range(len(VICTIM_SLEWS))]
+    return out
+
+
+def _fill(grid, found):
+    """{edge: {kind: {"values", "offsets"}}} in ps from the found (delay, offset) per point."""
+    out = {}
+    for (edge, kind, i, j), (value, offset) in zip(grid, found):
+        table = out.setdefault(edge, {}).setdefault(kind, {
+            "values": [[None] * len(VICTIM_SLEWS) for _ in AGGRESSOR_SLEWS],
+            "offsets": [[None] * len(VICTIM_SLEWS) for _ in AGGRESSOR_SLEWS]})
+        rows = range(len(AGGRESSOR_SLEWS)) if kind == "delay_quiet" else (i,)
+        for row in rows:
+            table["values"][row][j] = value * PS
+            table["offsets"][row][j] = offset * PS
+    return out
 
 
 def compute(setup: Setup, kinds=None, edges=EDGES) -> dict:
-    """{edge: {kind: {"values": ps rows, "offsets": ps rows}}} over the two slew axes."""
-    out = {}
-    for edge in edges:
-        out[edge] = {}
-        for kind in kinds or KINDS:
-            values, offsets = [], []
-            for aslew in AGGRESSOR_SLEWS:
-                row_v, row_o = [], []
-                for vslew in VICTIM_SLEWS:
-                    if kind == "delay_quiet" and values:
-                        v, o = values[0][len(row_v)] / PS, 0.0     # the quiet delay has no aggressor
-                    else:
-                        v, o = setup.point(kind, edge, vslew, aslew)
-                    row_v.append(v * PS)
-                    row_o.append(o * PS)
-                values.append(row_v)
-                offsets.append(row_o)
-            out[edge][kind] = {"values": values, "offsets": offsets}
-    return out
+    """{edge: {kind: {"values", "offsets", "paper": {form: {"values", "offsets"}}}}} in ps
+    over the two slew axes: the tables' form for every point in one batch, and the paper's
+    closed form beside it. Kept in the cache per setup."""
+    kinds = list(kinds or KINDS)
+    edges = list(edges)
+    key = _key(setup.record, setup.wire, setup.net, "tables")
+    every = _cached(setup.root, key, lambda: _compute(setup))
+    return {edge: {kind: every[edge][kind] for kind in kinds} for edge in edges}
+
+
+def _compute(setup: Setup) -> dict:
+    grid = _grid(KINDS, EDGES)
+    found = setup.points([(kind, edge, VICTIM_SLEWS[j], AGGRESSOR_SLEWS[i])
+                          for edge, kind, i, j in grid])
+    tables = _fill(grid, found)
+    setup.paper.prepare({*AGGRESSOR_SLEWS, *VICTIM_SLEWS})
+    for form in PAPER_FORMS:
+        paper = setup.paper.with_form(form)
+        beside = _fill(grid, [paper.point(kind, edge, VICTIM_SLEWS[j], AGGRESSOR_SLEWS[i])
+                              for edge, kind, i, j in grid])
+        for edge in EDGES:
+            for kind in KINDS:
+                tables[edge][kind].setdefault("paper", {})[form] = beside[edge][kind]
+    return tables
 
 
 def lookup(table: dict, aggressor_slew: float, victim_slew: float) -> float:
@@ -220,35 +218,57 @@ def _rounded(rows):
 
 
 def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
+    slews = sorted({*AGGRESSOR_SLEWS, *VICTIM_SLEWS})
+    paper = setup.paper
+    paper.prepare(slews)
     th = {e: {f"{s * PS:g}": {"t0_ps": round(t.t0 * PS, 3), "ramp_ps": round(t.ramp * PS, 3),
                              "rd_ohm": round(t.rd, 3), "ceff_fF": round(t.ceff * 1e15, 4),
                              "iterations": t.iterations}
-              for s in sorted({*AGGRESSOR_SLEWS, *VICTIM_SLEWS}) for t in [setup.thevenin(e, s)]}
+              for s in slews for t in [paper.thevenin(e, s)]}
           for e in EDGES}
-    net = setup.net
+    net, model = setup.net, setup.model
+    loads = model.receiver[1] if isinstance(model.receiver, tuple) else model.receiver
     return {
         "kit": setup.kit, "corner": setup.corner, "rc": setup.rc, "cell": setup.cell,
         "net": {"name": net.name, "layer": net.layer, "width_um": net.width_um,
                 "spacing_um": net.spacing_um, "length_um": net.length_um,
                 "parallel_um": net.parallel_um},
         "study": study,
-        "run": {"command": command, "drive_deck": setup.deck, "form": "matched",
+        "run": {"command": command, "drive_deck": setup.deck, "simulator": setup.record.report["simulator"],
+                "form": "current-source: fitted driver surfaces on the coupled network",
                 "offset_search": "15-offset sweep, then 8 golden-section steps"},
-        "units": {"slew": "ps, input 20-80 %", "values": "ps, victim input 50 % to victim receiver input 50 %",
+        "units": {"slew": "ps, input 20-80 %",
+                  "values": "ps, victim input 50 % to victim receiver input 50 %",
                   "offsets": "ps, aggressor input start minus victim input start"},
         "axes": {"aggressor_slew": [s * PS for s in AGGRESSOR_SLEWS],
                  "victim_slew": [s * PS for s in VICTIM_SLEWS]},
-        "pi": {"r_ohm": round(setup.wire.r, 4), "cg_fF": round(setup.wire.cg * 1e15, 4),
-               "cc_fF": round(setup.wire.cc * 1e15, 4),
-               "cl_fF": {e: round(setup.receiver[e] * 1e15, 4) for e in EDGES}},
-        "driver": {"hold_ohm": {s: round(setup.driver.hold(s), 3) for s in ("low", "high")},
-                   "thevenin": th,
-                   "held_line_ohm": {e: {f"{s * PS:g}": round(setup.held(e, s), 3)
-                                         for s in sorted({*AGGRESSOR_SLEWS, *VICTIM_SLEWS})}
-                                     for e in EDGES}},
+        "network": {"r_ohm": round(setup.wire.r, 4), "cg_fF": round(setup.wire.cg * 1e15, 4),
+                    "cc_fF": round(setup.wire.cc * 1e15, 4), "parallel": setup.wire.parallel,
+                    "sections": model.sections, "step_ps": model.step * PS,
+                    "receiver": RECEIVER,
+                    "receiver_fF": {e: round(loads[e] * 1e15, 4) for e in EDGES},
+                    "driver_fixed_fF": round(model.near * 1e15, 4),
+                    "section_rule": [{"sections": n,
+                                      "quiet_rise_ps": round(f[0] * PS, 4),
+                                      "quiet_fall_ps": round(f[1] * PS, 4),
+                                      "noise_low_vdd": round(f[2], 6),
+                                      "noise_high_vdd": round(f[3], 6)}
+                                     for n, f in setup.sections]},
+        "driver": {"form": setup.driver.surface.form,
+                   "hold_ohm": {s: round(setup.driver.hold(s), 3) for s in ("low", "high")}},
+        "paper": {"forms": list(PAPER_FORMS),
+                  "pi": {"r_ohm": round(paper.wire.r, 4), "cg_fF": round(paper.wire.cg * 1e15, 4),
+                         "cc_fF": round(paper.wire.cc * 1e15, 4),
+                         "cl_fF": {e: round(paper.receiver[e] * 1e15, 4) for e in EDGES}},
+                  "thevenin": th,
+                  "held_line_ohm": {e: {f"{s * PS:g}": round(paper.held(e, s), 3) for s in slews}
+                                    for e in EDGES}},
         "tables": {e: {k: {"alpha": KINDS[k].alpha, "crossing": KINDS[k].which,
                            "over_offset": KINDS[k].search,
-                           "values": _rounded(t["values"]), "offsets": _rounded(t["offsets"])}
+                           "values": _rounded(t["values"]), "offsets": _rounded(t["offsets"]),
+                           "paper": {f: {"values": _rounded(t["paper"][f]["values"]),
+                                         "offsets": _rounded(t["paper"][f]["offsets"])}
+                                     for f in PAPER_FORMS}}
                        for k, t in kinds.items()}
                    for e, kinds in tables.items()},
     }
@@ -264,7 +284,8 @@ def read_table(doc: dict, edge: str, kind: str) -> dict:
         t = doc["tables"][edge][kind]
         return {"aggressor_slew": doc["axes"]["aggressor_slew"],
                 "victim_slew": doc["axes"]["victim_slew"], "values": t["values"],
-                "offsets": t["offsets"]}
+                "offsets": t["offsets"],
+                "paper": {form: t["paper"][form]["values"] for form in PAPER_FORMS}}
     except (KeyError, TypeError):
         raise CoupledError(f"table {edge}/{kind}: not in the document") from None
 
@@ -303,8 +324,7 @@ def build_table(kit, corner, rc, cell, net, root, study_name, command,
     """Write one setup's tables and plot; returns the path and the tables left out."""
     setup = Setup.build(kit, corner, rc, cell, net, root)
     out = listed(setup, pending)
-    kinds = [k for k in KINDS if any((e, k) not in out for e in EDGES)]
-    tables = compute(setup, kinds)
+    tables = compute(setup)
     for edge, kind in out:
         tables.get(edge, {}).pop(kind, None)
     doc = document(setup, tables, study_name, command)

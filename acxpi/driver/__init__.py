@@ -21,7 +21,9 @@ EDGES = ("rise", "fall")
 RD_LOADS = (400e-15, 1000e-15)   # F, the two heavy loads of rd()
 FIT_CODE = ("__init__.py", "form.py")   # hashed into the fit's cache key
 
-from .thevenin import ITERATIONS, Thevenin, TheveninError, thevenin  # noqa: E402  after EDGES, RD_LOADS
+
+class TheveninError(ValueError):
+    """A refused hold state or Thevenin source; the message is one line."""
 
 
 @dataclass
@@ -91,12 +93,6 @@ class Driver:
                                 f"draws {current!r} A the wrong way")
         return abs(excursion / current)
 
-    def thevenin(self, edge: str, slew: float, pi, net: str = "", limit: int = ITERATIONS,
-                 neighbour: float | None = None) -> Thevenin:
-        """The paper's source of this output edge on a net's pi: a ramp behind rd, found
-        by an effective-capacitance iteration."""
-        return thevenin(self, edge, slew, pi, net, limit, neighbour)
-
     def to_json(self) -> dict:
         return {"kit": self.kit, "cell": self.cell, "corner": self.corner, "input": self.input,
                 "output": self.output, "surface": self.surface.to_json(),
@@ -155,4 +151,4 @@ def fit_driver(meas: dict, form: str = FORM, root=None, c_ref: float = C_REF) ->
 
 
 __all__ = ["Driver", "fit_driver", "fit_edges", "FIT_POINTS", "FORM", "FORMS", "EDGES",
-           "RD_LOADS", "Point", "run_drive", "Thevenin", "TheveninError", "ITERATIONS"]
+           "RD_LOADS", "Point", "run_drive", "TheveninError"]

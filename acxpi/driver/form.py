@@ -13,7 +13,9 @@ and its parameters are fitted to all samples of all fit points at once. Forms:
               (subthreshold to strong inversion), alpha-power saturation current,
               a saturation voltage, channel-length modulation and DIBL; constant Cs, Cm;
               fitted with lmfit. Signs and monotonicity in vin and vout hold by
-              construction, between the paths too.
+              construction, between the paths too. An output pushed past a rail
+              exchanges the source and drain of the network whose vds turns negative,
+              so its gate drive grows with the excursion as in the transistor.
   phys-caps   phys, with Cs and Cm each a constant plus a part of each transistor's
               channel charge that is present while it is on and in its linear region.
   phys-caps-timed-vt
@@ -74,6 +76,20 @@ def device(vgs, vds, p: dict, pre: str, region: bool = False):
     return i, on, lin
 
 
+def channel(vgs, vds, p: dict, pre: str, region: bool = False):
+    """device() with source and drain exchanged where vds < 0, as in the transistor: the
+    current there is -device(vgs - vds, -vds), and the region factors are those of the
+    exchanged terminals."""
+    vgs, vds = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float))
+    back = vds < 0
+    sign = np.where(back, -1.0, 1.0)
+    out = device(np.where(back, vgs - vds, vgs), np.abs(vds), p, pre, region)
+    if not region:
+        return sign * out
+    i, on, lin = out
+    return sign * i, on, lin
+
+
 # name: (start, min, max); k in A, vt in V, capacitances in fF
 PHYS_PARAMS = {
     "k": (3e-3, 1e-5, 0.1), "vt": (0.5, 0.1, 1.2), "a": (1.3, 0.8, 2.2),
@@ -108,12 +124,12 @@ class Surface:
         if self.form == "spline":
             return _spline_eval(self.spline, vi, vo), cs, cm
         if not self.form.startswith("phys-caps"):
-            i = device(v - vi, v - vo, p, "p_") - device(vi, vo, p, "n_")
+            i = channel(v - vi, v - vo, p, "p_") - channel(vi, vo, p, "n_")
             if self.form == "phys-spline":
                 i = i + _spline_eval(self.spline, vi, vo)
             return i, cs, cm
-        i_n, on_n, lin_n = device(vi, vo, p, "n_", True)
-        i_p, on_p, lin_p = device(v - vi, v - vo, p, "p_", True)
+        i_n, on_n, lin_n = channel(vi, vo, p, "n_", True)
+        i_p, on_p, lin_p = channel(v - vi, v - vo, p, "p_", True)
         cm = cm + 1e-15 * (p["cmn"] * on_n * lin_n + p["cmp"] * on_p * lin_p)
         cs = cs + 1e-15 * (p["csn"] * on_n * lin_n + p["csp"] * on_p * lin_p)
         return i_p - i_n, cs, cm

@@ -1,4 +1,5 @@
-"""Drive decks: one per cell and corner, every fit point and the pin capacitance."""
+"""Drive decks: one per cell and corner, every fit point and the pin capacitance; and the
+output sweep past the rails."""
 from __future__ import annotations
 
 import math
@@ -222,3 +223,82 @@ def run_drive(kit, cell, corner, points: list[Point], waves: bool = True, pincap
         return value
 
     return run_deck(deck, label, names, post=post, post_version=POST_VERSION, root=root, log=log)
+
+
+# OUTPUT SWEEP
+SWEEP_PAST = 0.5          # V, the output is forced this far past each rail
+SWEEP_STEP = 0.01         # V
+SWEEP_VERSION = "output-sweep-1"
+
+
+def output_sweep_deck(kit, cell, corner) -> str:
+    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+    sub = kitmod.subckt_text(k, c)
+    return render("output_sweep.sp", cell=kitmod.full_name(k, c), kit=k.name, corner=cn.name,
+                  pin=c.switching, vlo=-SWEEP_PAST, vhi=cn.vdd + SWEEP_PAST, step=SWEEP_STEP,
+                  models=k.models, process=cn.process, netlist=sub.strip(), temp=cn.temp,
+                  vdd=cn.vdd, side_sources="", dut_ports=_nodes(c, sub, "a", "y"),
+                  subckt=kitmod.full_name(k, c))
+
+
+def read_sweep_file(path: Path, label: str) -> dict:
+    """One level's wrdata file as lists {vout, current}."""
+    if not path.is_file():
+        raise SpiceError(f"{label}: no sweep file {path.name}")
+    try:
+        d = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise SpiceError(f"{label}: garbled sweep file {path.name} ({exc})") from None
+    if d.shape[1] != 2:
+        raise SpiceError(f"{label}: sweep file {path.name} has {d.shape[1]} columns, not 2")
+    return {"vout": d[:, 0].tolist(), "current": d[:, 1].tolist()}
+
+
+def sweep_curves(value: dict, label: str) -> dict:
+    """{input level in V: (vout, current)} of an output sweep's value. Every level must hold
+    the whole sweep, rail - SWEEP_PAST to rail + SWEEP_PAST, step by step and finite."""
+    try:
+        vdd = float(value["vdd"])
+        levels = {name: (float(value["levels"][name]["vin"]),
+                         np.asarray(value["levels"][name]["vout"], float),
+                         np.asarray(value["levels"][name]["current"], float))
+                  for name in ("low", "high")}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise SpiceError(f"{label}: garbled output sweep ({type(exc).__name__}: {exc})") from None
+    count = round((vdd + 2 * SWEEP_PAST) / SWEEP_STEP) + 1
+    curves = {}
+    for name, (vin, vout, current) in levels.items():
+        where = f"{label}: input {name}"
+        if vout.shape != (count,) or current.shape != (count,):
+            raise SpiceError(f"{where}: {vout.size} and {current.size} sweep points, not {count}")
+        if not (np.isfinite(vout).all() and np.isfinite(current).all()):
+            raise SpiceError(f"{where}: sweep holds a value that is not a number")
+        if not np.allclose(np.diff(vout), SWEEP_STEP, rtol=1e-3):
+            raise SpiceError(f"{where}: sweep steps are not {SWEEP_STEP} V")
+        if not (abs(vout[0] + SWEEP_PAST) < 1e-6 and abs(vout[-1] - vdd - SWEEP_PAST) < 1e-6):
+            raise SpiceError(f"{where}: sweep runs {vout[0]:g} to {vout[-1]:g} V")
+        curves[vin] = (vout, current)
+    if sorted(curves) != [0.0, vdd]:
+        raise SpiceError(f"{label}: sweep input levels {sorted(curves)}, not 0 and {vdd}")
+    return curves
+
+
+def run_output_sweep(kit, cell, corner, root="build", log=print) -> dict:
+    """DC sweep of the cell's output with its input held at each rail; returns
+    {input level in V: (vout, current)}, the current out of the output into the forced
+    node (positive charges the output, as in the driver)."""
+    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+    deck = output_sweep_deck(k, c, cn)
+    label = f"{deck_label(k, c, cn)}-output-sweep"
+
+    def post(res):
+        levels = {name: {"vin": vin, **read_sweep_file(res.folder / f"{name}.txt", label)}
+                  for name, vin in (("low", 0.0), ("high", cn.vdd))}
+        value = {"kit": k.name, "cell": c.name, "corner": cn.name, "vdd": cn.vdd,
+                 "levels": levels}
+        sweep_curves(value, label)
+        return value
+
+    value = run_deck(deck, label, ["low", "high"], post=post, post_version=SWEEP_VERSION,
+                     root=root, log=log)
+    return sweep_curves(value, label)

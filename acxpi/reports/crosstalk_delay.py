@@ -8,6 +8,7 @@ from pathlib import Path
 from acxpi.spice.runner import ngspice_version
 
 SEARCHED = ("delay_same", "delay_opposite")
+PAPER = ("matched", "exact")
 
 
 def results(root: Path) -> list[dict]:
@@ -24,8 +25,10 @@ def _table_rows(result: dict) -> list[str]:
         edge, kind = name.split("/")
         row = next(r for r in t["points"] if r["point"] == t["at"])
         listed = " (listed)" if name in result.get("listed", []) else ""
+        paper = row.get("paper_ps", {})
+        beside = " | ".join(f"{paper[form]:.2f}" if form in paper else "-" for form in PAPER)
         lines.append(f"| {s['kit']} | {s['net']} | {edge} | {kind}{listed} | {t['worst']:.3f} | "
-                     f"{t['at']} | {row['table_ps']:.2f} | {row['ngspice_ps']:.2f} |")
+                     f"{t['at']} | {row['table_ps']:.2f} | {row['ngspice_ps']:.2f} | {beside} |")
     return lines
 
 
@@ -60,10 +63,15 @@ def render(all_results: list[dict], command: str, where: str = "") -> str:
         "## Worst error per table",
         "",
         "The error is a multiple of the bound; a listed table is left out of what is written",
-        "and stands on `signoff/pending`.",
+        "and stands on `signoff/pending`. The tables come from the fitted driver surfaces on",
+        "the coupled network; beside each value at the worst point stands the paper's closed",
+        "form (each driver a ramp behind its resistance on the stage-1 pi) with its matched",
+        "two-pole form and with the pi's exact poles, at the same point and by the same",
+        "interpolation.",
         "",
-        "| kit | net | victim edge | table | worst | at | table (ps) | ngspice (ps) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| kit | net | victim edge | table | worst | at | table (ps) | ngspice (ps) "
+        "| paper, matched (ps) | paper, exact poles (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in all_results:
         out += _table_rows(result)

@@ -67,8 +67,10 @@ class Playback:
                            "cached": any(hit)})
         return values
 
-    def run(self, edges=tab.EDGES, kinds=tuple(tab.KINDS)) -> dict:
-        points = unseen_points()
+    def run(self, edges=tab.EDGES, kinds=tuple(tab.KINDS), points=None, tag: str = "") -> dict:
+        """ngspice values at `points` (verify's unseen points by default); `tag` starts the
+        label of every deck, so that a study's decks keep run folders of their own."""
+        points = unseen_points() if points is None else list(points)
         items, searches = {}, {}
         for edge in edges:
             for kind in kinds:
@@ -88,7 +90,7 @@ class Playback:
                         items[name] = Sweep(name, Input(edge, p.victim_slew),
                                             Input(other, p.aggressor_slew), SWEEP)
                         searches[name] = (edge, kind, p)
-        values = self._run("fixed", list(items.values()))
+        values = self._run(f"{tag}fixed", list(items.values()))
 
         # golden-section steps, every searched point in one deck per step
         found = {}
@@ -113,7 +115,7 @@ class Playback:
                                  _stop(ends, (search.hi, -search.lo)))
             if not runs:
                 break
-            step_values = self._run(f"step{step}", list(runs.values()))
+            step_values = self._run(f"{tag}step{step}", list(runs.values()))
             for name, run in runs.items():
                 k = tab.KINDS[searches[name][1]]
                 found[name].tell(_num(_get(step_values, run.name), _measure(k), run.name))
@@ -178,6 +180,10 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
     and on the playback values. `written` holds {(edge, kind): table} as lookup() takes it."""
     points = unseen_points()
     result = {"tables": {}, "invariants": {}}
+    # the model's own offsets at the between points, all in one batch
+    between = [(kind, edge, p.victim_slew, p.aggressor_slew) for edge in edges for kind in kinds
+               for p in points if p.grid is None and tab.KINDS[kind].search is not None]
+    offsets = dict(zip(between, (offset for _, offset in setup.points(between)))) if between else {}
     for edge in edges:
         for kind in kinds:
             table = written[(edge, kind)]
@@ -188,13 +194,17 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
                 if p.grid is not None:
                     model_offset = table["offsets"][p.grid[0]][p.grid[1]]
                 elif tab.KINDS[kind].search is not None:
-                    model_offset = setup.point(kind, edge, p.victim_slew, p.aggressor_slew)[1] * PS
+                    model_offset = offsets[(kind, edge, p.victim_slew, p.aggressor_slew)] * PS
                 else:
                     model_offset = 0.0
+                paper = {form: tab.lookup({**table, "values": values}, p.aggressor_slew * PS,
+                                          p.victim_slew * PS)
+                         for form, values in table.get("paper", {}).items()}
                 rows.append({"point": p.name, "aggressor_slew_ps": p.aggressor_slew * PS,
                              "victim_slew_ps": p.victim_slew * PS, "table_ps": value,
                              "ngspice_ps": ngspice,
                              "multiple": multiple(f"{edge}/{kind}/{p.name}", value, ngspice),
+                             "paper_ps": paper,
                              "ngspice_offset_ps": offset, "model_offset_ps": model_offset})
             at, top = worst([(r["point"], r["multiple"]) for r in rows])
             result["tables"][f"{edge}/{kind}"] = {"points": rows, "worst": top, "at": at}

@@ -40,7 +40,9 @@ def written_tables(setup: tab.Setup, root) -> tuple[dict, dict]:
         axes = doc["axes"]
         for edge, kind in out:
             t = again[edge][kind]
-            tables[(edge, kind)] = {**axes, "values": t["values"], "offsets": t["offsets"]}
+            tables[(edge, kind)] = {**axes, "values": t["values"], "offsets": t["offsets"],
+                                    "paper": {form: t["paper"][form]["values"]
+                                              for form in tab.PAPER_FORMS}}
     return doc, tables
 
 

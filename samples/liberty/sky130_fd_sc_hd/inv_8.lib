@@ -59,82 +59,82 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
         cell_rise ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01370236, 0.01512666, 0.01683342, 0.01998986, 0.02243031, 0.02572212, 0.03017422, 0.03615546, 0.03989707, 0.04424183, 0.05512565, 0.06994739, 0.09004016, 0.1174139, 0.1549384, 0.206335, 0.276661, 0.3730687, 0.5054671, 0.686998, 0.9360854", \
-                  "0.01582379, 0.01720403, 0.01888791, 0.02198724, 0.02440705, 0.02769547, 0.03211276, 0.03812213, 0.04184429, 0.04620177, 0.05716385, 0.07198796, 0.09219317, 0.1196906, 0.1571875, 0.2085688, 0.2790047, 0.3753497, 0.5076035, 0.6894925, 0.9384167", \
-                  "0.01936824, 0.02067301, 0.02227501, 0.02528522, 0.02766145, 0.03090683, 0.035313, 0.04127408, 0.04502408, 0.04939087, 0.06036407, 0.07523108, 0.09545462, 0.123027, 0.1606251, 0.2120145, 0.2824345, 0.3790184, 0.5113611, 0.6929361, 0.9419688", \
-                  "0.02324842, 0.02524883, 0.02740187, 0.03065931, 0.0329705, 0.03613107, 0.04047307, 0.04638894, 0.05010752, 0.05445147, 0.06541089, 0.08030951, 0.1005765, 0.1281918, 0.1658601, 0.217348, 0.2878229, 0.3844113, 0.5167852, 0.6984801, 0.9477176", \
-                  "0.02818978, 0.03072962, 0.03345813, 0.03782787, 0.04082035, 0.04444155, 0.04869341, 0.05451551, 0.05819607, 0.06248851, 0.07338778, 0.08826414, 0.1085468, 0.1361822, 0.1739144, 0.2255009, 0.2960239, 0.3926943, 0.5251246, 0.7068099, 0.9560765", \
-                  "0.03470387, 0.03788991, 0.04131842, 0.04681513, 0.05058019, 0.05516449, 0.06068497, 0.06726829, 0.07089122, 0.07512891, 0.08591694, 0.1006996, 0.1209234, 0.1485535, 0.1863196, 0.2379428, 0.308556, 0.4052613, 0.5378184, 0.7195596, 0.9689318", \
-                  "0.04327306, 0.04726115, 0.05155792, 0.05845502, 0.06318337, 0.068943, 0.07587982, 0.08415481, 0.08885017, 0.09395074, 0.1054005, 0.1200468, 0.1401453, 0.1676997, 0.2054247, 0.2570435, 0.3277217, 0.4244978, 0.5571416, 0.7389301, 0.9883546", \
-                  "0.05451416, 0.0594954, 0.06487446, 0.07352532, 0.0794634, 0.08670151, 0.09542304, 0.105829, 0.111733, 0.1181452, 0.1326318, 0.1495942, 0.1698234, 0.1972261, 0.234838, 0.2864003, 0.3570447, 0.4538692, 0.5865532, 0.7684404, 1.017925", \
-                  "0.06949544, 0.07566692, 0.08236123, 0.09317089, 0.1006109, 0.1096938, 0.1206514, 0.1337361, 0.1411627, 0.1492295, 0.1674532, 0.1887812, 0.2136544, 0.2425976, 0.2800276, 0.3314356, 0.4019745, 0.4987476, 0.6314317, 0.8133656, 1.06289", \
-                  "0.08985671, 0.09741433, 0.1056642, 0.1190716, 0.1283437, 0.1396966, 0.1534262, 0.1698514, 0.1791837, 0.1893257, 0.2122492, 0.2390842, 0.2703712, 0.3067483, 0.3489745, 0.4004107, 0.470745, 0.5673466, 0.699929, 0.8818384, 1.13139", \
-                  "0.1027838, 0.1111077, 0.1202257, 0.1351011, 0.1454208, 0.1580829, 0.1734237, 0.1918039, 0.2022559, 0.2136199, 0.2393193, 0.2694166, 0.3045125, 0.3453131, 0.3926551, 0.4475361, 0.5177595, 0.6142325, 0.7467172, 0.9285532, 1.178066", \
-                  "0.1180674, 0.1272071, 0.1372538, 0.1537107, 0.1651675, 0.1792595, 0.196372, 0.2169142, 0.2286092, 0.2413329, 0.2701288, 0.3038759, 0.3432416, 0.3890092, 0.4421033, 0.5036211, 0.5758353, 0.6721653, 0.8045109, 0.9862394, 1.235695", \
-                  "0.1362147, 0.1462212, 0.157258, 0.1754109, 0.1880948, 0.2037395, 0.2227883, 0.24571, 0.2587793, 0.2730103, 0.3052511, 0.3430729, 0.3872185, 0.4385575, 0.4981133, 0.5670972, 0.6469479, 0.7437337, 0.8759097, 1.057488, 1.306824", \
-                  "0.15785, 0.1687747, 0.1808646, 0.2008294, 0.2148314, 0.2321522, 0.2533053, 0.2788311, 0.2934123, 0.309307, 0.3453668, 0.3877265, 0.4372132, 0.4947928, 0.5616002, 0.638975, 0.7285029, 0.8320771, 0.9640903, 1.145477, 1.394635", \
-                  "0.1837426, 0.1956363, 0.2088433, 0.2307385, 0.2461506, 0.2652725, 0.2886993, 0.3170584, 0.3332936, 0.3510151, 0.39129, 0.4386873, 0.4941285, 0.5586871, 0.6336228, 0.7204187, 0.820827, 0.9369246, 1.072938, 1.254112, 1.503054", \
-                  "0.2148436, 0.2277532, 0.2421406, 0.2660872, 0.2830035, 0.3040532, 0.3299251, 0.3613496, 0.3793838, 0.3990997, 0.4440033, 0.4969698, 0.5590301, 0.6313778, 0.7154104, 0.8127728, 0.9254032, 1.055593, 1.206063, 1.388211, 1.636886");
+          values ("0.01301625, 0.0144833, 0.01627397, 0.01952355, 0.02207953, 0.0254801, 0.03001954, 0.03611907, 0.03991535, 0.04430915, 0.05526745, 0.07012883, 0.09022158, 0.1176735, 0.1550099, 0.2062981, 0.2764697, 0.372666, 0.5047808, 0.685922, 0.9344779", \
+                  "0.01538953, 0.01677992, 0.01846815, 0.02161744, 0.02408085, 0.02742983, 0.03194807, 0.03802302, 0.04182053, 0.046225, 0.05723236, 0.07210678, 0.09232905, 0.119805, 0.1572397, 0.2085196, 0.2788091, 0.3749435, 0.5069119, 0.6884239, 0.9368121", \
+                  "0.01910374, 0.02042204, 0.02203821, 0.02506249, 0.02745514, 0.03072668, 0.03515454, 0.04118501, 0.04496578, 0.04934337, 0.06037791, 0.07532613, 0.09558204, 0.1231047, 0.1606538, 0.2119501, 0.2822288, 0.3786134, 0.510675, 0.6918643, 0.9403646", \
+                  "0.0230812, 0.02509909, 0.02727392, 0.03055697, 0.03286957, 0.03604722, 0.0404012, 0.04633675, 0.05006858, 0.05441249, 0.06540514, 0.0803585, 0.100651, 0.128234, 0.1658626, 0.217268, 0.2876094, 0.3840027, 0.5160989, 0.6974146, 0.9461273", \
+                  "0.02823156, 0.03075194, 0.03346958, 0.03783564, 0.04083117, 0.04445658, 0.04870651, 0.05452948, 0.05820096, 0.06250706, 0.07341502, 0.08828693, 0.1085746, 0.1362235, 0.1739254, 0.225407, 0.2958024, 0.3922855, 0.5244425, 0.7057494, 0.9544931", \
+                  "0.03490095, 0.03805853, 0.04146307, 0.04693302, 0.05068617, 0.05526099, 0.06077494, 0.06734753, 0.07096762, 0.07520225, 0.08598383, 0.1007589, 0.1209717, 0.1485823, 0.1862899, 0.2378392, 0.3083663, 0.4049005, 0.5371452, 0.7185117, 0.9673691", \
+                  "0.04352313, 0.04748733, 0.05176312, 0.05863428, 0.0633491, 0.06909576, 0.07602075, 0.08428531, 0.08897588, 0.09407178, 0.1055056, 0.1201388, 0.1402167, 0.1677282, 0.2054033, 0.2569631, 0.327503, 0.4241317, 0.5564859, 0.7379598, 0.9868143", \
+                  "0.0547786, 0.05973832, 0.06509897, 0.07372753, 0.07965392, 0.08688059, 0.09559125, 0.1059869, 0.1118858, 0.1182929, 0.1327684, 0.1497173, 0.1699309, 0.1972932, 0.2348536, 0.2863245, 0.3568656, 0.453496, 0.5859248, 0.7674459, 1.016423", \
+                  "0.06974356, 0.075894, 0.08257125, 0.09336168, 0.1007925, 0.109867, 0.1208173, 0.1338956, 0.1413191, 0.1493828, 0.1675993, 0.1889173, 0.2137752, 0.2426909, 0.2800763, 0.3314091, 0.4018324, 0.4984193, 0.6308515, 0.8124514, 1.061478", \
+                  "0.09005557, 0.09758911, 0.1058205, 0.1192087, 0.128473, 0.1398201, 0.1535464, 0.169971, 0.1793037, 0.1894465, 0.2123716, 0.239206, 0.2704874, 0.3068504, 0.3490497, 0.4004267, 0.4706574, 0.5670966, 0.6994379, 0.8809985, 1.130037", \
+                  "0.1029452, 0.1112418, 0.1203389, 0.1351934, 0.145505, 0.1581616, 0.1735005, 0.1918826, 0.2023368, 0.2137038, 0.2394101, 0.2695137, 0.3046116, 0.3454057, 0.3927282, 0.4475675, 0.5177012, 0.6140215, 0.7462602, 0.9277654, 1.176769", \
+                  "0.1181818, 0.1272897, 0.1373118, 0.1537445, 0.165192, 0.1792782, 0.1963892, 0.2169352, 0.228634, 0.2413625, 0.2701709, 0.3039315, 0.3433084, 0.3890796, 0.4421644, 0.5036539, 0.5758092, 0.6720035, 0.8041186, 0.985514, 1.234472", \
+                  "0.1362717, 0.1462401, 0.1572472, 0.1753702, 0.1880428, 0.2036803, 0.2227274, 0.2456539, 0.258728, 0.2729655, 0.3052236, 0.3430667, 0.3872334, 0.438588, 0.4981476, 0.5671161, 0.646925, 0.7436091, 0.8755739, 1.056833, 1.305697", \
+                  "0.1578372, 0.1687161, 0.1807696, 0.2006966, 0.2146835, 0.2319945, 0.2531444, 0.2786749, 0.2932616, 0.3091639, 0.3452452, 0.3876332, 0.4371514, 0.4947602, 0.5615871, 0.6389631, 0.7284654, 0.8319797, 0.9638105, 1.1449, 1.393603", \
+                  "0.1836454, 0.1954843, 0.2086463, 0.2304931, 0.2458847, 0.264992, 0.2884125, 0.3167749, 0.3330157, 0.3507454, 0.3910449, 0.4384766, 0.4939595, 0.5585615, 0.6335346, 0.7203522, 0.8207555, 0.9368103, 1.072713, 1.253615, 1.502126", \
+                  "0.2146444, 0.2274891, 0.2418214, 0.2657057, 0.282594, 0.3036221, 0.3294819, 0.3609064, 0.3789452, 0.3986693, 0.4435993, 0.4966054, 0.5587166, 0.6311218, 0.7152113, 0.8126189, 0.9252701, 1.055443, 1.205844, 1.387787, 1.636069");
         }
         cell_fall ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.008427639, 0.009032534, 0.009752222, 0.01106827, 0.01208414, 0.01345444, 0.0153085, 0.0178102, 0.01937736, 0.02119684, 0.02581377, 0.03210319, 0.04069043, 0.05245007, 0.06855948, 0.09064909, 0.1209804, 0.1625699, 0.2195782, 0.2979197, 0.4053987", \
-                  "0.009567565, 0.01049859, 0.01149418, 0.01302707, 0.01404441, 0.01541718, 0.01727296, 0.01978121, 0.02135013, 0.02318245, 0.02780424, 0.03409692, 0.04269629, 0.05446791, 0.07058492, 0.09266845, 0.1229957, 0.1645818, 0.2216153, 0.3000016, 0.4074578", \
-                  "0.0106872, 0.01189578, 0.01318551, 0.01523583, 0.01663167, 0.01832565, 0.02028632, 0.0227966, 0.02437141, 0.0262076, 0.03083656, 0.03714279, 0.04574981, 0.05752588, 0.07364949, 0.0957555, 0.1260749, 0.1676554, 0.2247431, 0.3030688, 0.4105558", \
-                  "0.01172362, 0.01327756, 0.01493727, 0.01757469, 0.01936726, 0.02153785, 0.02413884, 0.02723087, 0.02898313, 0.03082805, 0.03546579, 0.04177713, 0.05039937, 0.06218348, 0.07831757, 0.1004256, 0.1307431, 0.1723424, 0.2294108, 0.3077432, 0.4152711", \
-                  "0.01256889, 0.01453764, 0.01664663, 0.02000778, 0.02229614, 0.02506794, 0.02838691, 0.03232504, 0.0345523, 0.03696767, 0.04241843, 0.04885291, 0.05747937, 0.06926982, 0.08540797, 0.107525, 0.1378489, 0.1794428, 0.2365296, 0.3148611, 0.4223672", \
-                  "0.0130539, 0.01551605, 0.01816226, 0.02239601, 0.02528841, 0.02880012, 0.03301258, 0.03801452, 0.04084267, 0.04390775, 0.05081424, 0.0588831, 0.06827313, 0.08006382, 0.0962075, 0.1183256, 0.1486546, 0.1902574, 0.2473472, 0.3256847, 0.4331868", \
-                  "0.01276362, 0.01583537, 0.01914313, 0.0244477, 0.0280801, 0.03249931, 0.03781234, 0.04413434, 0.04771291, 0.05159295, 0.06033569, 0.07053939, 0.08241948, 0.09623736, 0.1126536, 0.1347639, 0.1650878, 0.2066913, 0.2637742, 0.3421069, 0.4496281", \
-                  "0.01094189, 0.01478081, 0.01891983, 0.02556704, 0.03012459, 0.03567516, 0.04235685, 0.05031952, 0.05483226, 0.05972887, 0.07077188, 0.0836654, 0.09866775, 0.1160913, 0.1363125, 0.1598002, 0.1901076, 0.2316914, 0.2887581, 0.367085, 0.4745905", \
-                  "0.006459381, 0.01125406, 0.01643151, 0.0247599, 0.03047773, 0.03744767, 0.0458452, 0.05586134, 0.06154179, 0.0677086, 0.08162747, 0.09789338, 0.1168263, 0.1388051, 0.1642831, 0.1938036, 0.2280126, 0.2697398, 0.3267704, 0.4050648, 0.5125463", \
-                  "-0.002421404, 0.003549593, 0.01001118, 0.02042836, 0.02759288, 0.03633698, 0.04688378, 0.05947535, 0.06662066, 0.07438046, 0.09190371, 0.1123954, 0.1362607, 0.1639718, 0.1960839, 0.2332563, 0.276274, 0.3260676, 0.3846196, 0.4628429, 0.5702642", \
-                  "-0.009307225, -0.0026552, 0.004553581, 0.01619172, 0.02420489, 0.03399212, 0.04580554, 0.05991822, 0.06792978, 0.07663228, 0.09628952, 0.1192829, 0.146068, 0.1771748, 0.2132229, 0.2549428, 0.3032009, 0.359025, 0.4236288, 0.5022116, 0.609579", \
-                  "-0.01840776, -0.01100828, -0.002975552, 0.01001448, 0.01896994, 0.02991781, 0.04314321, 0.05895456, 0.06793471, 0.07769201, 0.09973942, 0.1255368, 0.1555949, 0.1905083, 0.2309706, 0.2777951, 0.3319411, 0.394544, 0.4669459, 0.5507673, 0.6580752", \
-                  "-0.03029295, -0.02207685, -0.0131394, 0.001342791, 0.01134217, 0.02357894, 0.0383756, 0.05608086, 0.06614254, 0.07707885, 0.1018007, 0.1307398, 0.1644674, 0.2036492, 0.2490625, 0.3016152, 0.3623732, 0.4325939, 0.5137616, 0.6076263, 0.7179024", \
-                  "-0.04566505, -0.03656274, -0.02663646, -0.01051349, 0.0006390865, 0.01430344, 0.03084504, 0.05065873, 0.06192627, 0.07417812, 0.1018892, 0.1343454, 0.1721858, 0.2161546, 0.2671213, 0.3261015, 0.394283, 0.4730614, 0.5640808, 0.6692785, 0.7909336", \
-                  "-0.06538807, -0.05533112, -0.04433071, -0.02641158, -0.01398982, 0.001251292, 0.01972633, 0.04188222, 0.05449187, 0.06820968, 0.09925674, 0.1356458, 0.1780926, 0.2274288, 0.2846254, 0.3508176, 0.4273322, 0.5157217, 0.6178107, 0.7357456, 0.872051", \
-                  "-0.09052244, -0.07944693, -0.067288, -0.04741354, -0.03360072, -0.01662408, 0.003986697, 0.02873875, 0.04283903, 0.0581874, 0.09295166, 0.1337324, 0.1813328, 0.2366832, 0.3008671, 0.3751522, 0.46102, 0.5602023, 0.6747268, 0.8069752, 0.9597459");
+          values ("0.008097442, 0.00880547, 0.009593708, 0.01100007, 0.01207752, 0.01350096, 0.0153998, 0.01793346, 0.01951111, 0.02133739, 0.02595743, 0.03223723, 0.04080334, 0.05253048, 0.06859446, 0.0906224, 0.1208704, 0.162347, 0.2192016, 0.2973334, 0.4045257", \
+                  "0.009154913, 0.01018243, 0.01127225, 0.01293886, 0.0139987, 0.01542712, 0.01733053, 0.01987712, 0.02146035, 0.02330334, 0.02793538, 0.03422416, 0.04280656, 0.05454847, 0.0706219, 0.092645, 0.1228897, 0.1643633, 0.2212436, 0.2994203, 0.4065901", \
+                  "0.01028687, 0.01156446, 0.01293038, 0.01509292, 0.01655249, 0.01830715, 0.0203169, 0.02286672, 0.02445807, 0.02630289, 0.03095362, 0.03726218, 0.04585725, 0.05760725, 0.07368979, 0.09573696, 0.1259532, 0.1674437, 0.2243785, 0.3024951, 0.409696", \
+                  "0.0114342, 0.01301492, 0.01471487, 0.01742797, 0.01927227, 0.02149926, 0.02415409, 0.02728909, 0.02905661, 0.03091227, 0.0355662, 0.04188939, 0.05049912, 0.06226018, 0.07835465, 0.1004149, 0.1306524, 0.172141, 0.2290574, 0.3071811, 0.4144226", \
+                  "0.01246558, 0.01442306, 0.01653403, 0.01991983, 0.02223438, 0.0250421, 0.02840319, 0.03238264, 0.03462757, 0.03705727, 0.04252394, 0.04896253, 0.05758217, 0.06935442, 0.08546343, 0.1075267, 0.1377728, 0.1792575, 0.236193, 0.3143166, 0.4215373", \
+                  "0.01310747, 0.0155446, 0.01817474, 0.02240096, 0.02529796, 0.02882269, 0.03305708, 0.03808737, 0.04093028, 0.04400925, 0.05093669, 0.05901176, 0.06838972, 0.08016637, 0.09627524, 0.1183473, 0.148601, 0.1900964, 0.2470245, 0.3251665, 0.4323843", \
+                  "0.01290047, 0.01594709, 0.01923616, 0.02452482, 0.02815395, 0.0325753, 0.03789731, 0.04423539, 0.04782419, 0.05171519, 0.06047891, 0.07069597, 0.08257469, 0.09637157, 0.1127513, 0.134818, 0.1650696, 0.2065678, 0.2635026, 0.3416299, 0.4488666", \
+                  "0.01112885, 0.01494192, 0.01906145, 0.02569073, 0.03024307, 0.03579281, 0.04247917, 0.05045255, 0.05497282, 0.0598782, 0.07094086, 0.08385236, 0.09886391, 0.1162802, 0.1364718, 0.159903, 0.1901408, 0.2316215, 0.288547, 0.3666699, 0.4738928", \
+                  "0.006675361, 0.01144045, 0.01659585, 0.02490425, 0.03061623, 0.03758513, 0.0459876, 0.05601504, 0.06170347, 0.06787962, 0.08182036, 0.0981097, 0.1170625, 0.1390501, 0.1645174, 0.1939999, 0.2281364, 0.2697603, 0.3266471, 0.4047439, 0.5119444", \
+                  "-0.002198723, 0.003732466, 0.01016419, 0.02055403, 0.02771057, 0.03645316, 0.0470066, 0.05961371, 0.06676997, 0.0745428, 0.092097, 0.1126237, 0.1365243, 0.1642644, 0.1963908, 0.2335532, 0.2765259, 0.3262289, 0.3846374, 0.462666, 0.5698044", \
+                  "-0.00908496, -0.00248156, 0.00468981, 0.01629223, 0.02429387, 0.03407742, 0.04589712, 0.0600271, 0.06805148, 0.07676937, 0.09646419, 0.1195015, 0.1463327, 0.1774817, 0.2135599, 0.2552877, 0.3035199, 0.3592718, 0.4237437, 0.5021315, 0.609219", \
+                  "-0.01818422, -0.01084457, -0.002859873, 0.01008135, 0.01901917, 0.02995835, 0.04318718, 0.05901593, 0.06801023, 0.07778511, 0.09987705, 0.1257286, 0.1558459, 0.1908174, 0.2313288, 0.2781826, 0.3323257, 0.3948796, 0.4671712, 0.5508027, 0.6578411", \
+                  "-0.03006273, -0.02192062, -0.01304462, 0.001370833, 0.01134292, 0.02356222, 0.03835571, 0.05607525, 0.06615104, 0.07710608, 0.1018785, 0.1308825, 0.1646842, 0.2039429, 0.2494273, 0.3020348, 0.3628179, 0.4330185, 0.5141039, 0.6078045, 0.7178136", \
+                  "-0.04542001, -0.03640762, -0.02655903, -0.01052588, 0.0005860592, 0.01421981, 0.0307467, 0.05056638, 0.06184577, 0.07411566, 0.1018804, 0.1344112, 0.1723416, 0.2164084, 0.2674719, 0.3265365, 0.3947763, 0.4735702, 0.5645427, 0.6696095, 0.7910248", \
+                  "-0.06511686, -0.05516759, -0.04426344, -0.02646189, -0.01409785, 0.001094669, 0.01953747, 0.04168502, 0.05430089, 0.06803292, 0.09913169, 0.1356016, 0.1781533, 0.2276099, 0.2849323, 0.3512435, 0.4278554, 0.5163029, 0.6183892, 0.7362365, 0.8723415", \
+                  "-0.0902101, -0.07926144, -0.0672198, -0.04749515, -0.03376077, -0.01685568, 0.003699447, 0.02842098, 0.04251806, 0.05787259, 0.09267876, 0.1335408, 0.1812575, 0.2367502, 0.3010912, 0.3755343, 0.4615448, 0.5608353, 0.6754109, 0.807626, 0.9602481");
         }
         rise_transition ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.006876197, 0.008533078, 0.01057234, 0.01441425, 0.01746502, 0.02165249, 0.02740018, 0.0352895, 0.04027607, 0.0461183, 0.06098192, 0.08138362, 0.109387, 0.1478242, 0.2005831, 0.2729997, 0.3723985, 0.508833, 0.6961027, 0.953148, 1.305968", \
-                  "0.006876243, 0.008533127, 0.01057233, 0.01441424, 0.01746501, 0.02165248, 0.02740019, 0.0352895, 0.04027611, 0.04611832, 0.06098191, 0.08138362, 0.1093869, 0.1478242, 0.200583, 0.2729998, 0.3723985, 0.5088329, 0.6961027, 0.953148, 1.305968", \
-                  "0.008235942, 0.009423311, 0.01104386, 0.01441421, 0.01746502, 0.0216525, 0.02740017, 0.03528946, 0.04027608, 0.04611832, 0.06098187, 0.0813836, 0.109387, 0.1478242, 0.2005831, 0.2729996, 0.3723986, 0.5088329, 0.6961027, 0.9531479, 1.305968", \
-                  "0.01153363, 0.01222315, 0.01340317, 0.01614905, 0.01859684, 0.0221972, 0.02747772, 0.03528948, 0.04027609, 0.04611831, 0.06098189, 0.08138363, 0.109387, 0.1478242, 0.200583, 0.2729998, 0.3723986, 0.5088331, 0.6961026, 0.9531482, 1.305968", \
-                  "0.01462456, 0.01614674, 0.01782558, 0.02008904, 0.02199042, 0.02498277, 0.02954704, 0.03634474, 0.04087608, 0.04634054, 0.06098185, 0.08138363, 0.109387, 0.1478242, 0.2005831, 0.2729998, 0.3723984, 0.5088331, 0.6961026, 0.9531483, 1.305968", \
-                  "0.01857447, 0.02047544, 0.02254927, 0.02594513, 0.02832527, 0.03096979, 0.03461034, 0.0403748, 0.04432527, 0.04916702, 0.06228657, 0.08153844, 0.1093869, 0.1478241, 0.2005831, 0.2729997, 0.3723986, 0.508833, 0.6961025, 0.9531481, 1.305968", \
-                  "0.02366414, 0.02607843, 0.02868492, 0.03290509, 0.03583609, 0.03945647, 0.04389653, 0.04901118, 0.05223408, 0.05631016, 0.06770542, 0.08494829, 0.1105068, 0.1478242, 0.200583, 0.2729997, 0.3723986, 0.508833, 0.6961025, 0.9531481, 1.305968", \
-                  "0.03027701, 0.03337338, 0.03668802, 0.04199774, 0.04565023, 0.05013013, 0.05558641, 0.06219825, 0.06600382, 0.07018341, 0.07978277, 0.09454944, 0.1172142, 0.1511645, 0.2010611, 0.2729997, 0.3723986, 0.5088329, 0.6961023, 0.9531481, 1.305968", \
-                  "0.03879507, 0.04278212, 0.04703721, 0.0538037, 0.05841844, 0.06403658, 0.07082507, 0.07898697, 0.08365905, 0.08877264, 0.1004904, 0.1143709, 0.1335429, 0.1633338, 0.2084077, 0.2751579, 0.3723984, 0.5088329, 0.6961026, 0.9531479, 1.305967", \
-                  "0.04980601, 0.05488285, 0.06033204, 0.06900542, 0.07490004, 0.08203847, 0.09060205, 0.1008128, 0.1066205, 0.1129505, 0.1273672, 0.1445031, 0.1649006, 0.1903524, 0.2294849, 0.2892772, 0.3785021, 0.509253, 0.6961022, 0.9531481, 1.305968", \
-                  "0.05654624, 0.06222436, 0.06835577, 0.07815657, 0.08482655, 0.09289756, 0.1025581, 0.1140367, 0.1205455, 0.1276231, 0.1436888, 0.1627044, 0.1852547, 0.2120218, 0.2478882, 0.303621, 0.3880993, 0.5133906, 0.6961024, 0.9531478, 1.305967", \
-                  "0.06434875, 0.07065025, 0.07750766, 0.08854163, 0.0960781, 0.1052057, 0.1161227, 0.1290623, 0.1363801, 0.144321, 0.1622843, 0.18345, 0.2084469, 0.2380534, 0.2734004, 0.3247946, 0.4039818, 0.5231329, 0.6988094, 0.9531479, 1.305968", \
-                  "0.07345865, 0.08039278, 0.08800664, 0.1003633, 0.1088514, 0.1191595, 0.1315005, 0.1461144, 0.154364, 0.1633004, 0.183452, 0.2070881, 0.2348777, 0.2676598, 0.3064679, 0.3546328, 0.4280763, 0.540362, 0.7081159, 0.9540831, 1.305968", \
-                  "0.0841904, 0.09175064, 0.1001361, 0.1138829, 0.1233976, 0.1350025, 0.1489361, 0.1654506, 0.1747671, 0.1848477, 0.2075218, 0.2340038, 0.2649961, 0.3013952, 0.3443187, 0.3951353, 0.4626955, 0.5674188, 0.7262839, 0.9620446, 1.305967", \
-                  "0.09694282, 0.1051065, 0.1142609, 0.1294401, 0.1400405, 0.1530444, 0.1687309, 0.1873762, 0.1979021, 0.2092885, 0.2348597, 0.2646228, 0.2992999, 0.3398379, 0.3874381, 0.4435823, 0.510497, 0.6071928, 0.7561737, 0.9804445, 1.311212", \
-                  "0.1122261, 0.1209475, 0.1308486, 0.1474722, 0.1591979, 0.173683, 0.191265, 0.2122625, 0.2241431, 0.2370038, 0.2658798, 0.2994156, 0.3383389, 0.3836325, 0.4365719, 0.4987563, 0.5721492, 0.663096, 0.8013708, 1.012784, 1.32872");
+          values ("0.007093804, 0.008748812, 0.01078561, 0.01462309, 0.01767037, 0.02185297, 0.02759404, 0.03547419, 0.04045503, 0.04629047, 0.06113685, 0.08151493, 0.1094857, 0.1478786, 0.2005763, 0.2729091, 0.3721927, 0.5084691, 0.6955215, 0.9522694, 1.30468", \
+                  "0.007144984, 0.008748806, 0.01078565, 0.01462312, 0.01767037, 0.021853, 0.02759405, 0.0354742, 0.04045503, 0.04629044, 0.06113682, 0.08151493, 0.1094858, 0.1478785, 0.2005763, 0.2729091, 0.3721927, 0.5084692, 0.6955217, 0.9522696, 1.30468", \
+                  "0.008774112, 0.009873676, 0.01142989, 0.01469952, 0.01767036, 0.02185296, 0.02759403, 0.0354742, 0.04045502, 0.04629047, 0.0611368, 0.08151492, 0.1094858, 0.1478786, 0.2005762, 0.272909, 0.3721928, 0.5084692, 0.6955215, 0.9522695, 1.304681", \
+                  "0.01207477, 0.01270662, 0.01382839, 0.01648634, 0.01889125, 0.02245975, 0.02769974, 0.03547417, 0.04045501, 0.04629046, 0.06113682, 0.08151489, 0.1094858, 0.1478786, 0.2005763, 0.272909, 0.3721927, 0.508469, 0.6955216, 0.9522695, 1.304681", \
+                  "0.01504353, 0.01655754, 0.01822404, 0.02040584, 0.02228494, 0.02525132, 0.02978714, 0.03655489, 0.04106053, 0.04652136, 0.06113683, 0.08151493, 0.1094858, 0.1478785, 0.2005763, 0.2729091, 0.3721927, 0.5084691, 0.6955215, 0.9522692, 1.304681", \
+                  "0.01884052, 0.02074273, 0.02281812, 0.02621381, 0.02859131, 0.03119728, 0.03482628, 0.04056841, 0.04451101, 0.04934347, 0.06244159, 0.08166833, 0.1094858, 0.1478785, 0.2005763, 0.272909, 0.3721927, 0.508469, 0.6955218, 0.9522695, 1.30468", \
+                  "0.02385813, 0.02626445, 0.02886755, 0.03308767, 0.03601981, 0.03964115, 0.04408067, 0.04915825, 0.0523876, 0.05645152, 0.06783773, 0.08506403, 0.1105971, 0.1478784, 0.2005763, 0.2729091, 0.3721927, 0.508469, 0.6955216, 0.9522694, 1.304681", \
+                  "0.0304186, 0.03349515, 0.03679694, 0.04209792, 0.04574965, 0.05023144, 0.05569142, 0.06230736, 0.06611455, 0.07029505, 0.07986662, 0.09462762, 0.1172859, 0.151199, 0.2010483, 0.2729089, 0.3721928, 0.5084691, 0.6955217, 0.9522694, 1.304681", \
+                  "0.03888568, 0.04283996, 0.04706951, 0.05381155, 0.05841835, 0.06403328, 0.07082391, 0.07899304, 0.08367005, 0.0887889, 0.1005168, 0.1143847, 0.1335511, 0.1633277, 0.2083668, 0.2750539, 0.3721927, 0.508469, 0.6955215, 0.9522693, 1.304681", \
+                  "0.04983161, 0.05486325, 0.06027409, 0.06890327, 0.07477835, 0.08190217, 0.09045898, 0.1006722, 0.1064846, 0.1128213, 0.1272562, 0.1444128, 0.164828, 0.1902653, 0.2293909, 0.289133, 0.3782733, 0.5088864, 0.6955213, 0.9522693, 1.30468", \
+                  "0.0565295, 0.06215528, 0.06824102, 0.07798729, 0.08463086, 0.09268002, 0.1023266, 0.1138018, 0.1203131, 0.1273965, 0.1434815, 0.1625232, 0.1851008, 0.2118786, 0.2477428, 0.3034392, 0.3878468, 0.5130115, 0.6955216, 0.9522694, 1.304681", \
+                  "0.06428171, 0.07052226, 0.0773257, 0.08829305, 0.09579566, 0.104893, 0.1157874, 0.1287155, 0.1360325, 0.1439766, 0.1619571, 0.1831523, 0.2081851, 0.237826, 0.2731872, 0.3245573, 0.4036998, 0.5227403, 0.6982208, 0.9522693, 1.304681", \
+                  "0.07333477, 0.08019622, 0.08774542, 0.100021, 0.1084667, 0.1187348, 0.1310427, 0.1456349, 0.1538791, 0.1628145, 0.1829777, 0.2066432, 0.2344754, 0.2673049, 0.3061544, 0.3543161, 0.4277351, 0.5399323, 0.7075088, 0.9532033, 1.30468", \
+                  "0.08400288, 0.09147687, 0.09978337, 0.1134311, 0.1228925, 0.1344461, 0.1483342, 0.164814, 0.1741187, 0.1841926, 0.2068689, 0.2333764, 0.2644137, 0.3008712, 0.3438543, 0.3947191, 0.4622584, 0.5669287, 0.7256421, 0.9611512, 1.30468", \
+                  "0.09668793, 0.1047476, 0.1138061, 0.1288621, 0.1393953, 0.1523333, 0.167959, 0.1865538, 0.1970605, 0.2084324, 0.2339921, 0.2637706, 0.2984908, 0.3390947, 0.3867718, 0.4429887, 0.5099358, 0.6066072, 0.7554802, 0.9795216, 1.309921", \
+                  "0.1119005, 0.1204975, 0.1302814, 0.1467508, 0.1583923, 0.1727927, 0.1902946, 0.2112224, 0.2230737, 0.2359099, 0.2647558, 0.2982916, 0.3372491, 0.3826095, 0.4356397, 0.4979233, 0.5714024, 0.6623678, 0.8005691, 1.011803, 1.327405");
         }
         fall_transition ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.00317489, 0.00367607, 0.004349389, 0.005764265, 0.00699298, 0.008679502, 0.01099442, 0.01417186, 0.01618022, 0.0185332, 0.02451958, 0.03273644, 0.04401489, 0.05949567, 0.08074453, 0.1099106, 0.1499439, 0.2048934, 0.2803169, 0.383843, 0.5259426", \
-                  "0.00443454, 0.004916417, 0.005390236, 0.006501008, 0.007492905, 0.008945588, 0.01105749, 0.01417184, 0.01618023, 0.01853322, 0.02451958, 0.03273646, 0.04401491, 0.05949568, 0.08074452, 0.1099106, 0.1499439, 0.2048934, 0.280317, 0.3838432, 0.5259427", \
-                  "0.005639245, 0.006343095, 0.007121709, 0.008395092, 0.009119389, 0.01029776, 0.01210517, 0.01479826, 0.01659095, 0.01875701, 0.02451958, 0.03273645, 0.04401489, 0.05949568, 0.0807445, 0.1099106, 0.1499439, 0.2048935, 0.280317, 0.3838431, 0.5259427", \
-                  "0.007312761, 0.008170485, 0.009114325, 0.01067262, 0.01177097, 0.01314007, 0.01468718, 0.01690239, 0.01843842, 0.02032832, 0.02546634, 0.03301545, 0.04401488, 0.05949568, 0.08074453, 0.1099106, 0.1499439, 0.2048935, 0.280317, 0.3838431, 0.5259427", \
-                  "0.00958962, 0.01064848, 0.01180595, 0.01370406, 0.01503529, 0.01668997, 0.01872926, 0.02122358, 0.02262118, 0.0241407, 0.02848258, 0.03514229, 0.04508844, 0.05967106, 0.08074447, 0.1099106, 0.1499439, 0.2048934, 0.280317, 0.3838431, 0.5259427", \
-                  "0.01260653, 0.01393753, 0.01538134, 0.01772905, 0.01936386, 0.02138572, 0.02386645, 0.02689025, 0.02863573, 0.03055473, 0.03497278, 0.04050461, 0.04912963, 0.06221101, 0.08160688, 0.1099106, 0.1499438, 0.2048935, 0.2803169, 0.3838431, 0.5259427", \
-                  "0.01661715, 0.01830129, 0.02011712, 0.02304997, 0.02508003, 0.02757852, 0.03062835, 0.03432728, 0.03645553, 0.03879108, 0.04415639, 0.0505828, 0.05823992, 0.06940211, 0.08659099, 0.1123588, 0.15026, 0.2048934, 0.280317, 0.3838431, 0.5259427", \
-                  "0.02206552, 0.02419016, 0.02647243, 0.03014188, 0.03267136, 0.03577435, 0.03954818, 0.04410634, 0.0467206, 0.0495833, 0.05614011, 0.06396859, 0.07329523, 0.08438678, 0.09887588, 0.1214284, 0.1556297, 0.2063491, 0.2803169, 0.383843, 0.5259425", \
-                  "0.02953623, 0.03220976, 0.03507594, 0.03966905, 0.04282467, 0.04668568, 0.05136863, 0.05700859, 0.06023593, 0.0637642, 0.07182392, 0.08141371, 0.09280466, 0.106319, 0.1223391, 0.1418772, 0.1714214, 0.21674, 0.2845258, 0.3840259, 0.5259425", \
-                  "0.03982628, 0.0431833, 0.04678261, 0.05253989, 0.05648505, 0.06130048, 0.06712556, 0.07412256, 0.07811897, 0.08248238, 0.09243054, 0.1042348, 0.118216, 0.1347585, 0.1543218, 0.1774535, 0.2048289, 0.2434939, 0.3034222, 0.3938757, 0.5275298", \
-                  "0.04637437, 0.05013017, 0.05416172, 0.06061056, 0.06502596, 0.07040963, 0.07691382, 0.08471592, 0.08916749, 0.09402509, 0.1050894, 0.1182032, 0.1337167, 0.152049, 0.1737023, 0.1992759, 0.2294866, 0.266218, 0.3215724, 0.4066434, 0.5340998", \
-                  "0.05410771, 0.05830138, 0.06281274, 0.07003588, 0.07498012, 0.08100363, 0.08827231, 0.09697955, 0.1019425, 0.107354, 0.1196686, 0.1342473, 0.1514747, 0.1718096, 0.1957996, 0.2241009, 0.257497, 0.2969283, 0.3478644, 0.4269462, 0.5474261", \
-                  "0.06327249, 0.06793978, 0.07297936, 0.08106532, 0.08660285, 0.09334651, 0.1014764, 0.1112028, 0.1167407, 0.1227748, 0.1364914, 0.1527096, 0.1718537, 0.1944273, 0.2210302, 0.2523791, 0.2893309, 0.3329121, 0.3844206, 0.4570579, 0.5697403", \
-                  "0.07417691, 0.07934733, 0.084961, 0.09400086, 0.1002014, 0.1077537, 0.1168534, 0.1277282, 0.1339137, 0.1406483, 0.1559401, 0.1739959, 0.195284, 0.2203599, 0.2498823, 0.2846363, 0.3255586, 0.3737706, 0.4306189, 0.4997091, 0.6038234", \
-                  "0.08721162, 0.09290375, 0.09912944, 0.1092121, 0.1161482, 0.1246045, 0.1347947, 0.1469635, 0.1538788, 0.1614031, 0.1784674, 0.1985862, 0.2222754, 0.2501486, 0.2829328, 0.3214899, 0.3668458, 0.4202264, 0.4831003, 0.5572374, 0.6531091", \
-                  "0.1028734, 0.1090866, 0.1159497, 0.1271546, 0.1348981, 0.1443583, 0.1557688, 0.1693939, 0.1771321, 0.1855463, 0.2046087, 0.227048, 0.2534306, 0.2844342, 0.3208629, 0.3636668, 0.4139724, 0.4731222, 0.54272, 0.624692, 0.7215332");
+          values ("0.003430135, 0.00383715, 0.004452629, 0.005798236, 0.007028716, 0.008717629, 0.01103582, 0.01421775, 0.01622899, 0.0185853, 0.02458013, 0.03280867, 0.04410308, 0.05960577, 0.08088474, 0.1100921, 0.1501822, 0.2052095, 0.2807398, 0.3844126, 0.5267137", \
+                  "0.004764626, 0.005232626, 0.005595329, 0.006608455, 0.007555688, 0.008988014, 0.01109126, 0.01421777, 0.01622899, 0.01858529, 0.02458014, 0.03280866, 0.0441031, 0.05960578, 0.08088474, 0.1100921, 0.1501821, 0.2052095, 0.2807399, 0.3844127, 0.5267135", \
+                  "0.006015616, 0.006667942, 0.007390475, 0.008587334, 0.009250331, 0.01037576, 0.01214888, 0.01482827, 0.01662145, 0.01878726, 0.02458015, 0.03280865, 0.04410309, 0.05960576, 0.08088473, 0.1100922, 0.1501821, 0.2052095, 0.28074, 0.3844126, 0.5267135", \
+                  "0.007676187, 0.008505018, 0.009411422, 0.0109037, 0.01195733, 0.01327651, 0.01476772, 0.01694496, 0.01847078, 0.02035605, 0.02549576, 0.03307072, 0.04410309, 0.05960579, 0.08088473, 0.1100921, 0.1501821, 0.2052095, 0.2807399, 0.3844127, 0.5267135", \
+                  "0.009870196, 0.01092834, 0.0120758, 0.01394335, 0.01524725, 0.01686575, 0.01886209, 0.02131083, 0.02268012, 0.02418405, 0.02851307, 0.03518126, 0.04514823, 0.05976702, 0.08088472, 0.1100921, 0.1501822, 0.2052095, 0.2807399, 0.3844127, 0.5267135", \
+                  "0.01280075, 0.01414724, 0.01559992, 0.01794784, 0.01957499, 0.02158115, 0.02403728, 0.02702833, 0.02875542, 0.03065545, 0.03503593, 0.04054877, 0.04918517, 0.06229521, 0.08172929, 0.1100921, 0.1501821, 0.2052095, 0.2807399, 0.3844127, 0.5267134", \
+                  "0.01676488, 0.01847143, 0.02030572, 0.0232568, 0.02529243, 0.02779146, 0.03083478, 0.03451863, 0.03663606, 0.03895885, 0.04429422, 0.05068742, 0.05831252, 0.0694908, 0.08670882, 0.1125292, 0.1504961, 0.2052095, 0.2807399, 0.3844127, 0.5267136", \
+                  "0.02216855, 0.02432376, 0.02663496, 0.03034086, 0.03288854, 0.03600719, 0.03979196, 0.04435423, 0.0469674, 0.04982672, 0.05636966, 0.06417581, 0.07347333, 0.08452998, 0.09902273, 0.121608, 0.1558657, 0.2066633, 0.2807399, 0.3844127, 0.5267136", \
+                  "0.02958083, 0.03229161, 0.03519721, 0.03984766, 0.04303694, 0.04693227, 0.05164745, 0.05731488, 0.06055333, 0.06409055, 0.07216067, 0.08174959, 0.09312802, 0.1066182, 0.122602, 0.1421203, 0.1717025, 0.2170832, 0.2849638, 0.3846014, 0.5267135", \
+                  "0.03981411, 0.04320825, 0.04685184, 0.05268322, 0.05667762, 0.06154834, 0.06743193, 0.07448653, 0.07851003, 0.0828989, 0.0928907, 0.1047267, 0.1187249, 0.1352679, 0.1548136, 0.1779072, 0.2052251, 0.2439259, 0.3039291, 0.3945019, 0.5283201", \
+                  "0.0463382, 0.05012801, 0.05420323, 0.06073057, 0.06520151, 0.07065066, 0.07722756, 0.08510492, 0.08959364, 0.0944869, 0.1056163, 0.1187833, 0.1343344, 0.1526859, 0.1743374, 0.1998855, 0.2300424, 0.2667332, 0.3221479, 0.4073212, 0.5349309", \
+                  "0.05405143, 0.05827364, 0.06282583, 0.07012877, 0.07513285, 0.08123076, 0.08858603, 0.09738744, 0.1023985, 0.1078577, 0.1202627, 0.1349207, 0.1522115, 0.1725895, 0.1965991, 0.2248927, 0.2582495, 0.2976024, 0.3485381, 0.4277002, 0.5483246", \
+                  "0.06319926, 0.06788848, 0.0729636, 0.08112641, 0.08672622, 0.09355098, 0.10178, 0.1116198, 0.1172177, 0.1233128, 0.1371494, 0.1534787, 0.1727179, 0.1953652, 0.2220155, 0.2533813, 0.2903144, 0.3338339, 0.385243, 0.4579288, 0.5707308", \
+                  "0.07409157, 0.0792755, 0.08491694, 0.09402674, 0.1002887, 0.1079255, 0.1171344, 0.1281407, 0.1343982, 0.1412082, 0.1566535, 0.1748583, 0.1962809, 0.2214688, 0.2510752, 0.2858786, 0.3268105, 0.3749848, 0.4317372, 0.5007495, 0.6049563", \
+                  "0.08712017, 0.09281563, 0.09905944, 0.1091999, 0.1161933, 0.1247336, 0.1350388, 0.147354, 0.1543531, 0.1619665, 0.1792206, 0.1995322, 0.223404, 0.2514379, 0.2843527, 0.3230022, 0.3684061, 0.4217821, 0.4845886, 0.5585792, 0.6544392", \
+                  "0.1027836, 0.1089892, 0.1158593, 0.1271052, 0.1348977, 0.1444361, 0.155962, 0.169743, 0.1775742, 0.1860909, 0.2053788, 0.2280594, 0.2546814, 0.2859061, 0.3225249, 0.3654775, 0.4158826, 0.4750727, 0.5446418, 0.6265013, 0.7231506");
         }
       }
     }

@@ -34,10 +34,10 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
     voltage : 1.8;
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("delay_template_14x20_1") {
+  lu_table_template ("delay_template_15x20_1") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
+    index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
     index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
   }
   cell ("sky130_fd_sc_hdll__inv_8") {
@@ -56,77 +56,81 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("delay_template_14x20_1") {
-          index_1 ("0.01, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
+        cell_rise ("delay_template_15x20_1") {
+          index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01381186, 0.01516495, 0.01676719, 0.01972165, 0.02201513, 0.02511392, 0.02927793, 0.03487826, 0.04245198, 0.05269566, 0.06657724, 0.08537817, 0.1110637, 0.1462447, 0.1943919, 0.2602241, 0.3507046, 0.4745507, 0.6447692, 0.8783465", \
-                  "0.01956069, 0.0207991, 0.02232775, 0.02518442, 0.02743914, 0.03048917, 0.03463235, 0.04025486, 0.04786583, 0.05814996, 0.07210157, 0.09106575, 0.116899, 0.1521543, 0.2003138, 0.2662591, 0.3566395, 0.4807754, 0.6508394, 0.8843677", \
-                  "0.02359724, 0.02551593, 0.02757097, 0.03065311, 0.03284576, 0.03584131, 0.0399404, 0.0455092, 0.05309336, 0.0633938, 0.07738424, 0.09637503, 0.1222568, 0.1575721, 0.2058125, 0.2718678, 0.3623567, 0.4863156, 0.6565535, 0.8900101", \
-                  "0.02851458, 0.03102403, 0.03369976, 0.03794658, 0.04083056, 0.04431942, 0.04834107, 0.0538395, 0.06135912, 0.07161423, 0.08558206, 0.104606, 0.1305221, 0.1659058, 0.2142152, 0.2803024, 0.3708523, 0.4950067, 0.6652055, 0.8987816", \
-                  "0.03476062, 0.03799838, 0.04145203, 0.04692991, 0.05064475, 0.05513175, 0.06048825, 0.06682098, 0.0742836, 0.08445621, 0.0983635, 0.1173543, 0.1432873, 0.1786837, 0.2270766, 0.2932651, 0.3838741, 0.5080737, 0.6783114, 0.9119295", \
-                  "0.04279574, 0.04692203, 0.05133399, 0.05834692, 0.06310881, 0.06886297, 0.07573136, 0.08384552, 0.09335298, 0.1043586, 0.1181697, 0.1370837, 0.1629581, 0.1983459, 0.2467593, 0.3129856, 0.4036735, 0.5279631, 0.6983085, 0.9319747", \
-                  "0.05300222, 0.05823768, 0.06385254, 0.07280237, 0.07889133, 0.08625721, 0.09505614, 0.1054539, 0.1176333, 0.1318033, 0.1482096, 0.1674451, 0.1932299, 0.2285467, 0.2769248, 0.3431717, 0.4339188, 0.5582475, 0.7286931, 0.9623908", \
-                  "0.0660896, 0.07266337, 0.0797512, 0.0911063, 0.09885991, 0.1082602, 0.1195098, 0.132821, 0.1484242, 0.1665785, 0.187584, 0.2117953, 0.2396095, 0.2748481, 0.3231344, 0.3893276, 0.4800593, 0.6044117, 0.7749042, 1.00871", \
-                  "0.08323785, 0.09137184, 0.1002062, 0.1144678, 0.124264, 0.1361865, 0.1505024, 0.1674882, 0.1874389, 0.2106811, 0.2375869, 0.2685901, 0.3042048, 0.3450461, 0.3937363, 0.4598394, 0.5504823, 0.6748165, 0.8453114, 1.079168", \
-                  "0.1062217, 0.1161369, 0.1269888, 0.1446673, 0.1569059, 0.1718841, 0.1899633, 0.2115118, 0.2369149, 0.2665906, 0.3010071, 0.3407027, 0.386307, 0.4385656, 0.4983681, 0.5673351, 0.6579062, 0.7821208, 0.9525512, 1.18638", \
-                  "0.1206823, 0.1315761, 0.143541, 0.1631202, 0.1767319, 0.1934449, 0.2136837, 0.2378788, 0.2664755, 0.2999504, 0.3388318, 0.3837221, 0.4353215, 0.4944543, 0.5620999, 0.6394292, 0.731122, 0.8552955, 1.025655, 1.259437", \
-                  "0.1376787, 0.1496151, 0.1627668, 0.1843786, 0.1994653, 0.2180522, 0.2406398, 0.267736, 0.2998608, 0.3375619, 0.3814384, 0.4321667, 0.4905279, 0.5574362, 0.6339726, 0.7214236, 0.821329, 0.9455644, 1.115864, 1.349566", \
-                  "0.1577452, 0.1707924, 0.1852097, 0.2089919, 0.225658, 0.246259, 0.2713864, 0.3016425, 0.3376412, 0.3800195, 0.4294616, 0.4867306, 0.5527, 0.6283866, 0.7149869, 0.813918, 0.92687, 1.056837, 1.227136, 1.460764", \
-                  "0.1815367, 0.1957662, 0.2115332, 0.2376322, 0.2559864, 0.278745, 0.3066047, 0.3402821, 0.3805083, 0.4280326, 0.4836463, 0.5482157, 0.6227208, 0.7082959, 0.8062682, 0.9182037, 1.045961, 1.19176, 1.364334, 1.597922");
+          values ("0.01306929, 0.01447703, 0.01619211, 0.01931121, 0.02172207, 0.02496111, 0.02928116, 0.035041, 0.04276288, 0.05312964, 0.06710055, 0.08595342, 0.1116565, 0.1468243, 0.1949281, 0.2606836, 0.3510543, 0.4747409, 0.6447435, 0.8780314", \
+                  "0.01547947, 0.01680375, 0.01842647, 0.02143719, 0.02379305, 0.02697313, 0.03126112, 0.03701986, 0.04475258, 0.05514685, 0.06916818, 0.08814097, 0.1139386, 0.1491274, 0.1971654, 0.2630923, 0.3534117, 0.4771091, 0.6471337, 0.8801748", \
+                  "0.01925703, 0.02050391, 0.02205141, 0.02495145, 0.02724344, 0.03034539, 0.03455934, 0.04027308, 0.04797164, 0.05838978, 0.0724469, 0.09149453, 0.1173801, 0.1526525, 0.2007921, 0.2666797, 0.3569606, 0.4809502, 0.6508023, 0.8840381", \
+                  "0.02331968, 0.02528703, 0.02739068, 0.03054215, 0.0327518, 0.03577334, 0.03991041, 0.04553179, 0.05318554, 0.06356998, 0.07765022, 0.0967229, 0.122666, 0.1580123, 0.2062474, 0.2722581, 0.362658, 0.4864746, 0.6565078, 0.8896744", \
+                  "0.02845014, 0.03096208, 0.03364882, 0.03792225, 0.04082672, 0.04432958, 0.0483773, 0.05390203, 0.06145953, 0.07176534, 0.08579503, 0.104885, 0.1308592, 0.1662809, 0.2145968, 0.2806518, 0.3711241, 0.4951472, 0.6651471, 0.8984395", \
+                  "0.0349401, 0.03814653, 0.04157751, 0.04703686, 0.05074786, 0.05523627, 0.06059952, 0.06694331, 0.07441509, 0.08461334, 0.09855517, 0.1175878, 0.143564, 0.1789941, 0.2273992, 0.293566, 0.3841088, 0.5081876, 0.6782351, 0.9115763", \
+                  "0.0430853, 0.04718159, 0.05156816, 0.05855223, 0.06330104, 0.06904487, 0.07590685, 0.08401888, 0.09352775, 0.1045314, 0.1183594, 0.137295, 0.1631934, 0.1986023, 0.247024, 0.3132329, 0.4038639, 0.5280435, 0.6982096, 0.9316072", \
+                  "0.05331523, 0.05852303, 0.0641152, 0.07303922, 0.07911594, 0.0864712, 0.09526207, 0.1056549, 0.1178322, 0.1320019, 0.1484077, 0.1676444, 0.1934401, 0.2287645, 0.2771412, 0.343368, 0.4340624, 0.5582895, 0.7285662, 0.962005", \
+                  "0.06638151, 0.07292445, 0.07998875, 0.09131972, 0.0990632, 0.1084558, 0.1197005, 0.1330099, 0.1486142, 0.1667715, 0.18778, 0.2119919, 0.2397994, 0.2750311, 0.3233156, 0.3894823, 0.48016, 0.6044151, 0.7747469, 1.008304", \
+                  "0.08347968, 0.09157015, 0.1003713, 0.1146008, 0.1243853, 0.1363009, 0.1506155, 0.1676054, 0.1875651, 0.2108197, 0.237739, 0.2687541, 0.3043752, 0.345213, 0.3938899, 0.4599641, 0.5505506, 0.6747881, 0.8451275, 1.078744", \
+                  "0.1064032, 0.1162512, 0.1270482, 0.1446684, 0.1568834, 0.171846, 0.1899196, 0.2114738, 0.2368931, 0.2665935, 0.3010401, 0.3407673, 0.3863997, 0.4386775, 0.4984841, 0.5674322, 0.6579443, 0.7820728, 0.9523512, 1.185947", \
+                  "0.1208345, 0.1316459, 0.1435406, 0.1630405, 0.1766172, 0.1933041, 0.2135292, 0.2377256, 0.2663387, 0.2998431, 0.3387634, 0.3836973, 0.4353395, 0.4945078, 0.5621744, 0.6395022, 0.7311489, 0.8552332, 1.025452, 1.259004", \
+                  "0.1378037, 0.1496409, 0.1627046, 0.184211, 0.1992475, 0.2177926, 0.2403531, 0.2674408, 0.2995772, 0.3373092, 0.381232, 0.4320166, 0.4904371, 0.5574004, 0.6339787, 0.7214498, 0.8213434, 0.9454959, 1.115662, 1.349139", \
+                  "0.1578459, 0.1707759, 0.1850855, 0.2087316, 0.2253281, 0.2458667, 0.2709467, 0.3011774, 0.3371766, 0.3795815, 0.4290738, 0.4864104, 0.5524565, 0.6282204, 0.714888, 0.8138663, 0.9268335, 1.056762, 1.226934, 1.460347", \
+                  "0.1816168, 0.1957101, 0.2113483, 0.2372764, 0.2555383, 0.2782087, 0.3059938, 0.3396203, 0.3798266, 0.4273656, 0.4830271, 0.5476714, 0.6222703, 0.7079465, 0.8060157, 0.9180309, 1.045838, 1.19164, 1.364127, 1.597515");
         }
-        cell_fall ("delay_template_14x20_1") {
-          index_1 ("0.01, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
+        cell_fall ("delay_template_15x20_1") {
+          index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.008863796, 0.009531798, 0.01032244, 0.01177385, 0.01288645, 0.01438024, 0.01639239, 0.01910509, 0.02277349, 0.02773323, 0.03448776, 0.0437141, 0.05631569, 0.07357132, 0.09719215, 0.1296267, 0.1741042, 0.2350837, 0.3189078, 0.4337837", \
-                  "0.01172777, 0.012974, 0.01430037, 0.0164018, 0.01782772, 0.01952213, 0.02153963, 0.02426239, 0.02794615, 0.03293955, 0.03972269, 0.04896168, 0.06157489, 0.07884566, 0.1025011, 0.1349214, 0.1793819, 0.2404398, 0.3241723, 0.4390895", \
-                  "0.0132175, 0.01481403, 0.01651706, 0.01921773, 0.02104902, 0.02326182, 0.02590693, 0.02904316, 0.03273794, 0.03773874, 0.04453325, 0.05378132, 0.06641547, 0.08368758, 0.1073559, 0.1397784, 0.1842674, 0.2453076, 0.3290725, 0.4440286", \
-                  "0.01478982, 0.01679056, 0.01893835, 0.02236459, 0.02469677, 0.02751932, 0.0308944, 0.03489178, 0.03959435, 0.04507418, 0.05187286, 0.061135, 0.07377619, 0.09106452, 0.114734, 0.147177, 0.1916614, 0.2527012, 0.3364661, 0.451413", \
-                  "0.01641463, 0.01889, 0.02156032, 0.02584587, 0.0287789, 0.03234232, 0.03661713, 0.04169036, 0.047661, 0.05464797, 0.06279794, 0.07234854, 0.08499377, 0.1022846, 0.1259654, 0.1584156, 0.202911, 0.2639564, 0.347725, 0.4626706", \
-                  "0.0177542, 0.02083388, 0.02416125, 0.02951345, 0.03318592, 0.0376586, 0.04303953, 0.04944356, 0.05699677, 0.06584396, 0.07615887, 0.08815465, 0.1020918, 0.1193753, 0.1430498, 0.1755006, 0.2200012, 0.281051, 0.3648161, 0.479783", \
-                  "0.01823892, 0.02208888, 0.02625192, 0.0329559, 0.03756117, 0.04317591, 0.04994009, 0.05800446, 0.06753436, 0.07871518, 0.09176126, 0.1069283, 0.1245267, 0.1449327, 0.1690743, 0.2015066, 0.2459952, 0.3070331, 0.3908024, 0.5057553", \
-                  "0.01711903, 0.02193121, 0.02714008, 0.03553978, 0.04131733, 0.04836812, 0.05687075, 0.06701824, 0.07902397, 0.09312802, 0.1096042, 0.1287702, 0.1510021, 0.1767517, 0.2065617, 0.2411069, 0.2855606, 0.3465665, 0.430309, 0.5452437", \
-                  "0.01326962, 0.01926793, 0.02576919, 0.0362709, 0.04350631, 0.05234778, 0.06302402, 0.07578121, 0.09089064, 0.1086578, 0.1294325, 0.1536187, 0.1816857, 0.2141861, 0.2517774, 0.2952439, 0.3455165, 0.4067365, 0.4904075, 0.6052873", \
-                  "0.004872519, 0.01232142, 0.02040889, 0.03349927, 0.04253496, 0.05359321, 0.06696819, 0.08297659, 0.1019652, 0.1243216, 0.1504869, 0.1809714, 0.2163678, 0.2573676, 0.3047809, 0.3595647, 0.4228534, 0.4959892, 0.5818776, 0.6966414", \
-                  "-0.001878785, 0.006408308, 0.01541618, 0.0300132, 0.04009918, 0.05245259, 0.06740708, 0.08532256, 0.1065928, 0.1316557, 0.1610078, 0.1952204, 0.2349581, 0.2809957, 0.3342386, 0.3957497, 0.4667845, 0.5488264, 0.6436256, 0.7588841", \
-                  "-0.01095686, -0.001749548, 0.008272063, 0.02453452, 0.03578357, 0.04957336, 0.06628152, 0.08631699, 0.1101272, 0.1382093, 0.1711231, 0.2095098, 0.2541128, 0.3057994, 0.3655827, 0.4346476, 0.5143868, 0.6064429, 0.7127525, 0.8356626", \
-                  "-0.02297173, -0.01275856, -0.001623679, 0.01647481, 0.02901027, 0.04439078, 0.06304391, 0.08543329, 0.112068, 0.1435128, 0.1804019, 0.223457, 0.2735102, 0.3315306, 0.3986509, 0.4761947, 0.565712, 0.6690243, 0.788277, 0.9259941", \
-                  "-0.03867662, -0.02736997, -0.01501758, 0.005099327, 0.01905372, 0.03619328, 0.05700079, 0.08200151, 0.1117735, 0.1469591, 0.1882786, 0.2365473, 0.2926995, 0.3578186, 0.4331688, 0.5202285, 0.6207264, 0.7366875, 0.870491, 1.024934");
+          values ("0.00861552, 0.009337184, 0.01019471, 0.01175199, 0.01292684, 0.01448136, 0.01654547, 0.01929548, 0.02298363, 0.02794544, 0.03468616, 0.04388447, 0.05644402, 0.07364218, 0.09718586, 0.1295178, 0.1738569, 0.2346484, 0.3182181, 0.4327447", \
+                  "0.009971101, 0.01101693, 0.01212741, 0.0137394, 0.01490206, 0.01646214, 0.01853779, 0.02130116, 0.0250018, 0.02999406, 0.03675153, 0.04595593, 0.05853544, 0.07572563, 0.09930135, 0.1316166, 0.1759277, 0.2367757, 0.32027, 0.4348296", \
+                  "0.01143155, 0.01272771, 0.01411608, 0.01631673, 0.01780201, 0.01955075, 0.02161687, 0.02438532, 0.02810419, 0.03311687, 0.03990145, 0.0491241, 0.06170356, 0.07892248, 0.1025047, 0.1348245, 0.179148, 0.2400198, 0.3234975, 0.4380663", \
+                  "0.01308129, 0.01467585, 0.01639586, 0.01914784, 0.0210209, 0.02328282, 0.02597719, 0.02915306, 0.03287472, 0.03789919, 0.04470186, 0.05394027, 0.06654634, 0.08377065, 0.1073688, 0.1396927, 0.1840463, 0.244901, 0.3284122, 0.4430207", \
+                  "0.01486951, 0.01683505, 0.0189616, 0.02238265, 0.02472597, 0.02757123, 0.03097824, 0.03500994, 0.03973966, 0.04522609, 0.05203576, 0.06129377, 0.07391261, 0.09115819, 0.1147613, 0.1471086, 0.1914594, 0.252315, 0.3358271, 0.4504269", \
+                  "0.01660348, 0.01904669, 0.02169206, 0.02595531, 0.02888349, 0.03244988, 0.03673704, 0.04183048, 0.04782349, 0.05482629, 0.06297721, 0.07251394, 0.08514217, 0.1023959, 0.1260152, 0.1583657, 0.2027383, 0.2636015, 0.3471186, 0.4617182", \
+                  "0.01795826, 0.0210111, 0.02431794, 0.02965129, 0.03331856, 0.03779136, 0.04317931, 0.04959789, 0.05717123, 0.0660386, 0.07636552, 0.08835679, 0.1022613, 0.1195162, 0.1431352, 0.1754992, 0.2198729, 0.2807435, 0.3642592, 0.4788817", \
+                  "0.01845438, 0.02227537, 0.02641672, 0.03310142, 0.03770163, 0.04331661, 0.05008768, 0.05816628, 0.0677171, 0.07892282, 0.09199178, 0.107171, 0.1247618, 0.1451326, 0.1692158, 0.2015678, 0.2459349, 0.3067976, 0.3903206, 0.5049313", \
+                  "0.017352, 0.02212922, 0.02731171, 0.03568751, 0.04145841, 0.0485088, 0.05701892, 0.06718254, 0.07921258, 0.09334714, 0.1098562, 0.1290505, 0.1512969, 0.1770366, 0.2068026, 0.2412627, 0.2856028, 0.3464398, 0.4299406, 0.5445366", \
+                  "0.01349379, 0.01944749, 0.02591441, 0.03638361, 0.04360883, 0.0524481, 0.06313236, 0.07590949, 0.09105073, 0.1088599, 0.1296831, 0.1539184, 0.182027, 0.2145508, 0.2521344, 0.2955491, 0.3457129, 0.4067708, 0.4902087, 0.6047559", \
+                  "0.005058633, 0.01244588, 0.02048338, 0.03352156, 0.04253745, 0.05358534, 0.06696356, 0.08299213, 0.1020196, 0.1244327, 0.1506695, 0.1812337, 0.21671, 0.2577786, 0.305236, 0.360023, 0.4232566, 0.4962598, 0.581926, 0.6963701", \
+                  "-0.001716897, 0.006496572, 0.01544269, 0.02997158, 0.04002882, 0.05236347, 0.06731401, 0.08524534, 0.1065544, 0.1316796, 0.1611148, 0.1954252, 0.2352665, 0.2814019, 0.3347224, 0.3962735, 0.4672907, 0.5492364, 0.6438365, 0.7587838", \
+                  "-0.0108198, -0.001700273, 0.008245295, 0.02441919, 0.03562776, 0.04938621, 0.06607901, 0.08612114, 0.1099656, 0.1381116, 0.1711181, 0.2096205, 0.2543531, 0.3061707, 0.3660704, 0.435219, 0.5149873, 0.6069933, 0.7131469, 0.8357653", \
+                  "-0.02285907, -0.01274962, -0.001707281, 0.01627826, 0.02875773, 0.04409069, 0.06271195, 0.08509337, 0.1117514, 0.143256, 0.1802427, 0.2234288, 0.2736377, 0.3318251, 0.3991067, 0.4767856, 0.566388, 0.6697081, 0.7888608, 0.9263355", \
+                  "-0.03858721, -0.02740156, -0.01516006, 0.004815529, 0.01869591, 0.03576718, 0.05652126, 0.08149269, 0.1112697, 0.1465031, 0.1879175, 0.2363273, 0.2926591, 0.3579825, 0.4335431, 0.520797, 0.6214464, 0.737486, 0.8712605, 1.025529");
         }
-        rise_transition ("delay_template_14x20_1") {
-          index_1 ("0.01, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
+        rise_transition ("delay_template_15x20_1") {
+          index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.006910384, 0.008454619, 0.01035517, 0.01393592, 0.01677927, 0.02068207, 0.02603905, 0.033392, 0.04348465, 0.05733776, 0.07635249, 0.1024521, 0.1382762, 0.1874483, 0.2549418, 0.3475832, 0.4747424, 0.6492806, 0.8888514, 1.217685", \
-                  "0.008067636, 0.009184443, 0.01071795, 0.01393592, 0.01677928, 0.02068209, 0.02603904, 0.03339197, 0.04348462, 0.05733772, 0.07635243, 0.102452, 0.1382762, 0.1874483, 0.2549418, 0.3475832, 0.4747424, 0.6492807, 0.8888513, 1.217685", \
-                  "0.01127646, 0.01189917, 0.01299344, 0.01553067, 0.01780246, 0.02115888, 0.02608791, 0.03339201, 0.04348463, 0.05733772, 0.07635245, 0.102452, 0.1382761, 0.1874484, 0.2549418, 0.3475831, 0.4747424, 0.6492806, 0.8888513, 1.217685", \
-                  "0.01448648, 0.01590522, 0.01746579, 0.01947806, 0.02119878, 0.02392891, 0.02811353, 0.03439657, 0.04369081, 0.05733774, 0.07635243, 0.102452, 0.1382762, 0.1874484, 0.2549418, 0.3475832, 0.4747423, 0.6492806, 0.8888514, 1.217685", \
-                  "0.0185103, 0.02029271, 0.02223093, 0.02539255, 0.02760078, 0.03003366, 0.03327669, 0.03848849, 0.04653645, 0.05864319, 0.07651386, 0.1024519, 0.1382762, 0.1874483, 0.2549418, 0.3475832, 0.4747424, 0.6492805, 0.8888511, 1.217685", \
-                  "0.02363757, 0.02594904, 0.02842784, 0.03241083, 0.03515924, 0.03853851, 0.0426643, 0.0473775, 0.05390195, 0.06422077, 0.08001222, 0.1036232, 0.1382761, 0.1874483, 0.2549418, 0.3475832, 0.4747424, 0.6492807, 0.8888511, 1.217685", \
-                  "0.03021204, 0.03324336, 0.03646152, 0.04156554, 0.04504567, 0.04928563, 0.05441527, 0.06059204, 0.06800952, 0.07671974, 0.08998194, 0.1106025, 0.1418005, 0.1879815, 0.2549417, 0.3475832, 0.4747423, 0.6492806, 0.8888513, 1.217685", \
-                  "0.03855579, 0.04254788, 0.04676936, 0.05340697, 0.0578868, 0.06329618, 0.06977645, 0.07750203, 0.08669065, 0.09761527, 0.1105162, 0.127611, 0.1545381, 0.1957474, 0.257315, 0.3475831, 0.4747422, 0.6492805, 0.8888512, 1.217685", \
-                  "0.04907788, 0.05427508, 0.0598009, 0.06849337, 0.07433524, 0.08134576, 0.08967305, 0.0995009, 0.1110654, 0.1246715, 0.1407071, 0.1596592, 0.1826959, 0.2178524, 0.2722288, 0.3542403, 0.4752944, 0.6492802, 0.8888509, 1.217685", \
-                  "0.06255261, 0.0691385, 0.07623638, 0.08752717, 0.0951546, 0.104308, 0.1151431, 0.1278426, 0.1426444, 0.15987, 0.1799478, 0.2034309, 0.2310176, 0.2635173, 0.3094788, 0.3811473, 0.4902304, 0.6524471, 0.888851, 1.217684", \
-                  "0.0707969, 0.07811727, 0.0860752, 0.09884333, 0.1075209, 0.1179641, 0.1303403, 0.1448309, 0.161668, 0.1811698, 0.2037748, 0.2300638, 0.2607825, 0.2968626, 0.3405533, 0.4064463, 0.5084545, 0.6624884, 0.890094, 1.217685", \
-                  "0.0803541, 0.08842182, 0.0972711, 0.1116101, 0.1214301, 0.1333039, 0.1474192, 0.1639635, 0.1831608, 0.2053188, 0.2308733, 0.2604233, 0.294757, 0.334874, 0.382016, 0.4426305, 0.5369468, 0.6817938, 0.8988649, 1.217728", \
-                  "0.09153395, 0.1003497, 0.1101102, 0.1260906, 0.1371316, 0.150562, 0.1666077, 0.1854756, 0.2073856, 0.2326281, 0.261624, 0.2949755, 0.3335025, 0.378268, 0.4306076, 0.4921886, 0.5786507, 0.7133654, 0.9185495, 1.223871", \
-                  "0.1047256, 0.114278, 0.1249555, 0.142626, 0.1549499, 0.1700444, 0.1881963, 0.2096508, 0.2346386, 0.263435, 0.2964336, 0.3342209, 0.3776285, 0.4277731, 0.4860822, 0.5543336, 0.6368769, 0.760886, 0.952831, 1.24282");
+          values ("0.007129818, 0.008674583, 0.01057575, 0.01415757, 0.01700185, 0.02090584, 0.02626452, 0.03361977, 0.04371554, 0.057573, 0.07659366, 0.1027014, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.475108, 0.6497005, 0.8893461, 1.218283", \
+                  "0.007129847, 0.008674532, 0.01057576, 0.01415761, 0.01700182, 0.02090585, 0.0262645, 0.03361973, 0.04371554, 0.05757298, 0.07659367, 0.1027013, 0.1385367, 0.1877242, 0.2552388, 0.3479091, 0.4751078, 0.6497008, 0.8893463, 1.218283", \
+                  "0.008659557, 0.009667847, 0.01111127, 0.01418162, 0.01700185, 0.02090588, 0.02626448, 0.03361973, 0.04371554, 0.05757299, 0.07659367, 0.1027013, 0.1385367, 0.1877242, 0.2552387, 0.3479091, 0.475108, 0.6497006, 0.8893462, 1.218283", \
+                  "0.01193035, 0.01245675, 0.01346673, 0.01590352, 0.01812489, 0.02143607, 0.0263302, 0.03361976, 0.04371555, 0.05757297, 0.07659366, 0.1027014, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.475108, 0.6497007, 0.8893461, 1.218283", \
+                  "0.01502426, 0.01641712, 0.01794715, 0.01985012, 0.02153344, 0.02421735, 0.02837815, 0.03463579, 0.04391747, 0.05757298, 0.07659366, 0.1027013, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.4751078, 0.6497008, 0.8893459, 1.218283", \
+                  "0.01883865, 0.0206282, 0.02256869, 0.02572356, 0.02792167, 0.03029095, 0.03351706, 0.03871412, 0.04675222, 0.05885802, 0.0767413, 0.1027013, 0.1385366, 0.1877241, 0.2552388, 0.3479091, 0.475108, 0.6497007, 0.8893462, 1.218283", \
+                  "0.02385531, 0.02617441, 0.02866119, 0.03265318, 0.03540426, 0.03878282, 0.04290292, 0.04756888, 0.05408078, 0.06441059, 0.08021172, 0.1038432, 0.1385367, 0.1877242, 0.2552388, 0.3479091, 0.4751078, 0.6497006, 0.8893463, 1.218283", \
+                  "0.03037566, 0.0334129, 0.03663911, 0.04175626, 0.04524407, 0.04949089, 0.05462477, 0.06080143, 0.06821262, 0.07688853, 0.09015702, 0.1107938, 0.1420178, 0.1882378, 0.2552387, 0.347909, 0.4751078, 0.6497007, 0.8893463, 1.218283", \
+                  "0.03866968, 0.04266706, 0.04689791, 0.05355403, 0.05804667, 0.06347012, 0.06996434, 0.07770159, 0.08689719, 0.09782164, 0.1106849, 0.1277906, 0.1547365, 0.1959665, 0.257583, 0.3479091, 0.4751079, 0.6497008, 0.8893458, 1.218283", \
+                  "0.04912591, 0.05432532, 0.05986118, 0.0685792, 0.07444124, 0.08147577, 0.08983017, 0.0996851, 0.1112739, 0.1248985, 0.1409434, 0.1598925, 0.1829072, 0.2180793, 0.2724845, 0.3545374, 0.4756512, 0.6497008, 0.889346, 1.218283", \
+                  "0.06251143, 0.069086, 0.07618666, 0.08750329, 0.09515746, 0.1043475, 0.1152274, 0.127977, 0.1428299, 0.1601022, 0.1802182, 0.2037263, 0.2313207, 0.2637987, 0.3097649, 0.3814607, 0.4905765, 0.6528606, 0.8893457, 1.218282", \
+                  "0.07070385, 0.07800163, 0.08595285, 0.09873941, 0.1074434, 0.1179274, 0.1303577, 0.1449123, 0.1618179, 0.1813868, 0.2040506, 0.2303851, 0.2611305, 0.2972138, 0.3408721, 0.4067889, 0.5088227, 0.6629034, 0.8905893, 1.218283", \
+                  "0.08020645, 0.08823661, 0.09706589, 0.1114085, 0.1212505, 0.1331647, 0.1473406, 0.1639626, 0.1832486, 0.2054976, 0.2311372, 0.2607593, 0.2951454, 0.3352894, 0.3824267, 0.4430213, 0.5373611, 0.6822378, 0.8993744, 1.218327", \
+                  "0.09132941, 0.100091, 0.1098141, 0.1257754, 0.1368284, 0.1502928, 0.1664006, 0.1853558, 0.2073739, 0.2327351, 0.261849, 0.2953067, 0.3339189, 0.3787428, 0.4311055, 0.4926635, 0.579124, 0.7138681, 0.9190966, 1.22449", \
+                  "0.1044621, 0.1139435, 0.124563, 0.1421847, 0.1545032, 0.1696187, 0.1878247, 0.2093696, 0.2344816, 0.2634251, 0.2965791, 0.3345147, 0.3780514, 0.4282953, 0.4866654, 0.5549317, 0.637442, 0.7614639, 0.9534422, 1.243486");
         }
-        fall_transition ("delay_template_14x20_1") {
-          index_1 ("0.01, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
+        fall_transition ("delay_template_15x20_1") {
+          index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.003190781, 0.003749614, 0.004500608, 0.006148537, 0.007457141, 0.009253289, 0.0117187, 0.01510271, 0.01974761, 0.02612316, 0.03487421, 0.04688588, 0.06337308, 0.08600331, 0.1170655, 0.1597014, 0.2182233, 0.2985501, 0.4088066, 0.5601441", \
-                  "0.005693831, 0.006389399, 0.007159975, 0.008260055, 0.009112796, 0.01044213, 0.01245386, 0.01543173, 0.01977949, 0.02612316, 0.03487422, 0.04688587, 0.06337308, 0.08600332, 0.1170655, 0.1597014, 0.2182232, 0.2985501, 0.4088065, 0.560144", \
-                  "0.007361419, 0.008214007, 0.009152044, 0.01070175, 0.01179533, 0.01312223, 0.01468222, 0.01717844, 0.02098974, 0.02665478, 0.03493216, 0.04688587, 0.06337308, 0.08600332, 0.1170655, 0.1597014, 0.2182232, 0.29855, 0.4088066, 0.5601442", \
-                  "0.009580047, 0.01065331, 0.01181959, 0.0137241, 0.01505725, 0.01671347, 0.01875523, 0.02122376, 0.02429769, 0.02915522, 0.03652698, 0.04744718, 0.06337306, 0.08600328, 0.1170655, 0.1597014, 0.2182233, 0.2985501, 0.4088065, 0.5601441", \
-                  "0.01243441, 0.01381701, 0.0153018, 0.01769439, 0.01935045, 0.02139187, 0.02389096, 0.02693319, 0.0306185, 0.03497191, 0.04115839, 0.05073908, 0.06513895, 0.0863398, 0.1170655, 0.1597014, 0.2182232, 0.2985501, 0.4088064, 0.5601442", \
-                  "0.01621762, 0.01799257, 0.01988646, 0.02291342, 0.02499232, 0.02753852, 0.03063412, 0.03437711, 0.03888492, 0.04429646, 0.05077392, 0.05882007, 0.07126054, 0.09022281, 0.118443, 0.1597122, 0.2182233, 0.2985501, 0.4088064, 0.5601442", \
-                  "0.0213995, 0.02366077, 0.02606517, 0.02988892, 0.03250177, 0.03568836, 0.03954376, 0.0441806, 0.04973379, 0.05636625, 0.06427262, 0.07368202, 0.08485753, 0.1009831, 0.1259232, 0.1634393, 0.218734, 0.29855, 0.4088065, 0.5601442", \
-                  "0.02853401, 0.03140043, 0.03444392, 0.03926979, 0.04255588, 0.04655063, 0.05136623, 0.05713425, 0.06401223, 0.07218925, 0.08189433, 0.09340163, 0.107037, 0.1231845, 0.1441882, 0.1769247, 0.2267305, 0.3007379, 0.4088065, 0.5601441", \
-                  "0.03831155, 0.04193785, 0.04578777, 0.0518833, 0.05602422, 0.06104582, 0.06708056, 0.07428378, 0.08284104, 0.09297564, 0.1049566, 0.1191084, 0.1358204, 0.1555569, 0.1788682, 0.2072196, 0.2501111, 0.3161127, 0.4150347, 0.5604124", \
-                  "0.05170501, 0.05628813, 0.06116039, 0.06887288, 0.07410469, 0.0804375, 0.0880291, 0.09706263, 0.1077568, 0.120376, 0.1352405, 0.1527357, 0.1733253, 0.1975644, 0.2261162, 0.2597688, 0.2995023, 0.3556248, 0.4428972, 0.5748978", \
-                  "0.06018542, 0.06533086, 0.07081011, 0.07948935, 0.08537574, 0.09249624, 0.1010232, 0.1111557, 0.1231315, 0.1372378, 0.1538234, 0.1733099, 0.1962045, 0.2231144, 0.2547656, 0.2920226, 0.3359168, 0.3891902, 0.4696685, 0.5936873", \
-                  "0.07016561, 0.0759304, 0.08208589, 0.09185183, 0.0984776, 0.1064895, 0.1160758, 0.1274531, 0.1408796, 0.1566668, 0.1751949, 0.1969242, 0.2224101, 0.2523181, 0.2874435, 0.3287338, 0.3773187, 0.4345485, 0.5084633, 0.6235887", \
-                  "0.08195088, 0.08838931, 0.09529125, 0.1062719, 0.1137303, 0.1227493, 0.1335355, 0.1463235, 0.1613934, 0.1790834, 0.1998064, 0.2240649, 0.2524672, 0.2857428, 0.3247642, 0.3705709, 0.4244009, 0.4877312, 0.5624348, 0.6679741", \
-                  "0.09592479, 0.103084, 0.1107996, 0.1231262, 0.1315172, 0.1416714, 0.1538147, 0.1682013, 0.1851341, 0.2049794, 0.2281865, 0.2553017, 0.2869901, 0.3240519, 0.3674458, 0.418313, 0.4780116, 0.5481591, 0.6306898, 0.7308868");
+          values ("0.003475218, 0.003958235, 0.004649573, 0.006260623, 0.007570408, 0.009368191, 0.01183582, 0.0152229, 0.01987198, 0.02625327, 0.03501223, 0.04703475, 0.06353681, 0.08618748, 0.1172777, 0.1599521, 0.2185268, 0.2989261, 0.4092821, 0.5607564", \
+                  "0.004893792, 0.005147653, 0.00561629, 0.006785068, 0.007851262, 0.009444222, 0.01183581, 0.01522289, 0.01987197, 0.02625327, 0.03501222, 0.04703475, 0.06353681, 0.0861875, 0.1172778, 0.1599521, 0.2185268, 0.2989262, 0.4092822, 0.5607564", \
+                  "0.006113561, 0.006768901, 0.00749163, 0.008492405, 0.009284209, 0.01057391, 0.01255831, 0.01552862, 0.01988689, 0.02625326, 0.03501224, 0.04703475, 0.0635368, 0.08618748, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092821, 0.5607562", \
+                  "0.007718016, 0.008562758, 0.009480193, 0.01098123, 0.01203689, 0.0132982, 0.01480871, 0.01727455, 0.02107693, 0.02675271, 0.03505517, 0.04703474, 0.0635368, 0.0861875, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092822, 0.5607564", \
+                  "0.009812404, 0.01090558, 0.01208155, 0.0139803, 0.01529821, 0.01692849, 0.01893424, 0.02134103, 0.02438573, 0.02923643, 0.03662082, 0.04756837, 0.06353683, 0.0861875, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092821, 0.5607563", \
+                  "0.01260172, 0.0140078, 0.01551132, 0.01791975, 0.0195775, 0.02161266, 0.02409525, 0.02711053, 0.030761, 0.03506475, 0.04124464, 0.05083913, 0.06526781, 0.08650873, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092822, 0.5607564", \
+                  "0.01638065, 0.01818146, 0.02009834, 0.02315094, 0.02523978, 0.02779085, 0.03088352, 0.03461347, 0.03909748, 0.04447634, 0.05091538, 0.05893059, 0.07137888, 0.09037314, 0.1186359, 0.1599606, 0.2185268, 0.2989261, 0.4092822, 0.5607564", \
+                  "0.02153589, 0.02383148, 0.02626927, 0.03013632, 0.03277117, 0.03597671, 0.03984516, 0.04448604, 0.05003207, 0.05664498, 0.06452042, 0.07388954, 0.08501658, 0.1011471, 0.1261144, 0.163675, 0.219032, 0.2989262, 0.4092821, 0.5607564", \
+                  "0.02859945, 0.03150802, 0.03459633, 0.03948798, 0.04281286, 0.04684708, 0.05169912, 0.05749697, 0.0643941, 0.07257705, 0.08227245, 0.09375468, 0.1073498, 0.1234419, 0.1444249, 0.1771852, 0.227037, 0.3011141, 0.4092821, 0.5607562", \
+                  "0.03829841, 0.04196759, 0.04586759, 0.05204533, 0.05624061, 0.06132342, 0.0674229, 0.07468912, 0.0833021, 0.09347984, 0.105487, 0.1196448, 0.136341, 0.1560385, 0.1792853, 0.2075771, 0.2504849, 0.3165316, 0.4155316, 0.5610285", \
+                  "0.05162692, 0.0562472, 0.06116735, 0.06896756, 0.07426367, 0.08067552, 0.08835882, 0.09749228, 0.1082876, 0.121001, 0.135944, 0.1534959, 0.1741145, 0.1983513, 0.226866, 0.2604423, 0.3000602, 0.3561804, 0.4434935, 0.5755784", \
+                  "0.06007777, 0.06525607, 0.07077995, 0.07954647, 0.08549964, 0.09270508, 0.1013352, 0.1115858, 0.1236877, 0.1379184, 0.1546167, 0.1741945, 0.1971509, 0.2240873, 0.2557253, 0.2929243, 0.3367077, 0.389873, 0.4703642, 0.5944427", \
+                  "0.07002719, 0.07582046, 0.08201705, 0.09186706, 0.09856014, 0.1066614, 0.11636, 0.1278721, 0.1414493, 0.1573945, 0.1760744, 0.1979368, 0.2235264, 0.2534992, 0.2886442, 0.3299032, 0.378398, 0.4354671, 0.5093072, 0.6244616", \
+                  "0.0817802, 0.08824193, 0.09517987, 0.1062395, 0.1137641, 0.1228746, 0.1337798, 0.1467166, 0.1619611, 0.1798431, 0.2007617, 0.2252035, 0.2537609, 0.2871515, 0.3262373, 0.3720501, 0.4258199, 0.4890129, 0.5635029, 0.669018", \
+                  "0.09571967, 0.102896, 0.1106421, 0.1230399, 0.1314945, 0.1417392, 0.1540047, 0.1685511, 0.1856797, 0.2057506, 0.2291998, 0.2565554, 0.2884621, 0.3257024, 0.3692202, 0.4201451, 0.4798268, 0.5498713, 0.6321963, 0.732187");
         }
       }
     }

@@ -10,9 +10,9 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, minimize_scalar
 from scipy.special import lambertw
 
+from acxpi.coupled import circuit
 from acxpi.coupled.transfer import matrices
-
-from . import EDGES, RD_LOADS
+from acxpi.driver import EDGES, RD_LOADS, TheveninError
 
 ITERATIONS = 20
 TOLERANCE = 1e-4       # share of C1 + C2 that Ceff may still move in the last round
@@ -24,10 +24,6 @@ LN4 = math.log(4.0)
 # 0.1 ps) on a 60-load sweep of both inv_8 drivers at 10 ps and 400 ps.
 LOAD_GRID = np.unique(np.r_[0.0, np.geomspace(0.05e-15, 2e-12, 40), RD_LOADS])
 _CURVES: dict = {}
-
-
-class TheveninError(ValueError):
-    """A refused or unsettled Thevenin source; the message is one line."""
 
 
 class Thevenin(NamedTuple):
@@ -122,8 +118,9 @@ def _pi_modes(rd, pi, neighbour=None, node=0):
     pair is held behind `neighbour` ohms and moves with the coupling (nodes: 0 near end,
     1 far end, 2 and 3 the other line's)."""
     if neighbour is None:
-        c1 = (pi.cg + pi.cc) / 2
-        c2 = c1 + pi.cl
+        ground, coupling = circuit.split(pi.cg, pi.cc, 1)
+        c1 = ground[0] + coupling[0]
+        c2 = ground[1] + coupling[1] + pi.cl
         gd, g = 1 / rd, 1 / pi.r
         a11, a12, a21, a22 = -(gd + g) / c1, g / c1, g / c2, -g / c2
         root = math.sqrt((a11 - a22) ** 2 + 4 * a12 * a21)
@@ -199,8 +196,8 @@ def thevenin(driver, edge: str, slew: float, pi, net: str = "", limit: int = ITE
     if not (isinstance(limit, int) and limit >= 1):
         raise TheveninError(f"{driver.kit} {driver.cell}: iteration limit must be a count >= 1, not {limit!r}")
     where = f"{driver.kit} {driver.cell} {edge} slew {slew * 1e12:g} ps net {net or '(unnamed)'}"
-    c1 = (pi.cg + pi.cc) / 2
-    total = 2 * c1 + pi.cl
+    ground, coupling = circuit.split(pi.cg, pi.cc, 1)
+    total = sum(ground) + sum(coupling) + pi.cl
     if total > LOAD_GRID[-1]:
         raise TheveninError(f"{where}: C1 + C2 = {total * 1e15:.1f} fF is beyond the load grid "
                             f"({LOAD_GRID[-1] * 1e15:.0f} fF)")

@@ -1,0 +1,338 @@
+"""The coupled network driven by fitted driver surfaces, carried by its exact modes."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from acxpi.coupled.circuit import CoupledError
+from acxpi.coupled.network import Network
+
+NEWTON = 12             # iterations a step may take before the point is refused
+TOLERANCE = 1e-6        # V, last Newton move of a converged step
+DELTA = 1e-5            # V, difference step of the driver's slope
+MAX_STEPS = 400_000     # steps a batch may take before its unfinished lanes are refused
+COMPACT = 32            # finished lanes are dropped every this many steps
+SERIES = 1e-4           # below this rate x step the mode weights take their series
+
+
+class NotConverged(CoupledError):
+    """Newton or the step count gave up on some lanes; `lanes` are their indices."""
+
+    def __init__(self, message: str, lanes):
+        super().__init__(message)
+        self.lanes = [int(k) for k in lanes]
+
+
+@dataclass
+class Inputs:
+    """Input ramps of one line over a batch: level before and after, start, length (s)."""
+    before: np.ndarray
+    after: np.ndarray
+    start: np.ndarray
+    length: np.ndarray
+
+    @property
+    def end(self) -> np.ndarray:
+        return self.start + self.length
+
+
+@dataclass
+class Watch:
+    """What each lane records and when it ends. A settled lane ends once both inputs are
+    over and every moving far end sits past its 90 % level, because what is left of either
+    edge can no longer pull the victim back through 50 %."""
+    half: float                     # V
+    victim_level: np.ndarray        # V, 90 % level of the victim's own edge
+    victim_sense: np.ndarray        # +1 rising, -1 falling, 0 quiet
+    aggressor_level: np.ndarray
+    aggressor_sense: np.ndarray
+    until_passed: np.ndarray        # bool per lane
+    settle: np.ndarray              # bool per lane
+
+
+@dataclass
+class Result:
+    first: np.ndarray       # s, first 50 % crossing of the victim far end, nan if none
+    last: np.ndarray        # s, last one
+    victim90: np.ndarray    # s, victim far end passes its 90 % level
+    aggressor90: np.ndarray
+    high: np.ndarray        # V, highest victim far end
+    low: np.ndarray         # V, lowest
+    initial: np.ndarray     # V, the victim far end's rest level
+    steps: int              # steps of the batch
+
+
+def weights(rates: np.ndarray, step: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """exp(-rate h) and the closed-form step and ramp weights of each mode over a step h:
+    phi1 = int_0^h exp(-rate (h - s)) ds, phi2 = int_0^h exp(-rate (h - s)) s / h ds."""
+    x = rates * step
+    decay = np.exp(-x)
+    small = x < SERIES
+    safe = np.where(small, 1.0, x)
+    phi1 = np.where(small, step * (1 - x / 2 + x * x / 6), -np.expm1(-safe) / safe * step)
+    ramp = (1 - np.exp(-safe) * (1 + safe)) / (safe * safe) * step
+    phi2 = np.where(small, step * (0.5 - x / 6 + x * x / 24), phi1 - ramp)
+    return decay, phi1, phi2
+
+
+def rest(surface, vin: np.ndarray) -> np.ndarray:
+    """Output level where a surface draws no current with its input held, by Newton
+    from the rail its input drives it to."""
+    z = np.where(vin > surface.vdd / 2, 0.0, surface.vdd).astype(float)
+    for _ in range(50):
+        current = surface.current(vin, z)
+        slope = (surface.current(vin, z + DELTA) - current) / DELTA
+        move = current / slope
+        z = z - move
+        if np.all(np.abs(move) < 1e-12):
+            return z
+    raise CoupledError("driver surface: no rest level with the input held")
+
+
+class Driven:
+    """The network with a driver surface at each near end, and optionally the receiver
+    cell's own surface at each far end, whose input gives up Miller charge as its output
+    moves."""
+
+    def __init__(self, network: Network, surface, receiver=None, step: float = 1e-12):
+        self.network, self.surface, self.receiver, self.step = network, surface, receiver, step
+        self.vdd = surface.vdd
+        rates, vectors = network.modes
+        near = [network.node(line, "near") for line in (0, 1)]
+        self.far = [network.node(line, "far") for line in (0, 1)]
+        self.ports = near + (self.far if receiver is not None else [])
+        self.rates, self.vectors = rates, vectors                 # vectors: nodes x modes
+        self.port_vectors = vectors[self.ports, :].T.copy()       # modes x ports
+        self.far_vectors = vectors[self.far, :].T.copy()          # modes x 2
+        decay, phi1, phi2 = weights(rates, step)
+        self.decay, self.carry = decay, phi1 - phi2
+        self.phi2 = phi2
+        pv = self.port_vectors
+        self.P = pv.T @ (phi2[:, None] * pv)
+        self.Q = pv.T @ ((1 - rates * phi2)[:, None] * pv)
+        self.Q_now = pv.T @ pv        # dz/dt at the ports per unit of port current, at once
+        self.near_fixed = np.array(network.near)
+
+    # INTEGRATION
+    def run(self, victim: Inputs, aggressor: Inputs, stop: np.ndarray, watch: Watch) -> Result:
+        lanes = len(victim.start)
+        h = self.step
+        with_receiver = self.receiver is not None
+
+        # inputs of both lines as lanes x 2
+        before = np.c_[victim.before, aggressor.before]
+        delta = np.c_[victim.after, aggressor.after] - before
+        start = np.c_[victim.start, aggressor.start]
+        rate = 1 / np.maximum(np.c_[victim.length, aggressor.length], 1e-30)
+        ends = np.maximum(victim.end, aggressor.end)
+        half = watch.half
+        level = np.c_[watch.victim_level, watch.aggressor_level]
+        sense = np.c_[watch.victim_sense, watch.aggressor_sense]
+        until, settle = watch.until_passed, watch.settle
+
+        # each line at its driver's rest level
+        vin = before + delta * np.clip(-start * rate, 0.0, 1.0)
+        line_level = rest(self.surface, vin)
+        count = self.network.sections + 1
+        x = np.repeat(line_level, count, axis=1)
+        _, C = self.network.matrices
+        q = (x @ C) @ self.vectors
+        ports = len(self.ports)
+        u = np.zeros((lanes, ports))
+        miller = np.zeros((lanes, 2))
+        beta = np.zeros((lanes, ports))
+        slope_old = np.zeros((lanes, 2))
+        z_old = x[:, self.ports]
+        z_older = z_old.copy()
+        state = None
+        if with_receiver:
+            y = rest(self.receiver, x[:, self.far])
+            state = [y, y.copy(), np.zeros((lanes, 2))]       # y, y one step back, dy/dt
+
+        far = x[:, self.far]
+        out = Result(*(np.full(lanes, np.nan) for _ in range(4)), far[:, 0].copy(),
+                     far[:, 0].copy(), far[:, 0].copy(), 0)
+        passed = np.full((lanes, 2), np.nan)        # victim90, aggressor90
+        alive = np.arange(lanes)
+        vin_prev = vin
+
+        step = 0
+        while len(alive):
+            if step >= MAX_STEPS:
+                raise NotConverged(f"{len(alive)} lanes unfinished after {MAX_STEPS} steps", alive)
+            step += 1
+            t0, t1 = (step - 1) * h, step * h
+            vin = before + delta * np.clip((t1 - start) * rate, 0.0, 1.0)
+            slope = (vin - vin_prev) / h
+
+            # Where the input slope changes, the Miller current steps, and so does dz/dt and
+            # with it the drivers' own capacitive current. Both are taken at once, the way the
+            # nodes share a charge, so that the step's current starts where it truly is.
+            kick = np.zeros((len(alive), ports))
+            kick[:, :2] = miller * (slope - slope_old)
+            if np.any(kick):
+                share = np.eye(ports) - beta[:, :, None] * self.Q_now
+                kick = np.linalg.solve(share, kick[..., None])[..., 0]
+            u_start = u + kick
+            carried = self.decay * q + (u_start @ self.port_vectors.T) * self.carry
+            a = carried @ self.port_vectors
+            c = -(carried * self.rates) @ self.port_vectors
+
+            guess = 2 * z_old - z_older
+            if with_receiver:
+                z_new, u, miller, beta, state = self._newton_receivers(guess, vin, slope, a, c,
+                                                                       alive, state)
+            else:
+                z_new, u, miller, beta = self._newton_drivers(guess, vin, slope, a, c, alive)
+            q = carried + (u @ self.port_vectors.T) * self.phi2
+            slope_old, vin_prev = slope, vin
+            z_older, z_old = z_old, z_new
+
+            # far ends
+            far_new = q @ self.far_vectors
+            self._cross(out, alive, far[:, 0], far_new[:, 0], half, t0, start[:, 0])
+            self._pass(passed, alive, far, far_new, level, sense, t0, start)
+            out.high[alive] = np.maximum(out.high[alive], far_new[:, 0])
+            out.low[alive] = np.minimum(out.low[alive], far_new[:, 0])
+            far = far_new
+
+            # lanes that are over
+            if step % COMPACT == 0:
+                moving = sense != 0
+                seen = np.all(~moving | np.isfinite(passed[alive]), axis=1)
+                beyond = np.all(~moving | ((far - level) * sense >= 0), axis=1)
+                done = (t1 >= stop) | (until & seen) | (settle & beyond & (t1 >= ends))
+                if done.any():
+                    keep = ~done
+                    alive = alive[keep]
+                    before, delta, start, rate, ends = (before[keep], delta[keep], start[keep],
+                                                        rate[keep], ends[keep])
+                    level, sense, until, settle, stop = (level[keep], sense[keep], until[keep],
+                                                         settle[keep], stop[keep])
+                    q, u, miller, beta = q[keep], u[keep], miller[keep], beta[keep]
+                    slope_old, vin_prev = slope_old[keep], vin_prev[keep]
+                    z_old, z_older, far = z_old[keep], z_older[keep], far[keep]
+                    if with_receiver:
+                        state = [part[keep] for part in state]
+        out.victim90, out.aggressor90 = passed[:, 0], passed[:, 1]
+        out.steps = step
+        return out
+
+    # NEWTON ON THE PORTS
+    def _drivers(self, vin, z, slope):
+        """Both driver currents and their slopes in z, as u = alpha + beta dz/dt."""
+        current, cs, cm = self.surface.terms(vin[None], np.stack([z, z + DELTA]))
+        alpha = current + cm * slope
+        beta = -(cs + cm - self.near_fixed)
+        return (alpha[0], beta[0], (alpha[1] - alpha[0]) / DELTA, (beta[1] - beta[0]) / DELTA,
+                cm[0])
+
+    def _newton_drivers(self, z, vin, slope, a, c, alive):
+        """Near-end voltages at the end of a step. Each driver's current depends on its own
+        node alone, so one surface call per iteration gives both values and slopes, and
+        every 2 x 2 system is solved in closed form."""
+        P, Q = self.P, self.Q
+        for _ in range(NEWTON):
+            alpha, beta, dalpha, dbeta, cm = self._drivers(vin, z, slope)
+
+            # u = alpha + beta (c + Q u)
+            m11 = 1 - beta[:, 0] * Q[0, 0]
+            m12 = -beta[:, 0] * Q[0, 1]
+            m21 = -beta[:, 1] * Q[1, 0]
+            m22 = 1 - beta[:, 1] * Q[1, 1]
+            det = m11 * m22 - m12 * m21
+            rhs = alpha + beta * c
+            u0 = (m22 * rhs[:, 0] - m12 * rhs[:, 1]) / det
+            u1 = (m11 * rhs[:, 1] - m21 * rhs[:, 0]) / det
+            zdot0 = c[:, 0] + Q[0, 0] * u0 + Q[0, 1] * u1
+            zdot1 = c[:, 1] + Q[1, 0] * u0 + Q[1, 1] * u1
+            r0 = z[:, 0] - a[:, 0] - P[0, 0] * u0 - P[0, 1] * u1
+            r1 = z[:, 1] - a[:, 1] - P[1, 0] * u0 - P[1, 1] * u1
+
+            # du/dz_j = M^-1 e_j (dalpha_j + dbeta_j dz_j/dt)
+            g0 = (dalpha[:, 0] + dbeta[:, 0] * zdot0) / det
+            g1 = (dalpha[:, 1] + dbeta[:, 1] * zdot1) / det
+            d00, d10, d01, d11 = m22 * g0, -m21 * g0, -m12 * g1, m11 * g1
+            j11 = 1 - P[0, 0] * d00 - P[0, 1] * d10
+            j12 = -P[0, 0] * d01 - P[0, 1] * d11
+            j21 = -P[1, 0] * d00 - P[1, 1] * d10
+            j22 = 1 - P[1, 0] * d01 - P[1, 1] * d11
+            jdet = j11 * j22 - j12 * j21
+            move0 = (j22 * r0 - j12 * r1) / jdet
+            move1 = (j11 * r1 - j21 * r0) / jdet
+            z = z - np.stack([move0, move1], axis=1)
+            largest = max(np.abs(move0).max(), np.abs(move1).max())
+            if largest < TOLERANCE:
+                u = np.stack([u0 - d00 * move0 - d01 * move1, u1 - d10 * move0 - d11 * move1],
+                             axis=1)
+                return z, u, cm, beta
+        worst = np.maximum(np.abs(move0), np.abs(move1)) >= TOLERANCE
+        raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[worst])
+
+    def _newton_receivers(self, z, vin, slope, a, c, alive, state):
+        """Near and far ends and both receiver outputs at the end of a step. The receiver's
+        output has no load but its own, so (Cs + Cm) dy/dt = I + Cm dvin/dt, and its input
+        gives up Cm (dvin/dt - dy/dt) at the far end; its output is carried by the
+        trapezoid rule. The Jacobian is taken by differences."""
+        h, P, Q = self.step, self.P, self.Q
+        y_now, y_back, y_rate = state
+        unknowns = 6
+        w = np.c_[z, 2 * y_now - y_back]
+
+        def residual(w):
+            z, y = w[..., :4], w[..., 4:]
+            alpha = np.empty(z.shape)
+            beta = np.empty(z.shape)
+            current, cs, cm = self.surface.terms(np.broadcast_to(vin, z[..., :2].shape), z[..., :2])
+            alpha[..., :2] = current + cm * slope
+            beta[..., :2] = -(cs + cm - self.near_fixed)
+            rcurrent, rcs, rcm = self.receiver.terms(z[..., 2:], y)
+            total = rcs + rcm
+            alpha[..., 2:] = rcm * rcurrent / total
+            beta[..., 2:] = -rcm * rcs / total
+            system = np.eye(4) - beta[..., :, None] * Q
+            u = np.linalg.solve(system, (alpha + beta * c)[..., None])[..., 0]
+            zdot = c + u @ Q.T
+            rate = (rcurrent + rcm * zdot[..., 2:]) / total
+            r = np.concatenate([z - a - u @ P.T, y - y_now - h / 2 * (y_rate + rate)], axis=-1)
+            return r, u, cm, rate, beta
+
+        eye = np.eye(unknowns)
+        for _ in range(NEWTON):
+            trial = np.broadcast_to(w, (unknowns + 1,) + w.shape).copy()
+            trial[1:] += DELTA * eye[:, None, :]
+            r, u, cm, rate, beta = residual(trial)
+            jacobian = np.moveaxis((r[1:] - r[0]) / DELTA, 0, -1)
+            move = np.linalg.solve(jacobian, r[0][..., None])[..., 0]
+            w = w - move
+            if np.abs(move).max() < TOLERANCE:
+                r, u, cm, rate, beta = residual(w)
+                return w[:, :4], u, cm, beta, [w[:, 4:], y_now, rate]
+        worst = np.abs(move).max(axis=1) >= TOLERANCE
+        raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[worst])
+
+    # MEASUREMENTS
+    def _cross(self, out, alive, before, after, level, t0, start):
+        """First and last pass of `level` in either direction after each lane's start."""
+        s0, s1 = before - level, after - level
+        hit = (s0 >= 0) != (s1 >= 0)
+        if not hit.any():
+            return
+        time = t0 + self.step * s0 / np.where(hit, s0 - s1, 1.0)
+        hit &= time > start
+        lanes = alive[hit]
+        first = out.first[lanes]
+        out.first[lanes] = np.where(np.isnan(first), time[hit], first)
+        out.last[lanes] = time[hit]
+
+    def _pass(self, passed, alive, before, after, level, sense, t0, start):
+        """First pass of each line's 90 % level in its own direction after its start."""
+        s0, s1 = (before - level) * sense, (after - level) * sense
+        hit = (s0 < 0) & (s1 >= 0)
+        if not hit.any():
+            return
+        time = t0 + self.step * s0 / np.where(hit, s0 - s1, 1.0)
+        hit &= (time > start) & np.isnan(passed[alive])
+        rows, cols = np.nonzero(hit)
+        passed[alive[rows], cols] = time[rows, cols]

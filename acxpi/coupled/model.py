@@ -1,0 +1,396 @@
+"""The tables' form: both lines' fitted driver surfaces on N coupled pi sections."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from acxpi.coupled import circuit
+from acxpi.coupled.circuit import CoupledError
+from acxpi.coupled.integrate import Driven, Inputs, NotConverged, Watch, rest
+from acxpi.coupled.network import Network, Wire
+from acxpi.coupled.search import STEPS, SWEEP, Search
+
+START = 20e-12          # s, the earlier input ramp starts here, as in playback
+SETTLE = 3.0            # a delay run ends this many times max(a90, v90) after the last ramp
+SETTLED = 0.9           # share of the swing that ends the worst delay's offset range
+EDGES = ("rise", "fall")
+START_LEVEL = {"rise": "low", "fall": "high"}
+RECEIVERS = ("half", "full", "surface")
+SECTION_SHARE = 0.005   # doubling N may move the quiet delay and the noise peak by this share
+MAX_SECTIONS = 64
+NOISE_SLEW = 10e-12     # s, the aggressor of the N rule's noise peak
+STEP = {"local": 1e-12, "global": 2e-12}    # s, by net class; halving moves no delay by 0.1 ps
+
+
+@dataclass(frozen=True)
+class Lane:
+    """One integration: each line's output edge (None when quiet) and input slew, the
+    aggressor's input start minus the victim's, and how long it runs."""
+    victim: str | None
+    victim_slew: float = 0.0
+    aggressor: str | None = None
+    aggressor_slew: float = 0.0
+    offset: float = 0.0
+    stop: float | None = None       # s after the later input start; None: until settled
+    victim_held: str = "low"        # level of a quiet victim
+    aggressor_held: str = "low"     # level of a quiet aggressor
+    settle: bool = True             # may end once every moving far end sits past 90 %
+
+    def starts(self) -> tuple[float, float]:
+        victim = START + max(0.0, -self.offset)
+        return victim, victim + self.offset
+
+
+@dataclass
+class Outcome:
+    first: float        # s, victim input 50 % to the far end's first 50 % crossing
+    last: float
+    victim90: float     # s, victim input start to its far end's 90 % pass
+    aggressor90: float  # s, aggressor input start to its far end's 90 % pass
+    high: float         # V, victim far end extremes
+    low: float
+    rest: float         # V, victim far end before anything moves
+
+
+class Model:
+    """One cell pair on one net: the driver surface at each near end, the receivers at
+    the far ends, N sections a line, a fixed step."""
+
+    def __init__(self, driver, wire: Wire, receiver, sections: int, step: float,
+                 where: str = ""):
+        self.driver, self.wire, self.sections, self.step = driver, wire, sections, step
+        self.receiver = receiver        # {edge: F}, or ("surface", {edge: F} of its ground part)
+        self.where = where
+        self.vdd = driver.vdd
+        params = driver.surface.params
+        self.near = (params["cs"] + params["cm"]) * 1e-15
+        self._driven: dict = {}
+
+    # NETWORK PER LANE KIND
+    def _load(self, edge: str | None) -> float:
+        pins = self.receiver[1] if self._surface_receiver else self.receiver
+        return pins[edge] if edge else (pins["rise"] + pins["fall"]) / 2
+
+    @property
+    def _surface_receiver(self) -> bool:
+        return isinstance(self.receiver, tuple)
+
+    def driven(self, victim_edge, aggressor_edge) -> Driven:
+        key = (victim_edge, aggressor_edge)
+        if key not in self._driven:
+            far = (self._load(victim_edge), self._load(aggressor_edge))
+            if self._surface_receiver:
+                far = (self._load(None), self._load(None))
+            network = Network(self.wire, self.sections, far, (self.near, self.near))
+            self._driven[key] = Driven(network, self.driver.surface,
+                                       self.driver.surface if self._surface_receiver else None,
+                                       self.step)
+        return self._driven[key]
+
+    # INPUT LEVELS
+    def levels(self, edge: str | None, held: str = "low") -> tuple[float, float]:
+        """Input levels before and after the input edge that makes output `edge`; a quiet
+        line's input holds its output at `held`."""
+        if edge is None:
+            level = self.driver._held(held)[0]
+            return level, level
+        return (0.0, self.vdd) if self.driver.rising_input[edge] else (self.vdd, 0.0)
+
+    # RUNS
+    def run(self, lanes: list[Lane]) -> list[Outcome]:
+        """Every lane in one batch per network kind. A lane with a stop of None runs until
+        each moving far end has passed its 90 % level."""
+        out: list[Outcome | None] = [None] * len(lanes)
+        groups: dict = {}
+        for index, lane in enumerate(lanes):
+            groups.setdefault((lane.victim, lane.aggressor), []).append(index)
+        for (victim_edge, aggressor_edge), members in groups.items():
+            self._group(lanes, members, victim_edge, aggressor_edge, out)
+        return out
+
+    def _inputs(self, edge, slews, starts, held) -> Inputs:
+        count = len(starts)
+        if edge is None:
+            levels = np.array([self.levels(None, h)[0] for h in held])
+            return Inputs(levels, levels, starts, np.zeros(count))
+        before, after = self.levels(edge)
+        return Inputs(np.full(count, before), np.full(count, after), starts,
+                      np.asarray(slews, float) / 0.6)
+
+    def _group(self, lanes, members, victim_edge, aggressor_edge, out):
+        v = self.vdd
+        chosen = [lanes[k] for k in members]
+        count = len(chosen)
+        starts = np.array([lane.starts() for lane in chosen])
+        victim = self._inputs(victim_edge, [lane.victim_slew for lane in chosen],
+                              starts[:, 0], [lane.victim_held for lane in chosen])
+        aggressor = self._inputs(aggressor_edge, [lane.aggressor_slew for lane in chosen],
+                                 starts[:, 1], [lane.aggressor_held for lane in chosen])
+        sense = {"rise": 1.0, "fall": -1.0, None: 0.0}
+        level = {"rise": 0.9 * v, "fall": 0.1 * v, None: v / 2}
+        stops = np.array([np.inf if lane.stop is None else max(s) + lane.stop
+                          for lane, s in zip(chosen, starts)])
+        watch = Watch(v / 2, np.full(count, level[victim_edge]),
+                      np.full(count, sense[victim_edge]), np.full(count, level[aggressor_edge]),
+                      np.full(count, sense[aggressor_edge]),
+                      np.array([lane.stop is None for lane in chosen]),
+                      np.array([lane.settle for lane in chosen]))
+        try:
+            result = self.driven(victim_edge, aggressor_edge).run(victim, aggressor, stops, watch)
+        except NotConverged as exc:
+            lane = chosen[exc.lanes[0]]
+            raise CoupledError(
+                f"{self.where}: {exc} at victim {lane.victim} {lane.victim_slew * 1e12:g} ps, "
+                f"aggressor {lane.aggressor} {lane.aggressor_slew * 1e12:g} ps, "
+                f"offset {lane.offset * 1e12:.3f} ps ({len(exc.lanes)} lanes)") from None
+        origin = circuit.time_origin(starts[:, 0], victim.length)
+        for position, index in enumerate(members):
+            out[index] = Outcome(result.first[position] - origin[position],
+                                 result.last[position] - origin[position],
+                                 result.victim90[position] - starts[position, 0],
+                                 result.aggressor90[position] - starts[position, 1],
+                                 result.high[position], result.low[position],
+                                 result.initial[position])
+
+    def settle_times(self, pairs) -> dict:
+        """{(edge, slew, held): far-end 90 % time} of a line moving alone beside the other
+        line held at `held`."""
+        keys = sorted(set(pairs))
+        lanes = [Lane(edge, slew, aggressor_held=held) for edge, slew, held in keys]
+        found = self.run(lanes)
+        times = {}
+        for key, outcome in zip(keys, found):
+            if not np.isfinite(outcome.victim90):
+                raise CoupledError(f"{self.where}: the far end never passes 90 % "
+                                   f"({key[0]} {key[1] * 1e12:g} ps beside a line held {key[2]})")
+            times[key] = outcome.victim90
+        return times
+
+
+# TABLE POINTS
+@dataclass(frozen=True)
+class Point:
+    edge: str
+    kind: str
+    alpha: int
+    search: str | None      # "max", "min" or None (zero offset)
+    which: str              # "first" or "last"
+    victim_slew: float
+    aggressor_slew: float
+
+
+def point(edge: str, kind: str, victim_slew: float, aggressor_slew: float) -> Point:
+    """A table point of one of the delay kinds."""
+    from acxpi.coupled.paper import KINDS
+    if kind not in KINDS:
+        raise CoupledError(f"table kind {kind!r} is not one of {', '.join(KINDS)}")
+    k = KINDS[kind]
+    return Point(edge, kind, k.alpha, k.search, k.which, victim_slew, aggressor_slew)
+
+
+def _ranges(model: Model, points: list[Point]):
+    """Per point: (v90, a90), the victim's quiet far-end 90 % time beside the aggressor
+    held at its start level, and the aggressor's beside the victim held at its own."""
+    needs = []
+    for p in points:
+        other = circuit.aggressor_edge(p.edge, p.alpha)
+        if other is None:
+            needs.append((p.edge, p.victim_slew, START_LEVEL[p.edge]))
+            continue
+        needs.append((p.edge, p.victim_slew, START_LEVEL[other]))
+        needs.append((other, p.aggressor_slew, START_LEVEL[p.edge]))
+    times = model.settle_times(needs)
+    ranges = []
+    for p in points:
+        other = circuit.aggressor_edge(p.edge, p.alpha)
+        if other is None:
+            ranges.append((times[(p.edge, p.victim_slew, START_LEVEL[p.edge])], 0.0))
+        else:
+            ranges.append((times[(p.edge, p.victim_slew, START_LEVEL[other])],
+                           times[(other, p.aggressor_slew, START_LEVEL[p.edge])]))
+    return ranges
+
+
+def _lane(p: Point, offset: float, v90: float, a90: float) -> Lane:
+    other = circuit.aggressor_edge(p.edge, p.alpha)
+    if other is None:
+        return Lane(p.edge, p.victim_slew, stop=p.victim_slew / 0.6 + SETTLE * v90,
+                    aggressor_held=START_LEVEL[p.edge])
+    # the run ends SETTLE x the slower far end's 90 % time after the later ramp ends
+    victim_start = START + max(0.0, -offset)
+    aggressor_start = victim_start + offset
+    later = max(victim_start, aggressor_start)
+    ends = max(victim_start + p.victim_slew / 0.6, aggressor_start + p.aggressor_slew / 0.6)
+    return Lane(p.edge, p.victim_slew, other, p.aggressor_slew, offset,
+                ends - later + SETTLE * max(v90, a90))
+
+
+def _value(p: Point, outcome: Outcome) -> float:
+    return outcome.first if p.which == "first" else outcome.last
+
+
+def evaluate(model: Model, points: list[Point], count: int = SWEEP,
+             steps: int = STEPS) -> list[tuple[float, float]]:
+    """(delay, offset) of every point, s: the zero-offset points in one batch with every
+    point's sweep, then the golden-section steps of every searched point together."""
+    ranges = _ranges(model, points)
+    lanes, owner = [], []
+    searches = {}
+    for index, (p, (v90, a90)) in enumerate(zip(points, ranges)):
+        if p.search is None:
+            lanes.append(_lane(p, 0.0, v90, a90))
+            owner.append((index, None))
+            continue
+        search = Search(-a90, v90, p.search, count, steps)
+        searches[index] = search
+        for offset in search.sweep():
+            lanes.append(_lane(p, offset, v90, a90))
+            owner.append((index, offset))
+    found = model.run(lanes)
+
+    values = {}
+    sweeps: dict = {}
+    for (index, offset), outcome in zip(owner, found):
+        value = _value(points[index], outcome)
+        if not np.isfinite(value):
+            p = points[index]
+            raise CoupledError(f"{model.where}: no 50 % crossing at victim {p.edge} "
+                               f"{p.victim_slew * 1e12:g} ps, {p.kind}, aggressor "
+                               f"{p.aggressor_slew * 1e12:g} ps, offset "
+                               f"{(offset or 0.0) * 1e12:.3f} ps")
+        if offset is None:
+            values[index] = (value, 0.0)
+        else:
+            sweeps.setdefault(index, []).append(value)
+    for index, search in searches.items():
+        search.tell_sweep(sweeps[index])
+
+    while True:
+        asked = {index: search.next() for index, search in searches.items()}
+        asked = {index: offset for index, offset in asked.items() if offset is not None}
+        if not asked:
+            break
+        order = sorted(asked)
+        batch = [_lane(points[index], asked[index], *ranges[index]) for index in order]
+        for index, outcome in zip(order, model.run(batch)):
+            searches[index].tell(_value(points[index], outcome))
+    for index, search in searches.items():
+        offset, value = search.extreme
+        values[index] = (value, offset)
+    return [values[index] for index in range(len(points))]
+
+
+# SECTIONS
+def quiet_and_noise(model: Model) -> list[float]:
+    """The N rule's figures: the quiet delay of both edges at a 10 ps victim, and the
+    quiet victim's peak noise held low under a rising aggressor and held high under a
+    falling one at a 10 ps aggressor, as a share of VDD."""
+    slew, v = NOISE_SLEW, model.vdd
+    settle = model.settle_times([(edge, slew, START_LEVEL[edge]) for edge in EDGES]
+                                + [("rise", slew, "low"), ("fall", slew, "high")])
+    lanes = [Lane(edge, slew, stop=slew / 0.6 + SETTLE * settle[(edge, slew, START_LEVEL[edge])],
+                  aggressor_held=START_LEVEL[edge]) for edge in EDGES]
+    lanes += [Lane(None, aggressor=edge, aggressor_slew=slew, victim_held=held,
+                   stop=slew / 0.6 + SETTLE * settle[(edge, slew, held)], settle=False)
+              for held, edge in (("low", "rise"), ("high", "fall"))]
+    found = model.run(lanes)
+    figures = []
+    for lane, outcome in zip(lanes[:2], found[:2]):
+        if not np.isfinite(outcome.last):
+            raise CoupledError(f"{model.where}: quiet {lane.victim} never crosses 50 %")
+        figures.append(outcome.last)
+    figures.append((found[2].high - found[2].rest) / v)
+    figures.append((found[3].rest - found[3].low) / v)
+    return figures
+
+
+def close_enough(figures, finer) -> bool:
+    """Every figure of N within SECTION_SHARE of its value at 2N."""
+    return all(abs(b - a) < SECTION_SHARE * abs(b) for a, b in zip(figures, finer))
+
+
+def choose_sections(make, limit: int = MAX_SECTIONS) -> tuple[int, list]:
+    """The smallest power of two N for which doubling N moves every figure of
+    quiet_and_noise by under SECTION_SHARE; `make(N)` builds the model. Returns N and the
+    figures of each N tried."""
+    tried = []
+    sections = 1
+    figures = quiet_and_noise(make(sections))
+    tried.append((sections, figures))
+    while sections * 2 <= limit:
+        finer = quiet_and_noise(make(2 * sections))
+        tried.append((2 * sections, finer))
+        if close_enough(figures, finer):
+            return sections, tried
+        sections, figures = 2 * sections, finer
+    raise CoupledError(f"sections: doubling still moves the quiet delay or the noise peak "
+                       f"by {SECTION_SHARE:.1%} or more at {sections} sections")
+
+
+# SETUP
+PINCAP_SLEW = 100e-12       # s, the input slew of the drive deck's pin-capacitance run
+PINCAP_LOAD = 1e-15         # F, its output load
+
+
+def miller_share(surface, rising_input: bool, steps: int = 4000) -> float:
+    """Charge the surface's Miller capacitance takes from its input over the pin
+    capacitance run (input ramp of PINCAP_SLEW, output into PINCAP_LOAD), over VDD, F."""
+    v = surface.vdd
+    ramp = PINCAP_SLEW / 0.6
+    span = ramp * 20
+    h = span / steps
+    vin_before, vin_after = (0.0, v) if rising_input else (v, 0.0)
+    vo = float(rest(surface, np.array([vin_before]))[0])
+    vi = vin_before
+    charge = 0.0
+    for k in range(1, steps + 1):
+        t = k * h
+        vi_new = vin_before + (vin_after - vin_before) * min(t / ramp, 1.0)
+        slope = (vi_new - vi) / h
+        current, cs, cm = (float(x[0]) for x in surface.terms(np.array([vi_new]), np.array([vo])))
+        rate = (current + cm * slope) / (PINCAP_LOAD + cs + cm)
+        vo_new = vo + h * rate
+        charge += cm * ((vi_new - vi) - (vo_new - vo))
+        vi, vo = vi_new, vo_new
+    return abs(charge) / v
+
+
+def receiver_loads(record, choice: str):
+    """The far-end load of each line per edge at the receiver input: the charge up to the
+    pin's own 50 % point (half), the whole pin capacitance (full), or for the receiver's
+    own surface the pin capacitance less the Miller share that the surface carries."""
+    pin = record.driver.input
+    if choice == "half":
+        return dict(record.report["pincap_half_F"][pin])
+    if choice == "full":
+        return dict(record.report["pincap_F"][pin])
+    if choice == "surface":
+        full = record.report["pincap_F"][pin]
+        ground = {edge: full[edge] - miller_share(record.driver.surface, edge == "rise")
+                  for edge in EDGES}
+        if min(ground.values()) <= 0:
+            raise CoupledError(f"receiver surface: the Miller share exceeds the pin capacitance "
+                               f"({ground})")
+        return ("surface", ground)
+    raise CoupledError(f"receiver: {choice!r} is not one of {', '.join(RECEIVERS)}")
+
+
+def net_class(net) -> str:
+    return "local" if net.length_um < 500 else "global"
+
+
+def build_model(record, wire: Wire, net, receiver: str = "full", sections: int | None = None,
+                step: float | None = None, where: str = "") -> tuple[Model, list]:
+    """The model of one cell pair on one net; with sections None, N by the rule of
+    choose_sections. Returns the model and the N rule's figures (empty for a given N)."""
+    loads = receiver_loads(record, receiver)
+    step = STEP[net_class(net)] if step is None else step
+
+    def make(count):
+        return Model(record.driver, wire, loads, count, step, where)
+
+    if sections is not None:
+        return make(sections), []
+    count, tried = choose_sections(make)
+    return make(count), tried

@@ -1,20 +1,29 @@
 # acxpi
 
-acxpi predicts crosstalk on a pair of coupled RC wires with the closed-form model of
-"Noise and Delay Uncertainty Studies for Coupled RC Interconnects" (Kahng, Muddu,
-Vidhani), driven by kit cells. Its first product is Liberty of `sky130_fd_sc_hdll`
-drivers beside their `sky130_fd_sc_hd` twins: from a handful of ngspice runs per cell
-(one deck: the fit points and a pin-capacitance run) it fits a current-source driver and
-writes the cell's delay and slew tables from it. Nothing is copied from the kits'
-Liberty. The wire resistance and capacitances are read from the kit's technology LEF
-and OpenRCX rule tables, with a Magic extraction as a second source, and the paper's
-coupled-pi closed form is coded and checked against the same pi in ngspice (derivation
-in `doc/method.md`). From the fitted driver, seen on each net as the paper's ramp behind a
-resistance, acxpi writes victim delay tables of `inv_8` pairs on the study's nets: quiet,
-best and worst over the aggressor offset, and at zero offset. `acxpi verify` plays them
-back in ngspice with the kit's transistors and RC ladders, with ngspice searching its own
-worst offset; a table that misses is left out and stands on `signoff/pending` with its
-error. The noise tables are not built yet.
+acxpi predicts crosstalk on a pair of coupled RC wires driven by kit cells, starting from
+the closed-form model of "Noise and Delay Uncertainty Studies for Coupled RC
+Interconnects" (Kahng, Muddu, Vidhani). Its first product is Liberty of
+`sky130_fd_sc_hdll` drivers beside their `sky130_fd_sc_hd` twins: from a handful of
+ngspice runs per cell (one deck: the fit points and a pin-capacitance run) it fits a
+current-source driver and writes the cell's delay and slew tables from it. Nothing is
+copied from the kits' Liberty. The wire resistance and capacitances are read from the
+kit's technology LEF and OpenRCX rule tables, with a Magic extraction as a second source,
+and the paper's coupled-pi closed form is coded and checked against the same pi in
+ngspice. acxpi writes victim delay tables of `inv_8` pairs on the study's nets: quiet,
+best and worst over the aggressor offset, and at zero offset. These tables integrate the
+fitted driver surfaces on the coupled network, each line as N pi sections solved through
+its exact modes, instead of the paper's ramp behind a resistance, and the paper's closed
+form stands beside every value in the table record (both derived in `doc/method.md`).
+`acxpi verify` plays the tables back in ngspice with the kit's transistors and RC
+ladders, with ngspice searching its own worst offset; a table that misses is left out
+and stands on `signoff/pending` with its error. The noise tables are not built yet.
+
+The tables leave the paper's driver, a ramp behind a resistance, because a linear source
+cannot hold a switching victim: with it the written tables met playback on 10 of 40
+`inv_8` tables (`acxpi verify ci` in the clean-clone CI run of 4da4be0), and with the
+fitted surfaces on the coupled network they meet 28 of 40 (`acxpi verify ci` on
+2026-12-20). The report "The form of the crosstalk delay tables" compares every form at
+points of its own.
 
 ## Commands
 
@@ -24,10 +33,11 @@ error. The noise tables are not built yet.
 The tests include a fresh build of the CI sample into `build/` (through the cache), so
 that a change of the driver fit shows as a failed test.
 
-Three reports are made by their own commands, outside CI:
+Four reports are made by their own commands, outside CI:
 
     .venv/bin/python -m acxpi.reports.process_data     # reports/process-data.md
     .venv/bin/python -m acxpi.reports.coupled_model    # reports/coupled-model.md
+    .venv/bin/python -m acxpi.reports.coupled_form     # reports/coupled-form.md, after acxpi run ci
     .venv/bin/python -m acxpi.reports.crosstalk_delay  # reports/crosstalk-delay.md, after acxpi verify ci
 
 `acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
@@ -61,7 +71,7 @@ prints `signoff/pending`.
 | `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
 | `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
 | `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
-| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), with axes, offsets, the pi and the Thevenin sources used; a plot beside it |
+| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), with axes, offsets, the network and its number of sections, and the paper's closed-form values with the pi and Thevenin sources they used; a plot beside it |
 | `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times |
 | `build/cache/` | ngspice measurements, keyed by deck, included files and ngspice's version |
 | `build/signoff/<kit>/` | signoff's report.json and tool logs |

@@ -7,7 +7,9 @@ Vidhani). The stored text of the paper has lost its equations, so we derive them
 is solved in Laplace, the two transfer functions to the victim's far end are reduced to
 two poles, and the response to ramp inputs follows in closed form. The code is in
 `acxpi/coupled/` (`circuit.py`, `transfer.py`, `response.py`, `pair.py`) and the names
-below are the code's own.
+below are the code's own. The delay tables take another form on the same network, the
+fitted drivers' currents integrated on $N$ coupled π sections a line ("The tables'
+form"), and the closed form stands beside every table value.
 
 The stored text numbers only Section 3, where the paper analyses the π. Its other parts
 are cited by their headings.
@@ -383,6 +385,45 @@ $$
 As $T \to 0$ the difference quotient tends to $\rho'(t)$, the step response. `ramp` in
 `response.py` takes `length == 0` as the step.
 
+## The exact-pole form
+
+Beside the two-pole forms we keep every pole of the π, as form `exact` (`Modal` and
+`modal_form` in `transfer.py`). It is not a reduction, so it stands for the π itself
+wherever a two-pole form and `pi.sp` disagree. $G$ is symmetric and $C$ symmetric and
+positive definite, so the generalised eigenproblem $G v = \lambda C v$ (`scipy.linalg.eigh`)
+gives real $\lambda_i > 0$ and modes with $V^T C V = I$. Then
+$(G + sC)^{-1} = V (\Lambda + sI)^{-1} V^T$, and from a source behind $R$ at node $n$
+
+$$
+H(s) = \sum_i \frac{r_i}{s - p_i}, \qquad p_i = -\lambda_i, \qquad
+r_i = \frac{V_{2i} V_{ni}}{R}.
+$$
+
+The responses follow term by term:
+
+$$
+y(t) = \sum_i \frac{r_i}{p_i}\big(e^{p_i t} - 1\big), \qquad
+\rho(t) = \sum_i \frac{r_i}{p_i^2}\big(e^{p_i t} - 1 - p_i t\big),
+$$
+
+and a ramp of length $T$ takes $\rho$ as in "Ramp inputs". Both vanish at $t = 0$, so
+no constant needs holding as in the repeated two-pole case. The window's slowest time
+constant is taken over the poles with $|r_i/p_i|$ at least `WEIGHT` of the sum.
+
+A `Modal` refuses a complex pole, a pole that is not negative and two poles within
+$10^{-9}$ of each other (`COINCIDENT`), since a double pole would need a $t e^{pt}$ term
+that the sum does not have. The π itself gives equal poles only when the lines are alike
+and uncoupled ($C_c = 0$, $R_v = R_a$). Their modes then mix freely and only the summed
+residue is defined, so `modal_form` merges them into one pole. $C_c = 0$ gives
+$H_{va}$ with zero residues, a valid form whose response is zero.
+
+On the check grid of the default nets (600 points, see "Check against ngspice") the
+exact form came within 0.04 of the bound of `pi.sp` at every point and within 0.073 ps
+of every ngspice delay. The matched form missed 40 points of the global net, by up to
+3.47 times the bound (a scratch run of the report's grid with the exact form added, on
+2026-12-20). `Pair(..., form="exact")` and `check.closed_form(case, "exact")` take it,
+and so does the tables' closed-form model (`acxpi/coupled/paper.py`).
+
 ## The victim's far end
 
 By superposition the victim's far end is
@@ -436,7 +477,8 @@ $$
 
 as in the paper (Section 3). A victim pushed back through 50 % crosses more than once.
 The worst delay takes the last crossing and the best delay the first (design review,
-C2). The driver's intrinsic delay is not part of $D$. The delay tables add it.
+C2). The driver's intrinsic delay is not part of $D$. The tables' `paper` column adds it
+(see "The driver as a source").
 
 Peak noise is the quiet victim's largest excursion in the aggressor's direction,
 $\max_t s_a v(t)$, as a share of VDD. The largest sample is refined by a bounded search
@@ -450,7 +492,7 @@ which the noise tables judge (design review, F3).
 
 ## The driver as a source
 
-Each line's source comes from its fitted current-source driver (`acxpi/driver/thevenin.py`)
+Each line's source comes from its fitted current-source driver (`acxpi/coupled/thevenin.py`)
 by an effective-capacitance iteration, as STA delay calculators do. $R_d$ is the driver's
 delay slope between 400 fF and 1 pF at the input slew. Starting from $C_{eff} = C_1 +
 C_2$, each round reads the driver's output 50 % time and 20-80 % slew into the lumped
@@ -470,7 +512,7 @@ therefore the chord of the fitted current at the peak of its own bounce
 (`Driver.chord`), found together with the source: the source on the π with the line behind
 $R_h$ gives the line's peak excursion, the chord there gives a new $R_h$, and the rounds
 stop when $R_h$ moves by under $10^{-3}$ of itself (at most 10 rounds). The quiet
-aggressor of the `delay_quiet` table sits behind the same resistance.
+aggressor of the `delay_quiet` table's `paper` column sits behind the same resistance.
 
 $C_L$ at each far end is the receiver input's charge up to its own 50 % point over half
 the swing, measured in the drive deck for the receiver's input edge. Up to that point the
@@ -479,11 +521,308 @@ receiver's output has hardly moved and its Miller charge is still to come, so th
 $10^{-4}$ of $C_1 + C_2$ and is refused after 20 rounds. The source's ramp starts $t_0$
 after the input's 50 % crossing, and $t_0 + T/2$ is the intrinsic delay added to $D$.
 
+## The tables' form
+
+The delay tables do not take the closed form. They integrate the fitted driver surfaces
+themselves on the coupled network, carried from the π to $N$ sections a line. A surface
+gives the driver's output current $I(v_{in}, v_{out})$ with its output capacitance $C_s$
+and its Miller capacitance $C_m$ (`Surface.terms` in `acxpi/driver/form.py`). The network
+stays linear and is solved through its exact modes, so the step and ramp responses of
+the sections above do the integration and only the drivers are approximated. The code is
+`network.py`, `integrate.py` and `model.py` in `acxpi/coupled/`.
+
+We left the paper's driver because a linear source cannot hold a switching victim. In
+mid-swing the transistor is close to a current source (the fitted surface's output
+resistance is 2.3 to 3.1 kohm at half swing), while the Thevenin source holds the
+aggressor's charge through its 400 to 900 ohm. With each driver a ramp behind $R_d$ the
+written tables met playback on 10 of 40 `inv_8` tables (`acxpi verify ci` in the
+clean-clone CI run of 4da4be0, report "Crosstalk delay tables against playback" of that
+run). In the coupled-form study (`python -m acxpi.reports.coupled_form`, report "The form
+of the crosstalk delay tables") the closed form meets 9 of 40 tables at six study points
+each, in its matched and its exact-pole form alike, and the surfaces on $N$ sections
+meet 35 of 40. The tables take the receiver as its input's charge up to its own 50 %
+point, which the study ranks first (35 of 40 against 17 for the whole pin capacitance
+and 25 for the receiver's own surface). At verify's unseen points this form meets 28 of
+40 tables (`acxpi verify ci` on 2026-12-20, whose misses stand on `signoff/pending`).
+
+### The network
+
+Each line is cut into $N$ equal π sections of resistance $R/N$. The victim's nodes
+$1 \ldots N+1$ run from its driver to its receiver and the aggressor's nodes
+$N+2 \ldots 2N+2$ likewise, so $N = 1$ numbers the nodes as the π does. Each section
+carries $C_g/N$ to ground, half at each of its ends. The coupling lies evenly over the
+parallel run, which is the first share $p = L_p / L$ of the length, and section $k$
+takes the part
+
+$$
+f_k = \frac{\max\big(0,\ \min(k/N,\ p) - (k-1)/N\big)}{p}
+$$
+
+of $C_c$, again half at each of its ends. Node $j$ of a line thus has $C_g/(2N)$ to
+ground at the ends of the line and $C_g/N$ between, and
+
+$$
+k_j = \frac{C_c}{2}\,(f_{j-1} + f_j), \qquad f_0 = f_{N+1} = 0,
+$$
+
+to node $j$ of the other line. At $N = 1$, $f_1 = 1$ and this is the π's $C_g/2$ and
+$C_c/2$ at each end. `split` in `circuit.py` gives both lists.
+
+Each end of a line carries one more capacitor to ground. The far end carries the
+receiver as a capacitor $C_L$, the load for the edge its own line makes, or the mean of
+the rise and fall values on a quiet line. The near end carries the fixed part of its
+driver's capacitance, $C_d = C_s + C_m$ of the surface's constant terms, so that only
+the part that depends on the voltages is left to the driver. The far-end loads depend on the two
+lines' edges, so every pair of edges is a network of its own (a network kind).
+
+With $x$ the node voltages and $u = (u_v, u_a)^T$ the currents the two drivers push into
+nodes $1$ and $N+2$, the nodal equations are
+
+$$
+C\,\frac{dx}{dt} + G\,x = B\,u,
+$$
+
+where $B$ has the columns $e_1$ and $e_{N+2}$. $G$ holds only the sections' conductances
+$N/R$ between neighbouring nodes of a line. There is no source resistance and no path
+to ground, because the drivers hold the lines through their currents. $G$ is therefore
+singular, and each line's level (one on its own nodes, zero on the other's) is a mode of
+rate 0. `Network.matrices` builds $G$ and $C$.
+
+### Exact modes
+
+$G$ is symmetric and positive semi-definite and $C$ symmetric and positive definite, so
+$G v = \lambda C v$ (`Network.modes`, `scipy.linalg.eigh`) gives rates $\lambda_i \ge 0$
+and vectors with $V^T C V = I$ and $V^T G V = \Lambda$. A rate below $-10^{-9}$ of the
+largest is refused, and round-off about zero is set to zero. With $x = V q$, or
+$q = V^T C x$,
+
+$$
+\frac{dq}{dt} = -\Lambda\, q + V^T B\, u = -\Lambda\, q + V_p^T u,
+$$
+
+where $V_p = B^T V$ holds the rows of $V$ at the two near ends. This is the Laplace
+solution of "The exact-pole form" carried to $N$ sections. There as here
+$(G + sC)^{-1} = V (\Lambda + sI)^{-1} V^T$, so from a current into port $n$ to node $m$
+
+$$
+Z_{mn}(s) = \sum_i \frac{V_{mi} V_{ni}}{s + \lambda_i},
+$$
+
+with poles $p_i = -\lambda_i$ and residues $V_{mi} V_{ni}$. The drivers now enter as
+currents and not as voltages behind a resistance, which is where the poles at zero come
+from.
+
+Over a step from $t_0$ to $t_1 = t_0 + h$ the port currents are taken as a straight
+ramp from $u_0$ to $u_1$. Each mode then sees a step of $u_0$ and a ramp of
+$u_1 - u_0$ over $h$, whose responses are those of one term $1/(s + \lambda)$, the $y$
+and $\rho$ of "The exact-pole form" at $r = 1$ and $p = -\lambda$:
+
+$$
+\phi_1 = \int_0^h e^{-\lambda (h - \tau)}\,d\tau = y(h) = \frac{1 - e^{-\lambda h}}{\lambda},
+$$
+
+$$
+\phi_2 = \int_0^h e^{-\lambda (h - \tau)}\,\frac{\tau}{h}\,d\tau = \frac{\rho(h)}{h}
+       = \phi_1 - \frac{1 - e^{-\lambda h}(1 + \lambda h)}{\lambda^2 h}.
+$$
+
+With $\Phi_1$ and $\Phi_2$ the diagonal matrices of these weights,
+
+$$
+q_1 = e^{-\Lambda h} q_0 + (\Phi_1 - \Phi_2)\, V_p^T u_0 + \Phi_2\, V_p^T u_1 .
+$$
+
+Below $\lambda h = 10^{-4}$ (`SERIES`) both closed forms lose their digits to
+cancellation, and the weights take their series in $\xi = \lambda h$,
+
+$$
+\phi_1 = h\Big(1 - \frac{\xi}{2} + \frac{\xi^2}{6}\Big), \qquad
+\phi_2 = h\Big(\frac{1}{2} - \frac{\xi}{6} + \frac{\xi^2}{24}\Big),
+$$
+
+so a mode of rate 0 takes $h$ and $h/2$, a line's charge integrating the current
+(`weights` in `integrate.py`). The paper's step and ramp responses are thus the
+integrator. The update is exact for the network at any $h$, and the only approximation
+is the straight line through the drivers' currents, which is second order in $h$.
+
+A lane starts with every node of a line at its driver's rest level, where the surface
+gives no current at the input's start level, and $q_0 = V^T C x_0$. A quiet line's driver
+is the same surface with its input held at the level that holds its output at the rail
+asked for. The step is 1 ps on nets shorter than 500 um and 2 ps on longer ones
+(`STEP`). On four table lanes per net in `tests/test_integrate.py`, halving the step
+moves no delay by 0.1 ps, and a fixed-step BDF2 on every node at a quarter of the step
+comes within 0.1 ps of the modes.
+
+### Newton on the near ends
+
+Write $\tilde q = e^{-\Lambda h} q_0 + (\Phi_1 - \Phi_2) V_p^T u_0$ for the part of $q_1$
+that the step carries over. The near-end voltages $z = V_p q$ and their rates at $t_1$
+are then affine in $u_1$:
+
+$$
+z_1 = a + P\,u_1, \qquad \dot z_1 = c + Q\,u_1,
+$$
+
+$$
+a = V_p \tilde q, \qquad P = V_p \Phi_2 V_p^T, \qquad
+c = -V_p \Lambda \tilde q, \qquad Q = V_p (I - \Lambda \Phi_2) V_p^T .
+$$
+
+Each driver's current into its near end is
+
+$$
+u = I(v_{in}, z) + C_m\, \dot v_{in} - (C_s + C_m - C_d)\, \dot z
+  = \eta(z) + \beta(z)\, \dot z,
+$$
+
+with $C_d$ already in the network, $I$, $C_s$ and $C_m$ taken at $v_{in}(t_1)$ and $z_1$,
+and $\dot v_{in}$ the input's mean slope over the step. We write $\eta$ for the code's
+`alpha`, since $\alpha$ is the paper's factor. The current is affine in $\dot z$, so for
+given $z_1$ the currents solve
+
+$$
+u_1 - \operatorname{diag}(\beta)\, Q\, u_1 = \eta + \operatorname{diag}(\beta)\, c,
+$$
+
+a $2 \times 2$ system per lane, solved in closed form. The network is solved already,
+so Newton runs on the two near-end voltages only, on the residual
+$z_1 - a - P u_1(z_1)$. The slopes of $\eta$ and $\beta$ in $z$ are taken by a
+difference of 10 µV, each step starts from the straight extrapolation of the two steps
+before, and Newton stops when its last move is under 1 µV. After `NEWTON` (12)
+iterations the point is refused, with a message that names the kit, cell, corner, RC
+corner and net, the point (each line's edge and slew) and the offset. A batch that
+reaches 400 000 steps (`MAX_STEPS`) refuses the lanes still running. Once $u_1$ is known,
+$q_1$ follows, and the far ends are $x = V q_1$ at nodes $N+1$ and $2N+2$.
+
+### A change of input slope
+
+Each step takes the input's mean slope over the step, so the slope changes from one step
+to the next where a ramp starts or ends. The Miller current $C_m \dot v_{in}$ steps
+there. A step of current into the network moves the node rates at once, by
+
+$$
+\Delta \dot z = Q_0\, \Delta u, \qquad Q_0 = V_p V_p^T,
+$$
+
+the ports' block of $C^{-1} = V V^T$, and the drivers' own capacitive current
+$\beta \dot z$ steps with it. The nodes share the charge, and the current's step solves
+
+$$
+\Delta u - \operatorname{diag}(\beta)\, Q_0\, \Delta u = C_m\, \Delta \dot v_{in} .
+$$
+
+`kick` in `Driven.run` adds $\Delta u$ to $u_0$, so the step's straight line starts
+where the current truly is. Without it the line runs from the current before the change
+and spreads the jump over a whole step, an error of first order. In a run of `Model.run`
+at steps of 4 to 0.25 ps on the hdll `inv_8` driver of the CI sample (global net, four
+sections, 18 fF at each far end), the last 50 % crossing of a quiet rising 10 ps victim
+moved by 0.057, 0.024 and 0.010 ps from 2 to 1, 1 to 0.5 and 0.5 to 0.25 ps without
+the kick, each move about 0.4 of the one before. With it the moves were 0.020, 0.007 and
+0.002 ps, and the ratio fell from a third to a quarter, as a second-order error's does.
+
+### The receiver's own surface
+
+The form study's third receiver (`receiver_loads(..., "surface")`) is the receiver cell's
+own surface at each far end, whose Miller charge follows its output. The pair is one
+cell, so it is the driver's surface. The far ends become ports as well, four in all.
+The capacitor at each far end is then the pin's ground part, its pin capacitance less
+the Miller share $C_\mu$ that the surface carries itself (`miller_share`). $C_\mu$ is
+the charge the surface's Miller capacitance takes from its input in the drive deck's
+pin-capacitance run (100 ps input slew, output into 1 fF), integrated on the surface
+alone and divided by VDD. Both lines take the mean of the rise and fall ground parts, and
+a ground part that is not positive is refused.
+
+The far end gives up $C_m (\dot z_f - \dot y)$, where $y$ is the receiver's output. That
+output has no load but its own capacitance:
+
+$$
+(C_s + C_m)\, \dot y = I(z_f, y) + C_m\, \dot z_f .
+$$
+
+Eliminating $\dot y$ gives the far end's current
+
+$$
+u_f = \frac{C_m}{C_s + C_m}\, I(z_f, y) - \frac{C_m C_s}{C_s + C_m}\, \dot z_f ,
+$$
+
+of the same form $\eta + \beta \dot z$, so $u_1$ solves a $4 \times 4$ system. The
+output is carried by the trapezoid rule, $y_1 = y_0 + \tfrac{h}{2}(\dot y_0 + \dot y_1)$,
+and Newton runs on six unknowns (the four port voltages and the two outputs) with a
+Jacobian taken by differences (`_newton_receivers`). The count limit is the same, and
+the change of input slope is taken over all four ports with the Miller step at the near
+ends only.
+
+### What a lane records
+
+A lane is one integration, one table point at one offset. It records:
+
+- the victim far end's first and last crossings of VDD/2, in either direction, after
+  the victim input starts, each placed by linear interpolation between two steps;
+- each far end's first pass of its 90 % level (0.9 VDD rising, 0.1 VDD falling) in its
+  own direction after its own input starts;
+- the victim far end's highest and lowest values, and its level before anything moves.
+
+A delay lane runs to its stop, which is the later ramp's end plus `SETTLE` (3) times the
+slower far end's 90 % time, $\max(v_{90}, a_{90})$ of "Offset search and batches", or the victim
+ramp's end plus $3 v_{90}$ for a quiet aggressor. It ends earlier once both inputs are
+over and every moving far end sits past its 90 % level, because what is left of either
+edge, at most a tenth of a swing, cannot pull the victim back through 50 %. A run that
+measures the 90 % times ends once each moving far end has passed its level, and the
+noise lanes of the section rule run to their stop. The rules are tested every 32 steps
+(`COMPACT`), and a finished lane leaves the batch then.
+
+### Offset search and batches
+
+The offset is the aggressor input's start less the victim's, and the earlier input
+starts at 20 ps (`START`), as in playback. A searched point's offsets run from
+$-a_{90}$ to $+v_{90}$. $a_{90}$ is the aggressor's far-end 90 % time after its input
+starts, with the victim held at its own start level, and $v_{90}$ is the victim's, with
+the aggressor held at the aggressor's own start level. Playback measures the same two
+times in ngspice for its own range. Over the range we evaluate 15 equal offsets
+(`SWEEP`), then 8 golden-section steps (`STEPS`) in the bracket around the best of them,
+and take the extreme of all 23 (`acxpi/coupled/search.py`, the code that playback runs on
+ngspice's values).
+
+`evaluate` in `model.py` takes every point of every table of a net together. One batch
+gives the 90 % times of every range, one batch holds every zero-offset point with the
+15-offset sweep of every searched point, and each of 8 more batches carries one
+golden-section step of every searched point. `Model.run` splits a batch only by network
+kind, so each batch is one `Driven.run` per kind with the lanes as the leading axis of
+every array.
+
+The delay is the crossing the kind takes less `time_origin` of the victim input, its
+50 % point $t_v + T_v / 2$. The ramp's own time to 50 % is thereby subtracted, and the
+driver's intrinsic delay is part of the integration, so nothing is added.
+
+### The number of sections
+
+$N$ is the smallest power of two for which doubling $N$ moves each of four figures by
+under 0.5 % (`SECTION_SHARE`): the quiet delay of both edges at a 10 ps victim, and the
+peak noise of a quiet victim held low under a rising 10 ps aggressor and held high under
+a falling one. The rule tries at most 64 sections (`MAX_SECTIONS`), and a net whose
+figures still move from 32 to 64 is refused. The table record keeps $N$ and the four
+figures of every $N$ tried. With the CI sample's drivers `choose_sections` stops at 1 on
+the 50 um met1 net and at 4 on the 2 mm met4 net. `tests/test_integrate.py` holds the
+local net at one section and the global net above one, with the rule met there.
+
+### Functions shared with the closed form
+
+Both forms take three things from `circuit.py`, and from nowhere else: the aggressor's
+edge for an alpha (`aggressor_edge`), the split of $C_g$ and $C_c$ over the nodes
+(`split`, which the closed form calls with one section), and a delay's time origin
+(`time_origin`). A change to any of them, such as a planted fault, moves the table and its
+`paper` column together.
+
+Playback keeps its own rule for the aggressor's input in `pair.sp`
+(`tables.aggressor_edge`). A fault planted in the shared function must not move ngspice,
+or the judge would follow the model it judges and the fault would pass unseen.
+
 ## Tables
 
-The delay tables (`acxpi/coupled/tables.py`) run from the victim input's 50 % crossing to
-the victim receiver's input at 50 %, over the aggressor's input slew (rows, 10 ps to 1 ns)
-and the victim's input slew (columns, 10 ps to 400 ps), per victim edge:
+The delay tables (`acxpi/coupled/tables.py`) take the current-source form of the
+previous section. They run from the victim input's 50 % crossing to the victim
+receiver's input at 50 %, over the aggressor's input slew (rows, 10 ps to 1 ns) and the
+victim's input slew (columns, 10 ps to 400 ps), per victim edge:
 
 | table | aggressor | crossing | offset |
 |---|---|---|---|
@@ -493,12 +832,16 @@ and the victim's input slew (columns, 10 ps to 400 ps), per victim edge:
 | `delay_same_zero_offset` | same edge | first | zero |
 | `delay_opposite_zero_offset` | opposite edge | last | zero |
 
-The offset is the aggressor input's start less the victim input's start. Its range runs
-from $-a_{90}$, where the aggressor's far end has passed 90 % as the victim input starts,
-to $+v_{90}$, where the aggressor starts as the quiet victim's far end passes 90 %
-(`settled`). Over it the model searches its own waveforms as playback searches ngspice's
-(`acxpi/coupled/search.py`): 15 equal offsets, then at most 8 golden-section steps around
-the greatest or least of them.
+Beside every value and its offset the table record keeps the closed form's value at the
+same point, the `paper` column, in two forms: `matched`, the four-moment two-pole form,
+and `exact`, the π's exact poles. `Paper` in `acxpi/coupled/paper.py` computes it as
+the sections above describe. Each driver is its Thevenin source on the net's π with
+the receiver's charge up to its own 50 % point, and the quiet aggressor of `delay_quiet`
+sits behind the held line's chord resistance. The offset runs from the aggressor's far
+end past 90 % as the victim input starts to the aggressor starting as the victim's quiet
+far end passes 90 % (`settled`), searched by the same 15 offsets and 8 golden-section
+steps. The record also keeps the Thevenin sources and held-line resistances it used. The
+closed form is never written as a table.
 
 ## Check against ngspice
 
