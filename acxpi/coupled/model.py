@@ -20,6 +20,7 @@ RECEIVERS = ("half", "full", "surface")
 SECTION_SHARE = 0.005   # doubling N may move the quiet delay and the noise peak by this share
 MAX_SECTIONS = 64
 NOISE_SLEW = 10e-12     # s, the aggressor of the N rule's noise peak
+LOCAL_UNDER_UM = 500.0  # a net shorter than this is local, here and in playback
 STEP = {"local": 1e-12, "global": 2e-12}    # s, by net class; halving moves no delay by 0.1 ps
 
 
@@ -377,7 +378,7 @@ def receiver_loads(record, choice: str):
 
 
 def net_class(net) -> str:
-    return "local" if net.length_um < 500 else "global"
+    return "local" if net.length_um < LOCAL_UNDER_UM else "global"
 
 
 def build_model(record, wire: Wire, net, receiver: str = "full", sections: int | None = None,

@@ -25,6 +25,13 @@ class Wire:
         if not (self.r > 0 and self.cg > 0 and self.cc >= 0):
             raise CoupledError(f"wire: r {self.r!r}, cg {self.cg!r}, cc {self.cc!r}")
 
+    @classmethod
+    def of(cls, net, rc: str, kit) -> "Wire":
+        """A study net's wire from the kit's process data at one RC corner."""
+        from acxpi.kit.process import process_data
+        r, cg, cc = process_data(net, rc, kit).for_net(net)
+        return cls(r, cg, cc, net.parallel_um / net.length_um)
+
     def scaled(self, ratio: float) -> "Wire":
         """The same wire with cc set so that cc/cg is `ratio`."""
         return Wire(self.r, self.cg, ratio * self.cg, self.parallel)

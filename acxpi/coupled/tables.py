@@ -16,8 +16,8 @@ from acxpi.coupled.circuit import CoupledError, Pi
 from acxpi.coupled.network import Wire
 from acxpi.coupled.paper import EDGES, KINDS, START_LEVEL, Kind, Paper  # noqa: F401  playback's
 from acxpi.driver.stage import load
-from acxpi.kit.process import process_data
 from acxpi.pending import PENDING, pending_keys
+from acxpi.spice.cache import Cache
 from acxpi.spice.runner import workers
 
 PS = 1e12
@@ -75,8 +75,7 @@ class Setup:
     def build(cls, kit, corner, rc, cell, net, root="build") -> "Setup":
         k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
         record = load(k, c, cn, root)
-        r, cg, cc = process_data(net, rc, k).for_net(net)
-        wire = Wire(r, cg, cc, net.parallel_um / net.length_um)
+        wire = Wire.of(net, rc, k)
         where = f"{k.name} {c.name} {cn.name} {rc} net {net.name}"
         key = _key(record, wire, net, "sections")
         tried = _cached(root, key, lambda: [
@@ -86,8 +85,8 @@ class Setup:
         model, _ = cs.build_model(record, wire, net, RECEIVER, sections=count, where=where)
         # The paper's form as built: the receiver's charge up to its own 50 % point.
         pin = record.report["pincap_half_F"][record.driver.input]
-        paper = Paper(record.driver, Pi(r, cg, cc, (pin["rise"] + pin["fall"]) / 2), dict(pin),
-                      net.name)
+        paper = Paper(record.driver, Pi(wire.r, wire.cg, wire.cc, (pin["rise"] + pin["fall"]) / 2),
+                      dict(pin), net.name)
         return cls(k.name, cn.name, rc, c.name, net, record, wire, model, tried, paper, Path(root))
 
     def points(self, items) -> list[tuple[float, float]]:
@@ -121,16 +120,14 @@ def _key(record, wire: Wire, net, what: str) -> str:
 
 
 def _cached(root, key: str, make):
-    """A computed value kept in <root>/cache/<key>.json, so that a rerun on the same driver,
-    net and code gives the same bytes without integrating again."""
-    path = Path(root) / "cache" / f"{key}.json"
-    if path.is_file():
-        return json.loads(path.read_text())
-    value = make()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(value))
-    tmp.replace(path)
+    """A computed value kept in <root>/cache beside the ngspice results, so that a rerun on
+    the same driver, net and code gives the same bytes without integrating again."""
+    cache = Cache(Path(root) / "cache")
+    value = cache.get(key)
+    if value is None:
+        value = make()
+        cache.put(key, value)
+        value = cache.get(key)
     return value
 
 

@@ -20,7 +20,6 @@ from acxpi.coupled.circuit import CoupledError
 from acxpi.coupled.network import Wire
 from acxpi.driver.stage import load
 from acxpi.kit import load_study
-from acxpi.kit.process import process_data
 from acxpi.spice.runner import ngspice_version
 from acxpi.verify.judge import VerifyError, multiple, worst
 from acxpi.verify.playback import Playback, Unseen, unseen_points
@@ -120,11 +119,6 @@ def _net(name: str):
     return found[0]
 
 
-def wire_of(kit: str, net) -> Wire:
-    r, cg, cc = process_data(net, RC, kit).for_net(net)
-    return Wire(r, cg, cc, net.parallel_um / net.length_um)
-
-
 def _paper(setup, form: str, points) -> tuple[dict, dict]:
     paper = setup.paper.with_form(form)
     values, failed = {}, {}
@@ -176,8 +170,7 @@ def study_setup(kit: str, net_name: str, root: str) -> dict:
     for form in PAPER_FORMS:
         models[f"paper {form}"], failures[f"paper {form}"] = _paper(setup, form, points)
         log(f"paper {form} done")
-    record = load(kit, CELL, CORNER, root)
-    wire = wire_of(kit, net)
+    record, wire = setup.record, setup.wire
     for receiver in RECEIVERS:
         one, _ = current.build_model(record, wire, net, receiver, sections=1, where=where)
         many, tried = current.build_model(record, wire, net, receiver, where=where)
@@ -209,7 +202,7 @@ def bench(kit: str, net_name: str, root: str, receiver: str, sections: str) -> d
     net = _net(net_name)
     record = load(kit, CELL, CORNER, root)
     begin = time.perf_counter()
-    model, _ = current.build_model(record, wire_of(kit, net), net, receiver,
+    model, _ = current.build_model(record, Wire.of(net, RC, kit), net, receiver,
                                    sections=1 if sections == "1" else None, where=f"{kit} {net_name}")
     built = time.perf_counter()
     points = [current.point(e, k, v, a) for e, k in table_keys()

@@ -10,9 +10,9 @@ from typing import Callable
 from acxpi import kit as kitmod
 from acxpi.driver.measure import (C_SELF_PER_UM, Point, _nodes, arc_names, output_stage,
                                   predicted_t80)
+from acxpi.coupled.model import LOCAL_UNDER_UM
 from acxpi.spice import SpiceError, cache_key, ngspice_version, render, run_deck
 
-LOCAL_UNDER_UM = 500.0
 LOCAL = (20, 2e-12)          # segments, max step
 GLOBAL = (50, 20e-12)
 WINDOW = 10.0                # stop = last ramp end + WINDOW x max(a90, v90), or x far80 in a Run
