@@ -27,6 +27,9 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--root", default="build", help="output folder (default: build)")
         command.add_argument("--workers", type=int,
                              help="ngspice decks run at once (sets ACXPI_WORKERS)")
+    verify.add_argument("--dense", action="store_true",
+                        help="also check the offset search against a dense sweep at one point "
+                             "per searched table (full study only, never the ci study)")
     args = parser.parse_args(argv)
 
     if args.workers is not None:
@@ -45,7 +48,7 @@ def main(argv: list[str] | None = None) -> int:
         from acxpi.verify.run import verify_study
         from acxpi.verify.judge import VerifyError
         try:
-            return verify_study(study, root=args.root)
+            return verify_study(study, root=args.root, dense=args.dense)
         except VerifyError as exc:
             print(f"acxpi: {exc}", file=sys.stderr)
             return 1

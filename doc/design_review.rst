@@ -296,10 +296,11 @@ failure shows, and *low* for cost and planning.
      - The written tables integrate the fitted driver surfaces on the coupled network
        (``acxpi/coupled/model.py``, ``integrate.py``, ``network.py``); the closed form
        stands beside every value as the ``paper`` column.
-     - ``acxpi verify ci`` (in ``.ci/run``) on the new tables: 28 of 40 meet the bound
-       at their six unseen points (run of 2026-12-20); the report "Crosstalk delay
-       tables against playback" shows the ``paper`` values beside each table value. The
-       12 tables that still miss stand on ``signoff/pending`` with their errors.
+     - ``acxpi verify ci`` (in ``.ci/run``) on the new tables: 33 of 40 meet the bound
+       at their six unseen points with the two-sided search and the refined grids (run
+       of 2026-12-20; 28 of 40 before them); the report "Crosstalk delay tables against
+       playback" shows the ``paper`` values beside each table value. The 7 tables that
+       still miss stand on ``signoff/pending`` with their errors.
    * - G2
      - The matched two-pole form misses ``pi.sp`` on the global net (13 of 100 opposite
        points, worst 3.47x; quiet 1.39x), while the pi's exact poles agree within
@@ -374,17 +375,34 @@ failure shows, and *low* for cost and planning.
        on either side of one; a band of 5 % of a best near zero collapses; a two-sided
        dense check flags correct searches.
      - high
-     - A 64-offset scan in the model and 31 in ngspice, refinement around up to two
-       extremes within max(5 % of the best, 2 ps), a one-sided 121-offset dense check.
-     - Not built: the tables and playback search 15 offsets and refine around one
-       extreme. Open under ``acxpi:coupled:offset-search`` and
-       ``acxpi:verify:dense-check``.
+     - ``Search`` in ``acxpi/coupled/search.py``, run by the tables' form on 64 offsets
+       and by playback on ngspice's 31: golden-section refinement of at most 8 steps
+       around each of up to two local extremes of the scan within max(5 % of the best,
+       2 ps). ``acxpi verify --dense`` (full study only) sweeps 121 offsets at one point
+       per searched table kind, net and kit, refines them the same way, and lists a dense
+       extreme that beats the search's by more than max(1 %, 1 ps).
+     - ``tests/test_search.py``: a cliff and a smooth bump of nearly equal height in both
+       orders (the scan ranks the lower one first and the search finds the cliff), a
+       negative best whose second extreme only the 2 ps floor admits, an extreme at either
+       end of the range, a second extreme just inside and just past the band, and a
+       missing or garbled scan value refused with the point's name.
+       ``tests/test_dense.py``: the one-sided judge just past and inside 1 ps and 1 %,
+       in both senses. Runs: ``acxpi verify ci`` against the new search (report
+       "Crosstalk delay tables against playback"); ``acxpi verify --dense`` of
+       ``inv_8`` on 2026-12-20: 16 points, no miss, the largest gain 0.23 ps against its
+       1 ps margin (hdll global, falling ``delay_same``), in the same report.
    * - G6
      - The hd netlist gives ``inv_8`` as 16 devices, so its local pair deck runs 14.5
        minutes against 2.6 for hdll.
      - medium
-     - Merge identical parallel devices into ``m`` for every deck.
-     - Not built: open under ``acxpi:kit:device-merge``.
+     - ``merge_parallel`` in ``acxpi/kit/merge.py`` merges devices of one model with
+       equal instance parameters, gate and bulk, and the same drain and source taken as
+       a pair, into one with ``m``; ``subckt_text`` gives every deck the merged netlist.
+     - ``tests/test_merge.py``: hd ``inv_8`` becomes 2 devices with ``m = 8``; devices
+       differing in W or in any other parameter are not merged; a drive point and a pair
+       point of hd ``inv_8`` merged against the shipped netlist agree within 0.1 % (to
+       ngspice's printed digits). The hd local pair deck of 418 points ran 1,022 s with
+       the shipped netlist and 194 s merged (scratch runs on 2026-12-20, one core each).
    * - G7
      - CI comes to 46 minutes at best on 2 cores with fault rebuilds at the pilot's
        integrator rates.
@@ -399,6 +417,14 @@ failure shows, and *low* for cost and planning.
      - Between points can sit across a cliff of the worst delay, where the table's
        bilinear value spans grid corners on both sides of a re-crossing.
      - medium
-     - A delay table gains rows or columns where the model's midpoint differs from its
-       bilinear value by more than 0.2 of the bound, at most 4 each way.
-     - Not built: open under ``acxpi:coupled:grid-refinement``.
+     - ``refine_axes`` in ``acxpi/coupled/tables.py``: each victim edge's tables gain a
+       row or column at an interval's middle where the model there differs from the
+       bilinear value by more than 0.2 of the bound, the worst first, at most 4 each way;
+       verify's unseen points follow the refined axes.
+     - ``tests/test_grid.py``: a cliff gains rows up to the count and no column, a plane
+       and a gentle curve gain nothing, a bump just past and just under 0.2 of the
+       bound, the worse of two intervals first in either order, the count, a garbled
+       model value refused, and the unseen points on refined axes. Run: ``acxpi run ci``
+       on 2026-12-20 spends both counts on every edge of ``inv_8``, 10 to 14 intervals
+       staying over the share (report "Crosstalk delay tables against playback",
+       section "Grid"); at the refined unseen points 33 of 40 tables meet the bound.

@@ -102,7 +102,7 @@ def test_modal_integration_against_bdf2(name):
     m = model(name)
     modal = np.array([o.last for o in m.run(LANES)])
     starts = np.array([lane.starts() for lane in LANES])
-    network = m.driven("rise", None).network
+    network = m.network("rise", None)
     victim = Inputs(*(np.array(v) for v in zip(*[
         (*m.levels(lane.victim), lane.starts()[0], lane.victim_slew / 0.6) for lane in LANES])))
     aggressor = Inputs(*(np.array(v) for v in zip(*[

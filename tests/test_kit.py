@@ -4,7 +4,8 @@ import re
 import pytest
 
 from acxpi.kit import (
-    KitError, catalogue, cdl_to_spice, cells, devices, kit, kits, macro, subckt_text,
+    KitError, catalogue, cdl_to_spice, cells, devices, kit, kits, macro, shipped_subckt_text,
+    subckt_text,
 )
 
 HD, HDLL = "sky130_fd_sc_hd", "sky130_fd_sc_hdll"
@@ -92,7 +93,7 @@ def test_lef_hdll_inv_8():
 
 
 def test_hd_subckt_as_shipped():
-    text = subckt_text(HD, "inv_8")
+    text = shipped_subckt_text(HD, "inv_8")
     assert text.startswith(".subckt sky130_fd_sc_hd__inv_8 ")
     assert text.rstrip().endswith(".ends")
     assert text in kit(HD).netlist.read_text()
@@ -103,7 +104,7 @@ def test_no_junction_geometry_in_either_kit():
     found = []
     for name in kits():
         for cell in cells():
-            for dev in devices(subckt_text(name, cell)):
+            for dev in devices(shipped_subckt_text(name, cell)):
                 found += [f"{name} {cell} {dev['name']} {k}" for k in JUNCTION if k in dev["params"]]
                 if name == HD and set(dev["params"]) != {"w", "l"}:
                     found.append(f"{name} {cell} {dev['name']} carries {sorted(dev['params'])}")

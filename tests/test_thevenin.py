@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
+from scipy.interpolate import CubicSpline
 
+from acxpi.coupled import thevenin as thevenin_module
 from acxpi.coupled.circuit import Pi
 from acxpi.coupled.thevenin import (LOAD_GRID, TheveninError, near_end_time, neighbour_peak,
                                     prepare, thevenin)
@@ -250,3 +252,32 @@ def test_load_splines_off_the_grid_and_in_the_last_interval(edge):
         for load, d, s in zip(loads, delay, out_slew):
             assert abs(curve.mid(load) - d) <= max(0.002 * d, 0.1e-12), (slew, load)
             assert abs(curve.slew(load) - s) <= max(0.002 * s, 0.1e-12), (slew, load)
+
+
+# RAMP CLAMPED TO A STEP
+
+@pytest.mark.parametrize("key", BEFORE_MOVE, ids=lambda k: f"{k[0]}-{k[1]}-{k[2] * 1e12:g}")
+def test_a_step_is_recorded_as_clamped(key):
+    kit, edge, slew = key
+    th = thevenin(driver(kit), edge, slew, GLOBAL, net="global")
+    assert th.clamped == (th.ramp == 0)
+    assert th.step == pytest.approx(math.log(4) * th.rd * th.ceff, rel=1e-12)
+    assert (th.slew <= th.step) == th.clamped
+
+
+@pytest.mark.parametrize("share, clamped", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_clamp_just_past_the_steps_own_slew(monkeypatch, share, clamped):
+    # a driver whose output 20-80 % into any load is `share` of a step's behind rd C
+    rd = 400.0
+    curve = thevenin_module._Curve(rd, CubicSpline(LOAD_GRID, 20e-12 + math.log(2) * rd * LOAD_GRID),
+                                   CubicSpline(LOAD_GRID, share * math.log(4) * rd * LOAD_GRID))
+    monkeypatch.setattr(thevenin_module, "_curve", lambda *_: curve)
+    th = thevenin(driver("sky130_fd_sc_hd"), "fall", 10e-12, GLOBAL, net="global")
+    assert th.clamped is clamped
+    assert th.slew / th.step == pytest.approx(share, rel=1e-9)
+    # Every ramp up to 0.4642 rd Ceff has a step's 20-80 %, as both points fall after its
+    # end, so just past the clamp the fit jumps from no ramp to that length.
+    if clamped:
+        assert th.ramp == 0
+    else:
+        assert 0.4642 <= th.ramp / (rd * th.ceff) <= 0.47

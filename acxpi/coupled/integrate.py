@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import partial
 
 import numpy as np
 
@@ -76,6 +77,15 @@ def weights(rates: np.ndarray, step: float) -> tuple[np.ndarray, np.ndarray, np.
     return decay, phi1, phi2
 
 
+def _blocks(blocks, matrices, x):
+    """x @ matrices[k] for the lanes of each network's block."""
+    out = np.empty((x.shape[0], matrices.shape[2]))
+    for k, (first, last) in enumerate(zip(blocks[:-1], blocks[1:])):
+        if last > first:
+            out[first:last] = x[first:last] @ matrices[k]
+    return out
+
+
 def rest(surface, vin: np.ndarray) -> np.ndarray:
     """Output level where a surface draws no current with its input held, by Newton
     from the rail its input drives it to."""
@@ -93,32 +103,69 @@ def rest(surface, vin: np.ndarray) -> np.ndarray:
 class Driven:
     """The network with a driver surface at each near end, and optionally the receiver
     cell's own surface at each far end, whose input gives up Miller charge as its output
-    moves."""
+    moves. Several networks of the same size may share one batch: each lane names its own
+    network, so that every table point of a setup runs in one batch."""
 
-    def __init__(self, network: Network, surface, receiver=None, step: float = 1e-12):
-        self.network, self.surface, self.receiver, self.step = network, surface, receiver, step
+    def __init__(self, network, surface, receiver=None, step: float = 1e-12):
+        networks = list(network) if isinstance(network, (list, tuple)) else [network]
+        if not networks or len({(n.sections, n.nodes) for n in networks}) != 1:
+            raise CoupledError(f"driven: networks of unequal size {[n.sections for n in networks]}")
+        self.networks, self.network = networks, networks[0]
+        self.surface, self.receiver, self.step = surface, receiver, step
         self.vdd = surface.vdd
-        rates, vectors = network.modes
-        near = [network.node(line, "near") for line in (0, 1)]
-        self.far = [network.node(line, "far") for line in (0, 1)]
+        near = [self.network.node(line, "near") for line in (0, 1)]
+        self.far = [self.network.node(line, "far") for line in (0, 1)]
         self.ports = near + (self.far if receiver is not None else [])
-        self.rates, self.vectors = rates, vectors                 # vectors: nodes x modes
-        self.port_vectors = vectors[self.ports, :].T.copy()       # modes x ports
-        self.far_vectors = vectors[self.far, :].T.copy()          # modes x 2
-        decay, phi1, phi2 = weights(rates, step)
-        self.decay, self.carry = decay, phi1 - phi2
-        self.phi2 = phi2
-        pv = self.port_vectors
-        self.P = pv.T @ (phi2[:, None] * pv)
-        self.Q = pv.T @ ((1 - rates * phi2)[:, None] * pv)
-        self.Q_now = pv.T @ pv        # dz/dt at the ports per unit of port current, at once
-        self.near_fixed = np.array(network.near)
+
+        # per network, stacked on a first axis
+        parts = {name: [] for name in ("rates", "vectors", "port_vectors", "far_vectors", "decay",
+                                       "carry", "phi2", "P", "Q", "Q_now", "near_fixed", "C")}
+        for net in networks:
+            rates, vectors = net.modes
+            pv = vectors[self.ports, :].T.copy()        # modes x ports
+            decay, phi1, phi2 = weights(rates, step)
+            parts["rates"].append(rates)
+            parts["vectors"].append(vectors)            # nodes x modes
+            parts["port_vectors"].append(pv)
+            parts["far_vectors"].append(vectors[self.far, :].T.copy())     # modes x 2
+            parts["decay"].append(decay)
+            parts["carry"].append(phi1 - phi2)
+            parts["phi2"].append(phi2)
+            parts["P"].append(pv.T @ (phi2[:, None] * pv))
+            parts["Q"].append(pv.T @ ((1 - rates * phi2)[:, None] * pv))
+            parts["Q_now"].append(pv.T @ pv)    # dz/dt at the ports per unit of port current, at once
+            parts["near_fixed"].append(np.array(net.near))
+            parts["C"].append(net.matrices[1])
+        self.stack = {name: np.array(values) for name, values in parts.items()}
+        self.to_modes = np.swapaxes(self.stack["port_vectors"], 1, 2).copy()   # networks x ports x modes
+        for name in ("rates", "vectors", "port_vectors", "far_vectors", "decay", "carry", "phi2",
+                     "P", "Q", "Q_now", "near_fixed"):
+            setattr(self, name, self.stack[name][0])
 
     # INTEGRATION
-    def run(self, victim: Inputs, aggressor: Inputs, stop: np.ndarray, watch: Watch) -> Result:
+    def run(self, victim: Inputs, aggressor: Inputs, stop: np.ndarray, watch: Watch,
+            which: np.ndarray | None = None) -> Result:
+        """`which` gives each lane's network (an index into the networks); all the first
+        when None."""
         lanes = len(victim.start)
         h = self.step
         with_receiver = self.receiver is not None
+        which = np.zeros(lanes, int) if which is None else np.asarray(which, int)
+
+        # lanes sorted by network, so that each network's lanes form one block
+        order = np.argsort(which, kind="stable")
+        which = which[order]
+        victim = Inputs(*(getattr(victim, f)[order] for f in ("before", "after", "start", "length")))
+        aggressor = Inputs(*(getattr(aggressor, f)[order]
+                             for f in ("before", "after", "start", "length")))
+        stop = np.asarray(stop)[order]
+        watch = Watch(watch.half, *(np.asarray(getattr(watch, f))[order] for f in (
+            "victim_level", "victim_sense", "aggressor_level", "aggressor_sense",
+            "until_passed", "settle")))
+        net = {name: values[which] for name, values in self.stack.items()
+               if name in ("decay", "carry", "phi2", "rates", "P", "Q", "Q_now", "near_fixed")}
+        lane_net = which
+        blocks = np.searchsorted(lane_net, np.arange(len(self.networks) + 1))
 
         # inputs of both lines as lanes x 2
         before = np.c_[victim.before, aggressor.before]
@@ -136,8 +183,9 @@ class Driven:
         line_level = rest(self.surface, vin)
         count = self.network.sections + 1
         x = np.repeat(line_level, count, axis=1)
-        _, C = self.network.matrices
-        q = (x @ C) @ self.vectors
+        q = np.empty((lanes, self.rates.size))
+        for k, (first, last) in enumerate(zip(blocks[:-1], blocks[1:])):
+            q[first:last] = x[first:last] @ self.stack["C"][k] @ self.stack["vectors"][k]
         ports = len(self.ports)
         u = np.zeros((lanes, ports))
         miller = np.zeros((lanes, 2))
@@ -156,15 +204,19 @@ class Driven:
         passed = np.full((lanes, 2), np.nan)        # victim90, aggressor90
         alive = np.arange(lanes)
         vin_prev = vin
+        eye = np.eye(ports)
 
         step = 0
         while len(alive):
             if step >= MAX_STEPS:
-                raise NotConverged(f"{len(alive)} lanes unfinished after {MAX_STEPS} steps", alive)
+                raise NotConverged(f"{len(alive)} lanes unfinished after {MAX_STEPS} steps",
+                                   order[alive])
             step += 1
             t0, t1 = (step - 1) * h, step * h
             vin = before + delta * np.clip((t1 - start) * rate, 0.0, 1.0)
             slope = (vin - vin_prev) / h
+            modes = partial(_blocks, blocks, self.to_modes)
+            ports_of = partial(_blocks, blocks, self.stack["port_vectors"])
 
             # Where the input slope changes, the Miller current steps, and so does dz/dt and
             # with it the drivers' own capacitive current. Both are taken at once, the way the
@@ -172,25 +224,29 @@ class Driven:
             kick = np.zeros((len(alive), ports))
             kick[:, :2] = miller * (slope - slope_old)
             if np.any(kick):
-                share = np.eye(ports) - beta[:, :, None] * self.Q_now
+                share = eye - beta[:, :, None] * net["Q_now"]
                 kick = np.linalg.solve(share, kick[..., None])[..., 0]
             u_start = u + kick
-            carried = self.decay * q + (u_start @ self.port_vectors.T) * self.carry
-            a = carried @ self.port_vectors
-            c = -(carried * self.rates) @ self.port_vectors
+            carried = net["decay"] * q + modes(u_start) * net["carry"]
+            a = ports_of(carried)
+            c = -ports_of(carried * net["rates"])
 
             guess = 2 * z_old - z_older
-            if with_receiver:
-                z_new, u, miller, beta, state = self._newton_receivers(guess, vin, slope, a, c,
-                                                                       alive, state)
-            else:
-                z_new, u, miller, beta = self._newton_drivers(guess, vin, slope, a, c, alive)
-            q = carried + (u @ self.port_vectors.T) * self.phi2
+            try:
+                if with_receiver:
+                    z_new, u, miller, beta, state = self._newton_receivers(
+                        guess, vin, slope, a, c, alive, state, net)
+                else:
+                    z_new, u, miller, beta = self._newton_drivers(guess, vin, slope, a, c,
+                                                                  alive, net)
+            except NotConverged as exc:
+                raise NotConverged(str(exc), order[exc.lanes]) from None
+            q = carried + modes(u) * net["phi2"]
             slope_old, vin_prev = slope, vin
             z_older, z_old = z_old, z_new
 
             # far ends
-            far_new = q @ self.far_vectors
+            far_new = _blocks(blocks, self.stack["far_vectors"], q)
             self._cross(out, alive, far[:, 0], far_new[:, 0], half, t0, start[:, 0])
             self._pass(passed, alive, far, far_new, level, sense, t0, start)
             out.high[alive] = np.maximum(out.high[alive], far_new[:, 0])
@@ -213,28 +269,34 @@ class Driven:
                     q, u, miller, beta = q[keep], u[keep], miller[keep], beta[keep]
                     slope_old, vin_prev = slope_old[keep], vin_prev[keep]
                     z_old, z_older, far = z_old[keep], z_older[keep], far[keep]
+                    net = {name: values[keep] for name, values in net.items()}
+                    lane_net = lane_net[keep]
+                    blocks = np.searchsorted(lane_net, np.arange(len(self.networks) + 1))
                     if with_receiver:
                         state = [part[keep] for part in state]
         out.victim90, out.aggressor90 = passed[:, 0], passed[:, 1]
+        back = np.argsort(order)
+        for name in ("first", "last", "victim90", "aggressor90", "high", "low", "initial"):
+            setattr(out, name, getattr(out, name)[back])
         out.steps = step
         return out
 
     # NEWTON ON THE PORTS
-    def _drivers(self, vin, z, slope):
+    def _drivers(self, vin, z, slope, near_fixed):
         """Both driver currents and their slopes in z, as u = alpha + beta dz/dt."""
         current, cs, cm = self.surface.terms(vin[None], np.stack([z, z + DELTA]))
         alpha = current + cm * slope
-        beta = -(cs + cm - self.near_fixed)
+        beta = -(cs + cm - near_fixed)
         return (alpha[0], beta[0], (alpha[1] - alpha[0]) / DELTA, (beta[1] - beta[0]) / DELTA,
                 cm[0])
 
-    def _newton_drivers(self, z, vin, slope, a, c, alive):
+    def _newton_drivers(self, z, vin, slope, a, c, alive, net):
         """Near-end voltages at the end of a step. Each driver's current depends on its own
         node alone, so one surface call per iteration gives both values and slopes, and
         every 2 x 2 system is solved in closed form."""
-        P, Q = self.P, self.Q
+        P, Q = np.moveaxis(net["P"], 0, -1), np.moveaxis(net["Q"], 0, -1)    # ports x ports x lanes
         for _ in range(NEWTON):
-            alpha, beta, dalpha, dbeta, cm = self._drivers(vin, z, slope)
+            alpha, beta, dalpha, dbeta, cm = self._drivers(vin, z, slope, net["near_fixed"])
 
             # u = alpha + beta (c + Q u)
             m11 = 1 - beta[:, 0] * Q[0, 0]
@@ -270,12 +332,13 @@ class Driven:
         worst = np.maximum(np.abs(move0), np.abs(move1)) >= TOLERANCE
         raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[worst])
 
-    def _newton_receivers(self, z, vin, slope, a, c, alive, state):
+    def _newton_receivers(self, z, vin, slope, a, c, alive, state, net):
         """Near and far ends and both receiver outputs at the end of a step. The receiver's
         output has no load but its own, so (Cs + Cm) dy/dt = I + Cm dvin/dt, and its input
         gives up Cm (dvin/dt - dy/dt) at the far end; its output is carried by the
         trapezoid rule. The Jacobian is taken by differences."""
-        h, P, Q = self.step, self.P, self.Q
+        h, P, Q = self.step, net["P"], net["Q"]
+        near_fixed = net["near_fixed"]
         y_now, y_back, y_rate = state
         unknowns = 6
         w = np.c_[z, 2 * y_now - y_back]
@@ -286,16 +349,17 @@ class Driven:
             beta = np.empty(z.shape)
             current, cs, cm = self.surface.terms(np.broadcast_to(vin, z[..., :2].shape), z[..., :2])
             alpha[..., :2] = current + cm * slope
-            beta[..., :2] = -(cs + cm - self.near_fixed)
+            beta[..., :2] = -(cs + cm - near_fixed)
             rcurrent, rcs, rcm = self.receiver.terms(z[..., 2:], y)
             total = rcs + rcm
             alpha[..., 2:] = rcm * rcurrent / total
             beta[..., 2:] = -rcm * rcs / total
             system = np.eye(4) - beta[..., :, None] * Q
             u = np.linalg.solve(system, (alpha + beta * c)[..., None])[..., 0]
-            zdot = c + u @ Q.T
+            zdot = c + np.einsum("...lq,lpq->...lp", u, Q)
             rate = (rcurrent + rcm * zdot[..., 2:]) / total
-            r = np.concatenate([z - a - u @ P.T, y - y_now - h / 2 * (y_rate + rate)], axis=-1)
+            r = np.concatenate([z - a - np.einsum("...lq,lpq->...lp", u, P),
+                                y - y_now - h / 2 * (y_rate + rate)], axis=-1)
             return r, u, cm, rate, beta
 
         eye = np.eye(unknowns)

@@ -9,7 +9,7 @@ from acxpi.coupled import circuit
 from acxpi.coupled.circuit import CoupledError
 from acxpi.coupled.integrate import Driven, Inputs, NotConverged, Watch, rest
 from acxpi.coupled.network import Network, Wire
-from acxpi.coupled.search import STEPS, SWEEP, Search
+from acxpi.coupled.search import MODEL_SWEEP, STEPS, Search
 
 START = 20e-12          # s, the earlier input ramp starts here, as in playback
 SETTLE = 3.0            # a delay run ends this many times max(a90, v90) after the last ramp
@@ -21,7 +21,7 @@ SECTION_SHARE = 0.005   # doubling N may move the quiet delay and the noise peak
 MAX_SECTIONS = 64
 NOISE_SLEW = 10e-12     # s, the aggressor of the N rule's noise peak
 LOCAL_UNDER_UM = 500.0  # a net shorter than this is local, here and in playback
-STEP = {"local": 1e-12, "global": 2e-12}    # s, by net class; halving moves no delay by 0.1 ps
+STEP = {"local": 2e-12, "global": 2e-12}    # s, by net class; halving moves no delay by 0.1 ps
 
 
 @dataclass(frozen=True)
@@ -77,17 +77,20 @@ class Model:
     def _surface_receiver(self) -> bool:
         return isinstance(self.receiver, tuple)
 
-    def driven(self, victim_edge, aggressor_edge) -> Driven:
-        key = (victim_edge, aggressor_edge)
-        if key not in self._driven:
-            far = (self._load(victim_edge), self._load(aggressor_edge))
-            if self._surface_receiver:
-                far = (self._load(None), self._load(None))
-            network = Network(self.wire, self.sections, far, (self.near, self.near))
-            self._driven[key] = Driven(network, self.driver.surface,
-                                       self.driver.surface if self._surface_receiver else None,
-                                       self.step)
-        return self._driven[key]
+    def network(self, victim_edge, aggressor_edge) -> Network:
+        far = (self._load(victim_edge), self._load(aggressor_edge))
+        if self._surface_receiver:
+            far = (self._load(None), self._load(None))
+        return Network(self.wire, self.sections, far, (self.near, self.near))
+
+    def driven(self, *keys) -> Driven:
+        """The integrator of one or several (victim edge, aggressor edge) networks."""
+        if keys not in self._driven:
+            self._driven[keys] = Driven([self.network(*key) for key in keys],
+                                        self.driver.surface,
+                                        self.driver.surface if self._surface_receiver else None,
+                                        self.step)
+        return self._driven[keys]
 
     # INPUT LEVELS
     def levels(self, edge: str | None, held: str = "low") -> tuple[float, float]:
@@ -100,59 +103,49 @@ class Model:
 
     # RUNS
     def run(self, lanes: list[Lane]) -> list[Outcome]:
-        """Every lane in one batch per network kind. A lane with a stop of None runs until
-        each moving far end has passed its 90 % level."""
-        out: list[Outcome | None] = [None] * len(lanes)
-        groups: dict = {}
-        for index, lane in enumerate(lanes):
-            groups.setdefault((lane.victim, lane.aggressor), []).append(index)
-        for (victim_edge, aggressor_edge), members in groups.items():
-            self._group(lanes, members, victim_edge, aggressor_edge, out)
-        return out
-
-    def _inputs(self, edge, slews, starts, held) -> Inputs:
-        count = len(starts)
-        if edge is None:
-            levels = np.array([self.levels(None, h)[0] for h in held])
-            return Inputs(levels, levels, starts, np.zeros(count))
-        before, after = self.levels(edge)
-        return Inputs(np.full(count, before), np.full(count, after), starts,
-                      np.asarray(slews, float) / 0.6)
-
-    def _group(self, lanes, members, victim_edge, aggressor_edge, out):
+        """Every lane in one batch, each on its own network kind. A lane with a stop of
+        None runs until each moving far end has passed its 90 % level."""
+        if not lanes:
+            return []
         v = self.vdd
-        chosen = [lanes[k] for k in members]
-        count = len(chosen)
-        starts = np.array([lane.starts() for lane in chosen])
-        victim = self._inputs(victim_edge, [lane.victim_slew for lane in chosen],
-                              starts[:, 0], [lane.victim_held for lane in chosen])
-        aggressor = self._inputs(aggressor_edge, [lane.aggressor_slew for lane in chosen],
-                                 starts[:, 1], [lane.aggressor_held for lane in chosen])
+        keys = sorted({(lane.victim, lane.aggressor) for lane in lanes}, key=str)
+        which = np.array([keys.index((lane.victim, lane.aggressor)) for lane in lanes])
+        count = len(lanes)
+        starts = np.array([lane.starts() for lane in lanes])
+        victim = self._inputs([lane.victim for lane in lanes], [lane.victim_slew for lane in lanes],
+                              starts[:, 0], [lane.victim_held for lane in lanes])
+        aggressor = self._inputs([lane.aggressor for lane in lanes],
+                                 [lane.aggressor_slew for lane in lanes], starts[:, 1],
+                                 [lane.aggressor_held for lane in lanes])
         sense = {"rise": 1.0, "fall": -1.0, None: 0.0}
         level = {"rise": 0.9 * v, "fall": 0.1 * v, None: v / 2}
         stops = np.array([np.inf if lane.stop is None else max(s) + lane.stop
-                          for lane, s in zip(chosen, starts)])
-        watch = Watch(v / 2, np.full(count, level[victim_edge]),
-                      np.full(count, sense[victim_edge]), np.full(count, level[aggressor_edge]),
-                      np.full(count, sense[aggressor_edge]),
-                      np.array([lane.stop is None for lane in chosen]),
-                      np.array([lane.settle for lane in chosen]))
+                          for lane, s in zip(lanes, starts)])
+        watch = Watch(v / 2, np.array([level[lane.victim] for lane in lanes]),
+                      np.array([sense[lane.victim] for lane in lanes]),
+                      np.array([level[lane.aggressor] for lane in lanes]),
+                      np.array([sense[lane.aggressor] for lane in lanes]),
+                      np.array([lane.stop is None for lane in lanes]),
+                      np.array([lane.settle for lane in lanes]))
         try:
-            result = self.driven(victim_edge, aggressor_edge).run(victim, aggressor, stops, watch)
+            result = self.driven(*keys).run(victim, aggressor, stops, watch, which)
         except NotConverged as exc:
-            lane = chosen[exc.lanes[0]]
+            lane = lanes[exc.lanes[0]]
             raise CoupledError(
                 f"{self.where}: {exc} at victim {lane.victim} {lane.victim_slew * 1e12:g} ps, "
                 f"aggressor {lane.aggressor} {lane.aggressor_slew * 1e12:g} ps, "
                 f"offset {lane.offset * 1e12:.3f} ps ({len(exc.lanes)} lanes)") from None
         origin = circuit.time_origin(starts[:, 0], victim.length)
-        for position, index in enumerate(members):
-            out[index] = Outcome(result.first[position] - origin[position],
-                                 result.last[position] - origin[position],
-                                 result.victim90[position] - starts[position, 0],
-                                 result.aggressor90[position] - starts[position, 1],
-                                 result.high[position], result.low[position],
-                                 result.initial[position])
+        return [Outcome(result.first[k] - origin[k], result.last[k] - origin[k],
+                        result.victim90[k] - starts[k, 0], result.aggressor90[k] - starts[k, 1],
+                        result.high[k], result.low[k], result.initial[k]) for k in range(count)]
+
+    def _inputs(self, edges, slews, starts, held) -> Inputs:
+        levels = [self.levels(edge, h) if edge is None else self.levels(edge)
+                  for edge, h in zip(edges, held)]
+        length = [0.0 if edge is None else slew / 0.6 for edge, slew in zip(edges, slews)]
+        return Inputs(np.array([b for b, _ in levels]), np.array([a for _, a in levels]),
+                      np.asarray(starts, float), np.array(length))
 
     def settle_times(self, pairs) -> dict:
         """{(edge, slew, held): far-end 90 % time} of a line moving alone beside the other
@@ -231,10 +224,15 @@ def _value(p: Point, outcome: Outcome) -> float:
     return outcome.first if p.which == "first" else outcome.last
 
 
-def evaluate(model: Model, points: list[Point], count: int = SWEEP,
+def point_name(p: Point) -> str:
+    return (f"{p.edge}/{p.kind} at victim {p.victim_slew * 1e12:g} ps, aggressor "
+            f"{p.aggressor_slew * 1e12:g} ps")
+
+
+def evaluate(model: Model, points: list[Point], count: int = MODEL_SWEEP,
              steps: int = STEPS) -> list[tuple[float, float]]:
     """(delay, offset) of every point, s: the zero-offset points in one batch with every
-    point's sweep, then the golden-section steps of every searched point together."""
+    point's sweep, then each golden-section step of every searched point together."""
     ranges = _ranges(model, points)
     lanes, owner = [], []
     searches = {}
@@ -243,7 +241,7 @@ def evaluate(model: Model, points: list[Point], count: int = SWEEP,
             lanes.append(_lane(p, 0.0, v90, a90))
             owner.append((index, None))
             continue
-        search = Search(-a90, v90, p.search, count, steps)
+        search = Search(-a90, v90, p.search, count, steps, f"{model.where}: {point_name(p)}")
         searches[index] = search
         for offset in search.sweep():
             lanes.append(_lane(p, offset, v90, a90))
@@ -255,11 +253,8 @@ def evaluate(model: Model, points: list[Point], count: int = SWEEP,
     for (index, offset), outcome in zip(owner, found):
         value = _value(points[index], outcome)
         if not np.isfinite(value):
-            p = points[index]
-            raise CoupledError(f"{model.where}: no 50 % crossing at victim {p.edge} "
-                               f"{p.victim_slew * 1e12:g} ps, {p.kind}, aggressor "
-                               f"{p.aggressor_slew * 1e12:g} ps, offset "
-                               f"{(offset or 0.0) * 1e12:.3f} ps")
+            raise CoupledError(f"{model.where}: no 50 % crossing at {point_name(points[index])}, "
+                               f"offset {(offset or 0.0) * 1e12:.3f} ps")
         if offset is None:
             values[index] = (value, 0.0)
         else:
@@ -268,14 +263,19 @@ def evaluate(model: Model, points: list[Point], count: int = SWEEP,
         search.tell_sweep(sweeps[index])
 
     while True:
-        asked = {index: search.next() for index, search in searches.items()}
-        asked = {index: offset for index, offset in asked.items() if offset is not None}
-        if not asked:
+        asked = {index: search.asks() for index, search in searches.items()}
+        batch, order = [], []
+        for index, offsets in asked.items():
+            for offset in offsets:
+                batch.append(_lane(points[index], offset, *ranges[index]))
+                order.append(index)
+        if not batch:
             break
-        order = sorted(asked)
-        batch = [_lane(points[index], asked[index], *ranges[index]) for index in order]
+        told: dict = {}
         for index, outcome in zip(order, model.run(batch)):
-            searches[index].tell(_value(points[index], outcome))
+            told.setdefault(index, []).append(_value(points[index], outcome))
+        for index, found_values in told.items():
+            searches[index].tell(found_values)
     for index, search in searches.items():
         offset, value = search.extreme
         values[index] = (value, offset)

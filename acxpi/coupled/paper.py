@@ -2,11 +2,12 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import NamedTuple
 
 from acxpi.coupled import circuit
 from acxpi.coupled.circuit import CoupledError, Pi, Ramp, Source
 from acxpi.coupled.pair import Pair, crossing, settled
-from acxpi.coupled.search import extreme
+from acxpi.coupled.search import SPICE_SWEEP, extreme
 from acxpi.coupled.thevenin import Thevenin, neighbour_peak, prepare, thevenin
 from acxpi.coupled.transfer import FORMS
 
@@ -36,12 +37,20 @@ KINDS = {
 }
 
 
+class ZeroRamp(NamedTuple):
+    """A Thevenin source whose ramp was clamped to a step."""
+    edge: str
+    slew_ps: float      # input 20-80 %
+    asked_ps: float     # the driver's own output 20-80 % into Ceff
+    step_ps: float      # 20-80 % of the step behind rd Ceff, which the source takes instead
+
+
 class Paper:
     """One cell pair on one net by the closed form: `driver` the fitted driver, `wire` the
     net's pi, `receiver` the far-end load per edge at the receiver input."""
 
     def __init__(self, driver, wire: Pi, receiver: dict, net: str, form: str = "matched",
-                 sources: dict | None = None):
+                 sources: dict | None = None, holds: dict | None = None):
         if form not in FORMS:
             raise CoupledError(f"form: unknown two-pole form {form!r} (one of {', '.join(FORMS)})")
         missing = [edge for edge in EDGES if edge not in receiver]
@@ -49,10 +58,12 @@ class Paper:
             raise CoupledError(f"net {net}: no receiver load for {', '.join(missing)}")
         self.driver, self.wire, self.receiver, self.net, self.form = driver, wire, dict(receiver), net, form
         self._sources = {} if sources is None else sources
+        self._holds = {} if holds is None else holds
 
     def with_form(self, form: str) -> "Paper":
         """The same model under another form, sharing its Thevenin sources."""
-        return Paper(self.driver, self.wire, self.receiver, self.net, form, self._sources)
+        return Paper(self.driver, self.wire, self.receiver, self.net, form, self._sources,
+                     self._holds)
 
     def prepare(self, slews) -> None:
         """One driver simulation per edge over every slew the model will ask for."""
@@ -69,6 +80,20 @@ class Paper:
         if key not in self._sources:
             self._sources[key] = self._settle_hold(edge, slew)
         return self._sources[key][0]
+
+    def zero_ramps(self, slews) -> list[ZeroRamp]:
+        """The sources of both edges at these input slews (s) whose ramp is a step, in edge
+        and slew order."""
+        slews = sorted({float(s) for s in slews})
+        if not slews:
+            raise CoupledError(f"net {self.net}: zero ramps asked over no slews")
+        found = []
+        for edge in EDGES:
+            for slew in slews:
+                th = self.thevenin(edge, slew)
+                if th.clamped:
+                    found.append(ZeroRamp(edge, slew * PS, th.slew * PS, th.step * PS))
+        return found
 
     def held(self, edge: str, slew: float) -> float:
         """Resistance of the quiet line beside a driver moving on `edge`: held at the level
@@ -95,16 +120,21 @@ class Paper:
                            f"net {self.net}: the held line's resistance did not settle in "
                            f"{HOLD_ROUNDS} rounds (last {hold:.1f} ohm)")
 
+    def hold(self, level: str) -> float:
+        if level not in self._holds:
+            self._holds[level] = self.driver.hold(level)
+        return self._holds[level]
+
     def source(self, edge: str, slew: float, start: float) -> Source:
         """The driver's output edge for an input ramp starting at `start`."""
         th = self.thevenin(edge, slew)
         swing = 1 if edge == "rise" else -1
         begin = start + 0.5 * slew / 0.6 + th.t0
-        return Source(Ramp(begin, th.ramp, swing), th.rd,
-                      self.driver.hold(START_LEVEL[edge]), self.driver.hold(END_LEVEL[edge]))
+        return Source(Ramp(begin, th.ramp, swing), th.rd, self.hold(START_LEVEL[edge]),
+                      self.hold(END_LEVEL[edge]))
 
     def quiet(self, level: str) -> Source:
-        return Source.quiet(self.driver.hold(level))
+        return Source.quiet(self.hold(level))
 
     # DELAY
     def pair(self, edge, victim_slew, alpha, aggressor_slew=0.0, offset=0.0) -> Pair:
@@ -142,7 +172,11 @@ class Paper:
         if k.search is None:
             return self.delay(edge, victim_slew, k.alpha, aggressor_slew, 0.0, k.which), 0.0
         lo, hi = self.offset_range(edge, victim_slew, k.alpha, aggressor_slew)
+        # The closed form scans as many offsets as ngspice does: each of its delays is a
+        # scalar root search, so the model's 64 would double the column's cost.
         found = extreme(lambda x: self.delay(edge, victim_slew, k.alpha, aggressor_slew, x, k.which),
-                        lo, hi, k.search)
+                        lo, hi, k.search, count=SPICE_SWEEP,
+                        name=f"paper {kind} {edge} victim {victim_slew * PS:g} ps, aggressor "
+                             f"{aggressor_slew * PS:g} ps")
         offset, value = found.extreme
         return value, offset

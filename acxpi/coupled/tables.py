@@ -15,10 +15,12 @@ from acxpi.coupled import model as cs
 from acxpi.coupled.circuit import CoupledError, Pi
 from acxpi.coupled.network import Wire
 from acxpi.coupled.paper import EDGES, KINDS, START_LEVEL, Kind, Paper  # noqa: F401  playback's
+from acxpi.coupled.search import EXTREMES, MODEL_SWEEP, STEPS
 from acxpi.driver.stage import load
 from acxpi.pending import PENDING, pending_keys
 from acxpi.spice.cache import Cache
 from acxpi.spice.runner import workers
+from acxpi.verify.judge import bound
 
 PS = 1e12
 AGGRESSOR_SLEWS = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1000e-12)    # rows
@@ -32,8 +34,10 @@ PAPER_FORMS = ("matched", "exact")      # the closed form as built, and with the
 MODEL_CODE = ("coupled/circuit.py", "coupled/network.py", "coupled/integrate.py",
               "coupled/model.py", "coupled/search.py", "coupled/paper.py", "coupled/pair.py",
               "coupled/transfer.py", "coupled/response.py", "coupled/thevenin.py",
-              "coupled/tables.py", "driver/__init__.py", "driver/form.py")
-CACHE_VERSION = "tables-1"
+              "coupled/tables.py", "driver/__init__.py", "driver/form.py", "verify/judge.py")
+CACHE_VERSION = "tables-2"
+REFINE_SHARE = 0.2      # of the bound: a midpoint this far from the bilinear value adds a row or column
+REFINE_LIMIT = 4        # rows and columns added at most, each way, per victim edge
 
 
 def aggressor_edge(edge: str, alpha: int) -> str | None:
@@ -131,57 +135,152 @@ def _cached(root, key: str, make):
     return value
 
 
-def _grid(kinds, edges):
-    """(edge, kind, row, column) of every point the kinds need; the quiet delay has no
-    aggressor, so it takes the first row only."""
+class _Values:
+    """Model (delay, offset) per (edge, kind, aggressor slew, victim slew), s, filled in
+    batches; the quiet delay has no aggressor."""
+
+    def __init__(self, setup):
+        self.setup, self.found = setup, {}
+
+    @staticmethod
+    def key(edge, kind, x, y):
+        return (edge, kind, None if kind == "delay_quiet" else x, y)
+
+    def need(self, items) -> None:
+        todo = sorted({self.key(*item) for item in items} - set(self.found),
+                      key=lambda k: (k[0], k[1], k[2] or 0.0, k[3]))
+        if todo:
+            points = [(kind, edge, y, x or 0.0) for edge, kind, x, y in todo]
+            self.found.update(zip(todo, self.setup.points(points)))
+
+    def __call__(self, edge, kind, x, y):
+        return self.found[self.key(edge, kind, x, y)]
+
+
+def _candidates(edge, kinds, xs, ys, rows: bool, columns: bool):
+    """Midpoints of every interval on every grid line of the other axis: (way, middle,
+    point, low, high), each point (edge, kind, x, y), low and high the interval's ends."""
     out = []
-    for edge in edges:
-        for kind in kinds:
-            for i in range(len(AGGRESSOR_SLEWS)):
-                if kind == "delay_quiet" and i:
-                    continue
-                out += [(edge, kind, i, j) for j in range(len(VICTIM_SLEWS))]
+    if rows:
+        for a, b in zip(xs, xs[1:]):
+            for y in ys:
+                out += [("row", (a + b) / 2, (edge, kind, (a + b) / 2, y),
+                         (edge, kind, a, y), (edge, kind, b, y))
+                        for kind in kinds if kind != "delay_quiet"]
+    if columns:
+        for a, b in zip(ys, ys[1:]):
+            for x in xs:
+                out += [("column", (a + b) / 2, (edge, kind, x, (a + b) / 2),
+                         (edge, kind, x, a), (edge, kind, x, b)) for kind in kinds]
     return out
 
 
-def _fill(grid, found):
-    """{edge: {kind: {"values", "offsets"}}} in ps from the found (delay, offset) per point."""
-    out = {}
-    for (edge, kind, i, j), (value, offset) in zip(grid, found):
-        table = out.setdefault(edge, {}).setdefault(kind, {
-            "values": [[None] * len(VICTIM_SLEWS) for _ in AGGRESSOR_SLEWS],
-            "offsets": [[None] * len(VICTIM_SLEWS) for _ in AGGRESSOR_SLEWS]})
-        rows = range(len(AGGRESSOR_SLEWS)) if kind == "delay_quiet" else (i,)
-        for row in rows:
-            table["values"][row][j] = value * PS
-            table["offsets"][row][j] = offset * PS
-    return out
+def refine_axes(values, edges, kinds, xs, ys, limit=REFINE_LIMIT, share=REFINE_SHARE):
+    """Each victim edge's axes after the grid rule: a row or column is added at the middle
+    of an interval where the model there differs from the bilinear value of the edge's
+    tables by more than `share` of the bound, the worst first, at most `limit` each way.
+    `values` gives (delay, offset) in s per (edge, kind, aggressor slew, victim slew) and
+    takes every edge's points of a round in one batch through its need(). Returns {edge:
+    (xs, ys, record of what was added and what stayed over the share)}."""
+    axes = {edge: (list(xs), list(ys)) for edge in edges}
+    added = {edge: {"row": [], "column": []} for edge in edges}
+    left = {edge: {"row": [], "column": []} for edge in edges}
+    open_edges = list(edges)
+    while open_edges:
+        candidates, grid, room = {}, [], {}
+        for edge in open_edges:
+            ex, ey = axes[edge]
+            room[edge] = {way: len(added[edge][way]) < limit for way in ("row", "column")}
+            candidates[edge] = _candidates(edge, kinds, ex, ey, room[edge]["row"],
+                                           room[edge]["column"])
+            grid += [(edge, kind, x, y) for kind in kinds for x in ex for y in ey]
+        values.need(grid + [c[2] for edge in open_edges for c in candidates[edge]])
+
+        for edge in list(open_edges):
+            worst: dict = {}
+            for way, middle, point, low, high in candidates[edge]:
+                model = values(*point)[0] * PS
+                linear = (values(*low)[0] + values(*high)[0]) / 2 * PS
+                if not (np.isfinite(model) and np.isfinite(linear)):
+                    raise CoupledError(f"grid: {point[0]}/{point[1]} at aggressor "
+                                       f"{point[2] * PS:g} ps, victim {point[3] * PS:g} ps: "
+                                       f"model {model!r}, bilinear {linear!r}")
+                ratio = abs(model - linear) / bound(model)
+                if ratio > worst.get((way, middle), (0.0,))[0]:
+                    worst[(way, middle)] = (ratio, point, model, linear)
+            over = sorted(((r, way, m, point, model, linear)
+                           for (way, m), (r, point, model, linear) in worst.items() if r > share),
+                          key=lambda item: (-item[0], item[1], item[2]))
+            chosen = {"row": [], "column": []}
+            for way in chosen:
+                if room[edge][way]:
+                    left[edge][way] = []
+            for ratio, way, middle, point, model, linear in over:
+                entry = {"slew_ps": round(middle * PS, 4), "ratio": round(ratio, 4),
+                         "table": point[1],
+                         "at_ps": round((point[3] if way == "row" else point[2]) * PS, 4),
+                         "model_ps": round(model, 3), "bilinear_ps": round(linear, 3)}
+                if len(added[edge][way]) + len(chosen[way]) < limit:
+                    chosen[way].append(middle)
+                    added[edge][way].append(entry)
+                else:
+                    left[edge][way].append(entry)
+            if not chosen["row"] and not chosen["column"]:
+                open_edges.remove(edge)
+                continue
+            ex, ey = axes[edge]
+            axes[edge] = (sorted(ex + chosen["row"]), sorted(ey + chosen["column"]))
+
+    # once a way's count is spent, the intervals of its later rounds are not checked, and
+    # what was over the share when it was last checked stays on the record
+    return {edge: (*axes[edge], {"rows_added": added[edge]["row"],
+                                 "columns_added": added[edge]["column"],
+                                 "rows_left_over_share": left[edge]["row"],
+                                 "columns_left_over_share": left[edge]["column"],
+                                 "count_spent": [way for way in ("row", "column")
+                                                 if len(added[edge][way]) >= limit]})
+            for edge in edges}
+
+
+def _table(values, edge, kind, xs, ys):
+    return {"aggressor_slew": [x * PS for x in xs], "victim_slew": [y * PS for y in ys],
+            "values": [[values(edge, kind, x, y)[0] * PS for y in ys] for x in xs],
+            "offsets": [[values(edge, kind, x, y)[1] * PS for y in ys] for x in xs]}
 
 
 def compute(setup: Setup, kinds=None, edges=EDGES) -> dict:
-    """{edge: {kind: {"values", "offsets", "paper": {form: {"values", "offsets"}}}}} in ps
-    over the two slew axes: the tables' form for every point in one batch, and the paper's
-    closed form beside it. Kept in the cache per setup."""
+    """{edge: {kind: {"aggressor_slew", "victim_slew", "values", "offsets", "paper": {form:
+    {"values", "offsets"}}}, "refinement": {...}}} in ps: the tables' form on the refined
+    axes of each victim edge, and the paper's closed form beside it. Kept in the cache per
+    setup."""
     kinds = list(kinds or KINDS)
     edges = list(edges)
     key = _key(setup.record, setup.wire, setup.net, "tables")
     every = _cached(setup.root, key, lambda: _compute(setup))
-    return {edge: {kind: every[edge][kind] for kind in kinds} for edge in edges}
+    return {edge: {**{kind: every[edge][kind] for kind in kinds},
+                   "refinement": every[edge]["refinement"]} for edge in edges}
 
 
 def _compute(setup: Setup) -> dict:
-    grid = _grid(KINDS, EDGES)
-    found = setup.points([(kind, edge, VICTIM_SLEWS[j], AGGRESSOR_SLEWS[i])
-                          for edge, kind, i, j in grid])
-    tables = _fill(grid, found)
-    setup.paper.prepare({*AGGRESSOR_SLEWS, *VICTIM_SLEWS})
+    values = _Values(setup)
+    tables = {}
+    for edge, (xs, ys, record) in refine_axes(values, EDGES, KINDS, AGGRESSOR_SLEWS,
+                                              VICTIM_SLEWS).items():
+        tables[edge] = {kind: _table(values, edge, kind, xs, ys) for kind in KINDS}
+        tables[edge]["refinement"] = record
+
+    setup.paper.prepare({s / PS for edge in EDGES for t in tables[edge].values()
+                         if "values" in t for s in (*t["aggressor_slew"], *t["victim_slew"])})
     for form in PAPER_FORMS:
         paper = setup.paper.with_form(form)
-        beside = _fill(grid, [paper.point(kind, edge, VICTIM_SLEWS[j], AGGRESSOR_SLEWS[i])
-                              for edge, kind, i, j in grid])
         for edge in EDGES:
             for kind in KINDS:
-                tables[edge][kind].setdefault("paper", {})[form] = beside[edge][kind]
+                t = tables[edge][kind]
+                found = [[paper.point(kind, edge, y / PS, x / PS) for y in t["victim_slew"]]
+                         for x in t["aggressor_slew"]]
+                t.setdefault("paper", {})[form] = {
+                    "values": [[v * PS for v, _ in row] for row in found],
+                    "offsets": [[o * PS for _, o in row] for row in found]}
     return tables
 
 
@@ -210,17 +309,25 @@ def listed(setup: Setup, pending=PENDING) -> set[tuple[str, str]]:
                                              setup.net.name, e, k) in keys}
 
 
+def _axis(slews):
+    return [round(x, 4) for x in slews]
+
+
 def _rounded(rows):
     return [[round(x, 3) for x in row] for row in rows]
 
 
 def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
-    slews = sorted({*AGGRESSOR_SLEWS, *VICTIM_SLEWS})
+    slews = sorted({x / PS for e, kinds in tables.items() for k, t in kinds.items()
+                    if k != "refinement" for x in (*t["aggressor_slew"], *t["victim_slew"])}
+                   | {*AGGRESSOR_SLEWS, *VICTIM_SLEWS})
     paper = setup.paper
     paper.prepare(slews)
     th = {e: {f"{s * PS:g}": {"t0_ps": round(t.t0 * PS, 3), "ramp_ps": round(t.ramp * PS, 3),
                              "rd_ohm": round(t.rd, 3), "ceff_fF": round(t.ceff * 1e15, 4),
-                             "iterations": t.iterations}
+                             "iterations": t.iterations,
+                             "output_slew_ps": round(t.slew * PS, 3),
+                             "zero_length_ramp": t.clamped}
               for s in slews for t in [paper.thevenin(e, s)]}
           for e in EDGES}
     net, model = setup.net, setup.model
@@ -233,12 +340,18 @@ def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
         "study": study,
         "run": {"command": command, "drive_deck": setup.deck, "simulator": setup.record.report["simulator"],
                 "form": "current-source: fitted driver surfaces on the coupled network",
-                "offset_search": "15-offset sweep, then 8 golden-section steps"},
+                "offset_search": (f"{MODEL_SWEEP}-offset scan of the overlap, then up to {STEPS} "
+                                  f"golden-section steps around each of up to {EXTREMES} "
+                                  f"local extremes within max(5 % of the best, 2 ps)"),
+                "grid": (f"a row or column at an interval's middle where the model differs "
+                         f"from the bilinear value by more than {REFINE_SHARE:g} of the bound, "
+                         f"at most {REFINE_LIMIT} each way per victim edge")},
         "units": {"slew": "ps, input 20-80 %",
                   "values": "ps, victim input 50 % to victim receiver input 50 %",
                   "offsets": "ps, aggressor input start minus victim input start"},
-        "axes": {"aggressor_slew": [s * PS for s in AGGRESSOR_SLEWS],
-                 "victim_slew": [s * PS for s in VICTIM_SLEWS]},
+        "base_axes": {"aggressor_slew": [s * PS for s in AGGRESSOR_SLEWS],
+                      "victim_slew": [s * PS for s in VICTIM_SLEWS]},
+        "refinement": {e: kinds["refinement"] for e, kinds in tables.items()},
         "network": {"r_ohm": round(setup.wire.r, 4), "cg_fF": round(setup.wire.cg * 1e15, 4),
                     "cc_fF": round(setup.wire.cc * 1e15, 4), "parallel": setup.wire.parallel,
                     "sections": model.sections, "step_ps": model.step * PS,
@@ -258,15 +371,20 @@ def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
                          "cc_fF": round(paper.wire.cc * 1e15, 4),
                          "cl_fF": {e: round(paper.receiver[e] * 1e15, 4) for e in EDGES}},
                   "thevenin": th,
+                  "zero_length_ramps": [{k: (round(v, 3) if isinstance(v, float) else v)
+                                         for k, v in z._asdict().items()}
+                                        for z in paper.zero_ramps(slews)],
                   "held_line_ohm": {e: {f"{s * PS:g}": round(paper.held(e, s), 3) for s in slews}
                                     for e in EDGES}},
         "tables": {e: {k: {"alpha": KINDS[k].alpha, "crossing": KINDS[k].which,
                            "over_offset": KINDS[k].search,
+                           "aggressor_slew": _axis(t["aggressor_slew"]),
+                           "victim_slew": _axis(t["victim_slew"]),
                            "values": _rounded(t["values"]), "offsets": _rounded(t["offsets"]),
                            "paper": {f: {"values": _rounded(t["paper"][f]["values"]),
                                          "offsets": _rounded(t["paper"][f]["offsets"])}
                                      for f in PAPER_FORMS}}
-                       for k, t in kinds.items()}
+                       for k, t in kinds.items() if k != "refinement"}
                    for e, kinds in tables.items()},
     }
 
@@ -279,8 +397,8 @@ def read_table(doc: dict, edge: str, kind: str) -> dict:
     """One table of a written document, with its axes, as lookup() takes it."""
     try:
         t = doc["tables"][edge][kind]
-        return {"aggressor_slew": doc["axes"]["aggressor_slew"],
-                "victim_slew": doc["axes"]["victim_slew"], "values": t["values"],
+        return {"aggressor_slew": t["aggressor_slew"],
+                "victim_slew": t["victim_slew"], "values": t["values"],
                 "offsets": t["offsets"],
                 "paper": {form: t["paper"][form]["values"] for form in PAPER_FORMS}}
     except (KeyError, TypeError):
@@ -292,15 +410,15 @@ def plot(doc: dict, path: Path) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    xs = doc["axes"]["aggressor_slew"]
-    ys = doc["axes"]["victim_slew"]
     edges = [e for e in doc["tables"] if doc["tables"][e]] or list(doc["tables"])
     fig, axes = plt.subplots(1, len(edges), figsize=(5.5 * len(edges), 4), squeeze=False)
     for ax, edge in zip(axes[0], edges):
         for kind, style in (("delay_opposite", "-"), ("delay_quiet", ":"), ("delay_same", "--")):
             if kind not in doc["tables"][edge]:
                 continue
-            values = np.asarray(doc["tables"][edge][kind]["values"])
+            table = doc["tables"][edge][kind]
+            xs, ys = table["aggressor_slew"], table["victim_slew"]
+            values = np.asarray(table["values"])
             for j in (0, len(ys) - 1):
                 ax.plot(xs, values[:, j], style, marker=".",
                         label=f"{kind.replace('delay_', '')}, victim {ys[j]:g} ps")

@@ -32,6 +32,9 @@ class Thevenin(NamedTuple):
     rd: float           # ohm
     ceff: float         # F
     iterations: int
+    slew: float         # s, the driver's own output 20-80 % into Ceff, which the ramp is fitted to
+    step: float         # s, 20-80 % of a step behind rd Ceff (rd Ceff ln 4)
+    clamped: bool       # the ramp is a step, because even a step is slower than `slew`
 
 
 class _Curve(NamedTuple):
@@ -102,12 +105,18 @@ def _lumped_slew(q: float) -> float:
     return lumped_time(0.8, q, 1.0) - lumped_time(0.2, q, 1.0)
 
 
+def _stepped(slew: float, tau: float) -> bool:
+    """Even a step through tau has a 20-80 % time of at least `slew`."""
+    return slew / tau <= LN4
+
+
 def _fit_ramp(slew: float, tau: float) -> float:
     """Ramp length whose response through tau has the given 20-80 % time; 0 where even a
-    step is slower."""
-    target = slew / tau
-    if target <= LN4:
+    step is slower. Every ramp up to 0.464 tau has exactly a step's 20-80 %, because both
+    points fall after its end, so the length jumps from 0 to there at the clamp."""
+    if _stepped(slew, tau):
         return 0.0
+    target = slew / tau
     hi = target / 0.6 + 4       # the response's 20-80 % time is at least 0.6 of the ramp
     return tau * brentq(lambda q: _lumped_slew(q) - target, 0.0, hi, xtol=1e-12, rtol=1e-12)
 
@@ -191,7 +200,8 @@ def thevenin(driver, edge: str, slew: float, pi, net: str = "", limit: int = ITE
              neighbour: float | None = None) -> Thevenin:
     """Ramp start, ramp length, rd and Ceff of the driver's output edge on the pi, for an
     input of 20-80 % slew `slew`. The coupling capacitance counts to ground, or with
-    `neighbour` to the other line held behind that many ohms."""
+    `neighbour` to the other line held behind that many ohms. Where the driver's own
+    output is faster than a step behind rd Ceff, the ramp is a step and `clamped` is set."""
     _check(driver, edge, slew)
     if not (isinstance(limit, int) and limit >= 1):
         raise TheveninError(f"{driver.kit} {driver.cell}: iteration limit must be a count >= 1, not {limit!r}")
@@ -216,7 +226,7 @@ def thevenin(driver, edge: str, slew: float, pi, net: str = "", limit: int = ITE
         t0 = mid - lumped_time(0.5, ramp, tau)
         moved = _match(near_end_time(0.5, ramp, rd, pi, neighbour), ramp, rd)
         if abs(moved - ceff) < TOLERANCE * total:
-            return Thevenin(t0, ramp, rd, ceff, count)
+            return Thevenin(t0, ramp, rd, ceff, count, out_slew, LN4 * tau, _stepped(out_slew, tau))
         ceff = moved
     raise TheveninError(f"{where}: Ceff did not settle in {limit} round{'s' if limit > 1 else ''} "
                         f"(last {ceff * 1e15:.3f} fF of C1 + C2 = {total * 1e15:.3f} fF)")

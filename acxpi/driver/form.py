@@ -54,7 +54,8 @@ TIMED_STEPS = 1500
 
 
 def _softplus(x):
-    return np.logaddexp(0.0, x)
+    # log(1 + exp(x)) without overflow; numpy's logaddexp is several times slower
+    return np.maximum(x, 0.0) + np.log1p(np.exp(-np.abs(x)))
 
 
 def device(vgs, vds, p: dict, pre: str, region: bool = False):
@@ -80,10 +81,10 @@ def channel(vgs, vds, p: dict, pre: str, region: bool = False):
     """device() with source and drain exchanged where vds < 0, as in the transistor: the
     current there is -device(vgs - vds, -vds), and the region factors are those of the
     exchanged terminals."""
-    vgs, vds = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float))
+    vgs, vds = np.asarray(vgs, float), np.asarray(vds, float)
     back = vds < 0
-    sign = np.where(back, -1.0, 1.0)
-    out = device(np.where(back, vgs - vds, vgs), np.abs(vds), p, pre, region)
+    sign = 1.0 - 2.0 * back
+    out = device(vgs - vds * back, np.abs(vds), p, pre, region)
     if not region:
         return sign * out
     i, on, lin = out

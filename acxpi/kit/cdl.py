@@ -13,6 +13,7 @@ import re
 from pathlib import Path
 
 from acxpi.kit import KitError, catalogue
+from acxpi.kit.merge import merge_parallel
 
 MODEL_PREFIX = "sky130_fd_pr__"
 KEEP = ("w", "l", "m", "mult", "sa", "sb", "sd")
@@ -143,7 +144,12 @@ def _subckts(path: Path) -> tuple[dict[str, str], set[str]]:
 
 
 def subckt_text(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> str:
-    """The .subckt ... .ends text of one cell as ngspice SPICE."""
+    """The .subckt ... .ends text of one cell as ngspice SPICE, parallel devices merged."""
+    return merge_parallel(shipped_subckt_text(kit, cell))
+
+
+def shipped_subckt_text(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> str:
+    """The .subckt ... .ends text of one cell as ngspice SPICE, every device as shipped."""
     k = catalogue.kit(kit)
     name = catalogue.full_name(k, cell)
     index, twice = _subckts(k.netlist)

@@ -18,6 +18,8 @@ from acxpi.coupled import model as current
 from acxpi.coupled import tables as tab
 from acxpi.coupled.circuit import CoupledError
 from acxpi.coupled.network import Wire
+from acxpi.coupled.paper import KINDS
+from acxpi.coupled.search import EXTREMES, MODEL_SWEEP, SPICE_SWEEP, STEPS
 from acxpi.driver.stage import load
 from acxpi.kit import load_study
 from acxpi.spice.runner import ngspice_version
@@ -182,6 +184,9 @@ def study_setup(kit: str, net_name: str, root: str) -> dict:
             models[f"N {receiver}"], failures[f"N {receiver}"] = _current(many, points)
         log(f"current-source form, {receiver} receiver, N = {many.sections}, done")
 
+    schedule = schedule_study(setup.paper)
+    log("closed form's schedule steps done")
+
     worsts, values = {}, {}
     for form in FORMS:
         worsts[form] = {}
@@ -194,7 +199,237 @@ def study_setup(kit: str, net_name: str, root: str) -> dict:
     return {"kit": kit, "net": net_name, "worsts": worsts, "sections": sections,
             "failures": {f: {"/".join(k): v for k, v in x.items()} for f, x in failures.items()},
             "spice": {"/".join(k): v for k, v in spice.items()}, "model": values,
-            "decks": playback.decks}
+            "decks": playback.decks, "schedule": schedule}
+
+
+# SWITCHES OF THE CLOSED FORM'S RESISTANCE SCHEDULE
+ZERO_KINDS = ("delay_same_zero_offset", "delay_opposite_zero_offset")
+SCAN = 201          # offsets over the search range at the shown point
+SHOWN = 3           # scan offsets shown on each side of the switch
+HALVINGS = 60       # of the interval that holds a switch
+
+
+def _at(paper, edge, kind, victim_slew, aggressor_slew, offset) -> dict:
+    """The closed form at one offset: delay, both ramps and the resistance the other line
+    sits behind in each term."""
+    k = KINDS[kind]
+    pair = paper.pair(edge, victim_slew, k.alpha, aggressor_slew, offset)
+    return {"offset_ps": offset * PS,
+            "delay_ps": paper.delay(edge, victim_slew, k.alpha, aggressor_slew, offset, k.which) * PS,
+            "overlap": pair.overlap,
+            "aggressor_ohm": pair.victim_resistances[1],    # while the victim ramps
+            "victim_ohm": pair.coupling_resistances[0],     # while the aggressor ramps
+            "victim_ramp_ps": [pair.victim.ramp.start * PS, pair.victim.end * PS],
+            "aggressor_ramp_ps": [pair.aggressor.ramp.start * PS, pair.aggressor.end * PS]}
+
+
+def _overlap(paper, edge, kind, victim_slew, aggressor_slew, offset) -> bool:
+    return paper.pair(edge, victim_slew, KINDS[kind].alpha, aggressor_slew, offset).overlap
+
+
+def flips(flags) -> list[int]:
+    """Indices i where flags[i] and flags[i + 1] differ."""
+    return [i for i in range(len(flags) - 1) if bool(flags[i]) != bool(flags[i + 1])]
+
+
+def halve(paper, edge, kind, victim_slew, aggressor_slew, inner: float, outer: float) -> dict:
+    """The offset between `inner` and `outer` (s) where the ramps' overlap changes, with the
+    delay on the inner side and on the outer side, ps."""
+    first = _overlap(paper, edge, kind, victim_slew, aggressor_slew, inner)
+    if _overlap(paper, edge, kind, victim_slew, aggressor_slew, outer) == first:
+        raise VerifyError(f"{edge} {kind} victim {victim_slew * PS:g} ps aggressor "
+                          f"{aggressor_slew * PS:g} ps: no switch between offsets "
+                          f"{inner * PS:g} and {outer * PS:g} ps")
+    for _ in range(HALVINGS):
+        middle = (inner + outer) / 2
+        if _overlap(paper, edge, kind, victim_slew, aggressor_slew, middle) == first:
+            inner = middle
+        else:
+            outer = middle
+    near = _at(paper, edge, kind, victim_slew, aggressor_slew, inner)["delay_ps"]
+    far = _at(paper, edge, kind, victim_slew, aggressor_slew, outer)["delay_ps"]
+    return {"offset_ps": (inner + outer) / 2 * PS, "delays_ps": [near, far], "jump_ps": far - near}
+
+
+def zero_offset_steps(paper, edges=tab.EDGES, kinds=ZERO_KINDS) -> list[dict]:
+    """Neighbouring grid points of the zero-offset tables whose ramps overlap at one and not
+    at the other, along either slew axis, each with the switch that zero offset crosses
+    between them: at the overlapping point, the offset where the aggressor's ramp comes to
+    lie wholly before or after the victim's as at the other point (None where the search
+    range ends first)."""
+    steps = []
+    for edge in edges:
+        for kind in kinds:
+            grid = [[_at(paper, edge, kind, v, a, 0.0) for v in tab.VICTIM_SLEWS]
+                    for a in tab.AGGRESSOR_SLEWS]
+            lines = [("victim", a, tab.VICTIM_SLEWS, row) for a, row in zip(tab.AGGRESSOR_SLEWS, grid)]
+            lines += [("aggressor", v, tab.AGGRESSOR_SLEWS, [row[j] for row in grid])
+                      for j, v in enumerate(tab.VICTIM_SLEWS)]
+            for axis, fixed, slews, line in lines:
+                for i in flips([p["overlap"] for p in line]):
+                    inside, outside = (i, i + 1) if line[i]["overlap"] else (i + 1, i)
+                    victim, aggressor = ((slews[inside], fixed) if axis == "victim"
+                                         else (fixed, slews[inside]))
+                    after = outside_after(line[outside])
+                    lo, hi = paper.offset_range(edge, victim, KINDS[kind].alpha, aggressor)
+                    end = hi if after else lo
+                    switch = (halve(paper, edge, kind, victim, aggressor, 0.0, end)
+                              if not _overlap(paper, edge, kind, victim, aggressor, end) else None)
+                    steps.append({"edge": edge, "kind": kind, "axis": axis, "fixed_ps": fixed * PS,
+                                  "slews_ps": [slews[i] * PS, slews[i + 1] * PS],
+                                  "delays_ps": [line[i]["delay_ps"], line[i + 1]["delay_ps"]],
+                                  "step_ps": line[outside]["delay_ps"] - line[inside]["delay_ps"],
+                                  "inside": [victim * PS, aggressor * PS], "switch": switch,
+                                  "line": [{"slew_ps": s * PS, **p} for s, p in zip(slews, line)]})
+    return steps
+
+
+def outside_after(point: dict) -> bool:
+    """Whether the aggressor's ramp lies after the victim's at a point where they do not
+    overlap (before it otherwise)."""
+    return point["aggressor_ramp_ps"][0] > point["victim_ramp_ps"][1]
+
+
+def offset_scan(paper, edge, kind, victim_slew, aggressor_slew, count=SCAN) -> list[dict]:
+    """The closed form at `count` offsets over the search range."""
+    if count < 2:
+        raise VerifyError(f"offset scan: {count} offsets")
+    lo, hi = paper.offset_range(edge, victim_slew, KINDS[kind].alpha, aggressor_slew)
+    return [_at(paper, edge, kind, victim_slew, aggressor_slew, lo + (hi - lo) * i / (count - 1))
+            for i in range(count)]
+
+
+def switches(paper, edge, kind, victim_slew, aggressor_slew, scan) -> list[dict]:
+    """Every switch between neighbouring offsets of a scan, with the scan index before it."""
+    return [{"index": i, **halve(paper, edge, kind, victim_slew, aggressor_slew,
+                                 scan[i]["offset_ps"] / PS, scan[i + 1]["offset_ps"] / PS)}
+            for i in flips([p["overlap"] for p in scan])]
+
+
+def largest(steps) -> dict | None:
+    """The step with the largest jump at its switch, None where no step has a switch."""
+    found = [s for s in steps if s["switch"]]
+    return max(found, key=lambda s: abs(s["switch"]["jump_ps"])) if found else None
+
+
+def schedule_study(paper, edges=tab.EDGES, kinds=ZERO_KINDS) -> dict:
+    """The zero-length ramps of the closed form's sources at the table slews, the switches
+    that zero offset crosses between neighbouring points of its zero-offset tables, and a
+    scan over the offset at the point of the largest jump."""
+    slews = {*tab.AGGRESSOR_SLEWS, *tab.VICTIM_SLEWS}
+    paper.prepare(slews)
+    steps = zero_offset_steps(paper, edges, kinds)
+    out = {"form": paper.form, "zero_ramps": [z._asdict() for z in paper.zero_ramps(slews)],
+           "steps": steps, "shown": None}
+    step = largest(steps)
+    if step is None:
+        return out
+    victim, aggressor = (x / PS for x in step["inside"])
+    scan = offset_scan(paper, step["edge"], step["kind"], victim, aggressor)
+    crossed = [s for s in switches(paper, step["edge"], step["kind"], victim, aggressor, scan)
+               if abs(s["offset_ps"] - step["switch"]["offset_ps"]) < 1e-6]
+    if len(crossed) != 1:
+        raise VerifyError(f"{step['edge']} {step['kind']} victim {victim * PS:g} ps aggressor "
+                          f"{aggressor * PS:g} ps: the scan holds {len(crossed)} switches at "
+                          f"{step['switch']['offset_ps']:.3f} ps")
+    i = crossed[0]["index"]
+    out["shown"] = {"step": step, "scan_count": len(scan), "switch": crossed[0],
+                    "rows": scan[max(i - SHOWN + 1, 0):i + SHOWN + 1]}
+    return out
+
+
+def _span(values) -> str:
+    lo, hi = min(values), max(values)
+    return f"{lo:.2f}" if abs(hi - lo) < 0.005 else f"{lo:.2f} to {hi:.2f}"
+
+
+def _where(step: dict) -> str:
+    """The pair of points, overlapping one first."""
+    other = "aggressor" if step["axis"] == "victim" else "victim"
+    inside = step["inside"][0 if step["axis"] == "victim" else 1]
+    outside = next(x for x in step["slews_ps"] if x != inside)
+    return (f"{step['edge']} {step['kind'].replace('delay_', '')}, {other} {step['fixed_ps']:g} ps, "
+            f"{step['axis']} {inside:g} to {outside:g} ps")
+
+
+def schedule_lines(results: list[dict]) -> list[str]:
+    """The report's section on the steps of the closed form's schedule and its zero-length
+    ramps, from each result's schedule_study()."""
+    studies = [(r, r["schedule"]) for r in results]
+    if not studies:
+        raise VerifyError("schedule section: no setups")
+    lines = ["", "## Steps in the closed form's zero-offset tables", ""]
+    lines += _para(
+        "The closed form puts the other line behind its driver's R_d while the two ramps "
+        "overlap and behind its holding resistance otherwise, so its delay jumps at the two "
+        "offsets where the ramps start and stop overlapping. At zero offset each ramp starts "
+        "at a time that moves with its own input slew, so a step along a slew axis can carry "
+        "zero offset across one of these switches. The table counts the neighbouring grid "
+        f"points of the zero-offset tables (the `{studies[0][1]['form']}` form of the tables' "
+        "`paper` column) whose ramps overlap at one point and not at the other. For each such "
+        "pair, the jump is the delay's change at the switch that zero offset crosses, taken "
+        "at the overlapping point, and the step is the table's own change between the two "
+        "points, which the slew also moves. Both are signed from the overlapping point to "
+        "the other.") + [
+        "", "| kit | net | pairs | largest jump (ps) | step there (ps) | where |",
+        "|---|---|---|---|---|---|"]
+    for r, s in studies:
+        top = largest(s["steps"])
+        if top is None:
+            lines.append(f"| {_kit(r['kit'])} | {r['net']} | {len(s['steps'])} | | | |")
+            continue
+        lines.append(f"| {_kit(r['kit'])} | {r['net']} | {len(s['steps'])} | "
+                     f"{top['switch']['jump_ps']:+.2f} | "
+                     f"{top['step_ps']:+.2f} | {_where(top)} |")
+
+    shown = [(r, s["shown"]) for r, s in studies if s["shown"]]
+    if shown:
+        top = largest([sh["step"] for _, sh in shown])
+        r, sh = next((r, sh) for r, sh in shown if sh["step"] is top)
+        step, switch = sh["step"], sh["switch"]
+        victim, aggressor = step["inside"]
+        lines += [""] + _para(
+            f"The largest jump is on {_kit(r['kit'])} {r['net']}, {step['edge']} "
+            f"`{step['kind']}`. At victim {victim:g} ps and aggressor {aggressor:g} ps, "
+            f"{sh['scan_count']} offsets over the search range hold the switch at "
+            f"{switch['offset_ps']:.2f} ps, where halving the scan interval finds the delay "
+            f"moving from {switch['delays_ps'][0]:.2f} to {switch['delays_ps'][1]:.2f} ps:") + [
+            "", "| offset (ps) | delay (ps) | ramps overlap | aggressor in the victim's term "
+            "(ohm) | victim in the aggressor's term (ohm) |", "|---|---|---|---|---|"]
+        for p in sh["rows"]:
+            lines.append(f"| {p['offset_ps']:.2f} | {p['delay_ps']:.2f} | "
+                         f"{'yes' if p['overlap'] else 'no'} | {p['aggressor_ohm']:.1f} | "
+                         f"{p['victim_ohm']:.1f} |")
+        other = "aggressor" if step["axis"] == "victim" else "victim"
+        lines += [""] + _para(
+            f"The same table at zero offset along the {step['axis']} slew axis, {other} "
+            f"{step['fixed_ps']:g} ps, with each source's ramp from the victim input's start:") + [
+            "", f"| {step['axis']} slew (ps) | delay (ps) | victim ramp (ps) | aggressor ramp (ps) "
+            "| ramps overlap |", "|---|---|---|---|---|"]
+        for p in step["line"]:
+            v, a = p["victim_ramp_ps"], p["aggressor_ramp_ps"]
+            lines.append(f"| {p['slew_ps']:g} | {p['delay_ps']:.2f} | {v[0]:.1f} to {v[1]:.1f} | "
+                         f"{a[0]:.1f} to {a[1]:.1f} | {'yes' if p['overlap'] else 'no'} |")
+
+    zero = [(r, s["zero_ramps"]) for r, s in studies if s["zero_ramps"]]
+    lines += [""]
+    if not zero:
+        return lines + _para("No source of the closed form took a zero-length ramp at the "
+                             "table slews.")
+    lines += _para(
+        "A source takes a zero-length ramp where even a step behind R_d Ceff is slower than "
+        "the driver's own output 20-80 %, and `Paper.zero_ramps` lists each one. At the "
+        "table slews these are:") + [""]
+    for r, found in zero:
+        for edge in tab.EDGES:
+            mine = [z for z in found if z["edge"] == edge]
+            if mine:
+                slews = ", ".join(f"{z['slew_ps']:g}" for z in mine)
+                lines += _para(
+                    f"{_kit(r['kit'])} {r['net']}, {edge}: input {slews} ps, the driver's own "
+                    f"20-80 % {_span([z['asked_ps'] for z in mine])} ps against the step's "
+                    f"{_span([z['step_ps'] for z in mine])} ps.", bullet=True)
+    return lines
 
 
 # BENCHMARK
@@ -282,8 +517,10 @@ def write(results: list[dict], benches: list[dict], path: Path, when: str, root:
         "verify's unseen points, each named `a<aggressor slew>v<victim slew>` in ps: "
         + ", ".join(f"`{p.name}`" for p in points) + ". The error is |model - ngspice| as a "
         "multiple of max(5 % of ngspice, 2 ps). ngspice searches its own offsets "
-        f"({current.SWEEP} offsets over the overlap, then {current.STEPS} golden-section "
-        "steps), and each model runs the same search on its own waveforms.")
+        f"({SPICE_SWEEP} offsets over the overlap, then up to {STEPS} golden-section steps "
+        f"around each of up to {EXTREMES} local extremes within max(5 % of the best, 2 ps)), "
+        f"and each current-source model runs the same search on {MODEL_SWEEP} offsets of its "
+        "own waveforms.")
 
     commit, dirty = _git()
     wall = ", ".join(f"{sum(d['wall_s'] for d in r['decks']) / 60:.1f} min for {_kit(r['kit'])} "
@@ -376,6 +613,8 @@ def write(results: list[dict], benches: list[dict], path: Path, when: str, root:
                 f"{short[f]} {_multiple(worsts[f][t][1])}" for f in FORMS), bullet=True)
     else:
         lines += ["", "Every table is within the bound on at least one form."]
+
+    lines += schedule_lines(results)
 
     bench_form = benches[0]["form"] if benches else "none"
     lines += ["", "## Benchmark", ""] + _para(

@@ -5,6 +5,7 @@ import argparse
 import json
 from pathlib import Path
 
+from acxpi.coupled.search import EXTREMES, MODEL_SWEEP, SPICE_SWEEP, STEPS
 from acxpi.spice.runner import ngspice_version
 
 SEARCHED = ("delay_same", "delay_opposite")
@@ -16,6 +17,62 @@ def results(root: Path) -> list[dict]:
     if not found:
         raise SystemExit(f"no verify results under {root / 'verify'}; run `acxpi verify` first")
     return [json.loads(p.read_text()) for p in found]
+
+
+def table_documents(root: Path, all_results: list[dict]) -> list[dict]:
+    docs = []
+    for result in all_results:
+        s = result["setup"]
+        path = root / "tables" / s["kit"] / s["corner"] / s["rc"] / s["cell"] / f"{s['net']}.json"
+        try:
+            docs.append(json.loads(path.read_text()))
+        except (OSError, ValueError) as exc:
+            raise SystemExit(f"{path}: no readable table document ({exc})") from None
+    return docs
+
+
+def _grid_rows(doc: dict) -> list[str]:
+    lines = []
+    for edge, record in doc["refinement"].items():
+        rows = ", ".join(f"{r['slew_ps']:g} ({r['ratio']:.1f}, {r['table']})"
+                         for r in record["rows_added"]) or "none"
+        columns = ", ".join(f"{r['slew_ps']:g} ({r['ratio']:.1f}, {r['table']})"
+                            for r in record["columns_added"]) or "none"
+        left = len(record["rows_left_over_share"]) + len(record["columns_left_over_share"])
+        spent = ", ".join(record["count_spent"]) or "neither"
+        lines.append(f"| {doc['kit']} | {doc['net']['name']} | {edge} | {rows} | {columns} | "
+                     f"{spent} | {left} |")
+    return lines
+
+
+def _zero_ramp_lines(docs: list[dict]) -> list[str]:
+    lines = []
+    for doc in docs:
+        ramps = doc["paper"].get("zero_length_ramps")
+        if ramps is None:
+            raise SystemExit(f"{doc['kit']} {doc['net']['name']}: the table document has no "
+                             f"zero-length ramp record")
+        for edge in sorted({z["edge"] for z in ramps}):
+            chosen = [z for z in ramps if z["edge"] == edge]
+            slews = ", ".join(f"{z['slew_ps']:g}" for z in chosen)
+            lines.append(f"- {doc['kit']} {doc['net']['name']}, {edge}: input {slews} ps, the "
+                         f"driver's own 20-80 % {min(z['asked_ps'] for z in chosen):.2f} to "
+                         f"{max(z['asked_ps'] for z in chosen):.2f} ps against a step's "
+                         f"{min(z['step_ps'] for z in chosen):.2f} to "
+                         f"{max(z['step_ps'] for z in chosen):.2f} ps.")
+    return lines or ["- none at the table slews."]
+
+
+def _dense_rows(all_results: list[dict]) -> list[str]:
+    lines = []
+    for result in all_results:
+        for d in result.get("dense", []):
+            lines.append(f"| {d['kit']} | {d['net']} | {d['edge']} | {d['kind']} | {d['point']} | "
+                         f"{d['search_ps']:.2f} at {d['search_offset_ps']:.1f} | "
+                         f"{d['dense_ps']:.2f} at {d['dense_offset_ps']:.1f} | "
+                         f"{d['gain_ps']:.2f} | {d['margin_ps']:.2f} | "
+                         f"{'miss' if d['miss'] else 'ok'} |")
+    return lines
 
 
 def _table_rows(result: dict) -> list[str]:
@@ -46,7 +103,7 @@ def _offset_rows(result: dict) -> list[str]:
     return lines
 
 
-def render(all_results: list[dict], command: str, where: str = "") -> str:
+def render(all_results: list[dict], command: str, where: str = "", docs=()) -> str:
     out = ["# Crosstalk delay tables against playback", ""]
     out += [
         "Every written victim delay table of `inv_8` is played back in `pair.sp` (transistor",
@@ -55,7 +112,9 @@ def render(all_results: list[dict], command: str, where: str = "") -> str:
         "between grid points, one of them in the last interval of both axes. The judge is",
         "|table - ngspice| <= max(5 % of ngspice, 2 ps), with the table's own bilinear",
         "interpolation between grid points. ngspice searches its own worst and best offsets:",
-        "15 offsets over the whole overlap, then at most 8 golden-section steps.",
+        f"{SPICE_SWEEP} offsets over the whole overlap, then at most {STEPS} golden-section steps",
+        f"around each of up to {EXTREMES} local extremes within max(5 % of the best, 2 ps) of the",
+        f"best. The tables' form runs the same search on {MODEL_SWEEP} offsets.",
         "",
         f"Made by `{command}`{where} with {ngspice_version().split(' :')[0]}, then",
         "`python -m acxpi.reports.crosstalk_delay`.",
@@ -86,6 +145,35 @@ def render(all_results: list[dict], command: str, where: str = "") -> str:
         out.append(f"| {s['kit']} | {s['net']} | ladder {ladder['segments']} against "
                    f"{2 * ladder['segments']} segments | {100 * ladder['change']:.3f} % "
                    f"({ladder['delay_ps']:.2f} against {ladder['delay_2n_ps']:.2f} ps) |")
+    out += ["", "## Grid", "",
+            "Each victim edge's tables share axes that gain a row or column at an interval's",
+            "middle where the model there differs from the tables' bilinear value by more than",
+            "0.2 of the bound, the worst first, at most 4 each way; the unseen points follow the",
+            "refined axes. Each entry gives the added slew in ps, the ratio of the difference to",
+            "the bound, and the table that called for it. Once a way's count is spent its later",
+            "intervals are not checked; the last column counts the intervals that were over the",
+            "share when the count ran out.", "",
+            "| kit | net | victim edge | rows added | columns added | count spent | left over |",
+            "|---|---|---|---|---|---|---|"]
+    for doc in docs:
+        out += _grid_rows(doc)
+    out += ["", "## The closed form's zero-length ramps", "",
+            "Where even a step behind R_d Ceff is slower than the driver's own output 20-80 %,",
+            "the paper's Thevenin source takes a step; each table document lists these under",
+            "`paper.zero_length_ramps`.", ""]
+    out += _zero_ramp_lines(docs)
+    dense = _dense_rows(all_results)
+    out += ["", "## Dense check of the search", ""]
+    if dense:
+        out += ["At one point per victim edge and searched table (the between point in the last",
+                "interval of both axes), 121 offsets in ngspice, refined the same way, against",
+                "the search's extreme there. A miss is a dense extreme better than the search's",
+                "by more than max(1 % of it, 1 ps); a worse one never is.", "",
+                "| kit | net | victim edge | table | point | search (ps at ps) | dense (ps at ps) "
+                "| gain (ps) | margin (ps) | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+        out += dense
+    else:
+        out += ["The run named above did not include the dense check (`acxpi verify --dense`)."]
     out += ["", "## Offsets: ngspice's own against the model's", "",
             "Offsets are the aggressor input start less the victim input start. At a point",
             "between grid points the model's offset comes from its own search there.", "",
@@ -95,9 +183,9 @@ def render(all_results: list[dict], command: str, where: str = "") -> str:
         out += _offset_rows(result)
     out += ["", "## Decks", "",
             "Wall time of each deck when ngspice ran it, on the machine and load of that run; a",
-            "deck that the run named above read from the cache is marked. The hd netlist gives",
-            "`inv_8` as 16 transistors and the hdll CDL as 2 with m=8, which is why an hd deck",
-            "runs several times as long as its hdll twin.", "",
+            "deck that the run named above read from the cache is marked. Parallel devices of",
+            "a cell are merged into one with `m`, so the hd `inv_8` runs as 2 devices like its",
+            "hdll twin.", "",
             "| kit | net | deck | points | wall (s) | from cache |", "|---|---|---|---|---|---|"]
     for result in all_results:
         s = result["setup"]
@@ -115,7 +203,9 @@ def main(argv=None) -> int:
                         help="the verify command whose results are reported")
     parser.add_argument("--where", default="", help="where and on what it ran, as a clause")
     args = parser.parse_args(argv)
-    text = render(results(Path(args.root)), args.command, args.where and f" {args.where}")
+    found = results(Path(args.root))
+    text = render(found, args.command, args.where and f" {args.where}",
+                  table_documents(Path(args.root), found))
     Path(args.out).write_text(text)
     print(f"wrote {args.out}")
     return 0

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from acxpi.coupled import tables as tab
-from acxpi.coupled.search import STEPS, SWEEP, Search
+from acxpi.coupled.search import SPICE_SWEEP, Search
 from acxpi.verify.judge import VerifyError, bound, growth_breaks, multiple, order_breaks, worst
 from acxpi.verify.pairdeck import (WALL, WINDOW, Input, Run, Sweep, deck_hash, deck_label, pair_deck,
                                    point_names, run_pair, segments_for)
@@ -16,9 +16,10 @@ LADDER_SHARE = 0.005    # 2N segments may move the ladder point by this share
 
 # two corners and two inside points of the grid (the inside pair shares a victim slew, so
 # that the worst delay's trend over the aggressor slew is seen), then the middle of one
-# interval and of the last interval of both axes
-GRID = ((0, 0), (len(tab.AGGRESSOR_SLEWS) - 1, len(tab.VICTIM_SLEWS) - 1), (2, 2), (4, 2))
-BETWEEN = ((1, 1), (len(tab.AGGRESSOR_SLEWS) - 2, len(tab.VICTIM_SLEWS) - 2))
+# interval and of the last interval of both axes; indices on the table's own axes, counted
+# from the end where negative
+GRID = ((0, 0), (-1, -1), (2, 2), (4, 2))
+BETWEEN = ((1, 1), (-2, -2))
 
 
 @dataclass(frozen=True)
@@ -29,12 +30,33 @@ class Unseen:
     grid: tuple | None          # (row, column) of a grid point
 
 
-def unseen_points() -> list[Unseen]:
-    xs, ys = tab.AGGRESSOR_SLEWS, tab.VICTIM_SLEWS
-    points = [Unseen(f"g{i}_{j}", xs[i], ys[j], (i, j)) for i, j in GRID]
-    points += [Unseen(f"b{i}_{j}", (xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2, None)
-               for i, j in BETWEEN]
+def unseen_points(xs=tab.AGGRESSOR_SLEWS, ys=tab.VICTIM_SLEWS) -> list[Unseen]:
+    """The fixed unseen points of a table on axes `xs` (aggressor slews) and `ys` (victim
+    slews), s."""
+    if len(xs) < 5 or len(ys) < 3:
+        raise VerifyError(f"unseen points: axes of {len(xs)} x {len(ys)} are too short")
+
+    def index(k, axis):
+        return k % len(axis)
+
+    points = []
+    for i, j in GRID:
+        i, j = index(i, xs), index(j, ys)
+        points.append(Unseen(f"g{i}_{j}", xs[i], ys[j], (i, j)))
+    for i, j in BETWEEN:
+        i, j = index(i, xs), index(j, ys)
+        points.append(Unseen(f"b{i}_{j}", (xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2, None))
     return points
+
+
+def table_axes(written: dict, edge: str) -> tuple[list[float], list[float]]:
+    """The axes, s, that every written table of a victim edge shares."""
+    found = {(tuple(t["aggressor_slew"]), tuple(t["victim_slew"]))
+             for (e, _), t in written.items() if e == edge}
+    if len(found) != 1:
+        raise VerifyError(f"tables of the {edge} edge: {len(found)} sets of axes, not one")
+    xs, ys = found.pop()
+    return [x / PS for x in xs], [y / PS for y in ys]
 
 
 def _stop(ends, times) -> float:
@@ -50,7 +72,7 @@ class Playback:
         self.setup, self.root, self.log = setup, Path(root), log
         self.decks = []
 
-    def _run(self, tag: str, items, **kw) -> dict:
+    def deck(self, tag: str, items, **kw) -> dict:
         s = self.setup
         label = f"{deck_label(s.kit, s.cell, s.corner, s.net, s.rc)}-{tag}"
         hit = []
@@ -68,15 +90,19 @@ class Playback:
         return values
 
     def run(self, edges=tab.EDGES, kinds=tuple(tab.KINDS), points=None, tag: str = "") -> dict:
-        """ngspice values at `points` (verify's unseen points by default); `tag` starts the
-        label of every deck, so that a study's decks keep run folders of their own."""
-        points = unseen_points() if points is None else list(points)
+        """ngspice values at `points`: a list for every edge, or {edge: list} (verify's
+        unseen points on the base axes by default); `tag` starts the label of every deck, so
+        that a study's decks keep run folders of their own."""
+        if points is None:
+            points = unseen_points()
+        if not isinstance(points, dict):
+            points = {edge: list(points) for edge in edges}
         items, searches = {}, {}
         for edge in edges:
             for kind in kinds:
                 k = tab.KINDS[kind]
                 other = tab.aggressor_edge(edge, k.alpha)
-                for p in points:
+                for p in points[edge]:
                     if k.alpha == 0:
                         name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
                         items[name] = Run(name, Input(edge, p.victim_slew, START),
@@ -88,44 +114,17 @@ class Playback:
                     else:
                         name = f"{edge}.{kind}.{p.name}"
                         items[name] = Sweep(name, Input(edge, p.victim_slew),
-                                            Input(other, p.aggressor_slew), SWEEP)
-                        searches[name] = (edge, kind, p)
-        values = self._run(f"{tag}fixed", list(items.values()))
-
-        # golden-section steps, every searched point in one deck per step
-        found = {}
-        for name, (edge, kind, p) in searches.items():
-            k = tab.KINDS[kind]
-            sweep = _get(values, name)
-            found[name] = Search(_num(sweep, "lo", name), _num(sweep, "hi", name), k.search)
-            found[name].tell_sweep(_list(sweep, _measure(k), name, SWEEP))
-        for step in range(STEPS):
-            runs = {}
-            for name, search in found.items():
-                edge, kind, p = searches[name]
-                offset = search.next()
-                if offset is None:
-                    continue
-                victim_start = START + max(0.0, -offset)
-                ends = (victim_start + p.victim_slew / 0.6,
-                        victim_start + offset + p.aggressor_slew / 0.6)
-                runs[name] = Run(f"{name}.g{step}", Input(edge, p.victim_slew, victim_start),
-                                 Input(tab.aggressor_edge(edge, tab.KINDS[kind].alpha),
-                                       p.aggressor_slew, victim_start + offset),
-                                 _stop(ends, (search.hi, -search.lo)))
-            if not runs:
-                break
-            step_values = self._run(f"{tag}step{step}", list(runs.values()))
-            for name, run in runs.items():
-                k = tab.KINDS[searches[name][1]]
-                found[name].tell(_num(_get(step_values, run.name), _measure(k), run.name))
+                                            Input(other, p.aggressor_slew), SPICE_SWEEP)
+                        searches[name] = (edge, kind, p, SPICE_SWEEP)
+        values = self.deck(f"{tag}fixed", list(items.values()))
+        found = self.search(values, searches, tag)
 
         # ngspice value of every table point
         spice = {}
         for edge in edges:
             for kind in kinds:
                 k = tab.KINDS[kind]
-                for p in points:
+                for p in points[edge]:
                     if k.alpha == 0:
                         name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
                         spice[(edge, kind, p.name)] = (_num(_get(values, name), "delay_last", name) * PS, 0.0)
@@ -137,6 +136,38 @@ class Playback:
                         spice[(edge, kind, p.name)] = (value * PS, offset * PS)
         return spice
 
+    def search(self, values: dict, searches: dict, tag: str = "") -> dict:
+        """{name: Search} of every swept point, refined in ngspice: one deck per
+        golden-section step holding every bracket of every point. `searches` holds
+        {name: (edge, kind, point, sweep count)}."""
+        found = {}
+        for name, (edge, kind, p, count) in searches.items():
+            k = tab.KINDS[kind]
+            sweep = _get(values, name)
+            found[name] = Search(_num(sweep, "lo", name), _num(sweep, "hi", name), k.search,
+                                 count=count, name=f"playback point {name}")
+            found[name].tell_sweep(_list(sweep, _measure(k), name, count))
+        for step in range(max([s.steps for s in found.values()], default=0)):
+            runs = {}
+            for name, search in found.items():
+                edge, kind, p, _ = searches[name]
+                for j, offset in enumerate(search.asks()):
+                    victim_start = START + max(0.0, -offset)
+                    ends = (victim_start + p.victim_slew / 0.6,
+                            victim_start + offset + p.aggressor_slew / 0.6)
+                    runs.setdefault(name, []).append(Run(
+                        f"{name}.g{step}.{j}", Input(edge, p.victim_slew, victim_start),
+                        Input(tab.aggressor_edge(edge, tab.KINDS[kind].alpha),
+                              p.aggressor_slew, victim_start + offset),
+                        _stop(ends, (search.hi, -search.lo))))
+            if not runs:
+                break
+            step_values = self.deck(f"{tag}step{step}", [r for rs in runs.values() for r in rs])
+            for name, rs in runs.items():
+                k = tab.KINDS[searches[name][1]]
+                found[name].tell([_num(_get(step_values, r.name), _measure(k), r.name) for r in rs])
+        return found
+
     def ladder(self, edge="rise") -> dict:
         """One zero-offset opposite point on the ladder of N and of 2N segments."""
         s = self.setup
@@ -144,8 +175,8 @@ class Playback:
         slew = tab.VICTIM_SLEWS[0]
         other = tab.aggressor_edge(edge, -1)
         run = Run("ladder", Input(edge, slew, START), Input(other, slew, START))
-        base = _num(_get(self._run("ladder-n", [run], segments=n), "ladder"), "delay_last", "ladder")
-        fine = _num(_get(self._run("ladder-2n", [run], segments=2 * n), "ladder"), "delay_last", "ladder")
+        base = _num(_get(self.deck("ladder-n", [run], segments=n), "ladder"), "delay_last", "ladder")
+        fine = _num(_get(self.deck("ladder-2n", [run], segments=2 * n), "ladder"), "delay_last", "ladder")
         return {"segments": n, "delay_ps": base * PS, "delay_2n_ps": fine * PS,
                 "change": abs(fine - base) / abs(fine)}
 
@@ -178,18 +209,20 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
                 kinds=tuple(tab.KINDS)) -> dict:
     """Errors of every table at every unseen point, and the delay invariants on the tables
     and on the playback values. `written` holds {(edge, kind): table} as lookup() takes it."""
-    points = unseen_points()
+    points = {edge: unseen_points(*table_axes(written, edge)) for edge in edges}
     result = {"tables": {}, "invariants": {}}
     # the model's own offsets at the between points, all in one batch
     between = [(kind, edge, p.victim_slew, p.aggressor_slew) for edge in edges for kind in kinds
-               for p in points if p.grid is None and tab.KINDS[kind].search is not None]
+               for p in points[edge] if p.grid is None and tab.KINDS[kind].search is not None]
     offsets = dict(zip(between, (offset for _, offset in setup.points(between)))) if between else {}
     for edge in edges:
         for kind in kinds:
             table = written[(edge, kind)]
             rows = []
-            for p in points:
-                value = tab.lookup(table, p.aggressor_slew * PS, p.victim_slew * PS)
+            for p in points[edge]:
+                # the document keeps its axes to 0.1 fs, so the point is put back in its units
+                at = (round(p.aggressor_slew * PS, 6), round(p.victim_slew * PS, 6))
+                value = tab.lookup(table, *at)
                 ngspice, offset = spice[(edge, kind, p.name)]
                 if p.grid is not None:
                     model_offset = table["offsets"][p.grid[0]][p.grid[1]]
@@ -197,8 +230,7 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
                     model_offset = offsets[(kind, edge, p.victim_slew, p.aggressor_slew)] * PS
                 else:
                     model_offset = 0.0
-                paper = {form: tab.lookup({**table, "values": values}, p.aggressor_slew * PS,
-                                          p.victim_slew * PS)
+                paper = {form: tab.lookup({**table, "values": values}, *at)
                          for form, values in table.get("paper", {}).items()}
                 rows.append({"point": p.name, "aggressor_slew_ps": p.aggressor_slew * PS,
                              "victim_slew_ps": p.victim_slew * PS, "table_ps": value,
@@ -213,31 +245,33 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
         have = {k for k in ("delay_opposite", "delay_quiet", "delay_same") if (edge, k) in written}
         breaks = []
         if len(have) == 3:
+            xs, ys = table_axes({key: written[key] for key in written if key[0] == edge
+                                 and key[1] in have}, edge)
             w, q, b = (written[(edge, k)]["values"] for k in ("delay_opposite", "delay_quiet", "delay_same"))
-            for i, aslew in enumerate(tab.AGGRESSOR_SLEWS):
-                for j, vslew in enumerate(tab.VICTIM_SLEWS):
+            for i, aslew in enumerate(xs):
+                for j, vslew in enumerate(ys):
                     for text in order_breaks(w[i][j], q[i][j], b[i][j], bound(q[i][j])):
                         breaks.append(f"a{aslew * PS:g}_v{vslew * PS:g}: {text}")
-            for j, vslew in enumerate(tab.VICTIM_SLEWS):
-                column = [(aslew * PS, w[i][j]) for i, aslew in enumerate(tab.AGGRESSOR_SLEWS)]
+            for j, vslew in enumerate(ys):
+                column = [(aslew * PS, w[i][j]) for i, aslew in enumerate(xs)]
                 for text in growth_breaks(column, min(bound(d) for _, d in column)):
                     breaks.append(f"v{vslew * PS:g}: {text}")
         result["invariants"][f"{edge}/table"] = breaks
 
         breaks = []
         if {"delay_opposite", "delay_quiet", "delay_same"} <= set(kinds):
-            for p in points:
+            for p in points[edge]:
                 w, q, b = (spice[(edge, k, p.name)][0] for k in ("delay_opposite", "delay_quiet", "delay_same"))
                 for text in order_breaks(w, q, b, bound(q)):
                     breaks.append(f"{p.name}: {text}")
             column = {}
-            for p in points:
+            for p in points[edge]:
                 if p.grid is not None:
-                    column.setdefault(p.grid[1], []).append(
+                    column.setdefault(p.victim_slew, []).append(
                         (p.aggressor_slew * PS, spice[(edge, "delay_opposite", p.name)][0]))
-            for j, pairs in column.items():
+            for vslew, pairs in column.items():
                 if len(pairs) > 1:
                     for text in growth_breaks(pairs, min(bound(d) for _, d in pairs)):
-                        breaks.append(f"v{tab.VICTIM_SLEWS[j] * PS:g}: {text}")
+                        breaks.append(f"v{vslew * PS:g}: {text}")
         result["invariants"][f"{edge}/playback"] = breaks
     return result

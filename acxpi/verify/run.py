@@ -6,14 +6,17 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from acxpi.coupled import tables as tab
+from acxpi.kit import catalogue
 from acxpi.pending import pending_keys
 from acxpi.spice.runner import workers
+from acxpi.verify.dense import dense_check
 from acxpi.verify.judge import VerifyError, list_faults
-from acxpi.verify.playback import LADDER_SHARE, Playback, judge_setup
+from acxpi.verify.playback import LADDER_SHARE, Playback, judge_setup, table_axes, unseen_points
 
 TABLE = f"{tab.LIST_PREFIX}:"
 INVARIANT = "acxpi:invariant:"
 LADDER = "acxpi:verify:ladder/"
+DENSE = "acxpi:dense:"
 
 
 def _print(line):
@@ -37,22 +40,28 @@ def written_tables(setup: tab.Setup, root) -> tuple[dict, dict]:
             tables[(edge, kind)] = tab.read_table(doc, edge, kind)
     if out:
         again = tab.compute(setup, sorted({k for _, k in out}), sorted({e for e, _ in out}))
-        axes = doc["axes"]
         for edge, kind in out:
             t = again[edge][kind]
-            tables[(edge, kind)] = {**axes, "values": t["values"], "offsets": t["offsets"],
+            # the axes as the document rounds them, so that every table of an edge shares them
+            tables[(edge, kind)] = {"aggressor_slew": tab._axis(t["aggressor_slew"]),
+                                    "victim_slew": tab._axis(t["victim_slew"]),
+                                    "values": t["values"], "offsets": t["offsets"],
                                     "paper": {form: t["paper"][form]["values"]
                                               for form in tab.PAPER_FORMS}}
     return doc, tables
 
 
-def verify_setup(kit, corner, rc, cell, net, root="build", log=_print) -> dict:
+def verify_setup(kit, corner, rc, cell, net, root="build", log=_print, dense=False) -> dict:
     setup = tab.Setup.build(kit, corner, rc, cell, net, root)
     doc, tables = written_tables(setup, root)
     playback = Playback(setup, root, log)
-    spice = playback.run()
+    spice = playback.run(points={edge: unseen_points(*table_axes(tables, edge))
+                                 for edge in tab.EDGES})
     result = judge_setup(setup, tables, spice)
     result["ladder"] = playback.ladder()
+    if dense:
+        result["dense"] = dense_check(playback, {edge: table_axes(tables, edge)
+                                                 for edge in tab.EDGES}, spice)
     result["decks"] = playback.decks
     result["listed"] = sorted(f"{e}/{k}" for e, k in tab.listed(setup))
     result["setup"] = {"kit": setup.kit, "corner": setup.corner, "rc": setup.rc,
@@ -88,17 +97,42 @@ def misses(result: dict) -> tuple[dict[str, str], set[str]]:
     if not ladder["change"] < LADDER_SHARE:
         found[key] = (f"{2 * ladder['segments']} segments move the point by "
                       f"{100 * ladder['change']:.2f} %")
+    for record in result.get("dense", []):
+        key = f"{DENSE}{base}/{record['edge']}/{record['kind']}"
+        if key in judged:
+            raise VerifyError(f"{key}: judged twice")
+        if not isinstance(record["miss"], bool):
+            raise VerifyError(f"{key}: no verdict ({record['miss']!r})")
+        judged.add(key)
+        if record["miss"]:
+            found[key] = (f"dense {record['dense_ps']:.2f} ps at offset "
+                          f"{record['dense_offset_ps']:.1f} ps beats the search's "
+                          f"{record['search_ps']:.2f} ps at {record['search_offset_ps']:.1f} ps "
+                          f"by {record['gain_ps']:.2f} ps (margin {record['margin_ps']:.2f} ps) "
+                          f"at {record['point']}")
     return found, judged
 
 
-def verify_study(study, root="build", log=_print) -> int:
+def dense_line(record: dict) -> str:
+    return (f"{record['kit']} {record['net']} dense {record['edge']}/{record['kind']} at "
+            f"{record['point']}: search {record['search_ps']:.2f} ps at "
+            f"{record['search_offset_ps']:.1f} ps, dense {record['dense_ps']:.2f} ps at "
+            f"{record['dense_offset_ps']:.1f} ps, gain {record['gain_ps']:.2f} ps against "
+            f"{record['margin_ps']:.2f} ps: {'miss' if record['miss'] else 'ok'}")
+
+
+def verify_study(study, root="build", log=_print, dense=False) -> int:
+    if dense and Path(study.path).resolve() == catalogue.data_path("studies", "ci.toml").resolve():
+        raise VerifyError("the dense check runs in the full study, outside CI, never with the "
+                          "ci study")
     jobs = [(k, cn, rc, c, net) for k in study.kits for c in study.cells if c in tab.BUILT
             for cn in study.corners for rc in study.rc for net in study.nets]
     if not jobs:
         log("acxpi verify: no built table in this study")
         return 1
     with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as ex:
-        results = list(ex.map(verify_setup, *zip(*jobs), [root] * len(jobs), [_print] * len(jobs)))
+        results = list(ex.map(verify_setup, *zip(*jobs), [root] * len(jobs), [_print] * len(jobs),
+                              [dense] * len(jobs)))
 
     rows = pending_keys()
     found, judged = {}, set()
@@ -109,6 +143,8 @@ def verify_study(study, root="build", log=_print) -> int:
         s = result["setup"]
         for name, t in result["tables"].items():
             log(f"{s['kit']} {s['net']} {name}: worst {t['worst']:.2f}x at {t['at']}")
+        for record in result.get("dense", []):
+            log(dense_line(record))
     faults = list_faults(found, rows, judged)
     for key, why in sorted(found.items()):
         log(f"miss {key}: {why}" + ("" if key in rows else " (no row)"))

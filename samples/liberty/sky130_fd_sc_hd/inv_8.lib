@@ -59,82 +59,82 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
         cell_rise ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01301625, 0.0144833, 0.01627397, 0.01952355, 0.02207953, 0.0254801, 0.03001954, 0.03611907, 0.03991535, 0.04430915, 0.05526745, 0.07012883, 0.09022158, 0.1176735, 0.1550099, 0.2062981, 0.2764697, 0.372666, 0.5047808, 0.685922, 0.9344779", \
-                  "0.01538953, 0.01677992, 0.01846815, 0.02161744, 0.02408085, 0.02742983, 0.03194807, 0.03802302, 0.04182053, 0.046225, 0.05723236, 0.07210678, 0.09232905, 0.119805, 0.1572397, 0.2085196, 0.2788091, 0.3749435, 0.5069119, 0.6884239, 0.9368121", \
-                  "0.01910374, 0.02042204, 0.02203821, 0.02506249, 0.02745514, 0.03072668, 0.03515454, 0.04118501, 0.04496578, 0.04934337, 0.06037791, 0.07532613, 0.09558204, 0.1231047, 0.1606538, 0.2119501, 0.2822288, 0.3786134, 0.510675, 0.6918643, 0.9403646", \
-                  "0.0230812, 0.02509909, 0.02727392, 0.03055697, 0.03286957, 0.03604722, 0.0404012, 0.04633675, 0.05006858, 0.05441249, 0.06540514, 0.0803585, 0.100651, 0.128234, 0.1658626, 0.217268, 0.2876094, 0.3840027, 0.5160989, 0.6974146, 0.9461273", \
-                  "0.02823156, 0.03075194, 0.03346958, 0.03783564, 0.04083117, 0.04445658, 0.04870651, 0.05452948, 0.05820096, 0.06250706, 0.07341502, 0.08828693, 0.1085746, 0.1362235, 0.1739254, 0.225407, 0.2958024, 0.3922855, 0.5244425, 0.7057494, 0.9544931", \
-                  "0.03490095, 0.03805853, 0.04146307, 0.04693302, 0.05068617, 0.05526099, 0.06077494, 0.06734753, 0.07096762, 0.07520225, 0.08598383, 0.1007589, 0.1209717, 0.1485823, 0.1862899, 0.2378392, 0.3083663, 0.4049005, 0.5371452, 0.7185117, 0.9673691", \
-                  "0.04352313, 0.04748733, 0.05176312, 0.05863428, 0.0633491, 0.06909576, 0.07602075, 0.08428531, 0.08897588, 0.09407178, 0.1055056, 0.1201388, 0.1402167, 0.1677282, 0.2054033, 0.2569631, 0.327503, 0.4241317, 0.5564859, 0.7379598, 0.9868143", \
-                  "0.0547786, 0.05973832, 0.06509897, 0.07372753, 0.07965392, 0.08688059, 0.09559125, 0.1059869, 0.1118858, 0.1182929, 0.1327684, 0.1497173, 0.1699309, 0.1972932, 0.2348536, 0.2863245, 0.3568656, 0.453496, 0.5859248, 0.7674459, 1.016423", \
-                  "0.06974356, 0.075894, 0.08257125, 0.09336168, 0.1007925, 0.109867, 0.1208173, 0.1338956, 0.1413191, 0.1493828, 0.1675993, 0.1889173, 0.2137752, 0.2426909, 0.2800763, 0.3314091, 0.4018324, 0.4984193, 0.6308515, 0.8124514, 1.061478", \
-                  "0.09005557, 0.09758911, 0.1058205, 0.1192087, 0.128473, 0.1398201, 0.1535464, 0.169971, 0.1793037, 0.1894465, 0.2123716, 0.239206, 0.2704874, 0.3068504, 0.3490497, 0.4004267, 0.4706574, 0.5670966, 0.6994379, 0.8809985, 1.130037", \
-                  "0.1029452, 0.1112418, 0.1203389, 0.1351934, 0.145505, 0.1581616, 0.1735005, 0.1918826, 0.2023368, 0.2137038, 0.2394101, 0.2695137, 0.3046116, 0.3454057, 0.3927282, 0.4475675, 0.5177012, 0.6140215, 0.7462602, 0.9277654, 1.176769", \
-                  "0.1181818, 0.1272897, 0.1373118, 0.1537445, 0.165192, 0.1792782, 0.1963892, 0.2169352, 0.228634, 0.2413625, 0.2701709, 0.3039315, 0.3433084, 0.3890796, 0.4421644, 0.5036539, 0.5758092, 0.6720035, 0.8041186, 0.985514, 1.234472", \
-                  "0.1362717, 0.1462401, 0.1572472, 0.1753702, 0.1880428, 0.2036803, 0.2227274, 0.2456539, 0.258728, 0.2729655, 0.3052236, 0.3430667, 0.3872334, 0.438588, 0.4981476, 0.5671161, 0.646925, 0.7436091, 0.8755739, 1.056833, 1.305697", \
-                  "0.1578372, 0.1687161, 0.1807696, 0.2006966, 0.2146835, 0.2319945, 0.2531444, 0.2786749, 0.2932616, 0.3091639, 0.3452452, 0.3876332, 0.4371514, 0.4947602, 0.5615871, 0.6389631, 0.7284654, 0.8319797, 0.9638105, 1.1449, 1.393603", \
-                  "0.1836454, 0.1954843, 0.2086463, 0.2304931, 0.2458847, 0.264992, 0.2884125, 0.3167749, 0.3330157, 0.3507454, 0.3910449, 0.4384766, 0.4939595, 0.5585615, 0.6335346, 0.7203522, 0.8207555, 0.9368103, 1.072713, 1.253615, 1.502126", \
-                  "0.2146444, 0.2274891, 0.2418214, 0.2657057, 0.282594, 0.3036221, 0.3294819, 0.3609064, 0.3789452, 0.3986693, 0.4435993, 0.4966054, 0.5587166, 0.6311218, 0.7152113, 0.8126189, 0.9252701, 1.055443, 1.205844, 1.387787, 1.636069");
+          values ("0.01293617, 0.01439658, 0.01617984, 0.01941945, 0.02196831, 0.02536219, 0.02989587, 0.03599061, 0.03978523, 0.04417834, 0.05514018, 0.07000972, 0.09012064, 0.117599, 0.1549803, 0.2063267, 0.2765839, 0.3729001, 0.5051762, 0.686544, 0.9354182", \
+                  "0.01530507, 0.01669079, 0.01837429, 0.02151614, 0.02397501, 0.02731869, 0.03183177, 0.03790279, 0.04169869, 0.04610232, 0.05711227, 0.07199517, 0.09223252, 0.1197351, 0.1572126, 0.2085518, 0.2789237, 0.3751807, 0.5073152, 0.6890422, 0.9377503", \
+                  "0.01898393, 0.02033033, 0.02194327, 0.02496291, 0.02735244, 0.03060526, 0.03504512, 0.04107251, 0.0448321, 0.0492296, 0.06026606, 0.07522102, 0.09549179, 0.1230407, 0.1606301, 0.2119862, 0.2823487, 0.3788485, 0.5110743, 0.6924898, 0.9413055", \
+                  "0.02297083, 0.02498538, 0.02715744, 0.03045799, 0.03276913, 0.0359449, 0.04029679, 0.04621757, 0.04996255, 0.054307, 0.06530227, 0.08024046, 0.1005687, 0.1281769, 0.1658443, 0.2173074, 0.2877318, 0.3842412, 0.5165012, 0.6980398, 0.9470621", \
+                  "0.02813481, 0.03065101, 0.03336498, 0.03772669, 0.04072015, 0.04435695, 0.0485972, 0.05443024, 0.05810242, 0.06240927, 0.07332077, 0.0882005, 0.1085019, 0.1361739, 0.1739129, 0.2254508, 0.2959287, 0.3925263, 0.5248461, 0.7063773, 0.9554304", \
+                  "0.03481152, 0.03796611, 0.04136797, 0.04683456, 0.050586, 0.05515932, 0.06067222, 0.06725258, 0.07087442, 0.07511123, 0.0858982, 0.1006817, 0.1208955, 0.1485424, 0.1862866, 0.2378904, 0.3084622, 0.4051445, 0.5375506, 0.7191406, 0.9683042", \
+                  "0.04343365, 0.04739519, 0.05166933, 0.05853924, 0.06325376, 0.0690005, 0.0759261, 0.084192, 0.08888356, 0.09398068, 0.1054243, 0.1200689, 0.1401628, 0.1676983, 0.2054092, 0.2570221, 0.3276408, 0.4243808, 0.556894, 0.7385886, 0.9877514", \
+                  "0.05469697, 0.05965032, 0.06500745, 0.07363436, 0.07956116, 0.08678918, 0.09550223, 0.1059013, 0.1118024, 0.1182121, 0.1326938, 0.14965, 0.169883, 0.1972716, 0.2348579, 0.2863929, 0.3570109, 0.4537524, 0.5863378, 0.7680792, 1.017362", \
+                  "0.06969439, 0.07582873, 0.08249511, 0.09327734, 0.1007067, 0.109782, 0.1207354, 0.1338188, 0.1412457, 0.1493133, 0.167539, 0.1888682, 0.2137393, 0.2426753, 0.2801, 0.3314773, 0.4019871, 0.4986834, 0.6312705, 0.8130871, 1.062417", \
+                  "0.09007922, 0.09758226, 0.1057889, 0.1191524, 0.1284077, 0.13975, 0.1534763, 0.1699056, 0.1792422, 0.1893898, 0.2123272, 0.2391772, 0.2704771, 0.3068613, 0.3490839, 0.4005139, 0.4708227, 0.5673702, 0.6998644, 0.8816228, 1.13098", \
+                  "0.1030249, 0.1112836, 0.1203475, 0.1351649, 0.1454607, 0.1581065, 0.173441, 0.1918252, 0.2022828, 0.2136546, 0.2393743, 0.2694956, 0.3046149, 0.3454339, 0.3927844, 0.4476584, 0.5178715, 0.6143006, 0.746692, 0.9284103, 1.177714", \
+                  "0.1183331, 0.1273963, 0.1373767, 0.1537579, 0.1651809, 0.1792475, 0.1963464, 0.2168893, 0.2285899, 0.2413225, 0.2701441, 0.3039243, 0.3433256, 0.3891258, 0.4422435, 0.5037692, 0.5759842, 0.6722803, 0.8045556, 0.9861638, 1.235419", \
+                  "0.1365113, 0.1464302, 0.157388, 0.1754445, 0.188082, 0.2036881, 0.2227119, 0.2456262, 0.2586988, 0.2729379, 0.3052073, 0.3430706, 0.3872647, 0.4386525, 0.4982505, 0.5672618, 0.6471169, 0.7438925, 0.8760174, 1.057488, 1.306648", \
+                  "0.1581837, 0.1690108, 0.181009, 0.2008554, 0.2147958, 0.2320614, 0.2531728, 0.2786771, 0.2932565, 0.3091557, 0.3452423, 0.3876492, 0.4371969, 0.4948432, 0.5617143, 0.6391405, 0.7286978, 0.8322753, 0.9642605, 1.145551, 1.394559", \
+                  "0.1841186, 0.1959063, 0.20901, 0.2307646, 0.2460988, 0.2651456, 0.2885092, 0.3168261, 0.3330506, 0.3507692, 0.3910623, 0.4385074, 0.4940196, 0.5586629, 0.6336863, 0.720562, 0.8210302, 0.937155, 1.073169, 1.254283, 1.503087", \
+                  "0.2152652, 0.2280634, 0.2423378, 0.2661227, 0.2829442, 0.3038971, 0.32968, 0.361035, 0.3790453, 0.3987465, 0.4436503, 0.4966573, 0.5587933, 0.6312414, 0.7153873, 0.8128614, 0.9255882, 1.055844, 1.206333, 1.388464, 1.637038");
         }
         cell_fall ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.008097442, 0.00880547, 0.009593708, 0.01100007, 0.01207752, 0.01350096, 0.0153998, 0.01793346, 0.01951111, 0.02133739, 0.02595743, 0.03223723, 0.04080334, 0.05253048, 0.06859446, 0.0906224, 0.1208704, 0.162347, 0.2192016, 0.2973334, 0.4045257", \
-                  "0.009154913, 0.01018243, 0.01127225, 0.01293886, 0.0139987, 0.01542712, 0.01733053, 0.01987712, 0.02146035, 0.02330334, 0.02793538, 0.03422416, 0.04280656, 0.05454847, 0.0706219, 0.092645, 0.1228897, 0.1643633, 0.2212436, 0.2994203, 0.4065901", \
-                  "0.01028687, 0.01156446, 0.01293038, 0.01509292, 0.01655249, 0.01830715, 0.0203169, 0.02286672, 0.02445807, 0.02630289, 0.03095362, 0.03726218, 0.04585725, 0.05760725, 0.07368979, 0.09573696, 0.1259532, 0.1674437, 0.2243785, 0.3024951, 0.409696", \
-                  "0.0114342, 0.01301492, 0.01471487, 0.01742797, 0.01927227, 0.02149926, 0.02415409, 0.02728909, 0.02905661, 0.03091227, 0.0355662, 0.04188939, 0.05049912, 0.06226018, 0.07835465, 0.1004149, 0.1306524, 0.172141, 0.2290574, 0.3071811, 0.4144226", \
-                  "0.01246558, 0.01442306, 0.01653403, 0.01991983, 0.02223438, 0.0250421, 0.02840319, 0.03238264, 0.03462757, 0.03705727, 0.04252394, 0.04896253, 0.05758217, 0.06935442, 0.08546343, 0.1075267, 0.1377728, 0.1792575, 0.236193, 0.3143166, 0.4215373", \
-                  "0.01310747, 0.0155446, 0.01817474, 0.02240096, 0.02529796, 0.02882269, 0.03305708, 0.03808737, 0.04093028, 0.04400925, 0.05093669, 0.05901176, 0.06838972, 0.08016637, 0.09627524, 0.1183473, 0.148601, 0.1900964, 0.2470245, 0.3251665, 0.4323843", \
-                  "0.01290047, 0.01594709, 0.01923616, 0.02452482, 0.02815395, 0.0325753, 0.03789731, 0.04423539, 0.04782419, 0.05171519, 0.06047891, 0.07069597, 0.08257469, 0.09637157, 0.1127513, 0.134818, 0.1650696, 0.2065678, 0.2635026, 0.3416299, 0.4488666", \
-                  "0.01112885, 0.01494192, 0.01906145, 0.02569073, 0.03024307, 0.03579281, 0.04247917, 0.05045255, 0.05497282, 0.0598782, 0.07094086, 0.08385236, 0.09886391, 0.1162802, 0.1364718, 0.159903, 0.1901408, 0.2316215, 0.288547, 0.3666699, 0.4738928", \
-                  "0.006675361, 0.01144045, 0.01659585, 0.02490425, 0.03061623, 0.03758513, 0.0459876, 0.05601504, 0.06170347, 0.06787962, 0.08182036, 0.0981097, 0.1170625, 0.1390501, 0.1645174, 0.1939999, 0.2281364, 0.2697603, 0.3266471, 0.4047439, 0.5119444", \
-                  "-0.002198723, 0.003732466, 0.01016419, 0.02055403, 0.02771057, 0.03645316, 0.0470066, 0.05961371, 0.06676997, 0.0745428, 0.092097, 0.1126237, 0.1365243, 0.1642644, 0.1963908, 0.2335532, 0.2765259, 0.3262289, 0.3846374, 0.462666, 0.5698044", \
-                  "-0.00908496, -0.00248156, 0.00468981, 0.01629223, 0.02429387, 0.03407742, 0.04589712, 0.0600271, 0.06805148, 0.07676937, 0.09646419, 0.1195015, 0.1463327, 0.1774817, 0.2135599, 0.2552877, 0.3035199, 0.3592718, 0.4237437, 0.5021315, 0.609219", \
-                  "-0.01818422, -0.01084457, -0.002859873, 0.01008135, 0.01901917, 0.02995835, 0.04318718, 0.05901593, 0.06801023, 0.07778511, 0.09987705, 0.1257286, 0.1558459, 0.1908174, 0.2313288, 0.2781826, 0.3323257, 0.3948796, 0.4671712, 0.5508027, 0.6578411", \
-                  "-0.03006273, -0.02192062, -0.01304462, 0.001370833, 0.01134292, 0.02356222, 0.03835571, 0.05607525, 0.06615104, 0.07710608, 0.1018785, 0.1308825, 0.1646842, 0.2039429, 0.2494273, 0.3020348, 0.3628179, 0.4330185, 0.5141039, 0.6078045, 0.7178136", \
-                  "-0.04542001, -0.03640762, -0.02655903, -0.01052588, 0.0005860592, 0.01421981, 0.0307467, 0.05056638, 0.06184577, 0.07411566, 0.1018804, 0.1344112, 0.1723416, 0.2164084, 0.2674719, 0.3265365, 0.3947763, 0.4735702, 0.5645427, 0.6696095, 0.7910248", \
-                  "-0.06511686, -0.05516759, -0.04426344, -0.02646189, -0.01409785, 0.001094669, 0.01953747, 0.04168502, 0.05430089, 0.06803292, 0.09913169, 0.1356016, 0.1781533, 0.2276099, 0.2849323, 0.3512435, 0.4278554, 0.5163029, 0.6183892, 0.7362365, 0.8723415", \
-                  "-0.0902101, -0.07926144, -0.0672198, -0.04749515, -0.03376077, -0.01685568, 0.003699447, 0.02842098, 0.04251806, 0.05787259, 0.09267876, 0.1335408, 0.1812575, 0.2367502, 0.3010912, 0.3755343, 0.4615448, 0.5608353, 0.6754109, 0.807626, 0.9602481");
+          values ("0.008032137, 0.008749589, 0.009530639, 0.01092597, 0.0119963, 0.01341235, 0.01530387, 0.01783115, 0.01940608, 0.02123021, 0.02584677, 0.03212512, 0.04069208, 0.05242229, 0.06849225, 0.09052958, 0.1207905, 0.1622863, 0.2191699, 0.2973389, 0.4045836", \
+                  "0.009089036, 0.0101115, 0.0111965, 0.01286835, 0.01392189, 0.01534304, 0.01723906, 0.01977881, 0.02135906, 0.02319932, 0.02782734, 0.03411426, 0.04269692, 0.0544414, 0.07052047, 0.09255305, 0.1228107, 0.1643038, 0.2212122, 0.2994245, 0.4066476", \
+                  "0.01022183, 0.01149349, 0.01285389, 0.01500927, 0.0164651, 0.0182165, 0.02022621, 0.02277327, 0.02436136, 0.0262033, 0.03084926, 0.03715516, 0.04574994, 0.05750213, 0.07358991, 0.09564576, 0.1258758, 0.1673851, 0.2243464, 0.3025005, 0.4097537", \
+                  "0.01137239, 0.01294611, 0.01463953, 0.01734407, 0.01918377, 0.02140648, 0.02405794, 0.02719115, 0.02895852, 0.0308179, 0.03546674, 0.04178655, 0.05039524, 0.06215788, 0.07825701, 0.1003254, 0.1305759, 0.1720833, 0.2290268, 0.3071877, 0.4144802", \
+                  "0.01240273, 0.01435372, 0.01645846, 0.01983571, 0.02214538, 0.02494821, 0.02830501, 0.03228148, 0.03452563, 0.03695513, 0.04242323, 0.04886463, 0.05748252, 0.06925556, 0.08536842, 0.1074394, 0.1376982, 0.1792017, 0.2361636, 0.3143244, 0.4215967", \
+                  "0.01303467, 0.01546584, 0.01809061, 0.02230978, 0.02520283, 0.02872353, 0.03295415, 0.0379815, 0.04082349, 0.04390199, 0.05083023, 0.05890864, 0.06829432, 0.0800714, 0.09618378, 0.1182631, 0.1485288, 0.1900426, 0.2469972, 0.3251758, 0.4324452", \
+                  "0.01281489, 0.01585469, 0.01913801, 0.02441995, 0.02804573, 0.03246402, 0.03778347, 0.04411984, 0.04770821, 0.05159918, 0.06036433, 0.07058518, 0.08247024, 0.09627572, 0.1126636, 0.1347375, 0.1650009, 0.2065171, 0.2634779, 0.341642, 0.4489296", \
+                  "0.01103522, 0.01483883, 0.01895046, 0.02557089, 0.03011924, 0.0356658, 0.04235011, 0.05032281, 0.05484334, 0.05974941, 0.07081494, 0.08373159, 0.09875084, 0.1161774, 0.1363813, 0.1598264, 0.1900762, 0.2315748, 0.2885261, 0.3666855, 0.4739593", \
+                  "0.006585324, 0.01133623, 0.01647929, 0.02477323, 0.03047839, 0.03744174, 0.04584058, 0.05586688, 0.06155576, 0.06773304, 0.08167813, 0.09797462, 0.1169373, 0.1389376, 0.1644201, 0.1939198, 0.2280744, 0.269718, 0.326631, 0.4047642, 0.5120155", \
+                  "-0.002267751, 0.003643063, 0.01005615, 0.02042239, 0.02756656, 0.03629778, 0.04684222, 0.05944395, 0.06659919, 0.07437215, 0.09193031, 0.1124656, 0.1363788, 0.1641352, 0.1962812, 0.2334657, 0.2764622, 0.3261898, 0.3846256, 0.4626918, 0.5698815", \
+                  "-0.009135812, -0.002556019, 0.00459321, 0.01616647, 0.02415216, 0.03392021, 0.04572653, 0.05984698, 0.06786851, 0.07658508, 0.09628184, 0.1193272, 0.146172, 0.1773393, 0.2134399, 0.2551931, 0.303453, 0.3592336, 0.4237343, 0.5021563, 0.6092994", \
+                  "-0.01821175, -0.01089885, -0.002939729, 0.009966749, 0.0188846, 0.02980367, 0.04301385, 0.05882736, 0.06781613, 0.07758727, 0.09967714, 0.1255348, 0.1556657, 0.1906573, 0.2311938, 0.2780769, 0.3322523, 0.3948401, 0.467166, 0.5508322, 0.6579244", \
+                  "-0.03006147, -0.02194901, -0.01310188, 0.001273027, 0.0112213, 0.0234153, 0.03818403, 0.05588164, 0.06594845, 0.07689614, 0.1016604, 0.1306662, 0.1644798, 0.2037592, 0.2492716, 0.3019126, 0.3627334, 0.432974, 0.5141004, 0.6078415, 0.7178988", \
+                  "-0.04538413, -0.03640404, -0.02658751, -0.01060039, 0.0004836001, 0.01408692, 0.03058265, 0.05037279, 0.06163886, 0.07389707, 0.1016452, 0.1341705, 0.1721082, 0.2161946, 0.2672882, 0.3263907, 0.3946741, 0.4735152, 0.5645369, 0.6696528, 0.7911156", \
+                  "-0.06504013, -0.05512516, -0.04425601, -0.02650587, -0.01417385, 0.0009832127, 0.0193882, 0.04149758, 0.05409553, 0.06781082, 0.09888219, 0.1353367, 0.1778877, 0.2273596, 0.2847119, 0.3510645, 0.4277264, 0.5162296, 0.6183746, 0.7362816, 0.8724451", \
+                  "-0.09008583, -0.0791724, -0.06716813, -0.04750018, -0.03380186, -0.01693755, 0.003573163, 0.02824796, 0.04232199, 0.05765419, 0.0924206, 0.1332538, 0.180958, 0.2364575, 0.3008249, 0.3753109, 0.4613773, 0.5607326, 0.6753781, 0.8076655, 0.9603596");
         }
         rise_transition ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.007093804, 0.008748812, 0.01078561, 0.01462309, 0.01767037, 0.02185297, 0.02759404, 0.03547419, 0.04045503, 0.04629047, 0.06113685, 0.08151493, 0.1094857, 0.1478786, 0.2005763, 0.2729091, 0.3721927, 0.5084691, 0.6955215, 0.9522694, 1.30468", \
-                  "0.007144984, 0.008748806, 0.01078565, 0.01462312, 0.01767037, 0.021853, 0.02759405, 0.0354742, 0.04045503, 0.04629044, 0.06113682, 0.08151493, 0.1094858, 0.1478785, 0.2005763, 0.2729091, 0.3721927, 0.5084692, 0.6955217, 0.9522696, 1.30468", \
-                  "0.008774112, 0.009873676, 0.01142989, 0.01469952, 0.01767036, 0.02185296, 0.02759403, 0.0354742, 0.04045502, 0.04629047, 0.0611368, 0.08151492, 0.1094858, 0.1478786, 0.2005762, 0.272909, 0.3721928, 0.5084692, 0.6955215, 0.9522695, 1.304681", \
-                  "0.01207477, 0.01270662, 0.01382839, 0.01648634, 0.01889125, 0.02245975, 0.02769974, 0.03547417, 0.04045501, 0.04629046, 0.06113682, 0.08151489, 0.1094858, 0.1478786, 0.2005763, 0.272909, 0.3721927, 0.508469, 0.6955216, 0.9522695, 1.304681", \
-                  "0.01504353, 0.01655754, 0.01822404, 0.02040584, 0.02228494, 0.02525132, 0.02978714, 0.03655489, 0.04106053, 0.04652136, 0.06113683, 0.08151493, 0.1094858, 0.1478785, 0.2005763, 0.2729091, 0.3721927, 0.5084691, 0.6955215, 0.9522692, 1.304681", \
-                  "0.01884052, 0.02074273, 0.02281812, 0.02621381, 0.02859131, 0.03119728, 0.03482628, 0.04056841, 0.04451101, 0.04934347, 0.06244159, 0.08166833, 0.1094858, 0.1478785, 0.2005763, 0.272909, 0.3721927, 0.508469, 0.6955218, 0.9522695, 1.30468", \
-                  "0.02385813, 0.02626445, 0.02886755, 0.03308767, 0.03601981, 0.03964115, 0.04408067, 0.04915825, 0.0523876, 0.05645152, 0.06783773, 0.08506403, 0.1105971, 0.1478784, 0.2005763, 0.2729091, 0.3721927, 0.508469, 0.6955216, 0.9522694, 1.304681", \
-                  "0.0304186, 0.03349515, 0.03679694, 0.04209792, 0.04574965, 0.05023144, 0.05569142, 0.06230736, 0.06611455, 0.07029505, 0.07986662, 0.09462762, 0.1172859, 0.151199, 0.2010483, 0.2729089, 0.3721928, 0.5084691, 0.6955217, 0.9522694, 1.304681", \
-                  "0.03888568, 0.04283996, 0.04706951, 0.05381155, 0.05841835, 0.06403328, 0.07082391, 0.07899304, 0.08367005, 0.0887889, 0.1005168, 0.1143847, 0.1335511, 0.1633277, 0.2083668, 0.2750539, 0.3721927, 0.508469, 0.6955215, 0.9522693, 1.304681", \
-                  "0.04983161, 0.05486325, 0.06027409, 0.06890327, 0.07477835, 0.08190217, 0.09045898, 0.1006722, 0.1064846, 0.1128213, 0.1272562, 0.1444128, 0.164828, 0.1902653, 0.2293909, 0.289133, 0.3782733, 0.5088864, 0.6955213, 0.9522693, 1.30468", \
-                  "0.0565295, 0.06215528, 0.06824102, 0.07798729, 0.08463086, 0.09268002, 0.1023266, 0.1138018, 0.1203131, 0.1273965, 0.1434815, 0.1625232, 0.1851008, 0.2118786, 0.2477428, 0.3034392, 0.3878468, 0.5130115, 0.6955216, 0.9522694, 1.304681", \
-                  "0.06428171, 0.07052226, 0.0773257, 0.08829305, 0.09579566, 0.104893, 0.1157874, 0.1287155, 0.1360325, 0.1439766, 0.1619571, 0.1831523, 0.2081851, 0.237826, 0.2731872, 0.3245573, 0.4036998, 0.5227403, 0.6982208, 0.9522693, 1.304681", \
-                  "0.07333477, 0.08019622, 0.08774542, 0.100021, 0.1084667, 0.1187348, 0.1310427, 0.1456349, 0.1538791, 0.1628145, 0.1829777, 0.2066432, 0.2344754, 0.2673049, 0.3061544, 0.3543161, 0.4277351, 0.5399323, 0.7075088, 0.9532033, 1.30468", \
-                  "0.08400288, 0.09147687, 0.09978337, 0.1134311, 0.1228925, 0.1344461, 0.1483342, 0.164814, 0.1741187, 0.1841926, 0.2068689, 0.2333764, 0.2644137, 0.3008712, 0.3438543, 0.3947191, 0.4622584, 0.5669287, 0.7256421, 0.9611512, 1.30468", \
-                  "0.09668793, 0.1047476, 0.1138061, 0.1288621, 0.1393953, 0.1523333, 0.167959, 0.1865538, 0.1970605, 0.2084324, 0.2339921, 0.2637706, 0.2984908, 0.3390947, 0.3867718, 0.4429887, 0.5099358, 0.6066072, 0.7554802, 0.9795216, 1.309921", \
-                  "0.1119005, 0.1204975, 0.1302814, 0.1467508, 0.1583923, 0.1727927, 0.1902946, 0.2112224, 0.2230737, 0.2359099, 0.2647558, 0.2982916, 0.3372491, 0.3826095, 0.4356397, 0.4979233, 0.5714024, 0.6623678, 0.8005691, 1.011803, 1.327405");
+          values ("0.00706531, 0.008720435, 0.0107574, 0.01459513, 0.01764259, 0.0218255, 0.02756697, 0.03544762, 0.04042884, 0.04626466, 0.06111208, 0.08149161, 0.1094644, 0.1478598, 0.2005613, 0.2728989, 0.3721896, 0.5084754, 0.6955409, 0.9523067, 1.304742", \
+                  "0.007154445, 0.008720401, 0.01075741, 0.01459515, 0.0176426, 0.02182551, 0.02756696, 0.03544762, 0.04042882, 0.04626469, 0.0611121, 0.08149159, 0.1094644, 0.1478598, 0.2005612, 0.272899, 0.3721896, 0.5084755, 0.695541, 0.9523067, 1.304742", \
+                  "0.008776732, 0.009876553, 0.01143174, 0.01469874, 0.01764258, 0.02182549, 0.02756694, 0.03544762, 0.04042881, 0.04626465, 0.06111206, 0.08149159, 0.1094644, 0.1478598, 0.2005612, 0.2728989, 0.3721896, 0.5084755, 0.6955408, 0.9523067, 1.304742", \
+                  "0.01206548, 0.01268542, 0.01382446, 0.01648355, 0.01888771, 0.02245427, 0.02769112, 0.03544765, 0.04042882, 0.04626464, 0.06111205, 0.08149157, 0.1094644, 0.1478598, 0.2005612, 0.272899, 0.3721895, 0.5084753, 0.6955408, 0.9523065, 1.304742", \
+                  "0.0149768, 0.01649521, 0.01816493, 0.02039329, 0.0222762, 0.02524411, 0.0297695, 0.03654484, 0.0410494, 0.04650863, 0.06111208, 0.08149158, 0.1094644, 0.1478598, 0.2005612, 0.272899, 0.3721896, 0.5084754, 0.6955408, 0.9523063, 1.304742", \
+                  "0.01877815, 0.02068617, 0.02276562, 0.02616467, 0.02854299, 0.03117909, 0.03480465, 0.04055787, 0.04449999, 0.04933176, 0.0624276, 0.08165254, 0.1094644, 0.1478598, 0.2005612, 0.272899, 0.3721895, 0.5084753, 0.6955411, 0.9523065, 1.304742", \
+                  "0.02379346, 0.02621118, 0.02882254, 0.0330498, 0.03598387, 0.03960567, 0.04404394, 0.04914243, 0.05237459, 0.05643992, 0.06782481, 0.08504841, 0.11058, 0.1478598, 0.2005611, 0.272899, 0.3721896, 0.5084753, 0.6955409, 0.9523064, 1.304742", \
+                  "0.03032103, 0.03341933, 0.03673966, 0.04206063, 0.0457204, 0.05020764, 0.05566954, 0.06228378, 0.06608881, 0.0702664, 0.07985389, 0.09461409, 0.117268, 0.1511794, 0.2010218, 0.272899, 0.3721896, 0.5084754, 0.695541, 0.9523064, 1.304742", \
+                  "0.03870819, 0.04269278, 0.04695347, 0.05373735, 0.05836583, 0.06399979, 0.07080456, 0.07898121, 0.08365925, 0.08877741, 0.1004991, 0.1143684, 0.1335358, 0.1633066, 0.2083416, 0.2750242, 0.3721895, 0.5084753, 0.6955409, 0.9523063, 1.304742", \
+                  "0.04952867, 0.0545888, 0.06003582, 0.06872611, 0.0746402, 0.08180501, 0.09040011, 0.1006442, 0.1064681, 0.1128129, 0.1272551, 0.1444067, 0.1648073, 0.1902466, 0.2293633, 0.2890986, 0.3782442, 0.5088834, 0.6955407, 0.9523066, 1.304742", \
+                  "0.05614761, 0.06179702, 0.0679165, 0.0777273, 0.08441669, 0.09251804, 0.1022184, 0.1137419, 0.1202735, 0.1273737, 0.1434799, 0.1625262, 0.1850943, 0.2118565, 0.2477102, 0.3034026, 0.387806, 0.5129858, 0.695541, 0.9523065, 1.304742", \
+                  "0.06380855, 0.0700667, 0.07689831, 0.08792816, 0.09548004, 0.1046385, 0.1156016, 0.1285983, 0.1359469, 0.1439189, 0.1619417, 0.1831582, 0.2081914, 0.2378157, 0.2731627, 0.3245219, 0.4036515, 0.5226865, 0.6982074, 0.9523064, 1.304742", \
+                  "0.07275219, 0.07962716, 0.0871979, 0.09952825, 0.1080229, 0.1183568, 0.1307458, 0.1454269, 0.1537151, 0.1626921, 0.1829259, 0.2066379, 0.234489, 0.2673121, 0.3061365, 0.3542841, 0.4276784, 0.5398647, 0.7074639, 0.9532161, 1.304742", \
+                  "0.08328583, 0.09077218, 0.09909529, 0.1127872, 0.1222927, 0.1339113, 0.1478874, 0.1644738, 0.173835, 0.1839653, 0.2067462, 0.2333345, 0.2644204, 0.3008921, 0.3438594, 0.3946865, 0.4622127, 0.566861, 0.7255714, 0.9611065, 1.304741", \
+                  "0.09579903, 0.1038759, 0.11295, 0.1280402, 0.1386103, 0.1516073, 0.1673213, 0.1860336, 0.1966071, 0.2080495, 0.2337509, 0.2636539, 0.2984638, 0.3391156, 0.3867979, 0.4429863, 0.5098955, 0.606541, 0.7553922, 0.9794442, 1.309911", \
+                  "0.1107859, 0.1194134, 0.1292187, 0.1457185, 0.1573886, 0.1718387, 0.1894216, 0.2104691, 0.222394, 0.2353121, 0.2643343, 0.2980436, 0.337146, 0.3826032, 0.4356751, 0.4979507, 0.5713835, 0.6623099, 0.8004762, 1.011694, 1.327331");
         }
         fall_transition ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.003430135, 0.00383715, 0.004452629, 0.005798236, 0.007028716, 0.008717629, 0.01103582, 0.01421775, 0.01622899, 0.0185853, 0.02458013, 0.03280867, 0.04410308, 0.05960577, 0.08088474, 0.1100921, 0.1501822, 0.2052095, 0.2807398, 0.3844126, 0.5267137", \
-                  "0.004764626, 0.005232626, 0.005595329, 0.006608455, 0.007555688, 0.008988014, 0.01109126, 0.01421777, 0.01622899, 0.01858529, 0.02458014, 0.03280866, 0.0441031, 0.05960578, 0.08088474, 0.1100921, 0.1501821, 0.2052095, 0.2807399, 0.3844127, 0.5267135", \
-                  "0.006015616, 0.006667942, 0.007390475, 0.008587334, 0.009250331, 0.01037576, 0.01214888, 0.01482827, 0.01662145, 0.01878726, 0.02458015, 0.03280865, 0.04410309, 0.05960576, 0.08088473, 0.1100922, 0.1501821, 0.2052095, 0.28074, 0.3844126, 0.5267135", \
-                  "0.007676187, 0.008505018, 0.009411422, 0.0109037, 0.01195733, 0.01327651, 0.01476772, 0.01694496, 0.01847078, 0.02035605, 0.02549576, 0.03307072, 0.04410309, 0.05960579, 0.08088473, 0.1100921, 0.1501821, 0.2052095, 0.2807399, 0.3844127, 0.5267135", \
-                  "0.009870196, 0.01092834, 0.0120758, 0.01394335, 0.01524725, 0.01686575, 0.01886209, 0.02131083, 0.02268012, 0.02418405, 0.02851307, 0.03518126, 0.04514823, 0.05976702, 0.08088472, 0.1100921, 0.1501822, 0.2052095, 0.2807399, 0.3844127, 0.5267135", \
-                  "0.01280075, 0.01414724, 0.01559992, 0.01794784, 0.01957499, 0.02158115, 0.02403728, 0.02702833, 0.02875542, 0.03065545, 0.03503593, 0.04054877, 0.04918517, 0.06229521, 0.08172929, 0.1100921, 0.1501821, 0.2052095, 0.2807399, 0.3844127, 0.5267134", \
-                  "0.01676488, 0.01847143, 0.02030572, 0.0232568, 0.02529243, 0.02779146, 0.03083478, 0.03451863, 0.03663606, 0.03895885, 0.04429422, 0.05068742, 0.05831252, 0.0694908, 0.08670882, 0.1125292, 0.1504961, 0.2052095, 0.2807399, 0.3844127, 0.5267136", \
-                  "0.02216855, 0.02432376, 0.02663496, 0.03034086, 0.03288854, 0.03600719, 0.03979196, 0.04435423, 0.0469674, 0.04982672, 0.05636966, 0.06417581, 0.07347333, 0.08452998, 0.09902273, 0.121608, 0.1558657, 0.2066633, 0.2807399, 0.3844127, 0.5267136", \
-                  "0.02958083, 0.03229161, 0.03519721, 0.03984766, 0.04303694, 0.04693227, 0.05164745, 0.05731488, 0.06055333, 0.06409055, 0.07216067, 0.08174959, 0.09312802, 0.1066182, 0.122602, 0.1421203, 0.1717025, 0.2170832, 0.2849638, 0.3846014, 0.5267135", \
-                  "0.03981411, 0.04320825, 0.04685184, 0.05268322, 0.05667762, 0.06154834, 0.06743193, 0.07448653, 0.07851003, 0.0828989, 0.0928907, 0.1047267, 0.1187249, 0.1352679, 0.1548136, 0.1779072, 0.2052251, 0.2439259, 0.3039291, 0.3945019, 0.5283201", \
-                  "0.0463382, 0.05012801, 0.05420323, 0.06073057, 0.06520151, 0.07065066, 0.07722756, 0.08510492, 0.08959364, 0.0944869, 0.1056163, 0.1187833, 0.1343344, 0.1526859, 0.1743374, 0.1998855, 0.2300424, 0.2667332, 0.3221479, 0.4073212, 0.5349309", \
-                  "0.05405143, 0.05827364, 0.06282583, 0.07012877, 0.07513285, 0.08123076, 0.08858603, 0.09738744, 0.1023985, 0.1078577, 0.1202627, 0.1349207, 0.1522115, 0.1725895, 0.1965991, 0.2248927, 0.2582495, 0.2976024, 0.3485381, 0.4277002, 0.5483246", \
-                  "0.06319926, 0.06788848, 0.0729636, 0.08112641, 0.08672622, 0.09355098, 0.10178, 0.1116198, 0.1172177, 0.1233128, 0.1371494, 0.1534787, 0.1727179, 0.1953652, 0.2220155, 0.2533813, 0.2903144, 0.3338339, 0.385243, 0.4579288, 0.5707308", \
-                  "0.07409157, 0.0792755, 0.08491694, 0.09402674, 0.1002887, 0.1079255, 0.1171344, 0.1281407, 0.1343982, 0.1412082, 0.1566535, 0.1748583, 0.1962809, 0.2214688, 0.2510752, 0.2858786, 0.3268105, 0.3749848, 0.4317372, 0.5007495, 0.6049563", \
-                  "0.08712017, 0.09281563, 0.09905944, 0.1091999, 0.1161933, 0.1247336, 0.1350388, 0.147354, 0.1543531, 0.1619665, 0.1792206, 0.1995322, 0.223404, 0.2514379, 0.2843527, 0.3230022, 0.3684061, 0.4217821, 0.4845886, 0.5585792, 0.6544392", \
-                  "0.1027836, 0.1089892, 0.1158593, 0.1271052, 0.1348977, 0.1444361, 0.155962, 0.169743, 0.1775742, 0.1860909, 0.2053788, 0.2280594, 0.2546814, 0.2859061, 0.3225249, 0.3654775, 0.4158826, 0.4750727, 0.5446418, 0.6265013, 0.7231506");
+          values ("0.003467495, 0.003874328, 0.004488452, 0.005811445, 0.007041948, 0.008730905, 0.01104917, 0.0142312, 0.01624248, 0.01859886, 0.02459388, 0.03282261, 0.04411739, 0.05962052, 0.08090006, 0.1101083, 0.1501994, 0.2052284, 0.2807609, 0.3844367, 0.5267417", \
+                  "0.004789341, 0.005275831, 0.005638207, 0.006650016, 0.007595279, 0.009023891, 0.0111218, 0.01423121, 0.01624249, 0.01859886, 0.02459387, 0.03282263, 0.04411739, 0.0596205, 0.08090004, 0.1101083, 0.1501995, 0.2052284, 0.280761, 0.3844367, 0.5267416", \
+                  "0.006045216, 0.00670004, 0.007424994, 0.008635964, 0.00930066, 0.0104244, 0.01218959, 0.01486732, 0.01665672, 0.01881847, 0.02459386, 0.03282262, 0.04411739, 0.05962049, 0.08090005, 0.1101083, 0.1501995, 0.2052284, 0.280761, 0.3844366, 0.5267416", \
+                  "0.007709698, 0.008541793, 0.009451338, 0.01094787, 0.01200389, 0.01332529, 0.0148261, 0.01699975, 0.01851881, 0.02040421, 0.02553494, 0.03309947, 0.04411739, 0.05962051, 0.08090008, 0.1101083, 0.1501995, 0.2052284, 0.2807609, 0.3844367, 0.5267415", \
+                  "0.009912181, 0.01097324, 0.01212356, 0.01399526, 0.01530162, 0.01692258, 0.01892102, 0.02137101, 0.02274227, 0.0242488, 0.02857058, 0.03522843, 0.04518366, 0.05979078, 0.08090006, 0.1101083, 0.1501994, 0.2052283, 0.280761, 0.3844368, 0.5267416", \
+                  "0.01286211, 0.01421057, 0.01566514, 0.01801562, 0.01964423, 0.02165189, 0.02410922, 0.02710103, 0.02882811, 0.03072778, 0.03510627, 0.04061616, 0.04924063, 0.06233715, 0.08175827, 0.1101083, 0.1501994, 0.2052284, 0.280761, 0.3844367, 0.5267415", \
+                  "0.01685579, 0.01856339, 0.02039871, 0.02335097, 0.02538696, 0.02788608, 0.03092904, 0.03461184, 0.03672843, 0.03905008, 0.0443821, 0.05077017, 0.05839028, 0.06955459, 0.08675691, 0.112563, 0.1505188, 0.2052284, 0.280761, 0.3844367, 0.5267417", \
+                  "0.02229823, 0.02445333, 0.02676459, 0.03047048, 0.03301774, 0.03613541, 0.03991832, 0.04447761, 0.04708881, 0.04994581, 0.05648301, 0.06428169, 0.07356986, 0.08461513, 0.09909417, 0.1216613, 0.1559028, 0.2066891, 0.2807609, 0.3844367, 0.5267416", \
+                  "0.02975428, 0.03246624, 0.03537242, 0.0400227, 0.04321127, 0.04710503, 0.05181748, 0.0574805, 0.06071607, 0.06424982, 0.07231134, 0.08188965, 0.09325512, 0.1067305, 0.1226976, 0.1421989, 0.1717599, 0.2171221, 0.2849908, 0.3846255, 0.5267416", \
+                  "0.04002195, 0.04342541, 0.04707579, 0.05291297, 0.0569087, 0.06177923, 0.06766077, 0.07471104, 0.07873135, 0.08311612, 0.09309734, 0.1049193, 0.1189004, 0.1354234, 0.1549467, 0.1780164, 0.2053105, 0.2439864, 0.3039677, 0.3945271, 0.5283445", \
+                  "0.04655181, 0.05035892, 0.05444785, 0.0609886, 0.0654642, 0.07091581, 0.07749247, 0.08536658, 0.08985233, 0.09474159, 0.1058604, 0.1190121, 0.1345439, 0.1528726, 0.174498, 0.2000183, 0.2301461, 0.2668092, 0.3221967, 0.4073466, 0.5349519", \
+                  "0.05425798, 0.05850857, 0.06308424, 0.07041211, 0.075427, 0.0815324, 0.08889134, 0.09769205, 0.1027009, 0.108157, 0.1205518, 0.1351942, 0.1524641, 0.1728161, 0.1967959, 0.2250568, 0.258379, 0.297697, 0.3486014, 0.4277362, 0.5483444", \
+                  "0.06338064, 0.06811263, 0.07322435, 0.08142934, 0.08704859, 0.09388891, 0.1021287, 0.1119729, 0.1175706, 0.1236638, 0.1374923, 0.1538066, 0.173024, 0.1956429, 0.2222593, 0.2535869, 0.2904791, 0.3339568, 0.3853255, 0.4579769, 0.5707531", \
+                  "0.07422326, 0.07946792, 0.08516289, 0.09433744, 0.1006315, 0.1082965, 0.1175273, 0.1285469, 0.134808, 0.1416188, 0.1570597, 0.1752517, 0.196653, 0.2218111, 0.2513798, 0.2861393, 0.3270231, 0.3751472, 0.4318492, 0.5008163, 0.6049868", \
+                  "0.08716801, 0.09294687, 0.09926562, 0.1095002, 0.1165424, 0.1251286, 0.1354722, 0.1478153, 0.1548238, 0.1624433, 0.1797006, 0.200004, 0.2238563, 0.2518602, 0.2847346, 0.3233351, 0.368683, 0.4219992, 0.4847444, 0.5586747, 0.6544863", \
+                  "0.1027001, 0.1090185, 0.1159898, 0.1273668, 0.1352309, 0.1448384, 0.1564261, 0.1702566, 0.178107, 0.1866381, 0.2059426, 0.2286234, 0.2552307, 0.286427, 0.3230043, 0.3659031, 0.4162443, 0.4753643, 0.5448594, 0.6266449, 0.7232249");
         }
       }
     }

@@ -92,7 +92,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
                   "-0.001716897, 0.006496572, 0.01544269, 0.02997158, 0.04002882, 0.05236347, 0.06731401, 0.08524534, 0.1065544, 0.1316796, 0.1611148, 0.1954252, 0.2352665, 0.2814019, 0.3347224, 0.3962735, 0.4672907, 0.5492364, 0.6438365, 0.7587838", \
                   "-0.0108198, -0.001700273, 0.008245295, 0.02441919, 0.03562776, 0.04938621, 0.06607901, 0.08612114, 0.1099656, 0.1381116, 0.1711181, 0.2096205, 0.2543531, 0.3061707, 0.3660704, 0.435219, 0.5149873, 0.6069933, 0.7131469, 0.8357653", \
                   "-0.02285907, -0.01274962, -0.001707281, 0.01627826, 0.02875773, 0.04409069, 0.06271195, 0.08509337, 0.1117514, 0.143256, 0.1802427, 0.2234288, 0.2736377, 0.3318251, 0.3991067, 0.4767856, 0.566388, 0.6697081, 0.7888608, 0.9263355", \
-                  "-0.03858721, -0.02740156, -0.01516006, 0.004815529, 0.01869591, 0.03576718, 0.05652126, 0.08149269, 0.1112697, 0.1465031, 0.1879175, 0.2363273, 0.2926591, 0.3579825, 0.4335431, 0.520797, 0.6214464, 0.737486, 0.8712605, 1.025529");
+                  "-0.03858721, -0.02740156, -0.01516006, 0.00481553, 0.01869591, 0.03576718, 0.05652126, 0.08149269, 0.1112697, 0.1465031, 0.1879175, 0.2363273, 0.2926591, 0.3579825, 0.4335431, 0.520797, 0.6214464, 0.737486, 0.8712605, 1.025529");
         }
         rise_transition ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
@@ -100,18 +100,18 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
           values ("0.007129818, 0.008674583, 0.01057575, 0.01415757, 0.01700185, 0.02090584, 0.02626452, 0.03361977, 0.04371554, 0.057573, 0.07659366, 0.1027014, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.475108, 0.6497005, 0.8893461, 1.218283", \
                   "0.007129847, 0.008674532, 0.01057576, 0.01415761, 0.01700182, 0.02090585, 0.0262645, 0.03361973, 0.04371554, 0.05757298, 0.07659367, 0.1027013, 0.1385367, 0.1877242, 0.2552388, 0.3479091, 0.4751078, 0.6497008, 0.8893463, 1.218283", \
                   "0.008659557, 0.009667847, 0.01111127, 0.01418162, 0.01700185, 0.02090588, 0.02626448, 0.03361973, 0.04371554, 0.05757299, 0.07659367, 0.1027013, 0.1385367, 0.1877242, 0.2552387, 0.3479091, 0.475108, 0.6497006, 0.8893462, 1.218283", \
-                  "0.01193035, 0.01245675, 0.01346673, 0.01590352, 0.01812489, 0.02143607, 0.0263302, 0.03361976, 0.04371555, 0.05757297, 0.07659366, 0.1027014, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.475108, 0.6497007, 0.8893461, 1.218283", \
+                  "0.01193035, 0.01245675, 0.01346673, 0.01590352, 0.01812489, 0.02143607, 0.0263302, 0.03361976, 0.04371555, 0.05757297, 0.07659366, 0.1027014, 0.1385367, 0.1877242, 0.2552388, 0.3479089, 0.475108, 0.6497007, 0.8893461, 1.218283", \
                   "0.01502426, 0.01641712, 0.01794715, 0.01985012, 0.02153344, 0.02421735, 0.02837815, 0.03463579, 0.04391747, 0.05757298, 0.07659366, 0.1027013, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.4751078, 0.6497008, 0.8893459, 1.218283", \
                   "0.01883865, 0.0206282, 0.02256869, 0.02572356, 0.02792167, 0.03029095, 0.03351706, 0.03871412, 0.04675222, 0.05885802, 0.0767413, 0.1027013, 0.1385366, 0.1877241, 0.2552388, 0.3479091, 0.475108, 0.6497007, 0.8893462, 1.218283", \
                   "0.02385531, 0.02617441, 0.02866119, 0.03265318, 0.03540426, 0.03878282, 0.04290292, 0.04756888, 0.05408078, 0.06441059, 0.08021172, 0.1038432, 0.1385367, 0.1877242, 0.2552388, 0.3479091, 0.4751078, 0.6497006, 0.8893463, 1.218283", \
-                  "0.03037566, 0.0334129, 0.03663911, 0.04175626, 0.04524407, 0.04949089, 0.05462477, 0.06080143, 0.06821262, 0.07688853, 0.09015702, 0.1107938, 0.1420178, 0.1882378, 0.2552387, 0.347909, 0.4751078, 0.6497007, 0.8893463, 1.218283", \
+                  "0.03037566, 0.0334129, 0.03663911, 0.04175626, 0.04524406, 0.04949089, 0.05462477, 0.06080143, 0.06821262, 0.07688853, 0.09015702, 0.1107938, 0.1420178, 0.1882378, 0.2552387, 0.347909, 0.4751078, 0.6497007, 0.8893463, 1.218283", \
                   "0.03866968, 0.04266706, 0.04689791, 0.05355403, 0.05804667, 0.06347012, 0.06996434, 0.07770159, 0.08689719, 0.09782164, 0.1106849, 0.1277906, 0.1547365, 0.1959665, 0.257583, 0.3479091, 0.4751079, 0.6497008, 0.8893458, 1.218283", \
                   "0.04912591, 0.05432532, 0.05986118, 0.0685792, 0.07444124, 0.08147577, 0.08983017, 0.0996851, 0.1112739, 0.1248985, 0.1409434, 0.1598925, 0.1829072, 0.2180793, 0.2724845, 0.3545374, 0.4756512, 0.6497008, 0.889346, 1.218283", \
                   "0.06251143, 0.069086, 0.07618666, 0.08750329, 0.09515746, 0.1043475, 0.1152274, 0.127977, 0.1428299, 0.1601022, 0.1802182, 0.2037263, 0.2313207, 0.2637987, 0.3097649, 0.3814607, 0.4905765, 0.6528606, 0.8893457, 1.218282", \
                   "0.07070385, 0.07800163, 0.08595285, 0.09873941, 0.1074434, 0.1179274, 0.1303577, 0.1449123, 0.1618179, 0.1813868, 0.2040506, 0.2303851, 0.2611305, 0.2972138, 0.3408721, 0.4067889, 0.5088227, 0.6629034, 0.8905893, 1.218283", \
                   "0.08020645, 0.08823661, 0.09706589, 0.1114085, 0.1212505, 0.1331647, 0.1473406, 0.1639626, 0.1832486, 0.2054976, 0.2311372, 0.2607593, 0.2951454, 0.3352894, 0.3824267, 0.4430213, 0.5373611, 0.6822378, 0.8993744, 1.218327", \
-                  "0.09132941, 0.100091, 0.1098141, 0.1257754, 0.1368284, 0.1502928, 0.1664006, 0.1853558, 0.2073739, 0.2327351, 0.261849, 0.2953067, 0.3339189, 0.3787428, 0.4311055, 0.4926635, 0.579124, 0.7138681, 0.9190966, 1.22449", \
-                  "0.1044621, 0.1139435, 0.124563, 0.1421847, 0.1545032, 0.1696187, 0.1878247, 0.2093696, 0.2344816, 0.2634251, 0.2965791, 0.3345147, 0.3780514, 0.4282953, 0.4866654, 0.5549317, 0.637442, 0.7614639, 0.9534422, 1.243486");
+                  "0.09132941, 0.100091, 0.1098141, 0.1257754, 0.1368284, 0.1502928, 0.1664006, 0.1853558, 0.2073739, 0.2327351, 0.2618489, 0.2953067, 0.3339189, 0.3787428, 0.4311055, 0.4926635, 0.579124, 0.7138681, 0.9190966, 1.22449", \
+                  "0.1044621, 0.1139435, 0.124563, 0.1421847, 0.1545033, 0.1696187, 0.1878247, 0.2093696, 0.2344816, 0.2634251, 0.2965791, 0.3345147, 0.3780514, 0.4282953, 0.4866654, 0.5549317, 0.637442, 0.7614639, 0.9534422, 1.243486");
         }
         fall_transition ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
@@ -130,7 +130,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
                   "0.06007777, 0.06525607, 0.07077995, 0.07954647, 0.08549964, 0.09270508, 0.1013352, 0.1115858, 0.1236877, 0.1379184, 0.1546167, 0.1741945, 0.1971509, 0.2240873, 0.2557253, 0.2929243, 0.3367077, 0.389873, 0.4703642, 0.5944427", \
                   "0.07002719, 0.07582046, 0.08201705, 0.09186706, 0.09856014, 0.1066614, 0.11636, 0.1278721, 0.1414493, 0.1573945, 0.1760744, 0.1979368, 0.2235264, 0.2534992, 0.2886442, 0.3299032, 0.378398, 0.4354671, 0.5093072, 0.6244616", \
                   "0.0817802, 0.08824193, 0.09517987, 0.1062395, 0.1137641, 0.1228746, 0.1337798, 0.1467166, 0.1619611, 0.1798431, 0.2007617, 0.2252035, 0.2537609, 0.2871515, 0.3262373, 0.3720501, 0.4258199, 0.4890129, 0.5635029, 0.669018", \
-                  "0.09571967, 0.102896, 0.1106421, 0.1230399, 0.1314945, 0.1417392, 0.1540047, 0.1685511, 0.1856797, 0.2057506, 0.2291998, 0.2565554, 0.2884621, 0.3257024, 0.3692202, 0.4201451, 0.4798268, 0.5498713, 0.6321963, 0.732187");
+                  "0.09571967, 0.102896, 0.1106421, 0.1230399, 0.1314945, 0.1417392, 0.1540047, 0.1685511, 0.1856797, 0.2057506, 0.2291998, 0.2565554, 0.2884621, 0.3257024, 0.3692201, 0.4201451, 0.4798268, 0.5498713, 0.6321963, 0.732187");
         }
       }
     }

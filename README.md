@@ -15,14 +15,17 @@ fitted driver surfaces on the coupled network, each line as N pi sections solved
 its exact modes, instead of the paper's ramp behind a resistance, and the paper's closed
 form stands beside every value in the table record (both derived in `doc/method.md`).
 `acxpi verify` plays the tables back in ngspice with the kit's transistors and RC
-ladders, with ngspice searching its own worst offset; a table that misses is left out
-and stands on `signoff/pending` with its error. The noise tables are not built yet.
+ladders, with ngspice searching its own worst offset by the same rule as the tables; a
+table that misses is left out and stands on `signoff/pending` with its error. A table's
+grid gains rows and columns where its value between grid points would stray from the
+bilinear value. Parallel devices of a cell netlist are merged into one with `m` for every
+deck. The noise tables are not built yet.
 
 The tables leave the paper's driver, a ramp behind a resistance, because a linear source
 cannot hold a switching victim: with it the written tables met playback on 10 of 40
 `inv_8` tables (`acxpi verify ci` in the clean-clone CI run of 4da4be0), and with the
-fitted surfaces on the coupled network they meet 28 of 40 (`acxpi verify ci` on
-2026-12-20). The report "The form of the crosstalk delay tables" compares every form at
+fitted surfaces on the coupled network they meet 33 of 40 (`acxpi verify ci` on
+2026-12-20, at the unseen points of the refined grids). The report "The form of the crosstalk delay tables" compares every form at
 points of its own.
 
 ## Commands
@@ -43,8 +46,9 @@ Four reports are made by their own commands, outside CI:
 `acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
 `acxpi run STUDY.toml` any study file; `acxpi verify ci` plays back the tables that
 `acxpi run ci` wrote and fails on a miss that no `signoff/pending` row names, or on a row
-whose item passes; `--workers N` sets how many ngspice decks run at
-once, `--root DIR` where outputs go. A cell of the study that is not built in this
+whose item passes; `acxpi verify --dense` adds, in the full study only, a check of the
+offset search against a 121-offset sweep at one point per searched table; `--workers N`
+sets how many ngspice decks run at once, `--root DIR` where outputs go. A cell of the study that is not built in this
 version is printed as such and skipped; `signoff/pending` lists it.
 
 ## What the machine needs
@@ -71,7 +75,7 @@ prints `signoff/pending`.
 | `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
 | `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
 | `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
-| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), with axes, offsets, the network and its number of sections, and the paper's closed-form values with the pi and Thevenin sources they used; a plot beside it |
+| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), each with its axes, offsets, the grid refinement of the edge, the network and its number of sections, and the paper's closed-form values with the pi, Thevenin sources and zero-length ramps they used; a plot beside it |
 | `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times |
 | `build/cache/` | ngspice measurements, keyed by deck, included files and ngspice's version |
 | `build/signoff/<kit>/` | signoff's report.json and tool logs |

@@ -458,6 +458,24 @@ its own term a source stays behind $R_d$ after its ramp has ended, and the other
 keeps one resistance for the whole term. The transistor playback, where the drivers
 change resistance by themselves, judges it (architecture, section 3.7).
 
+The schedule makes the delay jump with the offset. The other line's resistance in both
+terms changes at the two offsets where the aggressor's ramp end passes the victim's ramp
+start and where its start passes the victim's ramp end, while the transistors change
+resistance gradually. At zero offset each source's ramp starts $0.5\,s/0.6 + t_0$ after
+its input starts, so both ramps move with the slews, and a step along a slew axis can carry
+zero offset across a switch. This is where the steps in the zero-offset tables' `paper`
+column come from. On the hd global net, for a rising victim beside a falling 10 ps
+aggressor (`delay_opposite_zero_offset`, matched form), the aggressor's source is a step
+(see "The driver as a source"). The 50 ps victim's ramp starts 3.3 ps before that step and
+the 100 ps victim's ramp after it. At 50 ps the delay jumps from 345.8 to 456.9 ps where an
+offset of −3.3 ps carries the step into the victim's ramp, and the table falls from
+458.3 ps at 50 ps to 356.1 ps at 100 ps. The largest jump that zero offset crosses between
+neighbouring grid points is 111 ps (hd) and 101 ps (hdll) on the global net and about
+2 ps on the local net. The report "The form of the crosstalk delay tables" lists them. We
+computed these figures with its `schedule_study` on the driver records of `acxpi run ci`
+(2026-12-20). The tables' own form integrates the drivers' currents and has no such
+schedule.
+
 ## Delay, noise and settle time
 
 The far end is evaluated over a window from the first moving source's start to the last
@@ -506,6 +524,17 @@ slower with the other line held behind its small-signal holding resistance (hdll
 `inv_8`, falling, 10 ps input; `acxpi verify ci` and a scratch computation of both models
 on 2026-12-20).
 
+A source whose ramp is clamped to a step says so (`Thevenin.clamped`, with the driver's
+own 20-80 % into $C_{eff}$ and the step's $R_d C_{eff} \ln 4$), and `Paper.zero_ramps`
+lists the edges and input slews where this happened. On the global net it is the falling
+edge at input slews of 10 to 50 ps in both kits. There the driver's own 20-80 % (60.2 ps
+hd, 67.3 ps hdll) is 0.03 to 0.45 ps faster than the step's, so the step is the nearest
+ramp the fit can give. The local net has none at the table slews (a scratch run of
+`Paper.zero_ramps` on the driver records of `acxpi run ci`, 2026-12-20). Note that the fit
+is not continuous at the clamp. Every ramp up to $0.464\,R_d C_{eff}$ has exactly a step's
+20-80 %, because both points fall after the ramp has ended, so the fitted ramp jumps from
+zero to that length as the driver's 20-80 % passes the step's.
+
 The held line is pushed well off its rail on the global net (0.66 V of 1.8 V in that
 playback), where the small-signal slope at the rail is too stiff. Its resistance is
 therefore the chord of the fitted current at the peak of its own bounce
@@ -542,8 +571,9 @@ of the crosstalk delay tables") the closed form meets 9 of 40 tables at six stud
 each, in its matched and its exact-pole form alike, and the surfaces on $N$ sections
 meet 35 of 40. The tables take the receiver as its input's charge up to its own 50 %
 point, which the study ranks first (35 of 40 against 17 for the whole pin capacitance
-and 25 for the receiver's own surface). At verify's unseen points this form meets 28 of
-40 tables (`acxpi verify ci` on 2026-12-20, whose misses stand on `signoff/pending`).
+and 25 for the receiver's own surface). At verify's unseen points this form meets 33 of
+40 tables (`acxpi verify ci` on 2026-12-20 with the two-sided search and the refined
+grids, whose misses stand on `signoff/pending`).
 
 ### The network
 
@@ -778,17 +808,35 @@ starts at 20 ps (`START`), as in playback. A searched point's offsets run from
 $-a_{90}$ to $+v_{90}$. $a_{90}$ is the aggressor's far-end 90 % time after its input
 starts, with the victim held at its own start level, and $v_{90}$ is the victim's, with
 the aggressor held at the aggressor's own start level. Playback measures the same two
-times in ngspice for its own range. Over the range we evaluate 15 equal offsets
-(`SWEEP`), then 8 golden-section steps (`STEPS`) in the bracket around the best of them,
-and take the extreme of all 23 (`acxpi/coupled/search.py`, the code that playback runs on
-ngspice's values).
+times in ngspice for its own range.
+
+The worst delay of a long net has cliffs: a late aggressor pulls the far end back
+through 50 % and the last crossing jumps by hundreds of picoseconds. A search that
+refines around the single best scan offset can stop on either side of a cliff, and a
+resistance switch in the closed form makes its delay jump in the same way. So we scan
+the whole range with 64 equal offsets (`MODEL_SWEEP`; playback scans 31, `SPICE_SWEEP`),
+take the scan's local extremes, and refine each one whose value lies within the judge's
+own bound of the best, max(5 % of |best|, 2 ps), at most two (`EXTREMES`). A band of 5 %
+of the best alone would collapse near a best delay of zero, where the falling
+`delay_same` tables sit. Each extreme's bracket is the neighbouring scan offsets, and
+8 golden-section steps (`STEPS`) narrow it, probing the larger side. The point takes the
+extreme of every offset evaluated. The code is `Search` in `acxpi/coupled/search.py`,
+and playback runs the same class on ngspice's values, so that both choose the offsets
+to refine by one rule.
 
 `evaluate` in `model.py` takes every point of every table of a net together. One batch
 gives the 90 % times of every range, one batch holds every zero-offset point with the
-15-offset sweep of every searched point, and each of 8 more batches carries one
-golden-section step of every searched point. `Model.run` splits a batch only by network
-kind, so each batch is one `Driven.run` per kind with the lanes as the leading axis of
-every array.
+64-offset scan of every searched point, and each of 8 more batches carries one
+golden-section step of every bracket of every searched point. The lanes of a batch may
+sit on different networks (the far-end loads differ by edge), so `Driven` keeps the modal
+matrices of each network and multiplies each network's block of lanes by its own. One
+`Driven.run` carries a whole batch with the lanes as the leading axis of every array.
+
+The step is 2 ps on both nets (`STEP`). Over the 252 base grid points of the quiet and
+zero-offset hdll tables, halving it moved no local delay by more than 0.026 ps, while on
+the global net halving a 4 ps step moved delays by up to 0.15 ps, over the 0.1 ps rule
+(a scratch run on 2026-12-20). `tests/test_integrate.py` holds the rule at 2 ps on both
+nets.
 
 The delay is the crossing the kind takes less `time_origin` of the victim input, its
 50 % point $t_v + T_v / 2$. The ramp's own time to 50 % is thereby subtracted, and the
@@ -839,9 +887,28 @@ the sections above describe. Each driver is its Thevenin source on the net's π 
 the receiver's charge up to its own 50 % point, and the quiet aggressor of `delay_quiet`
 sits behind the held line's chord resistance. The offset runs from the aggressor's far
 end past 90 % as the victim input starts to the aggressor starting as the victim's quiet
-far end passes 90 % (`settled`), searched by the same 15 offsets and 8 golden-section
-steps. The record also keeps the Thevenin sources and held-line resistances it used. The
-closed form is never written as a table.
+far end passes 90 % (`settled`), searched by the same rule on 31 offsets: each of its
+delays is a scalar root search, and 64 would double the column's cost. The record also
+keeps the Thevenin sources, the slews where a source took a zero-length ramp, and the
+held-line resistances it used. The closed form is never written as a table.
+
+### The grid
+
+The worst delay's cliffs move with the slews, so a point between grid corners can sit
+across one, where the bilinear value mixes corners on both sides. Each victim edge's
+tables therefore start on the base axes above and gain a row or a column at the middle
+of an interval where the model's value there differs from the bilinear value (the mean
+of the interval's two ends on that grid line) by more than 0.2 of the bound,
+max(5 % of the model, 2 ps), in any of the edge's five tables. Every interval of both
+axes is checked on every grid line of the other axis, the worst ones are added first,
+at most 4 rows and 4 columns (`REFINE_LIMIT`), and the check repeats on the new
+intervals until nothing is over the share or both counts are spent. The midpoints that
+are added are already computed, so a round costs only its new midpoints, and every
+round of both edges is one batch. The edge's tables share the refined axes, so the
+invariants compare values at the same points. The record keeps, per edge, each added
+slew with its ratio and the table that called for it, the intervals still over the share
+when a count was spent, and which counts were spent. Verify's unseen points follow the
+refined axes by the same index rule.
 
 ## Check against ngspice
 
