@@ -138,9 +138,6 @@ class Driven:
             parts["C"].append(net.matrices[1])
         self.stack = {name: np.array(values) for name, values in parts.items()}
         self.to_modes = np.swapaxes(self.stack["port_vectors"], 1, 2).copy()   # networks x ports x modes
-        for name in ("rates", "vectors", "port_vectors", "far_vectors", "decay", "carry", "phi2",
-                     "P", "Q", "Q_now", "near_fixed"):
-            setattr(self, name, self.stack[name][0])
 
     # INTEGRATION
     def run(self, victim: Inputs, aggressor: Inputs, stop: np.ndarray, watch: Watch,
@@ -183,7 +180,7 @@ class Driven:
         line_level = rest(self.surface, vin)
         count = self.network.sections + 1
         x = np.repeat(line_level, count, axis=1)
-        q = np.empty((lanes, self.rates.size))
+        q = np.empty((lanes, self.stack["rates"].shape[1]))
         for k, (first, last) in enumerate(zip(blocks[:-1], blocks[1:])):
             q[first:last] = x[first:last] @ self.stack["C"][k] @ self.stack["vectors"][k]
         ports = len(self.ports)

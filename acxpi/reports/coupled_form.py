@@ -636,8 +636,8 @@ def write(results: list[dict], benches: list[dict], path: Path, when: str, root:
         "Six grid points a table, so a miss between them, at verify's unseen points or in a "
         "refined row or column is not seen here.",
         "The noise tables, other cells, corners and RC corners.",
-        f"An offset search wider than {current.SWEEP} + {current.STEPS}, or refinement of a "
-        "second extreme, on either side.",
+        "The grid refinement: the benchmark takes the 42 base grid points without the "
+        "refinement's rounds or the paper column, which the tables also compute.",
         "Whether a fit-point set with a coupled point would move the forms' errors.",
         "The benchmark leaves out the noise tables and the writing of the table file.",
     ]
