@@ -341,11 +341,11 @@ failure shows, and *low* for cost and planning.
        listed with each form's error.
      - The report "The form of the crosstalk delay tables"
        (``python -m acxpi.reports.coupled_form``): at six study points a table, the
-       surfaces on ``N`` sections meet 35 of 40 tables with the charge to half swing, 17
-       with the whole pin capacitance and 25 with the receiver's own surface; the
+       surfaces on ``N`` sections meet 33 of 40 tables with the charge to half swing, 17
+       with the whole pin capacitance and 27 with the receiver's own surface; the
        tables take the first. The falling ``delay_same`` table of the global net still
-       misses with it in both kits (4.47x hdll, 4.68x hd) and meets the bound with the
-       whole pin capacitance (0.79x, 0.36x): listed. The fit-point set with one coupled
+       misses with it in both kits (4.09x hdll, 4.20x hd) and meets the bound with the
+       whole pin capacitance (0.75x, 0.38x): listed (report of 2026-12-21 at c4c381c). The fit-point set with one coupled
        point, the plan's next lever, is not tried: open under
        ``acxpi:driver:coupled-fit-point``.
    * - G9
@@ -410,7 +410,8 @@ failure shows, and *low* for cost and planning.
      - CI plays back ``inv_8`` on both nets in hdll and the global net in hd; a fault's
        build computes only its named items; the table-set benchmark is measured.
      - The benchmark in the report "The form of the crosstalk delay tables": one table
-       set of 420 points on one core in 65 to 96 s on the four setups of the CI sample.
+       set of 420 points on one core in 41 to 72 s on the four setups of the CI sample
+       (report of 2026-12-21 at c4c381c, base grid only, with the 64-offset search).
        The CI cut and the faults are not built: open under ``acxpi:verify:ci-playback``
        and ``acxpi:fault:*``.
    * - G12

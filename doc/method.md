@@ -466,15 +466,15 @@ its input starts, so both ramps move with the slews, and a step along a slew axi
 zero offset across a switch. This is where the steps in the zero-offset tables' `paper`
 column come from. On the hd global net, for a rising victim beside a falling 10 ps
 aggressor (`delay_opposite_zero_offset`, matched form), the aggressor's source is a step
-(see "The driver as a source"). The 50 ps victim's ramp starts 3.3 ps before that step and
-the 100 ps victim's ramp after it. At 50 ps the delay jumps from 345.8 to 456.9 ps where an
-offset of −3.3 ps carries the step into the victim's ramp, and the table falls from
-458.3 ps at 50 ps to 356.1 ps at 100 ps. The largest jump that zero offset crosses between
-neighbouring grid points is 111 ps (hd) and 101 ps (hdll) on the global net and about
-2 ps on the local net. The report "The form of the crosstalk delay tables" lists them. We
-computed these figures with its `schedule_study` on the driver records of `acxpi run ci`
-(2026-12-20). The tables' own form integrates the drivers' currents and has no such
-schedule.
+(see "The driver as a source"). The 50 ps victim's ramp starts 2.4 ps before that step and
+the 100 ps victim's ramp after it. At 50 ps the delay jumps from 346.2 to 457.7 ps where an
+offset of −2.3 ps carries the step into the victim's ramp, and the table falls from
+458.6 ps at 50 ps to 356.2 ps at 100 ps. The largest jump that zero offset crosses between
+neighbouring grid points is 112 ps (hd) and 101 ps (hdll) on the global net and about
+2 ps on the local net. The report "The form of the crosstalk delay tables" lists them; the
+figures are from its run of 2026-12-21 at c4c381c, by its `schedule_study` on the driver
+records of `acxpi run ci`. The tables' own form integrates the drivers' currents and has
+no such schedule.
 
 ## Delay, noise and settle time
 
@@ -567,13 +567,13 @@ aggressor's charge through its 400 to 900 ohm. With each driver a ramp behind $R
 written tables met playback on 10 of 40 `inv_8` tables (`acxpi verify ci` in the
 clean-clone CI run of 4da4be0, report "Crosstalk delay tables against playback" of that
 run). In the coupled-form study (`python -m acxpi.reports.coupled_form`, report "The form
-of the crosstalk delay tables") the closed form meets 9 of 40 tables at six study points
-each, in its matched and its exact-pole form alike, and the surfaces on $N$ sections
-meet 35 of 40. The tables take the receiver as its input's charge up to its own 50 %
-point, which the study ranks first (35 of 40 against 17 for the whole pin capacitance
-and 25 for the receiver's own surface). At verify's unseen points this form meets 33 of
-40 tables (`acxpi verify ci` on 2026-12-20 with the two-sided search and the refined
-grids, whose misses stand on `signoff/pending`).
+of the crosstalk delay tables", run of 2026-12-21 at c4c381c) the closed form meets 6 of
+40 tables at six study points each in its matched form and 7 with the exact poles, and the
+surfaces on $N$ sections meet 33 of 40. The tables take the receiver as its input's charge
+up to its own 50 % point, which the study ranks first (33 of 40 against 17 for the whole
+pin capacitance and 27 for the receiver's own surface). At verify's unseen points this
+form meets 33 of 40 tables (`acxpi verify ci` on 2026-12-20 with the two-sided search and
+the refined grids, whose misses stand on `signoff/pending`).
 
 ### The network
 
