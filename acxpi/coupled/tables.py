@@ -242,8 +242,13 @@ def refine_axes(values, edges, kinds, xs, ys, limit=REFINE_LIMIT, share=REFINE_S
             for edge in edges}
 
 
+def _axis(slews) -> list[float]:
+    """Axis values in ps as the tables keep them, to 0.1 fs."""
+    return [round(x * PS, 4) for x in slews]
+
+
 def _table(values, edge, kind, xs, ys):
-    return {"aggressor_slew": [x * PS for x in xs], "victim_slew": [y * PS for y in ys],
+    return {"aggressor_slew": _axis(xs), "victim_slew": _axis(ys),
             "values": [[values(edge, kind, x, y)[0] * PS for y in ys] for x in xs],
             "offsets": [[values(edge, kind, x, y)[1] * PS for y in ys] for x in xs]}
 
@@ -307,10 +312,6 @@ def listed(setup: Setup, pending=PENDING) -> set[tuple[str, str]]:
     return {(e, k) for e in EDGES for k in KINDS
             if f"{LIST_PREFIX}:" + table_key(setup.kit, setup.corner, setup.rc, setup.cell,
                                              setup.net.name, e, k) in keys}
-
-
-def _axis(slews):
-    return [round(x, 4) for x in slews]
 
 
 def _rounded(rows):
@@ -378,8 +379,8 @@ def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
                                     for e in EDGES}},
         "tables": {e: {k: {"alpha": KINDS[k].alpha, "crossing": KINDS[k].which,
                            "over_offset": KINDS[k].search,
-                           "aggressor_slew": _axis(t["aggressor_slew"]),
-                           "victim_slew": _axis(t["victim_slew"]),
+                           "aggressor_slew": t["aggressor_slew"],
+                           "victim_slew": t["victim_slew"],
                            "values": _rounded(t["values"]), "offsets": _rounded(t["offsets"]),
                            "paper": {f: {"values": _rounded(t["paper"][f]["values"]),
                                          "offsets": _rounded(t["paper"][f]["offsets"])}

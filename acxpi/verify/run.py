@@ -42,9 +42,8 @@ def written_tables(setup: tab.Setup, root) -> tuple[dict, dict]:
         again = tab.compute(setup, sorted({k for _, k in out}), sorted({e for e, _ in out}))
         for edge, kind in out:
             t = again[edge][kind]
-            # the axes as the document rounds them, so that every table of an edge shares them
-            tables[(edge, kind)] = {"aggressor_slew": tab._axis(t["aggressor_slew"]),
-                                    "victim_slew": tab._axis(t["victim_slew"]),
+            tables[(edge, kind)] = {"aggressor_slew": t["aggressor_slew"],
+                                    "victim_slew": t["victim_slew"],
                                     "values": t["values"], "offsets": t["offsets"],
                                     "paper": {form: t["paper"][form]["values"]
                                               for form in tab.PAPER_FORMS}}
@@ -54,14 +53,13 @@ def written_tables(setup: tab.Setup, root) -> tuple[dict, dict]:
 def verify_setup(kit, corner, rc, cell, net, root="build", log=_print, dense=False) -> dict:
     setup = tab.Setup.build(kit, corner, rc, cell, net, root)
     doc, tables = written_tables(setup, root)
+    axes = {edge: table_axes(tables, edge) for edge in tab.EDGES}
     playback = Playback(setup, root, log)
-    spice = playback.run(points={edge: unseen_points(*table_axes(tables, edge))
-                                 for edge in tab.EDGES})
+    spice = playback.run(points={edge: unseen_points(*axes[edge]) for edge in tab.EDGES})
     result = judge_setup(setup, tables, spice)
     result["ladder"] = playback.ladder()
     if dense:
-        result["dense"] = dense_check(playback, {edge: table_axes(tables, edge)
-                                                 for edge in tab.EDGES}, spice)
+        result["dense"] = dense_check(playback, axes, spice)
     result["decks"] = playback.decks
     result["listed"] = sorted(f"{e}/{k}" for e, k in tab.listed(setup))
     result["setup"] = {"kit": setup.kit, "corner": setup.corner, "rc": setup.rc,
