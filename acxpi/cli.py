@@ -30,6 +30,16 @@ def main(argv: list[str] | None = None) -> int:
     verify.add_argument("--dense", action="store_true",
                         help="also check the offset search against a dense sweep at one point "
                              "per searched table (full study only, never the ci study)")
+    verify.add_argument("--all", action="store_true", dest="every",
+                        help="play back every table of the default study and write "
+                             "reports/verify-full.md and .json, which CI judges the tables "
+                             "outside its sample against")
+    verify.add_argument("--draw", type=int, metavar="SEED",
+                        help="play back a seeded random draw of off-grid points from every "
+                             "written table and print the score (never a gate)")
+    verify.add_argument("--count", type=int, default=None,
+                        help="points drawn per victim edge and noise state with --draw "
+                             "(default 2)")
     args = parser.parse_args(argv)
 
     if args.workers is not None:
@@ -48,7 +58,14 @@ def main(argv: list[str] | None = None) -> int:
         from acxpi.verify.run import verify_study
         from acxpi.verify.judge import VerifyError
         try:
-            return verify_study(study, root=args.root, dense=args.dense)
+            if args.draw is not None:
+                if args.every or args.dense:
+                    parser.error("--draw is a score of its own; it takes neither --all nor --dense")
+                from acxpi.verify.draw import COUNT, verify_draw
+                return verify_draw(study, args.draw, args.count or COUNT, root=args.root)
+            if args.count is not None:
+                parser.error("--count goes with --draw")
+            return verify_study(study, root=args.root, dense=args.dense, every=args.every)
         except VerifyError as exc:
             print(f"acxpi: {exc}", file=sys.stderr)
             return 1

@@ -206,7 +206,13 @@ failure shows, and *low* for cost and planning.
      - high
      - CI rebuilds every table and plays back every three-state disable arc; tables
        outside the sample are judged as F5 says.
-     - Open: ``acxpi:verify:ci-playback``.
+     - ``acxpi verify ci`` in ``.ci/run``: ``acxpi run ci`` rebuilds every ``inv_8``
+       table of the default study's nets, the setups of the study's ``[verify]`` sample
+       are played back, and the hd local tables are judged at their fixed unseen points
+       against ``reports/verify-full.json`` (``acxpi/verify/full.py``,
+       ``tests/test_verify_noise.py``: a table moved just past the bound at one point
+       fails with the committed report unchanged, a stale entry fails naming its
+       table). Open for the disable arcs: ``acxpi:verify:three-state-playback``.
    * - C5
      - The noise model had no holding resistance for a quiet victim; an edge's ``Rd`` is
        about twice it, enough to fail the 0.03 VDD noise bound.
@@ -221,8 +227,12 @@ failure shows, and *low* for cost and planning.
        The quiet line beside a moving one, in the effective-capacitance iteration and as
        the quiet aggressor, sits behind the chord of the fitted current at the peak of its
        own bounce, which is ``hold()`` for a small bounce (``acxpi/coupled/tables.py``,
-       ``tests/test_thevenin.py``, ``tests/test_tables.py``). Noise tables: open under
-       ``acxpi:table:*/noise_peak``.
+       ``tests/test_thevenin.py``, ``tests/test_tables.py``). The noise tables' ``paper``
+       column seats the quiet victim behind ``hold()`` of its state
+       (``acxpi/coupled/noise.py``); the tables themselves hold it by its fitted surface,
+       past the rail as well (``tests/test_noise_model.py``, against a BDF2 of the same
+       surface). Their playback at the unseen points: every ``inv_8`` noise table within
+       0.36x of 0.03 VDD (``acxpi verify --all``, report "The full study's playback").
    * - C6
      - Dropping the higher powers of ``s`` misses the noise bound. On the case's circuit
        (Rd 200 ohm, R 300 ohm, Cg 150 fF, Cc 200 fF, step aggressor) the exact pi peaks
@@ -235,7 +245,10 @@ failure shows, and *low* for cost and planning.
        ``tests/test_coupled.py`` (the matched forms hold four moments);
        ``tests/test_coupled_pi.py`` (every noise point of the report grid within
        0.01 VDD of ``pi.sp``, worst 0.73x; the truncation reaches 7.58x and gates
-       nothing).
+       nothing). The noise tables keep the truncated form beside the matched and exact
+       ones at every point; at the unseen points it misses ngspice by up to 0.098 VDD
+       on the hd global net held high, against 0.048 matched and 0.041 exact (report
+       "Crosstalk noise tables against playback").
    * - F1
      - The four-moment form can get a right-half-plane pole for a parallel run of
        3-55 % of the length on met1 and 3-29 % on met4 (50 um met1, 10 um run: a 50 %
@@ -287,7 +300,10 @@ failure shows, and *low* for cost and planning.
      - Rebuilt tables outside the CI sample are judged at their fixed unseen points with
        the standard bound, against the ngspice values of the committed full-study
        report, keyed by each pair deck's hash.
-     - Open: ``acxpi:verify:ci-playback``.
+     - ``acxpi/verify/full.py`` and ``acxpi verify ci``; ``tests/test_verify_noise.py``
+       (a table moved 0.001 VDD past the bound at one unseen point fails and 0.001
+       inside passes, a stale deck hash fails naming the table, a missing or garbled
+       entry or report is refused).
    * - G1
      - A linear source cannot hold a switching victim: the closed form's tables missed
        playback on 30 of 40 ``inv_8`` delay tables by 1.05x to 92x, ``delay_same`` too
@@ -412,8 +428,11 @@ failure shows, and *low* for cost and planning.
      - The benchmark in the report "The form of the crosstalk delay tables": one table
        set of 420 points on one core in 41 to 72 s on the four setups of the CI sample
        (report of 2026-12-21 at c4c381c, base grid only, with the 64-offset search).
-       The CI cut and the faults are not built: open under ``acxpi:verify:ci-playback``
-       and ``acxpi:fault:*``.
+       The CI cut is built: ``acxpi/data/studies/ci.toml`` plays back ``inv_8`` on both
+       nets in hdll and on the global net in hd, and the hd local tables' playback decks
+       are not run in CI (512 s of ngspice on one core in the clean-clone run of
+       c9f79e6; its two ladder decks still run). The
+       faults are open under ``acxpi:fault:*``.
    * - G12
      - Between points can sit across a cliff of the worst delay, where the table's
        bilinear value spans grid corners on both sides of a re-crossing.

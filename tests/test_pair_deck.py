@@ -47,7 +47,7 @@ def test_first_and_last_crossing(tmp_path):
                    victim_pwl="0 0 100p 0 200p 1.8",
                    aggressor_pwl="0 0 20p 0 40p 1.8 60p 0 200p 0 400p 1.8 500p 1.8 700p 0 "
                                  "800p 0 1000p 1.8",
-                   step=1e-12, stop=1.1e-9,
+                   couplings="", step=1e-12, stop=1.1e-9,
                    measures=render("pair_meas.sp", input="vin", far="ain", half=0.9,
                                    start="1.000000e-10", point="bounce",
                                    arc="victim:A->Y_rise"))
@@ -116,6 +116,51 @@ def test_quiet_victim_bumps_with_the_aggressor(global_runs):
     assert 0 < noise["aggressor_far90"] < 3e-9
 
 
+def test_noise_measure_and_scaled_coupling_against_the_divider(tmp_path):
+    # a 1.8 V ramp of 10 ps on node ain couples through Cc0 onto vin, which has 1 pF to
+    # ground and 1 Mohm to a rail of 0.3 V, so the bump is Cc/(Cc + 1 pF) x 1.8 V above
+    # 0.3 V; the first run keeps Cc0 at 1 pF, the second scales it by 3
+    rungs = pairdeck.Ladder(1.0, (0.0, 0.0), (1e-12, 0.0))
+    blocks = []
+    for name, scale in (("drawn", 1.0), ("scaled", 3.0)):
+        blocks.append(render("pair_run.sp", point=name, victim_pwl="0 0 1p 0 2p 0",
+                             aggressor_pwl="0 0 20p 0 30p 1.8",
+                             couplings=pairdeck._couplings(rungs, scale), step=1e-12,
+                             stop=0.2e-9, measures=render(
+                                 "pair_noise.sp", far="vin", point=name,
+                                 arc="victim:Y_low", start="2.000000e-11")))
+    deck = ("* noise measure\nVvin vx 0 PWL(0 0 1p 0 2p 0)\nVain ain 0 PWL(0 0 1p 0 2p 0)\n"
+            "Vrail rail 0 0.3\nRx vin rail 1e6\nCg vin 0 1e-12\nCc0 ain vin 1e-12\n"
+            "Rdummy vx 0 1k\n.control\nset num_threads=1\noption noinit\n"
+            f"{''.join(blocks)}.endc\n.end\n")
+    values = run_deck(deck, "divider", ["drawn", "scaled"], root=tmp_path, log=quiet)
+    for name, share in (("drawn", 0.5), ("scaled", 0.75)):
+        v = values[name]
+        assert v["vrest"] == pytest.approx(0.3, abs=1e-6)
+        assert v["vmax"] - v["vrest"] == pytest.approx(share * 1.8, rel=2e-3)
+        assert v["vmin"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_scaled_runs_set_every_coupling_to_the_ratio():
+    ratio = 2.5
+    runs = [Run("noise", NOISE.victim, NOISE.aggressor, ratio=ratio), OPPOSED]
+    deck, _ = pair_deck(HD, CELL, CORNER, GLOBAL, "nom", runs)
+    rungs = pairdeck.ladder(process_data(GLOBAL, "nom", "sky130_fd_sc_hd"), GLOBAL, 50)
+    blocks = deck.split("* point ")[1:]
+    assert len(blocks) == 2
+    for block, want in zip(blocks, (ratio * sum(rungs.ground), sum(rungs.coupling))):
+        values = [float(x) for x in re.findall(r"alter @cc\d+\[capacitance\] = (\S+)", block)]
+        assert len(values) == 51 and sum(values) == pytest.approx(want, rel=1e-6)
+    plain, _ = pair_deck(HD, CELL, CORNER, GLOBAL, "nom", [OPPOSED])
+    assert "@cc" not in plain
+
+
+def test_scaled_runs_and_sweeps_never_share_a_deck():
+    with pytest.raises(PairError, match="scaled coupling and offset sweeps"):
+        pair_deck(HD, CELL, CORNER, LOCAL, "nom",
+                  [Run("noise", NOISE.victim, NOISE.aggressor, ratio=1.0), SWEEPS[0]])
+
+
 # SWEEP
 def test_sweep_spans_the_overlap(global_runs):
     s = global_runs["sweep"]
@@ -172,6 +217,8 @@ def test_missing_measurement_names_the_point():
     (Sweep("a", Input("rise", 10 * PS), Input(None)), "sweep needs"),
     (Sweep("a", Input("rise", 10 * PS), Input("fall", 10 * PS), count=1), "count"),
     (Run("a b", Input("rise", 10 * PS, 20 * PS), Input(None), 1e-9), "not one word"),
+    (Run("a", Input(None), Input("rise", 10 * PS, 20 * PS), 1e-9, ratio=0.0), "ratio"),
+    (Run("a", Input(None), Input("rise", 10 * PS, 20 * PS), 1e-9, ratio=float("nan")), "ratio"),
 ])
 def test_bad_item_refused(item, message):
     with pytest.raises(PairError, match=message):

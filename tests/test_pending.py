@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from acxpi.coupled.noise import KIND as NOISE
 from acxpi.coupled.tables import BUILT, KINDS
 from acxpi.kit import load_study
 
@@ -20,7 +21,7 @@ def keys(text: str) -> set[str]:
 
 
 def built(cell: str, table: str) -> bool:
-    return cell in BUILT and table in KINDS
+    return cell in BUILT and (table in KINDS or table == NOISE)
 
 
 def missing_tables(rows: set[str]) -> list[str]:
@@ -53,8 +54,8 @@ def test_a_dropped_zero_offset_row_is_seen():
 
 @pytest.mark.parametrize("text", ["", "# only a comment\n"])
 def test_an_empty_list_misses_every_table(text):
-    # inv_8's five delay tables are built on both nets of both kits
-    assert len(missing_tables(keys(text))) == 2 * 5 * 2 * len(TABLES) - 2 * 2 * len(KINDS)
+    # inv_8's five delay tables and its noise tables are built on both nets of both kits
+    assert len(missing_tables(keys(text))) == 2 * 5 * 2 * len(TABLES) - 2 * 2 * (len(KINDS) + 1)
 
 
 def test_pending_keys_reader(tmp_path):

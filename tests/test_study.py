@@ -90,3 +90,26 @@ def test_refused(tmp_path, change, words):
 def test_unknown_study_name_refused():
     with pytest.raises(KitError, match="'nostudy'"):
         load_study("nostudy")
+
+
+def test_the_ci_sample_and_its_report():
+    study = load_study("ci")
+    assert study.playback == ("sky130_fd_sc_hdll/inv_8/local", "sky130_fd_sc_hdll/inv_8/global",
+                              "sky130_fd_sc_hd/inv_8/global")
+    assert str(study.report) == "reports/verify-full.json"
+    assert load_study(None).playback is None
+
+
+@pytest.mark.parametrize("verify, message", [
+    ('playback = ["nokit/inv_8/local"]\nreport = "r.json"', "nokit/inv_8/local"),
+    ('playback = ["sky130_fd_sc_hd/inv_8/remote"]\nreport = "r.json"', "remote"),
+    ('playback = ["sky130_fd_sc_hd/local"]\nreport = "r.json"', "sky130_fd_sc_hd/local"),
+    ('playback = ["sky130_fd_sc_hd/inv_8/local"]', "missing key 'report'"),
+    ('playback = ["sky130_fd_sc_hd/inv_8/local"]\nreport = ""', "verify.report"),
+    ('playback = ["sky130_fd_sc_hd/inv_8/local"]\nreport = "r.json"\nsample = 1', "unknown key"),
+])
+def test_a_bad_verify_section_is_refused(tmp_path, verify, message):
+    path = write(tmp_path, base())
+    path.write_text(path.read_text() + f"\n[verify]\n{verify}\n")
+    with pytest.raises(KitError, match=message):
+        load_study(path)

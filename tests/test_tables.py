@@ -33,18 +33,38 @@ def test_a_listed_table_is_left_out(ci_build, tmp_path):
     # the computed table sets, so that the build reads them instead of integrating again
     (tmp_path / "cache").mkdir()
     for kept in (ci_build / "cache").glob("*-*.json"):
-        if kept.name.startswith(("tables-", "sections-")):
+        if kept.name.startswith(("tables-", "sections-", "noise-")):
             shutil.copy(kept, tmp_path / "cache" / kept.name)
     key = tab.table_key(kit, "tt_025C_1v80", "nom", "inv_8", "local", "rise", "delay_same")
+    noise = tab.table_key(kit, "tt_025C_1v80", "nom", "inv_8", "local", "high", "noise_peak")
     pending = tmp_path / "pending"
-    pending.write_text(f"# a listed miss\n{tab.LIST_PREFIX}:{key}  worst 1.20x\n")
+    pending.write_text(f"# listed misses\n{tab.LIST_PREFIX}:{key}  worst 1.20x\n"
+                       f"{tab.LIST_PREFIX}:{noise}  worst 1.10x\n")
     path, left = tab.build_table(kit, "tt_025C_1v80", "nom", "inv_8", net, tmp_path, "ci.toml",
                                  "test", pending)
     doc = json.loads(path.read_text())
-    assert left == "rise/delay_same"
+    assert left == "high/noise_peak, rise/delay_same"
     assert "delay_same" not in doc["tables"]["rise"]
     assert set(doc["tables"]["fall"]) == set(tab.KINDS)
     assert set(doc["tables"]["rise"]) == set(tab.KINDS) - {"delay_same"}
+    assert set(doc["noise"]) == {"low"}
+
+
+@pytest.mark.parametrize("net", ["local", "global"])
+def test_noise_tables_hold_the_drawn_ratio_and_the_paper_forms(ci_build, net):
+    for kit in ("sky130_fd_sc_hdll", "sky130_fd_sc_hd"):
+        doc = json.loads(tab.table_path(ci_build, kit, "tt_025C_1v80", "nom", "inv_8", net).read_text())
+        drawn = doc["network"]["cc_fF"] / doc["network"]["cg_fF"]
+        for state, edge in (("low", "rise"), ("high", "fall")):
+            t = doc["noise"][state]
+            assert t["aggressor_edge"] == edge and t["victim_held"] == state
+            assert t["aggressor_slew"] == [round(x * 1e12, 4) for x in tab.AGGRESSOR_SLEWS]
+            assert t["drawn_ratio"] in t["ratio"] and t["ratio"][-1] > t["drawn_ratio"]
+            assert t["drawn_ratio"] == pytest.approx(drawn, rel=1e-4)
+            assert len(t["values"]) == len(t["aggressor_slew"])
+            assert all(len(row) == len(t["ratio"]) and all(0 < v < 1 for v in row)
+                       for row in t["values"])
+            assert set(t["paper"]) == {"truncated", "matched", "exact"}
 
 
 def test_a_missing_driver_record_is_refused(tmp_path):

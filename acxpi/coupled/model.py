@@ -37,6 +37,7 @@ class Lane:
     victim_held: str = "low"        # level of a quiet victim
     aggressor_held: str = "low"     # level of a quiet aggressor
     settle: bool = True             # may end once every moving far end sits past 90 %
+    ratio: float | None = None      # Cc/Cg of the network (the noise table's axis); None: drawn
 
     def starts(self) -> tuple[float, float]:
         victim = START + max(0.0, -self.offset)
@@ -77,14 +78,16 @@ class Model:
     def _surface_receiver(self) -> bool:
         return isinstance(self.receiver, tuple)
 
-    def network(self, victim_edge, aggressor_edge) -> Network:
+    def network(self, victim_edge, aggressor_edge, ratio: float | None = None) -> Network:
+        """The network of a lane kind; `ratio` sets cc to ratio x cg at the same r and cg."""
         far = (self._load(victim_edge), self._load(aggressor_edge))
         if self._surface_receiver:
             far = (self._load(None), self._load(None))
-        return Network(self.wire, self.sections, far, (self.near, self.near))
+        wire = self.wire if ratio is None else self.wire.scaled(ratio)
+        return Network(wire, self.sections, far, (self.near, self.near))
 
     def driven(self, *keys) -> Driven:
-        """The integrator of one or several (victim edge, aggressor edge) networks."""
+        """The integrator of one or several (victim edge, aggressor edge[, ratio]) networks."""
         if keys not in self._driven:
             self._driven[keys] = Driven([self.network(*key) for key in keys],
                                         self.driver.surface,
@@ -108,8 +111,8 @@ class Model:
         if not lanes:
             return []
         v = self.vdd
-        keys = sorted({(lane.victim, lane.aggressor) for lane in lanes}, key=str)
-        which = np.array([keys.index((lane.victim, lane.aggressor)) for lane in lanes])
+        keys = sorted({(lane.victim, lane.aggressor, lane.ratio) for lane in lanes}, key=str)
+        which = np.array([keys.index((lane.victim, lane.aggressor, lane.ratio)) for lane in lanes])
         count = len(lanes)
         starts = np.array([lane.starts() for lane in lanes])
         victim = self._inputs([lane.victim for lane in lanes], [lane.victim_slew for lane in lanes],
@@ -149,9 +152,10 @@ class Model:
 
     def settle_times(self, pairs) -> dict:
         """{(edge, slew, held): far-end 90 % time} of a line moving alone beside the other
-        line held at `held`."""
-        keys = sorted(set(pairs))
-        lanes = [Lane(edge, slew, aggressor_held=held) for edge, slew, held in keys]
+        line held at `held`; a key of four holds the network's Cc/Cg last."""
+        keys = sorted(set(pairs), key=str)
+        lanes = [Lane(edge, slew, aggressor_held=held, ratio=more[0] if more else None)
+                 for edge, slew, held, *more in keys]
         found = self.run(lanes)
         times = {}
         for key, outcome in zip(keys, found):

@@ -12,6 +12,7 @@ import numpy as np
 
 from acxpi import kit as kitmod
 from acxpi.coupled import model as cs
+from acxpi.coupled import noise as nz
 from acxpi.coupled.circuit import CoupledError, Pi
 from acxpi.coupled.network import Wire
 from acxpi.coupled.paper import EDGES, KINDS, START_LEVEL, Kind, Paper  # noqa: F401  playback's
@@ -253,6 +254,21 @@ def _table(values, edge, kind, xs, ys):
             "offsets": [[values(edge, kind, x, y)[1] * PS for y in ys] for x in xs]}
 
 
+def noise_axes(setup: Setup) -> tuple[list[float], list[float]]:
+    """(aggressor slews s, Cc/Cg ratios) of a setup's noise tables."""
+    return list(AGGRESSOR_SLEWS), nz.ratio_axis(setup.wire.cc / setup.wire.cg)
+
+
+def compute_noise(setup: Setup) -> dict:
+    """{state: noise table} (coupled.noise.compute) of a setup, kept in the cache; the key
+    holds the noise module and the ratio axis beside the tables' own."""
+    slews, ratios = noise_axes(setup)
+    h = hashlib.sha256(_key(setup.record, setup.wire, setup.net, "noise").encode())
+    h.update(Path(nz.__file__).read_bytes())
+    h.update(json.dumps([ratios, nz.PAPER_FORMS]).encode())
+    return _cached(setup.root, f"noise-{h.hexdigest()}", lambda: nz.compute(setup, slews, ratios))
+
+
 def compute(setup: Setup, kinds=None, edges=EDGES) -> dict:
     """{edge: {kind: {"aggressor_slew", "victim_slew", "values", "offsets", "paper": {form:
     {"values", "offsets"}}}, "refinement": {...}}} in ps: the tables' form on the refined
@@ -289,10 +305,19 @@ def _compute(setup: Setup) -> dict:
     return tables
 
 
+def second_axis(table: dict) -> str:
+    """The name of a table's columns: victim slew for a delay table, Cc/Cg for noise."""
+    found = [name for name in ("victim_slew", "ratio") if name in table]
+    if len(found) != 1:
+        raise CoupledError(f"table: columns {found or 'missing'}, not one of victim_slew and ratio")
+    return found[0]
+
+
 def lookup(table: dict, aggressor_slew: float, victim_slew: float) -> float:
-    """The table's own bilinear interpolation, in the axes' units; outside the axes refused."""
+    """The table's own bilinear interpolation, in the axes' units; outside the axes refused.
+    The second coordinate is the victim slew of a delay table or the ratio of a noise one."""
     xs = np.asarray(table["aggressor_slew"], float)
-    ys = np.asarray(table["victim_slew"], float)
+    ys = np.asarray(table[second_axis(table)], float)
     v = np.asarray(table["values"], float)
     if v.shape != (len(xs), len(ys)) or not np.all(np.isfinite(v)):
         raise CoupledError(f"lookup: garbled table of shape {v.shape} on axes {len(xs)} x {len(ys)}")
@@ -307,18 +332,22 @@ def lookup(table: dict, aggressor_slew: float, victim_slew: float) -> float:
 
 
 def listed(setup: Setup, pending=PENDING) -> set[tuple[str, str]]:
-    """(edge, kind) of the tables that signoff/pending leaves out."""
+    """(edge, kind) of the delay tables and (state, noise_peak) of the noise tables that
+    signoff/pending leaves out."""
     keys = pending_keys(path=pending)
-    return {(e, k) for e in EDGES for k in KINDS
+    names = [(e, k) for e in EDGES for k in KINDS] + [(s, nz.KIND) for s in nz.STATES]
+    return {(e, k) for e, k in names
             if f"{LIST_PREFIX}:" + table_key(setup.kit, setup.corner, setup.rc, setup.cell,
                                              setup.net.name, e, k) in keys}
 
 
-def _rounded(rows):
-    return [[round(x, 3) for x in row] for row in rows]
+def _rounded(rows, digits: int = 3):
+    return [[round(x, digits) for x in row] for row in rows]
 
 
-def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
+def document(setup: Setup, tables: dict, study: str, command: str, noise: dict | None = None) -> dict:
+    """The written record of a setup: its delay tables per victim edge and, when given, its
+    noise tables per victim state, with their axes, paper values, network and run."""
     slews = sorted({x / PS for e, kinds in tables.items() for k, t in kinds.items()
                     if k != "refinement" for x in (*t["aggressor_slew"], *t["victim_slew"])}
                    | {*AGGRESSOR_SLEWS, *VICTIM_SLEWS})
@@ -346,10 +375,16 @@ def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
                                   f"local extremes within max(5 % of the best, 2 ps)"),
                 "grid": (f"a row or column at an interval's middle where the model differs "
                          f"from the bilinear value by more than {REFINE_SHARE:g} of the bound, "
-                         f"at most {REFINE_LIMIT} each way per victim edge")},
+                         f"at most {REFINE_LIMIT} each way per victim edge"),
+                "noise": ("the quiet victim's surface with its input held, the aggressor's "
+                          "with its input ramp, on the same N sections with cc scaled to each "
+                          "ratio; the paper's closed form with the victim behind hold(), in "
+                          "its truncated, matched and exact-pole forms; no grid refinement")},
         "units": {"slew": "ps, input 20-80 %",
                   "values": "ps, victim input 50 % to victim receiver input 50 %",
-                  "offsets": "ps, aggressor input start minus victim input start"},
+                  "offsets": "ps, aggressor input start minus victim input start",
+                  "noise": "share of VDD, the quiet victim's far end off its rest level",
+                  "ratio": "Cc/Cg, cc scaled at the net's r and cg"},
         "base_axes": {"aggressor_slew": [s * PS for s in AGGRESSOR_SLEWS],
                       "victim_slew": [s * PS for s in VICTIM_SLEWS]},
         "refinement": {e: kinds["refinement"] for e, kinds in tables.items()},
@@ -387,6 +422,13 @@ def document(setup: Setup, tables: dict, study: str, command: str) -> dict:
                                      for f in PAPER_FORMS}}
                        for k, t in kinds.items() if k != "refinement"}
                    for e, kinds in tables.items()},
+        "noise": {state: {"aggressor_edge": nz.STATES[state], "victim_held": state,
+                          "drawn_ratio": round(setup.wire.cc / setup.wire.cg, 6),
+                          "aggressor_slew": t["aggressor_slew"], "ratio": t["ratio"],
+                          "values": _rounded(t["values"], 6),
+                          "paper": {f: {"values": _rounded(t["paper"][f]["values"], 6)}
+                                    for f in nz.PAPER_FORMS}}
+                  for state, t in (noise or {}).items()},
     }
 
 
@@ -404,6 +446,17 @@ def read_table(doc: dict, edge: str, kind: str) -> dict:
                 "paper": {form: t["paper"][form]["values"] for form in PAPER_FORMS}}
     except (KeyError, TypeError):
         raise CoupledError(f"table {edge}/{kind}: not in the document") from None
+
+
+def read_noise(doc: dict, state: str) -> dict:
+    """One noise table of a written document, as lookup() takes it."""
+    try:
+        t = doc["noise"][state]
+        return {"aggressor_slew": t["aggressor_slew"], "ratio": t["ratio"],
+                "values": t["values"],
+                "paper": {form: t["paper"][form]["values"] for form in nz.PAPER_FORMS}}
+    except (KeyError, TypeError):
+        raise CoupledError(f"table {state}/{nz.KIND}: not in the document") from None
 
 
 def plot(doc: dict, path: Path) -> None:
@@ -435,24 +488,58 @@ def plot(doc: dict, path: Path) -> None:
     plt.close(fig)
 
 
+def plot_noise(doc: dict, path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    states = list(doc.get("noise", {}))
+    if not states:
+        return
+    fig, axes = plt.subplots(1, len(states), figsize=(5.5 * len(states), 4), squeeze=False)
+    for ax, state in zip(axes[0], states):
+        table = doc["noise"][state]
+        xs, ratios = table["aggressor_slew"], table["ratio"]
+        values = np.asarray(table["values"])
+        paper = np.asarray(table["paper"][nz.PAPER_FORMS[0]]["values"])
+        for i in (0, len(xs) // 2, len(xs) - 1):
+            line, = ax.plot(ratios, values[i], "-", marker=".", label=f"aggressor {xs[i]:g} ps")
+            ax.plot(ratios, paper[i], ":", color=line.get_color())
+        ax.axvline(table["drawn_ratio"], color="grey", lw=0.8)
+        ax.set_xlabel("Cc/Cg (dotted: the paper's truncated form; grey: drawn)")
+        ax.set_ylabel("peak noise (share of VDD)")
+        ax.set_title(f"{doc['kit']} {doc['cell']} {doc['net']['name']}: victim held {state}, "
+                     f"aggressor {table['aggressor_edge']}")
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
 def build_table(kit, corner, rc, cell, net, root, study_name, command,
                 pending=PENDING) -> tuple[Path, str]:
     """Write one setup's tables and plot; returns the path and the tables left out."""
     setup = Setup.build(kit, corner, rc, cell, net, root)
     out = listed(setup, pending)
     tables = compute(setup)
+    noise = compute_noise(setup)
     for edge, kind in out:
-        tables.get(edge, {}).pop(kind, None)
-    doc = document(setup, tables, study_name, command)
+        if kind == nz.KIND:
+            noise.pop(edge, None)
+        else:
+            tables.get(edge, {}).pop(kind, None)
+    doc = document(setup, tables, study_name, command, noise)
     path = table_path(root, setup.kit, setup.corner, rc, setup.cell, net.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(doc, indent=1) + "\n")
     plot(doc, path.with_suffix(".png"))
+    plot_noise(doc, path.with_name(f"{net.name}.noise.png"))
     return path, ", ".join(f"{e}/{k}" for e, k in sorted(out)) or "none"
 
 
 def build_tables(study, root="build", command="acxpi run", log=print) -> list[Path]:
-    """Write the delay tables of every built cell of the study, one process per kit, corner,
+    """Write the delay and noise tables of every built cell of the study, one process per kit, corner,
     RC corner and net; a table that signoff/pending names is left out."""
     jobs = [(k, cn, rc, c, net) for k in study.kits for c in study.cells if c in BUILT
             for cn in study.corners for rc in study.rc for net in study.nets]

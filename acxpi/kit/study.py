@@ -41,6 +41,10 @@ class Study:
     rc: tuple[str, ...]
     nets: tuple[Net, ...]
     path: Path
+    # [verify]: the setups ("kit/cell/net") played back afresh, and the committed full-study
+    # report that judges every other table; None plays back every setup
+    playback: tuple[str, ...] | None = None
+    report: Path | None = None
 
 
 def _study_path(path: str | Path | None) -> Path:
@@ -110,7 +114,7 @@ def load_study(path: str | Path | None = None) -> Study:
     except tomllib.TOMLDecodeError as exc:
         raise KitError(f"{path.name}: {exc}") from None
 
-    _keys(path.name, data, ("study", "net"))
+    _keys(path.name, {k: v for k, v in data.items() if k != "verify"}, ("study", "net"))
     _keys("study", data["study"], STUDY_KEYS)
     study = data["study"]
     kits = _names("study.kits", study["kits"])
@@ -156,4 +160,17 @@ def load_study(path: str | Path | None = None) -> Study:
             subckt_text(kit, cell)
             macro(kit, cell)
 
-    return Study(kits, cells, corners, rcs, nets, path)
+    playback, report = None, None
+    if "verify" in data:
+        _keys("verify", data["verify"], ("playback", "report"))
+        playback = _names("verify.playback", data["verify"]["playback"])
+        for entry in playback:
+            parts = entry.split("/")
+            if (len(parts) != 3 or parts[0] not in kits or parts[1] not in cells
+                    or parts[2] not in names):
+                raise KitError(f"verify.playback: {entry!r} is not kit/cell/net of this study")
+        report = data["verify"]["report"]
+        if not isinstance(report, str) or not report:
+            raise KitError(f"verify.report: must be a path, got {report!r}")
+        report = Path(report)
+    return Study(kits, cells, corners, rcs, nets, path, playback, report)

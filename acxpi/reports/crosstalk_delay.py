@@ -5,6 +5,7 @@ import argparse
 import json
 from pathlib import Path
 
+from acxpi.coupled.noise import KIND as NOISE_KIND
 from acxpi.coupled.search import EXTREMES, MODEL_SWEEP, SPICE_SWEEP, STEPS
 from acxpi.spice.runner import ngspice_version
 
@@ -80,6 +81,8 @@ def _table_rows(result: dict) -> list[str]:
     lines = []
     for name, t in sorted(result["tables"].items()):
         edge, kind = name.split("/")
+        if kind == NOISE_KIND:      # reports/crosstalk-noise.md
+            continue
         row = next(r for r in t["points"] if r["point"] == t["at"])
         listed = " (listed)" if name in result.get("listed", []) else ""
         paper = row.get("paper_ps", {})

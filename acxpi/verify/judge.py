@@ -7,6 +7,7 @@ from acxpi.coupled import check
 
 SHARE = 0.05        # of the ngspice delay
 FLOOR = 2.0         # ps
+NOISE = 0.03        # share of VDD: the noise bound
 PICO = 1e-12
 
 
@@ -28,6 +29,12 @@ def multiple(name: str, table, spice) -> float:
     """|table - ngspice| as a multiple of max(5 % of ngspice, 2 ps); values in ps."""
     table, spice = _value(f"{name} (table)", table), _value(f"{name} (ngspice)", spice)
     return abs(table - spice) / bound(spice)
+
+
+def noise_multiple(name: str, table, spice) -> float:
+    """|table - ngspice| as a multiple of 0.03 VDD; values as shares of VDD."""
+    table, spice = _value(f"{name} (table)", table), _value(f"{name} (ngspice)", spice)
+    return abs(table - spice) / NOISE
 
 
 def worst(errors: list[tuple[str, float]]) -> tuple[str, float]:
@@ -54,6 +61,17 @@ def growth_breaks(column: list[tuple[float, float]], tolerance: float) -> list[s
     for (s0, d0), (s1, d1) in zip(column, column[1:]):
         if d1 > d0 + tolerance:
             found.append(f"worst {d1:.2f} ps at aggressor {s1:g} ps > {d0:.2f} ps at {s0:g} ps")
+    return found
+
+
+def noise_breaks(row: list[tuple[float, float]], tolerance: float = NOISE) -> list[str]:
+    """(Cc/Cg, peak) pairs of one aggressor slew: the peak noise must not fall as the ratio
+    grows, each step allowed `tolerance` (share of VDD)."""
+    found = []
+    row = sorted(row)
+    for (r0, v0), (r1, v1) in zip(row, row[1:]):
+        if v1 < v0 - tolerance:
+            found.append(f"peak {v1:.4f} VDD at Cc/Cg {r1:g} < {v0:.4f} VDD at {r0:g}")
     return found
 
 

@@ -46,6 +46,7 @@ class Run:
     victim: Input
     aggressor: Input
     stop: float | None = None     # None: last input ramp end + WINDOW x the far-end 80 % rule
+    ratio: float | None = None    # Cc/Cg of the ladder for this run (coupling scaled); None: drawn
 
 
 @dataclass(frozen=True)
@@ -134,6 +135,10 @@ def _check_item(item) -> None:
         return
     if not moving:
         raise PairError(f"{where}: victim and aggressor are both quiet")
+    ratio = item.ratio
+    if ratio is not None and (isinstance(ratio, bool) or not isinstance(ratio, (int, float))
+                              or not math.isfinite(ratio) or ratio <= 0):
+        raise PairError(f"{where}: ratio must be > 0 or None, got {ratio!r}")
     last = max(x.start + x.ramp for x in moving)
     stop = item.stop
     if stop is None:
@@ -185,7 +190,24 @@ class _Cell:
                       start=start, point=point, arc=self.arc("victim", value.edge))
 
 
-def _run_block(cell: _Cell, item: Run, step: float, far80: Callable) -> str:
+def _couplings(rungs: Ladder, scale: float) -> str:
+    """alter lines that set every coupling capacitor of the ladder to `scale` times its
+    drawn value (a run of a deck whose runs scale the coupling)."""
+    return "".join(f"alter @cc{k}[capacitance] = {c * scale:.9e}\n"
+                   for k, c in enumerate(rungs.coupling) if c > 0)
+
+
+def scale_of(rungs: Ladder, ground_total: float, ratio: float | None) -> float:
+    """The factor on the drawn coupling that makes the ladder's Cc/Cg equal `ratio`."""
+    if ratio is None:
+        return 1.0
+    drawn = sum(rungs.coupling)
+    if not drawn > 0:
+        raise PairError("pair deck: a ratio asked of a ladder without coupling")
+    return ratio * ground_total / drawn
+
+
+def _run_block(cell: _Cell, item: Run, step: float, far80: Callable, couplings: str = "") -> str:
     stop = item.stop
     if stop is None:
         moving = [x for x in (item.victim, item.aggressor) if x.edge]
@@ -197,12 +219,13 @@ def _run_block(cell: _Cell, item: Run, step: float, far80: Callable) -> str:
                     + cell.far90(item.name, "victim", item.victim, "far90", start))
     else:
         measures = (render("pair_noise.sp", far=f"v{cell.far}", point=item.name,
-                           arc=f"victim:{cell.out}_{item.victim.held}")
+                           arc=f"victim:{cell.out}_{item.victim.held}",
+                           start=f"{item.aggressor.start:.6e}")
                     + cell.far90(item.name, "aggressor", item.aggressor, "aggressor_far90",
                                  f"{item.aggressor.start:.6e}"))
     return render("pair_run.sp", point=item.name, victim_pwl=cell.pwl(item.victim),
-                  aggressor_pwl=cell.pwl(item.aggressor), step=step, stop=stop,
-                  measures=measures)
+                  aggressor_pwl=cell.pwl(item.aggressor), couplings=couplings, step=step,
+                  stop=stop, measures=measures)
 
 
 def _sweep_blocks(cell: _Cell, item: Sweep, step: float, far80: Callable) -> list[str]:
@@ -275,14 +298,27 @@ def pair_deck(kit, cell, corner, net: kitmod.Net, rc: str, items, segments: int 
     sub = kitmod.subckt_text(k, c)
     name = kitmod.full_name(k, c)
     inp, out, up, _ = arc_names(c)
-    rungs = ladder(kitmod.process_data(net, rc, k), net, segments)
+    data = kitmod.process_data(net, rc, k)
+    rungs = ladder(data, net, segments)
     pins = _Cell(inp, out, up, cn.vdd, segments)
     far80 = _far80(sub, out, cn.vdd, rungs)
 
+    # alter keeps a coupling capacitor's value for the runs after it, so once one run
+    # scales the coupling every run sets all of them, and no sweep shares the deck
+    scaled = any(isinstance(item, Run) and item.ratio is not None for item in items)
+    if scaled and any(isinstance(item, Sweep) for item in items):
+        raise PairError("pair deck: runs with a scaled coupling and offset sweeps in one deck")
+    ground_total = data.for_net(net)[1]
     blocks = []
     for item in items:
         if isinstance(item, Run):
-            blocks.append(_run_block(pins, item, step, far80))
+            if scaled:
+                scale = scale_of(rungs, ground_total, item.ratio)
+                moved = Ladder(rungs.r, rungs.ground, tuple(c * scale for c in rungs.coupling))
+                blocks.append(_run_block(pins, item, step, _far80(sub, out, cn.vdd, moved),
+                                         _couplings(rungs, scale)))
+            else:
+                blocks.append(_run_block(pins, item, step, far80))
         else:
             blocks += _sweep_blocks(pins, item, step, far80)
 
@@ -315,7 +351,7 @@ def results(items, values: dict, label: str) -> dict:
     for item in items:
         if isinstance(item, Run):
             names = (("delay_first", "delay_last", "far90") if item.victim.edge
-                     else ("vmax", "vmin", "aggressor_far90"))
+                     else ("vmax", "vmin", "vrest", "aggressor_far90"))
             out[item.name] = {n: value(item.name, n) for n in names}
             continue
         points = [f"{item.name}.{index}" for index in range(item.count)]

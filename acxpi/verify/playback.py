@@ -4,9 +4,11 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+from acxpi.coupled import noise as nz
 from acxpi.coupled import tables as tab
 from acxpi.coupled.search import SPICE_SWEEP, Search
-from acxpi.verify.judge import VerifyError, bound, growth_breaks, multiple, order_breaks, worst
+from acxpi.verify.judge import (NOISE, VerifyError, bound, growth_breaks, multiple, noise_breaks,
+                                noise_multiple, order_breaks, worst)
 from acxpi.verify.pairdeck import (WALL, WINDOW, Input, Run, Sweep, deck_hash, deck_label, pair_deck,
                                    point_names, run_pair, segments_for)
 
@@ -20,6 +22,9 @@ LADDER_SHARE = 0.005    # 2N segments may move the ladder point by this share
 # from the end where negative
 GRID = ((0, 0), (-1, -1), (2, 2), (4, 2))
 BETWEEN = ((1, 1), (-2, -2))
+# a noise table's inside pair shares an aggressor slew instead, so that the peak's trend
+# over Cc/Cg is seen
+NOISE_GRID = ((0, 0), (-1, -1), (2, 2), (2, 4))
 
 
 @dataclass(frozen=True)
@@ -49,6 +54,34 @@ def unseen_points(xs=tab.AGGRESSOR_SLEWS, ys=tab.VICTIM_SLEWS) -> list[Unseen]:
     return points
 
 
+@dataclass(frozen=True)
+class NoisePoint:
+    name: str
+    aggressor_slew: float       # s
+    ratio: float                # Cc/Cg
+    grid: tuple | None
+
+
+def noise_points(xs, ratios) -> list[NoisePoint]:
+    """The fixed unseen points of a noise table on aggressor slews `xs` (s) and `ratios`."""
+    if len(xs) < 3 or len(ratios) < 6:
+        raise VerifyError(f"noise points: axes of {len(xs)} x {len(ratios)} are too short")
+    points = []
+    for i, j in NOISE_GRID:
+        i, j = i % len(xs), j % len(ratios)
+        points.append(NoisePoint(f"g{i}_{j}", xs[i], ratios[j], (i, j)))
+    for i, j in BETWEEN:
+        i, j = i % len(xs), j % len(ratios)
+        points.append(NoisePoint(f"b{i}_{j}", (xs[i] + xs[i + 1]) / 2,
+                                 (ratios[j] + ratios[j + 1]) / 2, None))
+    return points
+
+
+def noise_axes(table: dict) -> tuple[list[float], list[float]]:
+    """(aggressor slews s, ratios) of a written noise table."""
+    return [x / PS for x in table["aggressor_slew"]], list(table["ratio"])
+
+
 def table_axes(written: dict, edge: str) -> tuple[list[float], list[float]]:
     """The axes, s, that every written table of a victim edge shares."""
     found = {(tuple(t["aggressor_slew"]), tuple(t["victim_slew"]))
@@ -72,9 +105,14 @@ class Playback:
         self.setup, self.root, self.log = setup, Path(root), log
         self.decks = []
 
+    def deck_label(self, tag: str = "") -> str:
+        s = self.setup
+        base = deck_label(s.kit, s.cell, s.corner, s.net, s.rc)
+        return f"{base}-{tag}" if tag else base
+
     def deck(self, tag: str, items, **kw) -> dict:
         s = self.setup
-        label = f"{deck_label(s.kit, s.cell, s.corner, s.net, s.rc)}-{tag}"
+        label = self.deck_label(tag)
         hit = []
 
         def log(line):
@@ -93,6 +131,33 @@ class Playback:
         """ngspice values at `points`: a list for every edge, or {edge: list} (verify's
         unseen points on the base axes by default); `tag` starts the label of every deck, so
         that a study's decks keep run folders of their own."""
+        items, searches = self.delay_items(edges, kinds, points)
+        values = self.deck(f"{tag}fixed", list(items.values()))
+        found = self.search(values, searches, tag)
+        if points is None:
+            points = unseen_points()
+        if not isinstance(points, dict):
+            points = {edge: list(points) for edge in edges}
+
+        # ngspice value of every table point
+        spice = {}
+        for edge in edges:
+            for kind in kinds:
+                k = tab.KINDS[kind]
+                for p in points[edge]:
+                    if k.alpha == 0:
+                        name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
+                        spice[(edge, kind, p.name)] = (_num(_get(values, name), "delay_last", name) * PS, 0.0)
+                    elif k.search is None:
+                        name = f"{edge}.{kind}.{p.name}"
+                        spice[(edge, kind, p.name)] = (_num(_get(values, name), _measure(k), name) * PS, 0.0)
+                    else:
+                        offset, value = found[f"{edge}.{kind}.{p.name}"].extreme
+                        spice[(edge, kind, p.name)] = (value * PS, offset * PS)
+        return spice
+
+    def delay_items(self, edges=tab.EDGES, kinds=tuple(tab.KINDS), points=None):
+        """({name: Run or Sweep} of the fixed deck, {name: search}) of run()."""
         if points is None:
             points = unseen_points()
         if not isinstance(points, dict):
@@ -116,25 +181,13 @@ class Playback:
                         items[name] = Sweep(name, Input(edge, p.victim_slew),
                                             Input(other, p.aggressor_slew), SPICE_SWEEP)
                         searches[name] = (edge, kind, p, SPICE_SWEEP)
-        values = self.deck(f"{tag}fixed", list(items.values()))
-        found = self.search(values, searches, tag)
+        return items, searches
 
-        # ngspice value of every table point
-        spice = {}
-        for edge in edges:
-            for kind in kinds:
-                k = tab.KINDS[kind]
-                for p in points[edge]:
-                    if k.alpha == 0:
-                        name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
-                        spice[(edge, kind, p.name)] = (_num(_get(values, name), "delay_last", name) * PS, 0.0)
-                    elif k.search is None:
-                        name = f"{edge}.{kind}.{p.name}"
-                        spice[(edge, kind, p.name)] = (_num(_get(values, name), _measure(k), name) * PS, 0.0)
-                    else:
-                        offset, value = found[f"{edge}.{kind}.{p.name}"].extreme
-                        spice[(edge, kind, p.name)] = (value * PS, offset * PS)
-        return spice
+    def planned_hash(self, items) -> str:
+        """The hash of the deck these items make, without running it."""
+        s = self.setup
+        deck, _ = pair_deck(s.kit, s.cell, s.corner, s.net, s.rc, list(items))
+        return deck_hash(deck)
 
     def search(self, values: dict, searches: dict, tag: str = "") -> dict:
         """{name: Search} of every swept point, refined in ngspice: one deck per
@@ -166,6 +219,26 @@ class Playback:
             for name, rs in runs.items():
                 k = tab.KINDS[searches[name][1]]
                 found[name].tell([_num(_get(step_values, r.name), _measure(k), r.name) for r in rs])
+        return found
+
+    def noise_items(self, points: dict) -> list[Run]:
+        """The runs of every noise point: {state: [NoisePoint]}; the ladder's coupling
+        scaled to each point's ratio."""
+        return [Run(f"{state}.noise.{p.name}", Input(None, held=state),
+                    Input(nz.STATES[state], p.aggressor_slew, START), ratio=p.ratio)
+                for state in nz.STATES if state in points for p in points[state]]
+
+    def noise(self, points: dict, tag: str = "") -> dict:
+        """{(state, point name): peak noise, share of VDD} from one deck of every point."""
+        values = self.deck(f"{tag}noise", self.noise_items(points))
+        vdd = self.setup.driver.vdd
+        found = {}
+        for state in points:
+            for p in points[state]:
+                name = f"{state}.noise.{p.name}"
+                v = _get(values, name)
+                found[(state, p.name)] = nz.peak(state, _num(v, "vrest", name), _num(v, "vmax", name),
+                                                 _num(v, "vmin", name), vdd)
         return found
 
     def ladder(self, edge="rise") -> dict:
@@ -274,4 +347,46 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
                     for text in growth_breaks(pairs, min(bound(d) for _, d in pairs)):
                         breaks.append(f"v{vslew * PS:g}: {text}")
         result["invariants"][f"{edge}/playback"] = breaks
+    return result
+
+
+def judge_noise(written: dict, spice: dict) -> dict:
+    """Errors of every noise table at its unseen points, in VDD and as multiples of the
+    bound, and the noise invariant on the tables and on the playback values. `written`
+    holds {state: table} as lookup() takes it; `spice` {(state, point name): share}."""
+    result = {"tables": {}, "invariants": {}}
+    for state, table in written.items():
+        points = noise_points(*noise_axes(table))
+        rows = []
+        for p in points:
+            at = (round(p.aggressor_slew * PS, 6), round(p.ratio, 6))
+            value = tab.lookup(table, *at)
+            ngspice = spice[(state, p.name)]
+            paper = {form: tab.lookup({**table, "values": values}, *at)
+                     for form, values in table.get("paper", {}).items()}
+            rows.append({"point": p.name, "aggressor_slew_ps": at[0], "ratio": at[1],
+                         "table_vdd": value, "ngspice_vdd": ngspice,
+                         "error_vdd": value - ngspice,
+                         "multiple": noise_multiple(f"{state}/{nz.KIND}/{p.name}", value, ngspice),
+                         "paper_vdd": paper})
+        at, top = worst([(r["point"], r["multiple"]) for r in rows])
+        result["tables"][f"{state}/{nz.KIND}"] = {"points": rows, "worst": top, "at": at}
+
+        # the invariant on the written table, row by row, then on the playback values
+        xs, ratios = noise_axes(table)
+        breaks = []
+        for i, x in enumerate(xs):
+            for text in noise_breaks(list(zip(ratios, table["values"][i])), NOISE):
+                breaks.append(f"a{x * PS:g}: {text}")
+        result["invariants"][f"{state}/table"] = breaks
+        rows_of = {}
+        for p in points:
+            if p.grid is not None:
+                rows_of.setdefault(p.aggressor_slew, []).append((p.ratio, spice[(state, p.name)]))
+        breaks = []
+        for x, pairs in rows_of.items():
+            if len(pairs) > 1:
+                for text in noise_breaks(pairs, NOISE):
+                    breaks.append(f"a{x * PS:g}: {text}")
+        result["invariants"][f"{state}/playback"] = breaks
     return result

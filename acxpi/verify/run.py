@@ -1,17 +1,21 @@
-"""`acxpi verify`: play back every written table of a study and apply the list rules."""
+"""`acxpi verify`: play back the written tables of a study, or judge them against the
+committed full-study report, and apply the list rules."""
 from __future__ import annotations
 
 import json
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from acxpi.coupled import noise as nz
 from acxpi.coupled import tables as tab
 from acxpi.kit import catalogue
 from acxpi.pending import pending_keys
 from acxpi.spice.runner import workers
+from acxpi.verify import full
 from acxpi.verify.dense import dense_check
 from acxpi.verify.judge import VerifyError, list_faults
-from acxpi.verify.playback import LADDER_SHARE, Playback, judge_setup, table_axes, unseen_points
+from acxpi.verify.playback import (LADDER_SHARE, Playback, judge_noise, judge_setup, noise_axes,
+                                   noise_points, table_axes, unseen_points)
 
 TABLE = f"{tab.LIST_PREFIX}:"
 INVARIANT = "acxpi:invariant:"
@@ -23,9 +27,9 @@ def _print(line):
     print(line, flush=True)
 
 
-def written_tables(setup: tab.Setup, root) -> tuple[dict, dict]:
-    """The written document and {(edge, kind): table} with the listed tables recomputed
-    (they are not written, but playback still judges them)."""
+def written_tables(setup: tab.Setup, root) -> tuple[dict, dict, dict]:
+    """The written document, {(edge, kind): delay table} and {state: noise table}, with the
+    listed tables recomputed (they are not written, but playback still judges them)."""
     path = tab.table_path(root, setup.kit, setup.corner, setup.rc, setup.cell, setup.net.name)
     try:
         doc = json.loads(path.read_text())
@@ -38,29 +42,69 @@ def written_tables(setup: tab.Setup, root) -> tuple[dict, dict]:
             if (edge, kind) in out:
                 continue
             tables[(edge, kind)] = tab.read_table(doc, edge, kind)
-    if out:
-        again = tab.compute(setup, sorted({k for _, k in out}), sorted({e for e, _ in out}))
-        for edge, kind in out:
+    delay_out = {(e, k) for e, k in out if k != nz.KIND}
+    if delay_out:
+        again = tab.compute(setup, sorted({k for _, k in delay_out}), sorted({e for e, _ in delay_out}))
+        for edge, kind in delay_out:
             t = again[edge][kind]
             tables[(edge, kind)] = {"aggressor_slew": t["aggressor_slew"],
                                     "victim_slew": t["victim_slew"],
                                     "values": t["values"], "offsets": t["offsets"],
                                     "paper": {form: t["paper"][form]["values"]
                                               for form in tab.PAPER_FORMS}}
-    return doc, tables
+    noise = {}
+    again = tab.compute_noise(setup) if any(k == nz.KIND for _, k in out) else {}
+    for state in nz.STATES:
+        if (state, nz.KIND) in out:
+            t = again[state]
+            noise[state] = {"aggressor_slew": t["aggressor_slew"], "ratio": t["ratio"],
+                            "values": t["values"],
+                            "paper": {f: t["paper"][f]["values"] for f in nz.PAPER_FORMS}}
+        else:
+            noise[state] = tab.read_noise(doc, state)
+    return doc, tables, noise
 
 
-def verify_setup(kit, corner, rc, cell, net, root="build", log=_print, dense=False) -> dict:
+def setup_base(setup: tab.Setup) -> str:
+    return "/".join([setup.kit, setup.corner, setup.rc, setup.cell, setup.net.name])
+
+
+def verify_setup(kit, corner, rc, cell, net, root="build", log=_print, dense=False,
+                 replay=True, report=None) -> dict:
+    """Judge one setup's tables at their fixed unseen points: against ngspice run afresh
+    (`replay`), or against the ngspice values of the committed full-study report, whose
+    entries must carry the hash of the deck the rebuilt tables make. The result holds the
+    report entries of every table (full.entries)."""
     setup = tab.Setup.build(kit, corner, rc, cell, net, root)
-    doc, tables = written_tables(setup, root)
+    doc, tables, noise = written_tables(setup, root)
     axes = {edge: table_axes(tables, edge) for edge in tab.EDGES}
+    points = {edge: unseen_points(*axes[edge]) for edge in tab.EDGES}
+    npoints = {state: noise_points(*noise_axes(noise[state])) for state in nz.STATES}
     playback = Playback(setup, root, log)
-    spice = playback.run(points={edge: unseen_points(*axes[edge]) for edge in tab.EDGES})
+    base = setup_base(setup)
+    if replay:
+        spice = playback.run(points=points)
+        noise_spice = playback.noise(npoints)
+        hashes = {what: next(d["hash"] for d in playback.decks if d["deck"].endswith(f"-{what}"))
+                  for what in ("fixed", "noise")}
+        stale = []
+    else:
+        items, _ = playback.delay_items(points=points)
+        hashes = {"fixed": playback.planned_hash(items.values()),
+                  "noise": playback.planned_hash(playback.noise_items(npoints))}
+        spice, noise_spice, stale = full.from_report(report, base, points, npoints, hashes)
     result = judge_setup(setup, tables, spice)
+    noise_result = judge_noise(noise, noise_spice)
+    result["tables"].update(noise_result["tables"])
+    result["invariants"].update(noise_result["invariants"])
     result["ladder"] = playback.ladder()
     if dense:
         result["dense"] = dense_check(playback, axes, spice)
     result["decks"] = playback.decks
+    result["played"] = replay
+    result["stale"] = stale
+    result["entries"] = full.entries(base, points, npoints, spice, noise_spice, hashes,
+                                     playback.deck_label())
     result["listed"] = sorted(f"{e}/{k}" for e, k in tab.listed(setup))
     result["setup"] = {"kit": setup.kit, "corner": setup.corner, "rc": setup.rc,
                        "cell": setup.cell, "net": net.name}
@@ -81,8 +125,12 @@ def misses(result: dict) -> tuple[dict[str, str], set[str]]:
         judged.add(key)
         if t["worst"] > 1:
             row = next(r for r in t["points"] if r["point"] == t["at"])
-            found[key] = (f"worst {t['worst']:.2f}x at {t['at']} (table {row['table_ps']:.2f} ps, "
-                          f"ngspice {row['ngspice_ps']:.2f} ps)")
+            if "table_vdd" in row:
+                where = (f"table {row['table_vdd']:.4f} VDD, ngspice {row['ngspice_vdd']:.4f} VDD, "
+                         f"Cc/Cg {row['ratio']:g}, aggressor {row['aggressor_slew_ps']:g} ps")
+            else:
+                where = f"table {row['table_ps']:.2f} ps, ngspice {row['ngspice_ps']:.2f} ps"
+            found[key] = f"worst {t['worst']:.2f}x at {t['at']} ({where})"
     for name, breaks in result["invariants"].items():
         key = f"{INVARIANT}{base}/{name}"
         judged.add(key)
@@ -119,35 +167,56 @@ def dense_line(record: dict) -> str:
             f"{record['margin_ps']:.2f} ps: {'miss' if record['miss'] else 'ok'}")
 
 
-def verify_study(study, root="build", log=_print, dense=False) -> int:
+def _is_default(study) -> bool:
+    return Path(study.path).resolve() == catalogue.data_path("studies", "default.toml").resolve()
+
+
+def verify_study(study, root="build", log=_print, dense=False, every=False,
+                 report_dir: Path | str = full.REPORTS) -> int:
+    """Judge every built table of the study. With a [verify] sample in the study, the
+    setups outside it are judged against the committed report; `every` (`acxpi verify
+    --all`, the default study only) plays back every setup and writes the report."""
     if dense and Path(study.path).resolve() == catalogue.data_path("studies", "ci.toml").resolve():
         raise VerifyError("the dense check runs in the full study, outside CI, never with the "
                           "ci study")
+    if every and not _is_default(study):
+        raise VerifyError(f"--all plays back the default study, not {study.path}")
     jobs = [(k, cn, rc, c, net) for k in study.kits for c in study.cells if c in tab.BUILT
             for cn in study.corners for rc in study.rc for net in study.nets]
     if not jobs:
         log("acxpi verify: no built table in this study")
         return 1
+    replay = [every or study.playback is None or f"{k}/{c}/{net.name}" in study.playback
+              for k, cn, rc, c, net in jobs]
+    report = None
+    if not all(replay):
+        report = full.read(study.report)
+        log(f"acxpi verify: {sum(not r for r in replay)} setups judged against {study.report}")
     with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as ex:
         results = list(ex.map(verify_setup, *zip(*jobs), [root] * len(jobs), [_print] * len(jobs),
-                              [dense] * len(jobs)))
+                              [dense] * len(jobs), replay, [report] * len(jobs)))
 
     rows = pending_keys()
-    found, judged = {}, set()
+    found, judged, stale = {}, set(), []
     for result in results:
         f, j = misses(result)
         found.update(f)
         judged |= j
+        stale += result["stale"]
         s = result["setup"]
+        how = "played back" if result["played"] else "against the committed report"
         for name, t in result["tables"].items():
-            log(f"{s['kit']} {s['net']} {name}: worst {t['worst']:.2f}x at {t['at']}")
+            log(f"{s['kit']} {s['net']} {name} ({how}): worst {t['worst']:.2f}x at {t['at']}")
         for record in result.get("dense", []):
             log(dense_line(record))
-    faults = list_faults(found, rows, judged)
+    faults = list_faults(found, rows, judged) + stale
     for key, why in sorted(found.items()):
         log(f"miss {key}: {why}" + ("" if key in rows else " (no row)"))
     for fault in faults:
         log(f"FAIL {fault}")
+    if every:
+        for path in full.write(results, study, report_dir):
+            log(f"wrote {path}")
     log(f"acxpi verify: {len(judged)} items judged, {len(found)} misses, "
-        f"{len(faults)} list faults: {'FAIL' if faults else 'PASS'}")
+        f"{len(faults)} faults: {'FAIL' if faults else 'PASS'}")
     return 1 if faults else 0

@@ -19,14 +19,20 @@ ladders, with ngspice searching its own worst offset by the same rule as the tab
 table that misses is left out and stands on `signoff/pending` with its error. A table's
 grid gains rows and columns where its value between grid points would stray from the
 bilinear value. Parallel devices of a cell netlist are merged into one with `m` for every
-deck. The noise tables are not built yet.
+deck. Two noise tables per net hold the quiet victim's peak, held low under a rising
+aggressor and held high under a falling one, against aggressor slew and `Cc/Cg` (the
+drawn ratio among the columns), from the same surfaces on the same network, and are
+played back in the same pair deck with its coupling scaled to each ratio.
 
 The tables leave the paper's driver, a ramp behind a resistance, because a linear source
 cannot hold a switching victim: with it the written tables met playback on 10 of 40
 `inv_8` tables (`acxpi verify ci` in the clean-clone CI run of 4da4be0), and with the
 fitted surfaces on the coupled network they meet 33 of 40 (`acxpi verify ci` on
 2026-12-20, at the unseen points of the refined grids). The report "The form of the crosstalk delay tables" compares every form at
-points of its own.
+points of its own. All eight noise tables of `inv_8` come within 0.36 of their 0.03 VDD
+bound at the unseen points (`acxpi verify --all` on 2026-12-21, reports "The full study's
+playback" and "Crosstalk noise tables against playback"), where the paper's truncated
+form misses by up to 0.098 VDD.
 
 ## Commands
 
@@ -42,14 +48,25 @@ Four reports are made by their own commands, outside CI:
     .venv/bin/python -m acxpi.reports.coupled_model    # reports/coupled-model.md
     .venv/bin/python -m acxpi.reports.coupled_form     # reports/coupled-form.md, after acxpi run ci
     .venv/bin/python -m acxpi.reports.crosstalk_delay  # reports/crosstalk-delay.md, after acxpi verify ci
+    .venv/bin/python -m acxpi.reports.crosstalk_noise  # reports/crosstalk-noise.md, after acxpi verify --all
 
 `acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
-`acxpi run STUDY.toml` any study file; `acxpi verify ci` plays back the tables that
-`acxpi run ci` wrote and fails on a miss that no `signoff/pending` row names, or on a row
-whose item passes; `acxpi verify --dense` adds, in the full study only, a check of the
-offset search against a 121-offset sweep at one point per searched table; `--workers N`
-sets how many ngspice decks run at once, `--root DIR` where outputs go. A cell of the study that is not built in this
-version is printed as such and skipped; `signoff/pending` lists it.
+`acxpi run STUDY.toml` any study file. `acxpi verify ci` judges every table that
+`acxpi run ci` wrote at its fixed unseen points. It plays back afresh the setups that the
+study's `[verify]` section names (`inv_8` on both nets in hdll and on the global net in
+hd) and judges the others against the ngspice values of the committed full-study report
+`reports/verify-full.json`. Each entry of that report carries the hash of the pair deck
+that made it, and an entry whose hash is not the rebuilt deck's is stale and fails. It
+also fails on a miss that no `signoff/pending` row names, or on a row whose item passes.
+`acxpi verify --all` plays back every table of the default study and writes
+`reports/verify-full.md` and `.json`; it must be run again and committed whenever a pair
+deck changes. `acxpi verify --dense` adds, in the full study only, a check of the offset
+search against a 121-offset sweep at one point per searched table. `acxpi verify --draw
+SEED [--count K]` plays back K seeded random off-grid points per victim edge and noise
+state of every written table and prints a score, which gates nothing. `--workers N` sets
+how many ngspice decks run at once, `--root DIR` where outputs go. A cell of the study
+that is not built in this version is printed as such and skipped; `signoff/pending`
+lists it.
 
 ## What the machine needs
 
@@ -65,8 +82,9 @@ version is printed as such and skipped; `signoff/pending` lists it.
   Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
   failed stands on `signoff/pending`.
 
-CI runs `.ci/run`: the tests, `acxpi run ci`, `acxpi verify ci`, both signoff runs, then
-prints `signoff/pending`.
+CI runs `.ci/run`: the tests, `acxpi run ci`, `acxpi verify ci` (playback of its sample
+and the committed report for the other tables), both signoff runs, then prints
+`signoff/pending`.
 
 ## Outputs
 
@@ -75,7 +93,9 @@ prints `signoff/pending`.
 | `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
 | `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
 | `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
-| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), each with its axes, offsets, the grid refinement of the edge, the network and its number of sections, and the paper's closed-form values with the pi, Thevenin sources and zero-length ramps they used; a plot beside it |
-| `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times |
+| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), each with its axes, offsets, the grid refinement of the edge, the network and its number of sections, and the paper's closed-form values with the pi, Thevenin sources and zero-length ramps they used; the noise tables per victim state (share of VDD over aggressor slew and `Cc/Cg`) with the paper's truncated, matched and exact-pole values; plots beside it (`<net>.png`, `<net>.noise.png`) |
+| `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times, and whether the values were played back or taken from the committed report |
+| `build/verify-draw/<seed>.json` | the drawn points of `acxpi verify --draw` with their table and ngspice values |
+| `reports/verify-full.json` | committed: per table of the full study, its unseen points, the ngspice values there and the pair deck's hash |
 | `build/cache/` | ngspice measurements, keyed by deck, included files and ngspice's version |
 | `build/signoff/<kit>/` | signoff's report.json and tool logs |

@@ -910,6 +910,33 @@ slew with its ratio and the table that called for it, the intervals still over t
 when a count was spent, and which counts were spent. Verify's unseen points follow the
 refined axes by the same index rule.
 
+### Noise tables
+
+The noise tables (`acxpi/coupled/noise.py`) hold the quiet victim's peak at its far end,
+as a share of VDD off its rest level, over the aggressor's input slew (rows, the delay
+tables' 10 ps to 1 ns) and the ratio $C_c/C_g$ (columns). There are two per net: the
+victim held low under a rising aggressor and held high under a falling one. The ratio
+axis scales $c_c$ at the net's $r$ and $c_g$, as the paper's Table 6 study does, over
+0.1, 0.3, 1, 2, 3 and 6 with the drawn ratio added (3.757 on the local net and 4.194 on
+the global one at nominal RC); a drawn ratio at or above the last base point would add
+1.5 times itself to end the axis above it.
+
+Both lines are the fitted surfaces on the net's $N$ sections of the delay tables, the
+victim's input held and the aggressor's input a ramp. A lane runs the aggressor's ramp
+and three times its far end's 90 % time beside the held victim on the same scaled
+network, and the peak is taken at the integration steps. Where the aggressor pushes the
+victim's near end off its rail, the surface's current there holds it, so the peak falls
+as the driver holds harder, with no linear resistance assumed.
+
+The `paper` column holds the closed form at every point in three forms: `truncated`, the
+paper's own truncation at the second moment (design review, C6), `matched` and `exact`.
+The victim sits behind `hold()` of its state (design review, C5) and the aggressor is its
+Thevenin source found on the π with the scaled $c_c$. The noise tables are not refined:
+the peak is smooth in both axes, and the fixed unseen points lie on the base axes. Their
+inside pair shares an aggressor slew, so that the noise invariant (the peak does not fall
+as $C_c/C_g$ grows, within 0.03 VDD) can be checked on ngspice's own values as well as on
+every row of the written table.
+
 ## Check against ngspice
 
 The same π with ideal ramp sources is simulated by ngspice from
