@@ -206,9 +206,10 @@ failure shows, and *low* for cost and planning.
      - high
      - CI rebuilds every table and plays back every three-state disable arc; tables
        outside the sample are judged as F5 says.
-     - ``acxpi verify ci`` in ``.ci/run``: ``acxpi run ci`` rebuilds every ``inv_8``
-       table of the default study's nets, the setups of the study's ``[verify]`` sample
-       are played back, and the hd local tables are judged at their fixed unseen points
+     - ``acxpi verify ci`` in ``.ci/run``: ``acxpi run ci`` rebuilds every table the
+       default study writes (the ci study has its kits, cells, corners, RC corners and
+       nets, ``tests/test_study.py``), the setups of the study's ``[verify]`` sample are
+       played back, and the hd local tables are judged at their fixed unseen points
        against ``reports/verify-full.json`` (``acxpi/verify/full.py``,
        ``tests/test_verify_noise.py``: a table moved just past the bound at one point
        fails with the committed report unchanged, a stale entry fails naming its

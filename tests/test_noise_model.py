@@ -276,3 +276,15 @@ def test_model_peaks_refuses_a_run_without_peak(monkeypatch):
     monkeypatch.setattr(m, "settle_times", lambda keys: {key: 1e-10 for key in keys})
     with pytest.raises(CoupledError, match="no peak"):
         noise.model_peaks(m, [("low", FAST, 1.0)])
+
+
+@pytest.mark.parametrize("name", ["local", "global"])
+def test_the_sections_hold_at_the_ends_of_the_ratio_axis(name):
+    # N is chosen at the drawn ratio; doubling it must still move no corner of the axis by
+    # the rule's share
+    axis = noise.ratio_axis(drawn(name))
+    items = [(state, FAST, r) for state in ("low", "high") for r in (axis[0], axis[-1])]
+    base = model(name)
+    finer = model(name, sections=2 * base.sections)
+    for item, a, b in zip(items, noise.model_peaks(base, items), noise.model_peaks(finer, items)):
+        assert abs(a - b) < 0.005 * b, (item, a, b)

@@ -92,6 +92,12 @@ def test_unknown_study_name_refused():
         load_study("nostudy")
 
 
+def test_the_ci_study_rebuilds_every_table_of_the_default_study():
+    ci, default = load_study("ci"), load_study(None)
+    for part in ("kits", "cells", "corners", "rc", "nets"):
+        assert getattr(ci, part) == getattr(default, part), part
+
+
 def test_the_ci_sample_and_its_report():
     study = load_study("ci")
     assert study.playback == ("sky130_fd_sc_hdll/inv_8/local", "sky130_fd_sc_hdll/inv_8/global",

@@ -50,7 +50,8 @@ Four reports are made by their own commands, outside CI:
     .venv/bin/python -m acxpi.reports.crosstalk_delay  # reports/crosstalk-delay.md, after acxpi verify ci
     .venv/bin/python -m acxpi.reports.crosstalk_noise  # reports/crosstalk-noise.md, after acxpi verify --all
 
-`acxpi run ci` builds the CI sample (`inv_8` in both kits at `tt_025C_1v80`);
+`acxpi run ci` builds the CI sample (every cell of the default study that is built in
+this version, today `inv_8`, in both kits at `tt_025C_1v80`);
 `acxpi run STUDY.toml` any study file. `acxpi verify ci` judges every table that
 `acxpi run ci` wrote at its fixed unseen points. It plays back afresh the setups that the
 study's `[verify]` section names (`inv_8` on both nets in hdll and on the global net in

@@ -924,7 +924,9 @@ the global one at nominal RC); a drawn ratio at or above the last base point wou
 Both lines are the fitted surfaces on the net's $N$ sections of the delay tables, the
 victim's input held and the aggressor's input a ramp. A lane runs the aggressor's ramp
 and three times its far end's 90 % time beside the held victim on the same scaled
-network, and the peak is taken at the integration steps. Where the aggressor pushes the
+network, and the peak is taken at the integration steps. $N$ is chosen at the drawn
+ratio; at both ends of the ratio axis doubling it moves no peak of a 10 ps aggressor by
+0.5 % or more (`tests/test_noise_model.py`). Where the aggressor pushes the
 victim's near end off its rail, the surface's current there holds it, so the peak falls
 as the driver holds harder, with no linear resistance assumed.
 
