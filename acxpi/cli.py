@@ -27,6 +27,12 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--root", default="build", help="output folder (default: build)")
         command.add_argument("--workers", type=int,
                              help="ngspice decks run at once (sets ACXPI_WORKERS)")
+        command.add_argument("--items", nargs="+", metavar="ITEM",
+                             help="only these table points, kit/corner/rc/cell/net/table@gI_J "
+                                  "(a planted fault's build and command): run computes them, "
+                                  "verify judges them against the committed report")
+    run.add_argument("--paper", action="store_true",
+                     help="with --items, also the paper's closed form at each point")
     verify.add_argument("--dense", action="store_true",
                         help="also check the offset search against a dense sweep at one point "
                              "per searched table (full study only, never the ci study)")
@@ -50,6 +56,19 @@ def main(argv: list[str] | None = None) -> int:
         study = load_study(args.study)
         print(f"study {study.path}: kits {', '.join(study.kits)}; cells {', '.join(study.cells)}; "
               f"corners {', '.join(study.corners)}", flush=True)
+        if getattr(args, "paper", False) and not args.items:
+            parser.error("--paper goes with --items")
+        if args.items:
+            from acxpi.verify.items import compute_items, judge_items
+            from acxpi.verify.judge import VerifyError
+            try:
+                if args.command == "run":
+                    compute_items(study, args.items, root=args.root, paper=args.paper)
+                    return 0
+                return judge_items(study, args.items, root=args.root)
+            except VerifyError as exc:
+                print(f"acxpi: {exc}", file=sys.stderr)
+                return 1
         if args.command == "run":
             characterise_study(study, root=args.root)
             build_library(study, root=args.root)

@@ -105,8 +105,16 @@ failure shows, and *low* for cost and planning.
      - high
      - Each fault sits in ``coupled/`` and names items where its effect is at least
        twice the bound; playback reads ``.meas`` values only.
-     - Open: ``acxpi:fault:alpha-sign``, ``acxpi:fault:coupling-lumped``,
-       ``acxpi:fault:ramp-not-subtracted``.
+     - The three ``[[fault]]`` entries of ``signoff/hdll.toml`` and ``signoff/hd.toml``
+       (patches in ``tests/faults/``), run by ``signoff run`` in CI: each build computes
+       only its named points (``acxpi run ci --items``) and ``acxpi verify ci --items``
+       judges them against ``reports/verify-full.json``. Effects on the named points,
+       measured on patched copies on 2026-12-21: alpha sign 7.8x to 39.7x the bound
+       (global ``delay_same`` and ``delay_opposite`` at the 10 ps aggressor), coupling
+       lumped 4.0x to 11.5x (global noise at Cc/Cg 6), ramp not subtracted 14.7x to 123x
+       (``delay_quiet`` at the 400 ps victim, both nets). Lumping the coupling left the
+       section rule without noise to settle on, so the rule now counts a noise peak
+       under 1e-6 VDD at N and 2N as settled (``tests/test_noise_model.py``).
    * - R8
      - One failed ``.meas`` (a disable edge with no 50 % crossing, a fixed stop time
        that misses 80 % at the slow corner) loses a whole cell with no error to list.
@@ -385,8 +393,8 @@ failure shows, and *low* for cost and planning.
        rule, so that a planted fault never moves ngspice.
      - ``tests/test_shared.py``: each of the three, changed as its fault changes it,
        moves the closed form (three two-pole forms and the paper model) and the tables'
-       form by more than twice the bound. The planted faults themselves: open under
-       ``acxpi:fault:*``.
+       form by more than twice the bound. The planted faults patch these three
+       functions and are caught by ``signoff run`` of both kits (row R7).
    * - G5, G11, G13
      - The worst delay has cliffs; a search that refines around one sweep point stops
        on either side of one; a band of 5 % of a best near zero collapses; a two-sided
@@ -433,7 +441,7 @@ failure shows, and *low* for cost and planning.
        nets in hdll and on the global net in hd, and the hd local tables' playback decks
        are not run in CI (512 s of ngspice on one core in the clean-clone run of
        c9f79e6; its two ladder decks still run). The
-       faults are open under ``acxpi:fault:*``.
+       faults' builds compute only their named points (row R7).
    * - G12
      - Between points can sit across a cliff of the worst delay, where the table's
        bilinear value spans grid corners on both sides of a re-crossing.

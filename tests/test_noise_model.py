@@ -288,3 +288,18 @@ def test_the_sections_hold_at_the_ends_of_the_ratio_axis(name):
     finer = model(name, sections=2 * base.sections)
     for item, a, b in zip(items, noise.model_peaks(base, items), noise.model_peaks(finer, items)):
         assert abs(a - b) < 0.005 * b, (item, a, b)
+
+
+def test_uncoupled_lines_settle_the_section_rule():
+    # the coupling-lumped fault leaves no noise at any N, which must not stall the rule
+    from acxpi.coupled import model as cs
+    from acxpi.coupled.network import Wire
+    w = wire("global")
+    count, tried = cs.choose_sections(
+        lambda n: cs.Model(model("global").driver, Wire(w.r, w.cg, 0.0, w.parallel),
+                           {"rise": 18e-15, "fall": 18e-15}, n, cs.STEP["global"]))
+    assert all(abs(f) < cs.STILL for _, figures in tried for f in figures[2:])
+    assert count <= 8
+    assert cs.close_enough([1.0, 1.0, 0.0, 2e-7], [1.0, 1.0, 0.0, 9e-7])
+    assert not cs.close_enough([1.0, 1.0, 0.0, 2e-7], [1.0, 1.0, 0.0, 1.3e-6])
+    assert not cs.close_enough([1.0, 1.0, 0.1, 0.1], [1.0, 1.0, 0.1, 0.1006])

@@ -18,6 +18,7 @@ EDGES = ("rise", "fall")
 START_LEVEL = {"rise": "low", "fall": "high"}
 RECEIVERS = ("half", "full", "surface")
 SECTION_SHARE = 0.005   # doubling N may move the quiet delay and the noise peak by this share
+STILL = 1e-6            # share of VDD: a noise peak this small at N and 2N has settled
 MAX_SECTIONS = 64
 NOISE_SLEW = 10e-12     # s, the aggressor of the N rule's noise peak
 LOCAL_UNDER_UM = 500.0  # a net shorter than this is local, here and in playback
@@ -311,8 +312,12 @@ def quiet_and_noise(model: Model) -> list[float]:
 
 
 def close_enough(figures, finer) -> bool:
-    """Every figure of N within SECTION_SHARE of its value at 2N."""
-    return all(abs(b - a) < SECTION_SHARE * abs(b) for a, b in zip(figures, finer))
+    """Every figure of N within SECTION_SHARE of its value at 2N. Lines that do not couple
+    have no noise at any N, so a noise peak moving by under STILL counts as settled."""
+    delays = zip(figures[:2], finer[:2])
+    noises = zip(figures[2:], finer[2:])
+    return (all(abs(b - a) < SECTION_SHARE * abs(b) for a, b in delays)
+            and all(abs(b - a) < max(SECTION_SHARE * abs(b), STILL) for a, b in noises))
 
 
 def choose_sections(make, limit: int = MAX_SECTIONS) -> tuple[int, list]:
