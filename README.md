@@ -69,6 +69,23 @@ how many ngspice decks run at once, `--root DIR` where outputs go. A cell of the
 that is not built in this version is printed as such and skipped; `signoff/pending`
 lists it.
 
+`.venv/bin/python -m acxpi.spef --kit KIT --net NET --out FILE` writes the pair as SPEF,
+with the same segments and values as the playback ladder, beside a Verilog wrapper and an
+SDC; the tests read them in OpenSTA with the kit's merged Liberty, write SDF and read it
+back in a fresh session, and fail on any `Warning` or `Error` line.
+`.venv/bin/python -m acxpi.sta` prints OpenSTA's arrival at the victim receiver's output
+against ngspice of the same path. That comparison does not gate yet: on the global net
+OpenSTA grounds the coupling to the quiet aggressor, whose line moves with the victim in
+ngspice, and comes 12 to 20 % late (`signoff/pending`).
+
+The three planted faults of the specification (the alpha sign inverted, the coupling
+lumped into ground, the ramp's delay not subtracted) are patches under `tests/faults/`,
+each in the one function of `acxpi/coupled/circuit.py` that both forms share. `signoff
+run` plants each in a copy and runs its build, `acxpi run ci --items ...`, which computes
+only the table points the fault names, and its command, `acxpi verify ci --items ...`,
+which judges them against `reports/verify-full.json`. Nothing in the product switches a
+fault on.
+
 ## What the machine needs
 
 - Python 3.11 or later, with `venv`
