@@ -114,7 +114,9 @@ failure shows, and *low* for cost and planning.
        lumped 4.0x to 11.5x (global noise at Cc/Cg 6), ramp not subtracted 14.7x to 123x
        (``delay_quiet`` at the 400 ps victim, both nets). Lumping the coupling left the
        section rule without noise to settle on, so the rule now counts a noise peak
-       under 1e-6 VDD at N and 2N as settled (``tests/test_noise_model.py``).
+       under 1e-6 VDD at N and 2N as settled (``tests/test_noise_model.py``). Each
+       point, clean and faulted, with the paper form's response beside it: the report
+       "OpenSTA and the planted faults".
    * - R8
      - One failed ``.meas`` (a disable edge with no 50 % crossing, a fixed stop time
        that misses 80 % at the slow corner) loses a whole cell with no error to list.

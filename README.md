@@ -42,13 +42,14 @@ form misses by up to 0.098 VDD.
 The tests include a fresh build of the CI sample into `build/` (through the cache), so
 that a change of the driver fit shows as a failed test.
 
-Four reports are made by their own commands, outside CI:
+Six reports are made by their own commands, outside CI:
 
     .venv/bin/python -m acxpi.reports.process_data     # reports/process-data.md
     .venv/bin/python -m acxpi.reports.coupled_model    # reports/coupled-model.md
     .venv/bin/python -m acxpi.reports.coupled_form     # reports/coupled-form.md, after acxpi run ci
     .venv/bin/python -m acxpi.reports.crosstalk_delay  # reports/crosstalk-delay.md, after acxpi verify ci
     .venv/bin/python -m acxpi.reports.crosstalk_noise  # reports/crosstalk-noise.md, after acxpi verify --all
+    .venv/bin/python -m acxpi.reports.sta              # reports/sta.md, after acxpi run ci
 
 `acxpi run ci` builds the CI sample (every cell of the default study that is built in
 this version, today `inv_8`, in both kits at `tt_025C_1v80`);
