@@ -70,32 +70,31 @@ def fault_rows(build: Path) -> list[dict]:
         clean.mkdir()
         subprocess.run(f"git ls-files -z | xargs -0 tar -cf - | tar -xf - -C {clean}",
                        shell=True, cwd=ROOT, check=True)
-        for config in CONFIGS:
-            for fault in fault_entries(ROOT / config):
-                tree = Path(scratch) / fault["name"]
-                if tree.exists():
-                    shutil.rmtree(tree)
-                shutil.copytree(clean, tree)
-                patched = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / fault["patch"])],
-                                         cwd=tree, capture_output=True, text=True)
-                if patched.returncode != 0:
-                    raise SystemExit(f"{fault['patch']}: does not apply: {patched.stdout}")
-                runs = Path(scratch) / "runs"
-                runs.mkdir(exist_ok=True)
-                shutil.copytree(build / "drivers", runs / "drivers", dirs_exist_ok=True)
-                before = _values(clean, runs, fault["items"])
-                after = _values(tree, runs, fault["items"])
-                for item in fault["items"]:
-                    base, table, point = items.parse(item)
-                    want = items._point(report, base, table, point)
-                    judge = noise_multiple if want["unit"] == "VDD" else multiple
-                    rows.append({"fault": fault["name"], "item": item, "unit": want["unit"],
-                                 "ngspice": want["ngspice"], "clean": before[item]["model"],
-                                 "faulted": after[item]["model"],
-                                 "clean_x": judge(item, before[item]["model"], want["ngspice"]),
-                                 "faulted_x": judge(item, after[item]["model"], want["ngspice"]),
-                                 "paper_clean": before[item]["paper"],
-                                 "paper_faulted": after[item]["paper"]})
+        runs = Path(scratch) / "runs"
+        shutil.copytree(build / "drivers", runs / "drivers")
+        faults = [fault for config in CONFIGS for fault in fault_entries(ROOT / config)]
+        before = _values(clean, runs, sorted({item for f in faults for item in f["items"]}))
+        for fault in faults:
+            tree = Path(scratch) / fault["name"]
+            if tree.exists():
+                shutil.rmtree(tree)
+            shutil.copytree(clean, tree)
+            patched = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / fault["patch"])],
+                                     cwd=tree, capture_output=True, text=True)
+            if patched.returncode != 0:
+                raise SystemExit(f"{fault['patch']}: does not apply: {patched.stdout}")
+            after = _values(tree, runs, fault["items"])
+            for item in fault["items"]:
+                base, table, point = items.parse(item)
+                want = items._point(report, base, table, point)
+                judge = noise_multiple if want["unit"] == "VDD" else multiple
+                rows.append({"fault": fault["name"], "item": item, "unit": want["unit"],
+                             "ngspice": want["ngspice"], "clean": before[item]["model"],
+                             "faulted": after[item]["model"],
+                             "clean_x": judge(item, before[item]["model"], want["ngspice"]),
+                             "faulted_x": judge(item, after[item]["model"], want["ngspice"]),
+                             "paper_clean": before[item]["paper"],
+                             "paper_faulted": after[item]["paper"]})
     return rows
 
 
