@@ -3,7 +3,8 @@ Design review
 
 We keep every finding on the plan in one table: the first review of the architecture
 (R1-R14), the cases of the second review (C1-C6), the review of the change made for
-them (F1-F5) and the change to the tables' form (G1-G13), all from "Design review of the
+them (F1-F5) and the change to the tables' form (G1-G13), and the review of the
+timed path and the fit (G15), all from "Design review of the
 architecture" and its later sections.
 Each row gives the case that fails, how bad it is, what was changed (or why nothing
 was), and the test or run that covers it now. Where the part is not built, the row names
@@ -459,3 +460,23 @@ failure shows, and *low* for cost and planning.
        on 2026-12-20 spends both counts on every edge of ``inv_8``, 10 to 14 intervals
        staying over the share (report "Crosstalk delay tables against playback",
        section "Grid"); at the refined unseen points 33 of 40 tables meet the bound.
+   * - G15
+     - The driver fit is not unique. From the same measurements the hd ``inv_8`` refit
+       gave ``cs`` 0.175, 0.0089 and 3.3e-12 fF under 1, 2 and 4 BLAS threads, the hd
+       Liberty moved by up to 1.1 ps between two builds, and a clean-clone CI on 2 cores
+       failed the hd table samples.
+     - high
+     - The timed refit keeps the self capacitances at the values of the first pass, runs
+       to its own tolerance within a count of 60 evaluations and records which stopped
+       it (``fit.timing`` of the driver record); both passes run one BLAS thread
+       (``threadpoolctl``). Samples are compared with a rebuild within 1e-4 of each value
+       or a floor of its unit (0.01 ps, 1e-4 VDD, 0.01 ohm; 1e-5 ns or pF in Liberty),
+       because floating-point results differ between processors (``acxpi/samples.py``).
+     - ``tests/test_fit_unique.py``: each kit refitted in fresh processes with 1 and 4
+       BLAS threads and with one measured current moved by 1e-9, predictions within 1e-6
+       of each value; the refit stops on its tolerance, and a refit stopped by its count
+       says so. ``tests/test_samples.py``: table and Liberty samples against the rebuild;
+       a number just past the tolerance either way fails and one just inside passes; a
+       changed shape, text or count, a missing or garbled file fail. Report
+       "Driver-form study", section "A unique fit" (``python -m acxpi.driver.study`` on
+       2026-12-21).

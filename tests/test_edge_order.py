@@ -27,7 +27,7 @@ def through_cache(tmp_path, value):
 
 @pytest.fixture
 def no_fit(monkeypatch):
-    monkeypatch.setattr(driver, "fit", lambda edges, vdd, form, c_ref: (Surface(form, vdd), 0.0))
+    monkeypatch.setattr(driver, "fit", lambda edges, vdd, form, c_ref: (Surface(form, vdd), 0.0, {}))
 
 
 @pytest.mark.parametrize("sense, output, rising_input", [

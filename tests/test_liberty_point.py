@@ -129,8 +129,11 @@ def test_missing_table_refused(tmp_path):
 
 
 def test_garbled_table_refused(tmp_path):
-    text = SAMPLE.read_text().replace("0.01944749", "0.0194x749", 1)
-    assert "0.0194x749" in text
+    # the first number of the first values of the sample, with a letter in it
+    text = SAMPLE.read_text()
+    start = text.index('values ("') + len('values ("')
+    text = text[:start + 4] + "x" + text[start + 5:]
+    assert "x" in text[start:text.index(",", start)]
     with pytest.raises(VerifyError, match="garbled numbers"):
         play([LibertyPoint.parse(DRAWN)], root=_with_liberty(tmp_path, text))
 
@@ -187,6 +190,12 @@ def test_liberty_from_another_driver_refused(written, tmp_path):
     # one grid value of the corner nearest the point moved by 2 fs, twice the limit
     shutil.copytree(record_path(KIT, CELL, CORNER, written).parent,
                     record_path(KIT, CELL, CORNER, tmp_path).parent)
-    text = SAMPLE.read_text().replace("0.01944749", "0.01944949", 1)
+    table = read_tables(SAMPLE)[(f"sky130_fd_sc_hdll__{CELL}", "Y", "A", "cell_fall")]
+    row = max(k for k, x in enumerate(table.index_1) if x <= 0.4838)
+    column = max(k for k, x in enumerate(table.index_2) if x <= 0.00234)
+    value = table.values[row][column]
+    text = SAMPLE.read_text()
+    assert text.count(f"{value:.7g}") == 1
+    text = text.replace(f"{value:.7g}", f"{value + 2e-6:.7g}")
     with pytest.raises(VerifyError, match="not written from this driver"):
         play([LibertyPoint.parse(DRAWN)], root=_with_liberty(tmp_path, text))

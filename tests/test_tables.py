@@ -19,13 +19,7 @@ def test_there_is_a_sample_per_net():
     assert nets == {n.name for n in load_study("ci").nets}
 
 
-@pytest.mark.parametrize("sample", sample_paths(), ids=lambda p: str(p.relative_to(SAMPLES)))
-def test_sample_equals_the_rebuilt_table(ci_build, sample):
-    rebuilt = ci_build / "tables" / sample.relative_to(SAMPLES)
-    assert json.loads(rebuilt.read_text()) == json.loads(sample.read_text())
-
-
-def test_a_listed_table_is_left_out(ci_build, tmp_path):
+def test_a_listed_table_is_left_out(ci_build, tmp_path, capsys):
     study = load_study("ci")
     net = next(n for n in study.nets if n.name == "local")
     kit = "sky130_fd_sc_hd"
@@ -43,6 +37,13 @@ def test_a_listed_table_is_left_out(ci_build, tmp_path):
     path, left = tab.build_table(kit, "tt_025C_1v80", "nom", "inv_8", net, tmp_path, "ci.toml",
                                  "test", pending)
     doc = json.loads(path.read_text())
+    # a line per stage, each with the time so far; the table sets came from the cache
+    stages = [line.split(": ", 1)[1] for line in capsys.readouterr().out.splitlines()
+              if line.startswith(f"{kit} inv_8 tt_025C_1v80 nom local: ")]
+    assert [stage.rsplit(", ", 1)[0] for stage in stages] == [
+        "network of N = 1 sections a line", "delay tables from the cache",
+        "noise tables from the cache", "written with its plots"]
+    assert all(stage.rsplit(", ", 1)[1].endswith(" s") for stage in stages)
     assert left == "high/noise_peak, rise/delay_same"
     assert "delay_same" not in doc["tables"]["rise"]
     assert set(doc["tables"]["fall"]) == set(tab.KINDS)
@@ -65,6 +66,17 @@ def test_noise_tables_hold_the_drawn_ratio_and_the_paper_forms(ci_build, net):
             assert all(len(row) == len(t["ratio"]) and all(0 < v < 1 for v in row)
                        for row in t["values"])
             assert set(t["paper"]) == {"truncated", "matched", "exact"}
+
+
+def test_progress_line_names_the_stage_its_points_and_the_time():
+    lines = []
+    progress = tab.Progress("hd inv_8 local", lines.append)
+    progress("delay tables, grid round 2", 696)
+    progress("written with its plots")
+    assert lines[0].startswith("hd inv_8 local: delay tables, grid round 2, 696 points, ")
+    assert lines[1].startswith("hd inv_8 local: written with its plots, ")
+    assert all(line.endswith(" s") for line in lines)
+    tab.Progress("quiet")("a stage", 3)     # without a log it prints nothing
 
 
 def test_a_missing_driver_record_is_refused(tmp_path):

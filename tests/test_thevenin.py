@@ -281,3 +281,35 @@ def test_clamp_just_past_the_steps_own_slew(monkeypatch, share, clamped):
         assert th.ramp == 0
     else:
         assert 0.4642 <= th.ramp / (rd * th.ceff) <= 0.47
+
+
+def _moved(ramp, rd, pi, neighbour=None):
+    return thevenin_module._match(near_end_time(0.5, ramp, rd, pi, neighbour), ramp, rd)
+
+
+@pytest.mark.parametrize("neighbour", [None, 700.0])
+def test_rounds_alternating_across_the_clamp_settle_on_its_edge(monkeypatch, neighbour):
+    # A driver whose 20-80 % falls below the step's as the load grows, crossing it at a
+    # Ceff between the two that a step and the longest step-like ramp give back: each side
+    # sends the next round to the other.
+    rd, longest = 400.0, thevenin_module._longest_step_like()
+    step_ceff = _moved(0.0, rd, GLOBAL, neighbour)
+    ramp_ceff = _moved(longest * rd * step_ceff, rd, GLOBAL, neighbour)
+    assert ramp_ceff > step_ceff
+    edge = (step_ceff + ramp_ceff) / 2
+    curve = thevenin_module._Curve(
+        rd, CubicSpline(LOAD_GRID, 20e-12 + math.log(2) * rd * LOAD_GRID),
+        CubicSpline(LOAD_GRID, math.log(4) * rd * LOAD_GRID * (1 - 0.05 * (LOAD_GRID - edge) / edge)))
+    monkeypatch.setattr(thevenin_module, "_curve", lambda *_: curve)
+    th = thevenin(driver("sky130_fd_sc_hd"), "fall", 10e-12, GLOBAL, net="global",
+                  neighbour=neighbour)
+    assert th.on_clamp and not th.clamped
+    assert th.ceff == pytest.approx(edge, rel=1e-6)
+    assert th.slew == pytest.approx(th.step, rel=1e-6)
+    assert 0 < th.ramp < longest * rd * th.ceff
+    assert _moved(th.ramp, rd, GLOBAL, neighbour) == pytest.approx(th.ceff, rel=1e-9)
+
+
+def test_a_source_off_the_clamp_is_not_on_its_edge():
+    th = thevenin(driver("sky130_fd_sc_hd"), "rise", 400e-12, GLOBAL, net="global")
+    assert not th.on_clamp

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from acxpi import kit as kitmod
+from acxpi.bounds import bound
 from acxpi.coupled import model as cs
 from acxpi.coupled import noise as nz
 from acxpi.coupled.circuit import CoupledError, Pi
@@ -21,7 +23,6 @@ from acxpi.driver.stage import load
 from acxpi.pending import PENDING, pending_keys
 from acxpi.spice.cache import Cache
 from acxpi.spice.runner import workers
-from acxpi.verify.judge import bound
 
 PS = 1e12
 AGGRESSOR_SLEWS = (10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1000e-12)    # rows
@@ -35,7 +36,7 @@ PAPER_FORMS = ("matched", "exact")      # the closed form as built, and with the
 MODEL_CODE = ("coupled/circuit.py", "coupled/network.py", "coupled/integrate.py",
               "coupled/model.py", "coupled/search.py", "coupled/paper.py", "coupled/pair.py",
               "coupled/transfer.py", "coupled/response.py", "coupled/thevenin.py",
-              "coupled/tables.py", "driver/__init__.py", "driver/form.py", "verify/judge.py")
+              "coupled/tables.py", "driver/__init__.py", "driver/form.py", "bounds.py")
 CACHE_VERSION = "tables-2"
 REFINE_SHARE = 0.2      # of the bound: a midpoint this far from the bilinear value adds a row or column
 REFINE_LIMIT = 4        # rows and columns added at most, each way, per victim edge
@@ -103,6 +104,19 @@ class Setup:
         return self.points([(kind, edge, victim_slew, aggressor_slew)])[0]
 
 
+class Progress:
+    """One line a stage of a setup's build: the stage, its points and the time so far."""
+
+    def __init__(self, label: str, log=None):
+        self.label, self.log, self.start = label, log, time.monotonic()
+
+    def __call__(self, stage: str, points: int | None = None) -> None:
+        if self.log is None:
+            return
+        count = "" if points is None else f", {points} points"
+        self.log(f"{self.label}: {stage}{count}, {time.monotonic() - self.start:.0f} s")
+
+
 def _chosen(tried) -> int:
     """N of the rule: the first N whose doubling moved every figure by under the share."""
     for (n, figures), (_, finer) in zip(tried, tried[1:]):
@@ -140,8 +154,8 @@ class _Values:
     """Model (delay, offset) per (edge, kind, aggressor slew, victim slew), s, filled in
     batches; the quiet delay has no aggressor."""
 
-    def __init__(self, setup):
-        self.setup, self.found = setup, {}
+    def __init__(self, setup, progress=Progress("")):
+        self.setup, self.found, self.progress, self.rounds = setup, {}, progress, 0
 
     @staticmethod
     def key(edge, kind, x, y):
@@ -153,6 +167,8 @@ class _Values:
         if todo:
             points = [(kind, edge, y, x or 0.0) for edge, kind, x, y in todo]
             self.found.update(zip(todo, self.setup.points(points)))
+            self.rounds += 1
+            self.progress(f"delay tables, grid round {self.rounds}", len(points))
 
     def __call__(self, edge, kind, x, y):
         return self.found[self.key(edge, kind, x, y)]
@@ -259,17 +275,27 @@ def noise_axes(setup: Setup) -> tuple[list[float], list[float]]:
     return list(AGGRESSOR_SLEWS), nz.ratio_axis(setup.wire.cc / setup.wire.cg)
 
 
-def compute_noise(setup: Setup) -> dict:
+def compute_noise(setup: Setup, progress=Progress("")) -> dict:
     """{state: noise table} (coupled.noise.compute) of a setup, kept in the cache; the key
     holds the noise module and the ratio axis beside the tables' own."""
     slews, ratios = noise_axes(setup)
     h = hashlib.sha256(_key(setup.record, setup.wire, setup.net, "noise").encode())
     h.update(Path(nz.__file__).read_bytes())
     h.update(json.dumps([ratios, nz.PAPER_FORMS]).encode())
-    return _cached(setup.root, f"noise-{h.hexdigest()}", lambda: nz.compute(setup, slews, ratios))
+
+    def make():
+        found = nz.compute(setup, slews, ratios)
+        progress("noise tables and their paper column", len(nz.STATES) * len(slews) * len(ratios))
+        return found
+
+    made = []
+    found = _cached(setup.root, f"noise-{h.hexdigest()}", lambda: made.append(1) or make())
+    if not made:
+        progress("noise tables from the cache")
+    return found
 
 
-def compute(setup: Setup, kinds=None, edges=EDGES) -> dict:
+def compute(setup: Setup, kinds=None, edges=EDGES, progress=Progress("")) -> dict:
     """{edge: {kind: {"aggressor_slew", "victim_slew", "values", "offsets", "paper": {form:
     {"values", "offsets"}}}, "refinement": {...}}} in ps: the tables' form on the refined
     axes of each victim edge, and the paper's closed form beside it. Kept in the cache per
@@ -277,21 +303,26 @@ def compute(setup: Setup, kinds=None, edges=EDGES) -> dict:
     kinds = list(kinds or KINDS)
     edges = list(edges)
     key = _key(setup.record, setup.wire, setup.net, "tables")
-    every = _cached(setup.root, key, lambda: _compute(setup))
+    made = []
+    every = _cached(setup.root, key, lambda: made.append(1) or _compute(setup, progress))
+    if not made:
+        progress("delay tables from the cache")
     return {edge: {**{kind: every[edge][kind] for kind in kinds},
                    "refinement": every[edge]["refinement"]} for edge in edges}
 
 
-def _compute(setup: Setup) -> dict:
-    values = _Values(setup)
+def _compute(setup: Setup, progress) -> dict:
+    values = _Values(setup, progress)
     tables = {}
     for edge, (xs, ys, record) in refine_axes(values, EDGES, KINDS, AGGRESSOR_SLEWS,
                                               VICTIM_SLEWS).items():
         tables[edge] = {kind: _table(values, edge, kind, xs, ys) for kind in KINDS}
         tables[edge]["refinement"] = record
 
-    setup.paper.prepare({s / PS for edge in EDGES for t in tables[edge].values()
-                         if "values" in t for s in (*t["aggressor_slew"], *t["victim_slew"])})
+    slews = {s / PS for edge in EDGES for t in tables[edge].values()
+             if "values" in t for s in (*t["aggressor_slew"], *t["victim_slew"])}
+    setup.paper.prepare(slews)
+    progress(f"paper column, {len(slews) * len(EDGES)} Thevenin sources")
     for form in PAPER_FORMS:
         paper = setup.paper.with_form(form)
         for edge in EDGES:
@@ -302,6 +333,9 @@ def _compute(setup: Setup) -> dict:
                 t.setdefault("paper", {})[form] = {
                     "values": [[v * PS for v, _ in row] for row in found],
                     "offsets": [[o * PS for _, o in row] for row in found]}
+        progress(f"paper column, {form} poles", sum(
+            len(t["values"]) * len(t["values"][0]) for edge in EDGES for kind in KINDS
+            for t in [tables[edge][kind]]))
     return tables
 
 
@@ -357,7 +391,8 @@ def document(setup: Setup, tables: dict, study: str, command: str, noise: dict |
                              "rd_ohm": round(t.rd, 3), "ceff_fF": round(t.ceff * 1e15, 4),
                              "iterations": t.iterations,
                              "output_slew_ps": round(t.slew * PS, 3),
-                             "zero_length_ramp": t.clamped}
+                             "zero_length_ramp": t.clamped,
+                             "on_clamp_edge": t.on_clamp}
               for s in slews for t in [paper.thevenin(e, s)]}
           for e in EDGES}
     net, model = setup.net, setup.model
@@ -520,10 +555,12 @@ def plot_noise(doc: dict, path: Path) -> None:
 def build_table(kit, corner, rc, cell, net, root, study_name, command,
                 pending=PENDING) -> tuple[Path, str]:
     """Write one setup's tables and plot; returns the path and the tables left out."""
+    progress = Progress(f"{kit} {cell} {corner} {rc} {net.name}", _print)
     setup = Setup.build(kit, corner, rc, cell, net, root)
+    progress(f"network of N = {setup.model.sections} sections a line")
     out = listed(setup, pending)
-    tables = compute(setup)
-    noise = compute_noise(setup)
+    tables = compute(setup, progress=progress)
+    noise = compute_noise(setup, progress)
     for edge, kind in out:
         if kind == nz.KIND:
             noise.pop(edge, None)
@@ -535,7 +572,12 @@ def build_table(kit, corner, rc, cell, net, root, study_name, command,
     path.write_text(json.dumps(doc, indent=1) + "\n")
     plot(doc, path.with_suffix(".png"))
     plot_noise(doc, path.with_name(f"{net.name}.noise.png"))
+    progress("written with its plots")
     return path, ", ".join(f"{e}/{k}" for e, k in sorted(out)) or "none"
+
+
+def _print(line: str) -> None:
+    print(line, flush=True)
 
 
 def build_tables(study, root="build", command="acxpi run", log=print) -> list[Path]:

@@ -35,6 +35,7 @@ class Thevenin(NamedTuple):
     slew: float         # s, the driver's own output 20-80 % into Ceff, which the ramp is fitted to
     step: float         # s, 20-80 % of a step behind rd Ceff (rd Ceff ln 4)
     clamped: bool       # the ramp is a step, because even a step is slower than `slew`
+    on_clamp: bool = False  # settled where the driver's 20-80 % equals the step's
 
 
 class _Curve(NamedTuple):
@@ -108,6 +109,12 @@ def _lumped_slew(q: float) -> float:
 def _stepped(slew: float, tau: float) -> bool:
     """Even a step through tau has a 20-80 % time of at least `slew`."""
     return slew / tau <= LN4
+
+
+def _longest_step_like() -> float:
+    """The longest ramp, in time constants, whose lumped response has a step's 20-80 %:
+    its 20 % point falls just at its end."""
+    return brentq(lambda q: (q + math.expm1(-q)) / q - 0.2, 1e-6, 2.0, xtol=1e-14, rtol=1e-14)
 
 
 def _fit_ramp(slew: float, tau: float) -> float:
@@ -216,7 +223,7 @@ def thevenin(driver, edge: str, slew: float, pi, net: str = "", limit: int = ITE
     if not rd > 0:
         raise TheveninError(f"{where}: rd = {rd!r} ohm")
 
-    ceff = total
+    ceff, last = total, None
     for count in range(1, limit + 1):
         if not 0 < ceff <= LOAD_GRID[-1]:
             raise TheveninError(f"{where}: Ceff {ceff * 1e15:.3f} fF left the load grid")
@@ -227,6 +234,31 @@ def thevenin(driver, edge: str, slew: float, pi, net: str = "", limit: int = ITE
         moved = _match(near_end_time(0.5, ramp, rd, pi, neighbour), ramp, rd)
         if abs(moved - ceff) < TOLERANCE * total:
             return Thevenin(t0, ramp, rd, ceff, count, out_slew, LN4 * tau, _stepped(out_slew, tau))
+        clamped = _stepped(out_slew, tau)
+        if last is not None and last[1] != clamped and abs(moved - last[0]) < TOLERANCE * total:
+            # The rounds alternate across the clamp, where the fitted ramp jumps from zero
+            # to 0.464 tau, so no Ceff on either side holds. Ceff settles where the driver's
+            # 20-80 % equals the step's, and the ramp is the one up to that length, all of
+            # which share the step's 20-80 %, whose near end gives back that Ceff.
+            return _on_clamp(curve, rd, pi, neighbour, sorted((ceff, last[0])), count, where)
+        last = (ceff, clamped)
         ceff = moved
     raise TheveninError(f"{where}: Ceff did not settle in {limit} round{'s' if limit > 1 else ''} "
                         f"(last {ceff * 1e15:.3f} fF of C1 + C2 = {total * 1e15:.3f} fF)")
+
+
+def _on_clamp(curve: _Curve, rd: float, pi, neighbour, between, count: int, where: str) -> Thevenin:
+    try:
+        ceff = brentq(lambda c: float(curve.slew(c)) - LN4 * rd * c, *between,
+                      xtol=1e-24, rtol=1e-12)
+        longest = _longest_step_like() * rd * ceff
+        ramp = brentq(lambda r: _match(near_end_time(0.5, r, rd, pi, neighbour), r, rd) - ceff,
+                      0.0, longest, xtol=1e-18, rtol=1e-12)
+    except ValueError:
+        raise TheveninError(f"{where}: Ceff alternates across the clamp between "
+                            f"{between[0] * 1e15:.3f} and {between[1] * 1e15:.3f} fF, and no "
+                            f"ramp on its edge gives back its own Ceff") from None
+    tau = rd * ceff
+    out_slew = float(curve.slew(ceff))
+    t0 = float(curve.mid(ceff)) - lumped_time(0.5, ramp, tau)
+    return Thevenin(t0, ramp, rd, ceff, count, out_slew, LN4 * tau, ramp == 0, True)

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import hashlib
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +38,7 @@ class Driver:
     surface: Surface
     rising_input: dict        # output edge -> True when the input rises
     rms: float = float("nan")
+    fit: dict = field(default_factory=dict)    # how each lmfit pass stopped
 
     @property
     def vdd(self) -> float:
@@ -96,12 +97,13 @@ class Driver:
     def to_json(self) -> dict:
         return {"kit": self.kit, "cell": self.cell, "corner": self.corner, "input": self.input,
                 "output": self.output, "surface": self.surface.to_json(),
-                "rising_input": self.rising_input, "rms": self.rms}
+                "rising_input": self.rising_input, "rms": self.rms, "fit": self.fit}
 
     @classmethod
     def from_json(cls, d: dict) -> "Driver":
         return cls(d["kit"], d["cell"], d["corner"], d["input"], d["output"],
-                   Surface.from_json(d["surface"]), d["rising_input"], d.get("rms", float("nan")))
+                   Surface.from_json(d["surface"]), d["rising_input"], d.get("rms", float("nan")),
+                   d.get("fit", {}))
 
 
 def fit_edges(meas: dict, points: list[str] | None = None) -> list[dict]:
@@ -140,10 +142,10 @@ def fit_driver(meas: dict, form: str = FORM, root=None, c_ref: float = C_REF) ->
         key = Path(root) / "cache" / f"fit-{h.hexdigest()}.json"
         if key.is_file():
             return Driver.from_json(json.loads(key.read_text()))
-    surf, rms = fit(fit_edges(meas), meas["vdd"], form, c_ref)
+    surf, rms, stops = fit(fit_edges(meas), meas["vdd"], form, c_ref)
     inv = _inverting(meas)
     drv = Driver(meas["kit"], meas["cell"], meas["corner"], meas["input"], meas["output"],
-                 surf, {"fall": inv, "rise": not inv}, rms)
+                 surf, {"fall": inv, "rise": not inv}, rms, stops)
     if key is not None:
         key.parent.mkdir(parents=True, exist_ok=True)
         key.write_text(json.dumps(drv.to_json(), sort_keys=True))

@@ -19,14 +19,17 @@ and its parameters are fitted to all samples of all fit points at once. Forms:
   phys-caps   phys, with Cs and Cm each a constant plus a part of each transistor's
               channel charge that is present while it is on and in its linear region.
   phys-caps-timed-vt
-              phys-caps, then its capacitances and both thresholds refitted with lmfit to
-              the fit points' own measured delays and slews (the same 8 points; the
-              sweep's other points are not used).
+              phys-caps, then its Miller capacitances and both thresholds refitted with
+              lmfit to the fit points' own measured delays and slews (the same 8 points;
+              the sweep's other points are not used), to its own tolerance.
   phys-caps-timed
-              the same refit of the capacitances, thresholds, slope factors and DIBL.
+              the same refit of the Miller capacitances, thresholds, slope factors and
+              DIBL.
   phys-caps-timed-all
               the same refit of every parameter but the saturation shape and the
               channel-length modulation.
+  phys-caps-timed-self
+              phys-caps-timed with the self capacitances refitted too.
   phys-spline phys, plus a tensor B-spline correction of I fitted to what phys leaves
               of the load current (same knots and penalty as spline).
   phys-caps-sample-weight
@@ -43,14 +46,21 @@ import numpy as np
 PHI_T = 0.02585          # thermal voltage at 300 K, V; scaled by the fitted slope factor n
 C_REF = 5e-15            # F: weight of dvout/dt in each edge's sample weight (see samples())
 FORMS = ("spline", "phys", "phys-caps", "phys-caps-timed-vt", "phys-caps-timed",
-         "phys-caps-timed-all", "phys-spline", "phys-caps-sample-weight")
+         "phys-caps-timed-all", "phys-caps-timed-self", "phys-spline", "phys-caps-sample-weight")
 SAMPLE_FLOOR = 0.05      # phys-caps-sample-weight: a sample's weight is capped at 1 / (this x edge peak)
-_CAPS_VT = ("cm", "cmn", "cmp", "cs", "csn", "csp", "n_vt", "p_vt")
+# The timed refit leaves the self capacitances (cs, csn, csp) at the sample fit's values,
+# which the load current measures. The eight points' delays and slews hardly see them, and
+# refitted they drift along a nearly flat valley to their bound of zero.
+_CAPS_VT = ("cm", "cmn", "cmp", "n_vt", "p_vt")
 _SLOPE = ("n_eta", "p_eta", "n_n", "p_n")
 TIMED = {"phys-caps-timed-vt": _CAPS_VT,
          "phys-caps-timed": _CAPS_VT + _SLOPE,
+         "phys-caps-timed-self": _CAPS_VT + ("cs", "csn", "csp") + _SLOPE,
          "phys-caps-timed-all": _CAPS_VT + _SLOPE + ("n_a", "p_a", "n_kv", "p_kv", "n_k", "p_k")}
 TIMED_STEPS = 1500
+REFIT_COUNT = 60         # residual evaluations of the timed refit, Jacobians not counted
+REFIT_TOL = 1e-10        # its ftol, xtol and gtol
+REFIT_STEP = 1e-3        # its difference step, relative to max(1, |parameter|)
 
 
 def _softplus(x):
@@ -135,6 +145,11 @@ class Surface:
         cs = cs + 1e-15 * (p["csn"] * on_n * lin_n + p["csp"] * on_p * lin_p)
         return i_p - i_n, cs, cm
 
+    def lanes(self, idx) -> "Surface":
+        """The surface of lanes idx, where a parameter may hold one value a lane."""
+        params = {k: (v[idx] if np.ndim(v) else v) for k, v in self.params.items()}
+        return Surface(self.form, self.vdd, params, self.spline)
+
     def to_json(self) -> dict:
         return {"form": self.form, "vdd": self.vdd, "params": self.params, "spline": self.spline}
 
@@ -172,37 +187,88 @@ def samples(edges: list[dict], vdd: float, c_ref: float = C_REF,
 
 # ---- fitting ---------------------------------------------------------------------
 
-def fit(edges: list[dict], vdd: float, form: str, c_ref: float = C_REF) -> tuple[Surface, float]:
-    """Fit a form to the samples of the given edges; returns the surface and the weighted
-    rms residual as a share of the largest load current."""
+def fit(edges: list[dict], vdd: float, form: str, c_ref: float = C_REF) -> tuple[Surface, float, dict]:
+    """Fit a form to the samples of the given edges; returns the surface, the weighted rms
+    residual as a share of the largest load current, and how each lmfit pass stopped.
+    numpy's BLAS runs one thread here, because its summation order, which follows the
+    thread count, otherwise decides where an iterative fit stops."""
+    from threadpoolctl import threadpool_limits
     if form not in FORMS:
         raise ValueError(f"unknown driver form {form!r}")
-    D = samples(edges, vdd, c_ref, per_sample=form == "phys-caps-sample-weight")
-    if form == "spline":
-        return _fit_spline(D, vdd)
-    if form in TIMED:
-        surf, rms = _fit_phys(D, vdd, "phys-caps")
-        return _refit_timing(surf, edges, form), rms
-    if form == "phys-spline":
-        return _fit_phys_spline(D, vdd)
-    return _fit_phys(D, vdd, form)
+    with threadpool_limits(limits=1):
+        D = samples(edges, vdd, c_ref, per_sample=form == "phys-caps-sample-weight")
+        if form == "spline":
+            surf, rms = _fit_spline(D, vdd)
+            return surf, rms, {}
+        if form in TIMED:
+            surf, rms, first = _fit_phys(D, vdd, "phys-caps")
+            surf, refit = _refit_timing(surf, edges, form)
+            return surf, rms, {"samples": first, "timing": refit}
+        if form == "phys-spline":
+            return _fit_phys_spline(D, vdd)
+        surf, rms, first = _fit_phys(D, vdd, form)
+        return surf, rms, {"samples": first}
 
 
-def _refit_timing(surf: Surface, edges: list[dict], form: str) -> Surface:
-    """Refit the form's TIMED parameters to the fit edges' measured 50 % delay and 20-80 %
-    slew, each error taken as a multiple of max(5 %, 2 ps). Capacitances stay >= 0,
-    thresholds within 0.1 V of the current fit, other parameters within their PHYS_PARAMS
-    range. While searching, an edge that a trial surface cannot finish counts 50; the
-    fitted surface itself must finish every fit edge, or the fit raises."""
-    import lmfit
-    surf = Surface(form, surf.vdd, dict(surf.params))
+def timing_residuals(surf: Surface, edges: list[dict], names) -> callable:
+    """residuals(sets): for each row of parameter values (names, in order) on top of surf,
+    the fit edges' 50 % delay and 20-80 % slew errors as multiples of max(5 %, 2 ps), one
+    row per set. Every set runs in one batch of lanes. A set that cannot finish an edge
+    counts 50 on every edge of that input direction."""
+    base = dict(surf.params)
     groups = {}
     for e in edges:
         groups.setdefault(e["rising"], []).append(e)
-    meas = {r: np.array([[e["cross"][q] for q in ("20", "50", "80")] for e in g])
-            for r, g in groups.items()}
+
+    def residuals(sets):
+        sets = np.atleast_2d(np.asarray(sets, float))
+        rows = []
+        for rising, group in groups.items():
+            count = len(group)
+            lanes = {n: np.repeat(sets[:, j], count) for j, n in enumerate(names)}
+            trial = Surface(surf.form, surf.vdd, {**base, **lanes})
+            slews = np.tile([e["slew"] for e in group], len(sets))
+            loads = np.tile([e["load"] for e in group], len(sets))
+            x = simulate(trial, rising, slews, loads, n_steps=TIMED_STEPS, strict=False)
+            x = x.reshape(len(sets), count, 9)
+            meas = np.array([[e["cross"][q] for q in ("20", "50", "80")] for e in group])
+            delay, slew = x[:, :, 4], x[:, :, 7] - x[:, :, 1]
+            md, ms = meas[:, 1], meas[:, 2] - meas[:, 0]
+            r = np.concatenate([(delay - md) / np.maximum(0.05 * np.abs(md), 2e-12),
+                                (slew - ms) / np.maximum(0.05 * np.abs(ms), 2e-12)], axis=1)
+            r[~np.isfinite(r).all(axis=1)] = 50.0
+            rows.append(r)
+        return np.concatenate(rows, axis=1)
+
+    return residuals
+
+
+def timing_jacobian(residuals, x, lower, upper) -> np.ndarray:
+    """d residuals / d x by central differences of REFIT_STEP x max(1, |x|), one-sided
+    where a step would leave the bounds; one column per parameter."""
+    x = np.asarray(x, float)
+    h = REFIT_STEP * np.maximum(1.0, np.abs(x))
+    up, down = np.minimum(x + h, upper), np.maximum(x - h, lower)
+    sets = []
+    for j in range(len(x)):
+        for v in (up[j], down[j]):
+            trial = x.copy()
+            trial[j] = v
+            sets.append(trial)
+    r = residuals(np.array(sets))
+    return np.stack([(r[2 * j] - r[2 * j + 1]) / (up[j] - down[j]) for j in range(len(x))],
+                    axis=1)
+
+
+def _refit_timing(surf: Surface, edges: list[dict], form: str) -> tuple[Surface, dict]:
+    """Refit the form's TIMED parameters to the fit edges' measured delays and slews
+    (timing_residuals). Capacitances stay >= 0, thresholds within 0.1 V of the current
+    fit, other parameters within their PHYS_PARAMS range. The fitted surface must finish
+    every fit edge, or the fit raises. Returns the surface and how the refit stopped."""
+    import lmfit
+    names = TIMED[form]
     pars = lmfit.Parameters()
-    for n in TIMED[form]:
+    for n in names:
         v = surf.params[n]
         if n.endswith("vt"):
             pars.add(n, v, min=v - 0.1, max=v + 0.1)
@@ -211,29 +277,28 @@ def _refit_timing(surf: Surface, edges: list[dict], form: str) -> Surface:
         else:
             lo, hi = PHYS_PARAMS[n[2:]][1:]
             pars.add(n, v, min=lo, max=hi)
+    lower = np.array([pars[n].min for n in names])
+    upper = np.array([pars[n].max for n in names])
+    residuals = timing_residuals(Surface(form, surf.vdd, dict(surf.params)), edges, names)
 
     def resid(p):
-        surf.params.update(p.valuesdict())
-        out = []
-        for r, g in groups.items():
-            s = np.array([e["slew"] for e in g]); c = np.array([e["load"] for e in g])
-            m = meas[r]
-            try:
-                x = simulate(surf, r, s, c, n_steps=TIMED_STEPS)
-            except RuntimeError:
-                out.append(np.full(2 * len(g), 50.0))
-                continue
-            d, sl = x[:, 4], x[:, 7] - x[:, 1]
-            md, ms = m[:, 1], m[:, 2] - m[:, 0]
-            out += [(d - md) / np.maximum(0.05 * np.abs(md), 2e-12),
-                    (sl - ms) / np.maximum(0.05 * np.abs(ms), 2e-12)]
-        return np.concatenate(out)
+        return residuals([p[n].value for n in names])[0]
 
-    out = lmfit.minimize(resid, pars, method="least_squares", diff_step=1e-3, max_nfev=40)
-    surf.params.update({k: float(v.value) for k, v in out.params.items()})
-    for r, g in groups.items():       # raises if the fitted surface leaves an edge unfinished
-        simulate(surf, r, [e["slew"] for e in g], [e["load"] for e in g], n_steps=TIMED_STEPS)
-    return surf
+    def jacobian(p):
+        return timing_jacobian(residuals, [p[n].value for n in names], lower, upper)
+
+    out = lmfit.minimize(resid, pars, method="least_squares", Dfun=jacobian,
+                         max_nfev=REFIT_COUNT, ftol=REFIT_TOL, xtol=REFIT_TOL, gtol=REFIT_TOL)
+    fitted = Surface(form, surf.vdd, {**surf.params,
+                                      **{k: float(v.value) for k, v in out.params.items()}})
+    for rising in (True, False):    # raises if the fitted surface leaves an edge unfinished
+        group = [e for e in edges if e["rising"] == rising]
+        if group:
+            simulate(fitted, rising, [e["slew"] for e in group], [e["load"] for e in group],
+                     n_steps=TIMED_STEPS)
+    stop = {"evaluations": int(out.nfev), "stopped": "tolerance" if out.success else "count",
+            "message": str(out.message), "cost": float(np.sum(resid(out.params) ** 2) / 2)}
+    return fitted, stop
 
 
 def _fit_phys(D, vdd, form):
@@ -262,7 +327,8 @@ def _fit_phys(D, vdd, form):
         raise RuntimeError(f"driver fit ({form}) did not converge: {out.message}")
     surf.params = {k: float(v.value) for k, v in out.params.items()}
     r = resid(out.params)
-    return surf, float(np.sqrt(np.mean(r ** 2)))
+    stop = {"evaluations": int(out.nfev), "stopped": "tolerance", "message": str(out.message)}
+    return surf, float(np.sqrt(np.mean(r ** 2))), stop
 
 
 SPLINE_KNOTS, SPLINE_LAMBDA = 8, 1e-4
@@ -326,7 +392,7 @@ def _fit_spline(D, vdd):
 
 def _fit_phys_spline(D, vdd):
     """phys, then a spline over what it leaves of the load current, with phys's weights."""
-    surf, _ = _fit_phys(D, vdd, "phys")
+    surf, _, first = _fit_phys(D, vdd, "phys")
     vi, vo, dvi, dvo, io, w = D.T
     i, cs, cm = surf.terms(vi, vo)
     left = io - (i - cs * dvo + cm * (dvi - dvo))
@@ -336,7 +402,7 @@ def _fit_phys_spline(D, vdd):
     spline["coef"] = (np.asarray(spline["coef"]) * scale).tolist()
     surf = Surface("phys-spline", vdd, surf.params, spline)
     r = w * (fitted - left / scale)
-    return surf, float(np.sqrt(np.mean(r ** 2)))
+    return surf, float(np.sqrt(np.mean(r ** 2))), {"samples": first}
 
 
 # ---- simulation ------------------------------------------------------------------
@@ -357,15 +423,17 @@ def simulate(surf: Surface, rising_input: bool, slews, loads, n_steps: int = N_S
     loads = np.atleast_1d(np.asarray(loads, float))
     slews, loads = np.broadcast_arrays(slews, loads)
     out = np.full(slews.shape + (9,), np.nan)
-    imax = abs(float(surf.current(np.array([surf.vdd if rising_input else 0.0]),
-                                  np.array([surf.vdd / 2]))[0])) or 1e-3
+    imax = np.abs(surf.current(np.full(slews.shape, surf.vdd if rising_input else 0.0),
+                               np.full(slews.shape, surf.vdd / 2)))
+    imax = np.where(imax > 0, imax, 1e-3)
     span = slews / 0.6 + 4 * (loads + 20e-15) * surf.vdd / imax + 20e-12
     todo = np.ones(slews.shape, bool)
     for _ in range(7):
         idx = np.nonzero(todo)[0]
         if not len(idx):
             break
-        out[idx] = _integrate(surf, rising_input, slews[idx], loads[idx], span[idx], n_steps)
+        out[idx] = _integrate(surf.lanes(idx), rising_input, slews[idx], loads[idx], span[idx],
+                              n_steps)
         todo = np.isnan(out).any(axis=1)
         span = span * 2
     if todo.any() and strict:
@@ -378,29 +446,38 @@ def _integrate(surf, rising_input, slews, loads, span, n_steps):
     v = surf.vdd
     T = slews / 0.6
     dt = span / n_steps
-    vo = np.full(slews.shape, v if rising_input else 0.0)
+    lanes = len(slews)
+    vo = np.full(lanes, v if rising_input else 0.0)
     sgn = 1.0 if rising_input else -1.0
     targets = (v * (1 - FRACTIONS)) if rising_input else (v * FRACTIONS)
-    out = np.full(slews.shape + (9,), np.nan)
+    out = np.full((lanes, 9), np.nan)
     h = 2e-3
+
+    # the rate at vo, vo + h and vo - h in one call of the surface
+    triple = surf.lanes(np.tile(np.arange(lanes), 3))
+    loads3 = np.tile(loads, 3)
+    shifts = np.repeat([0.0, h, -h], lanes)
     for k in range(1, n_steps + 1):
         t = (k - 0.5) * dt
         x = np.clip(t / T, 0, 1)
         vin = x * v if rising_input else (1 - x) * v
         dvin = np.where(t <= T, sgn * v / T, 0.0)
-
-        def rate(u):
-            i, cs, cm = surf.terms(vin, u)
-            return (i + cm * dvin) / (loads + cs + cm)
-
-        f = rate(vo)
-        df = (rate(vo + h) - rate(vo - h)) / (2 * h)
+        i, cs, cm = triple.terms(np.tile(vin, 3), np.tile(vo, 3) + shifts)
+        rate = (i + cm * np.tile(dvin, 3)) / (loads3 + cs + cm)
+        f = rate[:lanes]
+        df = (rate[lanes:2 * lanes] - rate[2 * lanes:]) / (2 * h)
         vn = vo + dt * f / (1 - 0.5 * dt * np.minimum(df, 0))   # linearised trapezoid
-        for j, tg in enumerate(targets):
-            hit = ((vo > tg) & (vn <= tg)) if rising_input else ((vo < tg) & (vn >= tg))
-            sel = hit & np.isnan(out[:, j])
-            if sel.any():
-                fr = (vo[sel] - tg) / (vo[sel] - vn[sel])
-                out[sel, j] = (k - 1) * dt[sel] + fr * dt[sel]
+
+        if rising_input:
+            hit = (vo[:, None] > targets) & (vn[:, None] <= targets)
+        else:
+            hit = (vo[:, None] < targets) & (vn[:, None] >= targets)
+        hit &= np.isnan(out)
+        if hit.any():
+            rows, cols = np.nonzero(hit)
+            fr = (vo[rows] - targets[cols]) / (vo[rows] - vn[rows])
+            out[rows, cols] = (k - 1) * dt[rows] + fr * dt[rows]
+            if not np.isnan(out).any():
+                break
         vo = vn
     return out - (T / 2)[:, None]

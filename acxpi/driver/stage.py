@@ -89,7 +89,10 @@ def _print(line):
 def _summary(record: DriverRecord) -> str:
     r = record.report
     cap = " ".join(f"{p} {(v['rise'] + v['fall']) / 2 * 1e15:.2f} fF" for p, v in r["pincap_F"].items())
-    return (f"form {r['form']}, "
+    timing = record.driver.fit.get("timing")
+    refit = (f"refit stopped on its {timing['stopped']} after {timing['evaluations']} "
+             f"evaluations, " if timing else "")
+    return (f"form {r['form']}, {refit}"
             f"Rd rise {r['rd_ohm']['rise']:.0f} fall {r['rd_ohm']['fall']:.0f} ohm, "
             f"intrinsic rise {r['intrinsic_s']['rise'] * 1e12:.1f} "
             f"fall {r['intrinsic_s']['fall'] * 1e12:.1f} ps, "

@@ -141,6 +141,51 @@ def run(kits, forms, root="build", log=print, workers=None, weights_ff=WEIGHTS_F
     return rows
 
 
+# the timed refit's parameters before the self capacitances were held at the sample fit's
+# values; the flat-direction figures compare both sets at the fitted driver
+EARLIER_TIMED = ("cm", "cmn", "cmp", "cs", "csn", "csp", "n_vt", "p_vt",
+                 "n_eta", "p_eta", "n_n", "p_n")
+
+
+def flat_directions(kit: str, root: str, form: str = "phys-caps-timed", shown: int = 3) -> dict:
+    """The refit's Jacobian at the fitted driver of one kit, for the refit's parameters and
+    for the earlier set: its smallest singular values (residual multiples per unit of
+    parameter: V, fF or none) and the parameters that carry each direction."""
+    from acxpi.driver import FIT_POINTS, fit_driver, fit_edges, run_drive
+    from acxpi.driver.form import TIMED, timing_jacobian, timing_residuals
+    from threadpoolctl import threadpool_limits
+    sweep = load_sweep(SWEEPS / f"{kit}__inv_8.json")
+    meas = run_drive(kit, "inv_8", sweep["corner"], FIT_POINTS, root=root, log=lambda *_: None)
+    surf = fit_driver(meas, form).surface
+    out = {"kit": kit, "form": form, "sets": {}}
+    with threadpool_limits(limits=1):
+        for label, names in (("refit", TIMED[form]), ("earlier", EARLIER_TIMED)):
+            x = [surf.params[n] for n in names]
+            residuals = timing_residuals(surf, fit_edges(meas), names)
+            jac = timing_jacobian(residuals, x, np.full(len(x), -np.inf), np.full(len(x), np.inf))
+            _, values, vectors = np.linalg.svd(jac, full_matrices=False)
+            out["sets"][label] = {
+                "parameters": list(names),
+                "largest": float(values[0]),
+                "smallest": [{"value": float(values[k]),
+                              "carried_by": {n: round(float(v), 3) for n, v in
+                                             zip(names, vectors[k]) if abs(v) >= 0.3}}
+                             for k in range(len(values) - 1, len(values) - 1 - shown, -1)]}
+    return out
+
+
+def flat_markdown(found: list[dict]) -> str:
+    short = {"sky130_fd_sc_hdll": "hdll", "sky130_fd_sc_hd": "hd"}
+    lines = []
+    for item in found:
+        for label, d in item["sets"].items():
+            cells = [short.get(item["kit"], item["kit"]), f"{label} ({len(d['parameters'])})",
+                     f"{d['largest']:.3g}"]
+            cells += [f"{x['value']:.3g} ({', '.join(x['carried_by'])})" for x in d["smallest"]]
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def markdown(rows) -> str:
     """The report's table rows: kit, form, edge weight, then per edge the worst unseen
     delay and slew multiples, the failing count and the fit points' worst."""
@@ -162,10 +207,14 @@ def main(argv=None):
     ap.add_argument("--root", default="build")
     ap.add_argument("--json", default="build/reports/driver-fit.json")
     a = ap.parse_args(argv)
-    rows = run(["sky130_fd_sc_hdll", "sky130_fd_sc_hd"], FORMS, a.root)
+    kits = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
+    rows = run(kits, FORMS, a.root)
+    flat = [flat_directions(k, a.root) for k in kits]
     Path(a.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.json).write_text(json.dumps(rows, indent=1))
+    Path(a.json).write_text(json.dumps({"forms": rows, "flat_directions": flat}, indent=1))
     print(markdown(rows))
+    print()
+    print(flat_markdown(flat))
     print(f"wrote {a.json}")
 
 

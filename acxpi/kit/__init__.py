@@ -8,8 +8,8 @@ class KitError(ValueError):
 from acxpi.kit.catalogue import (  # noqa: E402
     Cell, Corner, Kit, cell, cells, corner, corners, full_name, kit, kits,
 )
-from acxpi.kit.cdl import cdl_to_spice, devices, shipped_subckt_text, subckt_text  # noqa: E402
-from acxpi.kit.merge import merge_parallel  # noqa: E402
+from acxpi.kit.cdl import cdl_to_spice, devices, shipped_subckt_text  # noqa: E402
+from acxpi.kit.merge import merge_parallel, subckt_text  # noqa: E402
 from acxpi.kit.lef import Macro, check_pins, macro, techlef_layers  # noqa: E402
 from acxpi.kit.process import RCX_LAYERS, ProcessData, process_data  # noqa: E402
 from acxpi.kit.study import Net, Study, load_study  # noqa: E402

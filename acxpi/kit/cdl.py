@@ -13,7 +13,6 @@ import re
 from pathlib import Path
 
 from acxpi.kit import KitError, catalogue
-from acxpi.kit.merge import merge_parallel
 
 MODEL_PREFIX = "sky130_fd_pr__"
 KEEP = ("w", "l", "m", "mult", "sa", "sb", "sd")
@@ -22,7 +21,7 @@ PARAM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
-def _lines(text: str, where: str) -> list[str]:
+def logical_lines(text: str, where: str) -> list[str]:
     """Logical lines: `+` continuations joined to the last line that is not a comment."""
     lines: list[str] = []
     last = None
@@ -39,7 +38,7 @@ def _lines(text: str, where: str) -> list[str]:
     return lines
 
 
-def _device(line: str, where: str) -> dict:
+def device_line(line: str, where: str) -> dict:
     tokens = re.sub(r"\s*=\s*", "=", line).split()
     positional: list[str] = []
     params: dict[str, str] = {}
@@ -60,19 +59,19 @@ def _device(line: str, where: str) -> dict:
 def devices(subckt: str) -> list[dict]:
     """Device lines of a SPICE or CDL subckt: name, nodes, model, params (keys in lower case)."""
     result = []
-    for line in _lines(subckt, "netlist"):
+    for line in logical_lines(subckt, "netlist"):
         if not line or line.startswith("*"):
             continue
         if line.startswith("."):
             if line.split()[0].lower() in (".subckt", ".ends"):
                 continue
             raise KitError(f"netlist: unparsed line: {line!r}")
-        result.append(_device(line, "netlist"))
+        result.append(device_line(line, "netlist"))
     return result
 
 
 def _mosfet(line: str) -> str:
-    dev = _device(line, "CDL")
+    dev = device_line(line, "CDL")
     if dev["name"][0] not in "Mm" or len(dev["nodes"]) != 4:
         raise KitError(f"CDL: unparsed device line: {line!r}")
     kept = []
@@ -93,7 +92,7 @@ def _mosfet(line: str) -> str:
 def cdl_to_spice(text: str) -> str:
     """CDL subcircuits as ngspice SPICE; anything not understood raises KitError."""
     out = []
-    for line in _lines(text, "CDL"):
+    for line in logical_lines(text, "CDL"):
         if not line:
             out.append(line)
         elif line.startswith("*"):
@@ -141,11 +140,6 @@ def _subckts(path: Path) -> tuple[dict[str, str], set[str]]:
     if not index:
         raise KitError(f"{path.name}: no subckt")
     return index, twice
-
-
-def subckt_text(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> str:
-    """The .subckt ... .ends text of one cell as ngspice SPICE, parallel devices merged."""
-    return merge_parallel(shipped_subckt_text(kit, cell))
 
 
 def shipped_subckt_text(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> str:

@@ -3,7 +3,8 @@ from __future__ import annotations
 
 import re
 
-from acxpi.kit import KitError
+from acxpi.kit import KitError, catalogue
+from acxpi.kit.cdl import device_line, logical_lines, shipped_subckt_text
 
 FET_MODEL = re.compile(r"^(sky130_fd_pr__)?(special_)?[np]fet_", re.I)
 SIDED = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"), ("sa", "sb"))   # drain side, source side
@@ -44,10 +45,7 @@ def merge_parallel(subckt: str) -> str:
     parameters, drain and source as a pair, their counts added in `m`. The first device of
     a group keeps its place, name and orientation. A subckt with nothing to merge is
     returned as given."""
-    # cdl.py imports this module, so its parser is taken at call time
-    from acxpi.kit.cdl import _device, _lines
-
-    lines = _lines(subckt, "netlist")
+    lines = logical_lines(subckt, "netlist")
     heads: dict[tuple, int] = {}
     count: dict[int, int] = {}      # head line -> m of its group added up
     size: dict[int, int] = {}       # head line -> devices in its group
@@ -55,7 +53,7 @@ def merge_parallel(subckt: str) -> str:
     for index, line in enumerate(lines):
         if not line or line[0] in "*.":
             continue
-        device = _device(line, "netlist")
+        device = device_line(line, "netlist")
         if device["name"][0] not in "Mm" and not FET_MODEL.match(device["model"]):
             continue
         if len(device["nodes"]) != 4:
@@ -74,3 +72,8 @@ def merge_parallel(subckt: str) -> str:
             continue
         out.append(_with_count(line, count[index]) if size.get(index, 1) > 1 else line)
     return "\n".join(out) + "\n"
+
+
+def subckt_text(kit: str | catalogue.Kit, cell: str | catalogue.Cell) -> str:
+    """The .subckt ... .ends text of one cell as ngspice SPICE, parallel devices merged."""
+    return merge_parallel(shipped_subckt_text(kit, cell))

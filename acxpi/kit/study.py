@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from acxpi.kit import KitError, catalogue
-from acxpi.kit.cdl import subckt_text
+from acxpi.kit.merge import subckt_text
 from acxpi.kit.lef import macro
 from acxpi.kit.process import process_data
 

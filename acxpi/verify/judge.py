@@ -3,20 +3,14 @@ from __future__ import annotations
 
 import math
 
+from acxpi.bounds import FLOOR, NOISE, SHARE, bound  # noqa: F401  the judges' bounds
 from acxpi.coupled import check
 
-SHARE = 0.05        # of the ngspice delay
-FLOOR = 2.0         # ps
-NOISE = 0.03        # share of VDD: the noise bound
 PICO = 1e-12
 
 
 class VerifyError(RuntimeError):
     """A playback value missing or garbled, or a table that cannot be judged."""
-
-
-def bound(spice: float) -> float:
-    return max(SHARE * abs(spice), FLOOR)
 
 
 def _value(name: str, value) -> float:

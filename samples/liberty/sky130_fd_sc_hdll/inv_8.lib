@@ -59,78 +59,78 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
         cell_rise ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01306929, 0.01447703, 0.01619211, 0.01931121, 0.02172207, 0.02496111, 0.02928116, 0.035041, 0.04276288, 0.05312964, 0.06710055, 0.08595342, 0.1116565, 0.1468243, 0.1949281, 0.2606836, 0.3510543, 0.4747409, 0.6447435, 0.8780314", \
-                  "0.01547947, 0.01680375, 0.01842647, 0.02143719, 0.02379305, 0.02697313, 0.03126112, 0.03701986, 0.04475258, 0.05514685, 0.06916818, 0.08814097, 0.1139386, 0.1491274, 0.1971654, 0.2630923, 0.3534117, 0.4771091, 0.6471337, 0.8801748", \
-                  "0.01925703, 0.02050391, 0.02205141, 0.02495145, 0.02724344, 0.03034539, 0.03455934, 0.04027308, 0.04797164, 0.05838978, 0.0724469, 0.09149453, 0.1173801, 0.1526525, 0.2007921, 0.2666797, 0.3569606, 0.4809502, 0.6508023, 0.8840381", \
-                  "0.02331968, 0.02528703, 0.02739068, 0.03054215, 0.0327518, 0.03577334, 0.03991041, 0.04553179, 0.05318554, 0.06356998, 0.07765022, 0.0967229, 0.122666, 0.1580123, 0.2062474, 0.2722581, 0.362658, 0.4864746, 0.6565078, 0.8896744", \
-                  "0.02845014, 0.03096208, 0.03364882, 0.03792225, 0.04082672, 0.04432958, 0.0483773, 0.05390203, 0.06145953, 0.07176534, 0.08579503, 0.104885, 0.1308592, 0.1662809, 0.2145968, 0.2806518, 0.3711241, 0.4951472, 0.6651471, 0.8984395", \
-                  "0.0349401, 0.03814653, 0.04157751, 0.04703686, 0.05074786, 0.05523627, 0.06059952, 0.06694331, 0.07441509, 0.08461334, 0.09855517, 0.1175878, 0.143564, 0.1789941, 0.2273992, 0.293566, 0.3841088, 0.5081876, 0.6782351, 0.9115763", \
-                  "0.0430853, 0.04718159, 0.05156816, 0.05855223, 0.06330104, 0.06904487, 0.07590685, 0.08401888, 0.09352775, 0.1045314, 0.1183594, 0.137295, 0.1631934, 0.1986023, 0.247024, 0.3132329, 0.4038639, 0.5280435, 0.6982096, 0.9316072", \
-                  "0.05331523, 0.05852303, 0.0641152, 0.07303922, 0.07911594, 0.0864712, 0.09526207, 0.1056549, 0.1178322, 0.1320019, 0.1484077, 0.1676444, 0.1934401, 0.2287645, 0.2771412, 0.343368, 0.4340624, 0.5582895, 0.7285662, 0.962005", \
-                  "0.06638151, 0.07292445, 0.07998875, 0.09131972, 0.0990632, 0.1084558, 0.1197005, 0.1330099, 0.1486142, 0.1667715, 0.18778, 0.2119919, 0.2397994, 0.2750311, 0.3233156, 0.3894823, 0.48016, 0.6044151, 0.7747469, 1.008304", \
-                  "0.08347968, 0.09157015, 0.1003713, 0.1146008, 0.1243853, 0.1363009, 0.1506155, 0.1676054, 0.1875651, 0.2108197, 0.237739, 0.2687541, 0.3043752, 0.345213, 0.3938899, 0.4599641, 0.5505506, 0.6747881, 0.8451275, 1.078744", \
-                  "0.1064032, 0.1162512, 0.1270482, 0.1446684, 0.1568834, 0.171846, 0.1899196, 0.2114738, 0.2368931, 0.2665935, 0.3010401, 0.3407673, 0.3863997, 0.4386775, 0.4984841, 0.5674322, 0.6579443, 0.7820728, 0.9523512, 1.185947", \
-                  "0.1208345, 0.1316459, 0.1435406, 0.1630405, 0.1766172, 0.1933041, 0.2135292, 0.2377256, 0.2663387, 0.2998431, 0.3387634, 0.3836973, 0.4353395, 0.4945078, 0.5621744, 0.6395022, 0.7311489, 0.8552332, 1.025452, 1.259004", \
-                  "0.1378037, 0.1496409, 0.1627046, 0.184211, 0.1992475, 0.2177926, 0.2403531, 0.2674408, 0.2995772, 0.3373092, 0.381232, 0.4320166, 0.4904371, 0.5574004, 0.6339787, 0.7214498, 0.8213434, 0.9454959, 1.115662, 1.349139", \
-                  "0.1578459, 0.1707759, 0.1850855, 0.2087316, 0.2253281, 0.2458667, 0.2709467, 0.3011774, 0.3371766, 0.3795815, 0.4290738, 0.4864104, 0.5524565, 0.6282204, 0.714888, 0.8138663, 0.9268335, 1.056762, 1.226934, 1.460347", \
-                  "0.1816168, 0.1957101, 0.2113483, 0.2372764, 0.2555383, 0.2782087, 0.3059938, 0.3396203, 0.3798266, 0.4273656, 0.4830271, 0.5476714, 0.6222703, 0.7079465, 0.8060157, 0.9180309, 1.045838, 1.19164, 1.364127, 1.597515");
+          values ("0.01299855, 0.01437697, 0.01605481, 0.01910537, 0.0214654, 0.02464142, 0.02888803, 0.03456797, 0.04220855, 0.05249825, 0.06633712, 0.08519687, 0.110854, 0.1459847, 0.1940593, 0.2597934, 0.3501426, 0.473813, 0.6437927, 0.8770522", \
+                  "0.01540324, 0.01672197, 0.01831833, 0.02127851, 0.02359484, 0.02672328, 0.03094669, 0.03662965, 0.0442797, 0.0545905, 0.06853353, 0.08743775, 0.1131782, 0.1483211, 0.1963243, 0.2622214, 0.3525161, 0.476194, 0.6461934, 0.87921", \
+                  "0.01917707, 0.02043067, 0.02196104, 0.0248257, 0.02707572, 0.03015165, 0.03431407, 0.0399628, 0.04758505, 0.05791936, 0.07189232, 0.09086126, 0.1166778, 0.1518929, 0.1999871, 0.2658385, 0.35609, 0.4800498, 0.649877, 0.8830819", \
+                  "0.02323842, 0.02519339, 0.0272838, 0.03043657, 0.0326273, 0.03562145, 0.03972023, 0.04529112, 0.05288068, 0.06318903, 0.07716594, 0.09617488, 0.1220394, 0.1573166, 0.2054942, 0.271457, 0.3618175, 0.4856027, 0.6556022, 0.888736", \
+                  "0.02837693, 0.03087754, 0.03355204, 0.03780605, 0.04069759, 0.04419605, 0.04821852, 0.05371647, 0.0612252, 0.07145686, 0.08542437, 0.1044325, 0.1303238, 0.1656665, 0.2139132, 0.2799093, 0.3703313, 0.4943098, 0.6642711, 0.8975223", \
+                  "0.03488057, 0.03807576, 0.041495, 0.04693607, 0.05063489, 0.0551089, 0.0604556, 0.06678091, 0.07423618, 0.08438893, 0.09826129, 0.117233, 0.1431145, 0.1784779, 0.2268039, 0.2928681, 0.38338, 0.5073483, 0.6774038, 0.9106962", \
+                  "0.0430556, 0.04713909, 0.05151279, 0.05847765, 0.06321409, 0.06894353, 0.07578907, 0.08388269, 0.09337148, 0.1043556, 0.1181503, 0.1370219, 0.1628509, 0.1981939, 0.2465346, 0.3126647, 0.4032222, 0.5272964, 0.697439, 0.9307782", \
+                  "0.05333807, 0.05853292, 0.06411147, 0.07301469, 0.07907797, 0.08641776, 0.09519102, 0.1055641, 0.1177199, 0.1318665, 0.1482481, 0.1674603, 0.1932056, 0.2284666, 0.276769, 0.3429159, 0.4335289, 0.5576783, 0.7278806, 0.9612527", \
+                  "0.066461, 0.07299841, 0.08005448, 0.0913694, 0.09910092, 0.1084786, 0.1197056, 0.1329943, 0.1485753, 0.1667067, 0.1876874, 0.21187, 0.2396463, 0.2748397, 0.3230554, 0.3891482, 0.479743, 0.6039293, 0.7741781, 1.007654", \
+                  "0.08358419, 0.09168658, 0.1004957, 0.1147287, 0.1245105, 0.1364192, 0.150722, 0.1676952, 0.1876333, 0.2108617, 0.2377507, 0.268732, 0.3043168, 0.3451168, 0.3937576, 0.4597679, 0.5502934, 0.6744385, 0.8447036, 1.078229", \
+                  "0.1064736, 0.1163551, 0.127184, 0.1448439, 0.1570776, 0.1720545, 0.1901359, 0.2116893, 0.237099, 0.266781, 0.3012011, 0.340894, 0.3864859, 0.4387179, 0.4984757, 0.5673741, 0.6578425, 0.7819035, 0.9521016, 1.185591", \
+                  "0.1208605, 0.131715, 0.1436541, 0.1632157, 0.1768259, 0.1935437, 0.2137933, 0.2380044, 0.2666206, 0.3001163, 0.3390166, 0.38392, 0.4355222, 0.4946424, 0.5622551, 0.6395256, 0.7311277, 0.8551556, 1.025301, 1.258753", \
+                  "0.1377646, 0.149653, 0.1627724, 0.1843626, 0.1994491, 0.2180453, 0.2406522, 0.2677761, 0.2999352, 0.3376742, 0.3815886, 0.4323503, 0.4907346, 0.55765, 0.634171, 0.7215777, 0.8214035, 0.9455132, 1.115615, 1.349013", \
+                  "0.1577193, 0.1707064, 0.185081, 0.2088315, 0.2254953, 0.246107, 0.2712597, 0.3015552, 0.3376042, 0.3800401, 0.4295429, 0.4868701, 0.5528887, 0.6286084, 0.7152176, 0.8141263, 0.9270164, 1.056873, 1.227, 1.460342", \
+                  "0.1813782, 0.1955322, 0.2112419, 0.237292, 0.255637, 0.2784032, 0.3062905, 0.3400164, 0.3803087, 0.4279125, 0.483613, 0.54827, 0.6228567, 0.7084983, 0.8065124, 0.9184554, 1.046177, 1.191886, 1.364306, 1.597635");
         }
         cell_fall ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.00861552, 0.009337184, 0.01019471, 0.01175199, 0.01292684, 0.01448136, 0.01654547, 0.01929548, 0.02298363, 0.02794544, 0.03468616, 0.04388447, 0.05644402, 0.07364218, 0.09718586, 0.1295178, 0.1738569, 0.2346484, 0.3182181, 0.4327447", \
-                  "0.009971101, 0.01101693, 0.01212741, 0.0137394, 0.01490206, 0.01646214, 0.01853779, 0.02130116, 0.0250018, 0.02999406, 0.03675153, 0.04595593, 0.05853544, 0.07572563, 0.09930135, 0.1316166, 0.1759277, 0.2367757, 0.32027, 0.4348296", \
-                  "0.01143155, 0.01272771, 0.01411608, 0.01631673, 0.01780201, 0.01955075, 0.02161687, 0.02438532, 0.02810419, 0.03311687, 0.03990145, 0.0491241, 0.06170356, 0.07892248, 0.1025047, 0.1348245, 0.179148, 0.2400198, 0.3234975, 0.4380663", \
-                  "0.01308129, 0.01467585, 0.01639586, 0.01914784, 0.0210209, 0.02328282, 0.02597719, 0.02915306, 0.03287472, 0.03789919, 0.04470186, 0.05394027, 0.06654634, 0.08377065, 0.1073688, 0.1396927, 0.1840463, 0.244901, 0.3284122, 0.4430207", \
-                  "0.01486951, 0.01683505, 0.0189616, 0.02238265, 0.02472597, 0.02757123, 0.03097824, 0.03500994, 0.03973966, 0.04522609, 0.05203576, 0.06129377, 0.07391261, 0.09115819, 0.1147613, 0.1471086, 0.1914594, 0.252315, 0.3358271, 0.4504269", \
-                  "0.01660348, 0.01904669, 0.02169206, 0.02595531, 0.02888349, 0.03244988, 0.03673704, 0.04183048, 0.04782349, 0.05482629, 0.06297721, 0.07251394, 0.08514217, 0.1023959, 0.1260152, 0.1583657, 0.2027383, 0.2636015, 0.3471186, 0.4617182", \
-                  "0.01795826, 0.0210111, 0.02431794, 0.02965129, 0.03331856, 0.03779136, 0.04317931, 0.04959789, 0.05717123, 0.0660386, 0.07636552, 0.08835679, 0.1022613, 0.1195162, 0.1431352, 0.1754992, 0.2198729, 0.2807435, 0.3642592, 0.4788817", \
-                  "0.01845438, 0.02227537, 0.02641672, 0.03310142, 0.03770163, 0.04331661, 0.05008768, 0.05816628, 0.0677171, 0.07892282, 0.09199178, 0.107171, 0.1247618, 0.1451326, 0.1692158, 0.2015678, 0.2459349, 0.3067976, 0.3903206, 0.5049313", \
-                  "0.017352, 0.02212922, 0.02731171, 0.03568751, 0.04145841, 0.0485088, 0.05701892, 0.06718254, 0.07921258, 0.09334714, 0.1098562, 0.1290505, 0.1512969, 0.1770366, 0.2068026, 0.2412627, 0.2856028, 0.3464398, 0.4299406, 0.5445366", \
-                  "0.01349379, 0.01944749, 0.02591441, 0.03638361, 0.04360883, 0.0524481, 0.06313236, 0.07590949, 0.09105073, 0.1088599, 0.1296831, 0.1539184, 0.182027, 0.2145508, 0.2521344, 0.2955491, 0.3457129, 0.4067708, 0.4902087, 0.6047559", \
-                  "0.005058633, 0.01244588, 0.02048338, 0.03352156, 0.04253745, 0.05358534, 0.06696356, 0.08299213, 0.1020196, 0.1244327, 0.1506695, 0.1812337, 0.21671, 0.2577786, 0.305236, 0.360023, 0.4232566, 0.4962598, 0.581926, 0.6963701", \
-                  "-0.001716897, 0.006496572, 0.01544269, 0.02997158, 0.04002882, 0.05236347, 0.06731401, 0.08524534, 0.1065544, 0.1316796, 0.1611148, 0.1954252, 0.2352665, 0.2814019, 0.3347224, 0.3962735, 0.4672907, 0.5492364, 0.6438365, 0.7587838", \
-                  "-0.0108198, -0.001700273, 0.008245295, 0.02441919, 0.03562776, 0.04938621, 0.06607901, 0.08612114, 0.1099656, 0.1381116, 0.1711181, 0.2096205, 0.2543531, 0.3061707, 0.3660704, 0.435219, 0.5149873, 0.6069933, 0.7131469, 0.8357653", \
-                  "-0.02285907, -0.01274962, -0.001707281, 0.01627826, 0.02875773, 0.04409069, 0.06271195, 0.08509337, 0.1117514, 0.143256, 0.1802427, 0.2234288, 0.2736377, 0.3318251, 0.3991067, 0.4767856, 0.566388, 0.6697081, 0.7888608, 0.9263355", \
-                  "-0.03858721, -0.02740156, -0.01516006, 0.00481553, 0.01869591, 0.03576718, 0.05652126, 0.08149269, 0.1112697, 0.1465031, 0.1879175, 0.2363273, 0.2926591, 0.3579825, 0.4335431, 0.520797, 0.6214464, 0.737486, 0.8712605, 1.025529");
+          values ("0.008615088, 0.00932408, 0.01017746, 0.01170823, 0.01287624, 0.01441546, 0.01646343, 0.01919754, 0.02287084, 0.02781955, 0.0345488, 0.04373713, 0.05628813, 0.07347867, 0.09701565, 0.1293404, 0.1736719, 0.234455, 0.3180123, 0.4325251", \
+                  "0.009964594, 0.01100068, 0.01210087, 0.01370586, 0.01485855, 0.0164053, 0.0184595, 0.02121258, 0.02489738, 0.02987502, 0.03661971, 0.04581305, 0.05838295, 0.07556505, 0.09913316, 0.1314412, 0.1757448, 0.2365836, 0.3200666, 0.4346116", \
+                  "0.01141854, 0.0127077, 0.01408759, 0.01627427, 0.01775063, 0.01949671, 0.02155194, 0.0243061, 0.02800924, 0.03300645, 0.03977686, 0.04898714, 0.06155604, 0.07876567, 0.1023396, 0.1346517, 0.1789674, 0.2398294, 0.3232958, 0.43785", \
+                  "0.01305217, 0.01464397, 0.01635936, 0.0191015, 0.02096699, 0.02321983, 0.02590451, 0.02907198, 0.03278761, 0.0377978, 0.0445806, 0.053811, 0.06640517, 0.0836193, 0.1072083, 0.139524, 0.1838689, 0.2447139, 0.328213, 0.442806", \
+                  "0.0148262, 0.01678998, 0.01891353, 0.02232791, 0.02466572, 0.02750371, 0.03090198, 0.03492436, 0.03964567, 0.04513024, 0.05192828, 0.0611733, 0.07377978, 0.09101424, 0.1146075, 0.1469457, 0.1912875, 0.252133, 0.3356327, 0.4502169", \
+                  "0.01656153, 0.01900336, 0.02164574, 0.0259021, 0.02882465, 0.03238369, 0.0366619, 0.04174532, 0.04772839, 0.05472286, 0.06286838, 0.07240273, 0.08502009, 0.1022627, 0.1258714, 0.158212, 0.2025744, 0.2634267, 0.3469308, 0.4615144", \
+                  "0.01792665, 0.02098021, 0.0242858, 0.02961401, 0.03327626, 0.03774193, 0.04312059, 0.04952792, 0.05708896, 0.06594442, 0.07626159, 0.08824664, 0.1021515, 0.1193976, 0.1430059, 0.1753589, 0.2197214, 0.2805798, 0.3640817, 0.4786869", \
+                  "0.01843472, 0.02225982, 0.02640371, 0.0330883, 0.03768598, 0.04329594, 0.05005913, 0.05812691, 0.06766448, 0.07885547, 0.09190989, 0.1070768, 0.1246588, 0.1450252, 0.1691048, 0.2014461, 0.245801, 0.3066504, 0.3901581, 0.5047508", \
+                  "0.01733825, 0.02212234, 0.02731223, 0.0356972, 0.04147156, 0.04852303, 0.0570306, 0.06718729, 0.07920596, 0.09332541, 0.1098169, 0.1289932, 0.1512233, 0.1769501, 0.2067076, 0.2411635, 0.2854925, 0.3463155, 0.4297941, 0.5443768", \
+                  "0.01347578, 0.01943587, 0.02591252, 0.03639987, 0.04363701, 0.05248822, 0.06318206, 0.07596377, 0.09110278, 0.1089024, 0.1297096, 0.1539245, 0.1820106, 0.2145124, 0.2520769, 0.2954768, 0.3456302, 0.4066774, 0.4900988, 0.604626", \
+                  "0.005027707, 0.01241789, 0.02046303, 0.03352134, 0.04255457, 0.05362483, 0.0670284, 0.08308149, 0.1021275, 0.1245491, 0.1507823, 0.1813321, 0.2167855, 0.2578261, 0.3052541, 0.3600134, 0.4232229, 0.4962066, 0.5818579, 0.6962823", \
+                  "-0.001755866, 0.006457991, 0.01540916, 0.02995569, 0.04003036, 0.05238989, 0.06737219, 0.08533876, 0.1066805, 0.1318293, 0.1612741, 0.1955791, 0.235402, 0.2815096, 0.334797, 0.3963141, 0.4672994, 0.5492172, 0.6437942, 0.7587229", \
+                  "-0.01086724, -0.00175009, 0.008197433, 0.02438443, 0.03560864, 0.04939198, 0.06612004, 0.08620632, 0.1100981, 0.1382862, 0.1713209, 0.2098331, 0.2545569, 0.3063506, 0.3662164, 0.4353258, 0.5150543, 0.6070231, 0.7131438, 0.8357355", \
+                  "-0.02291491, -0.01281067, -0.001769881, 0.01622293, 0.02871469, 0.04406988, 0.06272645, 0.08515725, 0.1118753, 0.1434417, 0.1804802, 0.2236986, 0.2739158, 0.3320895, 0.39934, 0.476977, 0.5665326, 0.6698057, 0.7889145, 0.92635", \
+                  "-0.03865092, -0.02747334, -0.01523699, 0.004739128, 0.01862722, 0.03571597, 0.05650189, 0.08152326, 0.1113684, 0.1466816, 0.1881744, 0.2366462, 0.2930128, 0.3583408, 0.4338801, 0.5210937, 0.6216915, 0.7376746, 0.8713931, 1.025609");
         }
         rise_transition ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.007129818, 0.008674583, 0.01057575, 0.01415757, 0.01700185, 0.02090584, 0.02626452, 0.03361977, 0.04371554, 0.057573, 0.07659366, 0.1027014, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.475108, 0.6497005, 0.8893461, 1.218283", \
-                  "0.007129847, 0.008674532, 0.01057576, 0.01415761, 0.01700182, 0.02090585, 0.0262645, 0.03361973, 0.04371554, 0.05757298, 0.07659367, 0.1027013, 0.1385367, 0.1877242, 0.2552388, 0.3479091, 0.4751078, 0.6497008, 0.8893463, 1.218283", \
-                  "0.008659557, 0.009667847, 0.01111127, 0.01418162, 0.01700185, 0.02090588, 0.02626448, 0.03361973, 0.04371554, 0.05757299, 0.07659367, 0.1027013, 0.1385367, 0.1877242, 0.2552387, 0.3479091, 0.475108, 0.6497006, 0.8893462, 1.218283", \
-                  "0.01193035, 0.01245675, 0.01346673, 0.01590352, 0.01812489, 0.02143607, 0.0263302, 0.03361976, 0.04371555, 0.05757297, 0.07659366, 0.1027014, 0.1385367, 0.1877242, 0.2552388, 0.3479089, 0.475108, 0.6497007, 0.8893461, 1.218283", \
-                  "0.01502426, 0.01641712, 0.01794715, 0.01985012, 0.02153344, 0.02421735, 0.02837815, 0.03463579, 0.04391747, 0.05757298, 0.07659366, 0.1027013, 0.1385367, 0.1877242, 0.2552388, 0.347909, 0.4751078, 0.6497008, 0.8893459, 1.218283", \
-                  "0.01883865, 0.0206282, 0.02256869, 0.02572356, 0.02792167, 0.03029095, 0.03351706, 0.03871412, 0.04675222, 0.05885802, 0.0767413, 0.1027013, 0.1385366, 0.1877241, 0.2552388, 0.3479091, 0.475108, 0.6497007, 0.8893462, 1.218283", \
-                  "0.02385531, 0.02617441, 0.02866119, 0.03265318, 0.03540426, 0.03878282, 0.04290292, 0.04756888, 0.05408078, 0.06441059, 0.08021172, 0.1038432, 0.1385367, 0.1877242, 0.2552388, 0.3479091, 0.4751078, 0.6497006, 0.8893463, 1.218283", \
-                  "0.03037566, 0.0334129, 0.03663911, 0.04175626, 0.04524406, 0.04949089, 0.05462477, 0.06080143, 0.06821262, 0.07688853, 0.09015702, 0.1107938, 0.1420178, 0.1882378, 0.2552387, 0.347909, 0.4751078, 0.6497007, 0.8893463, 1.218283", \
-                  "0.03866968, 0.04266706, 0.04689791, 0.05355403, 0.05804667, 0.06347012, 0.06996434, 0.07770159, 0.08689719, 0.09782164, 0.1106849, 0.1277906, 0.1547365, 0.1959665, 0.257583, 0.3479091, 0.4751079, 0.6497008, 0.8893458, 1.218283", \
-                  "0.04912591, 0.05432532, 0.05986118, 0.0685792, 0.07444124, 0.08147577, 0.08983017, 0.0996851, 0.1112739, 0.1248985, 0.1409434, 0.1598925, 0.1829072, 0.2180793, 0.2724845, 0.3545374, 0.4756512, 0.6497008, 0.889346, 1.218283", \
-                  "0.06251143, 0.069086, 0.07618666, 0.08750329, 0.09515746, 0.1043475, 0.1152274, 0.127977, 0.1428299, 0.1601022, 0.1802182, 0.2037263, 0.2313207, 0.2637987, 0.3097649, 0.3814607, 0.4905765, 0.6528606, 0.8893457, 1.218282", \
-                  "0.07070385, 0.07800163, 0.08595285, 0.09873941, 0.1074434, 0.1179274, 0.1303577, 0.1449123, 0.1618179, 0.1813868, 0.2040506, 0.2303851, 0.2611305, 0.2972138, 0.3408721, 0.4067889, 0.5088227, 0.6629034, 0.8905893, 1.218283", \
-                  "0.08020645, 0.08823661, 0.09706589, 0.1114085, 0.1212505, 0.1331647, 0.1473406, 0.1639626, 0.1832486, 0.2054976, 0.2311372, 0.2607593, 0.2951454, 0.3352894, 0.3824267, 0.4430213, 0.5373611, 0.6822378, 0.8993744, 1.218327", \
-                  "0.09132941, 0.100091, 0.1098141, 0.1257754, 0.1368284, 0.1502928, 0.1664006, 0.1853558, 0.2073739, 0.2327351, 0.2618489, 0.2953067, 0.3339189, 0.3787428, 0.4311055, 0.4926635, 0.579124, 0.7138681, 0.9190966, 1.22449", \
-                  "0.1044621, 0.1139435, 0.124563, 0.1421847, 0.1545033, 0.1696187, 0.1878247, 0.2093696, 0.2344816, 0.2634251, 0.2965791, 0.3345147, 0.3780514, 0.4282953, 0.4866654, 0.5549317, 0.637442, 0.7614639, 0.9534422, 1.243486");
+          values ("0.007172773, 0.008718384, 0.01062062, 0.01420455, 0.01705039, 0.02095667, 0.02631836, 0.03367779, 0.04377928, 0.05764465, 0.07667615, 0.1027987, 0.1386544, 0.1878699, 0.255423, 0.348146, 0.4754173, 0.6501093, 0.889891, 1.219015", \
+                  "0.007184061, 0.008718398, 0.01062067, 0.01420451, 0.01705041, 0.02095666, 0.02631836, 0.03367777, 0.04377932, 0.05764461, 0.07667615, 0.1027987, 0.1386545, 0.1878699, 0.2554229, 0.3481459, 0.4754173, 0.6501095, 0.8898914, 1.219015", \
+                  "0.00872776, 0.009756215, 0.01120244, 0.01426877, 0.01705038, 0.02095663, 0.02631832, 0.03367778, 0.04377931, 0.05764464, 0.07667611, 0.1027987, 0.1386545, 0.1878699, 0.2554228, 0.3481458, 0.4754173, 0.6501092, 0.8898911, 1.219015", \
+                  "0.01196573, 0.01252205, 0.01356178, 0.01601009, 0.01823301, 0.02154075, 0.026424, 0.03367775, 0.04377928, 0.05764459, 0.07667614, 0.1027987, 0.1386544, 0.18787, 0.255423, 0.348146, 0.4754171, 0.6501093, 0.889891, 1.219015", \
+                  "0.01505139, 0.01644821, 0.01798261, 0.01993757, 0.02163835, 0.02434201, 0.02849645, 0.03475797, 0.04402404, 0.05764464, 0.07667611, 0.1027987, 0.1386544, 0.18787, 0.255423, 0.348146, 0.4754172, 0.6501095, 0.8898912, 1.219015", \
+                  "0.01888295, 0.02067612, 0.02262086, 0.02578287, 0.02798584, 0.03039917, 0.03364063, 0.03885944, 0.04689971, 0.05899644, 0.07684795, 0.1027987, 0.1386544, 0.1878699, 0.2554228, 0.3481459, 0.4754173, 0.6501094, 0.8898914, 1.219015", \
+                  "0.02390616, 0.02622838, 0.02871908, 0.03271848, 0.03547484, 0.03885977, 0.04298725, 0.0476946, 0.05423502, 0.06456974, 0.08037867, 0.103989, 0.1386544, 0.1878699, 0.255423, 0.3481459, 0.4754172, 0.6501092, 0.8898912, 1.219015", \
+                  "0.03042403, 0.03346132, 0.03668883, 0.04181085, 0.0453031, 0.04955632, 0.05469854, 0.06088493, 0.06830706, 0.07702503, 0.09033182, 0.1109828, 0.1422087, 0.1884198, 0.2554228, 0.348146, 0.475417, 0.6501091, 0.8898909, 1.219015", \
+                  "0.03872183, 0.04271531, 0.04694145, 0.05359208, 0.05808355, 0.06350832, 0.07000728, 0.07775298, 0.08696045, 0.09789937, 0.1107943, 0.1279552, 0.1549287, 0.196189, 0.2578097, 0.3481459, 0.4754171, 0.6501092, 0.8898913, 1.219015", \
+                  "0.04919715, 0.05439621, 0.05992494, 0.06862518, 0.07447488, 0.08149766, 0.08984273, 0.09969404, 0.1112864, 0.1249219, 0.1409842, 0.1599547, 0.183029, 0.2182661, 0.2727313, 0.3548209, 0.4759832, 0.6501093, 0.8898913, 1.219015", \
+                  "0.06260068, 0.06919239, 0.07629791, 0.08760094, 0.09523651, 0.1044003, 0.11525, 0.12797, 0.1428003, 0.1600625, 0.1801822, 0.2037071, 0.231328, 0.2638619, 0.3099308, 0.3817132, 0.490926, 0.6532982, 0.8898913, 1.219015", \
+                  "0.07079669, 0.07812249, 0.08608991, 0.0988753, 0.107564, 0.1180205, 0.1304116, 0.1449219, 0.1617863, 0.1813251, 0.2039759, 0.2303161, 0.2610836, 0.2972014, 0.3409518, 0.4069886, 0.5091411, 0.6633419, 0.8911528, 1.219015", \
+                  "0.08030029, 0.08836783, 0.09722573, 0.1115856, 0.1214214, 0.1333124, 0.1474468, 0.1640128, 0.1832372, 0.2054311, 0.2310329, 0.2606407, 0.2950367, 0.3352108, 0.3823919, 0.4431177, 0.537606, 0.6826437, 0.8999383, 1.219067", \
+                  "0.09142549, 0.1002298, 0.1099919, 0.1259916, 0.1370515, 0.1505055, 0.1665773, 0.1854722, 0.2074117, 0.23269, 0.2617339, 0.2951471, 0.3337465, 0.3785872, 0.4309909, 0.4926185, 0.5792607, 0.7141918, 0.9196264, 1.225233", \
+                  "0.1045682, 0.1140911, 0.1247557, 0.1424351, 0.1547773, 0.1698994, 0.1880853, 0.2095763, 0.2346011, 0.2634372, 0.2964841, 0.3343343, 0.3778218, 0.4280567, 0.4864551, 0.5547772, 0.6374206, 0.7616655, 0.9538854, 1.244188");
         }
         fall_transition ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.003475218, 0.003958235, 0.004649573, 0.006260623, 0.007570408, 0.009368191, 0.01183582, 0.0152229, 0.01987198, 0.02625327, 0.03501223, 0.04703475, 0.06353681, 0.08618748, 0.1172777, 0.1599521, 0.2185268, 0.2989261, 0.4092821, 0.5607564", \
-                  "0.004893792, 0.005147653, 0.00561629, 0.006785068, 0.007851262, 0.009444222, 0.01183581, 0.01522289, 0.01987197, 0.02625327, 0.03501222, 0.04703475, 0.06353681, 0.0861875, 0.1172778, 0.1599521, 0.2185268, 0.2989262, 0.4092822, 0.5607564", \
-                  "0.006113561, 0.006768901, 0.00749163, 0.008492405, 0.009284209, 0.01057391, 0.01255831, 0.01552862, 0.01988689, 0.02625326, 0.03501224, 0.04703475, 0.0635368, 0.08618748, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092821, 0.5607562", \
-                  "0.007718016, 0.008562758, 0.009480193, 0.01098123, 0.01203689, 0.0132982, 0.01480871, 0.01727455, 0.02107693, 0.02675271, 0.03505517, 0.04703474, 0.0635368, 0.0861875, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092822, 0.5607564", \
-                  "0.009812404, 0.01090558, 0.01208155, 0.0139803, 0.01529821, 0.01692849, 0.01893424, 0.02134103, 0.02438573, 0.02923643, 0.03662082, 0.04756837, 0.06353683, 0.0861875, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092821, 0.5607563", \
-                  "0.01260172, 0.0140078, 0.01551132, 0.01791975, 0.0195775, 0.02161266, 0.02409525, 0.02711053, 0.030761, 0.03506475, 0.04124464, 0.05083913, 0.06526781, 0.08650873, 0.1172777, 0.1599521, 0.2185268, 0.2989262, 0.4092822, 0.5607564", \
-                  "0.01638065, 0.01818146, 0.02009834, 0.02315094, 0.02523978, 0.02779085, 0.03088352, 0.03461347, 0.03909748, 0.04447634, 0.05091538, 0.05893059, 0.07137888, 0.09037314, 0.1186359, 0.1599606, 0.2185268, 0.2989261, 0.4092822, 0.5607564", \
-                  "0.02153589, 0.02383148, 0.02626927, 0.03013632, 0.03277117, 0.03597671, 0.03984516, 0.04448604, 0.05003207, 0.05664498, 0.06452042, 0.07388954, 0.08501658, 0.1011471, 0.1261144, 0.163675, 0.219032, 0.2989262, 0.4092821, 0.5607564", \
-                  "0.02859945, 0.03150802, 0.03459633, 0.03948798, 0.04281286, 0.04684708, 0.05169912, 0.05749697, 0.0643941, 0.07257705, 0.08227245, 0.09375468, 0.1073498, 0.1234419, 0.1444249, 0.1771852, 0.227037, 0.3011141, 0.4092821, 0.5607562", \
-                  "0.03829841, 0.04196759, 0.04586759, 0.05204533, 0.05624061, 0.06132342, 0.0674229, 0.07468912, 0.0833021, 0.09347984, 0.105487, 0.1196448, 0.136341, 0.1560385, 0.1792853, 0.2075771, 0.2504849, 0.3165316, 0.4155316, 0.5610285", \
-                  "0.05162692, 0.0562472, 0.06116735, 0.06896756, 0.07426367, 0.08067552, 0.08835882, 0.09749228, 0.1082876, 0.121001, 0.135944, 0.1534959, 0.1741145, 0.1983513, 0.226866, 0.2604423, 0.3000602, 0.3561804, 0.4434935, 0.5755784", \
-                  "0.06007777, 0.06525607, 0.07077995, 0.07954647, 0.08549964, 0.09270508, 0.1013352, 0.1115858, 0.1236877, 0.1379184, 0.1546167, 0.1741945, 0.1971509, 0.2240873, 0.2557253, 0.2929243, 0.3367077, 0.389873, 0.4703642, 0.5944427", \
-                  "0.07002719, 0.07582046, 0.08201705, 0.09186706, 0.09856014, 0.1066614, 0.11636, 0.1278721, 0.1414493, 0.1573945, 0.1760744, 0.1979368, 0.2235264, 0.2534992, 0.2886442, 0.3299032, 0.378398, 0.4354671, 0.5093072, 0.6244616", \
-                  "0.0817802, 0.08824193, 0.09517987, 0.1062395, 0.1137641, 0.1228746, 0.1337798, 0.1467166, 0.1619611, 0.1798431, 0.2007617, 0.2252035, 0.2537609, 0.2871515, 0.3262373, 0.3720501, 0.4258199, 0.4890129, 0.5635029, 0.669018", \
-                  "0.09571967, 0.102896, 0.1106421, 0.1230399, 0.1314945, 0.1417392, 0.1540047, 0.1685511, 0.1856797, 0.2057506, 0.2291998, 0.2565554, 0.2884621, 0.3257024, 0.3692201, 0.4201451, 0.4798268, 0.5498713, 0.6321963, 0.732187");
+          values ("0.003653425, 0.004135217, 0.00483409, 0.006428559, 0.007738474, 0.009536445, 0.01200436, 0.01539179, 0.02004139, 0.02642339, 0.0351833, 0.04720714, 0.06371103, 0.0863642, 0.1174578, 0.1601369, 0.218718, 0.2991263, 0.4094944, 0.5609853", \
+                  "0.005057038, 0.005314187, 0.005799231, 0.006976496, 0.00804292, 0.009632569, 0.01200435, 0.01539178, 0.02004138, 0.02642338, 0.03518331, 0.04720716, 0.06371102, 0.08636423, 0.1174579, 0.160137, 0.2187181, 0.2991263, 0.4094945, 0.5609853", \
+                  "0.006296861, 0.006945578, 0.007663251, 0.008671258, 0.009478156, 0.01077446, 0.01275919, 0.0157241, 0.02007197, 0.02642339, 0.03518332, 0.04720715, 0.06371104, 0.08636419, 0.1174579, 0.160137, 0.2187181, 0.2991263, 0.4094943, 0.5609852", \
+                  "0.007926857, 0.00876296, 0.009673645, 0.01116778, 0.01222043, 0.01347985, 0.01501422, 0.01748732, 0.0212868, 0.02695253, 0.03523458, 0.04720715, 0.06371104, 0.08636419, 0.1174579, 0.1601369, 0.218718, 0.2991263, 0.4094945, 0.5609854", \
+                  "0.01004601, 0.01113059, 0.01229938, 0.01419003, 0.01550423, 0.01713127, 0.01913418, 0.0215412, 0.0246081, 0.02946051, 0.03683587, 0.04776781, 0.06371105, 0.08636422, 0.1174579, 0.160137, 0.218718, 0.2991263, 0.4094944, 0.5609853", \
+                  "0.01284798, 0.01424646, 0.01574364, 0.01814503, 0.01979977, 0.02183245, 0.02431315, 0.02732664, 0.03097465, 0.0352889, 0.04148011, 0.05106819, 0.06548169, 0.08670327, 0.1174579, 0.160137, 0.2187181, 0.2991263, 0.4094944, 0.5609854", \
+                  "0.01662483, 0.01842106, 0.02033316, 0.02337948, 0.02546541, 0.02801439, 0.03110596, 0.03483583, 0.03932014, 0.04469826, 0.05113403, 0.05916894, 0.07161727, 0.0905992, 0.1188443, 0.1601494, 0.218718, 0.2991262, 0.4094944, 0.5609854", \
+                  "0.02174841, 0.02404892, 0.02648856, 0.03035461, 0.03298785, 0.03619164, 0.04005902, 0.04470008, 0.05024772, 0.05686309, 0.06474012, 0.07410831, 0.08524489, 0.1013878, 0.1263489, 0.163896, 0.2192367, 0.2991263, 0.4094943, 0.5609853", \
+                  "0.02873329, 0.03166042, 0.0347638, 0.03967003, 0.04299972, 0.0470365, 0.05188941, 0.05768763, 0.0645863, 0.07277258, 0.08247304, 0.09396017, 0.1075581, 0.1236491, 0.1446587, 0.1774231, 0.2272684, 0.3013355, 0.4094944, 0.5609851", \
+                  "0.03830982, 0.04200374, 0.04592958, 0.05214277, 0.05635603, 0.06145419, 0.06756432, 0.07483662, 0.08345253, 0.09363303, 0.1056453, 0.1198109, 0.1365165, 0.1562222, 0.1794741, 0.2077869, 0.2507183, 0.3167703, 0.4157693, 0.5612635", \
+                  "0.05149913, 0.0561318, 0.06107247, 0.06891429, 0.07423965, 0.08068357, 0.08839743, 0.09755534, 0.1083664, 0.1210878, 0.1360355, 0.1535935, 0.1742227, 0.1984743, 0.2270051, 0.2605954, 0.3002319, 0.3563963, 0.4437323, 0.575831", \
+                  "0.05988437, 0.06506189, 0.07059591, 0.07939481, 0.08537663, 0.09261907, 0.1012896, 0.111578, 0.1237083, 0.1379564, 0.1546629, 0.1742463, 0.1972117, 0.2241634, 0.2558209, 0.2930407, 0.336842, 0.390048, 0.4705834, 0.5946905", \
+                  "0.06977705, 0.07555208, 0.08174269, 0.09160658, 0.09832232, 0.1064584, 0.1162031, 0.1277649, 0.1413874, 0.1573646, 0.1760624, 0.1979333, 0.2235301, 0.2535165, 0.2886825, 0.3299673, 0.3784886, 0.4355809, 0.5094843, 0.6246882", \
+                  "0.08148563, 0.08790866, 0.09481997, 0.1058658, 0.1133996, 0.122535, 0.1334836, 0.1464777, 0.1617833, 0.1797175, 0.2006708, 0.2251302, 0.2536965, 0.2870974, 0.3262024, 0.3720441, 0.425848, 0.4890746, 0.5636044, 0.6691999", \
+                  "0.09539822, 0.1025119, 0.110206, 0.1225548, 0.130998, 0.1412485, 0.1535443, 0.1681453, 0.1853456, 0.2054903, 0.2289983, 0.25639, 0.2883134, 0.3255634, 0.3690966, 0.4200496, 0.4797699, 0.5498581, 0.6322263, 0.7322901");
         }
       }
     }

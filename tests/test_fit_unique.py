@@ -1,0 +1,112 @@
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from acxpi.driver import FIT_POINTS, fit_edges, form, run_drive
+from acxpi.driver.stage import load
+
+KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
+CORNER = "tt_025C_1v80"
+THREADS = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
+SHARE = 1e-6        # of each prediction
+NUDGE = 1e-9        # of one measured current
+
+# Refit one kit's measurements in a fresh process and print its predictions: delay and
+# slew at three Liberty points per edge, Rd per edge, and the surface's current and
+# capacitances at five (vin, vout) points, one past each rail.
+REFIT = """
+import json, sys
+import numpy as np
+from acxpi.driver import fit_driver
+meas = json.load(open(sys.argv[1]))
+drv = fit_driver(meas)
+out = {}
+for edge in ("rise", "fall"):
+    delay, slew = drv.predict(edge, [10e-12, 200e-12, 1.5e-9], [0.5e-15, 50e-15, 500e-15])
+    out[edge] = [*delay, *slew]
+    out["rd_" + edge] = [drv.rd(edge)]
+vin = np.array([0.2, 0.9, 1.6, 0.0, 1.8])
+vout = np.array([1.7, 0.9, 0.2, 1.9, -0.1])
+out["surface"] = [float(x) for part in drv.surface.terms(vin, vout) for x in part]
+out["stopped"] = drv.fit["timing"]["stopped"]
+print(json.dumps(out))
+"""
+
+
+def _measurements(root, kit):
+    return run_drive(kit, "inv_8", CORNER, FIT_POINTS, root=root, log=lambda *_: None)
+
+
+def _nudged(meas):
+    # the middle sample of one edge of the slowest, heaviest fit point
+    point = meas["points"]["f3"]
+    wave = point["edges"][sorted(point["edges"])[0]]["wave"]
+    middle = len(wave["io"]) // 2
+    wave["io"][middle] *= 1 + NUDGE
+    return meas
+
+
+@pytest.fixture(scope="module")
+def refits(ci_build, tmp_path_factory):
+    """Per kit, the predictions of three fresh refits, run side by side: 1 and 4 BLAS
+    threads on the measurements, and 1 thread with one current nudged."""
+    folder = tmp_path_factory.mktemp("refits")
+    jobs = {}
+    for kit in KITS:
+        meas = _measurements(ci_build, kit)
+        plain = folder / f"{kit}.json"
+        plain.write_text(json.dumps(meas))
+        nudged = folder / f"{kit}.nudged.json"
+        nudged.write_text(json.dumps(_nudged(meas)))
+        for label, path, threads in (("1", plain, 1), ("4", plain, 4), ("nudged", nudged, 1)):
+            env = {**os.environ, **{name: str(threads) for name in THREADS}}
+            jobs[(kit, label)] = subprocess.Popen([sys.executable, "-c", REFIT, str(path)],
+                                                  stdout=subprocess.PIPE, text=True, env=env)
+    found = {}
+    for key, job in jobs.items():
+        out, _ = job.communicate(timeout=900)
+        assert job.returncode == 0, f"refit {key} failed"
+        found[key] = json.loads(out)
+    return found
+
+
+def _worst_share(a: dict, b: dict) -> float:
+    worst = 0.0
+    for name in a:
+        if name == "stopped":
+            continue
+        x, y = np.asarray(a[name], float), np.asarray(b[name], float)
+        assert np.isfinite(x).all() and np.isfinite(y).all(), name
+        worst = max(worst, float(np.max(np.abs(y - x) / np.abs(x))))
+    return worst
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_same_predictions_with_1_and_4_blas_threads(refits, kit):
+    share = _worst_share(refits[(kit, "1")], refits[(kit, "4")])
+    assert share <= SHARE, f"{kit}: 1 and 4 threads differ by {share:.3g} of a prediction"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_a_nudged_current_moves_no_prediction(refits, kit):
+    share = _worst_share(refits[(kit, "1")], refits[(kit, "nudged")])
+    assert share <= SHARE, f"{kit}: a {NUDGE:g} nudge moves a prediction by {share:.3g}"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_refit_stops_on_its_tolerance(ci_build, kit):
+    record = load(kit, "inv_8", CORNER, ci_build)
+    assert record.driver.fit["timing"]["stopped"] == "tolerance", record.driver.fit
+
+
+def test_refit_stopped_by_its_count_says_so(ci_build, monkeypatch):
+    kit = "sky130_fd_sc_hd"
+    start = load(kit, "inv_8", CORNER, ci_build).driver.surface
+    moved = form.Surface(start.form, start.vdd, {**start.params, "n_vt": start.params["n_vt"] + 0.05})
+    monkeypatch.setattr(form, "REFIT_COUNT", 2)
+    _, stop = form._refit_timing(moved, fit_edges(_measurements(ci_build, kit)), "phys-caps-timed")
+    assert stop["stopped"] == "count"

@@ -40,7 +40,12 @@ form misses by up to 0.098 VDD.
     make test    # .venv with acxpi, then pytest
 
 The tests include a fresh build of the CI sample into `build/` (through the cache), so
-that a change of the driver fit shows as a failed test.
+that a change of the driver fit shows as a failed test. Its tables and Liberty must agree
+with the committed samples under `samples/` within 1e-4 of each value or a floor of its
+unit (0.01 ps, 1e-4 VDD), not to the byte, because floating-point results differ between
+processors. The driver fit runs one BLAS thread and stops on its own tolerance, so that
+the same measurements give the same driver on any core count. While the tables build,
+`acxpi run` prints a line per stage of each setup, with its points and the time so far.
 
 Six reports are made by their own commands, outside CI:
 
@@ -111,7 +116,7 @@ and the committed report for the other tables), both signoff runs, then prints
 |---|---|
 | `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
 | `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
-| `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
+| `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver, how each of its lmfit passes stopped, and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
 | `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), each with its axes, offsets, the grid refinement of the edge, the network and its number of sections, and the paper's closed-form values with the pi, Thevenin sources and zero-length ramps they used; the noise tables per victim state (share of VDD over aggressor slew and `Cc/Cg`) with the paper's truncated, matched and exact-pole values; plots beside it (`<net>.png`, `<net>.noise.png`) |
 | `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times, and whether the values were played back or taken from the committed report |
 | `build/verify-draw/<seed>.json` | the drawn points of `acxpi verify --draw` with their table and ngspice values |

@@ -508,6 +508,34 @@ offsets searched for the worst delay end with an aggressor that starts at this t
 (architecture, section 3.7). An aggressor that arrives later disturbs a settled net,
 which the noise tables judge (design review, F3).
 
+## The fitted driver
+
+Each arc's driver is fitted in two lmfit passes from the same 8 drive points
+(`acxpi/driver/form.py`, form `phys-caps-timed`). The first fits the current-source
+surface, its output current with its self capacitance $C_s$ and Miller capacitance $C_m$,
+to the load current at every sample of the 16 edges. The second refits the Miller
+capacitances, both thresholds, both slope factors and both DIBL terms to the edges' own
+50 % delays and 20-80 % slews, each error taken as a multiple of max(5 %, 2 ps).
+
+The fit must be unique, so that the same measurements give the same driver on any
+machine and core count (design review, G15). We hold to this in three ways.
+
+- The self capacitances `cs`, `csn` and `csp` are fixed in the second pass at the values
+  of the first, which the load current measures. The delays and slews of the eight
+  points hardly see them. With them in the refit, its Jacobian's three smallest singular
+  values fall to 0.03 to 0.15 of the bound per fF, against 0.10 and more without them,
+  and a refit run to its tolerance takes all three to their bound of zero. We would
+  rather keep a measured capacitance than let the bound decide it.
+- The second pass stops on its own tolerance (1e-10 on the cost, the step and the
+  gradient) within a count of 60 evaluations, and the driver record says which stopped it
+  (`fit.timing.stopped`). The earlier count of 40, Jacobian columns included, stopped it
+  after about three steps, wherever they had reached.
+- numpy's BLAS runs one thread in both passes, because its summation order follows the
+  thread count and decides where an iterative fit stops in a flat valley.
+
+The figures are in the report "Driver-form study", section "A unique fit", from
+`python -m acxpi.driver.study` on 2026-12-21.
+
 ## The driver as a source
 
 Each line's source comes from its fitted current-source driver (`acxpi/coupled/thevenin.py`)
@@ -533,7 +561,13 @@ ramp the fit can give. The local net has none at the table slews (a scratch run 
 `Paper.zero_ramps` on the driver records of `acxpi run ci`, 2026-12-20). Note that the fit
 is not continuous at the clamp. Every ramp up to $0.464\,R_d C_{eff}$ has exactly a step's
 20-80 %, because both points fall after the ramp has ended, so the fitted ramp jumps from
-zero to that length as the driver's 20-80 % passes the step's.
+zero to that length as the driver's 20-80 % passes the step's. Where the driver's 20-80 % falls
+below the step's as $C_{eff}$ grows, the rounds can alternate across this jump with no
+$C_{eff}$ on either side that holds (hdll `inv_8`, global net at $C_c/C_g = 3$, falling,
+10 ps input, held line at 691 ohm, the driver fitted on 2026-12-21). We then take
+$C_{eff}$ where the driver's 20-80 % equals the step's, and of the ramps up to
+$0.464\,R_d C_{eff}$, which all have that 20-80 %, the one whose near end gives back
+this $C_{eff}$ (`on_clamp_edge` in the table record).
 
 The held line is pushed well off its rail on the global net (0.66 V of 1.8 V in that
 playback), where the small-signal slope at the rail is too stiff. Its resistance is
