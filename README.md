@@ -27,12 +27,12 @@ played back in the same pair deck with its coupling scaled to each ratio.
 The tables leave the paper's driver, a ramp behind a resistance, because a linear source
 cannot hold a switching victim: with it the written tables met playback on 10 of 40
 `inv_8` tables (`acxpi verify ci` in the clean-clone CI run of 4da4be0), and with the
-fitted surfaces on the coupled network they meet 33 of 40 (`acxpi verify ci` on
-2026-12-20, at the unseen points of the refined grids). The report "The form of the crosstalk delay tables" compares every form at
-points of its own. All eight noise tables of `inv_8` come within 0.36 of their 0.03 VDD
-bound at the unseen points (`acxpi verify --all` on 2026-12-21, reports "The full study's
-playback" and "Crosstalk noise tables against playback"), where the paper's truncated
-form misses by up to 0.098 VDD.
+fitted surfaces on the coupled network they meet 35 of 40 (`acxpi verify --all` at
+82b4000 on 2026-12-21, at the unseen points of the refined grids). The report "The form
+of the crosstalk delay tables" compares every form at points of its own. All eight noise
+tables of `inv_8` come within 0.35 of their 0.03 VDD bound at the unseen points (the same
+run, reports "The full study's playback" and "Crosstalk noise tables against playback"),
+where the paper's truncated form misses by up to 0.098 VDD.
 
 ## Commands
 
@@ -47,8 +47,9 @@ processors. The driver fit runs one BLAS thread and stops on its own tolerance, 
 the same measurements give the same driver on any core count. While the tables build,
 `acxpi run` prints a line per stage of each setup, with its points and the time so far.
 
-Six reports are made by their own commands, outside CI:
+Seven reports are made by their own commands, outside CI:
 
+    .venv/bin/python -m acxpi.driver.study             # the tables of reports/driver-fit.md, printed
     .venv/bin/python -m acxpi.reports.process_data     # reports/process-data.md
     .venv/bin/python -m acxpi.reports.coupled_model    # reports/coupled-model.md
     .venv/bin/python -m acxpi.reports.coupled_form     # reports/coupled-form.md, after acxpi run ci
