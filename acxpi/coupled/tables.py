@@ -138,15 +138,18 @@ def _key(record, wire: Wire, net, what: str) -> str:
     return f"{what}-{h.hexdigest()}"
 
 
-def _cached(root, key: str, make):
+def _cached(root, key: str, make, hit=None):
     """A computed value kept in <root>/cache beside the ngspice results, so that a rerun on
-    the same driver, net and code gives the same bytes without integrating again."""
+    the same driver, net and code gives the same bytes without integrating again; `hit`
+    is called when the value came from the cache."""
     cache = Cache(Path(root) / "cache")
     value = cache.get(key)
     if value is None:
         value = make()
         cache.put(key, value)
         value = cache.get(key)
+    elif hit is not None:
+        hit()
     return value
 
 
@@ -154,7 +157,7 @@ class _Values:
     """Model (delay, offset) per (edge, kind, aggressor slew, victim slew), s, filled in
     batches; the quiet delay has no aggressor."""
 
-    def __init__(self, setup, progress=Progress("")):
+    def __init__(self, setup, progress):
         self.setup, self.found, self.progress, self.rounds = setup, {}, progress, 0
 
     @staticmethod
@@ -275,9 +278,10 @@ def noise_axes(setup: Setup) -> tuple[list[float], list[float]]:
     return list(AGGRESSOR_SLEWS), nz.ratio_axis(setup.wire.cc / setup.wire.cg)
 
 
-def compute_noise(setup: Setup, progress=Progress("")) -> dict:
+def compute_noise(setup: Setup, progress=None) -> dict:
     """{state: noise table} (coupled.noise.compute) of a setup, kept in the cache; the key
     holds the noise module and the ratio axis beside the tables' own."""
+    progress = progress or Progress("")
     slews, ratios = noise_axes(setup)
     h = hashlib.sha256(_key(setup.record, setup.wire, setup.net, "noise").encode())
     h.update(Path(nz.__file__).read_bytes())
@@ -288,25 +292,21 @@ def compute_noise(setup: Setup, progress=Progress("")) -> dict:
         progress("noise tables and their paper column", len(nz.STATES) * len(slews) * len(ratios))
         return found
 
-    made = []
-    found = _cached(setup.root, f"noise-{h.hexdigest()}", lambda: made.append(1) or make())
-    if not made:
-        progress("noise tables from the cache")
-    return found
+    return _cached(setup.root, f"noise-{h.hexdigest()}", make,
+                   hit=lambda: progress("noise tables from the cache"))
 
 
-def compute(setup: Setup, kinds=None, edges=EDGES, progress=Progress("")) -> dict:
+def compute(setup: Setup, kinds=None, edges=EDGES, progress=None) -> dict:
     """{edge: {kind: {"aggressor_slew", "victim_slew", "values", "offsets", "paper": {form:
     {"values", "offsets"}}}, "refinement": {...}}} in ps: the tables' form on the refined
     axes of each victim edge, and the paper's closed form beside it. Kept in the cache per
     setup."""
     kinds = list(kinds or KINDS)
     edges = list(edges)
+    progress = progress or Progress("")
     key = _key(setup.record, setup.wire, setup.net, "tables")
-    made = []
-    every = _cached(setup.root, key, lambda: made.append(1) or _compute(setup, progress))
-    if not made:
-        progress("delay tables from the cache")
+    every = _cached(setup.root, key, lambda: _compute(setup, progress),
+                    hit=lambda: progress("delay tables from the cache"))
     return {edge: {**{kind: every[edge][kind] for kind in kinds},
                    "refinement": every[edge]["refinement"]} for edge in edges}
 
