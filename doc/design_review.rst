@@ -475,7 +475,9 @@ failure shows, and *low* for cost and planning.
      - ``tests/test_fit_unique.py``: each kit refitted in fresh processes with 1 and 4
        BLAS threads and with one measured current moved by 1e-9, predictions within 1e-6
        of each value; the refit stops on its tolerance, and a refit stopped by its count
-       says so. ``tests/test_samples.py``: table and Liberty samples against the rebuild;
+       says so; the refit's Jacobian against a linear map, inside and at a bound; a
+       parameter set that cannot finish counts 50 on its own edges only; the smallest
+       directions in either order and a garbled Jacobian refused. ``tests/test_samples.py``: table and Liberty samples against the rebuild;
        a number just past the tolerance either way fails and one just inside passes; a
        changed shape, text or count, a missing or garbled file fail. Report
        "Driver-form study", section "A unique fit" (``python -m acxpi.driver.study`` on

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from acxpi.driver import FIT_POINTS, fit_edges, form, run_drive
+from acxpi.driver import FIT_POINTS, fit_edges, form, run_drive, study
 from acxpi.driver.stage import load
 
 KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
@@ -110,3 +110,49 @@ def test_refit_stopped_by_its_count_says_so(ci_build, monkeypatch):
     monkeypatch.setattr(form, "REFIT_COUNT", 2)
     _, stop = form._refit_timing(moved, fit_edges(_measurements(ci_build, kit)), "phys-caps-timed")
     assert stop["stopped"] == "count"
+
+
+# THE REFIT'S JACOBIAN
+def test_jacobian_of_a_linear_map_inside_and_at_a_bound():
+    slopes = np.array([[2.0, -1.0, 0.5], [0.0, 3.0, -4.0]])
+
+    def residuals(sets):
+        return np.atleast_2d(sets) @ slopes.T
+
+    x = np.array([0.3, 1.7, -2.0])
+    inside = form.timing_jacobian(residuals, x, np.full(3, -np.inf), np.full(3, np.inf))
+    assert np.allclose(inside, slopes, rtol=1e-9, atol=1e-12)
+    # the second parameter on its upper bound: a one-sided step
+    edge = form.timing_jacobian(residuals, x, np.full(3, -np.inf), np.array([np.inf, 1.7, np.inf]))
+    assert np.allclose(edge, slopes, rtol=1e-9, atol=1e-12)
+
+
+def test_a_set_that_cannot_finish_counts_on_its_own_edges_only(ci_build):
+    kit = "sky130_fd_sc_hd"
+    surface = load(kit, "inv_8", CORNER, ci_build).driver.surface
+    edges = fit_edges(_measurements(ci_build, kit))
+    residuals = form.timing_residuals(surface, edges, ("p_vt", "p_k"))
+    found = residuals([[surface.params["p_vt"], surface.params["p_k"]], [-1.0, 0.1]])
+    count = sum(e["rising"] for e in edges)
+    assert np.all(np.abs(found[0]) < 50)
+    # a pull-up that never turns off holds a falling output short of 90 %, so a rising
+    # input's edges never finish; a falling input's still do
+    assert edges[0]["rising"]       # the rising input's residuals come first
+    starved = found[1]
+    assert np.all(starved[:2 * count] == 50.0)
+    assert np.isfinite(starved[2 * count:]).all() and np.all(starved[2 * count:] != 50.0)
+
+
+def test_smallest_directions_in_either_order():
+    names = ("a", "b", "c")
+    for diagonal in ([3.0, 1.0, 2.0], [1.0, 3.0, 2.0]):
+        found = study.smallest_directions(np.diag(diagonal), names, shown=2)
+        assert found["largest"] == 3.0
+        assert [d["value"] for d in found["smallest"]] == [1.0, 2.0]
+        assert list(found["smallest"][0]["carried_by"]) == [names[diagonal.index(1.0)]]
+
+
+@pytest.mark.parametrize("jac", [np.ones((4, 2)), np.full((4, 3), np.nan), np.ones(3)])
+def test_smallest_directions_refuses_a_garbled_jacobian(jac):
+    with pytest.raises(ValueError, match="Jacobian"):
+        study.smallest_directions(jac, ("a", "b", "c"))

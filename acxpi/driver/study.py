@@ -163,15 +163,23 @@ def flat_directions(kit: str, root: str, form: str = "phys-caps-timed", shown: i
             x = [surf.params[n] for n in names]
             residuals = timing_residuals(surf, fit_edges(meas), names)
             jac = timing_jacobian(residuals, x, np.full(len(x), -np.inf), np.full(len(x), np.inf))
-            _, values, vectors = np.linalg.svd(jac, full_matrices=False)
-            out["sets"][label] = {
-                "parameters": list(names),
-                "largest": float(values[0]),
-                "smallest": [{"value": float(values[k]),
-                              "carried_by": {n: round(float(v), 3) for n, v in
-                                             zip(names, vectors[k]) if abs(v) >= 0.3}}
-                             for k in range(len(values) - 1, len(values) - 1 - shown, -1)]}
+            out["sets"][label] = {"parameters": list(names), **smallest_directions(jac, names, shown)}
     return out
+
+
+def smallest_directions(jac, names, shown: int = 3, share: float = 0.3) -> dict:
+    """The largest singular value of a Jacobian and its `shown` smallest, smallest first,
+    each with the parameters that carry at least `share` of its direction."""
+    jac = np.asarray(jac, float)
+    if jac.ndim != 2 or jac.shape[1] != len(names) or not np.isfinite(jac).all():
+        raise ValueError(f"Jacobian of shape {jac.shape} for {len(names)} parameters, or not finite")
+    _, values, vectors = np.linalg.svd(jac, full_matrices=False)
+    order = np.argsort(values, kind="stable")
+    return {"largest": float(values.max()),
+            "smallest": [{"value": float(values[k]),
+                          "carried_by": {n: round(float(v), 3) for n, v in zip(names, vectors[k])
+                                         if abs(v) >= share}}
+                         for k in order[:shown]]}
 
 
 def flat_markdown(found: list[dict]) -> str:
