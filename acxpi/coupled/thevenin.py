@@ -232,9 +232,9 @@ def thevenin(driver, edge: str, slew: float, pi, net: str = "", limit: int = ITE
         ramp = _fit_ramp(out_slew, tau)
         t0 = mid - lumped_time(0.5, ramp, tau)
         moved = _match(near_end_time(0.5, ramp, rd, pi, neighbour), ramp, rd)
-        if abs(moved - ceff) < TOLERANCE * total:
-            return Thevenin(t0, ramp, rd, ceff, count, out_slew, LN4 * tau, _stepped(out_slew, tau))
         clamped = _stepped(out_slew, tau)
+        if abs(moved - ceff) < TOLERANCE * total:
+            return Thevenin(t0, ramp, rd, ceff, count, out_slew, LN4 * tau, clamped)
         if last is not None and last[1] != clamped and abs(moved - last[0]) < TOLERANCE * total:
             # The rounds alternate across the clamp, where the fitted ramp jumps from zero
             # to 0.464 tau, so no Ceff on either side holds. Ceff settles where the driver's

@@ -147,16 +147,17 @@ EARLIER_TIMED = ("cm", "cmn", "cmp", "cs", "csn", "csp", "n_vt", "p_vt",
                  "n_eta", "p_eta", "n_n", "p_n")
 
 
-def flat_directions(kit: str, root: str, form: str = "phys-caps-timed", shown: int = 3) -> dict:
-    """The refit's Jacobian at the fitted driver of one kit, for the refit's parameters and
-    for the earlier set: its smallest singular values (residual multiples per unit of
-    parameter: V, fF or none) and the parameters that carry each direction."""
-    from acxpi.driver import FIT_POINTS, fit_driver, fit_edges, run_drive
-    from acxpi.driver.form import TIMED, timing_jacobian, timing_residuals
+def flat_directions(row: dict, root: str, shown: int = 3) -> dict:
+    """The refit's Jacobian at the driver that one row of run() fitted, for the refit's
+    parameters and for the earlier set: its smallest singular values (residual multiples
+    per unit of parameter: V, fF or none) and the parameters that carry each direction."""
+    from acxpi.driver import FIT_POINTS, fit_edges, run_drive
+    from acxpi.driver.form import TIMED, Surface, timing_jacobian, timing_residuals
     from threadpoolctl import threadpool_limits
+    kit, form = row["kit"], row["form"]
     sweep = load_sweep(SWEEPS / f"{kit}__inv_8.json")
     meas = run_drive(kit, "inv_8", sweep["corner"], FIT_POINTS, root=root, log=lambda *_: None)
-    surf = fit_driver(meas, form).surface
+    surf = Surface(form, meas["vdd"], dict(row["params"]))
     out = {"kit": kit, "form": form, "sets": {}}
     with threadpool_limits(limits=1):
         for label, names in (("refit", TIMED[form]), ("earlier", EARLIER_TIMED)):
@@ -217,7 +218,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     kits = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
     rows = run(kits, FORMS, a.root)
-    flat = [flat_directions(k, a.root) for k in kits]
+    from acxpi.driver import C_REF, FORM
+    flat = [flat_directions(r, a.root) for r in rows
+            if r["form"] == FORM and math.isclose(r["c_ref_ff"] * 1e-15, C_REF)]
     Path(a.json).parent.mkdir(parents=True, exist_ok=True)
     Path(a.json).write_text(json.dumps({"forms": rows, "flat_directions": flat}, indent=1))
     print(markdown(rows))
