@@ -4,7 +4,7 @@ Design review
 We keep every finding on the plan in one table: the first review of the architecture
 (R1-R14), the cases of the second review (C1-C6), the review of the change made for
 them (F1-F5) and the change to the tables' form (G1-G13), and the review of the
-timed path and the fit (G15), all from "Design review of the
+timed path and the fit (G14, G15), all from "Design review of the
 architecture" and its later sections.
 Each row gives the case that fails, how bad it is, what was changed (or why nothing
 was), and the test or run that covers it now. Where the part is not built, the row names
@@ -460,6 +460,36 @@ failure shows, and *low* for cost and planning.
        on 2026-12-20 spends both counts on every edge of ``inv_8``, 10 to 14 intervals
        staying over the share (report "Crosstalk delay tables against playback",
        section "Grid"); at the refined unseen points 33 of 40 tables meet the bound.
+   * - G14
+     - The timed path missed by its reference, not by OpenSTA's arithmetic. OpenSTA
+       3.1.0 without crosstalk analysis grounds the coupling (``read_spef
+       -coupling_reduction_factor`` from 0.001 to 2.0 gives the same arrival), so on
+       the global net it was 12 to 20 % late against ngspice with the aggressor held
+       quiet. Judging it against the grounded circuit alone would have passed by
+       changing the reference.
+     - high
+     - The crosstalk SDF (``acxpi/sta/crosstalk.py``): min:typ:max triples of the written
+       ``delay_same``, ``delay_quiet`` and ``delay_opposite`` values at the path's slews,
+       split at the driver output's 50 % crossing of the model's own waveform, the
+       receiver's delay from its Liberty at the far end's slew; typ is timed from a copy
+       with typ in all three places, because OpenSTA reads no typ value. The gate
+       (``acxpi/sta/timed.py``) judges, per kit, net and input edge, typ against ngspice
+       with the aggressor quiet, min and max against the aggressor at the tables' best
+       and worst offsets, and OpenSTA's SPEF arrival against ngspice with every coupling
+       capacitor grounded, each within 10 %, in one pair deck per kit and net. A check
+       that misses leaves its triple out and stands on ``signoff/pending`` by name.
+     - ``tests/test_sta.py``: the gate on both kits and nets; OpenSTA's sum of the SDF
+       triples against a sum by hand within 0.01 ps, with min and max far enough apart
+       to show a swap; the model's driver part against ngspice's driver output within
+       10 %; the committed SDF sample against the rebuild; a case just past 10 % each
+       way, a listed check that passes, an unlisted one without a value, a missing or
+       garbled SDF and a missing report fail. ``tests/test_crosstalk_sdf.py``: crossings
+       and slews of made-up waveforms, the receiver lookup off the grid in both axes, in
+       the last interval and below the first load, points outside refused, each part on
+       its SDF edge, an empty place for a table left out. ``tests/test_pair_deck.py``:
+       the grounded run against a divider by hand. Run: ``python -m acxpi.sta`` and
+       report "OpenSTA and the planted faults" (RUN). Two checks miss and two tables
+       leave three triples out (``acxpi:sta:timed-path/...``).
    * - G15
      - The driver fit is not unique. From the same measurements the hd ``inv_8`` refit
        gave ``cs`` 0.175, 0.0089 and 3.3e-12 fF under 1, 2 and 4 BLAS threads, the hd

@@ -161,6 +161,59 @@ def test_scaled_runs_and_sweeps_never_share_a_deck():
                   [Run("noise", NOISE.victim, NOISE.aggressor, ratio=1.0), SWEEPS[0]])
 
 
+def test_grounded_coupling_against_the_divider(tmp_path):
+    # Cx (1 pF, not a ladder capacitor) and Cc0 (1 pF) couple a 1.8 V ramp on ain onto
+    # vin, which has Cv0 (1 pF) to ground and 1 Mohm to a rail of 0.3 V. Drawn, the bump
+    # is 2/3 x 1.8 V; grounded, Cc0 moves into Cv0 and the bump is Cx/(Cx + 2 pF) x 1.8 V
+    # (a dropped Cc0 would give a half)
+    rungs = pairdeck.Ladder(1.0, (1e-12, 0.0), (1e-12, 0.0))
+    blocks = []
+    for name, grounded in (("drawn", False), ("grounded", True)):
+        blocks.append(render("pair_run.sp", point=name, victim_pwl="0 0 1p 0 2p 0",
+                             aggressor_pwl="0 0 20p 0 30p 1.8",
+                             couplings=pairdeck._grounding(rungs, grounded), step=1e-12,
+                             stop=0.2e-9, measures=render(
+                                 "pair_noise.sp", far="vin", point=name,
+                                 arc="victim:Y_low", start="2.000000e-11")))
+    deck = ("* grounded coupling\nVvin vx 0 PWL(0 0 1p 0 2p 0)\nVain ain 0 PWL(0 0 1p 0 2p 0)\n"
+            "Vrail rail 0 0.3\nRx vin rail 1e6\nCv0 vin 0 1e-12\nCa0 ain 0 1e-12\n"
+            "Cc0 ain vin 1e-12\nCx ain vin 1e-12\nRdummy vx 0 1k\n.control\n"
+            f"set num_threads=1\noption noinit\n{''.join(blocks)}.endc\n.end\n")
+    values = run_deck(deck, "grounded", ["drawn", "grounded"], root=tmp_path, log=quiet)
+    for name, share in (("drawn", 2 / 3), ("grounded", 1 / 3)):
+        v = values[name]
+        assert v["vmax"] - v["vrest"] == pytest.approx(share * 1.8, rel=2e-3)
+
+
+def test_grounded_runs_move_every_coupling_to_ground():
+    runs = [Run("grounded", OPPOSED.victim, Input(None), grounded=True), OPPOSED]
+    deck, _ = pair_deck(HD, CELL, CORNER, GLOBAL, "nom", runs)
+    rungs = pairdeck.ladder(process_data(GLOBAL, "nom", "sky130_fd_sc_hd"), GLOBAL, 50)
+    coupled = [k for k, c in enumerate(rungs.coupling) if c > 0]
+    blocks = deck.split("* point ")[1:]
+    assert len(blocks) == 2
+    for block, grounded in zip(blocks, (True, False)):
+        cc = [float(x) for x in re.findall(r"alter @cc\d+\[capacitance\] = (\S+)", block)]
+        for line in ("cv", "ca"):
+            cg = [float(x) for x in re.findall(rf"alter @{line}\d+\[capacitance\] = (\S+)", block)]
+            want = sum(rungs.ground[k] + (rungs.coupling[k] if grounded else 0) for k in coupled)
+            assert len(cg) == len(coupled) and sum(cg) == pytest.approx(want, rel=1e-6)
+        assert len(cc) == len(coupled)
+        assert sum(cc) == (0.0 if grounded else pytest.approx(sum(rungs.coupling), rel=1e-6))
+
+
+@pytest.mark.parametrize("items, message", [
+    ([Run("g", OPPOSED.victim, Input(None), grounded=True, ratio=1.0)], "no Cc/Cg"),
+    ([Run("g", OPPOSED.victim, Input(None), grounded=1)], "True or False"),
+    ([Run("g", OPPOSED.victim, Input(None), grounded=True), SWEEPS[0]], "drawn ladder"),
+    ([Run("g", OPPOSED.victim, Input(None), grounded=True),
+      Run("n", NOISE.victim, NOISE.aggressor, ratio=1.0)], "drawn ladder"),
+])
+def test_grounded_runs_refused_beside_other_ladders(items, message):
+    with pytest.raises(PairError, match=message):
+        pair_deck(HD, CELL, CORNER, LOCAL, "nom", items)
+
+
 # SWEEP
 def test_sweep_spans_the_overlap(global_runs):
     s = global_runs["sweep"]

@@ -1,10 +1,14 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from acxpi import kit as kitmod
 from acxpi import spef
-from acxpi.sta import StaError, arrivals, check_log, judge_path, path_error, session, time_pair
+from acxpi.samples import FLOORS, agrees
+from acxpi.sta import StaError, arrivals, check_log, path_error, session, time_pair, time_sdf
+from acxpi.sta.timed import Row, judge, timed_path
 
 KITS = ("sky130_fd_sc_hdll", "sky130_fd_sc_hd")
 NETS = {net.name: net for net in kitmod.load_study("ci").nets}
@@ -49,18 +53,158 @@ def test_sessions_read_clean(sta, kit, net):
 
 
 # TIMED PATH
-# The gate of OpenSTA's arrival against ngspice (within 10 %) is not built: on the 2 mm
-# line OpenSTA grounds the coupling to the quiet aggressor, whose line moves with the
-# victim in ngspice (signoff/pending, acxpi:sta:timed-path). Its judge is tested here.
+@pytest.fixture(scope="module")
+def timed(tmp_path_factory, ci_build):
+    return cached(tmp_path_factory, lambda folder, kit, net: timed_path(
+        kit, CELL, CORNER, NETS[net], "nom", spef.DEFAULT_SLEW, ci_build, folder))
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("net", NETS)
+def test_timed_path_within_ten_percent(timed, kit, net):
+    faults = judge(timed(kit, net)["rows"])
+    assert not faults, "\n".join(faults)
+
+
+def _triples(text: str) -> dict:
+    """{(from, to): [triples]} of the SDF's INTERCONNECT and IOPATH entries, each triple a
+    list of three floats or None, read here apart from the writer."""
+    found = {}
+    for a, b, rest in re.findall(r"\(INTERCONNECT (\S+) (\S+) ((?:\([^)]*\) ?)+)\)", text):
+        found[(a, b)] = rest
+    for cell in re.split(r"\(CELL\s*\n", text)[1:]:
+        instance = re.search(r"\(INSTANCE ?([^)]*)\)", cell).group(1)
+        for a, b, rest in re.findall(r"\(IOPATH (\S+) (\S+) ((?:\([^)]*\) ?)+)\)", cell):
+            found[(f"{instance}/{a}", f"{instance}/{b}")] = rest
+    return {key: [[float(x) if x else None for x in t.split(":")]
+                  for t in re.findall(r"\(([^)]*)\)", rest)] for key, rest in found.items()}
+
+
+# inv_8 inverts: a rising input makes the driver output and the line fall and the receiver
+# output rise; each (from, to) takes its rise triple (0) or fall triple (1)
+VICTIM_PATH = {"rise": [("victim_in", "victim_driver/A", 0), ("victim_driver/A", "victim_driver/Y", 1),
+                        ("victim_driver/Y", "victim_receiver/A", 1),
+                        ("victim_receiver/A", "victim_receiver/Y", 0),
+                        ("victim_receiver/Y", "victim_out", 0)],
+               "fall": [("victim_in", "victim_driver/A", 0), ("victim_driver/A", "victim_driver/Y", 0),
+                        ("victim_driver/Y", "victim_receiver/A", 0),
+                        ("victim_receiver/A", "victim_receiver/Y", 1),
+                        ("victim_receiver/Y", "victim_out", 0)]}
+PLACE = {"min": 0, "typ": 1, "max": 2}
+# the SDF keeps 0.001 ps of each of five delays and the report 0.001 ps of the arrival
+SUM_TOLERANCE = 0.01
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("net", NETS)
+def test_openstas_sum_of_the_triples_is_the_sum_by_hand(timed, kit, net):
+    result = timed(kit, net)
+    triples = _triples(result["sdf"].read_text())
+    checked = 0
+    for edge, path in VICTIM_PATH.items():
+        sums = {}
+        for sense, place in PLACE.items():
+            values = [triples[(a, b)][min(k, len(triples[(a, b)]) - 1)][place] for a, b, k in path]
+            if None in values:
+                continue
+            sums[sense] = sum(values)
+            arrival = result["arrival"][sense][edge]
+            assert abs(arrival - sums[sense]) <= SUM_TOLERANCE, (edge, sense, arrival, sums[sense])
+            checked += 1
+        if "min" in sums and "max" in sums:
+            # a swapped min and max must move the sum by far more than the tolerance
+            assert sums["max"] - sums["min"] > 100 * SUM_TOLERANCE
+    assert checked >= 4
+
+
+# the model's driver against the transistor netlist at the same offsets; the driver fit
+# holds 5 % or 2 ps at lumped loads, and 10 % still catches a factor of 2 or a swapped edge
+SPLIT_SHARE = 0.10
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("net", NETS)
+def test_split_against_ngspice_driver_output(timed, kit, net):
+    result = timed(kit, net)
+    runs = {"min": ("best", "near_first"), "typ": ("quiet", "near_last"),
+            "max": ("worst", "near_last")}
+    compared = 0
+    for line_edge, senses in result["delays"].items():
+        edge = "fall" if line_edge == "rise" else "rise"        # inv_8 inverts
+        for sense, delay in senses.items():
+            run, measure = runs[sense]
+            spice = result["spice"][f"{run}_{edge}"][measure]
+            assert abs(delay.driver - spice) <= SPLIT_SHARE * spice, (line_edge, sense)
+            compared += 1
+    assert compared >= 5
+
+
+# COMMITTED SAMPLE
+SAMPLES = Path(__file__).resolve().parents[1] / "samples" / "sdf"
+_NUMBER = re.compile(r"-?\d+\.\d+")
+
+
+def sdf_differences(committed: str, rebuilt: str) -> list[str]:
+    """Lines that differ past the samples' tolerance: each number within max(1e-4 of
+    itself, 0.01 ps) and the words between numbers exactly. The first line names the
+    command that wrote the file and is not compared."""
+    old, new = committed.splitlines()[1:], rebuilt.splitlines()[1:]
+    if len(old) != len(new):
+        return [f"{len(old)} lines committed, {len(new)} rebuilt"]
+    found = []
+    for a, b in zip(old, new):
+        numbers = [(float(x), float(y)) for x, y in zip(_NUMBER.findall(a), _NUMBER.findall(b))]
+        if _NUMBER.sub("#", a) != _NUMBER.sub("#", b) \
+                or len(_NUMBER.findall(a)) != len(_NUMBER.findall(b)) \
+                or not all(agrees(x, y, FLOORS["ps"]) for x, y in numbers):
+            found.append(f"committed {a!r}, rebuilt {b!r}")
+    return found
+
+
+@pytest.mark.parametrize("net", NETS)
+def test_sample_equals_the_rebuilt_sdf(timed, net):
+    sample = SAMPLES / KITS[0] / f"{net}.sdf"
+    committed = sample.read_text()
+    first = committed.splitlines()[0]
+    assert first.startswith("// Written by python -m acxpi.sta ") and "--sdf samples/sdf" in first
+    differences = sdf_differences(committed, timed(KITS[0], net)["sdf"].read_text())
+    assert not differences, "\n".join(differences[:5])
+
+
+@pytest.mark.parametrize("change", [lambda t: t.replace("(IOPATH A Y (", "(IOPATH A Y (1", 1),
+                                    lambda t: t.replace("11.380", "11,380", 1),
+                                    lambda t: t + "extra\n",
+                                    lambda t: t.replace("INTERCONNECT", "INTERCONECT", 1)])
+def test_a_changed_sdf_differs(change):
+    text = (SAMPLES / KITS[0] / "global.sdf").read_text()
+    assert sdf_differences(text, change(text))
+
+
+def test_sdf_numbers_within_the_floor_agree():
+    line = "    (IOPATH A Y (69.627:232.268:199.477) (:93.825:160.169))"
+    assert not sdf_differences("x\n" + line, "y\n" + line.replace("69.627", "69.636"))
+    assert sdf_differences("x\n" + line, "y\n" + line.replace("69.627", "69.638"))
+
+
 # JUDGE
+def _row(sta, spice=100.0, listed=False, reason=""):
+    return Row("nokit", "local", "rise", "typ", sta, spice,
+               None if sta is None else path_error(sta, spice), listed, reason)
+
+
 @pytest.mark.parametrize("arrival, passes", [(109.99, True), (110.01, False),
                                              (90.01, True), (89.99, False)])
-def test_judge_at_ten_percent(arrival, passes):
-    if passes:
-        assert abs(judge_path("case", arrival, 100.0)) < 0.1
-    else:
-        with pytest.raises(StaError, match="past 10 %"):
-            judge_path("case", arrival, 100.0)
+def test_gate_at_ten_percent(arrival, passes):
+    assert (judge([_row(arrival)]) == []) == passes
+
+
+def test_a_listed_row_within_the_limit_fails_and_a_listed_miss_does_not():
+    assert judge([_row(105.0, listed=True)])
+    assert judge([_row(120.0, listed=True)]) == []
+
+
+def test_an_unlisted_row_without_a_value_fails():
+    assert judge([_row(None, reason="table left out")])
 
 
 def test_error_sign():
@@ -88,9 +232,28 @@ def test_real_log_parses(log):
 
 
 def test_missing_report_fails(log):
-    head, tail = log.split("ACXPI path fall\n")
-    with pytest.raises(StaError, match="0 reports of the fall path"):
-        arrivals(head + tail.split("ACXPI end fall\n")[1], "victim_in", "victim_out", "log")
+    head, tail = log.split("ACXPI path fall max\n")
+    with pytest.raises(StaError, match="0 reports of the fall max path"):
+        arrivals(head + tail.split("ACXPI end fall max\n")[1], "victim_in", "victim_out", "log")
+
+
+def test_min_path_missing_from_a_max_session_fails(log):
+    with pytest.raises(StaError, match="0 reports of the rise min path"):
+        arrivals(log, "victim_in", "victim_out", "log", "min")
+
+
+def test_crosstalk_session_without_its_sdf_fails(timed, liberty, tmp_path):
+    folder = timed(KITS[0], "local")["sdf"].parent
+    with pytest.raises(StaError, match="no .*missing.sdf"):
+        time_sdf(folder, liberty(KITS[0]), tmp_path / "missing.sdf", "no SDF")
+
+
+def test_garbled_crosstalk_sdf_fails(timed, liberty, tmp_path):
+    folder = timed(KITS[0], "local")["sdf"].parent
+    garbled = tmp_path / "garbled.sdf"
+    garbled.write_text(timed(KITS[0], "local")["sdf"].read_text().replace("(IOPATH", "(IOPAT", 1))
+    with pytest.raises(StaError, match="OpenSTA says"):
+        time_sdf(folder, liberty(KITS[0]), garbled, "garbled SDF")
 
 
 def test_unparsed_report_fails(log):
@@ -123,7 +286,7 @@ def test_unknown_spef_net_fails(tmp_path, liberty):
     env = {"ACXPI_LIBERTY": str(liberty(KITS[0])), "ACXPI_VERILOG": str(files["verilog"]),
            "ACXPI_SPEF": str(files["spef"]), "ACXPI_SDC": str(files["sdc"]),
            "ACXPI_SDF": str(tmp_path / "pair.sdf"), "ACXPI_DESIGN": spef.DESIGN,
-           "ACXPI_FROM": "victim_in", "ACXPI_TO": "victim_out"}
+           "ACXPI_FROM": "victim_in", "ACXPI_TO": "victim_out", "ACXPI_DELAYS": "max"}
     with pytest.raises(StaError, match="net aggressor_wire not found"):
         session("pair.tcl", env, "unknown net")
 

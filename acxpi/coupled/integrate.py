@@ -62,6 +62,7 @@ class Result:
     low: np.ndarray         # V, lowest
     initial: np.ndarray     # V, the victim far end's rest level
     steps: int              # steps of the batch
+    trace: tuple | None = None  # (times, victim near end, victim far end), steps x lanes, when asked
 
 
 def weights(rates: np.ndarray, step: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -141,9 +142,10 @@ class Driven:
 
     # INTEGRATION
     def run(self, victim: Inputs, aggressor: Inputs, stop: np.ndarray, watch: Watch,
-            which: np.ndarray | None = None) -> Result:
+            which: np.ndarray | None = None, probe: bool = False) -> Result:
         """`which` gives each lane's network (an index into the networks); all the first
-        when None."""
+        when None. With `probe`, the result also holds the victim's near- and far-end
+        voltage at every step (nan once a lane is over)."""
         lanes = len(victim.start)
         h = self.step
         with_receiver = self.receiver is not None
@@ -202,6 +204,7 @@ class Driven:
         alive = np.arange(lanes)
         vin_prev = vin
         eye = np.eye(ports)
+        trace = [(0.0, z_old[:, 0].copy(), far[:, 0].copy())] if probe else None
 
         step = 0
         while len(alive):
@@ -249,6 +252,10 @@ class Driven:
             out.high[alive] = np.maximum(out.high[alive], far_new[:, 0])
             out.low[alive] = np.minimum(out.low[alive], far_new[:, 0])
             far = far_new
+            if probe:
+                near_now, far_now = np.full(lanes, np.nan), np.full(lanes, np.nan)
+                near_now[alive], far_now[alive] = z_new[:, 0], far_new[:, 0]
+                trace.append((t1, near_now, far_now))
 
             # lanes that are over
             if step % COMPACT == 0:
@@ -276,6 +283,10 @@ class Driven:
         for name in ("first", "last", "victim90", "aggressor90", "high", "low", "initial"):
             setattr(out, name, getattr(out, name)[back])
         out.steps = step
+        if probe:
+            out.trace = (np.array([t for t, _, _ in trace]),
+                         np.array([v for _, v, _ in trace])[:, back],
+                         np.array([v for _, _, v in trace])[:, back])
         return out
 
     # NEWTON ON THE PORTS

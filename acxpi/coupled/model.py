@@ -54,6 +54,7 @@ class Outcome:
     high: float         # V, victim far end extremes
     low: float
     rest: float         # V, victim far end before anything moves
+    trace: tuple | None = None  # (s from the victim input's 50 %, near end V, far end V), when asked
 
 
 class Model:
@@ -106,9 +107,10 @@ class Model:
         return (0.0, self.vdd) if self.driver.rising_input[edge] else (self.vdd, 0.0)
 
     # RUNS
-    def run(self, lanes: list[Lane]) -> list[Outcome]:
+    def run(self, lanes: list[Lane], probe: bool = False) -> list[Outcome]:
         """Every lane in one batch, each on its own network kind. A lane with a stop of
-        None runs until each moving far end has passed its 90 % level."""
+        None runs until each moving far end has passed its 90 % level. With `probe`, each
+        outcome holds the victim's near- and far-end waveforms."""
         if not lanes:
             return []
         v = self.vdd
@@ -132,7 +134,7 @@ class Model:
                       np.array([lane.stop is None for lane in lanes]),
                       np.array([lane.settle for lane in lanes]))
         try:
-            result = self.driven(*keys).run(victim, aggressor, stops, watch, which)
+            result = self.driven(*keys).run(victim, aggressor, stops, watch, which, probe)
         except NotConverged as exc:
             lane = lanes[exc.lanes[0]]
             raise CoupledError(
@@ -140,9 +142,14 @@ class Model:
                 f"aggressor {lane.aggressor} {lane.aggressor_slew * 1e12:g} ps, "
                 f"offset {lane.offset * 1e12:.3f} ps ({len(exc.lanes)} lanes)") from None
         origin = circuit.time_origin(starts[:, 0], victim.length)
+        traces = [None] * count
+        if probe:
+            times, near, far = result.trace
+            traces = [(times - origin[k], near[:, k], far[:, k]) for k in range(count)]
         return [Outcome(result.first[k] - origin[k], result.last[k] - origin[k],
                         result.victim90[k] - starts[k, 0], result.aggressor90[k] - starts[k, 1],
-                        result.high[k], result.low[k], result.initial[k]) for k in range(count)]
+                        result.high[k], result.low[k], result.initial[k], traces[k])
+                for k in range(count)]
 
     def _inputs(self, edges, slews, starts, held) -> Inputs:
         levels = [self.levels(edge, h) if edge is None else self.levels(edge)
@@ -285,6 +292,16 @@ def evaluate(model: Model, points: list[Point], count: int = MODEL_SWEEP,
         offset, value = search.extreme
         values[index] = (value, offset)
     return [values[index] for index in range(len(points))]
+
+
+def waves(model: Model, items: list[tuple[Point, float]]) -> list[Outcome]:
+    """The outcome of each (point, offset) item with its waveforms: the lane that
+    evaluate() runs for the point at that offset (a quiet or zero-offset point takes none)."""
+    points = [p for p, _ in items]
+    ranges = _ranges(model, points)
+    lanes = [_lane(p, 0.0 if p.search is None else offset, *r)
+             for (p, offset), r in zip(items, ranges)]
+    return model.run(lanes, probe=True)
 
 
 # SECTIONS

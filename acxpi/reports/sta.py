@@ -17,8 +17,8 @@ from pathlib import Path
 from acxpi import kit as kitmod
 from acxpi import spef
 from acxpi.spice.runner import ngspice_version
-from acxpi.sta.path import LIMIT, path_error, spice_path
-from acxpi.sta.run import EDGES, time_pair
+from acxpi.sta.path import LIMIT
+from acxpi.sta.timed import input_edge, judge, timed_path
 from acxpi.verify import full, items
 from acxpi.verify.judge import multiple, noise_multiple
 
@@ -98,20 +98,93 @@ def fault_rows(build: Path) -> list[dict]:
     return rows
 
 
-def path_rows(study, lib: Path, scratch: Path) -> list[dict]:
-    rows = []
+def path_rows(study, build: Path, scratch: Path) -> tuple[list, list]:
+    """The timed path's rows of every kit and net, and the split behind each triple."""
+    rows, splits = [], []
     for kit in study.kits:
         for net in study.nets:
-            folder = scratch / kit / net.name
-            timing = time_pair(folder / "sta", lib / kit / "tt_025C_1v80.lib", kit, "inv_8", net)
-            reference = spice_path(kit, "inv_8", "tt_025C_1v80", net, "nom", spef.DEFAULT_SLEW,
-                                   folder / "spice", log=lambda *_: None)
-            for edge in EDGES:
-                rows.append({"kit": kit, "net": net.name, "edge": edge,
-                             "sta": timing["spef"][edge], "sdf": timing["sdf"][edge],
-                             "ngspice": reference[edge],
-                             "error": path_error(timing["spef"][edge], reference[edge])})
-    return rows
+            result = timed_path(kit, "inv_8", "tt_025C_1v80", net, "nom", spef.DEFAULT_SLEW,
+                                build, scratch / kit / net.name)
+            rows += result["rows"]
+            runs = {"min": ("best", "near_first"), "typ": ("quiet", "near_last"),
+                    "max": ("worst", "near_last")}
+            for line_edge, senses in sorted(result["delays"].items()):
+                edge = input_edge("inv_8", line_edge)
+                for sense in ("min", "typ", "max"):
+                    if sense not in senses:
+                        continue
+                    run, measure = runs[sense]
+                    splits.append({"kit": kit, "net": net.name, "edge": edge, "sense": sense,
+                                   "delay": senses[sense],
+                                   "near": result["spice"][f"{run}_{edge}"][measure],
+                                   "far": result["spice"][f"{run}_{edge}"][
+                                       "delay_first" if sense == "min" else "delay_last"]})
+    return rows, splits
+
+
+def _ps(value) -> str:
+    if value is None:
+        return "-"
+    if not math.isfinite(value):
+        raise SystemExit(f"a value is not a number: {value!r}")
+    return f"{value:.1f}"
+
+
+def _kit(kit: str) -> str:
+    return kit.removeprefix("sky130_fd_sc_")
+
+
+def path_section(rows, splits) -> list[str]:
+    checks = {"min": "crosstalk SDF, min", "typ": "crosstalk SDF, typ",
+              "max": "crosstalk SDF, max", "spef": "SPEF"}
+    references = {"min": "aggressor at the best offset", "typ": "aggressor quiet",
+                  "max": "aggressor at the worst offset", "spef": "coupling grounded"}
+    out = ["## Timed path", "",
+           "OpenSTA's arrival at the victim receiver's output against ngspice of the same "
+           "path in the pair deck. The crosstalk SDF's min, typ and max are the written "
+           "delay_same, delay_quiet and delay_opposite tables at the path's slews, each "
+           "split at the driver output's 50 % crossing, with the receiver's delay from its "
+           "Liberty at the far end's slew. OpenSTA 3.1.0 reads no typ value, so typ is timed "
+           "from a copy of the SDF with typ in all three places. The SPEF row is OpenSTA's "
+           f"own delay calculation. The limit is {100 * LIMIT:g} %. A row on signoff/pending "
+           "is not judged. Its triple is left out of the SDF, and its OpenSTA value is the "
+           "sum of the triple.", "",
+           "| kit | net | input edge | OpenSTA from | OpenSTA (ps) | ngspice | ngspice (ps) "
+           "| error | judged |", "|---|---|---|---|---:|---|---:|---:|---|"]
+    for r in rows:
+        error = "-" if r.error is None else f"{100 * r.error:+.1f} %"
+        judged = "listed" if r.listed else ("miss" if r.miss else "yes")
+        out.append(f"| {_kit(r.kit)} | {r.net} | {r.edge} | {checks[r.check]} | {_ps(r.sta)} | "
+                   f"{references[r.check]} | {_ps(r.spice)} | {error} | {judged} |")
+    faults = judge(rows)
+    out += ["", f"The gate finds {len(faults)} faults."]
+    out += ["", "## Quiet against grounded", "",
+            "ngspice with the aggressor held quiet and with every coupling capacitor grounded. "
+            "The difference is the part of the quiet delay that STA without crosstalk analysis "
+            "cannot see, because it grounds the coupling.", "",
+            "| kit | net | input edge | quiet (ps) | grounded (ps) | grounded - quiet (ps) "
+            "| share of quiet |", "|---|---|---|---:|---:|---:|---:|"]
+    by = {(r.kit, r.net, r.edge, r.check): r for r in rows}
+    for (kit, net, edge, check), r in by.items():
+        if check != "typ":
+            continue
+        grounded = by[(kit, net, edge, "spef")].spice
+        out.append(f"| {_kit(kit)} | {net} | {edge} | {_ps(r.spice)} | {_ps(grounded)} | "
+                   f"{grounded - r.spice:+.1f} | {100 * (grounded - r.spice) / r.spice:+.1f} % |")
+    out += ["", "## The split", "",
+            "Each triple's parts in ps. The table value runs from the victim input's 50 % to "
+            "the far end's 50 %, and the driver part to the driver output's 50 % in the "
+            "model's own waveform. ngspice gives the driver output's and the far end's "
+            "crossing in the same runs (first crossing for min, last for typ and max).", "",
+            "| kit | net | input edge | sense | offset | table | ngspice far end | driver "
+            "| ngspice driver | wire | far-end slew | receiver |",
+            "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for sp in splits:
+        d = sp["delay"]
+        out.append(f"| {_kit(sp['kit'])} | {sp['net']} | {sp['edge']} | {sp['sense']} | "
+                   f"{d.offset:.1f} | {d.table:.1f} | {sp['far']:.1f} | {d.driver:.1f} | "
+                   f"{sp['near']:.1f} | {d.wire:.1f} | {d.far_slew:.1f} | {d.receiver:.1f} |")
+    return out
 
 
 def _short(item: str) -> str:
@@ -126,23 +199,13 @@ def _value(v: float, unit: str) -> str:
     return f"{v:.4f}" if unit == "VDD" else f"{v:.2f}"
 
 
-def render(paths: list[dict], faults: list[dict], run: str) -> str:
+def render(paths: list, splits: list, faults: list[dict], run: str) -> str:
     out = ["# OpenSTA and the planted faults", "",
-           f"Made by `python -m acxpi.reports.sta` on {run}. The Liberty is the kit's merged "
-           "library from `acxpi run ci`, the parasitics the pair's SPEF (the playback ladder's "
-           "own segments and values), the input transition "
-           f"{spef.DEFAULT_SLEW * 1e12:g} ps, the aggressor quiet and held in ngspice.", "",
-           "## Victim path", "",
-           "OpenSTA's arrival at the victim receiver's output with the SPEF, and in a fresh "
-           "session from the SDF it wrote, against ngspice of the same path in the pair deck. "
-           f"The comparison is not a gate yet: the global net is more than {100 * LIMIT:g} % "
-           "late because OpenSTA grounds the coupling to the quiet aggressor, whose line moves "
-           "with the victim in ngspice.", "",
-           "| kit | net | input edge | OpenSTA, SPEF (ps) | OpenSTA, SDF (ps) | ngspice (ps) | error |",
-           "|---|---|---|---:|---:|---:|---:|"]
-    for r in paths:
-        out.append(f"| {r['kit']} | {r['net']} | {r['edge']} | {r['sta']:.1f} | {r['sdf']:.1f} | "
-                   f"{r['ngspice']:.1f} | {100 * r['error']:+.1f} % |")
+           f"Made by `python -m acxpi.reports.sta` on {run}. The Liberty and the tables are "
+           "the build of `acxpi run ci`, the parasitics the pair's SPEF (the playback "
+           "ladder's own segments and values), both inputs at "
+           f"{spef.DEFAULT_SLEW * 1e12:g} ps.", ""]
+    out += path_section(paths, splits)
     out += ["", "## Planted faults", "",
             "Each fault's named points, computed by the clean code and by the patched copy from "
             "the same driver records, against ngspice of the committed full-study report. The "
@@ -181,9 +244,9 @@ def main(argv=None) -> int:
     run = (f"{date.today().isoformat()} at commit {commit}{dirty}, OpenSTA {sta}, "
            f"{ngspice_version().split(' :')[0]}")
     with tempfile.TemporaryDirectory() as scratch:
-        paths = path_rows(study, build / "lib", Path(scratch))
+        paths, splits = path_rows(study, build, Path(scratch))
     faults = fault_rows(build)
-    Path(args.out).write_text(render(paths, faults, run))
+    Path(args.out).write_text(render(paths, splits, faults, run))
     print(f"wrote {args.out}")
     return 0
 

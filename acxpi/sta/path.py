@@ -9,6 +9,8 @@ from typing import Callable
 from acxpi import kit as kitmod
 from acxpi.driver.measure import arc_names
 from acxpi.spice import SpiceError, render, run_deck
+from acxpi.coupled.model import START_LEVEL
+from acxpi.coupled.tables import OTHER
 from acxpi.verify import pairdeck
 from acxpi.verify.pairdeck import Input, Run
 
@@ -16,7 +18,7 @@ from .run import EDGES, StaError
 
 LIMIT = 0.10             # share of the ngspice arrival
 START = 20e-12           # s, victim input ramp start
-POST_VERSION = "path-1"
+POST_VERSION = "path-2"
 PICO = 1e-12
 
 
@@ -31,58 +33,78 @@ def path_error(sta_ps, spice_ps) -> float:
     return (sta_ps - spice_ps) / spice_ps
 
 
-def judge_path(label: str, sta_ps, spice_ps) -> float:
-    error = path_error(sta_ps, spice_ps)
-    if abs(error) > LIMIT:
-        raise StaError(f"{label}: OpenSTA {sta_ps:.1f} ps against ngspice {spice_ps:.1f} ps, "
-                       f"{100 * error:+.1f} % is past {100 * LIMIT:g} %")
-    return error
+MEASURES = ("near_first", "near_last", "path_first", "path_last", "delay_first", "delay_last")
 
 
-def point(edge: str) -> str:
-    return f"input_{edge}"
+def run_name(run: str, edge: str) -> str:
+    return f"{run}_{edge}"
 
 
-def path_deck(kit, cell, corner, net: kitmod.Net, rc: str, slew: float) -> tuple[str, list[str]]:
-    """The pair deck with the aggressor held low and the victim input ramped both ways,
-    each run also measuring to the victim receiver's output."""
-    c, cn = kitmod.cell(cell), kitmod.corner(corner)
+def path_items(cell, slew: float, offsets: dict) -> list[Run]:
+    """The pair deck's runs of the victim path per input edge: the aggressor held quiet at
+    the victim's start level, switching with the victim (best) or against it (worst) at
+    `offsets[(input edge, "best" or "worst")]` s when given, and held with every coupling
+    capacitor grounded."""
+    c = kitmod.cell(cell)
     _, _, up, down = arc_names(c)
-    items = [Run(point("rise"), Input(up, slew, START), Input(None, held="low")),
-             Run(point("fall"), Input(down, slew, START), Input(None, held="low"))]
+    items = []
+    for edge in EDGES:
+        line = up if edge == "rise" else down
+        held = START_LEVEL[line]
+        items.append(Run(run_name("quiet", edge), Input(line, slew, START),
+                         Input(None, held=held)))
+        for run, aggressor in (("best", line), ("worst", OTHER[line])):
+            if (edge, run) not in offsets:
+                continue
+            offset = offsets[(edge, run)]
+            victim_start = START + max(0.0, -offset)
+            items.append(Run(run_name(run, edge), Input(line, slew, victim_start),
+                             Input(aggressor, slew, victim_start + offset)))
+        items.append(Run(run_name("grounded", edge), Input(line, slew, START),
+                         Input(None, held=held), grounded=True))
+    return items
+
+
+def path_deck(kit, cell, corner, net: kitmod.Net, rc: str, slew: float,
+              offsets: dict) -> tuple[str, list[str], list[Run]]:
+    """The pair deck of the victim path's runs, each also measuring to the driver output
+    and to the victim receiver's output."""
+    c, cn = kitmod.cell(cell), kitmod.corner(corner)
+    items = path_items(c, slew, offsets)
     deck, names = pairdeck.pair_deck(kit, cell, corner, net, rc, items)
 
     # The pair deck calls the receiver's output vry and measures up to its input only, so
-    # the path's measurement goes in before each run's closing echo.
+    # the path's measurements go in before each run's closing echo.
     segments = pairdeck.segments_for(net)
     if not re.search(rf"^Xvr v{segments} .* vry \S+$", deck, re.M):
         raise SpiceError(f"pair deck: no victim receiver from v{segments} to vry")
-    for edge in EDGES:
-        name = point(edge)
-        close = f'echo "ACXPI end {name}"\n'
+    for item in items:
+        close = f'echo "ACXPI end {item.name}"\n'
         if deck.count(close) != 1:
-            raise SpiceError(f"pair deck: run {name} does not close once")
-        measure = render("pair_path.sp", input="vin", output="vry", half=cn.vdd / 2,
-                         start=f"{START:.6e}", point=name, arc=f"victim:{c.switching}_{edge}")
+            raise SpiceError(f"pair deck: run {item.name} does not close once")
+        measure = render("pair_path.sp", input="vin", near="v0", output="vry",
+                         half=cn.vdd / 2, start=f"{item.victim.start:.6e}", point=item.name,
+                         arc=f"victim:{c.switching}_{item.victim.edge}")
         deck = deck.replace(close, measure + close)
-    return deck, names
+    return deck, names, items
 
 
-def spice_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float,
+def spice_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, offsets: dict,
                root: Path | str, log: Callable = print) -> dict:
-    """ngspice arrival in ps per victim input edge, and the deck's wall time in s."""
+    """{run name: {measure: ps}} of every path run, and the deck's wall time in s."""
     k, c = kitmod.kit(kit), kitmod.cell(cell)
-    deck, names = path_deck(k, c, corner, net, rc, slew)
+    deck, names, items = path_deck(k, c, corner, net, rc, slew, offsets)
     label = f"{pairdeck.deck_label(k, c, corner, net, rc)}-path"
     begin = time.perf_counter()
 
     def post(result):
         value = {}
-        for edge in EDGES:
-            try:
-                value[edge] = result.values[point(edge)]["path"] / PICO
-            except KeyError:
-                raise SpiceError(f"{label}: run {point(edge)} has no path delay") from None
+        for item in items:
+            found = result.values.get(item.name, {})
+            missing = [m for m in MEASURES if m not in found]
+            if missing:
+                raise SpiceError(f"{label}: run {item.name} has no {', '.join(missing)}")
+            value[item.name] = {m: found[m] / PICO for m in MEASURES}
         value["wall_s"] = round(time.perf_counter() - begin, 2)
         return value
 

@@ -13,6 +13,7 @@ from acxpi.driver.measure import arc_names
 
 SCRIPTS = Path(__file__).resolve().parents[2] / "sta"
 EDGES = ("rise", "fall")
+DELAYS = ("min", "max")
 SYMBOL = {"rise": "^", "fall": "v"}
 UNITS = {"1ps": 1.0, "1ns": 1e3, "1us": 1e6}       # report time unit in ps
 _TROUBLE = re.compile(r"warning|error", re.I)
@@ -38,17 +39,22 @@ def time_unit(text: str, label: str) -> float:
     return UNITS[found[0]]
 
 
-def arrivals(text: str, start: str, end: str, label: str) -> dict[str, float]:
+def arrivals(text: str, start: str, end: str, label: str, delay: str = "max") -> dict[str, float]:
     """The victim path's data arrival time in ps per input edge, from the reports that the
-    session prints between its `ACXPI path EDGE` and `ACXPI end EDGE` lines."""
+    session prints between its `ACXPI path EDGE DELAY` and `ACXPI end EDGE DELAY` lines."""
+    if delay not in DELAYS:
+        raise StaError(f"{label}: path delay {delay!r} is neither min nor max")
     unit = time_unit(text, label)
     out = {}
     for edge in EDGES:
-        block = re.findall(rf"^ACXPI path {edge}\n(.*?)^ACXPI end {edge}$", text, re.M | re.S)
+        block = re.findall(rf"^ACXPI path {edge} {delay}\n(.*?)^ACXPI end {edge} {delay}$",
+                           text, re.M | re.S)
         if len(block) != 1:
-            raise StaError(f"{label}: {len(block)} reports of the {edge} path")
+            raise StaError(f"{label}: {len(block)} reports of the {edge} {delay} path")
         report = block[0]
-        where = f"{label}: {edge} path"
+        where = f"{label}: {edge} {delay} path"
+        if not re.search(rf"^Path Type: {delay}$", report, re.M):
+            raise StaError(f"{where}: not a {delay} path")
         if not re.search(rf"^Startpoint: {re.escape(start)} \(input port\b", report, re.M):
             raise StaError(f"{where}: does not start at input port {start}")
         if not re.search(rf"^Endpoint: {re.escape(end)} \(output port\b", report, re.M):
@@ -81,9 +87,28 @@ def unannotated(text: str, label: str) -> set[str]:
 def not_annotated(text: str, label: str) -> int:
     """Delay arcs that the SDF left unannotated, from report_annotated_delay's total row."""
     rows = re.findall(r"^-+\n\s+(\d+)\s+(\d+)\s+(\d+)\s*$", text, re.M)
-    if len(rows) != 1 or int(rows[0][0]) == 0:
+    if len(rows) != 1 or int(rows[0][0]) == 0 \
+            or int(rows[0][0]) != int(rows[0][1]) + int(rows[0][2]):
         raise StaError(f"{label}: no total row in the annotated delay report")
     return int(rows[0][2])
+
+
+def unannotated_arcs(text: str, label: str) -> set[tuple[str, str]]:
+    """(from, to) pins of the arcs that report_annotated_delay -report_unannotated lists;
+    their count must be the total row's."""
+    count = not_annotated(text, label)
+    found = re.search(r"^Unannotated Arcs\n((?: \S.*\n?)*)", text, re.M)
+    rows = found.group(1).splitlines() if found else []
+    arcs = set()
+    for row in rows:
+        arc = re.fullmatch(r" \S.*?\s{2,}(\S+) -> (\S+)\s*", row)
+        if not arc:
+            break           # report_units follows the list
+        arcs.add(arc.groups())
+    rows = rows[:len(arcs)]
+    if len(arcs) != count or len(rows) != count:
+        raise StaError(f"{label}: {len(rows)} unannotated arcs listed, {count} counted")
+    return arcs
 
 
 def session(script: str, env: dict[str, str], label: str) -> tuple[str, float]:
@@ -115,7 +140,7 @@ def time_pair(folder: Path | str, liberty: Path | str, kit, cell, net: kitmod.Ne
     env = {"ACXPI_LIBERTY": str(liberty.resolve()), "ACXPI_VERILOG": str(files["verilog"]),
            "ACXPI_SPEF": str(files["spef"]), "ACXPI_SDC": str(files["sdc"]),
            "ACXPI_SDF": str(folder / f"{spef.DESIGN}.sdf"), "ACXPI_DESIGN": spef.DESIGN,
-           "ACXPI_FROM": start, "ACXPI_TO": end}
+           "ACXPI_FROM": start, "ACXPI_TO": end, "ACXPI_DELAYS": "max"}
     label = f"{k.name} {c.name} {net.name}"
     output = arc_names(c)[1]
 
@@ -138,3 +163,28 @@ def time_pair(folder: Path | str, liberty: Path | str, kit, cell, net: kitmod.Ne
         raise StaError(f"{label} sdf: {missing} delay arcs not annotated by the SDF")
     result.update(sdf=arrivals(text, start, end, f"{label} sdf"), sdf_wall_s=wall)
     return result
+
+
+def time_sdf(folder: Path | str, liberty: Path | str, sdf: Path | str, label: str,
+             expected: set[tuple[str, str]] = frozenset()) -> dict:
+    """A fresh session on the pair's Liberty, wrapper and SDC (written by time_pair into
+    folder) with the SDF at `sdf`: the victim path's min and max arrivals in ps per input
+    edge. The arcs that the SDF leaves unannotated must be exactly `expected`."""
+    folder, sdf = Path(folder), Path(sdf)
+    for path in (Path(liberty), sdf, folder / f"{spef.DESIGN}.v", folder / f"{spef.DESIGN}.sdc"):
+        if not path.is_file():
+            raise StaError(f"{label}: no {path}")
+    start, end = spef.port("victim", "in"), spef.port("victim", "out")
+    env = {"ACXPI_LIBERTY": str(Path(liberty).resolve()),
+           "ACXPI_VERILOG": str(folder / f"{spef.DESIGN}.v"),
+           "ACXPI_SDC": str(folder / f"{spef.DESIGN}.sdc"), "ACXPI_SDF": str(sdf.resolve()),
+           "ACXPI_DESIGN": spef.DESIGN, "ACXPI_FROM": start, "ACXPI_TO": end,
+           "ACXPI_DELAYS": " ".join(DELAYS)}
+    text, wall = session("sdf.tcl", env, label)
+    sdf.with_suffix(".log").write_text(text)
+    left = unannotated_arcs(text, label)
+    if left != set(expected):
+        raise StaError(f"{label}: arcs without SDF delays {sorted(left)}, expected "
+                       f"{sorted(expected)}")
+    return {**{delay: arrivals(text, start, end, label, delay) for delay in DELAYS},
+            "wall_s": wall}

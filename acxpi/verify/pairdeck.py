@@ -47,6 +47,7 @@ class Run:
     aggressor: Input
     stop: float | None = None     # None: last input ramp end + WINDOW x the far-end 80 % rule
     ratio: float | None = None    # Cc/Cg of the ladder for this run (coupling scaled); None: drawn
+    grounded: bool = False        # every coupling capacitor moved to ground at both its ends
 
 
 @dataclass(frozen=True)
@@ -135,6 +136,10 @@ def _check_item(item) -> None:
         return
     if not moving:
         raise PairError(f"{where}: victim and aggressor are both quiet")
+    if not isinstance(item.grounded, bool):
+        raise PairError(f"{where}: grounded must be True or False, got {item.grounded!r}")
+    if item.grounded and item.ratio is not None:
+        raise PairError(f"{where}: a grounded run has no Cc/Cg to scale")
     ratio = item.ratio
     if ratio is not None and (isinstance(ratio, bool) or not isinstance(ratio, (int, float))
                               or not math.isfinite(ratio) or ratio <= 0):
@@ -195,6 +200,18 @@ def _couplings(rungs: Ladder, scale: float) -> str:
     drawn value (a run of a deck whose runs scale the coupling)."""
     return "".join(f"alter @cc{k}[capacitance] = {c * scale:.9e}\n"
                    for k, c in enumerate(rungs.coupling) if c > 0)
+
+
+def _grounding(rungs: Ladder, grounded: bool) -> str:
+    """alter lines that move every coupling capacitor to ground at both its ends (each
+    line's ground capacitor at the node gains it), or put the drawn ladder back."""
+    lines = []
+    for k, (cg, cc) in enumerate(zip(rungs.ground, rungs.coupling)):
+        if cc > 0:
+            lines += [f"alter @cc{k}[capacitance] = {0.0 if grounded else cc:.9e}",
+                      f"alter @cv{k}[capacitance] = {cg + cc if grounded else cg:.9e}",
+                      f"alter @ca{k}[capacitance] = {cg + cc if grounded else cg:.9e}"]
+    return "".join(f"{line}\n" for line in lines)
 
 
 def scale_of(rungs: Ladder, ground_total: float, ratio: float | None) -> float:
@@ -303,16 +320,23 @@ def pair_deck(kit, cell, corner, net: kitmod.Net, rc: str, items, segments: int 
     pins = _Cell(inp, out, up, cn.vdd, segments)
     far80 = _far80(sub, out, cn.vdd, rungs)
 
-    # alter keeps a coupling capacitor's value for the runs after it, so once one run
-    # scales the coupling every run sets all of them, and no sweep shares the deck
+    # alter keeps a capacitor's value for the runs after it, so once one run scales or
+    # grounds the coupling every run sets all of them, and no sweep shares the deck
     scaled = any(isinstance(item, Run) and item.ratio is not None for item in items)
     if scaled and any(isinstance(item, Sweep) for item in items):
         raise PairError("pair deck: runs with a scaled coupling and offset sweeps in one deck")
+    grounded = any(isinstance(item, Run) and item.grounded for item in items)
+    if grounded and (scaled or any(isinstance(item, Sweep) for item in items)):
+        raise PairError("pair deck: grounded runs share a deck only with runs of the drawn ladder")
     ground_total = data.for_net(net)[1]
     blocks = []
     for item in items:
         if isinstance(item, Run):
-            if scaled:
+            if grounded:
+                # the drawn ladder's window, the longer of the two
+                blocks.append(_run_block(pins, item, step, far80,
+                                         _grounding(rungs, item.grounded)))
+            elif scaled:
                 scale = scale_of(rungs, ground_total, item.ratio)
                 moved = Ladder(rungs.r, rungs.ground, tuple(c * scale for c in rungs.coupling))
                 blocks.append(_run_block(pins, item, step, _far80(sub, out, cn.vdd, moved),

@@ -1,0 +1,66 @@
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample --sdf samples/sdf
+// sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net global, inputs at 100 ps: min is the
+// delay_same table (aggressor switching with the victim at its best offset), typ
+// delay_quiet, max delay_opposite (against the victim at its worst offset). Both
+// lines carry the same values, because the pair is one cell on two equal lines.
+// min of the line's fall edge left out: the table fall/delay_same is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/global/fall/delay_same)
+// max of the line's rise edge left out: acxpi:sta:timed-path/sky130_fd_sc_hdll/global/fall/max stands on signoff/pending
+(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "pair")
+ (VENDOR "acxpi")
+ (PROGRAM "acxpi.sta.crosstalk")
+ (VERSION "0.1.0")
+ (DIVIDER /)
+ (TIMESCALE 1ps)
+ (CELL
+  (CELLTYPE "pair")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (11.380:50.207:) (:27.672:35.643))
+    (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
+    (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.380:50.207:) (:27.672:35.643))
+    (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE victim_driver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (69.627:232.268:) (:93.825:160.169))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE victim_receiver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (:42.915:48.730) (16.837:11.878:))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE aggressor_driver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (69.627:232.268:) (:93.825:160.169))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE aggressor_receiver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (:42.915:48.730) (16.837:11.878:))
+   )
+  )
+ )
+)

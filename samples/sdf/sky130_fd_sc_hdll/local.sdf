@@ -1,0 +1,64 @@
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample --sdf samples/sdf
+// sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net local, inputs at 100 ps: min is the
+// delay_same table (aggressor switching with the victim at its best offset), typ
+// delay_quiet, max delay_opposite (against the victim at its worst offset). Both
+// lines carry the same values, because the pair is one cell on two equal lines.
+(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "pair")
+ (VENDOR "acxpi")
+ (PROGRAM "acxpi.sta.crosstalk")
+ (VERSION "0.1.0")
+ (DIVIDER /)
+ (TIMESCALE 1ps)
+ (CELL
+  (CELLTYPE "pair")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (0.851:0.912:0.928) (0.718:0.765:0.807))
+    (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
+    (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.851:0.912:0.928) (0.718:0.765:0.807))
+    (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE victim_driver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (66.025:75.899:85.450) (34.663:43.278:49.475))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE victim_receiver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (21.981:20.975:20.247) (13.577:13.273:13.046))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE aggressor_driver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (66.025:75.899:85.450) (34.663:43.278:49.475))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hdll__inv_8")
+  (INSTANCE aggressor_receiver)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (21.981:20.975:20.247) (13.577:13.273:13.046))
+   )
+  )
+ )
+)

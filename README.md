@@ -80,10 +80,16 @@ lists it.
 with the same segments and values as the playback ladder, beside a Verilog wrapper and an
 SDC; the tests read them in OpenSTA with the kit's merged Liberty, write SDF and read it
 back in a fresh session, and fail on any `Warning` or `Error` line.
-`.venv/bin/python -m acxpi.sta` prints OpenSTA's arrival at the victim receiver's output
-against ngspice of the same path. That comparison does not gate yet: on the global net
-OpenSTA grounds the coupling to the quiet aggressor, whose line moves with the victim in
-ngspice, and comes 12 to 20 % late (`signoff/pending`).
+`.venv/bin/python -m acxpi.sta --root DIR` writes the crosstalk SDF of the pair, whose
+min:typ:max triples are the written best, quiet and worst delay tables at the path's
+input slew, and times the victim path in OpenSTA from it and from the SPEF. Each arrival
+is judged against ngspice of the same path within 10 %: the SDF's typ against the
+aggressor held quiet, min and max against the aggressor at the tables' best and worst
+offsets, and the SPEF against every coupling capacitor grounded, which is what OpenSTA
+times without crosstalk analysis. `--sdf DIR` keeps each SDF as `KIT/NET.sdf`. The tests
+run the same gate, and a check that misses stands on `signoff/pending` by name with its
+error. The method note "Coupled-RC closed form", section "The crosstalk SDF", gives the
+split of each delay.
 
 The three planted faults of the specification (the alpha sign inverted, the coupling
 lumped into ground, the ramp's delay not subtracted) are patches under `tests/faults/`,

@@ -826,6 +826,9 @@ A lane is one integration, one table point at one offset. It records:
   own direction after its own input starts;
 - the victim far end's highest and lowest values, and its level before anything moves.
 
+A lane asked for its waveforms also keeps the victim's near- and far-end voltages at
+every step. Only the crosstalk SDF asks for them.
+
 A delay lane runs to its stop, which is the later ramp's end plus `SETTLE` (3) times the
 slower far end's 90 % time, $\max(v_{90}, a_{90})$ of "Offset search and batches", or the victim
 ramp's end plus $3 v_{90}$ for a quiet aggressor. It ends earlier once both inputs are
@@ -972,6 +975,45 @@ the peak is smooth in both axes, and the fixed unseen points lie on the base axe
 inside pair shares an aggressor slew, so that the noise invariant (the peak does not fall
 as $C_c/C_g$ grows, within 0.03 VDD) can be checked on ngspice's own values as well as on
 every row of the written table.
+
+## The crosstalk SDF
+
+No timing tool here reads the crosstalk tables, so they reach OpenSTA as an SDF of the
+pair whose triples are min:typ:max of the best, quiet and worst delay. At the path's
+input slew, which must be a grid line of both axes, we take the written `delay_same`,
+`delay_quiet` and `delay_opposite` values and their offsets. The model runs each of them
+again at its written offset and keeps the waveforms. The run must give back the written
+value within 0.05 ps, or the tables were not written by this model.
+
+Each delay is split into three parts:
+
+| part | SDF entry | value |
+|---|---|---|
+| driver | `IOPATH A Y` of the driver | victim input 50 % to the driver output's 50 % crossing in the model's waveform (the same first or last crossing as the table) |
+| wire | `INTERCONNECT` driver output to receiver input | the table value less the driver part |
+| receiver | `IOPATH A Y` of the receiver | the receiver's written Liberty table at the far end's slew and no load |
+
+The far end's slew is the 20-80 % time of the edge that passes 50 % at the table's
+crossing, from the last pass of its start level before the crossing to the first pass
+of its end level after it. The receiver's output is open in the pair deck, so the
+Liberty table is taken at zero load, below its first index, by the slope of its first
+interval as OpenSTA extrapolates. Both lines get the same triples, because the pair is
+one cell on two equal lines. A table that stands on `signoff/pending` leaves its place
+of every triple empty, and the SDF says so in a comment. OpenSTA then counts that line's
+arcs as unannotated and takes its own delay for the empty place.
+
+OpenSTA 3.1.0 takes the first value of a triple for min paths and the third for max
+paths, and reads no typ value. The quiet arrival is therefore timed from a copy of the
+SDF with each triple's typ value in all three places.
+
+The timed path compares OpenSTA with ngspice of the same path in one pair deck per kit
+and net, with the receiver's output measured as well. Min runs against the aggressor
+switching with the victim at the table's best offset (the first crossing of the
+receiver's output), typ against the aggressor held at the victim's start level, and max
+against the aggressor switching the other way at the table's worst offset (the last
+crossing). OpenSTA's own arrival from the SPEF runs against the same deck with every
+coupling capacitor moved to ground at both its ends, which is the circuit that OpenSTA
+times without crosstalk analysis. The limit is 10 % of the ngspice arrival.
 
 ## Check against ngspice
 
