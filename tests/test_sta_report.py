@@ -31,9 +31,9 @@ def test_a_rendered_fault_row():
            "rise/delay_same@g0_0", "unit": "ps", "ngspice": 66.11, "clean": 64.38,
            "faulted": 189.2, "clean_x": 0.52, "faulted_x": 37.24,
            "paper_clean": {"matched": 92.64}, "paper_faulted": {"matched": 220.77}}
-    text = report.render([], [], [row], "a run")
+    text = report.render([], [], {}, [row], "a run")
     assert ("| alpha-sign | hdll global rise/delay_same g0_0 | 66.11 | 64.38 | 189.20 | 0.52 | "
             "37.24 | 92.64 | 220.77 |") in text
     assert "`alpha-sign` fails 1 of its 1 named points." in text
     with pytest.raises(SystemExit):
-        report.render([], [], [{**row, "faulted": float("nan")}], "a run")
+        report.render([], [], {}, [{**row, "faulted": float("nan")}], "a run")

@@ -98,14 +98,17 @@ def fault_rows(build: Path) -> list[dict]:
     return rows
 
 
-def path_rows(study, build: Path, scratch: Path) -> tuple[list, list]:
-    """The timed path's rows of every kit and net, and the split behind each triple."""
-    rows, splits = [], []
+def path_rows(study, build: Path, scratch: Path) -> tuple[list, list, dict]:
+    """The timed path's rows of every kit and net, the split behind each triple, and
+    ngspice's quiet path with the aggressor held at the victim's end level."""
+    rows, splits, quiet_end = [], [], {}
     for kit in study.kits:
         for net in study.nets:
             result = timed_path(kit, "inv_8", "tt_025C_1v80", net, "nom", spef.DEFAULT_SLEW,
                                 build, scratch / kit / net.name)
             rows += result["rows"]
+            for edge in ("rise", "fall"):
+                quiet_end[(kit, net.name, edge)] = result["spice"][f"quiet_end_{edge}"]["path_last"]
             runs = {"min": ("best", "near_first"), "typ": ("quiet", "near_last"),
                     "max": ("worst", "near_last")}
             for line_edge, senses in sorted(result["delays"].items()):
@@ -119,7 +122,7 @@ def path_rows(study, build: Path, scratch: Path) -> tuple[list, list]:
                                    "near": result["spice"][f"{run}_{edge}"][measure],
                                    "far": result["spice"][f"{run}_{edge}"][
                                        "delay_first" if sense == "min" else "delay_last"]})
-    return rows, splits
+    return rows, splits, quiet_end
 
 
 def _ps(value) -> str:
@@ -134,7 +137,7 @@ def _kit(kit: str) -> str:
     return kit.removeprefix("sky130_fd_sc_")
 
 
-def path_section(rows, splits) -> list[str]:
+def path_section(rows, splits, quiet_end) -> list[str]:
     checks = {"min": "crosstalk SDF, min", "typ": "crosstalk SDF, typ",
               "max": "crosstalk SDF, max", "spef": "SPEF"}
     references = {"min": "aggressor at the best offset", "typ": "aggressor quiet",
@@ -157,20 +160,33 @@ def path_section(rows, splits) -> list[str]:
         out.append(f"| {_kit(r.kit)} | {r.net} | {r.edge} | {checks[r.check]} | {_ps(r.sta)} | "
                    f"{references[r.check]} | {_ps(r.spice)} | {error} | {judged} |")
     faults = judge(rows)
-    out += ["", f"The gate finds {len(faults)} faults."]
+    listed = [r for r in rows if r.listed]
+    out += ["", f"The gate finds {len(faults)} faults. {len(listed)} checks stand on "
+            "signoff/pending, each row with its reason: "
+            + ", ".join(f"`{r.key}`" + ("" if r.error is None else f" ({100 * r.error:+.1f} %)")
+                        for r in listed) + "."]
     out += ["", "## Quiet against grounded", "",
             "ngspice with the aggressor held quiet and with every coupling capacitor grounded. "
             "The difference is the part of the quiet delay that STA without crosstalk analysis "
-            "cannot see, because it grounds the coupling.", "",
+            "cannot see, because it grounds the coupling. The quiet table, and with it the "
+            "SDF's typ, holds the aggressor at the victim's start level. The last column holds "
+            "it at the victim's end level instead. A quiet line held high follows the victim "
+            "further than one held low, because its driver holds it through the weaker "
+            "pull-up (the table record's `driver.hold_ohm`), so the quiet delay depends on "
+            "the neighbour's level. This run is not judged, and the typ value does not "
+            "cover it.", "",
             "| kit | net | input edge | quiet (ps) | grounded (ps) | grounded - quiet (ps) "
-            "| share of quiet |", "|---|---|---|---:|---:|---:|---:|"]
+            "| share of quiet | quiet, held at the end level (ps) |",
+            "|---|---|---|---:|---:|---:|---:|---:|"]
     by = {(r.kit, r.net, r.edge, r.check): r for r in rows}
     for (kit, net, edge, check), r in by.items():
         if check != "typ":
             continue
         grounded = by[(kit, net, edge, "spef")].spice
+        end = quiet_end[(kit, net, edge)]
         out.append(f"| {_kit(kit)} | {net} | {edge} | {_ps(r.spice)} | {_ps(grounded)} | "
-                   f"{grounded - r.spice:+.1f} | {100 * (grounded - r.spice) / r.spice:+.1f} % |")
+                   f"{grounded - r.spice:+.1f} | {100 * (grounded - r.spice) / r.spice:+.1f} % | "
+                   f"{_ps(end)} |")
     out += ["", "## The split", "",
             "Each triple's parts in ps. The table value runs from the victim input's 50 % to "
             "the far end's 50 %, and the driver part to the driver output's 50 % in the "
@@ -199,13 +215,13 @@ def _value(v: float, unit: str) -> str:
     return f"{v:.4f}" if unit == "VDD" else f"{v:.2f}"
 
 
-def render(paths: list, splits: list, faults: list[dict], run: str) -> str:
+def render(paths: list, splits: list, quiet_end: dict, faults: list[dict], run: str) -> str:
     out = ["# OpenSTA and the planted faults", "",
            f"Made by `python -m acxpi.reports.sta` on {run}. The Liberty and the tables are "
            "the build of `acxpi run ci`, the parasitics the pair's SPEF (the playback "
            "ladder's own segments and values), both inputs at "
            f"{spef.DEFAULT_SLEW * 1e12:g} ps.", ""]
-    out += path_section(paths, splits)
+    out += path_section(paths, splits, quiet_end)
     out += ["", "## Planted faults", "",
             "Each fault's named points, computed by the clean code and by the patched copy from "
             "the same driver records, against ngspice of the committed full-study report. The "
@@ -244,9 +260,9 @@ def main(argv=None) -> int:
     run = (f"{date.today().isoformat()} at commit {commit}{dirty}, OpenSTA {sta}, "
            f"{ngspice_version().split(' :')[0]}")
     with tempfile.TemporaryDirectory() as scratch:
-        paths, splits = path_rows(study, build, Path(scratch))
+        paths, splits, quiet_end = path_rows(study, build, Path(scratch))
     faults = fault_rows(build)
-    Path(args.out).write_text(render(paths, splits, faults, run))
+    Path(args.out).write_text(render(paths, splits, quiet_end, faults, run))
     print(f"wrote {args.out}")
     return 0
 

@@ -42,9 +42,9 @@ def run_name(run: str, edge: str) -> str:
 
 def path_items(cell, slew: float, offsets: dict) -> list[Run]:
     """The pair deck's runs of the victim path per input edge: the aggressor held quiet at
-    the victim's start level, switching with the victim (best) or against it (worst) at
-    `offsets[(input edge, "best" or "worst")]` s when given, and held with every coupling
-    capacitor grounded."""
+    the victim's start level (as the quiet table holds it) and at its end level, switching
+    with the victim (best) or against it (worst) at `offsets[(input edge, "best" or
+    "worst")]` s when given, and held with every coupling capacitor grounded."""
     c = kitmod.cell(cell)
     _, _, up, down = arc_names(c)
     items = []
@@ -53,6 +53,8 @@ def path_items(cell, slew: float, offsets: dict) -> list[Run]:
         held = START_LEVEL[line]
         items.append(Run(run_name("quiet", edge), Input(line, slew, START),
                          Input(None, held=held)))
+        items.append(Run(run_name("quiet_end", edge), Input(line, slew, START),
+                         Input(None, held=START_LEVEL[OTHER[line]])))
         for run, aggressor in (("best", line), ("worst", OTHER[line])):
             if (edge, run) not in offsets:
                 continue
