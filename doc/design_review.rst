@@ -487,9 +487,12 @@ failure shows, and *low* for cost and planning.
        and slews of made-up waveforms, the receiver lookup off the grid in both axes, in
        the last interval and below the first load, points outside refused, each part on
        its SDF edge, an empty place for a table left out. ``tests/test_pair_deck.py``:
-       the grounded run against a divider by hand. Run: ``python -m acxpi.sta`` and
-       report "OpenSTA and the planted faults" (RUN). Two checks miss and two tables
-       leave three triples out (``acxpi:sta:timed-path/...``).
+       the grounded run against a divider by hand. Run: report "OpenSTA and the planted
+       faults" (``python -m acxpi.reports.sta`` on 2026-12-21 at 7ffb094): 27 of 32
+       checks judged and within 10 %, two checks miss by +279 % and +282 % (the
+       global net's worst delay, whose far-end return through 50 % the receiver does
+       not follow) and two tables leave three triples out, each on ``signoff/pending``
+       under ``acxpi:sta:timed-path/``.
    * - G15
      - The driver fit is not unique. From the same measurements the hd ``inv_8`` refit
        gave ``cs`` 0.175, 0.0089 and 3.3e-12 fF under 1, 2 and 4 BLAS threads, the hd
