@@ -50,6 +50,7 @@ class Watch:
     aggressor_sense: np.ndarray
     until_passed: np.ndarray        # bool per lane
     settle: np.ndarray              # bool per lane
+    until_first: np.ndarray | None = None   # bool per lane: ends at its first 50 % crossing
 
 
 @dataclass
@@ -158,9 +159,11 @@ class Driven:
         aggressor = Inputs(*(getattr(aggressor, f)[order]
                              for f in ("before", "after", "start", "length")))
         stop = np.asarray(stop)[order]
+        first_only = (np.zeros(lanes, bool) if watch.until_first is None
+                      else np.asarray(watch.until_first, bool))
         watch = Watch(watch.half, *(np.asarray(getattr(watch, f))[order] for f in (
             "victim_level", "victim_sense", "aggressor_level", "aggressor_sense",
-            "until_passed", "settle")))
+            "until_passed", "settle")), first_only[order])
         net = {name: values[which] for name, values in self.stack.items()
                if name in ("decay", "carry", "phi2", "rates", "P", "Q", "Q_now", "near_fixed")}
         lane_net = which
@@ -175,7 +178,7 @@ class Driven:
         half = watch.half
         level = np.c_[watch.victim_level, watch.aggressor_level]
         sense = np.c_[watch.victim_sense, watch.aggressor_sense]
-        until, settle = watch.until_passed, watch.settle
+        until, settle, first_only = watch.until_passed, watch.settle, watch.until_first
 
         # each line at its driver's rest level
         vin = before + delta * np.clip(-start * rate, 0.0, 1.0)
@@ -262,7 +265,8 @@ class Driven:
                 moving = sense != 0
                 seen = np.all(~moving | np.isfinite(passed[alive]), axis=1)
                 beyond = np.all(~moving | ((far - level) * sense >= 0), axis=1)
-                done = (t1 >= stop) | (until & seen) | (settle & beyond & (t1 >= ends))
+                found = first_only & np.isfinite(out.first[alive])
+                done = (t1 >= stop) | (until & seen) | (settle & beyond & (t1 >= ends)) | found
                 if done.any():
                     keep = ~done
                     alive = alive[keep]
@@ -270,6 +274,7 @@ class Driven:
                                                         rate[keep], ends[keep])
                     level, sense, until, settle, stop = (level[keep], sense[keep], until[keep],
                                                          settle[keep], stop[keep])
+                    first_only = first_only[keep]
                     q, u, miller, beta = q[keep], u[keep], miller[keep], beta[keep]
                     slope_old, vin_prev = slope_old[keep], vin_prev[keep]
                     z_old, z_older, far = z_old[keep], z_older[keep], far[keep]

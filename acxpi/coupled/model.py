@@ -39,6 +39,7 @@ class Lane:
     aggressor_held: str = "low"     # level of a quiet aggressor
     settle: bool = True             # may end once every moving far end sits past 90 %
     ratio: float | None = None      # Cc/Cg of the network (the noise table's axis); None: drawn
+    first_only: bool = False        # ends at the far end's first 50 % crossing, its only value
 
     def starts(self) -> tuple[float, float]:
         victim = START + max(0.0, -self.offset)
@@ -132,7 +133,8 @@ class Model:
                       np.array([level[lane.aggressor] for lane in lanes]),
                       np.array([sense[lane.aggressor] for lane in lanes]),
                       np.array([lane.stop is None for lane in lanes]),
-                      np.array([lane.settle for lane in lanes]))
+                      np.array([lane.settle for lane in lanes]),
+                      np.array([lane.first_only for lane in lanes]))
         try:
             result = self.driven(*keys).run(victim, aggressor, stops, watch, which, probe)
         except NotConverged as exc:
@@ -218,18 +220,21 @@ def _ranges(model: Model, points: list[Point]):
     return ranges
 
 
-def _lane(p: Point, offset: float, v90: float, a90: float) -> Lane:
+def _lane(p: Point, offset: float, v90: float, a90: float, short: bool = True) -> Lane:
+    """The lane of a point at an offset; with `short`, a point that takes the first
+    crossing ends there."""
+    first_only = short and p.which == "first"
     other = circuit.aggressor_edge(p.edge, p.alpha)
     if other is None:
         return Lane(p.edge, p.victim_slew, stop=p.victim_slew / 0.6 + SETTLE * v90,
-                    aggressor_held=START_LEVEL[p.edge])
+                    aggressor_held=START_LEVEL[p.edge], first_only=first_only)
     # the run ends SETTLE x the slower far end's 90 % time after the later ramp ends
     victim_start = START + max(0.0, -offset)
     aggressor_start = victim_start + offset
     later = max(victim_start, aggressor_start)
     ends = max(victim_start + p.victim_slew / 0.6, aggressor_start + p.aggressor_slew / 0.6)
     return Lane(p.edge, p.victim_slew, other, p.aggressor_slew, offset,
-                ends - later + SETTLE * max(v90, a90))
+                ends - later + SETTLE * max(v90, a90), first_only=first_only)
 
 
 def _value(p: Point, outcome: Outcome) -> float:
@@ -299,7 +304,7 @@ def waves(model: Model, items: list[tuple[Point, float]]) -> list[Outcome]:
     evaluate() runs for the point at that offset (a quiet or zero-offset point takes none)."""
     points = [p for p, _ in items]
     ranges = _ranges(model, points)
-    lanes = [_lane(p, 0.0 if p.search is None else offset, *r)
+    lanes = [_lane(p, 0.0 if p.search is None else offset, *r, short=False)
              for (p, offset), r in zip(items, ranges)]
     return model.run(lanes, probe=True)
 

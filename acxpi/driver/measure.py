@@ -12,13 +12,13 @@ from acxpi import kit as kitmod
 from acxpi.spice import render, run_deck, SpiceError
 
 FRACTIONS = (10, 20, 30, 40, 50, 60, 70, 80, 90)   # output crossings, % of the swing
-POST_VERSION = "drive-post-3"
+POST_VERSION = "drive-post-4"
 # The predicted 80 % crossing uses a deliberately low current per square of the output
 # devices and a high self-load per micron of their width, so that ten times it always
 # holds the whole edge.
 I_PER_SQUARE = 20e-6      # A
 C_SELF_PER_UM = 1e-15     # F
-WINDOW = 10.0             # stop = input ramp + WINDOW x predicted 80 % crossing
+WINDOW = 3.0              # stop = input ramp + WINDOW x predicted 80 % crossing
 STEP_MIN, STEP_MAX = 0.25e-12, 2e-12
 STEP_SHARE = 400          # max step = predicted 80 % crossing / STEP_SHARE, within the two
 
@@ -127,10 +127,13 @@ def drive_deck(kit, cell, corner, points: list[Point], waves: bool = True,
                  f"meas tran tin2 when v(a)={vdd / 2:.6g} fall=1\n"]
         for edge_no, (edge, in_edge, t0) in enumerate(((e1, "rise", t1), (e2, "fall", t2)), 1):
             arc = f"{inp}->{out}_{edge}"
+            # echo keeps six digits, so each crossing is taken from its input's 50 % in
+            # the deck, where it is small, and not as a time of the whole run
             for f in FRACTIONS:
                 v = vdd * f / 100 if edge == "rise" else vdd * (1 - f / 100)
                 cross.append(f"meas tran e{edge_no}x{f} when v(y)={v:.6g} {edge}=1 from={t0:.6e}\n")
-                cross.append(f'echo "ACXPI meas {pt.name} {arc} e{edge_no}x{f} $&e{edge_no}x{f}"\n')
+                cross.append(f"let d{edge_no}x{f} = e{edge_no}x{f} - tin{edge_no}\n")
+                cross.append(f'echo "ACXPI meas {pt.name} {arc} d{edge_no}x{f} $&d{edge_no}x{f}"\n')
             cross.append(f'echo "ACXPI meas {pt.name} {arc} tin{edge_no} $&tin{edge_no}"\n')
         save = f"wrdata {pt.name}.txt v(a) v(y) i(Vm)\n" if waves else ""
         blocks.append(render("drive_point.sp", point=pt.name, slew_ps=pt.slew * 1e12,
@@ -202,7 +205,7 @@ def run_drive(kit, cell, corner, points: list[Point], waves: bool = True, pincap
             for no, edge, in_edge, t0, t_end in ((1, e1, "rise", p["t1"], p["t2"]),
                                                  (2, e2, "fall", p["t2"], p["stop"] + 1)):
                 arc = f"{inp}->{out} {edge}"
-                x = {f: vals[f"e{no}x{f}"] - vals[f"tin{no}"] for f in FRACTIONS}
+                x = {f: vals[f"d{no}x{f}"] for f in FRACTIONS}
                 e = {"delay": x[50], "slew": x[80] - x[20], "input_edge": in_edge,
                      "cross": {str(f): x[f] for f in FRACTIONS}}
                 if waves:

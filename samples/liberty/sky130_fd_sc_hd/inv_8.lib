@@ -59,82 +59,82 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
         cell_rise ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01292047, 0.01434142, 0.01607398, 0.01921668, 0.02169279, 0.02499405, 0.02941632, 0.03538599, 0.03911509, 0.04344186, 0.05427151, 0.06901653, 0.08901134, 0.1163837, 0.1536611, 0.2049041, 0.2750446, 0.3712201, 0.5033192, 0.6844503, 0.9330099", \
-                  "0.01530388, 0.01666059, 0.01830585, 0.02137352, 0.0237739, 0.0270406, 0.03145609, 0.03740987, 0.04114149, 0.04547805, 0.05634913, 0.07109441, 0.09120192, 0.1185827, 0.1559433, 0.2071665, 0.2774139, 0.3735213, 0.5054705, 0.6869631, 0.9353451", \
-                  "0.01898468, 0.02031282, 0.02189937, 0.02486426, 0.02720928, 0.03041682, 0.03476162, 0.04068797, 0.04438897, 0.04872368, 0.05962362, 0.07443507, 0.09456266, 0.1219734, 0.1594303, 0.2106548, 0.2808792, 0.3772228, 0.5092564, 0.6904255, 0.938913", \
-                  "0.02296392, 0.02496007, 0.02711201, 0.03038753, 0.03266715, 0.035798, 0.04008849, 0.04594134, 0.04962409, 0.053914, 0.06478504, 0.07960476, 0.09976216, 0.127219, 0.1647373, 0.216052, 0.2863221, 0.3826611, 0.5147177, 0.6960029, 0.9446933", \
-                  "0.02811738, 0.03061749, 0.03331378, 0.03764689, 0.04062097, 0.04424709, 0.04845357, 0.05421574, 0.05784972, 0.06211304, 0.07292045, 0.08767382, 0.1078309, 0.1353469, 0.1729239, 0.2242961, 0.2946012, 0.3910119, 0.5231141, 0.7043791, 0.9530911", \
-                  "0.03478753, 0.03792632, 0.04131133, 0.04675136, 0.05048498, 0.05503712, 0.06052548, 0.06708064, 0.07068474, 0.07488918, 0.08559504, 0.1002741, 0.1203594, 0.147857, 0.185435, 0.2368608, 0.3072778, 0.4037197, 0.5358909, 0.7171995, 0.9660106", \
-                  "0.04342429, 0.04736802, 0.05162341, 0.05846459, 0.06316046, 0.06888551, 0.07578642, 0.08402473, 0.08870151, 0.09378327, 0.1051956, 0.1197596, 0.1397479, 0.1671514, 0.2047049, 0.2561378, 0.3265554, 0.4230728, 0.5553324, 0.736728, 0.9855209", \
-                  "0.05472769, 0.05966302, 0.06499972, 0.07359399, 0.07949935, 0.08670263, 0.0953878, 0.1057562, 0.1116411, 0.1180338, 0.1324803, 0.1493997, 0.169569, 0.1968487, 0.2342963, 0.2856613, 0.3560782, 0.4525863, 0.5849021, 0.7663248, 1.01522", \
-                  "0.06977182, 0.07589484, 0.08254456, 0.09329509, 0.1007014, 0.1097488, 0.1206699, 0.1337174, 0.1411251, 0.1491729, 0.1673573, 0.1886432, 0.2134697, 0.2423543, 0.2796637, 0.3308909, 0.4012118, 0.497677, 0.6299864, 0.8114701, 1.060394", \
-                  "0.09018777, 0.0976936, 0.1058959, 0.1192402, 0.1284766, 0.1397922, 0.1534842, 0.1698726, 0.1791868, 0.1893108, 0.2121983, 0.2389956, 0.2702407, 0.3065685, 0.3487342, 0.4000522, 0.4701936, 0.5665252, 0.6987472, 0.880167, 1.129105", \
-                  "0.1031388, 0.1114085, 0.1204769, 0.1352865, 0.145569, 0.1581922, 0.1734942, 0.1918369, 0.2022708, 0.2136172, 0.2392823, 0.2693451, 0.3044032, 0.345159, 0.3924449, 0.4472496, 0.5173074, 0.6135316, 0.7456583, 0.9270416, 1.175923", \
-                  "0.1184442, 0.1275269, 0.1375212, 0.1539091, 0.1653267, 0.1793779, 0.1964496, 0.2169528, 0.2286293, 0.2413353, 0.2700981, 0.3038136, 0.3431464, 0.3888753, 0.4419196, 0.5033708, 0.5754791, 0.6715821, 0.8036036, 0.9848829, 1.233718", \
-                  "0.1366119, 0.1465574, 0.1575384, 0.1756179, 0.1882604, 0.2038617, 0.2228673, 0.2457476, 0.2587974, 0.2730101, 0.3052178, 0.3430103, 0.3871278, 0.438435, 0.4979494, 0.5668753, 0.6466438, 0.7432597, 0.8751425, 1.056294, 1.305038", \
-                  "0.1582663, 0.1691254, 0.1811551, 0.2010408, 0.2149981, 0.2322726, 0.2533793, 0.2788605, 0.2934208, 0.309296, 0.3453211, 0.3876524, 0.4371149, 0.4946701, 0.5614461, 0.638774, 0.7282308, 0.8317028, 0.9634581, 1.144451, 1.393042", \
-                  "0.1841768, 0.1959997, 0.2091412, 0.23095, 0.2463132, 0.2653846, 0.288761, 0.3170716, 0.3332841, 0.350984, 0.3912213, 0.4385891, 0.4940086, 0.5585494, 0.6334642, 0.7202268, 0.8205784, 0.9365847, 1.072434, 1.253253, 1.501662", \
-                  "0.2152948, 0.2281281, 0.2424439, 0.2662949, 0.2831571, 0.3041506, 0.3299665, 0.3613373, 0.3793462, 0.3990384, 0.4438997, 0.4968339, 0.5588726, 0.631207, 0.7152291, 0.812573, 0.9251645, 1.055282, 1.20563, 1.387509, 1.635702");
+          values ("0.01292453, 0.01434654, 0.01608038, 0.01922525, 0.02170282, 0.02500569, 0.02942959, 0.03540065, 0.0391303, 0.04345751, 0.05428761, 0.06903253, 0.08902677, 0.1163981, 0.1536742, 0.2049153, 0.2750535, 0.371226, 0.5033211, 0.6844468, 0.9329993", \
+                  "0.01530713, 0.01666456, 0.01831072, 0.02137999, 0.02378153, 0.02704963, 0.03146667, 0.037422, 0.04115431, 0.04549148, 0.05636347, 0.0711091, 0.09121638, 0.1185964, 0.1559558, 0.2071773, 0.2774224, 0.373527, 0.5054722, 0.6869593, 0.9353343", \
+                  "0.01898732, 0.02031587, 0.02190303, 0.02486906, 0.02721493, 0.03040824, 0.03476966, 0.04069747, 0.04439921, 0.04873462, 0.05963576, 0.07444795, 0.09457574, 0.1219861, 0.1594421, 0.2106651, 0.2808873, 0.3772279, 0.5092576, 0.6904214, 0.9389019", \
+                  "0.02296656, 0.02496269, 0.02711471, 0.03039084, 0.03267107, 0.0358027, 0.04008189, 0.04593465, 0.04963165, 0.05392225, 0.0647946, 0.07959337, 0.09977335, 0.1272302, 0.1647479, 0.2160613, 0.2863294, 0.3826656, 0.5147184, 0.6959982, 0.9446815", \
+                  "0.02811964, 0.03061956, 0.03331576, 0.03764893, 0.04062314, 0.04424983, 0.04844737, 0.05422013, 0.05785464, 0.06211852, 0.07292712, 0.08768166, 0.1078396, 0.135356, 0.1729327, 0.224304, 0.2946074, 0.3910153, 0.5231138, 0.7043735, 0.9530784", \
+                  "0.03478877, 0.03792723, 0.04131203, 0.04675189, 0.05048551, 0.05503774, 0.06052633, 0.0670819, 0.07068686, 0.07489175, 0.08559857, 0.1002787, 0.120365, 0.1478632, 0.1854413, 0.2368665, 0.3072472, 0.4037215, 0.5358891, 0.7171926, 0.9659964", \
+                  "0.04342344, 0.04736672, 0.05162177, 0.05846261, 0.06315835, 0.06888335, 0.07578431, 0.08402284, 0.08869981, 0.09378183, 0.1051954, 0.1197604, 0.1397495, 0.1671537, 0.2047077, 0.2561402, 0.3265568, 0.423072, 0.5553282, 0.7367187, 0.9855047", \
+                  "0.0547236, 0.05965822, 0.06499436, 0.07358806, 0.07949315, 0.08669621, 0.09538125, 0.1057497, 0.1116346, 0.1180275, 0.1324744, 0.1493948, 0.1695579, 0.1968461, 0.2342941, 0.2856591, 0.3560753, 0.4525817, 0.5848943, 0.7663125, 1.0152", \
+                  "0.06976367, 0.07588537, 0.08253407, 0.0932835, 0.1006893, 0.1097362, 0.1206569, 0.1337041, 0.1411118, 0.1491595, 0.1673441, 0.1886305, 0.2134581, 0.242345, 0.2796549, 0.3308822, 0.4012026, 0.4976665, 0.6299732, 0.8114523, 1.060369", \
+                  "0.09017538, 0.0976787, 0.105879, 0.1192211, 0.1284564, 0.1397711, 0.1534623, 0.16985, 0.1791638, 0.1892875, 0.2121747, 0.238972, 0.2702176, 0.3065468, 0.3487149, 0.4000345, 0.4701756, 0.566506, 0.6987256, 0.8801417, 1.129073", \
+                  "0.1031245, 0.1113909, 0.1204565, 0.135263, 0.1455439, 0.1581658, 0.1734666, 0.1918082, 0.2022416, 0.2135877, 0.239252, 0.2693145, 0.3043727, 0.3451295, 0.3924173, 0.4472259, 0.5172835, 0.6135067, 0.7456314, 0.9270106, 1.175887", \
+                  "0.1184282, 0.1275066, 0.1374972, 0.1538807, 0.1652961, 0.1793454, 0.1964153, 0.216917, 0.2285929, 0.2412983, 0.2700599, 0.3037747, 0.3431072, 0.3888365, 0.4418822, 0.5033365, 0.5754409, 0.6715505, 0.8035698, 0.9848455, 1.233675", \
+                  "0.1365946, 0.1465347, 0.1575109, 0.1755844, 0.1882238, 0.2038223, 0.2228254, 0.2457036, 0.2587524, 0.2729643, 0.3051703, 0.3429616, 0.3870782, 0.4383852, 0.4979005, 0.5668287, 0.6466017, 0.7432197, 0.8751005, 1.056249, 1.304987", \
+                  "0.158248, 0.1691006, 0.1811243, 0.2010021, 0.2149552, 0.2322258, 0.2533288, 0.2788069, 0.2933658, 0.3092397, 0.3452626, 0.3875921, 0.4370532, 0.4946074, 0.5613835, 0.6387129, 0.7281733, 0.8316521, 0.963406, 1.144386, 1.392982", \
+                  "0.1841581, 0.1959733, 0.2091074, 0.2309063, 0.246264, 0.2653298, 0.2887011, 0.3170071, 0.3332176, 0.3509158, 0.3911499, 0.4385151, 0.4939323, 0.5584715, 0.6333855, 0.7201486, 0.8205027, 0.9365147, 1.072369, 1.253186, 1.50159", \
+                  "0.215276, 0.2281006, 0.2424076, 0.2662463, 0.2831014, 0.3040876, 0.3298964, 0.3612608, 0.3792669, 0.3989563, 0.4438132, 0.4967436, 0.5587791, 0.6311109, 0.7151312, 0.8124745, 0.9250673, 1.055189, 1.205546, 1.387427, 1.635615");
         }
         cell_fall ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.008052436, 0.008762059, 0.009532034, 0.01092096, 0.0119828, 0.01338945, 0.0152715, 0.0177899, 0.01936079, 0.02118112, 0.02579113, 0.03206402, 0.04062634, 0.05235247, 0.06841848, 0.09045156, 0.1207077, 0.1621971, 0.2190715, 0.2972288, 0.4044571", \
-                  "0.009113448, 0.01012711, 0.01120278, 0.0128634, 0.0139127, 0.01532666, 0.01721395, 0.01974456, 0.02132039, 0.02315644, 0.02777685, 0.0340573, 0.04263451, 0.05437429, 0.07044891, 0.09247681, 0.1227293, 0.1642157, 0.2211151, 0.299316, 0.4065224", \
-                  "0.01024845, 0.0115132, 0.01286546, 0.01500778, 0.01645549, 0.01819844, 0.02020449, 0.02274501, 0.02432917, 0.02616705, 0.03079947, 0.03710365, 0.04569209, 0.05743875, 0.07352145, 0.09557226, 0.1257965, 0.167299, 0.2242514, 0.3023935, 0.4096302", \
-                  "0.01139815, 0.01296745, 0.01465494, 0.01734855, 0.01918056, 0.02139448, 0.02403688, 0.02716179, 0.02892561, 0.03078537, 0.03542848, 0.04174132, 0.05034322, 0.06209962, 0.078193, 0.1002557, 0.1305002, 0.1720003, 0.2289345, 0.3070832, 0.4143592", \
-                  "0.01243082, 0.01437853, 0.01647872, 0.01984707, 0.02215, 0.02494453, 0.02829188, 0.0322587, 0.03449833, 0.03692369, 0.0423851, 0.04882462, 0.05743716, 0.06920404, 0.0853107, 0.1073755, 0.1376276, 0.1791233, 0.2360756, 0.3142238, 0.4214793", \
-                  "0.01307372, 0.01550273, 0.01812379, 0.02233511, 0.02522194, 0.02873463, 0.03295555, 0.0379721, 0.04080859, 0.04388175, 0.05080038, 0.05887146, 0.06825395, 0.08002768, 0.09613444, 0.1182018, 0.1484657, 0.1899711, 0.2469155, 0.325081, 0.4323333", \
-                  "0.01287071, 0.01591097, 0.01919274, 0.0244691, 0.0280896, 0.03250053, 0.03781043, 0.04413522, 0.04771725, 0.05160169, 0.06035391, 0.07056317, 0.08243909, 0.09623815, 0.1126238, 0.1346922, 0.1649483, 0.2064555, 0.2634055, 0.341556, 0.4488259", \
-                  "0.01110733, 0.0149164, 0.01903098, 0.02565132, 0.03019705, 0.03573846, 0.0424147, 0.05037638, 0.05489035, 0.05978927, 0.07083925, 0.08373994, 0.0987444, 0.1161586, 0.136353, 0.1597927, 0.1900372, 0.2315271, 0.2884671, 0.3666123, 0.473868", \
-                  "0.006662722, 0.011427, 0.01658095, 0.02488562, 0.03059414, 0.03755806, 0.04595374, 0.05597253, 0.06165591, 0.0678267, 0.08175581, 0.09803341, 0.116976, 0.1389568, 0.1644221, 0.1939075, 0.2280509, 0.2696883, 0.3265907, 0.4047095, 0.5119421", \
-                  "-0.002209901, 0.003725002, 0.01016021, 0.02055411, 0.02771219, 0.03645535, 0.04700781, 0.05961188, 0.06676577, 0.07453566, 0.09208225, 0.1125997, 0.1364901, 0.1642209, 0.1963409, 0.2335012, 0.2764764, 0.3261861, 0.38461, 0.4626632, 0.5698343", \
-                  "-0.009101642, -0.002491693, 0.004686275, 0.01629772, 0.02430423, 0.03409219, 0.04591511, 0.06004638, 0.06807048, 0.07678743, 0.09647829, 0.1195091, 0.1463319, 0.1774721, 0.2135427, 0.2552663, 0.3034986, 0.359255, 0.423735, 0.502144, 0.6092692", \
-                  "-0.01821296, -0.01086342, -0.002868583, 0.01008743, 0.01903402, 0.02998223, 0.04321951, 0.05905508, 0.06805191, 0.0778286, 0.09992164, 0.1257711, 0.1558833, 0.1908477, 0.2313517, 0.2781999, 0.3323411, 0.3948973, 0.4671952, 0.5508385, 0.6579143", \
-                  "-0.03011208, -0.02195626, -0.01306607, 0.001370675, 0.01135602, 0.02358976, 0.03839797, 0.05613122, 0.06621314, 0.0771736, 0.101954, 0.1309622, 0.1647639, 0.2040192, 0.2494981, 0.3021, 0.3628797, 0.4330806, 0.5141703, 0.6078788, 0.7179124", \
-                  "-0.04550084, -0.03647039, -0.0266031, -0.0105414, 0.0005888256, 0.01424315, 0.03079199, 0.0506338, 0.06192378, 0.07420358, 0.1019855, 0.1345289, 0.1724668, 0.2165362, 0.2675983, 0.3266593, 0.3948957, 0.4736884, 0.5646635, 0.6697365, 0.7911609", \
-                  "-0.06524281, -0.05527065, -0.04434274, -0.02650455, -0.01411671, 0.001103205, 0.01957626, 0.04175558, 0.05438743, 0.06813492, 0.09926246, 0.1357565, 0.1783261, 0.2277941, 0.2851219, 0.351434, 0.4280444, 0.5164909, 0.6185784, 0.7364304, 0.8725433", \
-                  "-0.09039865, -0.07942164, -0.06735045, -0.04758007, -0.0338158, -0.01687577, 0.003718809, 0.02848321, 0.04260235, 0.057979, 0.09282799, 0.1337288, 0.1814774, 0.236994, 0.3013509, 0.3758026, 0.4618167, 0.5611081, 0.6756852, 0.8079038, 0.9605327");
+          values ("0.008053024, 0.0087623, 0.00953189, 0.01092026, 0.01198174, 0.01338796, 0.01526953, 0.01778742, 0.01935805, 0.02117813, 0.02578764, 0.03206004, 0.04062187, 0.05234749, 0.06841291, 0.09044529, 0.1207005, 0.1621887, 0.2190616, 0.2972168, 0.4044421", \
+                  "0.009115662, 0.01012905, 0.01120436, 0.01286431, 0.01391312, 0.01532657, 0.01720801, 0.01974337, 0.02131891, 0.02315468, 0.02777454, 0.03405444, 0.04263112, 0.05437035, 0.07044436, 0.09247154, 0.1227231, 0.1642083, 0.2211061, 0.2993048, 0.4065084", \
+                  "0.01025229, 0.0115169, 0.01286895, 0.01501081, 0.01645814, 0.01820054, 0.02020589, 0.02274573, 0.02432956, 0.02616712, 0.0307989, 0.03710247, 0.04569032, 0.05743638, 0.07351844, 0.09556849, 0.1257918, 0.1672931, 0.2242439, 0.3023838, 0.4096175", \
+                  "0.01140347, 0.01297285, 0.01466038, 0.01735389, 0.01918574, 0.02139936, 0.02404128, 0.02716549, 0.02892886, 0.03078816, 0.03543051, 0.04174265, 0.05034388, 0.06209963, 0.07819231, 0.1002542, 0.1304977, 0.1719966, 0.2289292, 0.3070757, 0.4143488", \
+                  "0.01243705, 0.01438519, 0.01648579, 0.01985464, 0.02215779, 0.02495244, 0.02829977, 0.03226633, 0.03450573, 0.03693077, 0.0423912, 0.04882967, 0.05744144, 0.06920758, 0.08531347, 0.1073774, 0.1376285, 0.179123, 0.2360736, 0.3142197, 0.4214722", \
+                  "0.01307994, 0.01550976, 0.01813169, 0.02234432, 0.02523191, 0.02874538, 0.03296701, 0.03798409, 0.04082075, 0.04389399, 0.05081241, 0.05888268, 0.06826355, 0.08003645, 0.0961424, 0.1182089, 0.1484717, 0.1899758, 0.2469186, 0.3250818, 0.4323312", \
+                  "0.01287608, 0.01591742, 0.01920047, 0.02447897, 0.02810088, 0.03251342, 0.03782502, 0.04415149, 0.04773431, 0.05161946, 0.06037277, 0.07058253, 0.08245803, 0.09625545, 0.1126394, 0.1347069, 0.1649619, 0.2064678, 0.2634161, 0.3415645, 0.4488314", \
+                  "0.01111117, 0.01492133, 0.01903742, 0.02566058, 0.03020836, 0.03575227, 0.0424314, 0.05039622, 0.0549118, 0.05981232, 0.0708653, 0.08376851, 0.09877461, 0.1161892, 0.1363822, 0.1598186, 0.1900622, 0.2315509, 0.2884892, 0.3666322, 0.4738849", \
+                  "0.006664672, 0.01142964, 0.01658493, 0.02489265, 0.03060367, 0.03757086, 0.04597063, 0.05599419, 0.06168019, 0.0678537, 0.08178834, 0.09807129, 0.1170187, 0.139003, 0.1644701, 0.1939547, 0.2280938, 0.2697289, 0.3266299, 0.4047465, 0.5119762", \
+                  "-0.002209754, 0.003724965, 0.01016083, 0.02055723, 0.02771781, 0.0364646, 0.047022, 0.05963239, 0.0667899, 0.07456369, 0.09211884, 0.1126453, 0.1365447, 0.1642838, 0.1964105, 0.2335749, 0.2765507, 0.326256, 0.3846741, 0.4627257, 0.5698943", \
+                  "-0.00910218, -0.002493032, 0.004685041, 0.01629835, 0.02430712, 0.03409863, 0.04592666, 0.06006478, 0.06809296, 0.07681441, 0.09651534, 0.1195573, 0.1463916, 0.1775429, 0.2136235, 0.2553546, 0.303591, 0.3593464, 0.4238186, 0.5022236, 0.6093464", \
+                  "-0.01821395, -0.01086594, -0.00287169, 0.01008533, 0.01903375, 0.0299852, 0.04322753, 0.05907026, 0.0680715, 0.07785319, 0.0999577, 0.1258204, 0.1559469, 0.1909258, 0.2314435, 0.2783034, 0.3324528, 0.3950123, 0.4673065, 0.5509383, 0.6580124", \
+                  "-0.0301132, -0.02195972, -0.01307094, 0.001365666, 0.01135224, 0.02358867, 0.03840159, 0.05614198, 0.06622851, 0.07719428, 0.1019875, 0.1310108, 0.1648297, 0.2041033, 0.2496001, 0.3022185, 0.3630117, 0.433221, 0.5143123, 0.6080128, 0.7180358", \
+                  "-0.04550167, -0.03647447, -0.02660953, -0.01054933, 0.000581318, 0.01423753, 0.0307904, 0.05063898, 0.06193356, 0.07421883, 0.1020144, 0.1345749, 0.1725328, 0.2166242, 0.2677092, 0.3267923, 0.3950482, 0.4738559, 0.564839, 0.6699106, 0.7913204", \
+                  "-0.06524281, -0.05527488, -0.04435036, -0.02651527, -0.014128, 0.001092749, 0.0195688, 0.04175409, 0.05439029, 0.06814315, 0.09928472, 0.1357973, 0.1783895, 0.2278836, 0.2852394, 0.3515799, 0.428217, 0.5166862, 0.61879, 0.7366483, 0.8727546", \
+                  "-0.09039717, -0.07942543, -0.06735877, -0.04759332, -0.03383077, -0.01689123, 0.003704985, 0.02847407, 0.04259706, 0.0579787, 0.09284152, 0.1337617, 0.1815352, 0.2370816, 0.301472, 0.375959, 0.4620078, 0.5613312, 0.6759342, 0.8081694, 0.9608014");
         }
         rise_transition ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.007180423, 0.008835444, 0.01087247, 0.01471018, 0.01775765, 0.02194055, 0.027682, 0.03556271, 0.04054388, 0.04637973, 0.06122713, 0.08160662, 0.1095794, 0.1479747, 0.2006762, 0.273014, 0.3723045, 0.5085903, 0.6956558, 0.9524213, 1.304856", \
-                  "0.007282532, 0.008835474, 0.01087244, 0.01471016, 0.01775761, 0.02194055, 0.02768202, 0.03556266, 0.04054389, 0.0463797, 0.06122709, 0.08160661, 0.1095794, 0.1479748, 0.2006761, 0.2730139, 0.3723045, 0.5085901, 0.6956556, 0.9524213, 1.304857", \
-                  "0.008921731, 0.01003208, 0.01159121, 0.01485185, 0.01775762, 0.02194052, 0.02768197, 0.03556269, 0.04054385, 0.04637973, 0.06122711, 0.08160662, 0.1095794, 0.1479748, 0.2006762, 0.273014, 0.3723045, 0.5085902, 0.6956558, 0.9524213, 1.304856", \
-                  "0.01218548, 0.01285878, 0.01400465, 0.0166764, 0.01907967, 0.02263751, 0.02785417, 0.0355627, 0.04054386, 0.04637972, 0.06122713, 0.08160656, 0.1095794, 0.1479748, 0.2006762, 0.2730139, 0.3723045, 0.5085904, 0.6956558, 0.9524211, 1.304857", \
-                  "0.01514996, 0.01666952, 0.0183421, 0.02059846, 0.02249715, 0.02547152, 0.03000266, 0.03675138, 0.04124121, 0.04668092, 0.06122713, 0.08160661, 0.1095794, 0.1479748, 0.2006761, 0.273014, 0.3723044, 0.5085903, 0.6956557, 0.952421, 1.304856", \
-                  "0.01898167, 0.02088898, 0.02297, 0.02637463, 0.02875783, 0.031415, 0.03506083, 0.04081737, 0.04475529, 0.04957861, 0.06264328, 0.08181444, 0.1095794, 0.1479748, 0.2006761, 0.2730138, 0.3723045, 0.5085903, 0.6956559, 0.952421, 1.304857", \
-                  "0.02401891, 0.02643232, 0.0290426, 0.03327305, 0.03621157, 0.03983997, 0.04428674, 0.04941162, 0.05265507, 0.05672584, 0.06810554, 0.08530302, 0.1107847, 0.1479748, 0.2006762, 0.2730138, 0.3723044, 0.5085902, 0.6956556, 0.9524209, 1.304856", \
-                  "0.03056744, 0.033654, 0.03696604, 0.04228197, 0.04594275, 0.05043423, 0.05590433, 0.06253003, 0.06634173, 0.07052648, 0.08014829, 0.0949167, 0.117554, 0.1514225, 0.2011924, 0.2730139, 0.3723045, 0.5085902, 0.6956556, 0.952421, 1.304856", \
-                  "0.0389989, 0.04296408, 0.04720519, 0.05396494, 0.05858328, 0.06421124, 0.07101605, 0.07919954, 0.08388345, 0.08900908, 0.1007492, 0.1146491, 0.1338456, 0.1636144, 0.2086185, 0.2752368, 0.3723045, 0.5085903, 0.6956558, 0.9524212, 1.304856", \
-                  "0.04990056, 0.05494262, 0.06036306, 0.06900792, 0.07489403, 0.08203127, 0.09060388, 0.100835, 0.106657, 0.1130031, 0.1274569, 0.1446307, 0.1650605, 0.1905482, 0.2296836, 0.2894044, 0.3784984, 0.5090412, 0.6956559, 0.9524212, 1.304857", \
-                  "0.05657502, 0.0622112, 0.06830576, 0.07806504, 0.08471795, 0.09277893, 0.1024405, 0.1139336, 0.120455, 0.1275489, 0.1436553, 0.1627177, 0.1853145, 0.2121161, 0.2480208, 0.3037273, 0.3881086, 0.5132222, 0.6956556, 0.9524212, 1.304857", \
-                  "0.06430262, 0.07055435, 0.07736623, 0.08834415, 0.0958536, 0.1049602, 0.1158669, 0.1288113, 0.1361381, 0.1440928, 0.1620963, 0.1833155, 0.2083713, 0.2380332, 0.2734363, 0.3248422, 0.4039812, 0.5229832, 0.6984184, 0.9524213, 1.304856", \
-                  "0.07332855, 0.08020343, 0.08776152, 0.1000459, 0.1084961, 0.1187702, 0.1310866, 0.1456915, 0.153944, 0.1628889, 0.1830749, 0.2067662, 0.2346252, 0.2674805, 0.3063534, 0.3545715, 0.4280097, 0.5401993, 0.7077512, 0.9533901, 1.304856", \
-                  "0.08396575, 0.09145635, 0.09977376, 0.1134302, 0.1228945, 0.1344502, 0.1483422, 0.1648297, 0.1741399, 0.1842212, 0.2069171, 0.2334502, 0.2645168, 0.3010048, 0.344017, 0.3949067, 0.4625162, 0.5672067, 0.7259119, 0.961386, 1.304857", \
-                  "0.09661462, 0.1046953, 0.1137681, 0.1288346, 0.1393699, 0.1523072, 0.1679325, 0.1865285, 0.197037, 0.2084127, 0.2339865, 0.2637872, 0.2985366, 0.3391741, 0.3868858, 0.4431357, 0.5101336, 0.6068636, 0.7557547, 0.979787, 1.310155", \
-                  "0.1117832, 0.1204067, 0.1302098, 0.1466944, 0.1583383, 0.1727375, 0.1902345, 0.2111566, 0.2230059, 0.2358419, 0.2646923, 0.2982436, 0.3372269, 0.3826211, 0.4356902, 0.4980133, 0.5715292, 0.6625689, 0.8008247, 1.012078, 1.327673");
+          values ("0.007178428, 0.008833737, 0.0108711, 0.01470947, 0.01775744, 0.02194105, 0.02768348, 0.03556549, 0.04054753, 0.04638435, 0.06123424, 0.08161719, 0.1095947, 0.1479965, 0.2007068, 0.2730568, 0.3723641, 0.5086729, 0.6957699, 0.9525788, 1.305073", \
+                  "0.007279632, 0.00883376, 0.01087108, 0.01470943, 0.01775741, 0.02194105, 0.02768348, 0.03556548, 0.04054752, 0.04638431, 0.0612342, 0.08161716, 0.1095947, 0.1479966, 0.2007068, 0.2730567, 0.3723641, 0.5086728, 0.6957697, 0.9525788, 1.305074", \
+                  "0.008917992, 0.01002876, 0.01158846, 0.01485025, 0.01775742, 0.02194103, 0.02768345, 0.0355655, 0.04054748, 0.04638434, 0.06123424, 0.08161718, 0.1095947, 0.1479966, 0.2007068, 0.2730568, 0.3723641, 0.5086728, 0.6957699, 0.9525788, 1.305073", \
+                  "0.01218124, 0.01284069, 0.01400113, 0.01667382, 0.01907789, 0.02263682, 0.02784271, 0.0355655, 0.04054749, 0.04638433, 0.06123425, 0.08161714, 0.1095947, 0.1479965, 0.2007069, 0.2730568, 0.3723641, 0.5086729, 0.6957699, 0.9525785, 1.305074", \
+                  "0.01514498, 0.01666455, 0.01833721, 0.02059536, 0.02249472, 0.02547004, 0.0299928, 0.03675305, 0.04124405, 0.04668511, 0.06123426, 0.08161717, 0.1095947, 0.1479966, 0.2007068, 0.2730568, 0.372364, 0.5086729, 0.6957698, 0.9525785, 1.305073", \
+                  "0.01897812, 0.02088513, 0.02296603, 0.0263708, 0.02875434, 0.03140182, 0.03506028, 0.04081846, 0.04475742, 0.049582, 0.06264976, 0.08182505, 0.1095947, 0.1479966, 0.2007068, 0.2730567, 0.3723641, 0.5086729, 0.69577, 0.9525784, 1.305074", \
+                  "0.02401746, 0.02643043, 0.02904034, 0.03327062, 0.03620921, 0.03983794, 0.04428546, 0.04941275, 0.05265719, 0.05672916, 0.06811179, 0.08531319, 0.1108001, 0.1479966, 0.2007068, 0.2730566, 0.372364, 0.5086728, 0.6957698, 0.9525784, 1.305073", \
+                  "0.03056829, 0.03365442, 0.03696609, 0.04228163, 0.04594236, 0.05043396, 0.05590452, 0.06253122, 0.06634367, 0.0705294, 0.08015512, 0.09492739, 0.1175618, 0.151445, 0.2012239, 0.2730567, 0.3723641, 0.5086728, 0.6957698, 0.9525785, 1.305073", \
+                  "0.03900075, 0.04296587, 0.04720699, 0.05396681, 0.05858519, 0.06421327, 0.07101846, 0.07920271, 0.08388727, 0.08901372, 0.1007564, 0.114661, 0.1338629, 0.1636385, 0.2086515, 0.2752814, 0.3723641, 0.5086729, 0.69577, 0.9525787, 1.305073", \
+                  "0.04990076, 0.05494317, 0.06036431, 0.06901034, 0.07489717, 0.0820352, 0.09060869, 0.1008408, 0.1066634, 0.1130102, 0.1274662, 0.1446434, 0.1650786, 0.1905749, 0.2297195, 0.2894522, 0.378562, 0.5091256, 0.69577, 0.9525787, 1.305074", \
+                  "0.05657328, 0.06220975, 0.06830521, 0.07806628, 0.08472047, 0.09278277, 0.1024458, 0.1139404, 0.1204626, 0.1275573, 0.1436658, 0.1627316, 0.1853335, 0.212144, 0.2480586, 0.3037775, 0.3881748, 0.5133092, 0.6957698, 0.9525787, 1.305073", \
+                  "0.06429814, 0.07054998, 0.07736269, 0.08834312, 0.09585437, 0.104963, 0.115872, 0.1288186, 0.1361467, 0.1441024, 0.1621084, 0.1833309, 0.2083919, 0.2380612, 0.2734673, 0.3248951, 0.4040431, 0.5230737, 0.698537, 0.9525787, 1.305073", \
+                  "0.07332049, 0.08019522, 0.08775384, 0.1000408, 0.1084935, 0.1187703, 0.13109, 0.1456983, 0.1539524, 0.162899, 0.1830882, 0.2067835, 0.2346473, 0.2675098, 0.3063933, 0.3546269, 0.4280825, 0.5402939, 0.7078743, 0.9535511, 1.305073", \
+                  "0.08395304, 0.09144309, 0.09976096, 0.1134197, 0.1228866, 0.1344458, 0.1483421, 0.1648344, 0.1741469, 0.1842305, 0.2069312, 0.2334687, 0.2645407, 0.3010359, 0.3440587, 0.3949634, 0.4625928, 0.5673061, 0.7260408, 0.961544, 1.305074", \
+                  "0.09659609, 0.1046756, 0.1137484, 0.1288168, 0.1393547, 0.1522962, 0.1679265, 0.1865287, 0.1970404, 0.2084195, 0.2339996, 0.2638064, 0.298562, 0.3392073, 0.3869292, 0.443194, 0.5102132, 0.6069682, 0.75589, 0.979961, 1.310381", \
+                  "0.1117572, 0.1203793, 0.1301818, 0.1466677, 0.1583136, 0.1727168, 0.1902198, 0.2111497, 0.2230031, 0.2358435, 0.2647028, 0.2982624, 0.3372535, 0.3826566, 0.4357359, 0.4980734, 0.5716101, 0.6626784, 0.8009671, 1.012261, 1.327908");
         }
         fall_transition ("delay_template_16x21_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.003557278, 0.003974337, 0.004587595, 0.005911175, 0.007141715, 0.008830822, 0.01114929, 0.01433161, 0.01634304, 0.01869961, 0.02469519, 0.03292465, 0.04422039, 0.05972488, 0.08100628, 0.1102171, 0.1503117, 0.2053455, 0.2808846, 0.3845694, 0.5268869", \
-                  "0.004853252, 0.005329718, 0.005726309, 0.00675697, 0.007706541, 0.009135883, 0.01123148, 0.0143316, 0.01634306, 0.01869962, 0.02469519, 0.03292466, 0.0442204, 0.05972485, 0.08100626, 0.1102171, 0.1503117, 0.2053455, 0.2808847, 0.3845694, 0.5268868", \
-                  "0.00612476, 0.006775567, 0.007497277, 0.008700741, 0.009395075, 0.0105349, 0.01230674, 0.01498465, 0.01677238, 0.01893154, 0.02469519, 0.03292464, 0.04422039, 0.05972487, 0.08100628, 0.1102171, 0.1503117, 0.2053455, 0.2808847, 0.3845693, 0.5268867", \
-                  "0.00780348, 0.00863111, 0.00953721, 0.01103011, 0.01208424, 0.01340335, 0.01491922, 0.01711732, 0.01864053, 0.02052729, 0.02565566, 0.03321328, 0.04422039, 0.05972485, 0.08100629, 0.1102171, 0.1503117, 0.2053455, 0.2808846, 0.3845694, 0.5268866", \
-                  "0.01001513, 0.0110721, 0.01221926, 0.01408777, 0.01539276, 0.01701251, 0.01900939, 0.02145676, 0.02283265, 0.02435832, 0.02869606, 0.03535521, 0.04530478, 0.05990303, 0.08100629, 0.1102171, 0.1503117, 0.2053454, 0.2808847, 0.3845695, 0.5268867", \
-                  "0.01296299, 0.0143085, 0.01576078, 0.01810936, 0.01973751, 0.02174509, 0.02420268, 0.02719441, 0.02892105, 0.0308198, 0.03519453, 0.04073776, 0.04937034, 0.06246404, 0.08187778, 0.110217, 0.1503117, 0.2053455, 0.2808847, 0.3845694, 0.5268867", \
-                  "0.01693983, 0.01864642, 0.02048093, 0.02343277, 0.02546919, 0.02796938, 0.03101417, 0.03469932, 0.03681714, 0.03913982, 0.04447274, 0.05085919, 0.05849726, 0.06968207, 0.08688699, 0.1126886, 0.1506376, 0.2053455, 0.2808847, 0.3845695, 0.5268869", \
-                  "0.02234426, 0.02450241, 0.02681579, 0.03052398, 0.03307277, 0.03619261, 0.03997869, 0.04454226, 0.04715599, 0.05001573, 0.05655838, 0.06436138, 0.07365135, 0.08469458, 0.09921191, 0.1217907, 0.1560332, 0.2068163, 0.2808846, 0.3845694, 0.5268868", \
-                  "0.02973849, 0.03245715, 0.03536904, 0.04002601, 0.04321811, 0.04711567, 0.05183265, 0.05750141, 0.06074039, 0.06427803, 0.07234853, 0.08193659, 0.09331137, 0.1067937, 0.122764, 0.1422929, 0.1718824, 0.2172542, 0.2851261, 0.3847611, 0.5268868", \
-                  "0.03993043, 0.04333829, 0.04699402, 0.0528395, 0.05684036, 0.06171664, 0.06760424, 0.07466155, 0.07868587, 0.08307519, 0.09306731, 0.1049028, 0.1188993, 0.1354384, 0.1549763, 0.1780569, 0.2053698, 0.2440926, 0.3040966, 0.3946692, 0.5284954", \
-                  "0.04642455, 0.05023084, 0.05432124, 0.06086718, 0.06534728, 0.07080461, 0.07738769, 0.08526925, 0.08975936, 0.09465334, 0.1057833, 0.1189496, 0.1344993, 0.1528477, 0.1744934, 0.2000314, 0.2301729, 0.2668771, 0.322307, 0.407482, 0.5351041", \
-                  "0.05410127, 0.05834257, 0.06291267, 0.07023862, 0.07525503, 0.08136427, 0.0887289, 0.097537, 0.1025503, 0.1080111, 0.1204171, 0.1350744, 0.1523634, 0.1727383, 0.1967435, 0.2250293, 0.2583734, 0.2977088, 0.3486752, 0.4278527, 0.5484897", \
-                  "0.06320607, 0.06791634, 0.0730117, 0.08120199, 0.08681699, 0.09365663, 0.1018989, 0.1117488, 0.1173505, 0.1234483, 0.1372875, 0.1536164, 0.1728533, 0.1954973, 0.2221432, 0.2535026, 0.2904258, 0.3339306, 0.3853295, 0.4580568, 0.5708793", \
-                  "0.07404769, 0.07925448, 0.08491819, 0.09405922, 0.1003393, 0.1079946, 0.1172211, 0.1282421, 0.1345054, 0.1413199, 0.1567707, 0.1749763, 0.1963965, 0.2215802, 0.2511814, 0.2859788, 0.3269024, 0.3750647, 0.4318004, 0.5008317, 0.6050747", \
-                  "0.08701652, 0.09273633, 0.09900439, 0.1091795, 0.1161937, 0.1247562, 0.1350833, 0.1474184, 0.1544259, 0.1620465, 0.1793102, 0.1996254, 0.2234954, 0.2515245, 0.2844326, 0.3230752, 0.3684712, 0.421837, 0.4846293, 0.5586012, 0.6545083", \
-                  "0.102609, 0.1088406, 0.1157369, 0.1270206, 0.1348362, 0.1444002, 0.1559524, 0.1697589, 0.1776015, 0.1861285, 0.2054318, 0.2281204, 0.2547431, 0.2859631, 0.3225737, 0.3655172, 0.4159131, 0.4750933, 0.5446504, 0.6264937, 0.7231384");
+          values ("0.003548792, 0.003965852, 0.004579252, 0.005903269, 0.007134133, 0.008823636, 0.0111426, 0.01432562, 0.01633751, 0.0186946, 0.02469148, 0.03292274, 0.04422097, 0.05972886, 0.08101494, 0.1102322, 0.1503356, 0.2053815, 0.2809372, 0.3846447, 0.5269934", \
+                  "0.004845066, 0.005322904, 0.005718752, 0.006749313, 0.007699028, 0.009128731, 0.0112195, 0.01432561, 0.01633751, 0.0186946, 0.02469148, 0.03292276, 0.04422097, 0.05972884, 0.08101491, 0.1102322, 0.1503356, 0.2053814, 0.2809372, 0.3846447, 0.5269933", \
+                  "0.006117512, 0.006768575, 0.007490558, 0.008694972, 0.00938867, 0.01052836, 0.01230041, 0.01497883, 0.01676695, 0.01892656, 0.02469147, 0.03292273, 0.04422097, 0.05972885, 0.08101493, 0.1102321, 0.1503356, 0.2053815, 0.2809372, 0.3846446, 0.5269933", \
+                  "0.007797666, 0.008625581, 0.009531934, 0.01102513, 0.01207942, 0.01339867, 0.01491438, 0.01711234, 0.0186357, 0.02052272, 0.02565205, 0.03321132, 0.04422097, 0.05972884, 0.08101495, 0.1102322, 0.1503356, 0.2053815, 0.2809372, 0.3846447, 0.5269932", \
+                  "0.01001143, 0.01106872, 0.01221618, 0.01408502, 0.01539017, 0.01701004, 0.01900698, 0.02145429, 0.02282995, 0.02435536, 0.02869331, 0.03535348, 0.04530509, 0.05990679, 0.08101495, 0.1102321, 0.1503356, 0.2053814, 0.2809372, 0.3846448, 0.5269933", \
+                  "0.01296204, 0.01430803, 0.01576076, 0.01810988, 0.01973828, 0.02174605, 0.02420372, 0.0271954, 0.02892195, 0.03082054, 0.03519469, 0.0407344, 0.04937121, 0.06246741, 0.08188566, 0.1102321, 0.1503356, 0.2053815, 0.2809372, 0.3846448, 0.5269932", \
+                  "0.01694183, 0.01864915, 0.02048444, 0.02343734, 0.02547433, 0.02797503, 0.03102017, 0.03470551, 0.03682327, 0.03914583, 0.04447828, 0.05086372, 0.05850058, 0.06968652, 0.08689459, 0.112702, 0.1506605, 0.2053814, 0.2809372, 0.3846448, 0.5269934", \
+                  "0.02234882, 0.02450798, 0.02682257, 0.03053268, 0.03308264, 0.03620365, 0.03999083, 0.04455523, 0.04716922, 0.05002913, 0.05657172, 0.06437399, 0.07366247, 0.08470333, 0.09922136, 0.121804, 0.156054, 0.2068498, 0.2809372, 0.3846447, 0.5269933", \
+                  "0.02974469, 0.03246454, 0.03537806, 0.04003798, 0.0432321, 0.04713192, 0.05185126, 0.05752222, 0.06076216, 0.06430063, 0.07237226, 0.08196053, 0.09333458, 0.1068148, 0.1227819, 0.1423095, 0.1719038, 0.2172853, 0.2851737, 0.384835, 0.5269933", \
+                  "0.03993676, 0.04334586, 0.04700345, 0.05285285, 0.05685665, 0.06173652, 0.06762823, 0.07468993, 0.07871637, 0.08310771, 0.09310337, 0.1049413, 0.118939, 0.1354774, 0.1550128, 0.1780889, 0.2053966, 0.2441253, 0.3041418, 0.3947359, 0.5285969", \
+                  "0.04643019, 0.0502376, 0.05432998, 0.06088018, 0.06536365, 0.07082524, 0.07741345, 0.08530069, 0.08979367, 0.0946905, 0.1058258, 0.1189963, 0.1345486, 0.1528979, 0.1745421, 0.2000762, 0.2302111, 0.2669132, 0.32235, 0.4075468, 0.5352006", \
+                  "0.05410551, 0.0583479, 0.06291999, 0.07025038, 0.07527056, 0.08138469, 0.08875543, 0.09757058, 0.1025876, 0.1080522, 0.1204656, 0.1351294, 0.1524234, 0.1728011, 0.1968063, 0.2250894, 0.2584278, 0.2977537, 0.3487242, 0.4279175, 0.5485824", \
+                  "0.06320818, 0.06791944, 0.07301674, 0.08121168, 0.08683064, 0.09367566, 0.101925, 0.1117833, 0.1173896, 0.1234923, 0.1373414, 0.1536796, 0.1729244, 0.1955737, 0.2222222, 0.2535808, 0.2904992, 0.3339953, 0.3853843, 0.4581241, 0.5709702", \
+                  "0.0740467, 0.07925448, 0.08491999, 0.09406567, 0.1003499, 0.108011, 0.1172453, 0.128276, 0.1345449, 0.1413653, 0.1568286, 0.1750468, 0.1964784, 0.2216712, 0.2512783, 0.2860775, 0.3269986, 0.3751535, 0.4318766, 0.5009044, 0.605167", \
+                  "0.08701123, 0.09273196, 0.09900179, 0.1091816, 0.1161999, 0.1247684, 0.1351039, 0.1474499, 0.1544638, 0.1620913, 0.1793704, 0.1997018, 0.2235874, 0.2516302, 0.2845486, 0.323197, 0.3685936, 0.4219544, 0.4847353, 0.5586899, 0.654606", \
+                  "0.1025978, 0.1088305, 0.1157286, 0.1270167, 0.1348364, 0.1444067, 0.1559677, 0.1697859, 0.1776357, 0.1861706, 0.205492, 0.2282006, 0.2548438, 0.2860829, 0.3227095, 0.3656643, 0.4160651, 0.4752442, 0.5447923, 0.6266189, 0.723245");
         }
       }
     }

@@ -59,78 +59,78 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
         cell_rise ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01299855, 0.01437697, 0.01605481, 0.01910537, 0.0214654, 0.02464142, 0.02888803, 0.03456797, 0.04220855, 0.05249825, 0.06633712, 0.08519687, 0.110854, 0.1459847, 0.1940593, 0.2597934, 0.3501426, 0.473813, 0.6437927, 0.8770522", \
-                  "0.01540324, 0.01672197, 0.01831833, 0.02127851, 0.02359484, 0.02672328, 0.03094669, 0.03662965, 0.0442797, 0.0545905, 0.06853353, 0.08743775, 0.1131782, 0.1483211, 0.1963243, 0.2622214, 0.3525161, 0.476194, 0.6461934, 0.87921", \
-                  "0.01917707, 0.02043067, 0.02196104, 0.0248257, 0.02707572, 0.03015165, 0.03431407, 0.0399628, 0.04758505, 0.05791936, 0.07189232, 0.09086126, 0.1166778, 0.1518929, 0.1999871, 0.2658385, 0.35609, 0.4800498, 0.649877, 0.8830819", \
-                  "0.02323842, 0.02519339, 0.0272838, 0.03043657, 0.0326273, 0.03562145, 0.03972023, 0.04529112, 0.05288068, 0.06318903, 0.07716594, 0.09617488, 0.1220394, 0.1573166, 0.2054942, 0.271457, 0.3618175, 0.4856027, 0.6556022, 0.888736", \
-                  "0.02837693, 0.03087754, 0.03355204, 0.03780605, 0.04069759, 0.04419605, 0.04821852, 0.05371647, 0.0612252, 0.07145686, 0.08542437, 0.1044325, 0.1303238, 0.1656665, 0.2139132, 0.2799093, 0.3703313, 0.4943098, 0.6642711, 0.8975223", \
-                  "0.03488057, 0.03807576, 0.041495, 0.04693607, 0.05063489, 0.0551089, 0.0604556, 0.06678091, 0.07423618, 0.08438893, 0.09826129, 0.117233, 0.1431145, 0.1784779, 0.2268039, 0.2928681, 0.38338, 0.5073483, 0.6774038, 0.9106962", \
-                  "0.0430556, 0.04713909, 0.05151279, 0.05847765, 0.06321409, 0.06894353, 0.07578907, 0.08388269, 0.09337148, 0.1043556, 0.1181503, 0.1370219, 0.1628509, 0.1981939, 0.2465346, 0.3126647, 0.4032222, 0.5272964, 0.697439, 0.9307782", \
-                  "0.05333807, 0.05853292, 0.06411147, 0.07301469, 0.07907797, 0.08641776, 0.09519102, 0.1055641, 0.1177199, 0.1318665, 0.1482481, 0.1674603, 0.1932056, 0.2284666, 0.276769, 0.3429159, 0.4335289, 0.5576783, 0.7278806, 0.9612527", \
-                  "0.066461, 0.07299841, 0.08005448, 0.0913694, 0.09910092, 0.1084786, 0.1197056, 0.1329943, 0.1485753, 0.1667067, 0.1876874, 0.21187, 0.2396463, 0.2748397, 0.3230554, 0.3891482, 0.479743, 0.6039293, 0.7741781, 1.007654", \
-                  "0.08358419, 0.09168658, 0.1004957, 0.1147287, 0.1245105, 0.1364192, 0.150722, 0.1676952, 0.1876333, 0.2108617, 0.2377507, 0.268732, 0.3043168, 0.3451168, 0.3937576, 0.4597679, 0.5502934, 0.6744385, 0.8447036, 1.078229", \
-                  "0.1064736, 0.1163551, 0.127184, 0.1448439, 0.1570776, 0.1720545, 0.1901359, 0.2116893, 0.237099, 0.266781, 0.3012011, 0.340894, 0.3864859, 0.4387179, 0.4984757, 0.5673741, 0.6578425, 0.7819035, 0.9521016, 1.185591", \
-                  "0.1208605, 0.131715, 0.1436541, 0.1632157, 0.1768259, 0.1935437, 0.2137933, 0.2380044, 0.2666206, 0.3001163, 0.3390166, 0.38392, 0.4355222, 0.4946424, 0.5622551, 0.6395256, 0.7311277, 0.8551556, 1.025301, 1.258753", \
-                  "0.1377646, 0.149653, 0.1627724, 0.1843626, 0.1994491, 0.2180453, 0.2406522, 0.2677761, 0.2999352, 0.3376742, 0.3815886, 0.4323503, 0.4907346, 0.55765, 0.634171, 0.7215777, 0.8214035, 0.9455132, 1.115615, 1.349013", \
-                  "0.1577193, 0.1707064, 0.185081, 0.2088315, 0.2254953, 0.246107, 0.2712597, 0.3015552, 0.3376042, 0.3800401, 0.4295429, 0.4868701, 0.5528887, 0.6286084, 0.7152176, 0.8141263, 0.9270164, 1.056873, 1.227, 1.460342", \
-                  "0.1813782, 0.1955322, 0.2112419, 0.237292, 0.255637, 0.2784032, 0.3062905, 0.3400164, 0.3803087, 0.4279125, 0.483613, 0.54827, 0.6228567, 0.7084983, 0.8065124, 0.9184554, 1.046177, 1.191886, 1.364306, 1.597635");
+          values ("0.01299973, 0.01437815, 0.01605594, 0.01910626, 0.02146592, 0.0246412, 0.0288865, 0.03456427, 0.04220164, 0.05248693, 0.06632018, 0.08517292, 0.1108215, 0.1459415, 0.1940026, 0.2597193, 0.3500452, 0.4736846, 0.6436221, 0.8768239", \
+                  "0.01540462, 0.01672314, 0.01831926, 0.02127896, 0.02359484, 0.02672257, 0.03094481, 0.03662591, 0.04427312, 0.0545799, 0.06851752, 0.08741489, 0.1131468, 0.148279, 0.1962687, 0.262148, 0.3524195, 0.4760663, 0.6460232, 0.8789824", \
+                  "0.01917838, 0.02043233, 0.02196225, 0.02482621, 0.0270757, 0.03015085, 0.03431216, 0.03994193, 0.04757897, 0.05790961, 0.07187754, 0.09083983, 0.1166479, 0.1518521, 0.1999326, 0.2657664, 0.3559946, 0.4799227, 0.6497077, 0.8828547", \
+                  "0.02324045, 0.02519478, 0.02728461, 0.03042728, 0.03262763, 0.03562095, 0.03970731, 0.04528793, 0.0528752, 0.06318026, 0.07715256, 0.09615518, 0.1220114, 0.1572778, 0.2054416, 0.2713864, 0.3617232, 0.4854772, 0.6554339, 0.8885101", \
+                  "0.02837946, 0.03087928, 0.03355305, 0.03780608, 0.04069704, 0.04419487, 0.04821741, 0.05371384, 0.06122045, 0.0714492, 0.08541244, 0.1044147, 0.1302981, 0.1656301, 0.2138629, 0.2798411, 0.3702393, 0.4941856, 0.6641043, 0.8972972", \
+                  "0.03488308, 0.03807738, 0.0414958, 0.04693575, 0.05063389, 0.05510714, 0.06045303, 0.06677749, 0.07423217, 0.08438225, 0.09825088, 0.1172172, 0.1430912, 0.1784444, 0.2267566, 0.2928028, 0.3832905, 0.5072271, 0.6772394, 0.9104733", \
+                  "0.04305742, 0.04713992, 0.05151273, 0.05847637, 0.06321208, 0.06894069, 0.07578532, 0.0838779, 0.09336561, 0.1043497, 0.1181329, 0.1370079, 0.1628301, 0.1981634, 0.2464907, 0.3126031, 0.4031365, 0.5271788, 0.6972777, 0.9305581", \
+                  "0.05333876, 0.0585324, 0.06410989, 0.07301173, 0.07907421, 0.08641308, 0.09518533, 0.1055573, 0.1177118, 0.131857, 0.1482372, 0.1674474, 0.1931868, 0.228439, 0.276729, 0.3428585, 0.4334476, 0.5575649, 0.7276901, 0.9610374", \
+                  "0.06646084, 0.0729964, 0.08005094, 0.09136403, 0.09909454, 0.1084712, 0.119697, 0.1329845, 0.148564, 0.1666938, 0.1876726, 0.2118534, 0.2396285, 0.2748145, 0.3230188, 0.3890954, 0.4796673, 0.6038218, 0.7740274, 1.007444", \
+                  "0.08358445, 0.09168383, 0.1004904, 0.1147205, 0.1245007, 0.1364079, 0.1507093, 0.1676809, 0.1876174, 0.2108439, 0.2377308, 0.2687096, 0.3042917, 0.345089, 0.3937233, 0.4597192, 0.5502231, 0.6743377, 0.84456, 1.078026", \
+                  "0.1064768, 0.1163535, 0.1271782, 0.1448331, 0.1570641, 0.1720385, 0.1901175, 0.2116687, 0.2370762, 0.266756, 0.3011736, 0.3408636, 0.3864522, 0.4386806, 0.4984344, 0.5673272, 0.6577769, 0.7818005, 0.9519664, 1.185399", \
+                  "0.1208664, 0.1317152, 0.143649, 0.1632041, 0.1768108, 0.1935252, 0.2137718, 0.23798, 0.2665936, 0.3000866, 0.3389842, 0.3838845, 0.4354829, 0.494599, 0.5622071, 0.6394729, 0.7310632, 0.8550646, 1.025171, 1.258567", \
+                  "0.1377744, 0.149656, 0.1627691, 0.184351, 0.199433, 0.2180246, 0.2406273, 0.2677474, 0.2999031, 0.3376389, 0.3815502, 0.4323085, 0.4906888, 0.5575995, 0.6341153, 0.7215165, 0.8213365, 0.9454242, 1.11548, 1.348832", \
+                  "0.1577343, 0.1707136, 0.1850806, 0.2088209, 0.2254788, 0.2460846, 0.2712317, 0.3015221, 0.3375665, 0.3799983, 0.4294973, 0.4868207, 0.552835, 0.6285498, 0.7151531, 0.8140553, 0.9269383, 1.056785, 1.226877, 1.460166", \
+                  "0.1813998, 0.1955449, 0.211246, 0.2372838, 0.2556216, 0.2783802, 0.30626, 0.339979, 0.380265, 0.4278634, 0.4835592, 0.5482116, 0.6227936, 0.7084296, 0.8064373, 0.918373, 1.046086, 1.191787, 1.364185, 1.597465");
         }
         cell_fall ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.008615088, 0.00932408, 0.01017746, 0.01170823, 0.01287624, 0.01441546, 0.01646343, 0.01919754, 0.02287084, 0.02781955, 0.0345488, 0.04373713, 0.05628813, 0.07347867, 0.09701565, 0.1293404, 0.1736719, 0.234455, 0.3180123, 0.4325251", \
-                  "0.009964594, 0.01100068, 0.01210087, 0.01370586, 0.01485855, 0.0164053, 0.0184595, 0.02121258, 0.02489738, 0.02987502, 0.03661971, 0.04581305, 0.05838295, 0.07556505, 0.09913316, 0.1314412, 0.1757448, 0.2365836, 0.3200666, 0.4346116", \
-                  "0.01141854, 0.0127077, 0.01408759, 0.01627427, 0.01775063, 0.01949671, 0.02155194, 0.0243061, 0.02800924, 0.03300645, 0.03977686, 0.04898714, 0.06155604, 0.07876567, 0.1023396, 0.1346517, 0.1789674, 0.2398294, 0.3232958, 0.43785", \
-                  "0.01305217, 0.01464397, 0.01635936, 0.0191015, 0.02096699, 0.02321983, 0.02590451, 0.02907198, 0.03278761, 0.0377978, 0.0445806, 0.053811, 0.06640517, 0.0836193, 0.1072083, 0.139524, 0.1838689, 0.2447139, 0.328213, 0.442806", \
-                  "0.0148262, 0.01678998, 0.01891353, 0.02232791, 0.02466572, 0.02750371, 0.03090198, 0.03492436, 0.03964567, 0.04513024, 0.05192828, 0.0611733, 0.07377978, 0.09101424, 0.1146075, 0.1469457, 0.1912875, 0.252133, 0.3356327, 0.4502169", \
-                  "0.01656153, 0.01900336, 0.02164574, 0.0259021, 0.02882465, 0.03238369, 0.0366619, 0.04174532, 0.04772839, 0.05472286, 0.06286838, 0.07240273, 0.08502009, 0.1022627, 0.1258714, 0.158212, 0.2025744, 0.2634267, 0.3469308, 0.4615144", \
-                  "0.01792665, 0.02098021, 0.0242858, 0.02961401, 0.03327626, 0.03774193, 0.04312059, 0.04952792, 0.05708896, 0.06594442, 0.07626159, 0.08824664, 0.1021515, 0.1193976, 0.1430059, 0.1753589, 0.2197214, 0.2805798, 0.3640817, 0.4786869", \
-                  "0.01843472, 0.02225982, 0.02640371, 0.0330883, 0.03768598, 0.04329594, 0.05005913, 0.05812691, 0.06766448, 0.07885547, 0.09190989, 0.1070768, 0.1246588, 0.1450252, 0.1691048, 0.2014461, 0.245801, 0.3066504, 0.3901581, 0.5047508", \
-                  "0.01733825, 0.02212234, 0.02731223, 0.0356972, 0.04147156, 0.04852303, 0.0570306, 0.06718729, 0.07920596, 0.09332541, 0.1098169, 0.1289932, 0.1512233, 0.1769501, 0.2067076, 0.2411635, 0.2854925, 0.3463155, 0.4297941, 0.5443768", \
-                  "0.01347578, 0.01943587, 0.02591252, 0.03639987, 0.04363701, 0.05248822, 0.06318206, 0.07596377, 0.09110278, 0.1089024, 0.1297096, 0.1539245, 0.1820106, 0.2145124, 0.2520769, 0.2954768, 0.3456302, 0.4066774, 0.4900988, 0.604626", \
-                  "0.005027707, 0.01241789, 0.02046303, 0.03352134, 0.04255457, 0.05362483, 0.0670284, 0.08308149, 0.1021275, 0.1245491, 0.1507823, 0.1813321, 0.2167855, 0.2578261, 0.3052541, 0.3600134, 0.4232229, 0.4962066, 0.5818579, 0.6962823", \
-                  "-0.001755866, 0.006457991, 0.01540916, 0.02995569, 0.04003036, 0.05238989, 0.06737219, 0.08533876, 0.1066805, 0.1318293, 0.1612741, 0.1955791, 0.235402, 0.2815096, 0.334797, 0.3963141, 0.4672994, 0.5492172, 0.6437942, 0.7587229", \
-                  "-0.01086724, -0.00175009, 0.008197433, 0.02438443, 0.03560864, 0.04939198, 0.06612004, 0.08620632, 0.1100981, 0.1382862, 0.1713209, 0.2098331, 0.2545569, 0.3063506, 0.3662164, 0.4353258, 0.5150543, 0.6070231, 0.7131438, 0.8357355", \
-                  "-0.02291491, -0.01281067, -0.001769881, 0.01622293, 0.02871469, 0.04406988, 0.06272645, 0.08515725, 0.1118753, 0.1434417, 0.1804802, 0.2236986, 0.2739158, 0.3320895, 0.39934, 0.476977, 0.5665326, 0.6698057, 0.7889145, 0.92635", \
-                  "-0.03865092, -0.02747334, -0.01523699, 0.004739128, 0.01862722, 0.03571597, 0.05650189, 0.08152326, 0.1113684, 0.1466816, 0.1881744, 0.2366462, 0.2930128, 0.3583408, 0.4338801, 0.5210937, 0.6216915, 0.7376746, 0.8713931, 1.025609");
+          values ("0.008615747, 0.009324702, 0.01017807, 0.01170877, 0.01287668, 0.01441571, 0.01646339, 0.0191971, 0.0228699, 0.02781798, 0.03454649, 0.0437339, 0.05628376, 0.07347281, 0.09700782, 0.1293299, 0.1736578, 0.2344361, 0.3179867, 0.4324903", \
+                  "0.009967226, 0.01100307, 0.01210294, 0.01370725, 0.01485978, 0.01640631, 0.01846022, 0.02121291, 0.02489721, 0.02987423, 0.03661817, 0.04581059, 0.05837935, 0.07555994, 0.09912609, 0.1314315, 0.1757315, 0.2365654, 0.3200417, 0.4345776", \
+                  "0.01142299, 0.01271197, 0.01409163, 0.01627784, 0.01775379, 0.01949905, 0.0215539, 0.02430763, 0.02801026, 0.03300685, 0.03977651, 0.04898586, 0.06155359, 0.07876172, 0.1023337, 0.1346431, 0.1789552, 0.2398123, 0.3232721, 0.437817", \
+                  "0.0130584, 0.01465014, 0.01636545, 0.01910734, 0.02097259, 0.02322504, 0.02590912, 0.02907572, 0.03279047, 0.03780001, 0.04458203, 0.05381148, 0.06640448, 0.08361708, 0.1072041, 0.1395171, 0.1838585, 0.2446985, 0.328191, 0.4427748", \
+                  "0.01483401, 0.01679793, 0.01892162, 0.02233612, 0.02467392, 0.02751181, 0.0309098, 0.03493164, 0.03965208, 0.04513519, 0.0519324, 0.06117645, 0.07378173, 0.09101466, 0.1146059, 0.1469414, 0.1912796, 0.2521202, 0.3356132, 0.4501883", \
+                  "0.01657027, 0.01901251, 0.02165536, 0.02591241, 0.02883535, 0.03239474, 0.03667317, 0.04175663, 0.04773941, 0.0547331, 0.06287725, 0.07240986, 0.085026, 0.1022671, 0.1258738, 0.1582117, 0.2025705, 0.2634179, 0.3469153, 0.4614897", \
+                  "0.01793541, 0.02098965, 0.02429608, 0.02962567, 0.0332888, 0.03775546, 0.0431351, 0.04954334, 0.05710501, 0.06596069, 0.07627742, 0.08826115, 0.1021633, 0.1194078, 0.1430142, 0.1753645, 0.2197234, 0.2805769, 0.3640721, 0.4786682", \
+                  "0.01844263, 0.02226854, 0.02641355, 0.03310021, 0.03769936, 0.04331107, 0.0500762, 0.05814603, 0.06768555, 0.0788782, 0.09193372, 0.1071008, 0.1246818, 0.1450455, 0.1691219, 0.2014606, 0.2458119, 0.3066564, 0.3901575, 0.504741", \
+                  "0.01734455, 0.02212928, 0.02732033, 0.03570782, 0.04148416, 0.04853817, 0.05704879, 0.06720896, 0.07923131, 0.09335441, 0.1098492, 0.129028, 0.1512594, 0.1769859, 0.2067405, 0.241191, 0.2855167, 0.346335, 0.429807, 0.5443806", \
+                  "0.01348004, 0.0194402, 0.02591762, 0.03640736, 0.04364672, 0.05250101, 0.0631989, 0.07598557, 0.09113032, 0.1089361, 0.1297496, 0.1539703, 0.1820613, 0.2145664, 0.2521317, 0.2955291, 0.3456754, 0.4067168, 0.4901319, 0.6046501", \
+                  "0.005029808, 0.01241904, 0.02046406, 0.03352384, 0.042559, 0.05363237, 0.06704048, 0.08309971, 0.1021534, 0.1245841, 0.1508272, 0.1813873, 0.2168505, 0.2578999, 0.3053343, 0.3600966, 0.4233045, 0.4962803, 0.5819208, 0.6963369", \
+                  "-0.001754883, 0.006457357, 0.01540781, 0.02995503, 0.04003125, 0.05239362, 0.06738043, 0.08535344, 0.1067036, 0.1318629, 0.1613195, 0.1956374, 0.2354732, 0.2815929, 0.3348905, 0.3964144, 0.4674021, 0.5493157, 0.6438799, 0.7587978", \
+                  "-0.01086737, -0.001752602, 0.00819348, 0.02438019, 0.03560543, 0.04939114, 0.0661234, 0.08621615, 0.1101169, 0.1383166, 0.1713651, 0.2098928, 0.254633, 0.3064426, 0.3663231, 0.435444, 0.5151795, 0.6071488, 0.7132614, 0.8358347", \
+                  "-0.02291614, -0.01281514, -0.001776635, 0.01621471, 0.02870682, 0.04406371, 0.06272391, 0.08516087, 0.1118881, 0.1434669, 0.180521, 0.2237576, 0.2739947, 0.3321888, 0.3994589, 0.4771132, 0.5666816, 0.6699612, 0.7890674, 0.9264886", \
+                  "-0.03865316, -0.02747979, -0.0152467, 0.004726543, 0.01861414, 0.03570372, 0.05649244, 0.08151929, 0.1113734, 0.1466994, 0.1882092, 0.2367017, 0.293092, 0.3584451, 0.43401, 0.5212473, 0.621865, 0.7378619, 0.8715851, 1.025793");
         }
         rise_transition ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.007172773, 0.008718384, 0.01062062, 0.01420455, 0.01705039, 0.02095667, 0.02631836, 0.03367779, 0.04377928, 0.05764465, 0.07667615, 0.1027987, 0.1386544, 0.1878699, 0.255423, 0.348146, 0.4754173, 0.6501093, 0.889891, 1.219015", \
-                  "0.007184061, 0.008718398, 0.01062067, 0.01420451, 0.01705041, 0.02095666, 0.02631836, 0.03367777, 0.04377932, 0.05764461, 0.07667615, 0.1027987, 0.1386545, 0.1878699, 0.2554229, 0.3481459, 0.4754173, 0.6501095, 0.8898914, 1.219015", \
-                  "0.00872776, 0.009756215, 0.01120244, 0.01426877, 0.01705038, 0.02095663, 0.02631832, 0.03367778, 0.04377931, 0.05764464, 0.07667611, 0.1027987, 0.1386545, 0.1878699, 0.2554228, 0.3481458, 0.4754173, 0.6501092, 0.8898911, 1.219015", \
-                  "0.01196573, 0.01252205, 0.01356178, 0.01601009, 0.01823301, 0.02154075, 0.026424, 0.03367775, 0.04377928, 0.05764459, 0.07667614, 0.1027987, 0.1386544, 0.18787, 0.255423, 0.348146, 0.4754171, 0.6501093, 0.889891, 1.219015", \
-                  "0.01505139, 0.01644821, 0.01798261, 0.01993757, 0.02163835, 0.02434201, 0.02849645, 0.03475797, 0.04402404, 0.05764464, 0.07667611, 0.1027987, 0.1386544, 0.18787, 0.255423, 0.348146, 0.4754172, 0.6501095, 0.8898912, 1.219015", \
-                  "0.01888295, 0.02067612, 0.02262086, 0.02578287, 0.02798584, 0.03039917, 0.03364063, 0.03885944, 0.04689971, 0.05899644, 0.07684795, 0.1027987, 0.1386544, 0.1878699, 0.2554228, 0.3481459, 0.4754173, 0.6501094, 0.8898914, 1.219015", \
-                  "0.02390616, 0.02622838, 0.02871908, 0.03271848, 0.03547484, 0.03885977, 0.04298725, 0.0476946, 0.05423502, 0.06456974, 0.08037867, 0.103989, 0.1386544, 0.1878699, 0.255423, 0.3481459, 0.4754172, 0.6501092, 0.8898912, 1.219015", \
-                  "0.03042403, 0.03346132, 0.03668883, 0.04181085, 0.0453031, 0.04955632, 0.05469854, 0.06088493, 0.06830706, 0.07702503, 0.09033182, 0.1109828, 0.1422087, 0.1884198, 0.2554228, 0.348146, 0.475417, 0.6501091, 0.8898909, 1.219015", \
-                  "0.03872183, 0.04271531, 0.04694145, 0.05359208, 0.05808355, 0.06350832, 0.07000728, 0.07775298, 0.08696045, 0.09789937, 0.1107943, 0.1279552, 0.1549287, 0.196189, 0.2578097, 0.3481459, 0.4754171, 0.6501092, 0.8898913, 1.219015", \
-                  "0.04919715, 0.05439621, 0.05992494, 0.06862518, 0.07447488, 0.08149766, 0.08984273, 0.09969404, 0.1112864, 0.1249219, 0.1409842, 0.1599547, 0.183029, 0.2182661, 0.2727313, 0.3548209, 0.4759832, 0.6501093, 0.8898913, 1.219015", \
-                  "0.06260068, 0.06919239, 0.07629791, 0.08760094, 0.09523651, 0.1044003, 0.11525, 0.12797, 0.1428003, 0.1600625, 0.1801822, 0.2037071, 0.231328, 0.2638619, 0.3099308, 0.3817132, 0.490926, 0.6532982, 0.8898913, 1.219015", \
-                  "0.07079669, 0.07812249, 0.08608991, 0.0988753, 0.107564, 0.1180205, 0.1304116, 0.1449219, 0.1617863, 0.1813251, 0.2039759, 0.2303161, 0.2610836, 0.2972014, 0.3409518, 0.4069886, 0.5091411, 0.6633419, 0.8911528, 1.219015", \
-                  "0.08030029, 0.08836783, 0.09722573, 0.1115856, 0.1214214, 0.1333124, 0.1474468, 0.1640128, 0.1832372, 0.2054311, 0.2310329, 0.2606407, 0.2950367, 0.3352108, 0.3823919, 0.4431177, 0.537606, 0.6826437, 0.8999383, 1.219067", \
-                  "0.09142549, 0.1002298, 0.1099919, 0.1259916, 0.1370515, 0.1505055, 0.1665773, 0.1854722, 0.2074117, 0.23269, 0.2617339, 0.2951471, 0.3337465, 0.3785872, 0.4309909, 0.4926185, 0.5792607, 0.7141918, 0.9196264, 1.225233", \
-                  "0.1045682, 0.1140911, 0.1247557, 0.1424351, 0.1547773, 0.1698994, 0.1880853, 0.2095763, 0.2346011, 0.2634372, 0.2964841, 0.3343343, 0.3778218, 0.4280567, 0.4864551, 0.5547772, 0.6374206, 0.7616655, 0.9538854, 1.244188");
+          values ("0.007168098, 0.008713995, 0.01061668, 0.01420137, 0.01704784, 0.02095494, 0.02631778, 0.03367878, 0.04378248, 0.05765081, 0.0766864, 0.1028146, 0.1386781, 0.1879042, 0.2554717, 0.3482147, 0.4755133, 0.6502431, 0.8900763, 1.219271", \
+                  "0.007179709, 0.008714043, 0.01061672, 0.01420134, 0.01704782, 0.02095494, 0.02631777, 0.03367879, 0.04378249, 0.0576508, 0.07668639, 0.1028146, 0.1386781, 0.1879042, 0.2554717, 0.3482145, 0.4755134, 0.6502432, 0.8900767, 1.219271", \
+                  "0.008723237, 0.009752157, 0.01119894, 0.0142663, 0.01704783, 0.02095489, 0.02631774, 0.03367879, 0.04378248, 0.05765082, 0.0766864, 0.1028146, 0.138678, 0.1879041, 0.2554716, 0.3482146, 0.4755133, 0.6502429, 0.8900765, 1.219271", \
+                  "0.01196288, 0.01251878, 0.0135472, 0.01599744, 0.01823137, 0.02154006, 0.02641322, 0.03367875, 0.04378249, 0.05765079, 0.07668641, 0.1028146, 0.138678, 0.1879042, 0.2554717, 0.3482147, 0.4755132, 0.6502431, 0.8900764, 1.219271", \
+                  "0.01504701, 0.01644419, 0.01797903, 0.0199362, 0.02163727, 0.0243418, 0.02849748, 0.03476065, 0.04402872, 0.05765079, 0.07668635, 0.1028146, 0.138678, 0.1879042, 0.2554717, 0.3482147, 0.4755133, 0.6502432, 0.8900765, 1.219271", \
+                  "0.01888003, 0.02067336, 0.02261848, 0.02578115, 0.02798471, 0.03040041, 0.03364254, 0.03886287, 0.04690542, 0.059005, 0.07686006, 0.1028145, 0.138678, 0.1879041, 0.2554716, 0.3482146, 0.4755134, 0.6502432, 0.8900767, 1.219271", \
+                  "0.02390518, 0.02622729, 0.02871816, 0.03271815, 0.03547505, 0.03886082, 0.04298937, 0.04769958, 0.05424182, 0.06457968, 0.08038458, 0.1040081, 0.138678, 0.187904, 0.2554717, 0.3482146, 0.4755132, 0.6502429, 0.8900766, 1.219271", \
+                  "0.0304247, 0.03346175, 0.03668928, 0.04181181, 0.0453046, 0.04955877, 0.05470218, 0.06089026, 0.06831431, 0.07703622, 0.09034739, 0.1110042, 0.1422373, 0.1884571, 0.2554715, 0.3482146, 0.4755132, 0.6502429, 0.8900764, 1.219271", \
+                  "0.03872269, 0.0427158, 0.04694198, 0.05359331, 0.05808546, 0.06351129, 0.07001186, 0.07775944, 0.08696948, 0.09791152, 0.1108116, 0.127978, 0.1549602, 0.1962309, 0.2578641, 0.3482147, 0.4755133, 0.650243, 0.8900766, 1.219271", \
+                  "0.04919545, 0.05439397, 0.05992275, 0.06862405, 0.07447495, 0.0814992, 0.08984646, 0.09970044, 0.1112961, 0.1249356, 0.1410027, 0.1599787, 0.1830618, 0.2183111, 0.2727914, 0.3548993, 0.4760838, 0.6502431, 0.8900767, 1.219271", \
+                  "0.06259305, 0.06918346, 0.07628863, 0.08759291, 0.09523006, 0.1043961, 0.1152489, 0.1279728, 0.1428078, 0.1600753, 0.1802015, 0.2037338, 0.2313631, 0.2638991, 0.3099871, 0.3817986, 0.4910376, 0.6534329, 0.8900766, 1.219271", \
+                  "0.07078473, 0.07810857, 0.08607515, 0.09886149, 0.1075518, 0.1180109, 0.1304056, 0.1449208, 0.1617906, 0.1813361, 0.2039943, 0.230343, 0.2611205, 0.2972492, 0.3410153, 0.4070759, 0.5092577, 0.663493, 0.8913457, 1.219271", \
+                  "0.08028276, 0.08834762, 0.0972041, 0.1115642, 0.1214014, 0.1332953, 0.1474339, 0.1640053, 0.1832365, 0.2054383, 0.2310489, 0.2606668, 0.295074, 0.335261, 0.382456, 0.4432052, 0.5377257, 0.6828017, 0.9001336, 1.219326", \
+                  "0.09140093, 0.1002019, 0.1099618, 0.1259607, 0.1370217, 0.1504783, 0.1665544, 0.1854557, 0.2074032, 0.2326911, 0.2617453, 0.2951705, 0.3337831, 0.3786389, 0.4310593, 0.4927069, 0.5793816, 0.7143555, 0.9198401, 1.225506", \
+                  "0.1045345, 0.1140537, 0.1247154, 0.1423927, 0.1547352, 0.1698593, 0.1880496, 0.2095475, 0.2345814, 0.2634284, 0.2964882, 0.3343527, 0.3778556, 0.4281081, 0.4865259, 0.5548692, 0.6375411, 0.7618319, 0.9541075, 1.244475");
         }
         fall_transition ("delay_template_15x20_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
           index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.003653425, 0.004135217, 0.00483409, 0.006428559, 0.007738474, 0.009536445, 0.01200436, 0.01539179, 0.02004139, 0.02642339, 0.0351833, 0.04720714, 0.06371103, 0.0863642, 0.1174578, 0.1601369, 0.218718, 0.2991263, 0.4094944, 0.5609853", \
-                  "0.005057038, 0.005314187, 0.005799231, 0.006976496, 0.00804292, 0.009632569, 0.01200435, 0.01539178, 0.02004138, 0.02642338, 0.03518331, 0.04720716, 0.06371102, 0.08636423, 0.1174579, 0.160137, 0.2187181, 0.2991263, 0.4094945, 0.5609853", \
-                  "0.006296861, 0.006945578, 0.007663251, 0.008671258, 0.009478156, 0.01077446, 0.01275919, 0.0157241, 0.02007197, 0.02642339, 0.03518332, 0.04720715, 0.06371104, 0.08636419, 0.1174579, 0.160137, 0.2187181, 0.2991263, 0.4094943, 0.5609852", \
-                  "0.007926857, 0.00876296, 0.009673645, 0.01116778, 0.01222043, 0.01347985, 0.01501422, 0.01748732, 0.0212868, 0.02695253, 0.03523458, 0.04720715, 0.06371104, 0.08636419, 0.1174579, 0.1601369, 0.218718, 0.2991263, 0.4094945, 0.5609854", \
-                  "0.01004601, 0.01113059, 0.01229938, 0.01419003, 0.01550423, 0.01713127, 0.01913418, 0.0215412, 0.0246081, 0.02946051, 0.03683587, 0.04776781, 0.06371105, 0.08636422, 0.1174579, 0.160137, 0.218718, 0.2991263, 0.4094944, 0.5609853", \
-                  "0.01284798, 0.01424646, 0.01574364, 0.01814503, 0.01979977, 0.02183245, 0.02431315, 0.02732664, 0.03097465, 0.0352889, 0.04148011, 0.05106819, 0.06548169, 0.08670327, 0.1174579, 0.160137, 0.2187181, 0.2991263, 0.4094944, 0.5609854", \
-                  "0.01662483, 0.01842106, 0.02033316, 0.02337948, 0.02546541, 0.02801439, 0.03110596, 0.03483583, 0.03932014, 0.04469826, 0.05113403, 0.05916894, 0.07161727, 0.0905992, 0.1188443, 0.1601494, 0.218718, 0.2991262, 0.4094944, 0.5609854", \
-                  "0.02174841, 0.02404892, 0.02648856, 0.03035461, 0.03298785, 0.03619164, 0.04005902, 0.04470008, 0.05024772, 0.05686309, 0.06474012, 0.07410831, 0.08524489, 0.1013878, 0.1263489, 0.163896, 0.2192367, 0.2991263, 0.4094943, 0.5609853", \
-                  "0.02873329, 0.03166042, 0.0347638, 0.03967003, 0.04299972, 0.0470365, 0.05188941, 0.05768763, 0.0645863, 0.07277258, 0.08247304, 0.09396017, 0.1075581, 0.1236491, 0.1446587, 0.1774231, 0.2272684, 0.3013355, 0.4094944, 0.5609851", \
-                  "0.03830982, 0.04200374, 0.04592958, 0.05214277, 0.05635603, 0.06145419, 0.06756432, 0.07483662, 0.08345253, 0.09363303, 0.1056453, 0.1198109, 0.1365165, 0.1562222, 0.1794741, 0.2077869, 0.2507183, 0.3167703, 0.4157693, 0.5612635", \
-                  "0.05149913, 0.0561318, 0.06107247, 0.06891429, 0.07423965, 0.08068357, 0.08839743, 0.09755534, 0.1083664, 0.1210878, 0.1360355, 0.1535935, 0.1742227, 0.1984743, 0.2270051, 0.2605954, 0.3002319, 0.3563963, 0.4437323, 0.575831", \
-                  "0.05988437, 0.06506189, 0.07059591, 0.07939481, 0.08537663, 0.09261907, 0.1012896, 0.111578, 0.1237083, 0.1379564, 0.1546629, 0.1742463, 0.1972117, 0.2241634, 0.2558209, 0.2930407, 0.336842, 0.390048, 0.4705834, 0.5946905", \
-                  "0.06977705, 0.07555208, 0.08174269, 0.09160658, 0.09832232, 0.1064584, 0.1162031, 0.1277649, 0.1413874, 0.1573646, 0.1760624, 0.1979333, 0.2235301, 0.2535165, 0.2886825, 0.3299673, 0.3784886, 0.4355809, 0.5094843, 0.6246882", \
-                  "0.08148563, 0.08790866, 0.09481997, 0.1058658, 0.1133996, 0.122535, 0.1334836, 0.1464777, 0.1617833, 0.1797175, 0.2006708, 0.2251302, 0.2536965, 0.2870974, 0.3262024, 0.3720441, 0.425848, 0.4890746, 0.5636044, 0.6691999", \
-                  "0.09539822, 0.1025119, 0.110206, 0.1225548, 0.130998, 0.1412485, 0.1535443, 0.1681453, 0.1853456, 0.2054903, 0.2289983, 0.25639, 0.2883134, 0.3255634, 0.3690966, 0.4200496, 0.4797699, 0.5498581, 0.6322263, 0.7322901");
+          values ("0.00364212, 0.004124157, 0.004823359, 0.006418884, 0.00772899, 0.009527229, 0.01199546, 0.0153834, 0.02003365, 0.02641654, 0.03517769, 0.04720321, 0.06370942, 0.08636577, 0.1174638, 0.1601489, 0.2187382, 0.2991577, 0.4095414, 0.5610537", \
+                  "0.00504459, 0.005303173, 0.005788132, 0.006965716, 0.008032479, 0.009622657, 0.01199546, 0.01538338, 0.02003362, 0.02641654, 0.03517769, 0.04720324, 0.06370941, 0.0863658, 0.1174638, 0.1601489, 0.2187383, 0.2991578, 0.4095415, 0.5610537", \
+                  "0.006285417, 0.006934226, 0.00765199, 0.008660662, 0.009467548, 0.01076409, 0.01274927, 0.01571489, 0.02006377, 0.02641654, 0.0351777, 0.04720322, 0.06370943, 0.08636576, 0.1174638, 0.1601489, 0.2187383, 0.2991579, 0.4095413, 0.5610535", \
+                  "0.007916841, 0.008752974, 0.009663656, 0.01115777, 0.0122104, 0.01347003, 0.01500437, 0.01747781, 0.021278, 0.02694486, 0.03522854, 0.04720322, 0.06370943, 0.08636577, 0.1174638, 0.1601488, 0.2187382, 0.2991578, 0.4095415, 0.5610537", \
+                  "0.01003793, 0.01112251, 0.01229127, 0.01418184, 0.01549596, 0.01712288, 0.01912563, 0.02153241, 0.02459947, 0.02945253, 0.03682911, 0.047763, 0.06370944, 0.08636579, 0.1174638, 0.1601489, 0.2187382, 0.2991578, 0.4095414, 0.5610535", \
+                  "0.01284255, 0.01424103, 0.0157382, 0.01813954, 0.01979418, 0.02182672, 0.02430721, 0.02732037, 0.03096799, 0.03528168, 0.0414735, 0.05106286, 0.06547869, 0.086704, 0.1174638, 0.1601489, 0.2187383, 0.2991578, 0.4095414, 0.5610537", \
+                  "0.01662272, 0.01841901, 0.02033123, 0.02337771, 0.02546369, 0.02801261, 0.03110404, 0.03483362, 0.0393174, 0.04469478, 0.05112961, 0.05916438, 0.07161413, 0.09059879, 0.1188485, 0.1601611, 0.2187382, 0.2991577, 0.4095415, 0.5610537", \
+                  "0.02174986, 0.02405053, 0.02649054, 0.03035722, 0.03299081, 0.03619495, 0.04006253, 0.04470361, 0.05025096, 0.05686562, 0.06474159, 0.07410826, 0.08524335, 0.1013879, 0.1263522, 0.1639052, 0.2192556, 0.2991578, 0.4095414, 0.5610536", \
+                  "0.02873806, 0.03166537, 0.03476937, 0.03967695, 0.0430076, 0.04704544, 0.05189938, 0.0576984, 0.06459751, 0.07278369, 0.0824834, 0.09396905, 0.1075648, 0.1236529, 0.1446635, 0.1774317, 0.2272843, 0.3013639, 0.4095413, 0.5610535", \
+                  "0.03831707, 0.042011, 0.04593759, 0.05215287, 0.05636784, 0.06146816, 0.06758065, 0.07485532, 0.08347326, 0.09365514, 0.1056679, 0.1198329, 0.1365367, 0.1562395, 0.1794871, 0.2077984, 0.2507346, 0.3167956, 0.4158106, 0.5613302", \
+                  "0.05150734, 0.05613971, 0.06108103, 0.0689254, 0.07425317, 0.08070038, 0.08841834, 0.0975809, 0.1083967, 0.1211223, 0.1360732, 0.153633, 0.1742621, 0.198512, 0.2270387, 0.2606231, 0.3002534, 0.3564239, 0.4437708, 0.5758902", \
+                  "0.05989232, 0.06506932, 0.07060393, 0.07940536, 0.08538985, 0.09263605, 0.1013115, 0.1116058, 0.1237426, 0.1379968, 0.1547087, 0.1742957, 0.1972629, 0.224214, 0.2558684, 0.2930826, 0.3368759, 0.3900791, 0.4706233, 0.5947476", \
+                  "0.06978414, 0.07555849, 0.08174938, 0.09161577, 0.09833427, 0.1064745, 0.1162249, 0.1277939, 0.1414246, 0.1574103, 0.176116, 0.1979933, 0.2235943, 0.2535821, 0.2887463, 0.3300264, 0.3785395, 0.4356207, 0.5095283, 0.6247457", \
+                  "0.08149105, 0.08791317, 0.09482462, 0.1058727, 0.1134093, 0.122549, 0.1335039, 0.1465062, 0.1618219, 0.1797671, 0.2007315, 0.2252007, 0.2537744, 0.2871797, 0.3262854, 0.3721237, 0.4259205, 0.4891358, 0.5636536, 0.6692609", \
+                  "0.09540075, 0.1025135, 0.1102075, 0.1225584, 0.1310042, 0.1412591, 0.1535616, 0.1681717, 0.1853838, 0.2055422, 0.2290646, 0.2564701, 0.2884054, 0.3256637, 0.3692011, 0.4201533, 0.4798678, 0.5499455, 0.6322982, 0.7323575");
         }
       }
     }
