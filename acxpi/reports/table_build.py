@@ -86,9 +86,10 @@ def stage_times(text: str) -> dict:
     return out
 
 
-def profile(tree: Path, kit: str, net: str, core: int, scratch: Path, drivers: Path) -> dict:
+def profile(name: str, tree: Path, kit: str, net: str, core: int, scratch: Path,
+            drivers: Path) -> dict:
     """Cumulative and own seconds of the PROFILED functions in one set's build."""
-    root = scratch / f"profile-{kit}-{net}"
+    root = scratch / f"profile-{name}-{kit}-{net}"
     shutil.rmtree(root, ignore_errors=True)
     root.mkdir(parents=True)
     shutil.copytree(drivers, root / "drivers")
@@ -198,9 +199,9 @@ def main(argv=None) -> int:
                 print(f"{len(rows)} of {len(sets)} sets in {time.perf_counter() - begin:.0f} s",
                       flush=True)
             with ThreadPoolExecutor(2) as ex:
-                found = list(ex.map(lambda job: profile(job[1], "sky130_fd_sc_hdll", "global",
+                found = list(ex.map(lambda job: profile(*job[1], "sky130_fd_sc_hdll", "global",
                                                         job[0], scratch, drivers),
-                                    zip(pairs[0], trees.values())))
+                                    zip(pairs[0], trees.items())))
             profiles = dict(zip(("before", "after"), found))
         finally:
             _git("worktree", "remove", "--force", str(before))

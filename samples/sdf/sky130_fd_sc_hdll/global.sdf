@@ -1,4 +1,4 @@
-// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample --sdf samples/sdf
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample2 --sdf samples/sdf
 // sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net global, inputs at 100 ps: min is the
 // delay_same table (aggressor switching with the victim at its best offset), typ
 // delay_quiet, max delay_opposite (against the victim at its worst offset). Both
@@ -19,10 +19,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (11.380:50.207:) (:27.672:35.643))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (11.379:50.219:) (:27.669:35.651))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.380:50.207:) (:27.672:35.643))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.379:50.219:) (:27.669:35.651))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -32,7 +32,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (69.627:232.268:) (:93.825:160.169))
+    (IOPATH A Y (69.603:232.166:) (:93.827:160.171))
    )
   )
  )
@@ -41,7 +41,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:42.915:48.730) (16.837:11.878:))
+    (IOPATH A Y (:42.926:48.778) (16.845:11.879:))
    )
   )
  )
@@ -50,7 +50,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (69.627:232.268:) (:93.825:160.169))
+    (IOPATH A Y (69.603:232.166:) (:93.827:160.171))
    )
   )
  )
@@ -59,7 +59,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:42.915:48.730) (16.837:11.878:))
+    (IOPATH A Y (:42.926:48.778) (16.845:11.879:))
    )
   )
  )
