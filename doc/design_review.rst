@@ -4,7 +4,7 @@ Design review
 We keep every finding on the plan in one table: the first review of the architecture
 (R1-R14), the cases of the second review (C1-C6), the review of the change made for
 them (F1-F5) and the change to the tables' form (G1-G13), and the review of the
-timed path and the fit (G14, G15), all from "Design review of the
+timed path and the fit (G14, G15), and the plan for step 5 (H1, H5), all from "Design review of the
 architecture" and its later sections.
 Each row gives the case that fails, how bad it is, what was changed (or why nothing
 was), and the test or run that covers it now. Where the part is not built, the row names
@@ -479,7 +479,7 @@ failure shows, and *low* for cost and planning.
        capacitor grounded, each within 10 %, in one pair deck per kit and net. A check
        that misses leaves its triple out and stands on ``signoff/pending`` by name.
      - ``tests/test_sta.py``: the gate on both kits and nets; OpenSTA's sum of the SDF
-       triples against a sum by hand within 0.01 ps, with min and max far enough apart
+       triples against the test's own sum of them within 0.01 ps, with min and max far enough apart
        to show a swap; the model's driver part against ngspice's driver output within
        10 %; the committed SDF sample against the rebuild; a case just past 10 % each
        way, a listed check that passes, an unlisted one without a value, a missing or
@@ -487,7 +487,7 @@ failure shows, and *low* for cost and planning.
        and slews of made-up waveforms, the receiver lookup off the grid in both axes, in
        the last interval and below the first load, points outside refused, each part on
        its SDF edge, an empty place for a table left out. ``tests/test_pair_deck.py``:
-       the grounded run against a divider by hand. Run: report "OpenSTA and the planted
+       the grounded run against a capacitive divider's closed form. Run: report "OpenSTA and the planted
        faults" (``python -m acxpi.reports.sta`` on 2026-12-21 at 7ffb094): 27 of 32
        checks judged and within 10 %, two checks miss by +279 % and +282 % (the
        global net's worst delay, whose far-end return through 50 % the receiver does
@@ -515,3 +515,30 @@ failure shows, and *low* for cost and planning.
        changed shape, text or count, a missing or garbled file fail. Report
        "Driver-form study", section "A unique fit" (``python -m acxpi.driver.study`` on
        2026-12-21).
+   * - H1
+     - CI passes 60 minutes once step 5 adds its cells. CI rebuilds every table, so the
+       four new cells add 16 table sets, the drive decks ran each point to 10x its
+       predicted crossing (``mux2_1``'s 1 pF points for 333 and 388 ns), and a
+       newcomer's ``make run`` on one core took 24 min 25 s for ``inv_8`` alone.
+     - high
+     - Drive decks stop each point at 3x its predicted 80 % crossing and take each
+       crossing from its input's 50 % inside the deck, where echo's six digits keep
+       0.01 ps. A lane whose table takes the far end's first crossing ends there. The
+       table build is profiled and benchmarked before and after, side by side. Not met:
+       the 2-minute goal per table set and the CI projection for the new cells
+       (``acxpi:budget:table-set``, ``acxpi:budget:ci-per-cell``).
+     - ``tests/test_drive_window.py``: each kit's slowest fit point at 3x against 10x,
+       delay and slew within 0.1 ps. Report "Table build time"
+       (``python -m acxpi.reports.table_build`` on 2026-12-21 at 0940bd6): 243 to 410 s a
+       set after the change against 262 to 444 s before, the values equal within the
+       sample tolerance.
+   * - H5
+     - One load axis for every cell lets a weak cell run past the slew axis: every study
+       cell drives the global net, so every load axis ends near 0.57 pF, where
+       ``mux2_1``'s transition would reach about 4.9 ns against the receivers' 1.5 ns
+       slew axis.
+     - medium
+     - Not built. The load axis, ``max_transition`` and the fit loads stay as they were
+       (``acxpi:liberty:load-axis-end``). For ``inv_8`` the fitted driver's transition at
+       the 1 pF axis end is 1.22 ns (hdll) and 1.31 ns (hd), inside the slew axis.
+     - None yet.

@@ -234,3 +234,16 @@ def test_rest_level_is_near_the_rail():
     surface = driver().surface
     level = rest(surface, np.array([[0.0, 1.8]]))
     assert level[0, 0] == pytest.approx(1.8, abs=0.01) and level[0, 1] == pytest.approx(0.0, abs=0.01)
+
+
+# A LANE THAT TAKES THE FIRST CROSSING
+@pytest.mark.parametrize("name", ["local", "global"])
+def test_a_first_crossing_lane_ends_there_with_the_same_value(name):
+    m = model(name)
+    # a slow victim passes 90 % well over the 32 steps between two looks after its 50 %
+    same = Lane("fall", 400e-12, "fall", 20e-12, 10e-12, stop=2e-9)
+    full = m.run([same])[0]
+    short = m.run([Lane(**{**same.__dict__, "first_only": True})])[0]
+    assert short.first == full.first
+    # it stops before the far end passes 90 %, which the full lane waits for
+    assert np.isfinite(full.victim90) and not np.isfinite(short.victim90)

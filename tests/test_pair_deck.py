@@ -116,24 +116,28 @@ def test_quiet_victim_bumps_with_the_aggressor(global_runs):
     assert 0 < noise["aggressor_far90"] < 3e-9
 
 
+def divider(root, label, runs: dict, capacitors: str) -> dict:
+    """Each run's noise measure on vin, which sits on a 1 Mohm pull to a 0.3 V rail, while
+    a 1.8 V ramp of 10 ps on ain couples onto it through `capacitors`; `runs` gives each
+    run's alter lines."""
+    blocks = [render("pair_run.sp", point=name, victim_pwl="0 0 1p 0 2p 0",
+                     aggressor_pwl="0 0 20p 0 30p 1.8", couplings=alters, step=1e-12,
+                     stop=0.2e-9, measures=render("pair_noise.sp", far="vin", point=name,
+                                                  arc="victim:Y_low", start="2.000000e-11"))
+              for name, alters in runs.items()]
+    deck = (f"* {label}\nVvin vx 0 PWL(0 0 1p 0 2p 0)\nVain ain 0 PWL(0 0 1p 0 2p 0)\n"
+            f"Vrail rail 0 0.3\nRx vin rail 1e6\n{capacitors}\nRdummy vx 0 1k\n.control\n"
+            f"set num_threads=1\noption noinit\n{''.join(blocks)}.endc\n.end\n")
+    return run_deck(deck, label, list(runs), root=root, log=quiet)
+
+
 def test_noise_measure_and_scaled_coupling_against_the_divider(tmp_path):
     # a 1.8 V ramp of 10 ps on node ain couples through Cc0 onto vin, which has 1 pF to
     # ground and 1 Mohm to a rail of 0.3 V, so the bump is Cc/(Cc + 1 pF) x 1.8 V above
     # 0.3 V; the first run keeps Cc0 at 1 pF, the second scales it by 3
     rungs = pairdeck.Ladder(1.0, (0.0, 0.0), (1e-12, 0.0))
-    blocks = []
-    for name, scale in (("drawn", 1.0), ("scaled", 3.0)):
-        blocks.append(render("pair_run.sp", point=name, victim_pwl="0 0 1p 0 2p 0",
-                             aggressor_pwl="0 0 20p 0 30p 1.8",
-                             couplings=pairdeck._couplings(rungs, scale), step=1e-12,
-                             stop=0.2e-9, measures=render(
-                                 "pair_noise.sp", far="vin", point=name,
-                                 arc="victim:Y_low", start="2.000000e-11")))
-    deck = ("* noise measure\nVvin vx 0 PWL(0 0 1p 0 2p 0)\nVain ain 0 PWL(0 0 1p 0 2p 0)\n"
-            "Vrail rail 0 0.3\nRx vin rail 1e6\nCg vin 0 1e-12\nCc0 ain vin 1e-12\n"
-            "Rdummy vx 0 1k\n.control\nset num_threads=1\noption noinit\n"
-            f"{''.join(blocks)}.endc\n.end\n")
-    values = run_deck(deck, "divider", ["drawn", "scaled"], root=tmp_path, log=quiet)
+    runs = {"drawn": pairdeck._couplings(rungs, 1.0), "scaled": pairdeck._couplings(rungs, 3.0)}
+    values = divider(tmp_path, "divider", runs, "Cg vin 0 1e-12\nCc0 ain vin 1e-12")
     for name, share in (("drawn", 0.5), ("scaled", 0.75)):
         v = values[name]
         assert v["vrest"] == pytest.approx(0.3, abs=1e-6)
@@ -167,19 +171,10 @@ def test_grounded_coupling_against_the_divider(tmp_path):
     # is 2/3 x 1.8 V; grounded, Cc0 moves into Cv0 and the bump is Cx/(Cx + 2 pF) x 1.8 V
     # (a dropped Cc0 would give a half)
     rungs = pairdeck.Ladder(1.0, (1e-12, 0.0), (1e-12, 0.0))
-    blocks = []
-    for name, grounded in (("drawn", False), ("grounded", True)):
-        blocks.append(render("pair_run.sp", point=name, victim_pwl="0 0 1p 0 2p 0",
-                             aggressor_pwl="0 0 20p 0 30p 1.8",
-                             couplings=pairdeck._grounding(rungs, grounded), step=1e-12,
-                             stop=0.2e-9, measures=render(
-                                 "pair_noise.sp", far="vin", point=name,
-                                 arc="victim:Y_low", start="2.000000e-11")))
-    deck = ("* grounded coupling\nVvin vx 0 PWL(0 0 1p 0 2p 0)\nVain ain 0 PWL(0 0 1p 0 2p 0)\n"
-            "Vrail rail 0 0.3\nRx vin rail 1e6\nCv0 vin 0 1e-12\nCa0 ain 0 1e-12\n"
-            "Cc0 ain vin 1e-12\nCx ain vin 1e-12\nRdummy vx 0 1k\n.control\n"
-            f"set num_threads=1\noption noinit\n{''.join(blocks)}.endc\n.end\n")
-    values = run_deck(deck, "grounded", ["drawn", "grounded"], root=tmp_path, log=quiet)
+    runs = {"drawn": pairdeck._grounding(rungs, False),
+            "grounded": pairdeck._grounding(rungs, True)}
+    values = divider(tmp_path, "grounded", runs,
+                     "Cv0 vin 0 1e-12\nCa0 ain 0 1e-12\nCc0 ain vin 1e-12\nCx ain vin 1e-12")
     for name, share in (("drawn", 2 / 3), ("grounded", 1 / 3)):
         v = values[name]
         assert v["vmax"] - v["vrest"] == pytest.approx(share * 1.8, rel=2e-3)

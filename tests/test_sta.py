@@ -97,7 +97,7 @@ SUM_TOLERANCE = 0.01
 
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("net", NETS)
-def test_openstas_sum_of_the_triples_is_the_sum_by_hand(timed, kit, net):
+def test_openstas_arrival_is_the_sum_of_the_sdf_triples(timed, kit, net):
     result = timed(kit, net)
     triples = _triples(result["sdf"].read_text())
     checked = 0
@@ -172,7 +172,7 @@ def test_sample_equals_the_rebuilt_sdf(timed, net):
 
 
 @pytest.mark.parametrize("change", [lambda t: t.replace("(IOPATH A Y (", "(IOPATH A Y (1", 1),
-                                    lambda t: t.replace("11.380", "11,380", 1),
+                                    lambda t: re.sub(r"\((\d+)\.(\d+):", r"(\1,\2:", t, count=1),
                                     lambda t: t + "extra\n",
                                     lambda t: t.replace("INTERCONNECT", "INTERCONECT", 1)])
 def test_a_changed_sdf_differs(change):

@@ -18,6 +18,7 @@ from acxpi import kit as kitmod
 from acxpi.samples import compare_table_files
 
 ROOT = Path(__file__).resolve().parents[2]
+GOAL = 120.0            # s, one table set on one core
 STAGES = (("grid", r"delay tables, grid round \d+"), ("thevenin", r"paper column, \d+ Thevenin"),
           ("matched", r"paper column, matched poles"), ("exact", r"paper column, exact poles"),
           ("noise", r"noise tables and their paper column"), ("written", r"written with its plots"))
@@ -148,11 +149,16 @@ def render(rows: list[dict], profiles: dict, run: str) -> str:
             out.append(f"| {r['kit'].removeprefix('sky130_fd_sc_')} {r['net']} | {name} | "
                        f"{t['grid']} | {t['thevenin']} | {t['matched']} | {t['exact']} | "
                        f"{t['noise']} | {t['written']} | {t['total']:.0f} | {same} |")
+    fastest = min(r["after"]["total"] for r in rows)
+    met = sum(r["after"]["total"] < GOAL for r in rows)
+    out += ["", f"The goal is under {GOAL:g} s a set on one core (architecture, section 6). "
+            f"{met} of {len(rows)} sets meet it after the change; the fastest takes "
+            f"{fastest:.0f} s."]
     for name, found in profiles.items():
         out += ["", f"## Profile, {name}", "",
-                f"The hdll global set built under cProfile, which slows it to "
-                f"{found['total']:.0f} s in all. Cumulative seconds include the functions "
-                "called, own seconds do not.", "",
+                f"The hdll global set built again under cProfile, on one core beside the "
+                f"other profile, {found['total']:.0f} s in all. Cumulative seconds include the "
+                "functions called, own seconds do not.", "",
                 "| function | covers | cumulative (s) | own (s) |", "|---|---|---:|---:|"]
         for function, covers in PROFILED.items():
             cumulative, own = found["functions"][function]

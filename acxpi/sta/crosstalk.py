@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import json
 import math
 import re
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ from acxpi.coupled import model as cs
 from acxpi.coupled import tables as tab
 from acxpi.driver.measure import arc_names
 from acxpi.liberty.build import _bilinear
+from acxpi.samples import SampleError, read_json
 
 from .run import StaError
 
@@ -267,7 +267,7 @@ def read_document(root, kit, corner, rc, cell, net_name) -> dict:
     if not path.is_file():
         raise StaError(f"{path}: no written tables; `acxpi run` writes them")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise StaError(f"{path}: not JSON ({error})") from None
+        return read_json(path)
+    except SampleError as error:
+        raise StaError(str(error)) from None
 

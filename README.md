@@ -47,7 +47,7 @@ processors. The driver fit runs one BLAS thread and stops on its own tolerance, 
 the same measurements give the same driver on any core count. While the tables build,
 `acxpi run` prints a line per stage of each setup, with its points and the time so far.
 
-Seven reports are made by their own commands, outside CI:
+Eight reports are made by their own commands, outside CI:
 
     .venv/bin/python -m acxpi.driver.study             # the tables of reports/driver-fit.md, printed
     .venv/bin/python -m acxpi.reports.process_data     # reports/process-data.md
@@ -56,6 +56,7 @@ Seven reports are made by their own commands, outside CI:
     .venv/bin/python -m acxpi.reports.crosstalk_delay  # reports/crosstalk-delay.md, after acxpi verify ci
     .venv/bin/python -m acxpi.reports.crosstalk_noise  # reports/crosstalk-noise.md, after acxpi verify --all
     .venv/bin/python -m acxpi.reports.sta              # reports/sta.md, after acxpi run ci
+    .venv/bin/python -m acxpi.reports.table_build --before COMMIT  # reports/table-build.md
 
 `acxpi run ci` builds the CI sample (every cell of the default study that is built in
 this version, today `inv_8`, in both kits at `tt_025C_1v80`);
