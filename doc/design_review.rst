@@ -488,7 +488,7 @@ failure shows, and *low* for cost and planning.
        the last interval and below the first load, points outside refused, each part on
        its SDF edge, an empty place for a table left out. ``tests/test_pair_deck.py``:
        the grounded run against a capacitive divider's closed form. Run: report "OpenSTA and the planted
-       faults" (``python -m acxpi.reports.sta`` on 2026-12-21 at 7ffb094): 27 of 32
+       faults" (``python -m acxpi.reports.sta`` on 2026-12-21 at bafe652): 27 of 32
        checks judged and within 10 %, two checks miss by +279 % and +282 % (the
        global net's worst delay, whose far-end return through 50 % the receiver does
        not follow) and two tables leave three triples out, each on ``signoff/pending``
