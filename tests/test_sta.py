@@ -8,7 +8,7 @@ from acxpi import kit as kitmod
 from acxpi import spef
 from acxpi.samples import FLOORS, agrees
 from acxpi.sta import StaError, arrivals, check_log, path_error, session, time_pair, time_sdf
-from acxpi.sta.timed import Row, judge, timed_path
+from acxpi.sta.timed import Row, judge, timed_path, typ_arrival
 
 KITS = ("sky130_fd_sc_hdll", "sky130_fd_sc_hd")
 NETS = {net.name: net for net in kitmod.load_study("ci").nets}
@@ -201,6 +201,16 @@ def test_gate_at_ten_percent(arrival, passes):
 def test_a_listed_row_within_the_limit_fails_and_a_listed_miss_does_not():
     assert judge([_row(105.0, listed=True)])
     assert judge([_row(120.0, listed=True)]) == []
+
+
+@pytest.mark.parametrize("spread, passes", [(0.0019, True), (0.0021, False), (-0.0021, False)])
+def test_typ_copy_paths_must_agree(spread, passes):
+    session = {"min": {"rise": 100.0, "fall": 90.0}, "max": {"rise": 100.0 + spread, "fall": 90.0}}
+    if passes:
+        assert typ_arrival(session, "case") == session["max"]
+    else:
+        with pytest.raises(StaError, match="differ where every triple is typ"):
+            typ_arrival(session, "case")
 
 
 def test_an_unlisted_row_without_a_value_fails():

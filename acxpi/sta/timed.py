@@ -22,6 +22,7 @@ CHECKS = ("min", "typ", "max", "spef")
 REFERENCE = {"min": ("best", "path_first"), "typ": ("quiet", "path_last"),
              "max": ("worst", "path_last"), "spef": ("grounded", "path_last")}
 RUN_OF = {"min": "best", "max": "worst"}
+TYP_SPREAD = 0.002       # ps, the report's digits; the typ copy's min and max path must agree
 
 
 @dataclass
@@ -67,6 +68,16 @@ def expected_unannotated(cell, left: dict) -> set[tuple[str, str]]:
         arcs |= {(f"{driver}/{inp}", f"{driver}/{out}"), (f"{driver}/{out}", f"{receiver}/{inp}"),
                  (f"{receiver}/{inp}", f"{receiver}/{out}")}
     return arcs
+
+
+def typ_arrival(session: dict, label: str) -> dict:
+    """The typ copy's arrival per input edge; its min and max paths must agree."""
+    for edge in EDGES:
+        low, high = session["min"][edge], session["max"][edge]
+        if abs(low - high) > TYP_SPREAD:
+            raise StaError(f"{label}: min {low:.3f} ps and max {high:.3f} ps differ where "
+                           f"every triple is typ")
+    return session["max"]
 
 
 def crosstalk_sdf(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
@@ -118,7 +129,7 @@ def timed_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
     typ_left = {key: reason for key, reason in left.items() if key[1] == "typ"}
     quiet = time_sdf(folder / "sta", lib, typ, f"{label} crosstalk SDF, typ",
                      expected_unannotated(c, typ_left))
-    arrival["typ"] = quiet["max"]
+    arrival["typ"] = typ_arrival(quiet, f"{label} crosstalk SDF, typ")
 
     offsets = {(input_edge(c, line_edge), RUN_OF[sense]): d.offset / xt.PS
                for line_edge, senses in found.items() for sense, d in senses.items()
@@ -134,7 +145,7 @@ def timed_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
             reason = left.get((line_edge, check), "") if check != "spef" else ""
             value = arrival[check][edge]
             if reason:
-                # a triple left out is judged on its own sum, which OpenSTA would report
+                # a triple left out is measured by its own sum, which OpenSTA would report
                 delay = found.get(line_edge, {}).get(check)
                 value = None if delay is None else delay.total
             error = None if value is None or reference is None else path_error(value, reference)
