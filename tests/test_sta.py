@@ -8,6 +8,7 @@ from acxpi import kit as kitmod
 from acxpi import spef
 from acxpi.samples import FLOORS, agrees
 from acxpi.sta import StaError, arrivals, check_log, path_error, session, time_pair, time_sdf
+from acxpi.sta.run import unannotated_arcs
 from acxpi.sta.timed import Row, judge, timed_path, typ_arrival
 
 KITS = ("sky130_fd_sc_hdll", "sky130_fd_sc_hd")
@@ -264,6 +265,33 @@ def test_garbled_crosstalk_sdf_fails(timed, liberty, tmp_path):
     garbled.write_text(timed(KITS[0], "local")["sdf"].read_text().replace("(IOPATH", "(IOPAT", 1))
     with pytest.raises(StaError, match="OpenSTA says"):
         time_sdf(folder, liberty(KITS[0]), garbled, "garbled SDF")
+
+
+REPORT = """Delay type                        Total    Annotated   Annotated
+----------------------------------------------------------------
+cell arcs                             4           3           1
+----------------------------------------------------------------
+                                     {total}           3           {left}
+
+Unannotated Arcs
+ delay              victim_driver/A -> victim_driver/Y 
+{more} time 1ns
+"""
+
+
+@pytest.mark.parametrize("total, left, more, passes", [
+    (4, 1, "", True),
+    (5, 2, "", False),                                  # counted 2, listed 1
+    (5, 2, " delay victim_receiver/A->victim_receiver/Y\n", False),   # a garbled second row
+    (4, 1, " internal net       victim_driver/Y -> victim_receiver/A \n", False),
+])
+def test_unannotated_list_against_its_count(total, left, more, passes):
+    text = REPORT.format(total=total, left=left, more=more)
+    if passes:
+        assert unannotated_arcs(text, "case") == {("victim_driver/A", "victim_driver/Y")}
+    else:
+        with pytest.raises(StaError, match="unannotated arcs listed"):
+            unannotated_arcs(text, "case")
 
 
 def test_unparsed_report_fails(log):
