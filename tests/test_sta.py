@@ -9,7 +9,7 @@ from acxpi import spef
 from acxpi.samples import FLOORS, agrees
 from acxpi.sta import StaError, arrivals, check_log, path_error, session, time_pair, time_sdf
 from acxpi.sta.run import unannotated_arcs
-from acxpi.sta.timed import Row, judge, timed_path, typ_arrival
+from acxpi.sta.timed import CROSSING, RUN, Row, judge, timed_path, typ_arrival
 
 KITS = ("sky130_fd_sc_hdll", "sky130_fd_sc_hd")
 NETS = {net.name: net for net in kitmod.load_study("ci").nets}
@@ -127,14 +127,11 @@ SPLIT_SHARE = 0.10
 @pytest.mark.parametrize("net", NETS)
 def test_split_against_ngspice_driver_output(timed, kit, net):
     result = timed(kit, net)
-    runs = {"min": ("best", "near_first"), "typ": ("quiet", "near_last"),
-            "max": ("worst", "near_last")}
     compared = 0
     for line_edge, senses in result["delays"].items():
         edge = "fall" if line_edge == "rise" else "rise"        # inv_8 inverts
         for sense, delay in senses.items():
-            run, measure = runs[sense]
-            spice = result["spice"][f"{run}_{edge}"][measure]
+            spice = result["spice"][f"{RUN[sense]}_{edge}"][f"near_{CROSSING[sense]}"]
             assert abs(delay.driver - spice) <= SPLIT_SHARE * spice, (line_edge, sense)
             compared += 1
     assert compared >= 5

@@ -18,7 +18,8 @@ from acxpi import kit as kitmod
 from acxpi import spef
 from acxpi.spice.runner import ngspice_version
 from acxpi.sta.path import LIMIT
-from acxpi.sta.timed import input_edge, judge, timed_path
+from acxpi.sta.run import EDGES
+from acxpi.sta.timed import CROSSING, RUN, input_edge, judge, timed_path
 from acxpi.verify import full, items
 from acxpi.verify.judge import multiple, noise_multiple
 
@@ -107,21 +108,18 @@ def path_rows(study, build: Path, scratch: Path) -> tuple[list, list, dict]:
             result = timed_path(kit, "inv_8", "tt_025C_1v80", net, "nom", spef.DEFAULT_SLEW,
                                 build, scratch / kit / net.name)
             rows += result["rows"]
-            for edge in ("rise", "fall"):
+            for edge in EDGES:
                 quiet_end[(kit, net.name, edge)] = result["spice"][f"quiet_end_{edge}"]["path_last"]
-            runs = {"min": ("best", "near_first"), "typ": ("quiet", "near_last"),
-                    "max": ("worst", "near_last")}
             for line_edge, senses in sorted(result["delays"].items()):
                 edge = input_edge("inv_8", line_edge)
                 for sense in ("min", "typ", "max"):
                     if sense not in senses:
                         continue
-                    run, measure = runs[sense]
+                    spice = result["spice"][f"{RUN[sense]}_{edge}"]
                     splits.append({"kit": kit, "net": net.name, "edge": edge, "sense": sense,
                                    "delay": senses[sense],
-                                   "near": result["spice"][f"{run}_{edge}"][measure],
-                                   "far": result["spice"][f"{run}_{edge}"][
-                                       "delay_first" if sense == "min" else "delay_last"]})
+                                   "near": spice[f"near_{CROSSING[sense]}"],
+                                   "far": spice[f"delay_{CROSSING[sense]}"]})
     return rows, splits, quiet_end
 
 

@@ -23,7 +23,9 @@ STAGES = (("grid", r"delay tables, grid round \d+"), ("thevenin", r"paper column
           ("matched", r"paper column, matched poles"), ("exact", r"paper column, exact poles"),
           ("noise", r"noise tables and their paper column"), ("written", r"written with its plots"))
 
-# One table set in a fresh process whose acxpi is the tree given, pinned to one core.
+# One table set in a fresh process whose acxpi is the tree given, pinned to one core. The
+# venv's editable install would import this checkout whatever the path says, so its finder
+# is dropped first.
 CHILD = r'''
 import cProfile, os, pstats, sys, time
 os.sched_setaffinity(0, {int(sys.argv[5])})

@@ -18,10 +18,10 @@ from .run import EDGES, StaError, time_pair, time_sdf
 
 PREFIX = "acxpi:sta:timed-path"
 CHECKS = ("min", "typ", "max", "spef")
-# OpenSTA's arrival per check, and the ngspice run and receiver crossing it is judged on
-REFERENCE = {"min": ("best", "path_first"), "typ": ("quiet", "path_last"),
-             "max": ("worst", "path_last"), "spef": ("grounded", "path_last")}
-RUN_OF = {"min": "best", "max": "worst"}
+# the ngspice run each check is judged on, and the crossing that both its table and the
+# path take
+RUN = {"min": "best", "typ": "quiet", "max": "worst", "spef": "grounded"}
+CROSSING = {**{sense: tab.KINDS[kind].which for sense, kind in xt.KIND.items()}, "spef": "last"}
 TYP_SPREAD = 0.002       # ps, the report's digits; the typ copy's min and max path must agree
 
 
@@ -131,17 +131,17 @@ def timed_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
                      expected_unannotated(c, typ_left))
     arrival["typ"] = typ_arrival(quiet, f"{label} crosstalk SDF, typ")
 
-    offsets = {(input_edge(c, line_edge), RUN_OF[sense]): d.offset / xt.PS
+    offsets = {(input_edge(c, line_edge), RUN[sense]): d.offset / xt.PS
                for line_edge, senses in found.items() for sense, d in senses.items()
-               if sense in RUN_OF}
+               if sense != "typ"}
     spice = spice_path(k, c, cn, net, rc, slew, offsets, folder / "spice", log=log)
     keys = pending_keys(path=pending)
     rows = []
     for edge in EDGES:
         line_edge = next(e for e in xt.LINE_EDGES if input_edge(c, e) == edge)
         for check in CHECKS:
-            run, measure = REFERENCE[check]
-            reference = spice.get(run_name(run, edge), {}).get(measure)
+            run = spice.get(run_name(RUN[check], edge), {})
+            reference = run.get(f"path_{CROSSING[check]}")
             reason = left.get((line_edge, check), "") if check != "spef" else ""
             value = arrival[check][edge]
             if reason:
