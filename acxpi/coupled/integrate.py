@@ -1,6 +1,8 @@
 """The coupled network driven by fitted driver surfaces, carried by its exact modes."""
 from __future__ import annotations
 
+import ctypes
+import ctypes.util
 from dataclasses import dataclass
 from functools import partial
 
@@ -15,6 +17,25 @@ DELTA = 1e-5            # V, difference step of the driver's slope
 MAX_STEPS = 400_000     # steps a batch may take before its unfinished lanes are refused
 COMPACT = 32            # finished lanes are dropped every this many steps
 SERIES = 1e-4           # below this rate x step the mode weights take their series
+FEW = 128               # under this many lanes, each lane takes its own copy of the matrices
+
+
+M_TRIM_THRESHOLD, M_MMAP_THRESHOLD = -1, -3     # glibc's mallopt() parameters
+
+
+def keep_heap() -> None:
+    """Keep freed arrays in the process heap. glibc maps each temporary over 128 kB afresh
+    and hands it back when freed, so every array operation of a large batch faults its
+    pages in again; that tripled the surface's time at 4096 lanes."""
+    try:
+        mallopt = ctypes.CDLL(ctypes.util.find_library("c") or "libc.so.6").mallopt
+    except (OSError, AttributeError):
+        return
+    mallopt(M_MMAP_THRESHOLD, 32 << 20)
+    mallopt(M_TRIM_THRESHOLD, 256 << 20)
+
+
+keep_heap()
 
 
 class NotConverged(CoupledError):
@@ -86,6 +107,23 @@ def _blocks(blocks, matrices, x):
         if last > first:
             out[first:last] = x[first:last] @ matrices[k]
     return out
+
+
+class _Products:
+    """x @ the matrix of each lane's network. A few lanes take one batched product over
+    their own copies, because a product per network block costs more in calls than in
+    arithmetic there."""
+
+    def __init__(self, matrices: dict, lane_net: np.ndarray, count: int):
+        self.matrices = matrices
+        self.lane = ({name: m[lane_net] for name, m in matrices.items()}
+                     if len(lane_net) < FEW else None)
+        self.blocks = np.searchsorted(lane_net, np.arange(count + 1))
+
+    def __call__(self, name: str, x: np.ndarray) -> np.ndarray:
+        if self.lane is not None:
+            return np.matmul(x[:, None, :], self.lane[name])[:, 0, :]
+        return _blocks(self.blocks, self.matrices[name], x)
 
 
 def rest(surface, vin: np.ndarray) -> np.ndarray:
@@ -167,7 +205,10 @@ class Driven:
         net = {name: values[which] for name, values in self.stack.items()
                if name in ("decay", "carry", "phi2", "rates", "P", "Q", "Q_now", "near_fixed")}
         lane_net = which
-        blocks = np.searchsorted(lane_net, np.arange(len(self.networks) + 1))
+        matrices = {"modes": self.to_modes, "ports": self.stack["port_vectors"],
+                    "far": self.stack["far_vectors"]}
+        products = _Products(matrices, lane_net, len(self.networks))
+        blocks = products.blocks
 
         # inputs of both lines as lanes x 2
         before = np.c_[victim.before, aggressor.before]
@@ -218,17 +259,18 @@ class Driven:
             t0, t1 = (step - 1) * h, step * h
             vin = before + delta * np.clip((t1 - start) * rate, 0.0, 1.0)
             slope = (vin - vin_prev) / h
-            modes = partial(_blocks, blocks, self.to_modes)
-            ports_of = partial(_blocks, blocks, self.stack["port_vectors"])
+            modes = partial(products, "modes")
+            ports_of = partial(products, "ports")
 
             # Where the input slope changes, the Miller current steps, and so does dz/dt and
             # with it the drivers' own capacitive current. Both are taken at once, the way the
             # nodes share a charge, so that the step's current starts where it truly is.
             kick = np.zeros((len(alive), ports))
             kick[:, :2] = miller * (slope - slope_old)
-            if np.any(kick):
-                share = eye - beta[:, :, None] * net["Q_now"]
-                kick = np.linalg.solve(share, kick[..., None])[..., 0]
+            kicked = np.nonzero(np.any(kick, axis=1))[0]
+            if len(kicked):
+                share = eye - beta[kicked, :, None] * net["Q_now"][kicked]
+                kick[kicked] = np.linalg.solve(share, kick[kicked, :, None])[..., 0]
             u_start = u + kick
             carried = net["decay"] * q + modes(u_start) * net["carry"]
             a = ports_of(carried)
@@ -249,7 +291,7 @@ class Driven:
             z_older, z_old = z_old, z_new
 
             # far ends
-            far_new = _blocks(blocks, self.stack["far_vectors"], q)
+            far_new = products("far", q)
             self._cross(out, alive, far[:, 0], far_new[:, 0], half, t0, start[:, 0])
             self._pass(passed, alive, far, far_new, level, sense, t0, start)
             out.high[alive] = np.maximum(out.high[alive], far_new[:, 0])
@@ -280,7 +322,7 @@ class Driven:
                     z_old, z_older, far = z_old[keep], z_older[keep], far[keep]
                     net = {name: values[keep] for name, values in net.items()}
                     lane_net = lane_net[keep]
-                    blocks = np.searchsorted(lane_net, np.arange(len(self.networks) + 1))
+                    products = _Products(matrices, lane_net, len(self.networks))
                     if with_receiver:
                         state = [part[keep] for part in state]
         out.victim90, out.aggressor90 = passed[:, 0], passed[:, 1]
@@ -295,8 +337,12 @@ class Driven:
         return out
 
     # NEWTON ON THE PORTS
-    def _drivers(self, vin, z, slope, near_fixed):
-        """Both driver currents and their slopes in z, as u = alpha + beta dz/dt."""
+    def _drivers(self, vin, z, slope, near_fixed, slopes: bool = True):
+        """Both driver currents as u = alpha + beta dz/dt, with their slopes in z when
+        `slopes` is set."""
+        if not slopes:
+            current, cs, cm = self.surface.terms(vin, z)
+            return current + cm * slope, -(cs + cm - near_fixed), cm
         current, cs, cm = self.surface.terms(vin[None], np.stack([z, z + DELTA]))
         alpha = current + cm * slope
         beta = -(cs + cm - near_fixed)
@@ -306,28 +352,40 @@ class Driven:
     def _newton_drivers(self, z, vin, slope, a, c, alive, net):
         """Near-end voltages at the end of a step. Each driver's current depends on its own
         node alone, so one surface call per iteration gives both values and slopes, and
-        every 2 x 2 system is solved in closed form."""
-        P, Q = np.moveaxis(net["P"], 0, -1), np.moveaxis(net["Q"], 0, -1)    # ports x ports x lanes
-        for _ in range(NEWTON):
-            alpha, beta, dalpha, dbeta, cm = self._drivers(vin, z, slope, net["near_fixed"])
+        every 2 x 2 system is solved in closed form. The iteration runs on ports x lanes,
+        so that each port's row is contiguous."""
+        P = np.ascontiguousarray(np.moveaxis(net["P"], 0, -1))     # ports x ports x lanes
+        Q = np.ascontiguousarray(np.moveaxis(net["Q"], 0, -1))
+        z, vin, slope, a, c, near_fixed = (np.ascontiguousarray(x.T) for x in (
+            z, vin, slope, a, c, net["near_fixed"]))
+        found = [np.empty(z.shape) for _ in range(4)]
+        todo = np.arange(z.shape[1])
+
+        # The slopes of the first iteration serve the later ones, which move z by well
+        # under a millivolt, so each of those takes one surface call instead of two.
+        for iteration in range(NEWTON):
+            if iteration == 0:
+                alpha, beta, dalpha, dbeta, cm = self._drivers(vin, z, slope, near_fixed)
+            else:
+                alpha, beta, cm = self._drivers(vin, z, slope, near_fixed, slopes=False)
 
             # u = alpha + beta (c + Q u)
-            m11 = 1 - beta[:, 0] * Q[0, 0]
-            m12 = -beta[:, 0] * Q[0, 1]
-            m21 = -beta[:, 1] * Q[1, 0]
-            m22 = 1 - beta[:, 1] * Q[1, 1]
+            m11 = 1 - beta[0] * Q[0, 0]
+            m12 = -beta[0] * Q[0, 1]
+            m21 = -beta[1] * Q[1, 0]
+            m22 = 1 - beta[1] * Q[1, 1]
             det = m11 * m22 - m12 * m21
             rhs = alpha + beta * c
-            u0 = (m22 * rhs[:, 0] - m12 * rhs[:, 1]) / det
-            u1 = (m11 * rhs[:, 1] - m21 * rhs[:, 0]) / det
-            zdot0 = c[:, 0] + Q[0, 0] * u0 + Q[0, 1] * u1
-            zdot1 = c[:, 1] + Q[1, 0] * u0 + Q[1, 1] * u1
-            r0 = z[:, 0] - a[:, 0] - P[0, 0] * u0 - P[0, 1] * u1
-            r1 = z[:, 1] - a[:, 1] - P[1, 0] * u0 - P[1, 1] * u1
+            u0 = (m22 * rhs[0] - m12 * rhs[1]) / det
+            u1 = (m11 * rhs[1] - m21 * rhs[0]) / det
+            zdot0 = c[0] + Q[0, 0] * u0 + Q[0, 1] * u1
+            zdot1 = c[1] + Q[1, 0] * u0 + Q[1, 1] * u1
+            r0 = z[0] - a[0] - P[0, 0] * u0 - P[0, 1] * u1
+            r1 = z[1] - a[1] - P[1, 0] * u0 - P[1, 1] * u1
 
             # du/dz_j = M^-1 e_j (dalpha_j + dbeta_j dz_j/dt)
-            g0 = (dalpha[:, 0] + dbeta[:, 0] * zdot0) / det
-            g1 = (dalpha[:, 1] + dbeta[:, 1] * zdot1) / det
+            g0 = (dalpha[0] + dbeta[0] * zdot0) / det
+            g1 = (dalpha[1] + dbeta[1] * zdot1) / det
             d00, d10, d01, d11 = m22 * g0, -m21 * g0, -m12 * g1, m11 * g1
             j11 = 1 - P[0, 0] * d00 - P[0, 1] * d10
             j12 = -P[0, 0] * d01 - P[0, 1] * d11
@@ -336,14 +394,24 @@ class Driven:
             jdet = j11 * j22 - j12 * j21
             move0 = (j22 * r0 - j12 * r1) / jdet
             move1 = (j11 * r1 - j21 * r0) / jdet
-            z = z - np.stack([move0, move1], axis=1)
-            largest = max(np.abs(move0).max(), np.abs(move1).max())
-            if largest < TOLERANCE:
-                u = np.stack([u0 - d00 * move0 - d01 * move1, u1 - d10 * move0 - d11 * move1],
-                             axis=1)
-                return z, u, cm, beta
-        worst = np.maximum(np.abs(move0), np.abs(move1)) >= TOLERANCE
-        raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[worst])
+            z = z - np.stack([move0, move1])
+
+            # Lanes that have settled leave the iteration once they are a quarter of those
+            # left, because taking them out costs a copy of every lane array.
+            settled = np.maximum(np.abs(move0), np.abs(move1)) < TOLERANCE
+            count = np.count_nonzero(settled)
+            unsettled = todo[~settled]
+            if count == len(todo) or 4 * count >= len(todo):
+                u = np.stack([u0 - d00 * move0 - d01 * move1, u1 - d10 * move0 - d11 * move1])
+                for store, value in zip(found, (z, u, cm, beta)):
+                    store[:, todo[settled]] = value[:, settled]
+                if count == len(todo):
+                    return tuple(x.T for x in found)
+                left = ~settled
+                todo = todo[left]
+                z, vin, slope, a, c, near_fixed, dalpha, dbeta, P, Q = (
+                    x[..., left] for x in (z, vin, slope, a, c, near_fixed, dalpha, dbeta, P, Q))
+        raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[unsettled])
 
     def _newton_receivers(self, z, vin, slope, a, c, alive, state, net):
         """Near and far ends and both receiver outputs at the end of a step. The receiver's

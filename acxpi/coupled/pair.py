@@ -2,19 +2,20 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from functools import cached_property
+from functools import cached_property, lru_cache
 
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
 from acxpi.coupled import circuit
 from acxpi.coupled.circuit import CoupledError, Pi, Source
-from acxpi.coupled.response import ramp
-from acxpi.coupled.transfer import Modal, TwoPole, coupling_form, victim_form
+from acxpi.coupled.response import ramp, ramp_function
+from acxpi.coupled.transfer import Modal, TwoPole, capacitances, coupling_form, victim_form
 
 SAMPLES = 8000          # grid over the window before each crossing or peak is refined
 SETTLE = 15             # window ends this many slowest time constants after the last ramp
 WEIGHT = 1e-4           # share of the step response below which a pole sets no window
+FORMS_KEPT = 4096       # transfer forms held, and the constants of each
 
 
 @dataclass(frozen=True)
@@ -50,11 +51,11 @@ class Pair:
 
     @cached_property
     def victim_transfer(self) -> TwoPole | Modal:
-        return victim_form(self.pi, *self.victim_resistances, self.form)
+        return _transfer("victim", self.pi, *self.victim_resistances, self.form)
 
     @cached_property
     def coupling_transfer(self) -> TwoPole | Modal:
-        return coupling_form(self.pi, *self.coupling_resistances, self.form)
+        return _transfer("coupling", self.pi, *self.coupling_resistances, self.form)
 
     def far_end(self, t) -> np.ndarray:
         """Victim far-end voltage, in VDD, relative to its level before any source moves."""
@@ -65,6 +66,23 @@ class Pair:
         if a.swing:
             value = value + a.swing * ramp(self.coupling_transfer, t, a.start, a.length)
         return value
+
+    @cached_property
+    def _ramps(self) -> list:
+        v, a = self.victim.ramp, self.aggressor.ramp
+        parts = []
+        if v.swing:
+            parts.append((v.swing, ramp_function(self.victim_transfer, v.start, v.length)))
+        if a.swing:
+            parts.append((a.swing, ramp_function(self.coupling_transfer, a.start, a.length)))
+        return parts
+
+    def far_end_at(self, t: float) -> float:
+        """far_end() at one time, as a float."""
+        value = 0.0
+        for swing, part in self._ramps:
+            value = value + swing * part(t)
+        return float(value)
 
     def window(self) -> tuple[float, float]:
         moving = [s for s in (self.victim, self.aggressor) if s.ramp.swing]
@@ -80,6 +98,20 @@ class Pair:
                 max(s.end for s in moving) + SETTLE * slowest)
 
 
+# An offset search moves only the aggressor's start, so its pairs ask for the same few forms
+# again and again, an eigensolve each in the exact form. They are kept by pi, resistances
+# and form, and by the pi's node capacitances too: those come through circuit.split, which
+# the shared-function checks replace in a running process.
+@lru_cache(maxsize=FORMS_KEPT)
+def _kept(source: str, pi: Pi, nodes: tuple, rv: float, ra: float, form: str) -> TwoPole | Modal:
+    return (victim_form if source == "victim" else coupling_form)(pi, rv, ra, form)
+
+
+def _transfer(source: str, pi: Pi, rv: float, ra: float, form: str) -> TwoPole | Modal:
+    return _kept(source, pi, capacitances(pi), rv, ra, form)
+
+
+@lru_cache(maxsize=FORMS_KEPT)
 def _settling_time(form: TwoPole | Modal) -> float:
     """Time constant of the slowest pole that carries weight in the step response. A pole
     whose zero nearly cancels it would stretch the window, and so the grid, for nothing."""
@@ -109,7 +141,7 @@ def crossings(pair: Pair, level: float) -> list[float]:
     above = value >= level
     found = []
     for k in np.nonzero(above[1:] != above[:-1])[0]:
-        found.append(brentq(lambda x: float(pair.far_end(x)) - level, t[k], t[k + 1],
+        found.append(brentq(lambda x: pair.far_end_at(x) - level, t[k], t[k + 1],
                             xtol=1e-16, rtol=1e-12))
     return found
 
@@ -143,7 +175,7 @@ def peak_noise(pair: Pair) -> float:
     t, value = _grid(pair)
     k = int(np.argmax(swing * value))
     lo, hi = t[max(k - 1, 0)], t[min(k + 1, len(t) - 1)]
-    best = minimize_scalar(lambda x: -swing * float(pair.far_end(x)), bounds=(lo, hi),
+    best = minimize_scalar(lambda x: -swing * pair.far_end_at(x), bounds=(lo, hi),
                            method="bounded", options={"xatol": 1e-16})
     return max(float(swing * value[k]), -float(best.fun))
 

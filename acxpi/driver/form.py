@@ -74,11 +74,16 @@ def device(vgs, vds, p: dict, pre: str, region: bool = False):
     saturation."""
     nphi = p[pre + "n"] * PHI_T
     vov = 2 * nphi * _softplus((vgs - p[pre + "vt"] + p[pre + "eta"] * vds) / (2 * nphi))
-    idsat = p[pre + "k"] * vov ** p[pre + "a"]
-    vdsat = p[pre + "kv"] * vov ** (p[pre + "a"] / 2) + 0.02
-    u = vds / vdsat
-    m = p[pre + "m"]
-    f = u / (1 + np.abs(u) ** m) ** (1 / m)
+
+    # powers as exp and log, which numpy vectorises and pow it does not; a zero base
+    # gives log -inf and so a zero power, as pow does
+    with np.errstate(divide="ignore"):
+        power = p[pre + "a"] * np.log(vov)
+        idsat = p[pre + "k"] * np.exp(power)
+        vdsat = p[pre + "kv"] * np.exp(power / 2) + 0.02
+        u = vds / vdsat
+        m = p[pre + "m"]
+        f = u * np.exp(-np.log1p(np.exp(m * np.log(np.abs(u)))) / m)
     i = idsat * f * (1 + p[pre + "lam"] * np.abs(vds))
     if not region:
         return i
@@ -101,6 +106,25 @@ def channel(vgs, vds, p: dict, pre: str, region: bool = False):
     return sign * i, on, lin
 
 
+def _with_mirror(x, v: float) -> np.ndarray:
+    """x and v - x stacked on a first axis."""
+    out = np.empty((2,) + x.shape)
+    out[0] = x
+    np.subtract(v, x, out=out[1])
+    return out
+
+
+def _both(p: dict, ndim: int) -> dict:
+    """The n and p parameters of device() stacked on a first axis of two, shaped to
+    broadcast against arrays of `ndim` axes whose last axis may hold one value a lane."""
+    both = {}
+    for name in PHYS_PARAMS:
+        pair = np.stack(np.broadcast_arrays(np.asarray(p["n_" + name], float),
+                                            np.asarray(p["p_" + name], float)))
+        both[name] = pair.reshape((2,) + (1,) * (ndim + 1 - pair.ndim) + pair.shape[1:])
+    return both
+
+
 # name: (start, min, max); k in A, vt in V, capacitances in fF
 PHYS_PARAMS = {
     "k": (3e-3, 1e-5, 0.1), "vt": (0.5, 0.1, 1.2), "a": (1.3, 0.8, 2.2),
@@ -119,6 +143,7 @@ class Surface:
     vdd: float
     params: dict = field(default_factory=dict)
     spline: dict | None = None       # knots and coefficients of the spline form
+    _stacked: tuple | None = field(default=None, init=False, repr=False, compare=False)
 
     def current(self, vi, vo):
         return self.terms(vi, vo)[0]
@@ -129,21 +154,33 @@ class Surface:
     def terms(self, vi, vo):
         """(I, Cs, Cm) at (vin, vout): output current in A, capacitances in F."""
         p, v = self.params, self.vdd
+        if self.form.startswith("phys-caps"):
+            # both networks in one call of channel(), n first, to halve the array calls
+            vi, vo = np.broadcast_arrays(vi, vo)
+            i, on, lin = channel(_with_mirror(vi, v), _with_mirror(vo, v),
+                                 self._both(vo.ndim), "", True)
+            share = on * lin
+            cm = p["cm"] * 1e-15 + 1e-15 * (p["cmn"] * share[0] + p["cmp"] * share[1])
+            cs = p["cs"] * 1e-15 + 1e-15 * (p["csn"] * share[0] + p["csp"] * share[1])
+            return i[1] - i[0], cs, cm
         shape = np.shape(vo)
         cs = np.full(shape, p["cs"] * 1e-15)
         cm = np.full(shape, p["cm"] * 1e-15)
         if self.form == "spline":
             return _spline_eval(self.spline, vi, vo), cs, cm
-        if not self.form.startswith("phys-caps"):
-            i = channel(v - vi, v - vo, p, "p_") - channel(vi, vo, p, "n_")
-            if self.form == "phys-spline":
-                i = i + _spline_eval(self.spline, vi, vo)
-            return i, cs, cm
-        i_n, on_n, lin_n = channel(vi, vo, p, "n_", True)
-        i_p, on_p, lin_p = channel(v - vi, v - vo, p, "p_", True)
-        cm = cm + 1e-15 * (p["cmn"] * on_n * lin_n + p["cmp"] * on_p * lin_p)
-        cs = cs + 1e-15 * (p["csn"] * on_n * lin_n + p["csp"] * on_p * lin_p)
-        return i_p - i_n, cs, cm
+        i = channel(v - vi, v - vo, p, "p_") - channel(vi, vo, p, "n_")
+        if self.form == "phys-spline":
+            i = i + _spline_eval(self.spline, vi, vo)
+        return i, cs, cm
+
+    def _both(self, ndim: int) -> dict:
+        """_both() of the current parameters, kept until they are replaced."""
+        if self._stacked is None or self._stacked[0] is not self.params:
+            self._stacked = (self.params, {})
+        held = self._stacked[1]
+        if ndim not in held:
+            held[ndim] = _both(self.params, ndim)
+        return held[ndim]
 
     def lanes(self, idx) -> "Surface":
         """The surface of lanes idx, where a parameter may hold one value a lane."""

@@ -65,6 +65,32 @@ PROFILED = {"integrate.py:run": "the tables' form: every integration of the coup
             "tables.py:plot_noise": "the noise plot"}
 
 
+# One kit's cells built from an empty root as CI builds them, on the cores given, each
+# stage timed: drive decks and fits, Liberty, the table sets.
+CI_CHILD = r'''
+import os, sys, time
+os.sched_setaffinity(0, {int(c) for c in sys.argv[2].split(",")})
+os.environ["ACXPI_WORKERS"] = str(len(sys.argv[2].split(",")))
+from threadpoolctl import threadpool_limits
+from acxpi import kit
+from acxpi.coupled.tables import build_tables
+from acxpi.driver.stage import characterise_study
+from acxpi.liberty.build import build_library
+study = kit.load_study(sys.argv[3])
+with threadpool_limits(1):
+    for name, stage in (("drive", characterise_study), ("liberty", build_library),
+                        ("tables", build_tables)):
+        begin = time.perf_counter()
+        stage(study, root=sys.argv[1], log=lambda *_: None)
+        print(f"ACXPI stage {name} {time.perf_counter() - begin:.1f}", flush=True)
+'''
+CI_STAGES = ("drive", "liberty", "tables", "arcs")
+# Timing groups per cell: its related pins, and each side state and sense a `when` names
+# (architecture, section 2). Drive decks and signoff's arcs scale with them; a cell's table
+# sets are two per kit whatever its arcs.
+GROUPS = {"inv_8": 1, "buf_2": 1, "nor2_4": 2, "a21oi_2": 5, "mux2_1": 4, "einvp_2": 3}
+
+
 def _git(*args, cwd=ROOT) -> str:
     return subprocess.run(["git", *args], cwd=cwd, capture_output=True, text=True,
                           check=True).stdout.strip()
@@ -132,7 +158,80 @@ def run_pair(trees: dict, kit: str, net: str, cores: tuple[int, int], scratch: P
     return result
 
 
-def render(rows: list[dict], profiles: dict, run: str) -> str:
+def _one_kit_study(kit: str, scratch: Path) -> Path:
+    """The CI study with one kit and inv_8 alone, without its playback section."""
+    text = (ROOT / "acxpi" / "data" / "studies" / "ci.toml").read_text()
+    text, kits = re.subn(r"^kits\s*=.*$", f'kits = ["{kit}"]', text, flags=re.M)
+    text, cells = re.subn(r"^cells\s*=.*$", 'cells = ["inv_8"]', text, flags=re.M)
+    if kits != 1 or cells != 1:
+        raise SystemExit("ci.toml: no single kits and cells line to narrow")
+    # its playback names setups of both kits, and nothing is played back here
+    text = re.sub(r"^\[verify\]$.*?(?=^\[|\Z)", "", text, flags=re.M | re.S)
+    path = scratch / f"ci-{kit}.toml"
+    path.write_text(text)
+    return path
+
+
+def ci_cost(cores: list[int], scratch: Path) -> dict:
+    """Seconds of each CI stage per kit for inv_8, from an empty root on `cores`; signoff's
+    arcs run on the project's build, which must hold this tree's Liberty."""
+    found = {}
+    for kit in kitmod.load_study("ci").kits:
+        root = scratch / f"ci-{kit}"
+        shutil.rmtree(root, ignore_errors=True)
+        done = subprocess.run([sys.executable, "-c", CI_CHILD, str(root),
+                               ",".join(map(str, cores)), str(_one_kit_study(kit, scratch))],
+                              capture_output=True, text=True, cwd=ROOT,
+                              env={**os.environ, "OPENBLAS_NUM_THREADS": "1",
+                                   "OMP_NUM_THREADS": "1"})
+        if done.returncode != 0:
+            raise SystemExit(f"CI cost {kit}: exit {done.returncode}: {done.stderr[-600:]}")
+        times = {m.group(1): float(m.group(2)) for m in
+                 re.finditer(r"^ACXPI stage (\S+) (\S+)$", done.stdout, re.M)}
+        name = kitmod.kit(kit).signoff_name
+        begin = time.perf_counter()
+        arcs = subprocess.run(["taskset", "-c", ",".join(map(str, cores)), "signoff", "run",
+                               f"signoff/{name}.toml", "--only", "arcs"],
+                              capture_output=True, text=True, cwd=ROOT)
+        times["arcs"] = time.perf_counter() - begin
+        verdict = (arcs.stdout.strip().splitlines() or [""])[-1]
+        if arcs.returncode != 0 or not verdict.startswith("SIGNOFF"):
+            raise SystemExit(f"CI cost {kit}: signoff arcs: exit {arcs.returncode}, {verdict!r}")
+        missing = [stage for stage in CI_STAGES if stage not in times]
+        if missing:
+            raise SystemExit(f"CI cost {kit}: no time of {', '.join(missing)}")
+        found[kit] = {**times, "verdict": verdict}
+    return found
+
+
+def render_ci_cost(found: dict, cores: list[int]) -> list[str]:
+    out = ["", "## CI cost per cell", "",
+           f"`inv_8` alone per kit, built from an empty root as CI builds it, pinned to "
+           f"{len(cores)} cores, each stage timed once; signoff's arcs ran on the project's "
+           "build with `signoff run signoff/NAME.toml --only arcs`. Wall seconds.", "",
+           "| kit | drive decks and fit | Liberty | table sets | signoff arcs | total | arcs verdict |",
+           "|---|---:|---:|---:|---:|---:|---|"]
+    for kit, t in found.items():
+        total = sum(t[stage] for stage in CI_STAGES)
+        out.append(f"| {kit.removeprefix('sky130_fd_sc_')} | {t['drive']:.0f} | "
+                   f"{t['liberty']:.0f} | {t['tables']:.0f} | {t['arcs']:.0f} | {total:.0f} | "
+                   f"{t['verdict']} |")
+    per_group = sum(t["drive"] + t["arcs"] for t in found.values())
+    fixed = sum(t["liberty"] + t["tables"] for t in found.values())
+    cells = {cell: fixed + groups * per_group for cell, groups in GROUPS.items()}
+    out += ["", "The projection takes each cell's table sets and Liberty as `inv_8`'s and scales "
+            "its drive decks and signoff's arcs by its timing groups (one per related pin, side "
+            "state and sense). Both kits, seconds on these cores:", "",
+            "| cell | timing groups | projected |", "|---|---:|---:|"]
+    out += [f"| {cell} | {GROUPS[cell]} | {value:.0f} |" for cell, value in cells.items()]
+    added = sum(value for cell, value in cells.items() if cell != "inv_8")
+    out += ["", f"The five cells and `buf_2` beside `inv_8` add about {added:.0f} s "
+            f"({added / 60:.0f} minutes) to a CI run on {len(cores)} cores."]
+    return out
+
+
+def render(rows: list[dict], profiles: dict, run: str, cost: dict | None = None,
+           ci_cores=()) -> str:
     out = ["# Table build time", "",
            f"Made by `python -m acxpi.reports.table_build` on {run}. Each table set of "
            "`inv_8` (both victim edges, the five delay kinds with their grid refinement, the "
@@ -151,6 +250,11 @@ def render(rows: list[dict], profiles: dict, run: str) -> str:
             out.append(f"| {r['kit'].removeprefix('sky130_fd_sc_')} {r['net']} | {name} | "
                        f"{t['grid']} | {t['thevenin']} | {t['matched']} | {t['exact']} | "
                        f"{t['noise']} | {t['written']} | {t['total']:.0f} | {same} |")
+    for r in rows:
+        if r["differences"]:
+            out += ["", f"Values of the {r['kit'].removeprefix('sky130_fd_sc_')} {r['net']} set "
+                    f"past the sample tolerance, after against before:", ""]
+            out += [f"- {line}" for line in r["differences"]]
     fastest = min(r["after"]["total"] for r in rows)
     met = sum(r["after"]["total"] < GOAL for r in rows)
     out += ["", f"The goal is under {GOAL:g} s a set on one core (architecture, section 6). "
@@ -165,6 +269,8 @@ def render(rows: list[dict], profiles: dict, run: str) -> str:
         for function, covers in PROFILED.items():
             cumulative, own = found["functions"][function]
             out.append(f"| `{function}` | {covers} | {cumulative:.1f} | {own:.1f} |")
+    if cost is not None:
+        out += render_ci_cost(cost, list(ci_cores))
     return "\n".join(out) + "\n"
 
 
@@ -174,6 +280,8 @@ def main(argv=None) -> int:
     parser.add_argument("--cores", default="0,1,2,3", help="an even count of cores")
     parser.add_argument("--root", default="build", help="the build whose driver records are used")
     parser.add_argument("--out", default="reports/table-build.md")
+    parser.add_argument("--ci-cores", default="0,1",
+                        help="the cores of the CI cost section, after the benchmark")
     args = parser.parse_args(argv)
     cores = [int(c) for c in args.cores.split(",")]
     if len(cores) < 2 or len(cores) % 2:
@@ -213,9 +321,11 @@ def main(argv=None) -> int:
             profiles = dict(zip(("before", "after"), found))
         finally:
             _git("worktree", "remove", "--force", str(before))
+        ci_cores = [int(c) for c in args.ci_cores.split(",")]
+        cost = ci_cost(ci_cores, scratch)
     run = (f"{date.today().isoformat()}, before at {_git('rev-parse', '--short', args.before)}, "
            f"after at {commit}{dirty}")
-    Path(args.out).write_text(render(rows, profiles, run))
+    Path(args.out).write_text(render(rows, profiles, run, cost, ci_cores))
     print(f"wrote {args.out}")
     return 0
 
