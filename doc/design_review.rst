@@ -538,7 +538,28 @@ failure shows, and *low* for cost and planning.
        ``mux2_1``'s transition would reach about 4.9 ns against the receivers' 1.5 ns
        slew axis.
      - medium
-     - Not built. The load axis, ``max_transition`` and the fit loads stay as they were
-       (``acxpi:liberty:load-axis-end``). For ``inv_8`` the fitted driver's transition at
-       the 1 pF axis end is 1.22 ns (hdll) and 1.31 ns (hd), inside the slew axis.
-     - None yet.
+     - Each cell's load axis runs from 0.5 fF to its own end, a rule set before its drive
+       deck runs and not a measurement: the smaller of 1.5x the heaviest load the cell
+       drives in the study (the largest wire cg + cc over the study's nets and RC corners,
+       and the same cell's switching input predicted at 10 fF/um^2 of gate area) and the
+       load at which the drive deck's stage rule puts the output 20-80 % transition at
+       1.5 ns, each rounded on its safe side to 3 significant digits in fF. The rule ends
+       ``inv_8`` at 436 fF (hdll) and 433 fF (hd), set by the study, and ``mux2_1`` at
+       118 fF, set by its transition. ``max_capacitance`` is the axis end and
+       ``max_transition`` 1.5 ns on each output. The eight fit points keep their slews,
+       and their loads move geometrically onto 1 fF to the axis end; the driver record
+       keeps the end, both bounds and the fit points. Each table document sets the net's
+       load on the driver against the cell's ``max_capacitance`` under ``drive_limit``,
+       and report "Crosstalk delay tables against playback" lists it and names the pairs
+       past it. The drive decks, Liberty, tables, samples and reports are not rebuilt
+       with the new axis yet, so ``acxpi:liberty:load-axis-end`` stands.
+     - ``tests/test_load_axis.py``: the ``inv_8`` end in both kits against a hand
+       calculation of both bounds; the global net 1 % longer and shorter than where the
+       bounds meet, each bound deciding in turn; ``mux2_1`` ending at its transition
+       bound; the fit loads ending at the axis end in their order; a net load just under
+       and just over ``max_capacitance`` marked each way, and a record without it refused
+       by name; the report's mark and its "none"; ``max_transition`` read back by
+       liberty-parser and a limit that is not positive refused; a Liberty cell built from
+       a driver record on its own axis, and a record without the end refused.
+       ``tests/test_liberty.py``: both limits read back, and OpenSTA and Yosys reading the
+       library that holds them.

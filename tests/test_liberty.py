@@ -29,7 +29,8 @@ def inverter(name: str = "sky130_fd_sc_hd__inv_1") -> Cell:
               rise_transition=made_up_table(0.0305), fall_transition=made_up_table(0.0248))
     return Cell(name, 4.5, [
         Pin("A", "input", capacitance=0.00234567891, rise_capacitance=0.00229876543, fall_capacitance=0.00241234567),
-        Pin("Y", "output", function="!A", max_capacitance=0.123456789, arcs=[arc]),
+        Pin("Y", "output", function="!A", max_capacitance=0.123456789,
+            max_transition=1.23456789, arcs=[arc]),
     ], comment="made-up numbers for tests")
 
 
@@ -59,6 +60,9 @@ def test_round_trip(tmp_path):
     pin_a = parse_liberty(path.read_text()).get_group("cell").get_group("pin", "A")
     for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
         assert close(float(pin_a[attr]), getattr(cell.pins[0], attr))
+    pin_y = parse_liberty(path.read_text()).get_group("cell").get_group("pin", "Y")
+    for attr in ("max_capacitance", "max_transition"):
+        assert close(float(pin_y[attr]), getattr(cell.pins[1], attr))
 
 
 def test_opensta_reads_without_warning(tmp_path):

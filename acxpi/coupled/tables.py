@@ -19,7 +19,7 @@ from acxpi.coupled.circuit import CoupledError, Pi
 from acxpi.coupled.network import Wire
 from acxpi.coupled.paper import EDGES, KINDS, START_LEVEL, Kind, Paper  # noqa: F401  playback's
 from acxpi.coupled.search import EXTREMES, MODEL_SWEEP, STEPS
-from acxpi.driver.stage import load
+from acxpi.driver.stage import axis_end, load
 from acxpi.pending import PENDING, pending_keys
 from acxpi.spice.cache import Cache
 from acxpi.spice.runner import workers
@@ -379,6 +379,17 @@ def _rounded(rows, digits: int = 3):
     return [[round(x, digits) for x in row] for row in rows]
 
 
+def drive_limit(record, wire: Wire) -> dict:
+    """The net's load on the driver against the cell's max_capacitance: the wire's cg + cc
+    and the receiver's measured pin capacitance (mean of both edges), as Liberty's
+    total_output_net_capacitance counts it."""
+    pin = record.report["pincap_F"][record.driver.input]
+    load = wire.cg + wire.cc + (pin["rise"] + pin["fall"]) / 2
+    limit = axis_end(record.report)
+    return {"net_load_fF": round(load * 1e15, 4), "max_capacitance_fF": round(limit * 1e15, 4),
+            "past_max_capacitance": bool(load > limit)}
+
+
 def document(setup: Setup, tables: dict, study: str, command: str, noise: dict | None = None) -> dict:
     """The written record of a setup: its delay tables per victim edge and, when given, its
     noise tables per victim state, with their axes, paper values, network and run."""
@@ -437,6 +448,7 @@ def document(setup: Setup, tables: dict, study: str, command: str, noise: dict |
                                      for n, f in setup.sections]},
         "driver": {"form": setup.driver.surface.form,
                    "hold_ohm": {s: round(setup.driver.hold(s), 3) for s in ("low", "high")}},
+        "drive_limit": drive_limit(setup.record, setup.wire),
         "paper": {"forms": list(PAPER_FORMS),
                   "pi": {"r_ohm": round(paper.wire.r, 4), "cg_fF": round(paper.wire.cg * 1e15, 4),
                          "cc_fF": round(paper.wire.cc * 1e15, 4),

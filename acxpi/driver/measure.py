@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from acxpi import kit as kitmod
+from acxpi.coupled.network import Wire
 from acxpi.spice import render, run_deck, SpiceError
 
 FRACTIONS = (10, 20, 30, 40, 50, 60, 70, 80, 90)   # output crossings, % of the swing
@@ -21,6 +22,15 @@ C_SELF_PER_UM = 1e-15     # F
 WINDOW = 3.0              # stop = input ramp + WINDOW x predicted 80 % crossing
 STEP_MIN, STEP_MAX = 0.25e-12, 2e-12
 STEP_SHARE = 400          # max step = predicted 80 % crossing / STEP_SHARE, within the two
+
+# Load axis
+SLEW_AXIS_END = 1.5e-9    # s, the Liberty slew axis end and every output's max_transition
+LOAD_AXIS_START = 0.5e-15     # F
+STUDY_HEADROOM = 1.5      # the axis reaches this multiple of the study's heaviest load
+# The receiver's pin capacitance is not measured when the axis is set, so it is predicted
+# from the gate area on its switching input. The drive decks measure about 8 fF/um^2 on
+# inv_8 in both kits; 10 keeps the axis past the heaviest load the tables will see.
+GATE_CAP_PER_UM2 = 10e-15     # F
 
 
 @dataclass(frozen=True)
@@ -86,6 +96,77 @@ def _um(v: str) -> float:
 def predicted_t80(point: Point, squares: float, width_um: float, vdd: float) -> float:
     i = I_PER_SQUARE * squares
     return point.ramp + 0.8 * vdd * (point.load + C_SELF_PER_UM * width_um) / i
+
+
+@dataclass(frozen=True)
+class LoadAxis:
+    """A cell's load axis end at one corner, a rule known before its drive deck runs: the
+    smaller of its two bounds, each rounded on its safe side to 3 significant digits in fF."""
+    end: float          # F
+    study: float        # F, STUDY_HEADROOM x (heaviest study wire + predicted receiver pin)
+    transition: float   # F, where the stage rule's 20-80 % transition reaches SLEW_AXIS_END
+
+    @property
+    def decided_by(self) -> str:
+        return "study" if self.study <= self.transition else "transition"
+
+
+def gate_area(subckt: str, pin: str) -> float:
+    """Sum of W*L*m of the devices whose gate is `pin`, in um^2."""
+    area = 0.0
+    for d in kitmod.devices(subckt):
+        if d["nodes"][1] != pin:
+            continue
+        p = d["params"]
+        area += _um(p["w"]) * _um(p["l"]) * float(p.get("m", 1)) * float(p.get("mult", 1))
+    if not area > 0:
+        raise kitmod.KitError(f"no device has its gate on {pin}")
+    return area
+
+
+def predicted_pincap(kit, cell) -> float:
+    """The switching input's capacitance by GATE_CAP_PER_UM2, in F: a prediction, not the
+    drive deck's measurement."""
+    k, c = kitmod.kit(kit), kitmod.cell(cell)
+    return GATE_CAP_PER_UM2 * gate_area(kitmod.subckt_text(k, c), c.switching)
+
+
+def transition_limit(kit, cell, corner) -> float:
+    """The load in F at which the stage rule's output 20-80 % transition,
+    0.6 VDD (C + self-load) / I, reaches SLEW_AXIS_END."""
+    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+    squares, width = output_stage(kitmod.subckt_text(k, c), arc_names(c)[1])
+    return SLEW_AXIS_END * I_PER_SQUARE * squares / (0.6 * cn.vdd) - C_SELF_PER_UM * width
+
+
+def study_load(kit, cell, study) -> float:
+    """The heaviest load the cell drives in the study, in F: the largest wire cg + cc over
+    the study's nets and RC corners, and the same cell's switching input at the far end."""
+    k = kitmod.kit(kit)
+    wires = [Wire.of(net, rc, k) for net in study.nets for rc in study.rc]
+    if not wires:
+        raise kitmod.KitError(f"{k.name} {kitmod.cell(cell).name}: the study has no net")
+    return max(w.cg + w.cc for w in wires) + predicted_pincap(k, cell)
+
+
+def _tidy(farad: float, up: bool) -> float:
+    """Rounded to 3 significant digits in fF, up or down."""
+    femto = farad * 1e15
+    unit = 10.0 ** (math.floor(math.log10(femto)) - 2)
+    steps = math.ceil(femto / unit - 1e-9) if up else math.floor(femto / unit + 1e-9)
+    return float(f"{steps * unit * 1e-15:.3g}")
+
+
+def load_axis(kit, cell, corner, study) -> LoadAxis:
+    """The cell's load axis end at the corner, bounded by the study's nets and RC corners."""
+    k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
+    study_bound = STUDY_HEADROOM * study_load(k, c, study)
+    transition_bound = transition_limit(k, c, cn)
+    if not transition_bound > LOAD_AXIS_START:
+        raise kitmod.KitError(f"{k.name} {c.name} {cn.name}: the stage rule reaches "
+                              f"{SLEW_AXIS_END * 1e9:g} ns below {LOAD_AXIS_START * 1e15:g} fF")
+    end = min(_tidy(study_bound, up=True), _tidy(transition_bound, up=False))
+    return LoadAxis(end, study_bound, transition_bound)
 
 
 def arc_names(cell) -> tuple[str, str, str, str]:

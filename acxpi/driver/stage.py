@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import math
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,13 +12,14 @@ from acxpi.kit.lef import check_pins
 from acxpi.spice.runner import ngspice_version, workers
 
 from . import EDGES, FIT_POINTS, Driver, fit_driver
-from .measure import deck_label, run_drive
+from .measure import Point, deck_label, load_axis, run_drive
 
 # Cells that can be built now: every input has a measured capacitance (the drive deck
 # measures the switching input only) and every arc starts at the switching input.
 BUILT = {"inv_8"}
 REPORT_KEYS = ("kit", "cell", "corner", "deck", "simulator", "form", "rms", "rd_ohm",
                "intrinsic_s", "hold_ohm", "pincap_F", "pincap_half_F")
+FIT_LOADS = (min(p.load for p in FIT_POINTS), max(p.load for p in FIT_POINTS))    # F
 
 
 @dataclass
@@ -35,14 +37,30 @@ def record_path(kit, cell, corner, root="build") -> Path:
     return Path(root) / "drivers" / k.name / cn.name / f"{c.name}.json"
 
 
-def characterise(kit, cell, corner, root="build", log=print) -> Path:
+def fit_points(end: float) -> list[Point]:
+    """FIT_POINTS with their loads moved geometrically from FIT_LOADS onto the lightest of
+    them to `end`, the cell's load axis end, so that the heaviest fit loads equal it."""
+    low, high = FIT_LOADS
+    if not (math.isfinite(end) and end > low):
+        raise ValueError(f"fit points: load axis end {end!r} F is not above {low:g} F")
+    points = []
+    for p in FIT_POINTS:
+        share = math.log(p.load / low) / math.log(high / low)
+        points.append(Point(p.name, p.slew, float(f"{low * (end / low) ** share:.6g}")))
+    return points
+
+
+def characterise(kit, cell, corner, root="build", log=print, study=None) -> Path:
     """Run (or take from the cache) the drive deck of one kit cell at one corner, fit its
-    driver and write the driver record; returns the record's path."""
+    driver and write the driver record; returns the record's path. The study's nets and RC
+    corners bound the load axis; None takes the default study."""
     k, c, cn = kitmod.kit(kit), kitmod.cell(cell), kitmod.corner(corner)
     if c.name not in BUILT:
         raise kitmod.KitError(not_built(k, c))
     check_pins(k, c)
-    meas = run_drive(k, c, cn, FIT_POINTS, root=root, log=log)
+    axis = load_axis(k, c, cn, study if study is not None else kitmod.load_study())
+    points = fit_points(axis.end)
+    meas = run_drive(k, c, cn, points, root=root, log=log)
     driver = fit_driver(meas, root=root)
 
     report = {
@@ -54,6 +72,9 @@ def characterise(kit, cell, corner, root="build", log=print) -> Path:
         "hold_ohm": {s: driver.hold(s) for s in ("low", "high")},
         "pincap_F": meas["pincap"],
         "pincap_half_F": meas["pincap_half"],
+        "load_axis_end_F": axis.end,
+        "load_axis_bounds_F": {"study": axis.study, "transition": axis.transition},
+        "fit_points": [{"name": p.name, "slew_s": p.slew, "load_F": p.load} for p in points],
     }
     path = record_path(k, c, cn, root)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -82,6 +103,32 @@ def load(kit, cell, corner, root="build") -> DriverRecord:
     return record
 
 
+def _record_error(report: dict, key: str) -> kitmod.KitError:
+    where = " ".join(str(report.get(name, "?")) for name in ("kit", "cell", "corner"))
+    return kitmod.KitError(f"{where}: driver record without a usable {key}; run `acxpi run` again")
+
+
+def axis_end(report: dict) -> float:
+    """The load axis end of a driver record's report, in F; a record written before the
+    axis was the cell's own has none and is refused."""
+    end = report.get("load_axis_end_F")
+    if isinstance(end, bool) or not isinstance(end, (int, float)) or not (math.isfinite(end) and end > 0):
+        raise _record_error(report, "load_axis_end_F (its max_capacitance)")
+    return float(end)
+
+
+def recorded_fit_points(report: dict) -> list[Point]:
+    """The fit points a driver record's drive deck ran."""
+    try:
+        points = [Point(str(p["name"]), float(p["slew_s"]), float(p["load_F"]))
+                  for p in report["fit_points"]]
+    except (KeyError, TypeError, ValueError):
+        raise _record_error(report, "fit_points") from None
+    if not points:
+        raise _record_error(report, "fit_points")
+    return points
+
+
 def _print(line):
     print(line, flush=True)
 
@@ -97,7 +144,7 @@ def _summary(record: DriverRecord) -> str:
             f"intrinsic rise {r['intrinsic_s']['rise'] * 1e12:.1f} "
             f"fall {r['intrinsic_s']['fall'] * 1e12:.1f} ps, "
             f"holding low {r['hold_ohm']['low']:.0f} high {r['hold_ohm']['high']:.0f} ohm, "
-            f"pin {cap}")
+            f"pin {cap}, load axis end {axis_end(r) * 1e15:g} fF")
 
 
 def characterise_study(study, root="build", log=print) -> list[Path]:
@@ -115,7 +162,7 @@ def characterise_study(study, root="build", log=print) -> list[Path]:
 
     # one process per (kit, cell, corner): its deck runs in ngspice, its fit in Python
     with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as ex:
-        futures = [ex.submit(characterise, k, c, cn, root, _print) for k, c, cn in jobs]
+        futures = [ex.submit(characterise, k, c, cn, root, _print, study) for k, c, cn in jobs]
         paths = [f.result() for f in futures]
 
     for k in study.kits:

@@ -11,16 +11,21 @@ from pathlib import Path
 import numpy as np
 
 from acxpi import kit as kitmod
-from acxpi.driver import FIT_POINTS
-from acxpi.driver.stage import BUILT, load, not_built
+from acxpi.driver.measure import LOAD_AXIS_START, SLEW_AXIS_END, STUDY_HEADROOM
+from acxpi.driver.stage import BUILT, axis_end, load, not_built, recorded_fit_points
 from acxpi.spice.runner import workers
 
 from .model import Arc, Cell, Library, Pin, Table
 from .writer import merge, write_library
 
-SLEWS = np.geomspace(10e-12, 1.5e-9, 7)      # s, index_1 (input_net_transition)
-LOADS = np.geomspace(0.5e-15, 1e-12, 7)      # F, index_2 (total_output_net_capacitance)
+SLEWS = np.geomspace(10e-12, SLEW_AXIS_END, 7)     # s, index_1 (input_net_transition)
+LOAD_POINTS = 7         # index_2 (total_output_net_capacitance) before refinement
 NS, PF = 1e9, 1e12
+
+
+def load_axis(end: float) -> np.ndarray:
+    """A cell's load axis before refinement, in F, from LOAD_AXIS_START to its end."""
+    return np.geomspace(LOAD_AXIS_START, end, LOAD_POINTS)
 
 
 def tables_from_driver(driver, slews, loads) -> dict[str, Table]:
@@ -107,7 +112,8 @@ def build_cell(kit, cell, corner, root="build") -> tuple[Cell, dict]:
         raise kitmod.KitError(f"{not_built(k, c)}: arcs other than "
                               f"{driver.input}->{driver.output} have no measurement")
 
-    slews, loads = refine_axes(driver, SLEWS, LOADS)
+    end = axis_end(report)
+    slews, loads = refine_axes(driver, SLEWS, load_axis(end))
     tables = tables_from_driver(driver, slews, loads)
     pins = []
     for p in inputs:
@@ -118,23 +124,31 @@ def build_cell(kit, cell, corner, root="build") -> tuple[Cell, dict]:
         if d == "input":
             continue
         pins.append(Pin(p, d, function=c.function[p], three_state=c.three_state.get(p),
-                        max_capacitance=float(loads[-1]) * PF,
+                        max_capacitance=end * PF, max_transition=float(slews[-1]) * NS,
                         arcs=[Arc(a["related"], a["sense"], "combinational", **tables)
                               for a in arcs if a["pin"] == p]))
     return Cell(kitmod.full_name(k, c), kitmod.macro(k, c).area_um2, pins), report
 
 
-def _comment(form: str, decks: list[str], simulators: list[str]) -> str:
-    points = ", ".join(f"{p.name} ({p.slew * 1e12:g} ps, {p.load * 1e15:g} fF)" for p in FIT_POINTS)
-    return "\n".join([
+def _comment(reports: list[dict]) -> str:
+    forms = ", ".join(sorted({r["form"] for r in reports}))
+    lines = [
         "Written by `acxpi run` (module acxpi.liberty.build).",
-        f"Tables: predicted by the fitted driver (form {form}) on the grid below, not simulated",
+        f"Tables: predicted by the fitted driver (form {forms}) on the grid below, not simulated",
         "point by point. Pin capacitance: charge over swing in the drive deck. Area: kit LEF.",
         "Nothing is read from the kit's Liberty.",
-        f"Fit points (input slew, load): {points}.",
-        f"Simulator: {', '.join(simulators)}.",
-        f"Drive decks: {', '.join(decks)}.",
-    ])
+        "max_transition: the slew axis end. max_capacitance: the load axis end, a rule and not",
+        f"a measurement: the smaller of {STUDY_HEADROOM:g}x the study's heaviest net with a predicted",
+        "receiver and the load at which the drive deck's stage rule puts the output transition",
+        "at the slew axis end.",
+    ]
+    for r in reports:
+        points = ", ".join(f"{p.name} ({p.slew * 1e12:g} ps, {p.load * 1e15:g} fF)"
+                           for p in recorded_fit_points(r))
+        lines.append(f"Fit points of {r['cell']} (input slew, load): {points}.")
+    lines += [f"Simulator: {', '.join(sorted({r['simulator'] for r in reports}))}.",
+              f"Drive decks: {', '.join(r['deck'] for r in reports)}."]
+    return "\n".join(lines)
 
 
 def build_library(study, root="build", log=print) -> list[Path]:
@@ -159,13 +173,11 @@ def build_library(study, root="build", log=print) -> list[Path]:
                 if (kj, cnj) != (k, cn):
                     continue
                 lib = Library(f"{k}__{cn}__{c}", cn, corner.vdd, corner.temp, cells=[cell],
-                              comment=_comment(report["form"], [report["deck"]], [report["simulator"]]))
+                              comment=_comment([report]))
                 written.append(write_library(Path(root) / "lib" / k / cn / f"{c}.lib", lib))
                 libs.append((lib, report))
             merged = merge([lib for lib, _ in libs], f"{k}__{cn}")
-            forms = sorted({r["form"] for _, r in libs})
-            simulators = sorted({r["simulator"] for _, r in libs})
-            merged.comment = _comment(", ".join(forms), [r["deck"] for _, r in libs], simulators)
+            merged.comment = _comment([r for _, r in libs])
             written.append(write_library(Path(root) / "lib" / k / f"{cn}.lib", merged))
     for path in written:
         log(f"wrote {path}")

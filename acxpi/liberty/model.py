@@ -39,6 +39,7 @@ class Pin:
     function: str | None = None
     three_state: str | None = None
     max_capacitance: float | None = None  # pF
+    max_transition: float | None = None  # ns
     arcs: list[Arc] = field(default_factory=list)
 
 

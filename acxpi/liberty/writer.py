@@ -154,10 +154,12 @@ def _pin_lines(cell: Cell, pin: Pin, templates: dict) -> list[str]:
         s = getattr(pin, attr)
         if s is not None:
             lines.append(f"  {attr} : {_quoted(s, f'{where}, {attr}')};")
-    if pin.max_capacitance is not None:
-        if pin.max_capacitance <= 0:
-            raise ValueError(f"{where}: max_capacitance {pin.max_capacitance} is not positive")
-        lines.append(f"  max_capacitance : {_num(pin.max_capacitance, f'{where}, max_capacitance')};")
+    for attr in ("max_capacitance", "max_transition"):
+        limit = getattr(pin, attr)
+        if limit is not None:
+            if not limit > 0:
+                raise ValueError(f"{where}: {attr} {limit} is not positive")
+            lines.append(f"  {attr} : {_num(limit, f'{where}, {attr}')};")
     for arc in pin.arcs:
         lines += ["  " + line for line in _arc_lines(cell, pin, arc, templates)]
     lines.append("}")

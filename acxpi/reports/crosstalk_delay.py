@@ -64,6 +64,24 @@ def _zero_ramp_lines(docs: list[dict]) -> list[str]:
     return lines or ["- none at the table slews."]
 
 
+def _limit_lines(docs: list[dict]) -> list[str]:
+    rows, past = [], []
+    for doc in docs:
+        where = f"{doc['kit']} {doc['cell']} {doc['net']['name']}"
+        limit = doc.get("drive_limit")
+        if (not isinstance(limit, dict)
+                or not {"net_load_fF", "max_capacitance_fF", "past_max_capacitance"} <= set(limit)
+                or not isinstance(limit["past_max_capacitance"], bool)):
+            raise SystemExit(f"{where}: the table document has no drive limit record")
+        mark = "past" if limit["past_max_capacitance"] else "within"
+        rows.append(f"| {doc['kit']} | {doc['cell']} | {doc['net']['name']} | "
+                    f"{limit['net_load_fF']:.2f} | {limit['max_capacitance_fF']:.2f} | {mark} |")
+        if limit["past_max_capacitance"]:
+            past.append(where)
+    return rows + ["", f"Pairs whose net passes the driver's max_capacitance: "
+                       f"{', '.join(past) or 'none'}."]
+
+
 def _dense_rows(all_results: list[dict]) -> list[str]:
     lines = []
     for result in all_results:
@@ -160,6 +178,15 @@ def render(all_results: list[dict], command: str, where: str = "", docs=()) -> s
             "|---|---|---|---|---|---|---|"]
     for doc in docs:
         out += _grid_rows(doc)
+    out += ["", "## Net load against max_capacitance", "",
+            "Each pair's net load on its driver is the wire's cg + cc and the receiver's",
+            "measured pin capacitance, as Liberty's total_output_net_capacitance counts it. The",
+            "cell's max_capacitance is its load axis end, set by a rule before the drive deck",
+            "runs, not measured. A pair past it is marked in its table document under",
+            "`drive_limit`.", "",
+            "| kit | cell | net | net load (fF) | max_capacitance (fF) | load |",
+            "|---|---|---|---|---|---|"]
+    out += _limit_lines(docs)
     out += ["", "## The closed form's zero-length ramps", "",
             "Where even a step behind R_d Ceff is slower than the driver's own output 20-80 %,",
             "the paper's Thevenin source takes a step; each table document lists these under",
