@@ -551,8 +551,13 @@ failure shows, and *low* for cost and planning.
        keeps the end, both bounds and the fit points. Each table document sets the net's
        load on the driver against the cell's ``max_capacitance`` under ``drive_limit``,
        and report "Crosstalk delay tables against playback" lists it and names the pairs
-       past it. The drive decks, Liberty, tables, samples and reports are not rebuilt
-       with the new axis yet, so ``acxpi:liberty:load-axis-end`` stands.
+       past it. For ``inv_8`` the axis end moves from 1 pF to 436 fF (hdll) and 433 fF
+       (hd), the heaviest fit loads from 1000 and 400 fF to the axis end and 195 fF, and
+       the refitted drivers move the Liberty values by at most 3.9 ps against the old
+       tables interpolated at the new grid; the global net's load, 286 fF (hdll) and
+       285 fF (hd), is within both limits, so no pair is marked. Signoff of both kits
+       passes ``arcs`` 9 of 9 on the new Liberty (``signoff run signoff/NAME.toml`` on
+       2026-12-21 at 2a5d568, with the samples rebuilt).
      - ``tests/test_load_axis.py``: the ``inv_8`` end in both kits against a hand
        calculation of both bounds; the global net 1 % longer and shorter than where the
        bounds meet, each bound deciding in turn; ``mux2_1`` ending at its transition

@@ -50,9 +50,9 @@ def test_interpolate_by_hand_and_at_the_grid_edge():
 
 def test_corners_of_the_last_interval_give_the_table_values():
     (table,) = [t for key, t in read_tables(SAMPLE).items() if key[3] == "cell_fall"]
-    corners = nearest_corners(table, 1.4e-9, 0.9e-12, 4)
+    corners = nearest_corners(table, 1.4e-9, 0.4e-12, 4)
     assert {(round(s * 1e9, 6), round(l * 1e12, 6)) for s, l in corners} == \
-        {(1.217365, 0.728546), (1.217365, 1.0), (1.5, 0.728546), (1.5, 1.0)}
+        {(1.217365, 0.247995), (1.217365, 0.436), (1.5, 0.247995), (1.5, 0.436)}
     for slew, load in corners:
         i = min(range(len(table.index_1)), key=lambda n: abs(table.index_1[n] - slew * 1e9))
         j = min(range(len(table.index_2)), key=lambda n: abs(table.index_2[n] - load * 1e12))
@@ -180,7 +180,7 @@ def test_drawn_point_parts_and_corners(played):
         assert s.total <= s.grid + s.driver + 1e-12
     assert len(played.corners) == 3
     assert {(round(c.slew * 1e9, 5), round(c.load * 1e15, 3)) for c in played.corners} == \
-        {(0.42862, 1.775), (0.42862, 3.344), (0.65074, 1.775)}
+        {(0.42862, 2.717), (0.65074, 2.717), (0.42862, 1.545)}
     for corner in played.corners:
         assert corner.on_grid
         assert all(s.grid < 1e-3 for s in corner.splits.values())

@@ -125,7 +125,7 @@ def test_liberty_value_just_past_the_tolerance_fails(tmp_path):
 def test_liberty_missing_attribute_fails(tmp_path):
     sample = liberty_samples()[0]
     text = sample.read_text()
-    line = next(l for l in text.splitlines() if "max_capacitance" in l)
+    line = next(l for l in text.splitlines() if l.strip().startswith("max_capacitance :"))
     path = _liberty_moved(tmp_path, text, line + "\n", "")
     assert any("max_capacitance" in d for d in samples.compare_liberty(sample, path))
 

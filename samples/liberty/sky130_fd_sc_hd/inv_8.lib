@@ -3,7 +3,11 @@
  * Tables: predicted by the fitted driver (form phys-caps-timed) on the grid below, not simulated
  * point by point. Pin capacitance: charge over swing in the drive deck. Area: kit LEF.
  * Nothing is read from the kit's Liberty.
- * Fit points (input slew, load): f0 (10 ps, 1 fF), f1 (10 ps, 1000 fF), f2 (1500 ps, 1 fF), f3 (1500 ps, 1000 fF), f4 (80 ps, 50 fF), f5 (500 ps, 400 fF), f6 (1000 ps, 15 fF), f7 (200 ps, 4 fF).
+ * max_transition: the slew axis end. max_capacitance: the load axis end, a rule and not
+ * a measurement: the smaller of 1.5x the study's heaviest net with a predicted
+ * receiver and the load at which the drive deck's stage rule puts the output transition
+ * at the slew axis end.
+ * Fit points of inv_8 (input slew, load): f0 (10 ps, 1 fF), f1 (10 ps, 433 fF), f2 (1500 ps, 1 fF), f3 (1500 ps, 433 fF), f4 (80 ps, 31.1247 fF), f5 (500 ps, 193.538 fF), f6 (1000 ps, 10.804 fF), f7 (200 ps, 3.38149 fF).
  * Simulator: ngspice-45 : Circuit level simulation program.
  * Drive decks: hd-inv_8-tt_025C_1v80.
  */
@@ -34,11 +38,11 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
     voltage : 1.8;
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("delay_template_16x21_1") {
+  lu_table_template ("delay_template_16x19_1") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-    index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
+    index_2 ("0.0005, 0.001543677, 0.002712373, 0.004765875, 0.008374055, 0.01110024, 0.01471394, 0.01950408, 0.02585366, 0.03427036, 0.04542713, 0.06021599, 0.07981939, 0.1058047, 0.1402496, 0.185908, 0.2464307, 0.3266565, 0.433");
   }
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608;
@@ -51,90 +55,91 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
     pin ("Y") {
       direction : output;
       function : "!A";
-      max_capacitance : 1;
+      max_capacitance : 0.433;
+      max_transition : 1.5;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("delay_template_16x21_1") {
+        cell_rise ("delay_template_16x19_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01292453, 0.01434654, 0.01608038, 0.01922525, 0.02170282, 0.02500569, 0.02942959, 0.03540065, 0.0391303, 0.04345751, 0.05428761, 0.06903253, 0.08902677, 0.1163981, 0.1536742, 0.2049153, 0.2750535, 0.371226, 0.5033211, 0.6844468, 0.9329993", \
-                  "0.01530713, 0.01666456, 0.01831072, 0.02137999, 0.02378153, 0.02704963, 0.03146667, 0.037422, 0.04115431, 0.04549148, 0.05636347, 0.0711091, 0.09121638, 0.1185964, 0.1559558, 0.2071773, 0.2774224, 0.373527, 0.5054722, 0.6869593, 0.9353343", \
-                  "0.01898732, 0.02031587, 0.02190303, 0.02486906, 0.02721493, 0.03040824, 0.03476966, 0.04069747, 0.04439921, 0.04873462, 0.05963576, 0.07444795, 0.09457574, 0.1219861, 0.1594421, 0.2106651, 0.2808873, 0.3772279, 0.5092576, 0.6904214, 0.9389019", \
-                  "0.02296656, 0.02496269, 0.02711471, 0.03039084, 0.03267107, 0.0358027, 0.04008189, 0.04593465, 0.04963165, 0.05392225, 0.0647946, 0.07959337, 0.09977335, 0.1272302, 0.1647479, 0.2160613, 0.2863294, 0.3826656, 0.5147184, 0.6959982, 0.9446815", \
-                  "0.02811964, 0.03061956, 0.03331576, 0.03764893, 0.04062314, 0.04424983, 0.04844737, 0.05422013, 0.05785464, 0.06211852, 0.07292712, 0.08768166, 0.1078396, 0.135356, 0.1729327, 0.224304, 0.2946074, 0.3910153, 0.5231138, 0.7043735, 0.9530784", \
-                  "0.03478877, 0.03792723, 0.04131203, 0.04675189, 0.05048551, 0.05503774, 0.06052633, 0.0670819, 0.07068686, 0.07489175, 0.08559857, 0.1002787, 0.120365, 0.1478632, 0.1854413, 0.2368665, 0.3072472, 0.4037215, 0.5358891, 0.7171926, 0.9659964", \
-                  "0.04342344, 0.04736672, 0.05162177, 0.05846261, 0.06315835, 0.06888335, 0.07578431, 0.08402284, 0.08869981, 0.09378183, 0.1051954, 0.1197604, 0.1397495, 0.1671537, 0.2047077, 0.2561402, 0.3265568, 0.423072, 0.5553282, 0.7367187, 0.9855047", \
-                  "0.0547236, 0.05965822, 0.06499436, 0.07358806, 0.07949315, 0.08669621, 0.09538125, 0.1057497, 0.1116346, 0.1180275, 0.1324744, 0.1493948, 0.1695579, 0.1968461, 0.2342941, 0.2856591, 0.3560753, 0.4525817, 0.5848943, 0.7663125, 1.0152", \
-                  "0.06976367, 0.07588537, 0.08253407, 0.0932835, 0.1006893, 0.1097362, 0.1206569, 0.1337041, 0.1411118, 0.1491595, 0.1673441, 0.1886305, 0.2134581, 0.242345, 0.2796549, 0.3308822, 0.4012026, 0.4976665, 0.6299732, 0.8114523, 1.060369", \
-                  "0.09017538, 0.0976787, 0.105879, 0.1192211, 0.1284564, 0.1397711, 0.1534623, 0.16985, 0.1791638, 0.1892875, 0.2121747, 0.238972, 0.2702176, 0.3065468, 0.3487149, 0.4000345, 0.4701756, 0.566506, 0.6987256, 0.8801417, 1.129073", \
-                  "0.1031245, 0.1113909, 0.1204565, 0.135263, 0.1455439, 0.1581658, 0.1734666, 0.1918082, 0.2022416, 0.2135877, 0.239252, 0.2693145, 0.3043727, 0.3451295, 0.3924173, 0.4472259, 0.5172835, 0.6135067, 0.7456314, 0.9270106, 1.175887", \
-                  "0.1184282, 0.1275066, 0.1374972, 0.1538807, 0.1652961, 0.1793454, 0.1964153, 0.216917, 0.2285929, 0.2412983, 0.2700599, 0.3037747, 0.3431072, 0.3888365, 0.4418822, 0.5033365, 0.5754409, 0.6715505, 0.8035698, 0.9848455, 1.233675", \
-                  "0.1365946, 0.1465347, 0.1575109, 0.1755844, 0.1882238, 0.2038223, 0.2228254, 0.2457036, 0.2587524, 0.2729643, 0.3051703, 0.3429616, 0.3870782, 0.4383852, 0.4979005, 0.5668287, 0.6466017, 0.7432197, 0.8751005, 1.056249, 1.304987", \
-                  "0.158248, 0.1691006, 0.1811243, 0.2010021, 0.2149552, 0.2322258, 0.2533288, 0.2788069, 0.2933658, 0.3092397, 0.3452626, 0.3875921, 0.4370532, 0.4946074, 0.5613835, 0.6387129, 0.7281733, 0.8316521, 0.963406, 1.144386, 1.392982", \
-                  "0.1841581, 0.1959733, 0.2091074, 0.2309063, 0.246264, 0.2653298, 0.2887011, 0.3170071, 0.3332176, 0.3509158, 0.3911499, 0.4385151, 0.4939323, 0.5584715, 0.6333855, 0.7201486, 0.8205027, 0.9365147, 1.072369, 1.253186, 1.50159", \
-                  "0.215276, 0.2281006, 0.2424076, 0.2662463, 0.2831014, 0.3040876, 0.3298964, 0.3612608, 0.3792669, 0.3989563, 0.4438132, 0.4967436, 0.5587791, 0.6311109, 0.7151312, 0.8124745, 0.9250673, 1.055189, 1.205546, 1.387427, 1.635615");
+          index_2 ("0.0005, 0.001543677, 0.002712373, 0.004765875, 0.008374055, 0.01110024, 0.01471394, 0.01950408, 0.02585366, 0.03427036, 0.04542713, 0.06021599, 0.07981939, 0.1058047, 0.1402496, 0.185908, 0.2464307, 0.3266565, 0.433");
+          values ("0.01297715, 0.01412428, 0.01542201, 0.01764331, 0.0214318, 0.02423518, 0.02785448, 0.03258464, 0.03877511, 0.04679219, 0.05733249, 0.07110468, 0.08928279, 0.113199, 0.1448552, 0.1866666, 0.2419824, 0.3155971, 0.4126404", \
+                  "0.01534166, 0.01645521, 0.01768625, 0.01982547, 0.02352654, 0.02627213, 0.02989643, 0.03461905, 0.04079818, 0.04884015, 0.05939052, 0.07325456, 0.09147046, 0.1154275, 0.1471707, 0.1889767, 0.2444151, 0.3178922, 0.4149417", \
+                  "0.01902261, 0.02010942, 0.02128137, 0.02335414, 0.02694838, 0.02965234, 0.0332245, 0.03789634, 0.04403463, 0.05209554, 0.06268237, 0.07657552, 0.09482677, 0.1188603, 0.1506128, 0.1924913, 0.2480196, 0.3214245, 0.4185794", \
+                  "0.02299191, 0.0246414, 0.0262999, 0.02887043, 0.03241553, 0.03505459, 0.03855728, 0.04316584, 0.04925656, 0.05728513, 0.0678454, 0.08172182, 0.1000197, 0.1240985, 0.1558874, 0.1978676, 0.2534038, 0.3268395, 0.4240778", \
+                  "0.02812864, 0.0301953, 0.03227405, 0.03549701, 0.04028443, 0.04341093, 0.04693584, 0.05147026, 0.0574904, 0.06544168, 0.07594007, 0.08979711, 0.1080788, 0.1321981, 0.1640351, 0.2060572, 0.2616374, 0.3351576, 0.4324789", \
+                  "0.03477564, 0.03736982, 0.03997951, 0.04402631, 0.05003822, 0.05396403, 0.05860998, 0.06406491, 0.07030703, 0.07816561, 0.08859021, 0.10237, 0.1206078, 0.1447082, 0.176529, 0.2186041, 0.2742148, 0.3477973, 0.4451888", \
+                  "0.04338504, 0.04664205, 0.04992067, 0.05500756, 0.06256806, 0.06750592, 0.07334916, 0.08020797, 0.08820428, 0.09747594, 0.1081392, 0.121825, 0.1399747, 0.1639887, 0.1957899, 0.2378525, 0.2934946, 0.3671075, 0.4645425", \
+                  "0.05465941, 0.05873006, 0.06283585, 0.06921731, 0.07871773, 0.0849286, 0.09228159, 0.1009145, 0.1109785, 0.1226433, 0.1361023, 0.1515795, 0.1697618, 0.1936772, 0.2253731, 0.2673693, 0.3229856, 0.3965995, 0.4940799", \
+                  "0.0696771, 0.07471914, 0.07982351, 0.08778501, 0.09968028, 0.1074746, 0.1167139, 0.127572, 0.1402384, 0.1549236, 0.1718659, 0.1913387, 0.2136592, 0.2391596, 0.2707396, 0.3126065, 0.3681114, 0.4416728, 0.5391272", \
+                  "0.09007446, 0.09624536, 0.1025242, 0.1123691, 0.1271649, 0.1368992, 0.1484661, 0.1620871, 0.1780017, 0.1964736, 0.2177993, 0.2423158, 0.2704108, 0.3025346, 0.3392125, 0.3817689, 0.4371218, 0.5105408, 0.6078805", \
+                  "0.1030204, 0.1098149, 0.1167472, 0.1276496, 0.1440949, 0.1549441, 0.1678581, 0.1830883, 0.2009052, 0.221605, 0.2455193, 0.2730235, 0.3045481, 0.3405907, 0.3817304, 0.4286437, 0.4842476, 0.5575691, 0.6548099", \
+                  "0.1183242, 0.1257825, 0.1334127, 0.1454506, 0.1636807, 0.1757452, 0.1901356, 0.2071389, 0.2270616, 0.2502379, 0.2770391, 0.3078842, 0.3432523, 0.3836946, 0.4298507, 0.4824654, 0.5424062, 0.6156471, 0.7127894", \
+                  "0.1364939, 0.144657, 0.1530309, 0.166283, 0.1864347, 0.1998164, 0.215816, 0.234763, 0.257007, 0.2829262, 0.3129377, 0.3475107, 0.3871785, 0.4325535, 0.4843432, 0.5433697, 0.610591, 0.6873354, 0.784373", \
+                  "0.1581543, 0.1670641, 0.1762281, 0.1907749, 0.2129865, 0.2277885, 0.2455325, 0.2665986, 0.2913888, 0.3203332, 0.3539031, 0.3926243, 0.4370922, 0.487988, 0.5460965, 0.6123261, 0.6877331, 0.7735498, 0.8727222", \
+                  "0.1840761, 0.1937732, 0.2037743, 0.2196981, 0.2441107, 0.2604374, 0.2800623, 0.3034264, 0.3309942, 0.3632596, 0.4007577, 0.4440801, 0.4938932, 0.5509559, 0.61614, 0.6904518, 0.7750579, 0.8713155, 0.9808091", \
+                  "0.2152112, 0.2257332, 0.2366172, 0.2540011, 0.2807589, 0.2987167, 0.3203613, 0.3462046, 0.3767862, 0.412678, 0.4544922, 0.5028989, 0.558646, 0.6225807, 0.6956732, 0.77904, 0.8739719, 0.9819666, 1.104768");
         }
-        cell_fall ("delay_template_16x21_1") {
+        cell_fall ("delay_template_16x19_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.008053024, 0.0087623, 0.00953189, 0.01092026, 0.01198174, 0.01338796, 0.01526953, 0.01778742, 0.01935805, 0.02117813, 0.02578764, 0.03206004, 0.04062187, 0.05234749, 0.06841291, 0.09044529, 0.1207005, 0.1621887, 0.2190616, 0.2972168, 0.4044421", \
-                  "0.009115662, 0.01012905, 0.01120436, 0.01286431, 0.01391312, 0.01532657, 0.01720801, 0.01974337, 0.02131891, 0.02315468, 0.02777454, 0.03405444, 0.04263112, 0.05437035, 0.07044436, 0.09247154, 0.1227231, 0.1642083, 0.2211061, 0.2993048, 0.4065084", \
-                  "0.01025229, 0.0115169, 0.01286895, 0.01501081, 0.01645814, 0.01820054, 0.02020589, 0.02274573, 0.02432956, 0.02616712, 0.0307989, 0.03710247, 0.04569032, 0.05743638, 0.07351844, 0.09556849, 0.1257918, 0.1672931, 0.2242439, 0.3023838, 0.4096175", \
-                  "0.01140347, 0.01297285, 0.01466038, 0.01735389, 0.01918574, 0.02139936, 0.02404128, 0.02716549, 0.02892886, 0.03078816, 0.03543051, 0.04174265, 0.05034388, 0.06209963, 0.07819231, 0.1002542, 0.1304977, 0.1719966, 0.2289292, 0.3070757, 0.4143488", \
-                  "0.01243705, 0.01438519, 0.01648579, 0.01985464, 0.02215779, 0.02495244, 0.02829977, 0.03226633, 0.03450573, 0.03693077, 0.0423912, 0.04882967, 0.05744144, 0.06920758, 0.08531347, 0.1073774, 0.1376285, 0.179123, 0.2360736, 0.3142197, 0.4214722", \
-                  "0.01307994, 0.01550976, 0.01813169, 0.02234432, 0.02523191, 0.02874538, 0.03296701, 0.03798409, 0.04082075, 0.04389399, 0.05081241, 0.05888268, 0.06826355, 0.08003645, 0.0961424, 0.1182089, 0.1484717, 0.1899758, 0.2469186, 0.3250818, 0.4323312", \
-                  "0.01287608, 0.01591742, 0.01920047, 0.02447897, 0.02810088, 0.03251342, 0.03782502, 0.04415149, 0.04773431, 0.05161946, 0.06037277, 0.07058253, 0.08245803, 0.09625545, 0.1126394, 0.1347069, 0.1649619, 0.2064678, 0.2634161, 0.3415645, 0.4488314", \
-                  "0.01111117, 0.01492133, 0.01903742, 0.02566058, 0.03020836, 0.03575227, 0.0424314, 0.05039622, 0.0549118, 0.05981232, 0.0708653, 0.08376851, 0.09877461, 0.1161892, 0.1363822, 0.1598186, 0.1900622, 0.2315509, 0.2884892, 0.3666322, 0.4738849", \
-                  "0.006664672, 0.01142964, 0.01658493, 0.02489265, 0.03060367, 0.03757086, 0.04597063, 0.05599419, 0.06168019, 0.0678537, 0.08178834, 0.09807129, 0.1170187, 0.139003, 0.1644701, 0.1939547, 0.2280938, 0.2697289, 0.3266299, 0.4047465, 0.5119762", \
-                  "-0.002209754, 0.003724965, 0.01016083, 0.02055723, 0.02771781, 0.0364646, 0.047022, 0.05963239, 0.0667899, 0.07456369, 0.09211884, 0.1126453, 0.1365447, 0.1642838, 0.1964105, 0.2335749, 0.2765507, 0.326256, 0.3846741, 0.4627257, 0.5698943", \
-                  "-0.00910218, -0.002493032, 0.004685041, 0.01629835, 0.02430712, 0.03409863, 0.04592666, 0.06006478, 0.06809296, 0.07681441, 0.09651534, 0.1195573, 0.1463916, 0.1775429, 0.2136235, 0.2553546, 0.303591, 0.3593464, 0.4238186, 0.5022236, 0.6093464", \
-                  "-0.01821395, -0.01086594, -0.00287169, 0.01008533, 0.01903375, 0.0299852, 0.04322753, 0.05907026, 0.0680715, 0.07785319, 0.0999577, 0.1258204, 0.1559469, 0.1909258, 0.2314435, 0.2783034, 0.3324528, 0.3950123, 0.4673065, 0.5509383, 0.6580124", \
-                  "-0.0301132, -0.02195972, -0.01307094, 0.001365666, 0.01135224, 0.02358867, 0.03840159, 0.05614198, 0.06622851, 0.07719428, 0.1019875, 0.1310108, 0.1648297, 0.2041033, 0.2496001, 0.3022185, 0.3630117, 0.433221, 0.5143123, 0.6080128, 0.7180358", \
-                  "-0.04550167, -0.03647447, -0.02660953, -0.01054933, 0.000581318, 0.01423753, 0.0307904, 0.05063898, 0.06193356, 0.07421883, 0.1020144, 0.1345749, 0.1725328, 0.2166242, 0.2677092, 0.3267923, 0.3950482, 0.4738559, 0.564839, 0.6699106, 0.7913204", \
-                  "-0.06524281, -0.05527488, -0.04435036, -0.02651527, -0.014128, 0.001092749, 0.0195688, 0.04175409, 0.05439029, 0.06814315, 0.09928472, 0.1357973, 0.1783895, 0.2278836, 0.2852394, 0.3515799, 0.428217, 0.5166862, 0.61879, 0.7366483, 0.8727546", \
-                  "-0.09039717, -0.07942543, -0.06735877, -0.04759332, -0.03383077, -0.01689123, 0.003704985, 0.02847407, 0.04259706, 0.0579787, 0.09284152, 0.1337617, 0.1815352, 0.2370816, 0.301472, 0.375959, 0.4620078, 0.5613312, 0.6759342, 0.8081694, 0.9608014");
+          index_2 ("0.0005, 0.001543677, 0.002712373, 0.004765875, 0.008374055, 0.01110024, 0.01471394, 0.01950408, 0.02585366, 0.03427036, 0.04542713, 0.06021599, 0.07981939, 0.1058047, 0.1402496, 0.185908, 0.2464307, 0.3266565, 0.433");
+          values ("0.008061243, 0.008652837, 0.009233232, 0.01021679, 0.01186416, 0.01305921, 0.01460735, 0.01660473, 0.0192112, 0.02262074, 0.02708967, 0.03298528, 0.04077475, 0.05104405, 0.06466277, 0.08270661, 0.1065967, 0.1382588, 0.1802003", \
+                  "0.00912766, 0.009965929, 0.01079863, 0.01206806, 0.01379953, 0.01499674, 0.01654617, 0.01855574, 0.02117327, 0.0245947, 0.02908049, 0.03498726, 0.04277266, 0.0530752, 0.06669554, 0.08473456, 0.1086208, 0.1402798, 0.182241", \
+                  "0.01027045, 0.01131571, 0.01236026, 0.01396345, 0.01630533, 0.01781083, 0.01954262, 0.02155777, 0.0241838, 0.02761654, 0.03211662, 0.03803188, 0.04583573, 0.05613872, 0.06976728, 0.08780442, 0.1116943, 0.1433672, 0.1853078", \
+                  "0.01143057, 0.01272715, 0.0140286, 0.01603765, 0.01899466, 0.02090553, 0.02314718, 0.02575576, 0.02877464, 0.03223907, 0.03675132, 0.0426797, 0.05049179, 0.06080243, 0.0744436, 0.09248694, 0.1163928, 0.1480594, 0.1900202", \
+                  "0.01248027, 0.01408882, 0.0157068, 0.01821299, 0.02192295, 0.02433299, 0.02716976, 0.03047866, 0.03431115, 0.03872905, 0.04380842, 0.04976505, 0.05758666, 0.06791185, 0.08155523, 0.09961219, 0.1235275, 0.1551982, 0.1971659", \
+                  "0.01315021, 0.01515628, 0.01717488, 0.02030482, 0.02494993, 0.02797713, 0.03155036, 0.03572985, 0.04058083, 0.04617765, 0.05260902, 0.05998283, 0.06840721, 0.07873652, 0.0923868, 0.1104475, 0.1343625, 0.1660367, 0.2080058", \
+                  "0.01297943, 0.01549214, 0.01802076, 0.02194239, 0.02776675, 0.03156718, 0.03605955, 0.04132389, 0.04744611, 0.05452088, 0.06265636, 0.07198041, 0.08264659, 0.09483862, 0.1088847, 0.1269464, 0.1508586, 0.1825322, 0.2244977", \
+                  "0.0112458, 0.01439757, 0.01757081, 0.02249434, 0.02981025, 0.03458619, 0.04023468, 0.04685925, 0.05457214, 0.0634968, 0.07377108, 0.08555267, 0.09902608, 0.1144103, 0.131965, 0.1519955, 0.175962, 0.2076257, 0.2495788", \
+                  "0.006819844, 0.0107666, 0.01474525, 0.02092573, 0.03012015, 0.0361268, 0.04323374, 0.05157206, 0.06128481, 0.07253058, 0.08548716, 0.1003553, 0.1173646, 0.1367815, 0.1589189, 0.1841449, 0.2128904, 0.245817, 0.2877465", \
+                  "-0.002052402, 0.002867255, 0.007837249, 0.01557437, 0.02711166, 0.03466088, 0.04360103, 0.05409752, 0.06633025, 0.08049908, 0.0968291, 0.1155759, 0.1370308, 0.1615271, 0.1894496, 0.2212461, 0.2574395, 0.2986397, 0.3455543", \
+                  "-0.00895227, -0.003472616, 0.002070488, 0.01071212, 0.02361914, 0.03207473, 0.04209559, 0.05386804, 0.06759419, 0.08349765, 0.1018303, 0.1228787, 0.1469702, 0.1744795, 0.2058369, 0.2415394, 0.2821651, 0.3283872, 0.380988", \
+                  "-0.01807767, -0.01198574, -0.005813512, 0.00382426, 0.01824666, 0.02770848, 0.03893225, 0.05212868, 0.06752519, 0.08537261, 0.1059523, 0.1295845, 0.1566358, 0.1875267, 0.2227394, 0.2628284, 0.3084351, 0.3603039, 0.4192998", \
+                  "-0.02999764, -0.02323882, -0.0163787, -0.005647352, 0.01044612, 0.02102165, 0.03358062, 0.04836184, 0.06562251, 0.08564455, 0.1087427, 0.1352743, 0.1656486, 0.2003361, 0.239877, 0.2848915, 0.336094, 0.3943101, 0.460497", \
+                  "-0.04541467, -0.03793375, -0.03032479, -0.01839716, -0.0004663725, 0.01133848, 0.02537502, 0.04191518, 0.06125087, 0.08370008, 0.1096161, 0.1393981, 0.173502, 0.2124525, 0.2568536, 0.3073995, 0.3648877, 0.4302367, 0.5045078", \
+                  "-0.06519423, -0.05693655, -0.04851695, -0.03528635, -0.01534219, -0.002184704, 0.01348261, 0.03196969, 0.0536088, 0.07876065, 0.1078231, 0.1412428, 0.1795287, 0.2232647, 0.2731242, 0.3298827, 0.3944315, 0.467795, 0.551153", \
+                  "-0.09039895, -0.08131328, -0.07202218, -0.05738064, -0.03523915, -0.02059775, -0.003136165, 0.01749987, 0.04168932, 0.06984248, 0.1024096, 0.1398931, 0.1828614, 0.2319651, 0.287953, 0.3516897, 0.4241704, 0.5065387, 0.600109");
         }
-        rise_transition ("delay_template_16x21_1") {
+        rise_transition ("delay_template_16x19_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.007178428, 0.008833737, 0.0108711, 0.01470947, 0.01775744, 0.02194105, 0.02768348, 0.03556549, 0.04054753, 0.04638435, 0.06123424, 0.08161719, 0.1095947, 0.1479965, 0.2007068, 0.2730568, 0.3723641, 0.5086729, 0.6957699, 0.9525788, 1.305073", \
-                  "0.007279632, 0.00883376, 0.01087108, 0.01470943, 0.01775741, 0.02194105, 0.02768348, 0.03556548, 0.04054752, 0.04638431, 0.0612342, 0.08161716, 0.1095947, 0.1479966, 0.2007068, 0.2730567, 0.3723641, 0.5086728, 0.6957697, 0.9525788, 1.305074", \
-                  "0.008917992, 0.01002876, 0.01158846, 0.01485025, 0.01775742, 0.02194103, 0.02768345, 0.0355655, 0.04054748, 0.04638434, 0.06123424, 0.08161718, 0.1095947, 0.1479966, 0.2007068, 0.2730568, 0.3723641, 0.5086728, 0.6957699, 0.9525788, 1.305073", \
-                  "0.01218124, 0.01284069, 0.01400113, 0.01667382, 0.01907789, 0.02263682, 0.02784271, 0.0355655, 0.04054749, 0.04638433, 0.06123425, 0.08161714, 0.1095947, 0.1479965, 0.2007069, 0.2730568, 0.3723641, 0.5086729, 0.6957699, 0.9525785, 1.305074", \
-                  "0.01514498, 0.01666455, 0.01833721, 0.02059536, 0.02249472, 0.02547004, 0.0299928, 0.03675305, 0.04124405, 0.04668511, 0.06123426, 0.08161717, 0.1095947, 0.1479966, 0.2007068, 0.2730568, 0.372364, 0.5086729, 0.6957698, 0.9525785, 1.305073", \
-                  "0.01897812, 0.02088513, 0.02296603, 0.0263708, 0.02875434, 0.03140182, 0.03506028, 0.04081846, 0.04475742, 0.049582, 0.06264976, 0.08182505, 0.1095947, 0.1479966, 0.2007068, 0.2730567, 0.3723641, 0.5086729, 0.69577, 0.9525784, 1.305074", \
-                  "0.02401746, 0.02643043, 0.02904034, 0.03327062, 0.03620921, 0.03983794, 0.04428546, 0.04941275, 0.05265719, 0.05672916, 0.06811179, 0.08531319, 0.1108001, 0.1479966, 0.2007068, 0.2730566, 0.372364, 0.5086728, 0.6957698, 0.9525784, 1.305073", \
-                  "0.03056829, 0.03365442, 0.03696609, 0.04228163, 0.04594236, 0.05043396, 0.05590452, 0.06253122, 0.06634367, 0.0705294, 0.08015512, 0.09492739, 0.1175618, 0.151445, 0.2012239, 0.2730567, 0.3723641, 0.5086728, 0.6957698, 0.9525785, 1.305073", \
-                  "0.03900075, 0.04296587, 0.04720699, 0.05396681, 0.05858519, 0.06421327, 0.07101846, 0.07920271, 0.08388727, 0.08901372, 0.1007564, 0.114661, 0.1338629, 0.1636385, 0.2086515, 0.2752814, 0.3723641, 0.5086729, 0.69577, 0.9525787, 1.305073", \
-                  "0.04990076, 0.05494317, 0.06036431, 0.06901034, 0.07489717, 0.0820352, 0.09060869, 0.1008408, 0.1066634, 0.1130102, 0.1274662, 0.1446434, 0.1650786, 0.1905749, 0.2297195, 0.2894522, 0.378562, 0.5091256, 0.69577, 0.9525787, 1.305074", \
-                  "0.05657328, 0.06220975, 0.06830521, 0.07806628, 0.08472047, 0.09278277, 0.1024458, 0.1139404, 0.1204626, 0.1275573, 0.1436658, 0.1627316, 0.1853335, 0.212144, 0.2480586, 0.3037775, 0.3881748, 0.5133092, 0.6957698, 0.9525787, 1.305073", \
-                  "0.06429814, 0.07054998, 0.07736269, 0.08834312, 0.09585437, 0.104963, 0.115872, 0.1288186, 0.1361467, 0.1441024, 0.1621084, 0.1833309, 0.2083919, 0.2380612, 0.2734673, 0.3248951, 0.4040431, 0.5230737, 0.698537, 0.9525787, 1.305073", \
-                  "0.07332049, 0.08019522, 0.08775384, 0.1000408, 0.1084935, 0.1187703, 0.13109, 0.1456983, 0.1539524, 0.162899, 0.1830882, 0.2067835, 0.2346473, 0.2675098, 0.3063933, 0.3546269, 0.4280825, 0.5402939, 0.7078743, 0.9535511, 1.305073", \
-                  "0.08395304, 0.09144309, 0.09976096, 0.1134197, 0.1228866, 0.1344458, 0.1483421, 0.1648344, 0.1741469, 0.1842305, 0.2069312, 0.2334687, 0.2645407, 0.3010359, 0.3440587, 0.3949634, 0.4625928, 0.5673061, 0.7260408, 0.961544, 1.305074", \
-                  "0.09659609, 0.1046756, 0.1137484, 0.1288168, 0.1393547, 0.1522962, 0.1679265, 0.1865287, 0.1970404, 0.2084195, 0.2339996, 0.2638064, 0.298562, 0.3392073, 0.3869292, 0.443194, 0.5102132, 0.6069682, 0.75589, 0.979961, 1.310381", \
-                  "0.1117572, 0.1203793, 0.1301818, 0.1466677, 0.1583136, 0.1727168, 0.1902198, 0.2111497, 0.2230031, 0.2358435, 0.2647028, 0.2982624, 0.3372535, 0.3826566, 0.4357359, 0.4980734, 0.5716101, 0.6626784, 0.8009671, 1.012261, 1.327908");
+          index_2 ("0.0005, 0.001543677, 0.002712373, 0.004765875, 0.008374055, 0.01110024, 0.01471394, 0.01950408, 0.02585366, 0.03427036, 0.04542713, 0.06021599, 0.07981939, 0.1058047, 0.1402496, 0.185908, 0.2464307, 0.3266565, 0.433");
+          values ("0.007234286, 0.008583344, 0.01009395, 0.01274831, 0.01741229, 0.02093614, 0.02560717, 0.03179894, 0.04000635, 0.05088578, 0.06530695, 0.08442305, 0.1097623, 0.1433509, 0.1878742, 0.2468922, 0.3251236, 0.4288234, 0.5662825", \
+                  "0.007325448, 0.0085833, 0.01009399, 0.01274832, 0.01741226, 0.02093612, 0.02560717, 0.03179894, 0.04000638, 0.05088578, 0.065307, 0.08442305, 0.1097624, 0.1433509, 0.1878742, 0.2468922, 0.3251236, 0.4288234, 0.5662827", \
+                  "0.008967326, 0.009858667, 0.01097224, 0.01314325, 0.01741228, 0.02093612, 0.02560721, 0.03179892, 0.04000638, 0.05088576, 0.06530699, 0.08442303, 0.1097623, 0.1433509, 0.1878742, 0.2468923, 0.3251236, 0.4288232, 0.5662827", \
+                  "0.01223214, 0.01274945, 0.01353987, 0.01525385, 0.01880491, 0.02176065, 0.02593334, 0.0317989, 0.04000639, 0.05088578, 0.06530698, 0.08442301, 0.1097623, 0.1433509, 0.1878742, 0.2468923, 0.3251236, 0.4288233, 0.5662826", \
+                  "0.0152053, 0.01645479, 0.01773301, 0.01957264, 0.02227935, 0.02473754, 0.02831794, 0.03345403, 0.0407519, 0.05097815, 0.06530699, 0.08442301, 0.1097623, 0.1433509, 0.1878742, 0.2468922, 0.3251236, 0.4288233, 0.5662824", \
+                  "0.01903039, 0.02060038, 0.02219457, 0.02469973, 0.02850378, 0.0308528, 0.0336855, 0.03799058, 0.04431694, 0.0534306, 0.06638375, 0.08453498, 0.1097623, 0.1433508, 0.1878742, 0.2468923, 0.3251235, 0.4288233, 0.5662826", \
+                  "0.02405144, 0.02603953, 0.0280442, 0.03117046, 0.03587319, 0.03899051, 0.0427323, 0.04716799, 0.05229645, 0.06004655, 0.0714139, 0.08776814, 0.1109497, 0.1433657, 0.1878741, 0.2468922, 0.3251236, 0.4288234, 0.5662827", \
+                  "0.03057414, 0.03311607, 0.03566374, 0.03960815, 0.04548432, 0.04934811, 0.05395955, 0.05943714, 0.06592163, 0.07348688, 0.08294155, 0.09707753, 0.1176851, 0.1471961, 0.1888248, 0.2468922, 0.3251235, 0.4288232, 0.5662825", \
+                  "0.0389785, 0.04223756, 0.04549809, 0.05052473, 0.05795384, 0.06280042, 0.06854918, 0.07533433, 0.08331639, 0.09268898, 0.1036854, 0.1164343, 0.133963, 0.1598395, 0.1973194, 0.2506526, 0.3255199, 0.4288232, 0.5662825", \
+                  "0.0498652, 0.05399658, 0.05814983, 0.06456647, 0.07403256, 0.0801786, 0.08743084, 0.0959376, 0.1058778, 0.11747, 0.1309818, 0.146738, 0.1651312, 0.1873276, 0.219729, 0.2671551, 0.3352993, 0.4316783, 0.5662825", \
+                  "0.05654128, 0.06115181, 0.06580958, 0.07303394, 0.08371847, 0.09065513, 0.09882883, 0.108394, 0.1195367, 0.1324864, 0.1475266, 0.1650051, 0.1853446, 0.209055, 0.2388349, 0.2828674, 0.3470397, 0.4388876, 0.5683658", \
+                  "0.06427875, 0.06938444, 0.07457506, 0.08267159, 0.09470476, 0.1025319, 0.1117538, 0.1225308, 0.1350551, 0.1495641, 0.1663554, 0.185799, 0.2083478, 0.2345511, 0.2650005, 0.3054899, 0.3652921, 0.4520716, 0.5758044", \
+                  "0.07332441, 0.07893067, 0.0846712, 0.09369041, 0.1071912, 0.1160073, 0.1264082, 0.1385627, 0.1526685, 0.1689682, 0.1877704, 0.2094634, 0.2345296, 0.2635597, 0.2972676, 0.3367732, 0.3919598, 0.4731328, 0.5904057", \
+                  "0.08399299, 0.09009216, 0.09638938, 0.1063644, 0.1214316, 0.1313286, 0.1430378, 0.156742, 0.1726457, 0.1909955, 0.2121065, 0.2363801, 0.2643255, 0.2965731, 0.3338912, 0.3772063, 0.4292354, 0.504406, 0.614498", \
+                  "0.09668638, 0.1032571, 0.1101025, 0.1210473, 0.1377548, 0.1488113, 0.161949, 0.1773728, 0.1953, 0.2159828, 0.2397374, 0.2669741, 0.2982205, 0.3341432, 0.3755656, 0.4234857, 0.4791039, 0.548658, 0.6509625", \
+                  "0.1119162, 0.1189175, 0.126287, 0.1381931, 0.1565834, 0.1688611, 0.1835312, 0.2008339, 0.2210096, 0.2443208, 0.2710864, 0.3017177, 0.3367523, 0.3768864, 0.4229916, 0.4761402, 0.5376266, 0.6089734, 0.7032779");
         }
-        fall_transition ("delay_template_16x21_1") {
+        fall_transition ("delay_template_16x19_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.0261973, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.003548792, 0.003965852, 0.004579252, 0.005903269, 0.007134133, 0.008823636, 0.0111426, 0.01432562, 0.01633751, 0.0186946, 0.02469148, 0.03292274, 0.04422097, 0.05972886, 0.08101494, 0.1102322, 0.1503356, 0.2053815, 0.2809372, 0.3846447, 0.5269934", \
-                  "0.004845066, 0.005322904, 0.005718752, 0.006749313, 0.007699028, 0.009128731, 0.0112195, 0.01432561, 0.01633751, 0.0186946, 0.02469148, 0.03292276, 0.04422097, 0.05972884, 0.08101491, 0.1102322, 0.1503356, 0.2053814, 0.2809372, 0.3846447, 0.5269933", \
-                  "0.006117512, 0.006768575, 0.007490558, 0.008694972, 0.00938867, 0.01052836, 0.01230041, 0.01497883, 0.01676695, 0.01892656, 0.02469147, 0.03292273, 0.04422097, 0.05972885, 0.08101493, 0.1102321, 0.1503356, 0.2053815, 0.2809372, 0.3846446, 0.5269933", \
-                  "0.007797666, 0.008625581, 0.009531934, 0.01102513, 0.01207942, 0.01339867, 0.01491438, 0.01711234, 0.0186357, 0.02052272, 0.02565205, 0.03321132, 0.04422097, 0.05972884, 0.08101495, 0.1102322, 0.1503356, 0.2053815, 0.2809372, 0.3846447, 0.5269932", \
-                  "0.01001143, 0.01106872, 0.01221618, 0.01408502, 0.01539017, 0.01701004, 0.01900698, 0.02145429, 0.02282995, 0.02435536, 0.02869331, 0.03535348, 0.04530509, 0.05990679, 0.08101495, 0.1102321, 0.1503356, 0.2053814, 0.2809372, 0.3846448, 0.5269933", \
-                  "0.01296204, 0.01430803, 0.01576076, 0.01810988, 0.01973828, 0.02174605, 0.02420372, 0.0271954, 0.02892195, 0.03082054, 0.03519469, 0.0407344, 0.04937121, 0.06246741, 0.08188566, 0.1102321, 0.1503356, 0.2053815, 0.2809372, 0.3846448, 0.5269932", \
-                  "0.01694183, 0.01864915, 0.02048444, 0.02343734, 0.02547433, 0.02797503, 0.03102017, 0.03470551, 0.03682327, 0.03914583, 0.04447828, 0.05086372, 0.05850058, 0.06968652, 0.08689459, 0.112702, 0.1506605, 0.2053814, 0.2809372, 0.3846448, 0.5269934", \
-                  "0.02234882, 0.02450798, 0.02682257, 0.03053268, 0.03308264, 0.03620365, 0.03999083, 0.04455523, 0.04716922, 0.05002913, 0.05657172, 0.06437399, 0.07366247, 0.08470333, 0.09922136, 0.121804, 0.156054, 0.2068498, 0.2809372, 0.3846447, 0.5269933", \
-                  "0.02974469, 0.03246454, 0.03537806, 0.04003798, 0.0432321, 0.04713192, 0.05185126, 0.05752222, 0.06076216, 0.06430063, 0.07237226, 0.08196053, 0.09333458, 0.1068148, 0.1227819, 0.1423095, 0.1719038, 0.2172853, 0.2851737, 0.384835, 0.5269933", \
-                  "0.03993676, 0.04334586, 0.04700345, 0.05285285, 0.05685665, 0.06173652, 0.06762823, 0.07468993, 0.07871637, 0.08310771, 0.09310337, 0.1049413, 0.118939, 0.1354774, 0.1550128, 0.1780889, 0.2053966, 0.2441253, 0.3041418, 0.3947359, 0.5285969", \
-                  "0.04643019, 0.0502376, 0.05432998, 0.06088018, 0.06536365, 0.07082524, 0.07741345, 0.08530069, 0.08979367, 0.0946905, 0.1058258, 0.1189963, 0.1345486, 0.1528979, 0.1745421, 0.2000762, 0.2302111, 0.2669132, 0.32235, 0.4075468, 0.5352006", \
-                  "0.05410551, 0.0583479, 0.06291999, 0.07025038, 0.07527056, 0.08138469, 0.08875543, 0.09757058, 0.1025876, 0.1080522, 0.1204656, 0.1351294, 0.1524234, 0.1728011, 0.1968063, 0.2250894, 0.2584278, 0.2977537, 0.3487242, 0.4279175, 0.5485824", \
-                  "0.06320818, 0.06791944, 0.07301674, 0.08121168, 0.08683064, 0.09367566, 0.101925, 0.1117833, 0.1173896, 0.1234923, 0.1373414, 0.1536796, 0.1729244, 0.1955737, 0.2222222, 0.2535808, 0.2904992, 0.3339953, 0.3853843, 0.4581241, 0.5709702", \
-                  "0.0740467, 0.07925448, 0.08491999, 0.09406567, 0.1003499, 0.108011, 0.1172453, 0.128276, 0.1345449, 0.1413653, 0.1568286, 0.1750468, 0.1964784, 0.2216712, 0.2512783, 0.2860775, 0.3269986, 0.3751535, 0.4318766, 0.5009044, 0.605167", \
-                  "0.08701123, 0.09273196, 0.09900179, 0.1091816, 0.1161999, 0.1247684, 0.1351039, 0.1474499, 0.1544638, 0.1620913, 0.1793704, 0.1997018, 0.2235874, 0.2516302, 0.2845486, 0.323197, 0.3685936, 0.4219544, 0.4847353, 0.5586899, 0.654606", \
-                  "0.1025978, 0.1088305, 0.1157286, 0.1270167, 0.1348364, 0.1444067, 0.1559677, 0.1697859, 0.1776357, 0.1861706, 0.205492, 0.2282006, 0.2548438, 0.2860829, 0.3227095, 0.3656643, 0.4160651, 0.4752442, 0.5447923, 0.6266189, 0.723245");
+          index_2 ("0.0005, 0.001543677, 0.002712373, 0.004765875, 0.008374055, 0.01110024, 0.01471394, 0.01950408, 0.02585366, 0.03427036, 0.04542713, 0.06021599, 0.07981939, 0.1058047, 0.1402496, 0.185908, 0.2464307, 0.3266565, 0.433");
+          values ("0.003548852, 0.003887559, 0.004328391, 0.005201132, 0.006991151, 0.008418462, 0.01031039, 0.01281827, 0.01614257, 0.02054912, 0.02639023, 0.03413289, 0.0443962, 0.05800074, 0.07603429, 0.09993862, 0.1316251, 0.1736272, 0.229303", \
+                  "0.004846681, 0.005273654, 0.005539123, 0.00618361, 0.007584432, 0.008774489, 0.0104544, 0.01281828, 0.01614256, 0.02054913, 0.02639023, 0.03413289, 0.04439621, 0.05800077, 0.07603427, 0.09993864, 0.1316251, 0.1736271, 0.229303", \
+                  "0.006115854, 0.006652575, 0.007204392, 0.00808575, 0.009293787, 0.01023114, 0.01163792, 0.01367871, 0.01658508, 0.02066658, 0.02639022, 0.0341329, 0.04439622, 0.05800074, 0.0760343, 0.09993864, 0.1316251, 0.1736272, 0.2293031", \
+                  "0.00779299, 0.008475413, 0.009169993, 0.01026651, 0.01194637, 0.01307849, 0.01438923, 0.01602037, 0.01847457, 0.02205496, 0.02716882, 0.03435732, 0.04439621, 0.05800077, 0.07603429, 0.09993861, 0.1316251, 0.1736272, 0.229303", \
+                  "0.01000254, 0.01087443, 0.01175552, 0.01313422, 0.01522035, 0.01661179, 0.01829073, 0.02030683, 0.02268763, 0.02561519, 0.02999787, 0.03637072, 0.04545977, 0.05823917, 0.07603425, 0.09993865, 0.1316251, 0.1736271, 0.2293031", \
+                  "0.01294651, 0.0140568, 0.01517373, 0.01691186, 0.01952032, 0.02124633, 0.02331597, 0.0257859, 0.02872232, 0.03220126, 0.03625585, 0.04158689, 0.04949391, 0.06094313, 0.07722247, 0.1000655, 0.1316251, 0.1736272, 0.229303", \
+                  "0.0169205, 0.01832987, 0.01974235, 0.0219312, 0.02519756, 0.02734765, 0.02991436, 0.03296231, 0.03656728, 0.04081834, 0.04581889, 0.05168736, 0.05857808, 0.06834303, 0.08270181, 0.1033786, 0.1326617, 0.1736272, 0.2293031", \
+                  "0.02232313, 0.02410891, 0.02589358, 0.02864921, 0.03274156, 0.0354244, 0.03861715, 0.04239521, 0.0468462, 0.05207313, 0.05819717, 0.06536029, 0.0737268, 0.08348637, 0.09560458, 0.113533, 0.1396867, 0.1771147, 0.229863", \
+                  "0.0297112, 0.03196706, 0.0342193, 0.03768973, 0.04282354, 0.04617673, 0.05015602, 0.0548515, 0.06036727, 0.0668242, 0.07436433, 0.08315471, 0.09339151, 0.1053036, 0.1191568, 0.1353, 0.1575857, 0.1905286, 0.2381958", \
+                  "0.0398857, 0.04271963, 0.04555387, 0.049922, 0.05637276, 0.06057421, 0.06554722, 0.07139861, 0.07825278, 0.08625489, 0.09557468, 0.1064104, 0.1189948, 0.1336006, 0.1505474, 0.170208, 0.1930187, 0.2210521, 0.2623473", \
+                  "0.04636506, 0.04953199, 0.05270518, 0.05760154, 0.06483431, 0.06954182, 0.07510809, 0.08164887, 0.08929911, 0.09821791, 0.1085914, 0.1206375, 0.1346108, 0.1508093, 0.1695824, 0.1913384, 0.2165546, 0.2457923, 0.2835865", \
+                  "0.05402219, 0.05755133, 0.06109703, 0.06657917, 0.07468677, 0.07996336, 0.08619835, 0.09351662, 0.1020644, 0.1120142, 0.1235703, 0.1369724, 0.1525005, 0.1704816, 0.1912974, 0.2153948, 0.2432972, 0.2756169, 0.3131771", \
+                  "0.06310222, 0.06702006, 0.07097111, 0.07709849, 0.08618035, 0.09209499, 0.0990823, 0.1072776, 0.116838, 0.1279502, 0.1408364, 0.15576, 0.1730294, 0.1930049, 0.2161054, 0.2428206, 0.273723, 0.3094824, 0.3508861", \
+                  "0.07391319, 0.07824073, 0.08262703, 0.08945774, 0.09961747, 0.1062443, 0.114076, 0.1232589, 0.1339621, 0.1463863, 0.1607718, 0.1774057, 0.1966281, 0.2188361, 0.2444918, 0.2741329, 0.3083869, 0.347987, 0.3937931", \
+                  "0.08684608, 0.09159423, 0.09643879, 0.1040259, 0.1153676, 0.1227848, 0.1315592, 0.1418507, 0.1538414, 0.1677467, 0.1838247, 0.2023862, 0.223803, 0.2485133, 0.2770279, 0.3099396, 0.3479383, 0.3918271, 0.4425469", \
+                  "0.1023993, 0.1075623, 0.1128771, 0.1212626, 0.1338847, 0.1421715, 0.1519921, 0.1635223, 0.1769599, 0.1925351, 0.210524, 0.2312609, 0.2551494, 0.2826699, 0.314387, 0.3509564, 0.3931386, 0.441817, 0.4980218");
         }
       }
     }

@@ -3,7 +3,11 @@
  * Tables: predicted by the fitted driver (form phys-caps-timed) on the grid below, not simulated
  * point by point. Pin capacitance: charge over swing in the drive deck. Area: kit LEF.
  * Nothing is read from the kit's Liberty.
- * Fit points (input slew, load): f0 (10 ps, 1 fF), f1 (10 ps, 1000 fF), f2 (1500 ps, 1 fF), f3 (1500 ps, 1000 fF), f4 (80 ps, 50 fF), f5 (500 ps, 400 fF), f6 (1000 ps, 15 fF), f7 (200 ps, 4 fF).
+ * max_transition: the slew axis end. max_capacitance: the load axis end, a rule and not
+ * a measurement: the smaller of 1.5x the study's heaviest net with a predicted
+ * receiver and the load at which the drive deck's stage rule puts the output transition
+ * at the slew axis end.
+ * Fit points of inv_8 (input slew, load): f0 (10 ps, 1 fF), f1 (10 ps, 436 fF), f2 (1500 ps, 1 fF), f3 (1500 ps, 436 fF), f4 (80 ps, 31.2466 fF), f5 (500 ps, 194.701 fF), f6 (1000 ps, 10.8333 fF), f7 (200 ps, 3.38618 fF).
  * Simulator: ngspice-45 : Circuit level simulation program.
  * Drive decks: hdll-inv_8-tt_025C_1v80.
  */
@@ -34,11 +38,11 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
     voltage : 1.8;
   }
   default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("delay_template_15x20_1") {
+  lu_table_template ("delay_template_15x18_1") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-    index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
+    index_2 ("0.0005, 0.001545454, 0.002717059, 0.004776856, 0.008398181, 0.01113542, 0.01476482, 0.01957716, 0.025958, 0.03441857, 0.04563671, 0.06051121, 0.0802338, 0.1063846, 0.1410589, 0.1870346, 0.2479953, 0.436");
   }
   cell ("sky130_fd_sc_hdll__inv_8") {
     area : 12.512;
@@ -51,86 +55,87 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
     pin ("Y") {
       direction : output;
       function : "!A";
-      max_capacitance : 1;
+      max_capacitance : 0.436;
+      max_transition : 1.5;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("delay_template_15x20_1") {
+        cell_rise ("delay_template_15x18_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.01299973, 0.01437815, 0.01605594, 0.01910626, 0.02146592, 0.0246412, 0.0288865, 0.03456427, 0.04220164, 0.05248693, 0.06632018, 0.08517292, 0.1108215, 0.1459415, 0.1940026, 0.2597193, 0.3500452, 0.4736846, 0.6436221, 0.8768239", \
-                  "0.01540462, 0.01672314, 0.01831926, 0.02127896, 0.02359484, 0.02672257, 0.03094481, 0.03662591, 0.04427312, 0.0545799, 0.06851752, 0.08741489, 0.1131468, 0.148279, 0.1962687, 0.262148, 0.3524195, 0.4760663, 0.6460232, 0.8789824", \
-                  "0.01917838, 0.02043233, 0.02196225, 0.02482621, 0.0270757, 0.03015085, 0.03431216, 0.03994193, 0.04757897, 0.05790961, 0.07187754, 0.09083983, 0.1166479, 0.1518521, 0.1999326, 0.2657664, 0.3559946, 0.4799227, 0.6497077, 0.8828547", \
-                  "0.02324045, 0.02519478, 0.02728461, 0.03042728, 0.03262763, 0.03562095, 0.03970731, 0.04528793, 0.0528752, 0.06318026, 0.07715256, 0.09615518, 0.1220114, 0.1572778, 0.2054416, 0.2713864, 0.3617232, 0.4854772, 0.6554339, 0.8885101", \
-                  "0.02837946, 0.03087928, 0.03355305, 0.03780608, 0.04069704, 0.04419487, 0.04821741, 0.05371384, 0.06122045, 0.0714492, 0.08541244, 0.1044147, 0.1302981, 0.1656301, 0.2138629, 0.2798411, 0.3702393, 0.4941856, 0.6641043, 0.8972972", \
-                  "0.03488308, 0.03807738, 0.0414958, 0.04693575, 0.05063389, 0.05510714, 0.06045303, 0.06677749, 0.07423217, 0.08438225, 0.09825088, 0.1172172, 0.1430912, 0.1784444, 0.2267566, 0.2928028, 0.3832905, 0.5072271, 0.6772394, 0.9104733", \
-                  "0.04305742, 0.04713992, 0.05151273, 0.05847637, 0.06321208, 0.06894069, 0.07578532, 0.0838779, 0.09336561, 0.1043497, 0.1181329, 0.1370079, 0.1628301, 0.1981634, 0.2464907, 0.3126031, 0.4031365, 0.5271788, 0.6972777, 0.9305581", \
-                  "0.05333876, 0.0585324, 0.06410989, 0.07301173, 0.07907421, 0.08641308, 0.09518533, 0.1055573, 0.1177118, 0.131857, 0.1482372, 0.1674474, 0.1931868, 0.228439, 0.276729, 0.3428585, 0.4334476, 0.5575649, 0.7276901, 0.9610374", \
-                  "0.06646084, 0.0729964, 0.08005094, 0.09136403, 0.09909454, 0.1084712, 0.119697, 0.1329845, 0.148564, 0.1666938, 0.1876726, 0.2118534, 0.2396285, 0.2748145, 0.3230188, 0.3890954, 0.4796673, 0.6038218, 0.7740274, 1.007444", \
-                  "0.08358445, 0.09168383, 0.1004904, 0.1147205, 0.1245007, 0.1364079, 0.1507093, 0.1676809, 0.1876174, 0.2108439, 0.2377308, 0.2687096, 0.3042917, 0.345089, 0.3937233, 0.4597192, 0.5502231, 0.6743377, 0.84456, 1.078026", \
-                  "0.1064768, 0.1163535, 0.1271782, 0.1448331, 0.1570641, 0.1720385, 0.1901175, 0.2116687, 0.2370762, 0.266756, 0.3011736, 0.3408636, 0.3864522, 0.4386806, 0.4984344, 0.5673272, 0.6577769, 0.7818005, 0.9519664, 1.185399", \
-                  "0.1208664, 0.1317152, 0.143649, 0.1632041, 0.1768108, 0.1935252, 0.2137718, 0.23798, 0.2665936, 0.3000866, 0.3389842, 0.3838845, 0.4354829, 0.494599, 0.5622071, 0.6394729, 0.7310632, 0.8550646, 1.025171, 1.258567", \
-                  "0.1377744, 0.149656, 0.1627691, 0.184351, 0.199433, 0.2180246, 0.2406273, 0.2677474, 0.2999031, 0.3376389, 0.3815502, 0.4323085, 0.4906888, 0.5575995, 0.6341153, 0.7215165, 0.8213365, 0.9454242, 1.11548, 1.348832", \
-                  "0.1577343, 0.1707136, 0.1850806, 0.2088209, 0.2254788, 0.2460846, 0.2712317, 0.3015221, 0.3375665, 0.3799983, 0.4294973, 0.4868207, 0.552835, 0.6285498, 0.7151531, 0.8140553, 0.9269383, 1.056785, 1.226877, 1.460166", \
-                  "0.1813998, 0.1955449, 0.211246, 0.2372838, 0.2556216, 0.2783802, 0.30626, 0.339979, 0.380265, 0.4278634, 0.4835592, 0.5482116, 0.6227936, 0.7084296, 0.8064373, 0.918373, 1.046086, 1.191787, 1.364185, 1.597465");
+          index_2 ("0.0005, 0.001545454, 0.002717059, 0.004776856, 0.008398181, 0.01113542, 0.01476482, 0.01957716, 0.025958, 0.03441857, 0.04563671, 0.06051121, 0.0802338, 0.1063846, 0.1410589, 0.1870346, 0.2479953, 0.436");
+          values ("0.01302122, 0.01415642, 0.01541606, 0.0175604, 0.02123032, 0.02394427, 0.02744428, 0.03200673, 0.03791986, 0.04560053, 0.05560939, 0.06871023, 0.08587391, 0.1084962, 0.1383857, 0.1778149, 0.2301391, 0.3908213", \
+                  "0.01542772, 0.01649631, 0.0176932, 0.01977899, 0.02336949, 0.02603239, 0.02949925, 0.03403518, 0.03995559, 0.04764022, 0.05768962, 0.07085358, 0.08810234, 0.1107353, 0.1406612, 0.1802306, 0.2325408, 0.3933176", \
+                  "0.01919371, 0.02021313, 0.02136782, 0.02336458, 0.02685139, 0.02945805, 0.03288426, 0.03737864, 0.04325415, 0.05095146, 0.06100768, 0.0741956, 0.0915103, 0.1142619, 0.1442118, 0.1837926, 0.2361395, 0.3970475", \
+                  "0.02325434, 0.02487633, 0.02649651, 0.02898776, 0.03239322, 0.03493718, 0.03829879, 0.04273033, 0.04855117, 0.05621078, 0.06626444, 0.0794648, 0.09680503, 0.1196046, 0.1496124, 0.1892734, 0.2416311, 0.4027498", \
+                  "0.02838822, 0.03046396, 0.03253807, 0.03572743, 0.04041103, 0.04343873, 0.04682759, 0.05117657, 0.0569308, 0.06451999, 0.07451165, 0.08768999, 0.1050256, 0.1278521, 0.1579293, 0.1976344, 0.2500991, 0.4113353", \
+                  "0.03488009, 0.03753351, 0.04018618, 0.04426723, 0.05026237, 0.05413747, 0.05868668, 0.06398191, 0.06999205, 0.0774943, 0.08740917, 0.1005064, 0.1178018, 0.1406213, 0.1707424, 0.2104991, 0.26302, 0.4243692", \
+                  "0.04302898, 0.04642019, 0.04981366, 0.05503863, 0.06271958, 0.0676857, 0.07351534, 0.08029852, 0.08813307, 0.09712872, 0.1073622, 0.120377, 0.1375888, 0.1603536, 0.1904389, 0.2302034, 0.282756, 0.4442554", \
+                  "0.0532731, 0.05758312, 0.06190689, 0.06857959, 0.07841043, 0.08477477, 0.09225009, 0.1009505, 0.1109984, 0.1225291, 0.1356965, 0.1506791, 0.1680392, 0.1907108, 0.2207269, 0.2604459, 0.3129893, 0.4745677", \
+                  "0.06635839, 0.07177127, 0.0772264, 0.08568289, 0.09820045, 0.1063292, 0.1158934, 0.1270401, 0.1399246, 0.1547162, 0.171605, 0.1908082, 0.2125795, 0.2371861, 0.2671396, 0.3067712, 0.3592593, 0.5208204", \
+                  "0.083464, 0.0901559, 0.09694134, 0.1075288, 0.1233189, 0.1336281, 0.1457979, 0.1600208, 0.1764978, 0.1954446, 0.2170989, 0.2417295, 0.2696453, 0.3012063, 0.3368355, 0.3775368, 0.4299604, 0.5913721", \
+                  "0.1063725, 0.1145172, 0.1228273, 0.1358892, 0.1555545, 0.1684906, 0.1838379, 0.2018565, 0.2228125, 0.2469861, 0.2746804, 0.3062323, 0.3420241, 0.3824956, 0.4281588, 0.4796137, 0.537567, 0.6989659", \
+                  "0.1207858, 0.1297269, 0.1388747, 0.1533033, 0.1751323, 0.1895523, 0.2067123, 0.2269179, 0.2504799, 0.2777211, 0.3089868, 0.3446566, 0.3851581, 0.4309798, 0.4826877, 0.5409414, 0.6065156, 0.7723139", \
+                  "0.137729, 0.1475178, 0.1575578, 0.1734433, 0.1975885, 0.2136062, 0.2327295, 0.2553205, 0.2817453, 0.31238, 0.347621, 0.387899, 0.4336936, 0.4855499, 0.5440949, 0.6100565, 0.6842853, 0.8627392", \
+                  "0.1577365, 0.168428, 0.1794184, 0.196857, 0.2234754, 0.2412063, 0.2624441, 0.28762, 0.3171693, 0.3515356, 0.3911789, 0.4365913, 0.4883146, 0.5469586, 0.6132202, 0.687905, 0.7719499, 0.9726967", \
+                  "0.1814636, 0.1931152, 0.2051183, 0.2242127, 0.2534701, 0.2730321, 0.2965377, 0.3244989, 0.3574373, 0.3958806, 0.4403705, 0.4914757, 0.5498124, 0.6160662, 0.6910147, 0.7755516, 0.8707119, 1.097932");
         }
-        cell_fall ("delay_template_15x20_1") {
+        cell_fall ("delay_template_15x18_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.008615747, 0.009324702, 0.01017807, 0.01170877, 0.01287668, 0.01441571, 0.01646339, 0.0191971, 0.0228699, 0.02781798, 0.03454649, 0.0437339, 0.05628376, 0.07347281, 0.09700782, 0.1293299, 0.1736578, 0.2344361, 0.3179867, 0.4324903", \
-                  "0.009967226, 0.01100307, 0.01210294, 0.01370725, 0.01485978, 0.01640631, 0.01846022, 0.02121291, 0.02489721, 0.02987423, 0.03661817, 0.04581059, 0.05837935, 0.07555994, 0.09912609, 0.1314315, 0.1757315, 0.2365654, 0.3200417, 0.4345776", \
-                  "0.01142299, 0.01271197, 0.01409163, 0.01627784, 0.01775379, 0.01949905, 0.0215539, 0.02430763, 0.02801026, 0.03300685, 0.03977651, 0.04898586, 0.06155359, 0.07876172, 0.1023337, 0.1346431, 0.1789552, 0.2398123, 0.3232721, 0.437817", \
-                  "0.0130584, 0.01465014, 0.01636545, 0.01910734, 0.02097259, 0.02322504, 0.02590912, 0.02907572, 0.03279047, 0.03780001, 0.04458203, 0.05381148, 0.06640448, 0.08361708, 0.1072041, 0.1395171, 0.1838585, 0.2446985, 0.328191, 0.4427748", \
-                  "0.01483401, 0.01679793, 0.01892162, 0.02233612, 0.02467392, 0.02751181, 0.0309098, 0.03493164, 0.03965208, 0.04513519, 0.0519324, 0.06117645, 0.07378173, 0.09101466, 0.1146059, 0.1469414, 0.1912796, 0.2521202, 0.3356132, 0.4501883", \
-                  "0.01657027, 0.01901251, 0.02165536, 0.02591241, 0.02883535, 0.03239474, 0.03667317, 0.04175663, 0.04773941, 0.0547331, 0.06287725, 0.07240986, 0.085026, 0.1022671, 0.1258738, 0.1582117, 0.2025705, 0.2634179, 0.3469153, 0.4614897", \
-                  "0.01793541, 0.02098965, 0.02429608, 0.02962567, 0.0332888, 0.03775546, 0.0431351, 0.04954334, 0.05710501, 0.06596069, 0.07627742, 0.08826115, 0.1021633, 0.1194078, 0.1430142, 0.1753645, 0.2197234, 0.2805769, 0.3640721, 0.4786682", \
-                  "0.01844263, 0.02226854, 0.02641355, 0.03310021, 0.03769936, 0.04331107, 0.0500762, 0.05814603, 0.06768555, 0.0788782, 0.09193372, 0.1071008, 0.1246818, 0.1450455, 0.1691219, 0.2014606, 0.2458119, 0.3066564, 0.3901575, 0.504741", \
-                  "0.01734455, 0.02212928, 0.02732033, 0.03570782, 0.04148416, 0.04853817, 0.05704879, 0.06720896, 0.07923131, 0.09335441, 0.1098492, 0.129028, 0.1512594, 0.1769859, 0.2067405, 0.241191, 0.2855167, 0.346335, 0.429807, 0.5443806", \
-                  "0.01348004, 0.0194402, 0.02591762, 0.03640736, 0.04364672, 0.05250101, 0.0631989, 0.07598557, 0.09113032, 0.1089361, 0.1297496, 0.1539703, 0.1820613, 0.2145664, 0.2521317, 0.2955291, 0.3456754, 0.4067168, 0.4901319, 0.6046501", \
-                  "0.005029808, 0.01241904, 0.02046406, 0.03352384, 0.042559, 0.05363237, 0.06704048, 0.08309971, 0.1021534, 0.1245841, 0.1508272, 0.1813873, 0.2168505, 0.2578999, 0.3053343, 0.3600966, 0.4233045, 0.4962803, 0.5819208, 0.6963369", \
-                  "-0.001754883, 0.006457357, 0.01540781, 0.02995503, 0.04003125, 0.05239362, 0.06738043, 0.08535344, 0.1067036, 0.1318629, 0.1613195, 0.1956374, 0.2354732, 0.2815929, 0.3348905, 0.3964144, 0.4674021, 0.5493157, 0.6438799, 0.7587978", \
-                  "-0.01086737, -0.001752602, 0.00819348, 0.02438019, 0.03560543, 0.04939114, 0.0661234, 0.08621615, 0.1101169, 0.1383166, 0.1713651, 0.2098928, 0.254633, 0.3064426, 0.3663231, 0.435444, 0.5151795, 0.6071488, 0.7132614, 0.8358347", \
-                  "-0.02291614, -0.01281514, -0.001776635, 0.01621471, 0.02870682, 0.04406371, 0.06272391, 0.08516087, 0.1118881, 0.1434669, 0.180521, 0.2237576, 0.2739947, 0.3321888, 0.3994589, 0.4771132, 0.5666816, 0.6699612, 0.7890674, 0.9264886", \
-                  "-0.03865316, -0.02747979, -0.0152467, 0.004726543, 0.01861414, 0.03570372, 0.05649244, 0.08151929, 0.1113734, 0.1466994, 0.1882092, 0.2367017, 0.293092, 0.3584451, 0.43401, 0.5212473, 0.621865, 0.7378619, 0.8715851, 1.025793");
+          index_2 ("0.0005, 0.001545454, 0.002717059, 0.004776856, 0.008398181, 0.01113542, 0.01476482, 0.01957716, 0.025958, 0.03441857, 0.04563671, 0.06051121, 0.0802338, 0.1063846, 0.1410589, 0.1870346, 0.2479953, 0.436");
+          values ("0.008623263, 0.009210833, 0.00985323, 0.01094691, 0.01276848, 0.01408635, 0.01578537, 0.01797507, 0.02080894, 0.02451293, 0.0293662, 0.03572493, 0.04413451, 0.05521315, 0.06990679, 0.0893439, 0.1150844, 0.1944445", \
+                  "0.009974603, 0.01083577, 0.01169219, 0.01294998, 0.01475321, 0.01607279, 0.01777331, 0.01998147, 0.0228367, 0.02655354, 0.0314105, 0.0378019, 0.04621367, 0.05730543, 0.07200178, 0.09144564, 0.1171993, 0.196537", \
+                  "0.01142744, 0.01249682, 0.01356728, 0.01521176, 0.0176133, 0.01915473, 0.02086101, 0.02306455, 0.0259347, 0.02966531, 0.03454551, 0.04095098, 0.04936895, 0.06049205, 0.07518637, 0.09463281, 0.1203964, 0.1997745", \
+                  "0.0130659, 0.01438361, 0.01570991, 0.01776161, 0.0207853, 0.02273895, 0.02502851, 0.02768838, 0.0306969, 0.03443612, 0.039332, 0.04575173, 0.05419396, 0.06532918, 0.0800334, 0.09950026, 0.125268, 0.2046422", \
+                  "0.01485304, 0.01647642, 0.01811453, 0.02065904, 0.02443559, 0.02689198, 0.0297838, 0.03315518, 0.03705548, 0.0415443, 0.04665592, 0.05308549, 0.06154146, 0.07269264, 0.08741335, 0.1068878, 0.132669, 0.2120761", \
+                  "0.01660643, 0.01862415, 0.02066097, 0.02382792, 0.02854064, 0.03161681, 0.03525042, 0.03950169, 0.04443479, 0.05012213, 0.05665029, 0.06412592, 0.07275687, 0.08391109, 0.09864677, 0.1181315, 0.1439184, 0.2233352", \
+                  "0.01798988, 0.02051345, 0.02306134, 0.02702405, 0.03292558, 0.03678279, 0.04134607, 0.04669621, 0.05291903, 0.06010828, 0.06837049, 0.07783198, 0.0886457, 0.1009964, 0.1157572, 0.1352416, 0.1610336, 0.2404615", \
+                  "0.01851294, 0.02167571, 0.02487061, 0.02984208, 0.0372501, 0.04209474, 0.04782987, 0.05456061, 0.06240013, 0.07147191, 0.08191308, 0.09388002, 0.1075563, 0.1231609, 0.1409557, 0.1613068, 0.18709, 0.2665031", \
+                  "0.01742542, 0.02138354, 0.02538607, 0.03162165, 0.04092599, 0.04701636, 0.05423023, 0.06270099, 0.07257364, 0.08400796, 0.09718228, 0.1122972, 0.1295817, 0.1493018, 0.1717715, 0.1973614, 0.2265071, 0.3061276", \
+                  "0.01356538, 0.01849936, 0.02349514, 0.03129117, 0.04295093, 0.05059742, 0.05966529, 0.07032381, 0.08275591, 0.09716358, 0.1137735, 0.1328425, 0.1546625, 0.1795672, 0.2079421, 0.2402368, 0.2769779, 0.3664397", \
+                  "0.005112347, 0.01123327, 0.01743972, 0.0271421, 0.04169142, 0.0512564, 0.06262066, 0.0760026, 0.09163616, 0.1097763, 0.1307072, 0.1547511, 0.1822761, 0.2137046, 0.2495204, 0.2902799, 0.3366278, 0.4492115", \
+                  "-0.001677494, 0.005127078, 0.01203238, 0.02283778, 0.03906242, 0.04974205, 0.0624436, 0.07741687, 0.09492837, 0.1152671, 0.1387524, 0.165744, 0.1966531, 0.2319521, 0.2721836, 0.3179706, 0.3700305, 0.4964274", \
+                  "-0.01079889, -0.003244804, 0.004428906, 0.01644927, 0.03452269, 0.0464337, 0.06061392, 0.0773489, 0.09694419, 0.1197293, 0.1460652, 0.1763553, 0.211058, 0.2506999, 0.2958878, 0.3473189, 0.4057946, 0.5477214", \
+                  "-0.02286186, -0.01448889, -0.0059727, 0.007383851, 0.02749567, 0.04076606, 0.05657985, 0.07526321, 0.09716611, 0.1226662, 0.1521752, 0.1861481, 0.2250971, 0.2696091, 0.3203595, 0.3781274, 0.4438087, 0.6031905", \
+                  "-0.03862035, -0.0293567, -0.01992066, -0.005098838, 0.01725656, 0.0320267, 0.04964441, 0.07048051, 0.09493583, 0.1234435, 0.1564757, 0.1945499, 0.2382429, 0.2882085, 0.3451984, 0.41008, 0.4838534, 0.6628496");
         }
-        rise_transition ("delay_template_15x20_1") {
+        rise_transition ("delay_template_15x18_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.007168098, 0.008713995, 0.01061668, 0.01420137, 0.01704784, 0.02095494, 0.02631778, 0.03367878, 0.04378248, 0.05765081, 0.0766864, 0.1028146, 0.1386781, 0.1879042, 0.2554717, 0.3482147, 0.4755133, 0.6502431, 0.8900763, 1.219271", \
-                  "0.007179709, 0.008714043, 0.01061672, 0.01420134, 0.01704782, 0.02095494, 0.02631777, 0.03367879, 0.04378249, 0.0576508, 0.07668639, 0.1028146, 0.1386781, 0.1879042, 0.2554717, 0.3482145, 0.4755134, 0.6502432, 0.8900767, 1.219271", \
-                  "0.008723237, 0.009752157, 0.01119894, 0.0142663, 0.01704783, 0.02095489, 0.02631774, 0.03367879, 0.04378248, 0.05765082, 0.0766864, 0.1028146, 0.138678, 0.1879041, 0.2554716, 0.3482146, 0.4755133, 0.6502429, 0.8900765, 1.219271", \
-                  "0.01196288, 0.01251878, 0.0135472, 0.01599744, 0.01823137, 0.02154006, 0.02641322, 0.03367875, 0.04378249, 0.05765079, 0.07668641, 0.1028146, 0.138678, 0.1879042, 0.2554717, 0.3482147, 0.4755132, 0.6502431, 0.8900764, 1.219271", \
-                  "0.01504701, 0.01644419, 0.01797903, 0.0199362, 0.02163727, 0.0243418, 0.02849748, 0.03476065, 0.04402872, 0.05765079, 0.07668635, 0.1028146, 0.138678, 0.1879042, 0.2554717, 0.3482147, 0.4755133, 0.6502432, 0.8900765, 1.219271", \
-                  "0.01888003, 0.02067336, 0.02261848, 0.02578115, 0.02798471, 0.03040041, 0.03364254, 0.03886287, 0.04690542, 0.059005, 0.07686006, 0.1028145, 0.138678, 0.1879041, 0.2554716, 0.3482146, 0.4755134, 0.6502432, 0.8900767, 1.219271", \
-                  "0.02390518, 0.02622729, 0.02871816, 0.03271815, 0.03547505, 0.03886082, 0.04298937, 0.04769958, 0.05424182, 0.06457968, 0.08038458, 0.1040081, 0.138678, 0.187904, 0.2554717, 0.3482146, 0.4755132, 0.6502429, 0.8900766, 1.219271", \
-                  "0.0304247, 0.03346175, 0.03668928, 0.04181181, 0.0453046, 0.04955877, 0.05470218, 0.06089026, 0.06831431, 0.07703622, 0.09034739, 0.1110042, 0.1422373, 0.1884571, 0.2554715, 0.3482146, 0.4755132, 0.6502429, 0.8900764, 1.219271", \
-                  "0.03872269, 0.0427158, 0.04694198, 0.05359331, 0.05808546, 0.06351129, 0.07001186, 0.07775944, 0.08696948, 0.09791152, 0.1108116, 0.127978, 0.1549602, 0.1962309, 0.2578641, 0.3482147, 0.4755133, 0.650243, 0.8900766, 1.219271", \
-                  "0.04919545, 0.05439397, 0.05992275, 0.06862405, 0.07447495, 0.0814992, 0.08984646, 0.09970044, 0.1112961, 0.1249356, 0.1410027, 0.1599787, 0.1830618, 0.2183111, 0.2727914, 0.3548993, 0.4760838, 0.6502431, 0.8900767, 1.219271", \
-                  "0.06259305, 0.06918346, 0.07628863, 0.08759291, 0.09523006, 0.1043961, 0.1152489, 0.1279728, 0.1428078, 0.1600753, 0.1802015, 0.2037338, 0.2313631, 0.2638991, 0.3099871, 0.3817986, 0.4910376, 0.6534329, 0.8900766, 1.219271", \
-                  "0.07078473, 0.07810857, 0.08607515, 0.09886149, 0.1075518, 0.1180109, 0.1304056, 0.1449208, 0.1617906, 0.1813361, 0.2039943, 0.230343, 0.2611205, 0.2972492, 0.3410153, 0.4070759, 0.5092577, 0.663493, 0.8913457, 1.219271", \
-                  "0.08028276, 0.08834762, 0.0972041, 0.1115642, 0.1214014, 0.1332953, 0.1474339, 0.1640053, 0.1832365, 0.2054383, 0.2310489, 0.2606668, 0.295074, 0.335261, 0.382456, 0.4432052, 0.5377257, 0.6828017, 0.9001336, 1.219326", \
-                  "0.09140093, 0.1002019, 0.1099618, 0.1259607, 0.1370217, 0.1504783, 0.1665544, 0.1854557, 0.2074032, 0.2326911, 0.2617453, 0.2951705, 0.3337831, 0.3786389, 0.4310593, 0.4927069, 0.5793816, 0.7143555, 0.9198401, 1.225506", \
-                  "0.1045345, 0.1140537, 0.1247154, 0.1423927, 0.1547352, 0.1698593, 0.1880496, 0.2095475, 0.2345814, 0.2634284, 0.2964882, 0.3343527, 0.3778556, 0.4281081, 0.4865259, 0.5548692, 0.6375411, 0.7618319, 0.9541075, 1.244475");
+          index_2 ("0.0005, 0.001545454, 0.002717059, 0.004776856, 0.008398181, 0.01113542, 0.01476482, 0.01957716, 0.025958, 0.03441857, 0.04563671, 0.06051121, 0.0802338, 0.1063846, 0.1410589, 0.1870346, 0.2479953, 0.436");
+          values ("0.007219896, 0.008482273, 0.009896945, 0.01238411, 0.01675676, 0.0200619, 0.0244443, 0.03025508, 0.03795975, 0.04817565, 0.06172122, 0.07968176, 0.1034962, 0.1350726, 0.1769407, 0.232455, 0.3060632, 0.5330735", \
+                  "0.007236955, 0.008482292, 0.009896956, 0.01238413, 0.01675673, 0.0200619, 0.02444431, 0.03025507, 0.03795974, 0.04817563, 0.06172123, 0.07968172, 0.1034962, 0.1350725, 0.1769407, 0.232455, 0.3060633, 0.5330734", \
+                  "0.008768367, 0.009590423, 0.01064109, 0.01266604, 0.01675673, 0.02006192, 0.02444427, 0.03025508, 0.03795971, 0.04817562, 0.06172123, 0.07968175, 0.1034962, 0.1350726, 0.1769407, 0.2324551, 0.3060633, 0.5330735", \
+                  "0.01201247, 0.01244015, 0.01314998, 0.01470443, 0.01798312, 0.02074924, 0.02466896, 0.03025507, 0.03795973, 0.0481756, 0.0617212, 0.07968175, 0.1034962, 0.1350725, 0.1769407, 0.232455, 0.3060632, 0.5330734", \
+                  "0.01512153, 0.01627172, 0.01744593, 0.01907172, 0.02145652, 0.02369352, 0.02698744, 0.03176323, 0.03859257, 0.04821924, 0.06172117, 0.07968175, 0.1034962, 0.1350726, 0.1769407, 0.232455, 0.3060634, 0.5330735", \
+                  "0.01894874, 0.02043124, 0.02192795, 0.02426564, 0.02779096, 0.02993668, 0.03244407, 0.03634003, 0.04215118, 0.05060394, 0.06269685, 0.0797544, 0.1034962, 0.1350726, 0.1769406, 0.2324549, 0.3060633, 0.5330735", \
+                  "0.02396346, 0.02589079, 0.02781844, 0.03079765, 0.03523106, 0.03814609, 0.04162717, 0.04576651, 0.05033355, 0.05736205, 0.06780138, 0.08296912, 0.1046178, 0.1350808, 0.1769407, 0.2324551, 0.3060633, 0.5330736", \
+                  "0.03045904, 0.03298777, 0.03549872, 0.039344, 0.04499366, 0.04866813, 0.05302088, 0.05815552, 0.06419629, 0.07125723, 0.07972818, 0.09257964, 0.1115403, 0.1389422, 0.1778849, 0.232455, 0.3060633, 0.5330734", \
+                  "0.03871473, 0.04204129, 0.04533765, 0.05036038, 0.05766779, 0.06237207, 0.06789918, 0.07436211, 0.08189921, 0.09068092, 0.1009157, 0.1126706, 0.1284641, 0.1520846, 0.1866744, 0.2363266, 0.306479, 0.5330733", \
+                  "0.0491389, 0.05345723, 0.05776051, 0.06433458, 0.07387967, 0.07998871, 0.08711861, 0.0953881, 0.1049447, 0.1159743, 0.1287107, 0.1434443, 0.1605305, 0.1807324, 0.2100875, 0.2535698, 0.3167014, 0.5330733", \
+                  "0.06250595, 0.06795556, 0.07345115, 0.08193815, 0.09436963, 0.1023449, 0.1116368, 0.1223649, 0.134675, 0.148758, 0.1648624, 0.1833094, 0.2045027, 0.2289394, 0.2571903, 0.2936772, 0.3481496, 0.543174", \
+                  "0.07069475, 0.07673849, 0.08287665, 0.09242781, 0.1065308, 0.1156211, 0.1262305, 0.1384804, 0.1525137, 0.1685162, 0.1867364, 0.2075039, 0.2312427, 0.2584822, 0.2898721, 0.3262126, 0.3760733, 0.558542", \
+                  "0.0801992, 0.08684304, 0.09364106, 0.104307, 0.1202089, 0.1305279, 0.1426126, 0.1565939, 0.1726121, 0.1908452, 0.2115342, 0.2350093, 0.261707, 0.2921864, 0.3271418, 0.3674199, 0.4149352, 0.5838715", \
+                  "0.09133166, 0.09857252, 0.1060389, 0.1178534, 0.1356558, 0.1473028, 0.1610115, 0.176932, 0.1952092, 0.2160136, 0.2395728, 0.2662065, 0.2963546, 0.3305962, 0.3696676, 0.4144751, 0.4661205, 0.6221612", \
+                  "0.1044859, 0.1123106, 0.1204433, 0.1334237, 0.153201, 0.1662584, 0.181722, 0.1997771, 0.2205876, 0.2443227, 0.2711941, 0.3015024, 0.3356752, 0.3743001, 0.4181439, 0.4681712, 0.5255655, 0.6769237");
         }
-        fall_transition ("delay_template_15x20_1") {
+        fall_transition ("delay_template_15x18_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.05313293, 0.08066863, 0.1224745, 0.1859459, 0.2823108, 0.4286161, 0.6507428, 0.8018255, 0.9879849, 1.217365, 1.5");
-          index_2 ("0.0005, 0.001774768, 0.003343702, 0.006299605, 0.008646817, 0.01186859, 0.01629079, 0.02236068, 0.03069219, 0.042128, 0.05782475, 0.07937005, 0.1089431, 0.1495349, 0.2052511, 0.2817269, 0.3866974, 0.5307795, 0.7285462, 1");
-          values ("0.00364212, 0.004124157, 0.004823359, 0.006418884, 0.00772899, 0.009527229, 0.01199546, 0.0153834, 0.02003365, 0.02641654, 0.03517769, 0.04720321, 0.06370942, 0.08636577, 0.1174638, 0.1601489, 0.2187382, 0.2991577, 0.4095414, 0.5610537", \
-                  "0.00504459, 0.005303173, 0.005788132, 0.006965716, 0.008032479, 0.009622657, 0.01199546, 0.01538338, 0.02003362, 0.02641654, 0.03517769, 0.04720324, 0.06370941, 0.0863658, 0.1174638, 0.1601489, 0.2187383, 0.2991578, 0.4095415, 0.5610537", \
-                  "0.006285417, 0.006934226, 0.00765199, 0.008660662, 0.009467548, 0.01076409, 0.01274927, 0.01571489, 0.02006377, 0.02641654, 0.0351777, 0.04720322, 0.06370943, 0.08636576, 0.1174638, 0.1601489, 0.2187383, 0.2991579, 0.4095413, 0.5610535", \
-                  "0.007916841, 0.008752974, 0.009663656, 0.01115777, 0.0122104, 0.01347003, 0.01500437, 0.01747781, 0.021278, 0.02694486, 0.03522854, 0.04720322, 0.06370943, 0.08636577, 0.1174638, 0.1601488, 0.2187382, 0.2991578, 0.4095415, 0.5610537", \
-                  "0.01003793, 0.01112251, 0.01229127, 0.01418184, 0.01549596, 0.01712288, 0.01912563, 0.02153241, 0.02459947, 0.02945253, 0.03682911, 0.047763, 0.06370944, 0.08636579, 0.1174638, 0.1601489, 0.2187382, 0.2991578, 0.4095414, 0.5610535", \
-                  "0.01284255, 0.01424103, 0.0157382, 0.01813954, 0.01979418, 0.02182672, 0.02430721, 0.02732037, 0.03096799, 0.03528168, 0.0414735, 0.05106286, 0.06547869, 0.086704, 0.1174638, 0.1601489, 0.2187383, 0.2991578, 0.4095414, 0.5610537", \
-                  "0.01662272, 0.01841901, 0.02033123, 0.02337771, 0.02546369, 0.02801261, 0.03110404, 0.03483362, 0.0393174, 0.04469478, 0.05112961, 0.05916438, 0.07161413, 0.09059879, 0.1188485, 0.1601611, 0.2187382, 0.2991577, 0.4095415, 0.5610537", \
-                  "0.02174986, 0.02405053, 0.02649054, 0.03035722, 0.03299081, 0.03619495, 0.04006253, 0.04470361, 0.05025096, 0.05686562, 0.06474159, 0.07410826, 0.08524335, 0.1013879, 0.1263522, 0.1639052, 0.2192556, 0.2991578, 0.4095414, 0.5610536", \
-                  "0.02873806, 0.03166537, 0.03476937, 0.03967695, 0.0430076, 0.04704544, 0.05189938, 0.0576984, 0.06459751, 0.07278369, 0.0824834, 0.09396905, 0.1075648, 0.1236529, 0.1446635, 0.1774317, 0.2272843, 0.3013639, 0.4095413, 0.5610535", \
-                  "0.03831707, 0.042011, 0.04593759, 0.05215287, 0.05636784, 0.06146816, 0.06758065, 0.07485532, 0.08347326, 0.09365514, 0.1056679, 0.1198329, 0.1365367, 0.1562395, 0.1794871, 0.2077984, 0.2507346, 0.3167956, 0.4158106, 0.5613302", \
-                  "0.05150734, 0.05613971, 0.06108103, 0.0689254, 0.07425317, 0.08070038, 0.08841834, 0.0975809, 0.1083967, 0.1211223, 0.1360732, 0.153633, 0.1742621, 0.198512, 0.2270387, 0.2606231, 0.3002534, 0.3564239, 0.4437708, 0.5758902", \
-                  "0.05989232, 0.06506932, 0.07060393, 0.07940536, 0.08538985, 0.09263605, 0.1013115, 0.1116058, 0.1237426, 0.1379968, 0.1547087, 0.1742957, 0.1972629, 0.224214, 0.2558684, 0.2930826, 0.3368759, 0.3900791, 0.4706233, 0.5947476", \
-                  "0.06978414, 0.07555849, 0.08174938, 0.09161577, 0.09833427, 0.1064745, 0.1162249, 0.1277939, 0.1414246, 0.1574103, 0.176116, 0.1979933, 0.2235943, 0.2535821, 0.2887463, 0.3300264, 0.3785395, 0.4356207, 0.5095283, 0.6247457", \
-                  "0.08149105, 0.08791317, 0.09482462, 0.1058727, 0.1134093, 0.122549, 0.1335039, 0.1465062, 0.1618219, 0.1797671, 0.2007315, 0.2252007, 0.2537744, 0.2871797, 0.3262854, 0.3721237, 0.4259205, 0.4891358, 0.5636536, 0.6692609", \
-                  "0.09540075, 0.1025135, 0.1102075, 0.1225584, 0.1310042, 0.1412591, 0.1535616, 0.1681717, 0.1853838, 0.2055422, 0.2290646, 0.2564701, 0.2884054, 0.3256637, 0.3692011, 0.4201533, 0.4798678, 0.5499455, 0.6322982, 0.7323575");
+          index_2 ("0.0005, 0.001545454, 0.002717059, 0.004776856, 0.008398181, 0.01113542, 0.01476482, 0.01957716, 0.025958, 0.03441857, 0.04563671, 0.06051121, 0.0802338, 0.1063846, 0.1410589, 0.1870346, 0.2479953, 0.436");
+          values ("0.003681491, 0.004073417, 0.004574436, 0.005607262, 0.007625436, 0.009150936, 0.01117363, 0.01385557, 0.01741164, 0.02212677, 0.02837869, 0.03666833, 0.04765982, 0.06223379, 0.08155796, 0.1071805, 0.1411542, 0.2459302", \
+                  "0.00509071, 0.005285368, 0.005620266, 0.006366382, 0.007951035, 0.009283436, 0.01117361, 0.01385557, 0.01741164, 0.02212676, 0.02837869, 0.03666831, 0.04765983, 0.06223382, 0.08155793, 0.1071805, 0.1411541, 0.2459302", \
+                  "0.006328813, 0.006866181, 0.00741768, 0.008272417, 0.009407019, 0.01048358, 0.01206986, 0.01435029, 0.0175848, 0.02212673, 0.02837869, 0.0366683, 0.0476598, 0.06223382, 0.08155795, 0.1071804, 0.1411542, 0.2459302", \
+                  "0.007941676, 0.008635664, 0.009338743, 0.01044394, 0.01213123, 0.01326704, 0.01446321, 0.01632325, 0.01908836, 0.02308473, 0.02875547, 0.03668341, 0.04765981, 0.0622338, 0.08155794, 0.1071805, 0.1411542, 0.2459302", \
+                  "0.01003854, 0.01093983, 0.01184504, 0.0132526, 0.01536827, 0.01677388, 0.01846708, 0.02049907, 0.0227986, 0.02611784, 0.0310368, 0.0381356, 0.048187, 0.06224452, 0.08155794, 0.1071804, 0.1411541, 0.2459302", \
+                  "0.01281582, 0.01397863, 0.01514002, 0.01693395, 0.01960433, 0.02136181, 0.02346286, 0.02596476, 0.02893534, 0.03245326, 0.03656754, 0.04258666, 0.0514331, 0.06413734, 0.0820929, 0.1071805, 0.1411542, 0.2459301", \
+                  "0.0165693, 0.01806428, 0.01954991, 0.02183162, 0.02520267, 0.0274066, 0.03002721, 0.0331292, 0.03678961, 0.04109962, 0.04616557, 0.05210927, 0.05945713, 0.07042334, 0.08641966, 0.1092855, 0.1414907, 0.2459302", \
+                  "0.0216745, 0.0235912, 0.02548983, 0.02839293, 0.0326543, 0.03542432, 0.03870366, 0.04256727, 0.04710334, 0.05241675, 0.05863184, 0.06589429, 0.07437225, 0.08422595, 0.0977497, 0.117793, 0.1468134, 0.2459695", \
+                  "0.02865035, 0.03109088, 0.0335085, 0.03719926, 0.04259515, 0.04608629, 0.05020331, 0.05503371, 0.06068089, 0.06726697, 0.07493689, 0.08386193, 0.09424319, 0.1063147, 0.1203463, 0.1373514, 0.1623357, 0.2517289", \
+                  "0.03822709, 0.04130951, 0.0443693, 0.04904666, 0.05588166, 0.06029383, 0.06548199, 0.07154708, 0.07860887, 0.08681131, 0.09632527, 0.1073536, 0.1201347, 0.1349487, 0.1521221, 0.1720337, 0.1951095, 0.2722661", \
+                  "0.05141663, 0.05528767, 0.05914113, 0.06504652, 0.07369329, 0.07927608, 0.08583375, 0.09348287, 0.1023599, 0.1126297, 0.1244925, 0.138189, 0.1540048, 0.1722752, 0.1933928, 0.2178146, 0.2460728, 0.318231", \
+                  "0.05979626, 0.06412585, 0.06844442, 0.07507268, 0.08479073, 0.0910696, 0.09844525, 0.1070452, 0.1170154, 0.1285316, 0.1418075, 0.1571032, 0.1747302, 0.1950571, 0.2185149, 0.2456058, 0.2769144, 0.3550215", \
+                  "0.06967581, 0.07450922, 0.07934188, 0.08677429, 0.09769072, 0.1047504, 0.113046, 0.1227181, 0.1339254, 0.1468551, 0.1617346, 0.1788425, 0.1985163, 0.22116, 0.2472473, 0.277331, 0.3120546, 0.3985347", \
+                  "0.08136056, 0.08674008, 0.09213662, 0.1004597, 0.1127132, 0.1206475, 0.129976, 0.1408547, 0.1534581, 0.1679886, 0.1846881, 0.2038527, 0.2258454, 0.2511047, 0.2801514, 0.3135955, 0.352145, 0.4479857", \
+                  "0.09523584, 0.1011963, 0.1072036, 0.1165046, 0.1302436, 0.1391552, 0.1496411, 0.1618756, 0.176052, 0.1923908, 0.2111526, 0.2326519, 0.2572757, 0.2854962, 0.3178823, 0.3551045, 0.3979457, 0.5042586");
         }
       }
     }

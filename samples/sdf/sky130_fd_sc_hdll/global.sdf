@@ -1,4 +1,4 @@
-// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample2 --sdf samples/sdf
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample3 --sdf samples/sdf
 // sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net global, inputs at 100 ps: min is the
 // delay_same table (aggressor switching with the victim at its best offset), typ
 // delay_quiet, max delay_opposite (against the victim at its worst offset). Both
@@ -19,10 +19,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (11.379:50.219:) (:27.669:35.651))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (11.371:50.193:) (:27.672:35.718))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.379:50.219:) (:27.669:35.651))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.371:50.193:) (:27.672:35.718))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -32,7 +32,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (69.603:232.166:) (:93.827:160.171))
+    (IOPATH A Y (69.527:231.450:) (:93.757:160.517))
    )
   )
  )
@@ -41,7 +41,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:42.926:48.778) (16.845:11.879:))
+    (IOPATH A Y (:42.845:48.642) (16.897:11.967:))
    )
   )
  )
@@ -50,7 +50,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (69.603:232.166:) (:93.827:160.171))
+    (IOPATH A Y (69.527:231.450:) (:93.757:160.517))
    )
   )
  )
@@ -59,7 +59,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:42.926:48.778) (16.845:11.879:))
+    (IOPATH A Y (:42.845:48.642) (16.897:11.967:))
    )
   )
  )

@@ -1,4 +1,4 @@
-// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample2 --sdf samples/sdf
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample3 --sdf samples/sdf
 // sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net local, inputs at 100 ps: min is the
 // delay_same table (aggressor switching with the victim at its best offset), typ
 // delay_quiet, max delay_opposite (against the victim at its worst offset). Both
@@ -17,10 +17,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (0.851:0.912:0.928) (0.718:0.765:0.806))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (0.850:0.912:0.927) (0.719:0.764:0.807))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.851:0.912:0.928) (0.718:0.765:0.806))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.850:0.912:0.927) (0.719:0.764:0.807))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -30,7 +30,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (66.020:75.894:85.444) (34.672:43.291:49.490))
+    (IOPATH A Y (66.049:75.873:85.397) (34.686:43.268:49.446))
    )
   )
  )
@@ -39,7 +39,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (21.983:20.975:20.245) (13.585:13.281:13.054))
+    (IOPATH A Y (21.975:20.974:20.255) (13.588:13.284:13.047))
    )
   )
  )
@@ -48,7 +48,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (66.020:75.894:85.444) (34.672:43.291:49.490))
+    (IOPATH A Y (66.049:75.873:85.397) (34.686:43.268:49.446))
    )
   )
  )
@@ -57,7 +57,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (21.983:20.975:20.245) (13.585:13.281:13.054))
+    (IOPATH A Y (21.975:20.974:20.255) (13.588:13.284:13.047))
    )
   )
  )
