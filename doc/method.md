@@ -383,7 +383,11 @@ y_T(t) = \begin{cases}
 $$
 
 As $T \to 0$ the difference quotient tends to $\rho'(t)$, the step response. `ramp` in
-`response.py` takes `length == 0` as the step.
+`response.py` takes `length == 0` as the step. In the saturated region the linear parts
+of the two $\rho$ leave $n_0$, and each pole term $c\,e^{pt}$ leaves
+$c\,e^{pu}(e^{pT} - 1)/T$ with $u = t - T$, so the grid takes one exponential a pole and
+the two large $\rho$ never cancel. The crossings are refined by `brentq` on the same
+difference quotient taken in floats, one time at a call.
 
 ## The exact-pole form
 
@@ -751,8 +755,11 @@ $$
 a $2 \times 2$ system per lane, solved in closed form. The network is solved already,
 so Newton runs on the two near-end voltages only, on the residual
 $z_1 - a - P u_1(z_1)$. The slopes of $\eta$ and $\beta$ in $z$ are taken by a
-difference of 10 µV, each step starts from the straight extrapolation of the two steps
-before, and Newton stops when its last move is under 1 µV. After `NEWTON` (12)
+difference of 10 µV in the step's first iteration and serve its later ones, which move
+$z$ by well under a millivolt. Each step starts from the straight extrapolation of the
+two steps before, and a lane's Newton stops when its last move is under 1 µV. Settled
+lanes leave the iteration once they make up a quarter of those left, because taking
+them out copies every lane array; the others iterate on. After `NEWTON` (12)
 iterations the point is refused, with a message that names the kit, cell, corner, RC
 corner and net, the point (each line's edge and slew) and the offset. A batch that
 reaches 400 000 steps (`MAX_STEPS`) refuses the lanes still running. Once $u_1$ is known,
