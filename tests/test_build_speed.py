@@ -126,3 +126,21 @@ def test_ci_cost_projection_by_hand():
     assert "| inv_8 | 1 | 651 |" in text
     # buf_2 651, nor2_4 791, a21oi_2 1211, mux2_1 1071, einvp_2 931
     assert "add about 4655 s" in text
+
+
+def test_moves_group_the_differences_and_keep_the_largest_in_either_order():
+    tail = " (tolerance max(0.0001 relative, 0.01 ps))"
+    lines = [f"tables/rise/delay_same/values/1/2: rebuilt 10.5, committed 10.0{tail}",
+             f"tables/fall/delay_same/values/0/0: rebuilt 3.0, committed 5.0{tail}",
+             f"tables/fall/delay_opposite/paper/exact/offsets/3/4: rebuilt -7.0, committed -6.5{tail}",
+             "(top): key 'drive_limit' only in the rebuild"]
+    for order in (lines, lines[::-1]):
+        groups, rest = table_build.moves(order)
+        assert groups == {"tables' form, values (ps)": (2, 2.0),
+                          "paper, exact, offsets (ps)": (1, 0.5)}
+        assert rest == ["(top): key 'drive_limit' only in the rebuild"]
+
+
+def test_moves_refuse_a_garbled_number():
+    with pytest.raises(ValueError):
+        table_build.moves(["tables/rise/delay_same/values/1/2: rebuilt 1.2.3, committed 1.0 ("])

@@ -230,6 +230,27 @@ def render_ci_cost(found: dict, cores: list[int]) -> list[str]:
     return out
 
 
+_MOVE = re.compile(r"^tables/\w+/\w+/(?:paper/(\w+)/)?(values|offsets)/\d+/\d+: "
+                   r"rebuilt (\S+), committed (\S+) \(")
+
+
+def moves(differences: list[str]) -> tuple[dict, list[str]]:
+    """{column and kind: (count, largest move in ps)} of the table numbers among a
+    comparison's differences, and the differences that are not table numbers."""
+    groups, rest = {}, []
+    for line in differences:
+        found = _MOVE.match(line)
+        if not found:
+            rest.append(line)
+            continue
+        form, kind, rebuilt, committed = found.groups()
+        column = f"paper, {form}" if form else "tables' form"
+        group = f"{column}, {kind} (ps)"
+        count, largest = groups.get(group, (0, 0.0))
+        groups[group] = (count + 1, max(largest, abs(float(rebuilt) - float(committed))))
+    return groups, rest
+
+
 def render(rows: list[dict], profiles: dict, run: str, cost: dict | None = None,
            ci_cores=()) -> str:
     out = ["# Table build time", "",
@@ -250,11 +271,19 @@ def render(rows: list[dict], profiles: dict, run: str, cost: dict | None = None,
             out.append(f"| {r['kit'].removeprefix('sky130_fd_sc_')} {r['net']} | {name} | "
                        f"{t['grid']} | {t['thevenin']} | {t['matched']} | {t['exact']} | "
                        f"{t['noise']} | {t['written']} | {t['total']:.0f} | {same} |")
-    for r in rows:
-        if r["differences"]:
-            out += ["", f"Values of the {r['kit'].removeprefix('sky130_fd_sc_')} {r['net']} set "
-                    f"past the sample tolerance, after against before:", ""]
-            out += [f"- {line}" for line in r["differences"]]
+    if any(r["differences"] for r in rows):
+        out += ["", "Numbers of each set past the sample tolerance, after against before, by "
+                "column and kind, with the largest move:", "",
+                "| set | numbers | count | largest move |", "|---|---|---:|---:|"]
+        others = []
+        for r in rows:
+            name = f"{r['kit'].removeprefix('sky130_fd_sc_')} {r['net']}"
+            groups, rest = moves(r["differences"])
+            out += [f"| {name} | {group} | {count} | {largest:.3f} |"
+                    for group, (count, largest) in sorted(groups.items())]
+            others += [f"- {name}: {line}" for line in rest]
+        if others:
+            out += ["", "Other differences:", ""] + others
     fastest = min(r["after"]["total"] for r in rows)
     met = sum(r["after"]["total"] < GOAL for r in rows)
     out += ["", f"The goal is under {GOAL:g} s a set on one core (architecture, section 6). "
