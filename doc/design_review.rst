@@ -524,14 +524,25 @@ failure shows, and *low* for cost and planning.
      - Drive decks stop each point at 3x its predicted 80 % crossing and take each
        crossing from its input's 50 % inside the deck, where echo's six digits keep
        0.01 ps. A lane whose table takes the far end's first crossing ends there. The
-       table build is profiled and benchmarked before and after, side by side. Not met:
-       the 2-minute goal per table set and the CI projection for the new cells
+       integrator's Newton takes its slopes once a step and lets settled lanes go, the
+       surface evaluates both networks in one call with its powers as exp and log, glibc
+       keeps freed arrays in the heap, and the closed form refines its crossings on a
+       float path with one exponential a pole after the ramp. The table build is
+       profiled and benchmarked before and after, side by side, with CI's cost per cell.
+       Not met: the 2-minute goal per table set and the CI projection for the new cells
        (``acxpi:budget:table-set``, ``acxpi:budget:ci-per-cell``).
      - ``tests/test_drive_window.py``: each kit's slowest fit point at 3x against 10x,
-       delay and slew within 0.1 ps. Report "Table build time"
-       (``python -m acxpi.reports.table_build`` on 2026-12-21 at 0940bd6): 243 to 410 s a
-       set after the change against 262 to 444 s before, the values equal within the
-       sample tolerance.
+       delay and slew within 0.1 ps. ``tests/test_build_speed.py``: the stacked surface
+       against each network alone, with a parameter per lane and after new parameters;
+       a large batch against each lane alone; the lane that does not settle named after
+       the split; the CI cost projection by hand. ``tests/test_closed_form_speed.py``:
+       the float path against the array path on every kind of pole pair, two close
+       crossings, refused input. Report "Table build time"
+       (``python -m acxpi.reports.table_build`` on 2026-12-21, after at 6ca6b35): 198 to
+       334 s a set after against 302 to 426 s before, eight builds at once on eight
+       cores. Offsets on flat extremes moved by up to 9.9 ps and the closed form's values
+       by up to 0.67 ps, because its searches turn on the last bits of their ranges; the
+       samples were rebuilt with the load axis.
    * - H5
      - One load axis for every cell lets a weak cell run past the slew axis: every study
        cell drives the global net, so every load axis ends near 0.57 pF, where

@@ -1038,6 +1038,7 @@ report "Coupled model against the exact pi".
 The figures in "Stability" come from `python tests/cases/method_figures.py`, run from
 the repository root on 2026-12-20. The nets are the default study's at nominal RC, as
 the report "Process data" gives them. The resistances and $C_L$ are those of the hd
-`inv_8` driver at `tt_025C_1v80` that `acxpi run ci` fits, rounded: $R_d$ 918 ohm (rise)
-and 396 ohm (fall), holding resistance 189 ohm (low) and 591 ohm (high), and input pin
-16.45 fF.
+`inv_8` driver at `tt_025C_1v80` that `acxpi run ci` fitted on that day, rounded: $R_d$
+918 ohm (rise) and 396 ohm (fall), holding resistance 189 ohm (low) and 591 ohm (high),
+and input pin 16.45 fF. The fit on the cell's own load axis (2026-12-21) gives 914 and
+394 ohm, 186 and 597 ohm and the same pin; the figures were not made again.
