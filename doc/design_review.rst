@@ -535,7 +535,7 @@ failure shows, and *low* for cost and planning.
        delay and slew within 0.1 ps. ``tests/test_build_speed.py``: the stacked surface
        against each network alone, with a parameter per lane and after new parameters;
        a large batch against each lane alone; the lane that does not settle named after
-       the split; the CI cost projection by hand. ``tests/test_closed_form_speed.py``:
+       the split; the CI cost projection against its own sums. ``tests/test_closed_form_speed.py``:
        the float path against the array path on every kind of pole pair, two close
        crossings, refused input. Report "Table build time"
        (``python -m acxpi.reports.table_build`` on 2026-12-21, after at 6ca6b35): 198 to

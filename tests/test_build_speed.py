@@ -114,7 +114,7 @@ def test_one_kit_study_refuses_a_study_without_its_lines(tmp_path, monkeypatch):
         table_build._one_kit_study("sky130_fd_sc_hd", tmp_path)
 
 
-def test_ci_cost_projection_by_hand():
+def test_ci_cost_projection_against_its_sums():
     found = {"sky130_fd_sc_hdll": {"drive": 20.0, "liberty": 5.0, "tables": 300.0, "arcs": 40.0,
                                    "verdict": "SIGNOFF PARTIAL"},
              "sky130_fd_sc_hd": {"drive": 30.0, "liberty": 6.0, "tables": 200.0, "arcs": 50.0,

@@ -25,7 +25,7 @@ TIMES = np.linspace(-50e-12, 2e-9, 2001)
 
 
 def with_forms(pair: Pair, victim, coupling) -> Pair:
-    """The pair with its transfer forms set by hand."""
+    """The pair with its transfer forms given directly."""
     pair.__dict__["victim_transfer"] = victim
     pair.__dict__["coupling_transfer"] = coupling
     return pair

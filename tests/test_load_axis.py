@@ -22,7 +22,7 @@ KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
 TT = "tt_025C_1v80"
 CASES = Path(__file__).resolve().parent / "cases" / "drivers"
 GLOBAL = Wire(313.0, 51.65e-15, 216.6e-15)      # the global net at nom in both kits
-# inv_8 by hand: 8 x (0.65 um n + 1.0 um p), L 0.15 um (p 0.18 um in hdll); the weaker
+# inv_8 from its netlist: 8 x (0.65 um n + 1.0 um p), L 0.15 um (p 0.18 um in hdll); the weaker
 # network is the n one, 8 x 0.65 / 0.15 squares
 GATE_UM2 = {"sky130_fd_sc_hd": 8 * (0.65 * 0.15 + 1.0 * 0.15),
             "sky130_fd_sc_hdll": 8 * (0.65 * 0.15 + 1.0 * 0.18)}
