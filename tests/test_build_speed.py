@@ -61,6 +61,16 @@ def test_new_parameters_are_not_served_from_the_stack():
     assert surface.current(vi, vo)[0] != pytest.approx(first, rel=1e-3)
 
 
+def test_a_parameter_set_in_place_is_not_served_from_the_stack():
+    surface = Surface.from_json(driver().surface.to_json())
+    surface.params = dict(surface.params)
+    vi, vo = np.array([1.8]), np.array([0.9])
+    first = surface.current(vi, vo)[0]
+    surface.params["n_k"] = 2 * surface.params["n_k"]
+    assert surface.current(vi, vo)[0] == pytest.approx(_separate(surface, vi, vo)[0][0], rel=1e-12)
+    assert surface.current(vi, vo)[0] != pytest.approx(first, rel=1e-3)
+
+
 def test_a_zero_drain_voltage_and_an_off_gate_give_zero_current():
     p = {name: value for name, value in driver().surface.params.items() if name.startswith("n_")}
     with np.errstate(divide="raise", invalid="raise"):

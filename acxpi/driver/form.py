@@ -174,10 +174,14 @@ class Surface:
         return i, cs, cm
 
     def _both(self, ndim: int) -> dict:
-        """_both() of the current parameters, kept until they are replaced."""
-        if self._stacked is None or self._stacked[0] is not self.params:
-            self._stacked = (self.params, {})
-        held = self._stacked[1]
+        """_both() of the current parameters, kept while the dict and each of its values
+        are the same objects, so that a parameter set in place is seen too."""
+        p = self.params
+        kept = self._stacked
+        if (kept is None or kept[0] is not p or len(kept[1]) != len(p)
+                or any(p.get(name) is not value for name, value in kept[1].items())):
+            kept = self._stacked = (p, dict(p), {})
+        held = kept[2]
         if ndim not in held:
             held[ndim] = _both(self.params, ndim)
         return held[ndim]
