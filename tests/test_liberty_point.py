@@ -12,8 +12,8 @@ from acxpi.verify.liberty_point import (LibertyPoint, interpolate, liberty_path,
 KIT, CELL, CORNER = "sky130_fd_sc_hdll", "inv_8", "tt_025C_1v80"
 REPO = Path(__file__).resolve().parents[1]
 SAMPLE = REPO / "samples" / "liberty" / KIT / f"{CELL}.lib"
-DRAWN = "sky130_fd_sc_hdll/inv_8/cell_fall/s0.4838_l2.34"     # seed 20261221 draw
-ROW = f"acxpi:liberty:draw/{DRAWN}"
+DRAWN = "sky130_fd_sc_hdll/tt_025C_1v80/inv_8/cell_fall/s0.4838_l2.34"     # seed 20261221 draw
+ROW = f"acxpi:liberty:point/{DRAWN}"
 
 # made-up 2 x 2 table, ns and pF
 SMALL = Table([0.01, 0.1], [0.001, 0.01], [[0.010, 0.030], [0.020, 0.060]])
@@ -83,10 +83,11 @@ def test_point_name_and_row_key():
     assert p.key == ROW and LibertyPoint.parse(ROW) == p
 
 
-@pytest.mark.parametrize("name", ["sky130_fd_sc_hdll/inv_8/cell_fall", "a/b/c/0.48_2.34",
-                                  "a/b/c/s0.48_lx"])
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hdll/tt_025C_1v80/inv_8/cell_fall",
+                                  "a/t/b/c/0.48_2.34", "a/t/b/c/s0.48_lx",
+                                  "sky130_fd_sc_hdll/inv_8/cell_fall/s0.4838_l2.34"])
 def test_garbled_point_name_refused(name):
-    with pytest.raises(VerifyError, match="not KIT/CELL/TABLE"):
+    with pytest.raises(VerifyError, match="not KIT/CORNER/CELL/TABLE"):
         LibertyPoint.parse(name)
 
 
@@ -140,7 +141,8 @@ def test_garbled_table_refused(tmp_path):
 
 def test_unknown_table_refused(tmp_path):
     with pytest.raises(VerifyError, match="'cell_fell' is not one of"):
-        play([LibertyPoint.parse("sky130_fd_sc_hdll/inv_8/cell_fell/s0.4838_l2.34")], root=tmp_path)
+        play([LibertyPoint.parse("sky130_fd_sc_hdll/tt_025C_1v80/inv_8/cell_fell/s0.4838_l2.34")],
+             root=tmp_path)
 
 
 # THE DRAWN POINT IN THE DRIVE DECK

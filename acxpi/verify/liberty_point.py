@@ -18,7 +18,7 @@ from acxpi.liberty.reader import read_tables
 from acxpi.spice import SpiceError
 from acxpi.verify.judge import VerifyError, bound
 
-PREFIX = "acxpi:liberty:draw"
+PREFIX = "acxpi:liberty:point"
 CORNER = "tt_025C_1v80"
 TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
           "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
@@ -44,24 +44,25 @@ class LibertyPoint:
 
     @property
     def name(self) -> str:
-        return f"{self.kit}/{self.cell}/{self.table}/s{self.slew * NS:g}_l{self.load * 1e15:g}"
+        return (f"{self.kit}/{self.corner}/{self.cell}/{self.table}/"
+                f"s{self.slew * NS:g}_l{self.load * 1e15:g}")
 
     @property
     def key(self) -> str:
         return f"{PREFIX}/{self.name}"
 
     @classmethod
-    def parse(cls, name: str, corner: str = CORNER) -> "LibertyPoint":
-        """KIT/CELL/TABLE/sSLEW_lLOAD, slew in ns and load in fF, as in the list key."""
+    def parse(cls, name: str) -> "LibertyPoint":
+        """KIT/CORNER/CELL/TABLE/sSLEW_lLOAD, slew in ns and load in fF, as in the list key."""
         words = name.removeprefix(PREFIX + "/").split("/")
         try:
-            kit, cell, table, at = words
+            kit, corner, cell, table, at = words
             slew, load = at.split("_")
             if not (slew.startswith("s") and load.startswith("l")):
                 raise ValueError
             return cls(kit, cell, table, float(slew[1:]) / NS, float(load[1:]) * 1e-15, corner)
         except ValueError:
-            raise VerifyError(f"{name!r}: not KIT/CELL/TABLE/sSLEW_lLOAD "
+            raise VerifyError(f"{name!r}: not KIT/CORNER/CELL/TABLE/sSLEW_lLOAD "
                               f"(slew in ns, load in fF)") from None
 
 
@@ -276,14 +277,14 @@ def main(argv: list[str] | None = None) -> int:
         description="Play back named Liberty points in the drive deck and split each error "
                     "into its grid part and its driver part. Exit 1 when a named table "
                     "misses max(5 %, 2 ps), 2 when a point cannot be played.")
-    parser.add_argument("points", nargs="+", help="KIT/CELL/TABLE/sSLEW_lLOAD, slew in ns, load in fF")
-    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("points", nargs="+",
+                        help="KIT/CORNER/CELL/TABLE/sSLEW_lLOAD, slew in ns, load in fF")
     parser.add_argument("--root", default="build", help="folder of the written Liberty and driver records")
     parser.add_argument("--runs", help="folder of the ngspice runs and their cache (default: --root)")
     parser.add_argument("--corners", type=int, default=CORNERS, help="grid corners played beside each point")
     args = parser.parse_args(argv)
     try:
-        played = play([LibertyPoint.parse(p, args.corner) for p in args.points], args.root,
+        played = play([LibertyPoint.parse(p) for p in args.points], args.root,
                       args.runs, args.corners, log=lambda line: print(line, flush=True))
     except (VerifyError, SpiceError, kitmod.KitError) as exc:
         print(f"acxpi: {exc}", file=sys.stderr)

@@ -11,7 +11,8 @@ from acxpi.coupled import tables as tab
 from acxpi.kit import catalogue
 from acxpi.pending import pending_keys
 from acxpi.spice.runner import workers
-from acxpi.verify import full
+from acxpi.driver.stage import BUILT
+from acxpi.verify import full, liberty_point, named as named_points
 from acxpi.verify.dense import dense_check
 from acxpi.verify.judge import VerifyError, list_faults
 from acxpi.verify.playback import (LADDER_SHARE, Playback, judge_noise, judge_setup, noise_axes,
@@ -159,6 +160,25 @@ def misses(result: dict) -> tuple[dict[str, str], set[str]]:
     return found, judged
 
 
+def liberty_misses(study, root="build", log=_print) -> tuple[dict[str, str], set[str], list]:
+    """(miss key -> why, every key judged, []) of the named Liberty points of the study's
+    built cells, each played in the drive deck against the written Liberty."""
+    cells = [c for c in study.cells if c in BUILT]
+    points = named_points.liberty_points(study.kits, cells, study.corners)
+    found, judged = {}, set()
+    if not points:
+        return found, judged, []
+    for item in liberty_point.play(points, root=root, corners=0, log=log):
+        s, key = item.named, item.point.key
+        judged.add(key)
+        log(f"liberty {item.point.name}: Liberty {s.liberty:.2f} ps, ngspice {s.spice:.2f} ps, "
+            f"{s.total:.2f}x")
+        if s.total > 1:
+            found[key] = (f"{s.total:.2f}x (Liberty {s.liberty:.2f} ps, ngspice {s.spice:.2f} ps; "
+                          f"grid part {s.grid:.2f}x, driver part {s.driver:.2f}x)")
+    return found, judged, []
+
+
 def dense_line(record: dict) -> str:
     return (f"{record['kit']} {record['net']} dense {record['edge']}/{record['kind']} at "
             f"{record['point']}: search {record['search_ps']:.2f} ps at "
@@ -197,7 +217,7 @@ def verify_study(study, root="build", log=_print, dense=False, every=False,
                               [dense] * len(jobs), replay, [report] * len(jobs)))
 
     rows = pending_keys()
-    found, judged, stale = {}, set(), []
+    found, judged, stale = liberty_misses(study, root, log)
     for result in results:
         f, j = misses(result)
         found.update(f)
