@@ -579,3 +579,8 @@ failure shows, and *low* for cost and planning.
        a driver record on its own axis, and a record without the end refused.
        ``tests/test_liberty.py``: both limits read back, and OpenSTA and Yosys reading the
        library that holds them.
+   * - Light loads
+     - hdll ``inv_8`` ``cell_fall`` 2 ps fast at slow inputs and light loads.
+     - medium
+     - Fit loads from 0.5 fF, three under 10 fF; Liberty grid checks cell middles.
+     - Named Liberty points, ``acxpi verify``.

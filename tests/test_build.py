@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+import pytest
 
 from acxpi.liberty.build import tables_from_driver
 
@@ -45,7 +46,7 @@ def test_tables_orientation_units_and_edges():
 
 # ---- interpolation and index refinement -------------------------------------------
 
-from acxpi.liberty.build import _bilinear, refine_axes  # noqa: E402
+from acxpi.liberty.build import INTERP_SHARE, _bilinear, refine_axes  # noqa: E402
 
 XS = np.array([1.0, 2.0, 4.0])
 YS = np.array([10.0, 20.0, 40.0, 80.0])
@@ -86,14 +87,44 @@ class Bend:
 def test_refine_adds_a_point_just_past_the_share_and_none_just_under():
     slews, loads = np.array([10e-12, 100e-12, 1e-9]), np.array([1e-15, 10e-15])
     # the line is straight in slew, so the table's chord lies on it and the only miss at
-    # the middle of the last interval is the bend h; it is added when h exceeds a quarter
-    # of 5 % of the value there, base + h, base = 100 ps + 0.1 x 316.2 ps = 131.6 ps:
-    # h* = 0.0125 base / (1 - 0.0125) = 1.666 ps
+    # the middle of the last interval is the bend h; it is added when h exceeds 0.15 of
+    # 5 % of the value there, base + h, base = 100 ps + 0.1 x 316.2 ps = 131.6 ps:
+    # h* = 0.0075 base / (1 - 0.0075) = 0.994 ps
+    assert INTERP_SHARE == 0.15
     s_mid = math.sqrt(100e-12 * 1e-9)
     base = 100e-12 + 0.1 * s_mid
-    h_star = 0.0125 * base / (1 - 0.0125)
+    h_star = 0.0075 * base / (1 - 0.0075)
     s1, l1 = refine_axes(Bend(1.01 * h_star / 1e-12, slews), slews, loads, rounds=1)
     s2, l2 = refine_axes(Bend(0.99 * h_star / 1e-12, slews), slews, loads, rounds=1)
     assert len(s1) == 4 and math.isclose(s1[2], s_mid)
     assert len(s2) == 3
     assert len(l1) == len(l2) == 2
+
+
+class Dome:
+    """Delay in s: a plane plus a dome of height h ps over one cell of the grid, zero on
+    every grid line, so only the cell's middle sees it; slew = delay."""
+
+    def __init__(self, h_ps, slews, loads):
+        self.h = h_ps * 1e-12
+        self.slews, self.loads = (slews[-2], slews[-1]), (loads[-2], loads[-1])
+
+    @staticmethod
+    def tent(x, ends):
+        mid = math.sqrt(ends[0] * ends[1])
+        return np.clip(1 - np.abs(np.log(x / mid)) / math.log(ends[1] / mid), 0, None)
+
+    def predict(self, edge, slews, loads):
+        s, c = np.asarray(slews, float), np.asarray(loads, float)
+        d = 100e-12 + 0.1 * s + 1e3 * c + self.h * self.tent(s, self.slews) * self.tent(c, self.loads)
+        return d, d
+
+
+@pytest.mark.parametrize("height, added", [(1.03, True), (1.0, False)])
+def test_a_cell_middle_that_misses_splits_both_its_intervals(height, added):
+    # 0.15 of 5 % of the value at the cell middle, 134.8 ps + h, is passed at h = 1.019 ps
+    slews, loads = np.array([10e-12, 100e-12, 1e-9]), np.array([1e-15, 10e-15])
+    s, c = refine_axes(Dome(height, slews, loads), slews, loads, rounds=1)
+    assert (len(s), len(c)) == ((4, 3) if added else (3, 2))
+    if added:
+        assert math.isclose(s[2], math.sqrt(1e-10 * 1e-9)) and math.isclose(c[1], math.sqrt(1e-29))

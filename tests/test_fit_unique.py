@@ -6,8 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from acxpi.driver import FIT_POINTS, fit_edges, form, run_drive, study
-from acxpi.driver.stage import load
+from acxpi.driver import fit_edges, form, run_drive, study
+from acxpi.driver.stage import axis_end, fit_points, load
 
 KITS = ["sky130_fd_sc_hdll", "sky130_fd_sc_hd"]
 CORNER = "tt_025C_1v80"
@@ -38,7 +38,9 @@ print(json.dumps(out))
 
 
 def _measurements(root, kit):
-    return run_drive(kit, "inv_8", CORNER, FIT_POINTS, root=root, log=lambda *_: None)
+    # the shipped fit points, on the cell's own load axis as its driver record keeps it
+    points = fit_points(axis_end(load(kit, "inv_8", CORNER, root).report))
+    return run_drive(kit, "inv_8", CORNER, points, root=root, log=lambda *_: None)
 
 
 def _nudged(meas):

@@ -52,7 +52,7 @@ def test_corners_of_the_last_interval_give_the_table_values():
     (table,) = [t for key, t in read_tables(SAMPLE).items() if key[3] == "cell_fall"]
     corners = nearest_corners(table, 1.4e-9, 0.4e-12, 4)
     assert {(round(s * 1e9, 6), round(l * 1e12, 6)) for s, l in corners} == \
-        {(1.217365, 0.247995), (1.217365, 0.436), (1.5, 0.247995), (1.5, 0.436)}
+        {(1.351313, 0.328825), (1.351313, 0.436), (1.5, 0.328825), (1.5, 0.436)}
     for slew, load in corners:
         i = min(range(len(table.index_1)), key=lambda n: abs(table.index_1[n] - slew * 1e9))
         j = min(range(len(table.index_2)), key=lambda n: abs(table.index_2[n] - load * 1e12))
@@ -182,7 +182,7 @@ def test_drawn_point_parts_and_corners(played):
         assert s.total <= s.grid + s.driver + 1e-12
     assert len(played.corners) == 3
     assert {(round(c.slew * 1e9, 5), round(c.load * 1e15, 3)) for c in played.corners} == \
-        {(0.42862, 2.717), (0.65074, 2.717), (0.42862, 1.545)}
+        {(0.52813, 1.545), (0.52813, 2.717), (0.42862, 2.717)}
     for corner in played.corners:
         assert corner.on_grid
         assert all(s.grid < 1e-3 for s in corner.splits.values())
@@ -193,8 +193,9 @@ def test_liberty_from_another_driver_refused(written, tmp_path):
     shutil.copytree(record_path(KIT, CELL, CORNER, written).parent,
                     record_path(KIT, CELL, CORNER, tmp_path).parent)
     table = read_tables(SAMPLE)[(f"sky130_fd_sc_hdll__{CELL}", "Y", "A", "cell_fall")]
-    row = max(k for k, x in enumerate(table.index_1) if x <= 0.4838)
-    column = max(k for k, x in enumerate(table.index_2) if x <= 0.00234)
+    ((slew, load),) = nearest_corners(table, 0.4838e-9, 2.34e-15, 1)
+    row = min(range(len(table.index_1)), key=lambda k: abs(table.index_1[k] - slew * 1e9))
+    column = min(range(len(table.index_2)), key=lambda k: abs(table.index_2[k] - load * 1e12))
     value = table.values[row][column]
     text = SAMPLE.read_text()
     assert text.count(f"{value:.7g}") == 1

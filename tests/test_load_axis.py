@@ -88,19 +88,25 @@ def test_fit_loads_end_at_the_axis_end_in_order(study):
     points = fit_points(end)
     assert [(p.name, p.slew) for p in points] == [(p.name, p.slew) for p in FIT_POINTS]
     assert max(p.load for p in points) == end
-    assert min(p.load for p in points) == 1e-15
+    # the lightest fit load is the axis start
+    assert min(p.load for p in points) == 0.5e-15
     order = sorted(range(len(points)), key=lambda i: points[i].load)
     assert order == sorted(range(len(FIT_POINTS)), key=lambda i: FIT_POINTS[i].load)
-    # 50 fF sits at log(50)/log(1000) of the way up, in the logarithm of the load
-    f4 = next(p for p in points if p.name == "f4")
-    assert f4.load == pytest.approx(1e-15 * (end / 1e-15) ** (math.log(50) / math.log(1000)),
+    # 25 fF sits at log(50)/log(2000) of the way up from 0.5 fF, in the logarithm of the load
+    f6 = next(p for p in points if p.name == "f6")
+    assert f6.load == pytest.approx(0.5e-15 * (end / 0.5e-15) ** (math.log(50) / math.log(2000)),
                                     rel=1e-5)
 
 
-@pytest.mark.parametrize("end", [1e-15, 0.0, float("nan")])
-def test_fit_points_refuse_an_end_at_or_below_one_femtofarad(end):
+@pytest.mark.parametrize("end", [0.5e-15, 0.0, float("nan")])
+def test_fit_points_refuse_an_end_at_or_below_the_lightest_fit_load(end):
     with pytest.raises(ValueError, match="load axis end"):
         fit_points(end)
+
+
+def test_fit_points_take_an_end_just_above_the_lightest_fit_load():
+    points = fit_points(0.5e-15 * (1 + 1e-6))
+    assert max(p.load for p in points) == pytest.approx(0.5e-15, rel=1e-5)
 
 
 # TABLE RECORD AND REPORT
@@ -196,7 +202,7 @@ def test_the_cell_carries_its_own_axis_end(tmp_path):
     table = y.arcs[0].cell_rise
     assert table.index_2[0] == pytest.approx(0.0005) and table.index_2[-1] == pytest.approx(0.433)
     assert table.index_1[-1] == pytest.approx(1.5)
-    assert "Fit points of inv_8 (input slew, load): f0 (10 ps, 1 fF), f1 (10 ps, 433 fF)," \
+    assert "Fit points of inv_8 (input slew, load): f0 (10 ps, 0.5 fF), f1 (10 ps, 433 fF)," \
         in _comment([report]).replace("\n", " ")
 
 

@@ -134,7 +134,9 @@ def test_split_against_ngspice_driver_output(timed, kit, net):
             spice = result["spice"][f"{RUN[sense]}_{edge}"][f"near_{CROSSING[sense]}"]
             assert abs(delay.driver - spice) <= SPLIT_SHARE * spice, (line_edge, sense)
             compared += 1
-    assert compared >= 5
+    # every triple of both edges is compared unless its table stands on the list
+    missing = [key for key in result["left"] if key[1] not in result["delays"].get(key[0], {})]
+    assert compared >= 1 and compared + len(missing) == 6
 
 
 # COMMITTED SAMPLE

@@ -15,8 +15,11 @@ FORM = "phys-caps-timed"     # chosen by the form study (report "Driver-form stu
 
 # The 8 fit points (slew, load): the four corners of the range and four inside, spread
 # over the ratio of input ramp to load that decides the path through the (vin, vout) plane.
+# Three of the inside points sit at loads under 10 fF, where a slow input's delay is a few
+# millivolts of the transfer curve. The loads are given on an axis of 0.5 fF to 1 pF and
+# map geometrically onto each cell's own load axis (driver.stage.fit_points).
 FIT_POINTS = [Point(f"f{i}", s * 1e-12, c * 1e-15) for i, (s, c) in enumerate(
-    [(10, 1), (10, 1000), (1500, 1), (1500, 1000), (80, 50), (500, 400), (1000, 15), (200, 4)])]
+    [(10, 0.5), (10, 1000), (1500, 0.5), (1500, 1000), (80, 7), (500, 400), (1000, 25), (150, 1)])]
 EDGES = ("rise", "fall")
 RD_LOADS = (400e-15, 1000e-15)   # F, the two heavy loads of rd()
 FIT_CODE = ("__init__.py", "form.py")   # hashed into the fit's cache key

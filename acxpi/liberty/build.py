@@ -46,8 +46,8 @@ def tables_from_driver(driver, slews, loads) -> dict[str, Table]:
     return tables
 
 
-INTERP_SHARE = 0.25   # share of the arc bound max(5 %, 2 ps) that interpolation may use
-REFINE_ROUNDS = 3
+INTERP_SHARE = 0.15   # share of the arc bound max(5 %, 2 ps) that interpolation may use
+REFINE_ROUNDS = 4
 
 
 def _bilinear(x, y, xs, ys, v):
@@ -66,28 +66,39 @@ def _bound(v):
 
 def refine_axes(driver, slews, loads, share=INTERP_SHARE, rounds=REFINE_ROUNDS):
     """Add index points where the table's own bilinear interpolation, at the middle of an
-    interval (geometric middle), misses the driver's prediction there by more than
-    `share` of the arc bound; the middle point becomes an index point. One prediction per
-    output edge and round covers the grid and both sets of middles. Returns the axes."""
+    interval or of a cell (geometric middles), misses the driver's prediction there by
+    more than `share` of the arc bound; the middle point becomes an index point. A cell
+    middle that misses splits both its intervals, unless a middle of its edges already
+    splits one of them. One prediction per output edge and round covers the grid and the
+    three sets of middles. Returns the axes."""
     slews, loads = np.array(slews, float), np.array(loads, float)
     for _ in range(rounds):
         ms, ml = np.sqrt(slews[:-1] * slews[1:]), np.sqrt(loads[:-1] * loads[1:])
         sets = [np.meshgrid(slews, loads, indexing="ij"),      # the grid
                 np.meshgrid(ms, loads, indexing="ij"),         # middles along the slew axis
-                np.meshgrid(slews, ml, indexing="ij")]         # middles along the load axis
+                np.meshgrid(slews, ml, indexing="ij"),         # middles along the load axis
+                np.meshgrid(ms, ml, indexing="ij")]            # cell middles
+        sizes = np.cumsum([0] + [a.size for a, _ in sets])
         flat_s = np.concatenate([a.ravel() for a, _ in sets])
         flat_c = np.concatenate([b.ravel() for _, b in sets])
         bad_s, bad_l = np.zeros(len(ms), bool), np.zeros(len(ml), bool)
+        cells = np.zeros((len(ms), len(ml)), bool)
         for edge in ("rise", "fall"):
             for v in driver.predict(edge, flat_s, flat_c):     # delay, then slew
                 v = np.asarray(v, float)
-                n0, n1 = sets[0][0].size, sets[1][0].size
-                grid = v[:n0].reshape(sets[0][0].shape)
-                for (xs, cs), part, bad, ax in ((sets[1], v[n0:n0 + n1], bad_s, 1),
-                                                (sets[2], v[n0 + n1:], bad_l, 0)):
-                    part = part.reshape(xs.shape)
+                grid = v[:sizes[1]].reshape(sets[0][0].shape)
+                for n, (xs, cs) in enumerate(sets[1:], 1):
+                    part = v[sizes[n]:sizes[n + 1]].reshape(xs.shape)
                     miss = np.abs(_bilinear(xs, cs, slews, loads, grid) - part) > share * _bound(part)
-                    bad |= miss.any(axis=ax)
+                    if n == 1:
+                        bad_s |= miss.any(axis=1)
+                    elif n == 2:
+                        bad_l |= miss.any(axis=0)
+                    else:
+                        cells |= miss
+        cells &= ~bad_s[:, None] & ~bad_l[None, :]
+        bad_s |= cells.any(axis=1)
+        bad_l |= cells.any(axis=0)
         if not bad_s.any() and not bad_l.any():
             break
         slews = np.sort(np.r_[slews, ms[bad_s]])

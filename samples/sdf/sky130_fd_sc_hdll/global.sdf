@@ -1,10 +1,10 @@
-// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample3 --sdf samples/sdf
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample --sdf samples/sdf
 // sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net global, inputs at 100 ps: min is the
 // delay_same table (aggressor switching with the victim at its best offset), typ
 // delay_quiet, max delay_opposite (against the victim at its worst offset). Both
 // lines carry the same values, because the pair is one cell on two equal lines.
 // min of the line's fall edge left out: the table fall/delay_same is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/global/fall/delay_same)
-// max of the line's rise edge left out: acxpi:sta:timed-path/sky130_fd_sc_hdll/global/fall/max stands on signoff/pending
+// max of the line's rise edge left out: the table rise/delay_opposite is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/global/rise/delay_opposite)
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "pair")
@@ -19,10 +19,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (11.371:50.193:) (:27.672:35.718))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (11.363:50.110:) (:27.589:35.635))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.371:50.193:) (:27.672:35.718))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.363:50.110:) (:27.589:35.635))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -32,7 +32,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (69.527:231.450:) (:93.757:160.517))
+    (IOPATH A Y (69.533:231.107:) (:93.371:160.394))
    )
   )
  )
@@ -41,7 +41,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:42.845:48.642) (16.897:11.967:))
+    (IOPATH A Y (:43.299:49.053) (17.080:12.118:))
    )
   )
  )
@@ -50,7 +50,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (69.527:231.450:) (:93.757:160.517))
+    (IOPATH A Y (69.533:231.107:) (:93.371:160.394))
    )
   )
  )
@@ -59,7 +59,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:42.845:48.642) (16.897:11.967:))
+    (IOPATH A Y (:43.299:49.053) (17.080:12.118:))
    )
   )
  )

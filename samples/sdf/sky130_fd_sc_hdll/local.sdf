@@ -1,4 +1,4 @@
-// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample3 --sdf samples/sdf
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample --sdf samples/sdf
 // sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net local, inputs at 100 ps: min is the
 // delay_same table (aggressor switching with the victim at its best offset), typ
 // delay_quiet, max delay_opposite (against the victim at its worst offset). Both
@@ -17,10 +17,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (0.850:0.912:0.927) (0.719:0.764:0.807))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (0.850:0.911:0.928) (0.720:0.763:0.806))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.850:0.912:0.927) (0.719:0.764:0.807))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.850:0.911:0.928) (0.720:0.763:0.806))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -30,7 +30,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (66.049:75.873:85.397) (34.686:43.268:49.446))
+    (IOPATH A Y (66.192:75.968:85.426) (34.594:43.209:49.459))
    )
   )
  )
@@ -39,7 +39,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (21.975:20.974:20.255) (13.588:13.284:13.047))
+    (IOPATH A Y (22.147:21.095:20.333) (13.678:13.403:13.163))
    )
   )
  )
@@ -48,7 +48,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (66.049:75.873:85.397) (34.686:43.268:49.446))
+    (IOPATH A Y (66.192:75.968:85.426) (34.594:43.209:49.459))
    )
   )
  )
@@ -57,7 +57,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (21.975:20.974:20.255) (13.588:13.284:13.047))
+    (IOPATH A Y (22.147:21.095:20.333) (13.678:13.403:13.163))
    )
   )
  )

@@ -6,10 +6,10 @@ Interconnects" (Kahng, Muddu, Vidhani). Its first product is Liberty of
 `sky130_fd_sc_hdll` drivers beside their `sky130_fd_sc_hd` twins: from a handful of
 ngspice runs per cell (one deck: the fit points and a pin-capacitance run) it fits a
 current-source driver and writes the cell's delay and slew tables from it. Nothing is
-copied from the kits' Liberty. Each cell's load axis, and its fit loads, end at its own
-`max_capacitance`: 1.5x the heaviest load of the study's nets, or less where the drive
-deck's stage rule puts the output transition past the 1.5 ns slew axis end, which every
-output's `max_transition` holds. The wire resistance and capacitances are read from the
+copied from the kits' Liberty. Each cell's load axis, and its fit loads, run from 0.5 fF
+to its own `max_capacitance`: 1.5x the heaviest load of the study's nets, or less where
+the drive deck's stage rule puts the output transition past the 1.5 ns slew axis end,
+which every output's `max_transition` holds. The wire resistance and capacitances are read from the
 kit's technology LEF and OpenRCX rule tables, with a Magic extraction as a second source,
 and the paper's coupled-pi closed form is coded and checked against the same pi in
 ngspice. acxpi writes victim delay tables of `inv_8` pairs on the study's nets: quiet,

@@ -515,7 +515,10 @@ which the noise tables judge (design review, F3).
 ## The fitted driver
 
 Each arc's driver is fitted in two lmfit passes from the same 8 drive points
-(`acxpi/driver/form.py`, form `phys-caps-timed`). The first fits the current-source
+(`acxpi/driver/form.py`, form `phys-caps-timed`). The points run from 0.5 fF, the start of
+the cell's load axis, to its end, and three of the four inside points sit under 10 fF,
+where a slow input's delay is a few millivolts of the transfer curve (report
+"Driver-form study", section "Fit points"). The first fits the current-source
 surface, its output current with its self capacitance $C_s$ and Miller capacitance $C_m$,
 to the load current at every sample of the 16 edges. The second refits the Miller
 capacitances, both thresholds, both slope factors and both DIBL terms to the edges' own
@@ -538,7 +541,7 @@ machine and core count (design review, G15). We hold to this in three ways.
   thread count and decides where an iterative fit stops in a flat valley.
 
 The figures are in the report "Driver-form study", section "A unique fit", from
-`python -m acxpi.driver.study` on 2026-12-21.
+`python -m acxpi.driver.study` on 2026-12-22, on the shipped fit points.
 
 ## The driver as a source
 
@@ -1040,5 +1043,5 @@ the repository root on 2026-12-20. The nets are the default study's at nominal R
 the report "Process data" gives them. The resistances and $C_L$ are those of the hd
 `inv_8` driver at `tt_025C_1v80` that `acxpi run ci` fitted on that day, rounded: $R_d$
 918 ohm (rise) and 396 ohm (fall), holding resistance 189 ohm (low) and 591 ohm (high),
-and input pin 16.45 fF. The fit on the cell's own load axis (2026-12-21) gives 914 and
-394 ohm, 186 and 597 ohm and the same pin; the figures were not made again.
+and input pin 16.45 fF. The fit on the shipped fit points (2026-12-22) gives 913 and
+393 ohm, 185 and 611 ohm and the same pin; the figures were not made again.
