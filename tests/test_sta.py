@@ -101,12 +101,13 @@ SUM_TOLERANCE = 0.01
 def test_openstas_arrival_is_the_sum_of_the_sdf_triples(timed, kit, net):
     result = timed(kit, net)
     triples = _triples(result["sdf"].read_text())
-    checked = 0
+    checked, left = 0, 0
     for edge, path in VICTIM_PATH.items():
         sums = {}
         for sense, place in PLACE.items():
             values = [triples[(a, b)][min(k, len(triples[(a, b)]) - 1)][place] for a, b, k in path]
             if None in values:
+                left += 1
                 continue
             sums[sense] = sum(values)
             arrival = result["arrival"][sense][edge]
@@ -115,7 +116,8 @@ def test_openstas_arrival_is_the_sum_of_the_sdf_triples(timed, kit, net):
         if "min" in sums and "max" in sums:
             # a swapped min and max must move the sum by far more than the tolerance
             assert sums["max"] - sums["min"] > 100 * SUM_TOLERANCE
-    assert checked >= 4
+    # every place of both edges is summed unless the list leaves it or its table out
+    assert checked >= 1 and checked + left == 2 * len(PLACE) and left == len(result["left"])
 
 
 # the model's driver against the transistor netlist at the same offsets; the driver fit

@@ -49,14 +49,14 @@ def judge(name: str, sense: str, search_ps, dense_ps) -> dict:
 
 def dense_check(playback: Playback, axes: dict, spice: dict, edges=tab.EDGES) -> list[dict]:
     """One dense point per victim edge and searched kind of a setup, swept and refined in
-    ngspice, and judged against playback's own search there. `axes` holds {edge: (xs, ys)}
-    in s, as the playback points were made; `spice` holds playback's values,
+    ngspice, and judged against playback's own search there. `axes` holds {(edge, kind):
+    (xs, ys)} or {edge: (xs, ys)} in s, as the playback points were made; `spice` holds playback's values,
     {(edge, kind, point): (value ps, offset ps)}."""
     s = playback.setup
     items, searches = [], {}
     for edge in edges:
-        p = dense_point(*axes[edge])
         for kind in searched_kinds():
+            p = dense_point(*(axes[(edge, kind)] if (edge, kind) in axes else axes[edge]))
             name = f"{edge}.{kind}.{p.name}"
             other = tab.aggressor_edge(edge, tab.KINDS[kind].alpha)
             items.append(Sweep(name, Input(edge, p.victim_slew), Input(other, p.aggressor_slew),

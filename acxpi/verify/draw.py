@@ -13,7 +13,7 @@ from acxpi.coupled import noise as nz
 from acxpi.coupled import tables as tab
 from acxpi.spice.runner import workers
 from acxpi.verify.judge import VerifyError, multiple, noise_multiple
-from acxpi.verify.playback import NoisePoint, Playback, Unseen, noise_axes, table_axes
+from acxpi.verify.playback import NoisePoint, Playback, Unseen, noise_axes
 
 PS = tab.PS
 COUNT = 2           # points drawn per victim edge and per noise state
@@ -29,6 +29,14 @@ def _coordinate(rng, axis) -> float:
         if all(abs(value - a) > APART * a for a in axis) and axis[0] < value < axis[-1]:
             return value
     raise VerifyError(f"draw: no off-grid value on an axis of {len(axis)} points")
+
+
+def grid_lines(tables: dict, edge: str) -> tuple[list[float], list[float]]:
+    """Every grid line, s, of the written tables of a victim edge on each axis; the groups
+    of tables keep axes of their own over the same range."""
+    lines = [sorted({v for (e, _), t in tables.items() if e == edge for v in t[axis]})
+             for axis in ("aggressor_slew", "victim_slew")]
+    return [x / PS for x in lines[0]], [y / PS for y in lines[1]]
 
 
 def draw_points(delay_axes: dict, noise_ratios: dict, seed: int, count: int = COUNT):
@@ -85,7 +93,7 @@ def draw_setup(kit, corner, rc, cell, net, seed, count, root="build") -> dict:
     listed = tab.listed(setup)
     tables = {key: t for key, t in tables.items() if key not in listed}
     noise = {s: t for s, t in noise.items() if (s, nz.KIND) not in listed}
-    delay_axes = {edge: table_axes(tables, edge) for edge in tab.EDGES
+    delay_axes = {edge: grid_lines(tables, edge) for edge in tab.EDGES
                   if any(e == edge for e, _ in tables)}
     points, npoints = draw_points(delay_axes, {s: noise_axes(t) for s, t in noise.items()},
                                   seed, count)

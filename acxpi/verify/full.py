@@ -14,6 +14,7 @@ from acxpi.coupled import noise as nz
 from acxpi.coupled import tables as tab
 from acxpi.spice.runner import ngspice_version
 from acxpi.verify.judge import VerifyError
+from acxpi.verify.playback import point_tables, table_points
 
 PS = tab.PS
 REPORTS = Path("reports")
@@ -27,18 +28,19 @@ def _key(base: str, table: str) -> str:
 
 
 def entries(base: str, points: dict, npoints: dict, spice: dict, noise_spice: dict,
-            hashes: dict, label: str) -> dict:
-    """{table key: entry} of one setup: each table's unseen points with the ngspice value
-    (ps, or share of VDD) and offset there, and the hash of the deck that made them."""
+            hashes: dict, label: str, named=None) -> dict:
+    """{table key: entry} of one setup: each table's unseen and named points with the
+    ngspice value (ps, or share of VDD) and offset there, and the hash of the deck that
+    made them."""
     out = {}
-    for edge, unseen in points.items():
-        for kind in tab.KINDS:
-            out[_key(base, f"{edge}/{kind}")] = {
-                "deck": f"{label}-fixed", "deck_hash": hashes["fixed"], "unit": "ps",
-                "points": [{"point": p.name, "x": round(p.aggressor_slew * PS, 6),
-                            "y": round(p.victim_slew * PS, 6),
-                            "ngspice": spice[(edge, kind, p.name)][0],
-                            "offset_ps": spice[(edge, kind, p.name)][1]} for p in unseen]}
+    for edge, kind in point_tables(points):
+        unseen = table_points(points, named, edge, kind)
+        out[_key(base, f"{edge}/{kind}")] = {
+            "deck": f"{label}-fixed", "deck_hash": hashes["fixed"], "unit": "ps",
+            "points": [{"point": p.name, "x": round(p.aggressor_slew * PS, 6),
+                        "y": round(p.victim_slew * PS, 6),
+                        "ngspice": spice[(edge, kind, p.name)][0],
+                        "offset_ps": spice[(edge, kind, p.name)][1]} for p in unseen]}
     for state, unseen in npoints.items():
         out[_key(base, f"{state}/{nz.KIND}")] = {
             "deck": f"{label}-noise", "deck_hash": hashes["noise"], "unit": "VDD",
@@ -100,11 +102,12 @@ def _values(key: str, entry: dict, unseen: list, second) -> dict:
     return rows
 
 
-def from_report(report: dict, base: str, points: dict, npoints: dict, hashes: dict):
+def from_report(report: dict, base: str, points: dict, npoints: dict, hashes: dict,
+                named=None):
     """(spice, noise spice, stale) of one setup from the committed report: the ngspice
-    values at the rebuilt tables' unseen points, and a line for every table whose entry
-    was made by another deck than the rebuilt one. A missing or garbled entry, or one whose
-    points are not the rebuilt table's, is refused."""
+    values at the rebuilt tables' unseen and named points, and a line for every table whose
+    entry was made by another deck than the rebuilt one. A missing or garbled entry, or one
+    whose points are not the rebuilt table's, is refused."""
     spice, noise_spice, stale = {}, {}, []
 
     def check(key, entry, deck):
@@ -113,16 +116,16 @@ def from_report(report: dict, base: str, points: dict, npoints: dict, hashes: di
                          f"{entry['deck_hash'][:12]}, the rebuilt deck's {hashes[deck][:12]}); "
                          f"run `acxpi verify --all`")
 
-    for edge, unseen in points.items():
-        for kind in tab.KINDS:
-            key = _key(base, f"{edge}/{kind}")
-            entry = _entry(report, key, "ps")
-            rows = _values(key, entry, unseen, lambda p: p.victim_slew * PS)
-            check(key, entry, "fixed")
-            for p in unseen:
-                offset = rows[p.name].get("offset_ps", 0.0)
-                spice[(edge, kind, p.name)] = (float(rows[p.name]["ngspice"]),
-                                               _number(f"{key} at {p.name}: offset", offset))
+    for edge, kind in point_tables(points):
+        unseen = table_points(points, named, edge, kind)
+        key = _key(base, f"{edge}/{kind}")
+        entry = _entry(report, key, "ps")
+        rows = _values(key, entry, unseen, lambda p: p.victim_slew * PS)
+        check(key, entry, "fixed")
+        for p in unseen:
+            offset = rows[p.name].get("offset_ps", 0.0)
+            spice[(edge, kind, p.name)] = (float(rows[p.name]["ngspice"]),
+                                           _number(f"{key} at {p.name}: offset", offset))
     for state, unseen in npoints.items():
         key = _key(base, f"{state}/{nz.KIND}")
         entry = _entry(report, key, "VDD")

@@ -82,14 +82,34 @@ def noise_axes(table: dict) -> tuple[list[float], list[float]]:
     return [x / PS for x in table["aggressor_slew"]], list(table["ratio"])
 
 
-def table_axes(written: dict, edge: str) -> tuple[list[float], list[float]]:
-    """The axes, s, that every written table of a victim edge shares."""
+def own_axes(table: dict) -> tuple[list[float], list[float]]:
+    """(aggressor slews, victim slews) of one written delay table, s."""
+    return [x / PS for x in table["aggressor_slew"]], [y / PS for y in table["victim_slew"]]
+
+
+def table_axes(written: dict, edge: str, kinds=None) -> tuple[list[float], list[float]]:
+    """The axes, s, that the written tables of a victim edge (of `kinds`, default every
+    kind) share; tables on axes of their own are refused."""
     found = {(tuple(t["aggressor_slew"]), tuple(t["victim_slew"]))
-             for (e, _), t in written.items() if e == edge}
+             for (e, k), t in written.items() if e == edge and (kinds is None or k in kinds)}
     if len(found) != 1:
         raise VerifyError(f"tables of the {edge} edge: {len(found)} sets of axes, not one")
     xs, ys = found.pop()
     return [x / PS for x in xs], [y / PS for y in ys]
+
+
+def point_tables(points: dict) -> list[tuple[str, str]]:
+    """(edge, kind) of every table that `points` holds points of: keyed by (edge, kind), or
+    by edge for every kind."""
+    return [key for key in points if isinstance(key, tuple)] + \
+        [(key, kind) for key in points if isinstance(key, str) for kind in tab.KINDS]
+
+
+def table_points(points: dict, named: dict | None, edge: str, kind: str) -> list:
+    """The points of one table: its own unseen points (`points` keyed by (edge, kind)) or its
+    edge's (keyed by edge), then its named points."""
+    own = points[(edge, kind)] if (edge, kind) in points else points[edge]
+    return list(own) + list((named or {}).get((edge, kind), []))
 
 
 def _stop(ends, times) -> float:
@@ -127,11 +147,13 @@ class Playback:
                            "cached": any(hit)})
         return values
 
-    def run(self, edges=tab.EDGES, kinds=tuple(tab.KINDS), points=None, tag: str = "") -> dict:
+    def run(self, edges=tab.EDGES, kinds=tuple(tab.KINDS), points=None, tag: str = "",
+            named=None) -> dict:
         """ngspice values at `points`: a list for every edge, or {edge: list} (verify's
-        unseen points on the base axes by default); `tag` starts the label of every deck, so
-        that a study's decks keep run folders of their own."""
-        items, searches = self.delay_items(edges, kinds, points)
+        unseen points on the base axes by default), and at the `named` points of single
+        tables, {(edge, kind): list}; `tag` starts the label of every deck, so that a study's
+        decks keep run folders of their own."""
+        items, searches = self.delay_items(edges, kinds, points, named)
         values = self.deck(f"{tag}fixed", list(items.values()))
         found = self.search(values, searches, tag)
         if points is None:
@@ -144,7 +166,7 @@ class Playback:
         for edge in edges:
             for kind in kinds:
                 k = tab.KINDS[kind]
-                for p in points[edge]:
+                for p in table_points(points, named, edge, kind):
                     if k.alpha == 0:
                         name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
                         spice[(edge, kind, p.name)] = (_num(_get(values, name), "delay_last", name) * PS, 0.0)
@@ -156,7 +178,7 @@ class Playback:
                         spice[(edge, kind, p.name)] = (value * PS, offset * PS)
         return spice
 
-    def delay_items(self, edges=tab.EDGES, kinds=tuple(tab.KINDS), points=None):
+    def delay_items(self, edges=tab.EDGES, kinds=tuple(tab.KINDS), points=None, named=None):
         """({name: Run or Sweep} of the fixed deck, {name: search}) of run()."""
         if points is None:
             points = unseen_points()
@@ -167,7 +189,7 @@ class Playback:
             for kind in kinds:
                 k = tab.KINDS[kind]
                 other = tab.aggressor_edge(edge, k.alpha)
-                for p in points[edge]:
+                for p in table_points(points, named, edge, kind):
                     if k.alpha == 0:
                         name = f"{edge}.quiet.v{p.victim_slew * PS:g}"
                         items[name] = Run(name, Input(edge, p.victim_slew, START),
@@ -279,20 +301,23 @@ def _list(point: dict, key: str, name: str, count: int) -> list[float]:
 
 
 def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
-                kinds=tuple(tab.KINDS)) -> dict:
-    """Errors of every table at every unseen point, and the delay invariants on the tables
-    and on the playback values. `written` holds {(edge, kind): table} as lookup() takes it."""
-    points = {edge: unseen_points(*table_axes(written, edge)) for edge in edges}
+                kinds=tuple(tab.KINDS), named=None) -> dict:
+    """Errors of every table at every unseen point and at its named points, and the delay
+    invariants on the tables and on the playback values at the unseen points. `written`
+    holds {(edge, kind): table} as lookup() takes it, `named` {(edge, kind): [Unseen]}."""
+    points = {(edge, kind): unseen_points(*own_axes(written[(edge, kind)]))
+              for edge in edges for kind in kinds}
     result = {"tables": {}, "invariants": {}}
-    # the model's own offsets at the between points, all in one batch
+    # the model's own offsets at the between and named points, all in one batch
     between = [(kind, edge, p.victim_slew, p.aggressor_slew) for edge in edges for kind in kinds
-               for p in points[edge] if p.grid is None and tab.KINDS[kind].search is not None]
+               for p in table_points(points, named, edge, kind)
+               if p.grid is None and tab.KINDS[kind].search is not None]
     offsets = dict(zip(between, (offset for _, offset in setup.points(between)))) if between else {}
     for edge in edges:
         for kind in kinds:
             table = written[(edge, kind)]
             rows = []
-            for p in points[edge]:
+            for p in table_points(points, named, edge, kind):
                 # the document keeps its axes to 0.1 fs, so the point is put back in its units
                 at = (round(p.aggressor_slew * PS, 6), round(p.victim_slew * PS, 6))
                 value = tab.lookup(table, *at)
@@ -314,13 +339,15 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
             at, top = worst([(r["point"], r["multiple"]) for r in rows])
             result["tables"][f"{edge}/{kind}"] = {"points": rows, "worst": top, "at": at}
 
-        # invariants on the written tables, then on the playback values
-        have = {k for k in ("delay_opposite", "delay_quiet", "delay_same") if (edge, k) in written}
+        # invariants on the written tables, then on the playback values; the three tables
+        # share their axes and so their unseen points
+        order = ("delay_opposite", "delay_quiet", "delay_same")
+        have = {k for k in order if (edge, k) in written}
         breaks = []
         if len(have) == 3:
             xs, ys = table_axes({key: written[key] for key in written if key[0] == edge
                                  and key[1] in have}, edge)
-            w, q, b = (written[(edge, k)]["values"] for k in ("delay_opposite", "delay_quiet", "delay_same"))
+            w, q, b = (written[(edge, k)]["values"] for k in order)
             for i, aslew in enumerate(xs):
                 for j, vslew in enumerate(ys):
                     for text in order_breaks(w[i][j], q[i][j], b[i][j], bound(q[i][j])):
@@ -332,13 +359,14 @@ def judge_setup(setup: tab.Setup, written: dict, spice: dict, edges=tab.EDGES,
         result["invariants"][f"{edge}/table"] = breaks
 
         breaks = []
-        if {"delay_opposite", "delay_quiet", "delay_same"} <= set(kinds):
-            for p in points[edge]:
-                w, q, b = (spice[(edge, k, p.name)][0] for k in ("delay_opposite", "delay_quiet", "delay_same"))
+        if set(order) <= set(kinds):
+            shared = points[(edge, "delay_opposite")]
+            for p in shared:
+                w, q, b = (spice[(edge, k, p.name)][0] for k in order)
                 for text in order_breaks(w, q, b, bound(q)):
                     breaks.append(f"{p.name}: {text}")
             column = {}
-            for p in points[edge]:
+            for p in shared:
                 if p.grid is not None:
                     column.setdefault(p.victim_slew, []).append(
                         (p.aggressor_slew * PS, spice[(edge, "delay_opposite", p.name)][0]))

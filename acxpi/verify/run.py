@@ -16,7 +16,7 @@ from acxpi.verify import full, liberty_point, named as named_points
 from acxpi.verify.dense import dense_check
 from acxpi.verify.judge import VerifyError, list_faults
 from acxpi.verify.playback import (LADDER_SHARE, Playback, judge_noise, judge_setup, noise_axes,
-                                   noise_points, table_axes, unseen_points)
+                                   noise_points, own_axes, unseen_points)
 
 TABLE = f"{tab.LIST_PREFIX}:"
 INVARIANT = "acxpi:invariant:"
@@ -78,23 +78,25 @@ def verify_setup(kit, corner, rc, cell, net, root="build", log=_print, dense=Fal
     report entries of every table (full.entries)."""
     setup = tab.Setup.build(kit, corner, rc, cell, net, root)
     doc, tables, noise = written_tables(setup, root)
-    axes = {edge: table_axes(tables, edge) for edge in tab.EDGES}
-    points = {edge: unseen_points(*axes[edge]) for edge in tab.EDGES}
+    axes = {key: own_axes(table) for key, table in tables.items()}
+    points = {key: unseen_points(*xy) for key, xy in axes.items()}
     npoints = {state: noise_points(*noise_axes(noise[state])) for state in nz.STATES}
     playback = Playback(setup, root, log)
     base = setup_base(setup)
+    named = named_points.table_points(base, axes)
     if replay:
-        spice = playback.run(points=points)
+        spice = playback.run(points=points, named=named)
         noise_spice = playback.noise(npoints)
         hashes = {what: next(d["hash"] for d in playback.decks if d["deck"].endswith(f"-{what}"))
                   for what in ("fixed", "noise")}
         stale = []
     else:
-        items, _ = playback.delay_items(points=points)
+        items, _ = playback.delay_items(points=points, named=named)
         hashes = {"fixed": playback.planned_hash(items.values()),
                   "noise": playback.planned_hash(playback.noise_items(npoints))}
-        spice, noise_spice, stale = full.from_report(report, base, points, npoints, hashes)
-    result = judge_setup(setup, tables, spice)
+        spice, noise_spice, stale = full.from_report(report, base, points, npoints, hashes,
+                                                     named)
+    result = judge_setup(setup, tables, spice, named=named)
     noise_result = judge_noise(noise, noise_spice)
     result["tables"].update(noise_result["tables"])
     result["invariants"].update(noise_result["invariants"])
@@ -105,7 +107,7 @@ def verify_setup(kit, corner, rc, cell, net, root="build", log=_print, dense=Fal
     result["played"] = replay
     result["stale"] = stale
     result["entries"] = full.entries(base, points, npoints, spice, noise_spice, hashes,
-                                     playback.deck_label())
+                                     playback.deck_label(), named)
     result["listed"] = sorted(f"{e}/{k}" for e, k in tab.listed(setup))
     result["setup"] = {"kit": setup.kit, "corner": setup.corner, "rc": setup.rc,
                        "cell": setup.cell, "net": net.name}

@@ -64,9 +64,10 @@ Eight reports are made by their own commands, outside CI:
 `acxpi run ci` builds the CI sample (every cell of the default study that is built in
 this version, today `inv_8`, in both kits at `tt_025C_1v80`);
 `acxpi run STUDY.toml` any study file. `acxpi verify ci` judges every table that
-`acxpi run ci` wrote at its fixed unseen points, and plays the named Liberty points of
-`acxpi/data/points.toml` in the drive deck against the written Liberty, each judged at
-max(5 %, 2 ps). It plays back afresh the setups that the study's `[verify]` section names
+`acxpi run ci` wrote at its fixed unseen points and at the table's named points of
+`acxpi/data/points.toml`, points between grid lines where a written table has missed
+before, and plays the file's named Liberty points in the drive deck against the written
+Liberty, each judged at max(5 %, 2 ps). It plays back afresh the setups that the study's `[verify]` section names
 (`inv_8` on both nets in hdll and on the global net in hd) and judges the others against the ngspice values of the committed full-study report
 `reports/verify-full.json`. Each entry of that report carries the hash of the pair deck
 that made it, and an entry whose hash is not the rebuilt deck's is stale and fails. It
