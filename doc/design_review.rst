@@ -451,8 +451,8 @@ failure shows, and *low* for cost and planning.
      - medium
      - ``refine_axes`` in ``acxpi/coupled/tables.py``: each victim edge's tables gain a
        row or column at an interval's middle where the model there differs from the
-       bilinear value by more than 0.2 of the bound, the worst first, at most 4 each way;
-       verify's unseen points follow the refined axes.
+       bilinear value by more than 0.2 of the bound, the worst first, at most a count
+       each way (row "Grid count"); verify's unseen points follow the refined axes.
      - ``tests/test_grid.py``: a cliff gains rows up to the count and no column, a plane
        and a gentle curve gain nothing, a bump just past and just under 0.2 of the
        bound, the worse of two intervals first in either order, the count, a garbled
@@ -584,3 +584,10 @@ failure shows, and *low* for cost and planning.
      - medium
      - Fit loads from 0.5 fF, three under 10 fF; Liberty grid checks cell middles.
      - Named Liberty points, ``acxpi verify``.
+   * - Grid count
+     - Tables over the bound between grid points; a count of 4 stopped refinement (hd
+       2.22x).
+     - high
+     - Axes per group of tables, counts 16 and 32; a spent count's leftovers miss; named
+       points in playback.
+     - ``tests/test_grid.py``, ``tests/test_named_points.py``.

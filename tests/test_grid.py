@@ -27,7 +27,7 @@ class Values:
         return self.found[tab._Values.key(edge, kind, x, y)]
 
 
-def refine(f, limit=tab.REFINE_LIMIT, kinds=("delay_same",)):
+def refine(f, limit=4, kinds=("delay_same",)):
     return tab.refine_axes(Values(f), ["rise"], kinds, XS, YS, limit=limit)["rise"]
 
 
@@ -88,8 +88,11 @@ def test_the_worse_interval_is_taken_first_in_either_order(first):
     record = refine(two_bumps, limit=1)[2]
     want, other = (150.0, 350.0) if first == "low" else (350.0, 150.0)
     assert [r["slew_ps"] for r in record["rows_added"]] == [want]
-    # the other stays on the record as over the share when the count was spent
-    assert [r["slew_ps"] for r in record["rows_left_over_share"]] == [other]
+    # the other bump, and the spike's own new intervals, stay on the record as over the
+    # share once the count is spent
+    left = {(r["way"], r["slew_ps"]) for r in record["left_over_share"]}
+    assert left == {("row", other), ("row", want - 25.0 if want == 150.0 else 275.0),
+                    ("row", want + 25.0 if want == 150.0 else 425.0)}
 
 
 def test_the_quiet_table_gains_no_row():
@@ -111,8 +114,9 @@ def test_every_edge_of_a_round_is_one_batch():
     values = Values(cliff)
     out = tab.refine_axes(values, ["rise", "fall"], ["delay_same"], XS, YS, limit=1)
     assert set(out) == {"rise", "fall"}
-    # the grid with every first-round midpoint, then one more round that adds nothing
-    assert len(values.batches) == 2
+    # the grid with every first-round midpoint, one more round that adds nothing, then the
+    # spent rows' intervals of the final axes
+    assert len(values.batches) == 3
 
 
 def test_unseen_points_follow_the_refined_axes():
@@ -125,3 +129,57 @@ def test_unseen_points_follow_the_refined_axes():
     b = points[f"b{last_x - 1}_{last_y - 1}"]
     assert b.aggressor_slew == (xs[-2] + xs[-1]) / 2 and b.victim_slew == (ys[-2] + ys[-1]) / 2
     assert b.grid is None
+
+
+def test_a_grid_that_converges_leaves_nothing_over():
+    # a parabola under 40 ps: the 500-1000 ps interval's middle is 1.25 ps off its chord,
+    # half of it 0.31 ps, under 0.2 of the 2 ps floor
+    xs, ys, record = refine(lambda e, k, x, y: 20 * PS + 2e7 * x * x, limit=40)
+    assert record["count_spent"] == [] and record["left_over_share"] == []
+    assert any(math.isclose(x, 750 * PS) for x in xs) and ys == list(YS)
+
+
+def test_a_spent_count_names_each_table_left_over_with_its_worst_line():
+    # the cliff sits in delay_same only; delay_opposite is a plane
+    def two(e, k, x, y):
+        return cliff(e, k, x, y) if k == "delay_same" else 50 * PS + 0.1 * x
+
+    xs, ys, record = refine(two, limit=2, kinds=("delay_same", "delay_opposite"))
+    left = record["left_over_share"]
+    assert left and {e["table"] for e in left} == {"delay_same"}
+    assert all(e["way"] == "row" and e["ratio"] > tab.REFINE_SHARE for e in left)
+    assert tab.left_over({"rise": {"over_offset": record}}, "rise", "delay_same") == left
+    assert tab.left_over({"rise": {"over_offset": record}}, "rise", "delay_opposite") == []
+    # the interval that holds the cliff, between the last two rows added around 300 ps
+    (entry,) = left
+    below = max(x for x in xs if x < entry["slew_ps"] * PS)
+    above = min(x for x in xs if x > entry["slew_ps"] * PS)
+    assert below < 300 * PS < above
+
+
+def test_a_table_without_its_grid_record_is_refused():
+    with pytest.raises(CoupledError, match="no grid record"):
+        tab.left_over({"rise": {}}, "rise", "delay_same")
+    with pytest.raises(CoupledError, match="no grid record"):
+        tab.left_over(None, "rise", "delay_same")
+
+
+def test_every_kind_has_one_group():
+    assert sorted(k for kinds in tab.GROUPS.values() for k in kinds) == sorted(tab.KINDS)
+    assert tab.group_of("delay_quiet") == tab.group_of("delay_opposite") == "over_offset"
+    assert tab.group_of("delay_same_zero_offset") == "zero_offset"
+
+
+ROW = {"way": "row", "slew_ps": 350.0, "at_ps": 25.0, "ratio": 0.9, "table": "delay_same",
+       "model_ps": 31.8, "bilinear_ps": 30.0}
+COLUMN = {"way": "column", "slew_ps": 150.0, "at_ps": 1000.0, "ratio": 3.2, "table": "delay_same",
+          "model_ps": 36.4, "bilinear_ps": 30.0}
+
+
+@pytest.mark.parametrize("left", [[ROW, COLUMN], [COLUMN, ROW]])
+def test_the_grid_miss_names_the_worst_interval_in_either_order(left):
+    from acxpi.verify.run import grid_line
+    line = grid_line(left)
+    assert line.startswith("grid: 2 middles over 0.2 of the bound")
+    # a column's middle is a victim slew, found on an aggressor's grid line
+    assert "worst 3.20 at aggressor 1000 ps, victim 150 ps (model 36.40 ps" in line

@@ -39,7 +39,12 @@ MODEL_CODE = ("coupled/circuit.py", "coupled/network.py", "coupled/integrate.py"
               "coupled/tables.py", "driver/__init__.py", "driver/form.py", "bounds.py")
 CACHE_VERSION = "tables-2"
 REFINE_SHARE = 0.2      # of the bound: a midpoint this far from the bilinear value adds a row or column
-REFINE_LIMIT = 4        # rows and columns added at most, each way, per victim edge
+# Each group of tables takes its own axes per victim edge. The worst, quiet and best delays
+# share theirs, so that the order between them is checked point by point. A zero-offset
+# point is one lane where a searched one is about a hundred, so its group may add more.
+GROUPS = {"over_offset": ("delay_quiet", "delay_same", "delay_opposite"),
+          "zero_offset": ("delay_same_zero_offset", "delay_opposite_zero_offset")}
+REFINE_LIMIT = {"over_offset": 16, "zero_offset": 32}   # rows and columns added at most, each way
 
 
 def aggressor_edge(edge: str, alpha: int) -> str | None:
@@ -195,16 +200,44 @@ def _candidates(edge, kinds, xs, ys, rows: bool, columns: bool):
     return out
 
 
-def refine_axes(values, edges, kinds, xs, ys, limit=REFINE_LIMIT, share=REFINE_SHARE):
+def _intervals(values, edge, kinds, xs, ys, rows: bool, columns: bool) -> dict:
+    """{(way, middle): {kind: (ratio, point, model ps, bilinear ps)}}: every interval of the
+    axes with each table's worst grid line there; `values` must hold the points of
+    _candidates()."""
+    found: dict = {}
+    for way, middle, point, low, high in _candidates(edge, kinds, xs, ys, rows, columns):
+        model = values(*point)[0] * PS
+        linear = (values(*low)[0] + values(*high)[0]) / 2 * PS
+        if not (np.isfinite(model) and np.isfinite(linear)):
+            raise CoupledError(f"grid: {point[0]}/{point[1]} at aggressor "
+                               f"{point[2] * PS:g} ps, victim {point[3] * PS:g} ps: "
+                               f"model {model!r}, bilinear {linear!r}")
+        ratio = abs(model - linear) / bound(model)
+        tables = found.setdefault((way, middle), {})
+        if ratio > tables.get(point[1], (-1.0,))[0]:
+            tables[point[1]] = (ratio, point, model, linear)
+    return found
+
+
+def _entry(way, middle, ratio, point, model, linear) -> dict:
+    """An interval's record: the middle of a row (aggressor slew) or column (victim slew)
+    with the grid line it was found on."""
+    return {"way": way, "slew_ps": round(middle * PS, 4), "ratio": round(ratio, 4),
+            "table": point[1], "at_ps": round((point[2] if way == "column" else point[3]) * PS, 4),
+            "model_ps": round(model, 3), "bilinear_ps": round(linear, 3)}
+
+
+def refine_axes(values, edges, kinds, xs, ys, limit=REFINE_LIMIT["over_offset"],
+                share=REFINE_SHARE):
     """Each victim edge's axes after the grid rule: a row or column is added at the middle
     of an interval where the model there differs from the bilinear value of the edge's
     tables by more than `share` of the bound, the worst first, at most `limit` each way.
     `values` gives (delay, offset) in s per (edge, kind, aggressor slew, victim slew) and
-    takes every edge's points of a round in one batch through its need(). Returns {edge:
-    (xs, ys, record of what was added and what stayed over the share)}."""
+    takes every edge's points of a round in one batch through its need(). Once a count is
+    spent, every interval of the final axes is checked again and each table's intervals
+    still over the share are recorded. Returns {edge: (xs, ys, record)}."""
     axes = {edge: (list(xs), list(ys)) for edge in edges}
     added = {edge: {"row": [], "column": []} for edge in edges}
-    left = {edge: {"row": [], "column": []} for edge in edges}
     open_edges = list(edges)
     while open_edges:
         candidates, grid, room = {}, [], {}
@@ -217,49 +250,56 @@ def refine_axes(values, edges, kinds, xs, ys, limit=REFINE_LIMIT, share=REFINE_S
         values.need(grid + [c[2] for edge in open_edges for c in candidates[edge]])
 
         for edge in list(open_edges):
-            worst: dict = {}
-            for way, middle, point, low, high in candidates[edge]:
-                model = values(*point)[0] * PS
-                linear = (values(*low)[0] + values(*high)[0]) / 2 * PS
-                if not (np.isfinite(model) and np.isfinite(linear)):
-                    raise CoupledError(f"grid: {point[0]}/{point[1]} at aggressor "
-                                       f"{point[2] * PS:g} ps, victim {point[3] * PS:g} ps: "
-                                       f"model {model!r}, bilinear {linear!r}")
-                ratio = abs(model - linear) / bound(model)
-                if ratio > worst.get((way, middle), (0.0,))[0]:
-                    worst[(way, middle)] = (ratio, point, model, linear)
+            ex, ey = axes[edge]
+            found = _intervals(values, edge, kinds, ex, ey, room[edge]["row"], room[edge]["column"])
+            worst = {interval: max(tables.values(), key=lambda item: item[0])
+                     for interval, tables in found.items()}
             over = sorted(((r, way, m, point, model, linear)
                            for (way, m), (r, point, model, linear) in worst.items() if r > share),
                           key=lambda item: (-item[0], item[1], item[2]))
             chosen = {"row": [], "column": []}
-            for way in chosen:
-                if room[edge][way]:
-                    left[edge][way] = []
             for ratio, way, middle, point, model, linear in over:
-                entry = {"slew_ps": round(middle * PS, 4), "ratio": round(ratio, 4),
-                         "table": point[1],
-                         "at_ps": round((point[3] if way == "row" else point[2]) * PS, 4),
-                         "model_ps": round(model, 3), "bilinear_ps": round(linear, 3)}
                 if len(added[edge][way]) + len(chosen[way]) < limit:
                     chosen[way].append(middle)
-                    added[edge][way].append(entry)
-                else:
-                    left[edge][way].append(entry)
+                    added[edge][way].append(_entry(way, middle, ratio, point, model, linear))
             if not chosen["row"] and not chosen["column"]:
                 open_edges.remove(edge)
                 continue
-            ex, ey = axes[edge]
             axes[edge] = (sorted(ex + chosen["row"]), sorted(ey + chosen["column"]))
 
-    # once a way's count is spent, the intervals of its later rounds are not checked, and
-    # what was over the share when it was last checked stays on the record
+    # a spent count left its way's later intervals unchecked: check the final axes once
+    spent = {edge: [way for way in ("row", "column") if len(added[edge][way]) >= limit]
+             for edge in edges}
+    final = {edge: _candidates(edge, kinds, *axes[edge], "row" in spent[edge],
+                               "column" in spent[edge]) for edge in edges}
+    values.need([c[2] for edge in edges for c in final[edge]])
+    left = {}
+    for edge in edges:
+        found = _intervals(values, edge, kinds, *axes[edge], "row" in spent[edge],
+                           "column" in spent[edge]) if spent[edge] else {}
+        left[edge] = sorted((_entry(way, middle, *item)
+                             for (way, middle), tables in found.items()
+                             for item in tables.values() if item[0] > share),
+                            key=lambda e: (e["table"], -e["ratio"], e["way"], e["slew_ps"]))
     return {edge: (*axes[edge], {"rows_added": added[edge]["row"],
                                  "columns_added": added[edge]["column"],
-                                 "rows_left_over_share": left[edge]["row"],
-                                 "columns_left_over_share": left[edge]["column"],
-                                 "count_spent": [way for way in ("row", "column")
-                                                 if len(added[edge][way]) >= limit]})
+                                 "count_spent": spent[edge],
+                                 "left_over_share": left[edge]})
             for edge in edges}
+
+
+def left_over(refinement: dict, edge: str, kind: str) -> list[dict]:
+    """The intervals of one table that its group's grid left over the share; `refinement`
+    is a document's record of every edge and group."""
+    try:
+        record = refinement[edge][group_of(kind)]
+        return [e for e in record["left_over_share"] if e["table"] == kind]
+    except (KeyError, TypeError, StopIteration):
+        raise CoupledError(f"table {edge}/{kind}: no grid record in the document") from None
+
+
+def group_of(kind: str) -> str:
+    return next(group for group, kinds in GROUPS.items() if kind in kinds)
 
 
 def _axis(slews) -> list[float]:
@@ -313,11 +353,13 @@ def compute(setup: Setup, kinds=None, edges=EDGES, progress=None) -> dict:
 
 def _compute(setup: Setup, progress) -> dict:
     values = _Values(setup, progress)
-    tables = {}
-    for edge, (xs, ys, record) in refine_axes(values, EDGES, KINDS, AGGRESSOR_SLEWS,
-                                              VICTIM_SLEWS).items():
-        tables[edge] = {kind: _table(values, edge, kind, xs, ys) for kind in KINDS}
-        tables[edge]["refinement"] = record
+    tables = {edge: {"refinement": {}} for edge in EDGES}
+    for group, kinds in GROUPS.items():
+        refined = refine_axes(values, EDGES, kinds, AGGRESSOR_SLEWS, VICTIM_SLEWS,
+                              limit=REFINE_LIMIT[group])
+        for edge, (xs, ys, record) in refined.items():
+            tables[edge].update({kind: _table(values, edge, kind, xs, ys) for kind in kinds})
+            tables[edge]["refinement"][group] = record
 
     slews = {s / PS for edge in EDGES for t in tables[edge].values()
              if "values" in t for s in (*t["aggressor_slew"], *t["victim_slew"])}
@@ -421,7 +463,10 @@ def document(setup: Setup, tables: dict, study: str, command: str, noise: dict |
                                   f"local extremes within max(5 % of the best, 2 ps)"),
                 "grid": (f"a row or column at an interval's middle where the model differs "
                          f"from the bilinear value by more than {REFINE_SHARE:g} of the bound, "
-                         f"at most {REFINE_LIMIT} each way per victim edge"),
+                         f"per victim edge and group of tables ("
+                         + ", ".join(f"{group}: {', '.join(kinds)}, at most "
+                                     f"{REFINE_LIMIT[group]} each way"
+                                     for group, kinds in GROUPS.items()) + ")"),
                 "noise": ("the quiet victim's surface with its input held, the aggressor's "
                           "with its input ramp, on the same N sections with cc scaled to each "
                           "ratio; the paper's closed form with the victim behind hold(), in "

@@ -5,6 +5,7 @@ import argparse
 import json
 from pathlib import Path
 
+from acxpi.coupled import tables as tab
 from acxpi.coupled.noise import KIND as NOISE_KIND
 from acxpi.coupled.search import EXTREMES, MODEL_SWEEP, SPICE_SWEEP, STEPS
 from acxpi.spice.runner import ngspice_version
@@ -34,15 +35,17 @@ def table_documents(root: Path, all_results: list[dict]) -> list[dict]:
 
 def _grid_rows(doc: dict) -> list[str]:
     lines = []
-    for edge, record in doc["refinement"].items():
-        rows = ", ".join(f"{r['slew_ps']:g} ({r['ratio']:.1f}, {r['table']})"
-                         for r in record["rows_added"]) or "none"
-        columns = ", ".join(f"{r['slew_ps']:g} ({r['ratio']:.1f}, {r['table']})"
-                            for r in record["columns_added"]) or "none"
-        left = len(record["rows_left_over_share"]) + len(record["columns_left_over_share"])
-        spent = ", ".join(record["count_spent"]) or "neither"
-        lines.append(f"| {doc['kit']} | {doc['net']['name']} | {edge} | {rows} | {columns} | "
-                     f"{spent} | {left} |")
+    for edge, groups in doc["refinement"].items():
+        for group, record in groups.items():
+            rows = ", ".join(f"{r['slew_ps']:g} ({r['ratio']:.1f}, {r['table']})"
+                             for r in record["rows_added"]) or "none"
+            columns = ", ".join(f"{r['slew_ps']:g} ({r['ratio']:.1f}, {r['table']})"
+                                for r in record["columns_added"]) or "none"
+            left = record["left_over_share"]
+            tables = ", ".join(sorted({e["table"] for e in left})) or "none"
+            spent = ", ".join(record["count_spent"]) or "neither"
+            lines.append(f"| {doc['kit']} | {doc['net']['name']} | {edge} | {group} | {rows} | "
+                         f"{columns} | {spent} | {len(left)} ({tables}) |")
     return lines
 
 
@@ -130,7 +133,8 @@ def render(all_results: list[dict], command: str, where: str = "", docs=()) -> s
         "Every written victim delay table of `inv_8` is played back in `pair.sp` (transistor",
         "drivers and receivers of the kit, RC ladders of 20 segments on the local net and 50 on",
         "the global one) at six points that no table was built on: four grid points and two",
-        "between grid points, one of them in the last interval of both axes. The judge is",
+        "between grid points, one of them in the last interval of both axes; and at the",
+        "table's named points of `acxpi/data/points.toml`, if any. The judge is",
         "|table - ngspice| <= max(5 % of ngspice, 2 ps), with the table's own bilinear",
         "interpolation between grid points. ngspice searches its own worst and best offsets:",
         f"{SPICE_SWEEP} offsets over the whole overlap, then at most {STEPS} golden-section steps",
@@ -167,15 +171,20 @@ def render(all_results: list[dict], command: str, where: str = "", docs=()) -> s
                    f"{2 * ladder['segments']} segments | {100 * ladder['change']:.3f} % "
                    f"({ladder['delay_ps']:.2f} against {ladder['delay_2n_ps']:.2f} ps) |")
     out += ["", "## Grid", "",
-            "Each victim edge's tables share axes that gain a row or column at an interval's",
-            "middle where the model there differs from the tables' bilinear value by more than",
-            "0.2 of the bound, the worst first, at most 4 each way; the unseen points follow the",
-            "refined axes. Each entry gives the added slew in ps, the ratio of the difference to",
-            "the bound, and the table that called for it. Once a way's count is spent its later",
-            "intervals are not checked; the last column counts the intervals that were over the",
-            "share when the count ran out.", "",
-            "| kit | net | victim edge | rows added | columns added | count spent | left over |",
-            "|---|---|---|---|---|---|---|"]
+            "Each victim edge's tables take axes per group: the quiet, best and worst delays",
+            "share theirs (over_offset), and the two zero-offset tables theirs (zero_offset). A",
+            "group's axes gain a row or column at an interval's middle where the model there",
+            "differs from the tables' bilinear value by more than 0.2 of the bound, the worst",
+            f"first, at most {tab.REFINE_LIMIT['over_offset']} each way for over_offset and "
+            f"{tab.REFINE_LIMIT['zero_offset']} for zero_offset; the unseen",
+            "points follow each table's axes. Each entry gives the added slew in ps, the ratio",
+            "of the difference to the bound, and the table that called for it. Once a count is",
+            "spent, every interval of the final axes is checked again; the last column counts",
+            "the intervals still over the share and names their tables, each of which misses.",
+            "",
+            "| kit | net | victim edge | group | rows added | columns added | count spent | "
+            "left over |",
+            "|---|---|---|---|---|---|---|---|"]
     for doc in docs:
         out += _grid_rows(doc)
     out += ["", "## Net load against max_capacitance", "",

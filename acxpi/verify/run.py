@@ -97,6 +97,9 @@ def verify_setup(kit, corner, rc, cell, net, root="build", log=_print, dense=Fal
         spice, noise_spice, stale = full.from_report(report, base, points, npoints, hashes,
                                                      named)
     result = judge_setup(setup, tables, spice, named=named)
+    for edge, kind in tables:
+        result["tables"][f"{edge}/{kind}"]["grid_left"] = tab.left_over(doc.get("refinement"),
+                                                                        edge, kind)
     noise_result = judge_noise(noise, noise_spice)
     result["tables"].update(noise_result["tables"])
     result["invariants"].update(noise_result["invariants"])
@@ -126,6 +129,7 @@ def misses(result: dict) -> tuple[dict[str, str], set[str]]:
     for name, t in result["tables"].items():
         key = f"{TABLE}{base}/{name}"
         judged.add(key)
+        why = []
         if t["worst"] > 1:
             row = next(r for r in t["points"] if r["point"] == t["at"])
             if "table_vdd" in row:
@@ -133,7 +137,11 @@ def misses(result: dict) -> tuple[dict[str, str], set[str]]:
                          f"Cc/Cg {row['ratio']:g}, aggressor {row['aggressor_slew_ps']:g} ps")
             else:
                 where = f"table {row['table_ps']:.2f} ps, ngspice {row['ngspice_ps']:.2f} ps"
-            found[key] = f"worst {t['worst']:.2f}x at {t['at']} ({where})"
+            why.append(f"worst {t['worst']:.2f}x at {t['at']} ({where})")
+        if t.get("grid_left"):
+            why.append(grid_line(t["grid_left"]))
+        if why:
+            found[key] = "; ".join(why)
     for name, breaks in result["invariants"].items():
         key = f"{INVARIANT}{base}/{name}"
         judged.add(key)
@@ -179,6 +187,17 @@ def liberty_misses(study, root="build", log=_print) -> tuple[dict[str, str], set
             found[key] = (f"{s.total:.2f}x (Liberty {s.liberty:.2f} ps, ngspice {s.spice:.2f} ps; "
                           f"grid part {s.grid:.2f}x, driver part {s.driver:.2f}x)")
     return found, judged, []
+
+
+def grid_line(left: list[dict]) -> str:
+    """Why a table misses whose grid count was spent with middles of its intervals still
+    over the share."""
+    top = max(left, key=lambda e: e["ratio"])
+    x, y = (top["at_ps"], top["slew_ps"]) if top["way"] == "column" else (top["slew_ps"], top["at_ps"])
+    return (f"grid: {len(left)} middle{'s' if len(left) > 1 else ''} over {tab.REFINE_SHARE:g} "
+            f"of the bound once its count was spent, worst {top['ratio']:.2f} at aggressor "
+            f"{x:g} ps, victim {y:g} ps (model {top['model_ps']:.2f} ps, bilinear "
+            f"{top['bilinear_ps']:.2f} ps)")
 
 
 def dense_line(record: dict) -> str:

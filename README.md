@@ -20,8 +20,9 @@ form stands beside every value in the table record (both derived in `doc/method.
 `acxpi verify` plays the tables back in ngspice with the kit's transistors and RC
 ladders, with ngspice searching its own worst offset by the same rule as the tables; a
 table that misses is left out and stands on `signoff/pending` with its error. A table's
-grid gains rows and columns where its value between grid points would stray from the
-bilinear value. Parallel devices of a cell netlist are merged into one with `m` for every
+grid gains rows and columns wherever the model at an interval's middle strays from the
+bilinear value by more than 0.2 of the bound, and a table whose grid spends its count
+first is left out like a miss. Parallel devices of a cell netlist are merged into one with `m` for every
 deck. Two noise tables per net hold the quiet victim's peak, held low under a rising
 aggressor and held high under a falling one, against aggressor slew and `Cc/Cg` (the
 drawn ratio among the columns), from the same surfaces on the same network, and are
@@ -30,12 +31,12 @@ played back in the same pair deck with its coupling scaled to each ratio.
 The tables leave the paper's driver, a ramp behind a resistance, because a linear source
 cannot hold a switching victim: with it the written tables met playback on 10 of 40
 `inv_8` tables (`acxpi verify ci` in the clean-clone CI run of 4da4be0), and with the
-fitted surfaces on the coupled network they meet 35 of 40 (`acxpi verify --all` at
-82b4000 on 2026-12-21, at the unseen points of the refined grids). The report "The form
-of the crosstalk delay tables" compares every form at points of its own. All eight noise
-tables of `inv_8` come within 0.35 of their 0.03 VDD bound at the unseen points (the same
-run, reports "The full study's playback" and "Crosstalk noise tables against playback"),
-where the paper's truncated form misses by up to 0.098 VDD.
+fitted surfaces on the coupled network they meet 28 of 40 (`acxpi verify --all` on
+2026-12-22, report "The full study's playback", at the unseen points of the refined grids
+and the tables' named points). The report "The form of the crosstalk delay tables"
+compares every form at points of its own. All eight noise tables of `inv_8` come within
+0.41 of their 0.03 VDD bound at the unseen points (the same run, report "Crosstalk noise
+tables against playback"), where the paper's truncated form misses by up to 0.093 VDD.
 
 ## Commands
 
@@ -130,7 +131,7 @@ and the committed report for the other tables), both signoff runs, then prints
 | `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
 | `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
 | `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver, how each of its lmfit passes stopped, and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
-| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), each with its axes, offsets, the grid refinement of the edge, the network and its number of sections, and the paper's closed-form values with the pi, Thevenin sources and zero-length ramps they used; the noise tables per victim state (share of VDD over aggressor slew and `Cc/Cg`) with the paper's truncated, matched and exact-pole values; plots beside it (`<net>.png`, `<net>.noise.png`) |
+| `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), each with its axes, offsets, the grid refinement of each edge and group of tables, the network and its number of sections, and the paper's closed-form values with the pi, Thevenin sources and zero-length ramps they used; the noise tables per victim state (share of VDD over aggressor slew and `Cc/Cg`) with the paper's truncated, matched and exact-pole values; plots beside it (`<net>.png`, `<net>.noise.png`) |
 | `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times, and whether the values were played back or taken from the committed report |
 | `build/verify-draw/<seed>.json` | the drawn points of `acxpi verify --draw` with their table and ngspice values |
 | `reports/verify-full.json` | committed: per table of the full study, its unseen points, the ngspice values there and the pair deck's hash |

@@ -946,16 +946,30 @@ across one, where the bilinear value mixes corners on both sides. Each victim ed
 tables therefore start on the base axes above and gain a row or a column at the middle
 of an interval where the model's value there differs from the bilinear value (the mean
 of the interval's two ends on that grid line) by more than 0.2 of the bound,
-max(5 % of the model, 2 ps), in any of the edge's five tables. Every interval of both
-axes is checked on every grid line of the other axis, the worst ones are added first,
-at most 4 rows and 4 columns (`REFINE_LIMIT`), and the check repeats on the new
-intervals until nothing is over the share or both counts are spent. The midpoints that
-are added are already computed, so a round costs only its new midpoints, and every
-round of both edges is one batch. The edge's tables share the refined axes, so the
-invariants compare values at the same points. The record keeps, per edge, each added
-slew with its ratio and the table that called for it, the intervals still over the share
-when a count was spent, and which counts were spent. Verify's unseen points follow the
-refined axes by the same index rule.
+max(5 % of the model, 2 ps). The tables refine in two groups, each on axes of its own:
+`delay_quiet`, `delay_same` and `delay_opposite` share theirs, so that the invariants
+compare values at the same points, and the two zero-offset tables share theirs. Every
+interval of both axes is checked on every grid line of the other axis, in any table of
+the group, the worst ones are added first, and the check repeats on the new intervals
+until nothing is over the share. A zero-offset point costs one lane where a
+searched point costs about a hundred, so the counts differ: at most 16 rows and 16
+columns for the searched group and 32 for the zero-offset group (`REFINE_LIMIT`). The
+midpoints that are added are already computed, so a round costs only its new midpoints,
+and every round of both edges is one batch.
+
+A count that is spent must not leave a written table over the bound between its points.
+Once a count is spent, every interval of the group's final axes is checked again, and
+the record keeps each table's intervals still over the share. `acxpi verify` counts such
+a table as a miss, with its worst middle, so that it is left out and stands on
+`signoff/pending` until its grid settles. The record also keeps, per edge and group,
+each added slew with its ratio and the table that called for it, and which counts were
+spent. Verify's unseen points follow each table's own axes by the same index rule.
+
+The middles of cells, off the grid lines of both axes, are not checked. With them the
+global table sets took about 500 s a set on one core instead of about 300 s, and most
+zero-offset grids reached their count of 32 with cell middles at 0.21 to 0.26 of the
+bound (`acxpi run ci` on 2026-12-22, eight cores). Playback judges cell middles at each
+table's two between points and at its named points.
 
 ### Noise tables
 

@@ -8,7 +8,7 @@ aggressor or held high under a falling one, and the peak is its far end's larges
 excursion off its rest level, as a share of VDD. The judge is |table - ngspice| <=
 0.03 VDD, with the table's own bilinear interpolation between grid points.
 
-The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-21 at commit 82b4000 (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
+The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-22 at commit 6ac35e1 with uncommitted changes (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
 `python -m acxpi.reports.crosstalk_noise`.
 
 Every setup was played back afresh.
@@ -25,14 +25,14 @@ table.
 
 | kit | net | victim | worst error (VDD) | x bound | at | aggressor (ps) | Cc/Cg | table (VDD) | ngspice (VDD) | truncated (VDD) | matched (VDD) | exact (VDD) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd | global | low | +0.0043 | 0.14 | b5_5 | 750 | 5.09678 | 0.1221 | 0.1178 | +0.0065 | +0.0121 | +0.0126 |
-| sky130_fd_sc_hd | global | high | +0.0090 | 0.30 | b5_5 | 750 | 5.09678 | 0.3601 | 0.3511 | -0.0556 | -0.0312 | -0.0293 |
-| sky130_fd_sc_hd | local | low | -0.0006 | 0.02 | g6_6 | 1000 | 6 | 0.0071 | 0.0076 | -0.0015 | -0.0015 | -0.0015 |
-| sky130_fd_sc_hd | local | high | +0.0086 | 0.29 | b5_5 | 750 | 4.87839 | 0.0294 | 0.0208 | +0.0044 | +0.0044 | +0.0044 |
-| sky130_fd_sc_hdll | global | low | +0.0036 | 0.12 | b5_5 | 750 | 5.09678 | 0.1317 | 0.1281 | +0.0025 | +0.0089 | +0.0095 |
-| sky130_fd_sc_hdll | global | high | +0.0106 | 0.35 | b5_5 | 750 | 5.09678 | 0.3463 | 0.3357 | -0.0403 | -0.0160 | -0.0140 |
-| sky130_fd_sc_hdll | local | low | -0.0008 | 0.03 | g6_6 | 1000 | 6 | 0.0074 | 0.0083 | -0.0020 | -0.0020 | -0.0020 |
-| sky130_fd_sc_hdll | local | high | +0.0094 | 0.31 | b5_5 | 750 | 4.87839 | 0.0295 | 0.0200 | +0.0056 | +0.0056 | +0.0056 |
+| sky130_fd_sc_hd | global | low | +0.0044 | 0.15 | b5_5 | 750 | 5.09678 | 0.1222 | 0.1178 | +0.0062 | +0.0119 | +0.0123 |
+| sky130_fd_sc_hd | global | high | +0.0098 | 0.33 | g2_2 | 50 | 1 | 0.2225 | 0.2127 | -0.0283 | -0.0031 | +0.0007 |
+| sky130_fd_sc_hd | local | low | -0.0006 | 0.02 | g6_6 | 1000 | 6 | 0.0070 | 0.0076 | -0.0016 | -0.0016 | -0.0016 |
+| sky130_fd_sc_hd | local | high | +0.0097 | 0.32 | b5_5 | 750 | 4.87839 | 0.0306 | 0.0208 | +0.0055 | +0.0055 | +0.0055 |
+| sky130_fd_sc_hdll | global | low | +0.0036 | 0.12 | b5_5 | 750 | 5.09678 | 0.1318 | 0.1281 | +0.0019 | +0.0083 | +0.0088 |
+| sky130_fd_sc_hdll | global | high | +0.0124 | 0.41 | b5_5 | 750 | 5.09678 | 0.3482 | 0.3357 | -0.0350 | -0.0100 | -0.0080 |
+| sky130_fd_sc_hdll | local | low | -0.0009 | 0.03 | g6_6 | 1000 | 6 | 0.0074 | 0.0083 | -0.0021 | -0.0021 | -0.0021 |
+| sky130_fd_sc_hdll | local | high | +0.0105 | 0.35 | b5_5 | 750 | 4.87839 | 0.0305 | 0.0200 | +0.0066 | +0.0066 | +0.0066 |
 
 ## The paper's closed form over the points
 
@@ -41,14 +41,14 @@ its point (aggressor slew in ps, Cc/Cg).
 
 | kit | net | victim | truncated | matched | exact |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | low | +0.0065 at b5_5 (750, 5.09678) | +0.0121 at b5_5 (750, 5.09678) | +0.0129 at g2_4 (50, 3) |
-| sky130_fd_sc_hd | global | high | -0.0977 at g2_4 (50, 3) | -0.0480 at g2_4 (50, 3) | -0.0408 at g2_4 (50, 3) |
-| sky130_fd_sc_hd | local | low | -0.0015 at g6_6 (1000, 6) | -0.0015 at g6_6 (1000, 6) | -0.0015 at g6_6 (1000, 6) |
-| sky130_fd_sc_hd | local | high | +0.0104 at g2_4 (50, 3) | +0.0110 at g2_4 (50, 3) | +0.0107 at g2_4 (50, 3) |
-| sky130_fd_sc_hdll | global | low | -0.0031 at b1_1 (35, 0.65) | +0.0097 at g2_4 (50, 3) | +0.0117 at g2_4 (50, 3) |
-| sky130_fd_sc_hdll | global | high | -0.0793 at g2_4 (50, 3) | -0.0314 at g2_4 (50, 3) | -0.0246 at g2_4 (50, 3) |
-| sky130_fd_sc_hdll | local | low | -0.0020 at g6_6 (1000, 6) | -0.0020 at g6_6 (1000, 6) | -0.0020 at g6_6 (1000, 6) |
-| sky130_fd_sc_hdll | local | high | +0.0111 at g2_4 (50, 3) | +0.0118 at g2_4 (50, 3) | +0.0115 at g2_4 (50, 3) |
+| sky130_fd_sc_hd | global | low | +0.0062 at b5_5 (750, 5.09678) | +0.0119 at b5_5 (750, 5.09678) | +0.0129 at g2_4 (50, 3) |
+| sky130_fd_sc_hd | global | high | -0.0927 at g2_4 (50, 3) | -0.0425 at g2_4 (50, 3) | -0.0355 at g2_4 (50, 3) |
+| sky130_fd_sc_hd | local | low | -0.0016 at g6_6 (1000, 6) | -0.0016 at g6_6 (1000, 6) | -0.0016 at g6_6 (1000, 6) |
+| sky130_fd_sc_hd | local | high | +0.0121 at g2_4 (50, 3) | +0.0127 at g2_4 (50, 3) | +0.0124 at g2_4 (50, 3) |
+| sky130_fd_sc_hdll | global | low | -0.0032 at b1_1 (35, 0.65) | +0.0092 at g2_4 (50, 3) | +0.0113 at g2_4 (50, 3) |
+| sky130_fd_sc_hdll | global | high | -0.0750 at g2_4 (50, 3) | -0.0267 at g2_4 (50, 3) | -0.0199 at g2_4 (50, 3) |
+| sky130_fd_sc_hdll | local | low | -0.0021 at g6_6 (1000, 6) | -0.0021 at g6_6 (1000, 6) | -0.0021 at g6_6 (1000, 6) |
+| sky130_fd_sc_hdll | local | high | +0.0125 at g2_4 (50, 3) | +0.0132 at g2_4 (50, 3) | +0.0129 at g2_4 (50, 3) |
 
 ## Invariant
 
