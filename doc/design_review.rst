@@ -591,3 +591,9 @@ failure shows, and *low* for cost and planning.
      - Axes per group of tables, counts 16 and 32; a spent count's leftovers miss; named
        points in playback.
      - ``tests/test_grid.py``, ``tests/test_named_points.py``.
+   * - Invariant tolerance
+     - The method note gave no tolerance for the delay invariants; unlisted written
+       worst delays grow with aggressor slew by up to 0.19 ps.
+     - low
+     - The note states max(5 %, 2 ps) as their tolerance.
+     - Method note, section "Tables".

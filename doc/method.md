@@ -927,6 +927,11 @@ victim's input slew (columns, 10 ps to 400 ps), per victim edge:
 | `delay_same_zero_offset` | same edge | first | zero |
 | `delay_opposite_zero_offset` | opposite edge | last | zero |
 
+The delay invariants, worst >= quiet >= best and a worst delay that does not grow as the
+aggressor slows, are judged with max(5 %, 2 ps) as their tolerance, so a written table may
+rise by less than that from one aggressor slew to the next, and a report that lists no
+break means none beyond that tolerance.
+
 Beside every value and its offset the table record keeps the closed form's value at the
 same point, the `paper` column, in two forms: `matched`, the four-moment two-pole form,
 and `exact`, the π's exact poles. `Paper` in `acxpi/coupled/paper.py` computes it as
