@@ -597,3 +597,9 @@ failure shows, and *low* for cost and planning.
      - low
      - The note states max(5 %, 2 ps) as their tolerance.
      - Method note, section "Tables".
+   * - ngspice mode
+     - The README named no ngspice mode; the kit's init file selects HSPICE
+       compatibility, where hdll figures move.
+     - low
+     - The README states ``ngspice -n``, ngspice's own mode.
+     - README, section "What the machine needs".

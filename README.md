@@ -109,7 +109,10 @@ fault on.
 ## What the machine needs
 
 - Python 3.11 or later, with `venv`
-- ngspice (`ngspice`), OpenSTA (`sta`), Yosys (`yosys`), Magic (`magic`)
+- ngspice (`ngspice`), OpenSTA (`sta`), Yosys (`yosys`), Magic (`magic`). acxpi runs
+  ngspice with no init file (`ngspice -n`), so in ngspice's own mode, not in the HSPICE
+  compatibility mode (`ngbehavior=hsa`) that the kit's init file
+  `libs.tech/combined/spinit` selects; the documented figures hold in ngspice's own mode
 - the sky130 kits under `$PDK_ROOT`: `sky130A` (device models, `sky130_fd_sc_hd`, the
   OpenRCX rule tables and Magic tech file under `libs.tech`) and `sky130_fd_sc_hdll`
 - `signoff`, the project's sign-off tool:
