@@ -603,3 +603,9 @@ failure shows, and *low* for cost and planning.
      - low
      - The README states ``ngspice -n``, ngspice's own mode.
      - README, section "What the machine needs".
+   * - Receiver charge
+     - A fixed receiver charge put slow far ends early: hd global rising
+       ``delay_same_zero_offset`` 1.32x at grid points.
+     - high
+     - The receiver's own surface, Miller scaled, fitted to pin charges at five slews.
+     - Method note, section "The receiver".

@@ -1,6 +1,7 @@
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -9,7 +10,7 @@ from acxpi import spef
 from acxpi.samples import FLOORS, agrees
 from acxpi.sta import StaError, arrivals, check_log, path_error, session, time_pair, time_sdf
 from acxpi.sta.run import unannotated_arcs
-from acxpi.sta.timed import CROSSING, RUN, Row, judge, timed_path, typ_arrival
+from acxpi.sta.timed import CROSSING, RUN, Row, judge, judged_value, timed_path, typ_arrival
 
 KITS = ("sky130_fd_sc_hdll", "sky130_fd_sc_hd")
 NETS = {net.name: net for net in kitmod.load_study("ci").nets}
@@ -217,6 +218,18 @@ def test_typ_copy_paths_must_agree(spread, passes):
 
 def test_an_unlisted_row_without_a_value_fails():
     assert judge([_row(None, reason="table left out")])
+
+
+def test_a_table_not_written_is_judged_on_openstas_own_arrival():
+    # the min path of a line whose delay_same is not written: OpenSTA times the empty place
+    # with its own delay, and that arrival is what the gate judges
+    arrival, listed_sum = 339.44, SimpleNamespace(total=101.0)
+    assert judged_value(arrival, None, left_out=True, listed=False) == arrival
+    assert judge([_row(judged_value(arrival, None, True, False), spice=101.98)])
+    # a triple the list leaves out is judged on its own sum; with no table, on nothing
+    assert judged_value(arrival, listed_sum, left_out=True, listed=True) == 101.0
+    assert judged_value(arrival, None, left_out=True, listed=True) is None
+    assert judged_value(arrival, listed_sum, left_out=False, listed=False) == arrival
 
 
 def test_error_sign():

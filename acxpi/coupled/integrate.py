@@ -14,6 +14,7 @@ from acxpi.coupled.network import Network
 NEWTON = 12             # iterations a step may take before the point is refused
 TOLERANCE = 1e-6        # V, last Newton move of a converged step
 DELTA = 1e-5            # V, difference step of the driver's slope
+REUSE = 3               # a receiver step that takes more iterations refreshes the Jacobian
 MAX_STEPS = 400_000     # steps a batch may take before its unfinished lanes are refused
 COMPACT = 32            # finished lanes are dropped every this many steps
 SERIES = 1e-4           # below this rate x step the mode weights take their series
@@ -239,7 +240,8 @@ class Driven:
         state = None
         if with_receiver:
             y = rest(self.receiver, x[:, self.far])
-            state = [y, y.copy(), np.zeros((lanes, 2))]       # y, y one step back, dy/dt
+            # y, y one step back, dy/dt, and the inverse Jacobian that the steps share
+            state = [y, y.copy(), np.zeros((lanes, 2)), None]
 
         far = x[:, self.far]
         out = Result(*(np.full(lanes, np.nan) for _ in range(4)), far[:, 0].copy(),
@@ -324,7 +326,7 @@ class Driven:
                     lane_net = lane_net[keep]
                     products = _Products(matrices, lane_net, len(self.networks))
                     if with_receiver:
-                        state = [part[keep] for part in state]
+                        state = [None if part is None else part[keep] for part in state]
         out.victim90, out.aggressor90 = passed[:, 0], passed[:, 1]
         back = np.argsort(order)
         for name in ("first", "last", "victim90", "aggressor90", "high", "low", "initial"):
@@ -417,43 +419,81 @@ class Driven:
         """Near and far ends and both receiver outputs at the end of a step. The receiver's
         output has no load but its own, so (Cs + Cm) dy/dt = I + Cm dvin/dt, and its input
         gives up Cm (dvin/dt - dy/dt) at the far end; its output is carried by the
-        trapezoid rule. The Jacobian is taken by differences."""
+        trapezoid rule. The Jacobian is taken by differences and serves the steps after it
+        until a step needs more than REUSE iterations; a step that does not settle on it
+        takes a fresh one before it is refused."""
         h, P, Q = self.step, net["P"], net["Q"]
         near_fixed = net["near_fixed"]
-        y_now, y_back, y_rate = state
-        unknowns = 6
-        w = np.c_[z, 2 * y_now - y_back]
+        y_now, y_back, y_rate, inverse = state
+        start = np.c_[z, 2 * y_now - y_back]
 
-        def residual(w):
-            z, y = w[..., :4], w[..., 4:]
-            alpha = np.empty(z.shape)
-            beta = np.empty(z.shape)
-            current, cs, cm = self.surface.terms(np.broadcast_to(vin, z[..., :2].shape), z[..., :2])
-            alpha[..., :2] = current + cm * slope
-            beta[..., :2] = -(cs + cm - near_fixed)
-            rcurrent, rcs, rcm = self.receiver.terms(z[..., 2:], y)
+        def drivers(z):
+            current, cs, cm = self.surface.terms(vin, z)
+            return current + cm * slope, -(cs + cm - near_fixed), cm
+
+        def receivers(zf, y):
+            """(alpha, beta) of the far ends, the receivers' current and Cm, and Cs + Cm."""
+            rcurrent, rcs, rcm = self.receiver.terms(zf, y)
             total = rcs + rcm
-            alpha[..., 2:] = rcm * rcurrent / total
-            beta[..., 2:] = -rcm * rcs / total
+            return rcm * rcurrent / total, -rcm * rcs / total, rcurrent, rcm, total
+
+        def assemble(w, alpha, beta, rcurrent, rcm, total):
             system = np.eye(4) - beta[..., :, None] * Q
             u = np.linalg.solve(system, (alpha + beta * c)[..., None])[..., 0]
             zdot = c + np.einsum("...lq,lpq->...lp", u, Q)
             rate = (rcurrent + rcm * zdot[..., 2:]) / total
-            r = np.concatenate([z - a - np.einsum("...lq,lpq->...lp", u, P),
-                                y - y_now - h / 2 * (y_rate + rate)], axis=-1)
-            return r, u, cm, rate, beta
+            r = np.concatenate([w[..., :4] - a - np.einsum("...lq,lpq->...lp", u, P),
+                                w[..., 4:] - y_now - h / 2 * (y_rate + rate)], axis=-1)
+            return r, u, rate
 
-        eye = np.eye(unknowns)
-        for _ in range(NEWTON):
-            trial = np.broadcast_to(w, (unknowns + 1,) + w.shape).copy()
-            trial[1:] += DELTA * eye[:, None, :]
-            r, u, cm, rate, beta = residual(trial)
-            jacobian = np.moveaxis((r[1:] - r[0]) / DELTA, 0, -1)
-            move = np.linalg.solve(jacobian, r[0][..., None])[..., 0]
-            w = w - move
-            if np.abs(move).max() < TOLERANCE:
+        def residual(w):
+            da, db, cm = drivers(w[:, :2])
+            ra, rb, rcurrent, rcm, total = receivers(w[:, 2:4], w[:, 4:])
+            r, u, rate = assemble(w, np.c_[da, ra], np.c_[db, rb], rcurrent, rcm, total)
+            return r, u, cm, rate, np.c_[db, rb]
+
+        def jacobian(w):
+            """The inverse Jacobian at w. Each driver depends on its own near end only, and
+            each receiver on its own far end and output, so three surface calls of each
+            kind give every column."""
+            da, db, _ = drivers(w[:, :2])
+            ra, rb, rcurrent, rcm, total = receivers(w[:, 2:4], w[:, 4:])
+            da1, db1, _ = drivers(w[:, :2] + DELTA)
+            far = receivers(w[:, 2:4] + DELTA, w[:, 4:])
+            out = receivers(w[:, 2:4], w[:, 4:] + DELTA)
+            base = (np.c_[da, ra], np.c_[db, rb], rcurrent, rcm, total)
+            trials = [tuple(part.copy() for part in base) for _ in range(7)]
+            points = np.broadcast_to(w, (7,) + w.shape).copy()
+            for port in range(2):
+                alpha, beta = trials[1 + port][:2]
+                alpha[:, port], beta[:, port] = da1[:, port], db1[:, port]
+                for row, moved in ((3 + port, far), (5 + port, out)):
+                    alpha, beta, current, miller, both = trials[row]
+                    alpha[:, 2 + port], beta[:, 2 + port] = moved[0][:, port], moved[1][:, port]
+                    current[:, port], miller[:, port] = moved[2][:, port], moved[3][:, port]
+                    both[:, port] = moved[4][:, port]
+            for k in range(6):
+                points[1 + k][:, k] += DELTA
+            r, _, _ = assemble(points, *(np.stack([trial[i] for trial in trials])
+                                         for i in range(5)))
+            return np.linalg.inv(np.moveaxis((r[1:] - r[0]) / DELTA, 0, -1))
+
+        fresh = inverse is None
+        if fresh:
+            inverse = jacobian(start)
+        while True:
+            w = start
+            r, u, cm, rate, beta = residual(w)
+            for count in range(1, NEWTON + 1):
+                move = np.einsum("...pq,...q->...p", inverse, r)
+                w = w - move
                 r, u, cm, rate, beta = residual(w)
-                return w[:, :4], u, cm, beta, [w[:, 4:], y_now, rate]
+                if np.abs(move).max() < TOLERANCE:
+                    kept = None if count > REUSE else inverse
+                    return w[:, :4], u, cm, beta, [w[:, 4:], y_now, rate, kept]
+            if fresh:
+                break
+            inverse, fresh = jacobian(start), True
         worst = np.abs(move).max(axis=1) >= TOLERANCE
         raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[worst])
 

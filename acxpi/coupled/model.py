@@ -1,9 +1,13 @@
 """The tables' form: both lines' fitted driver surfaces on N coupled pi sections."""
 from __future__ import annotations
 
+import json
+import math
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from acxpi.coupled import circuit
 from acxpi.coupled.circuit import CoupledError
@@ -16,7 +20,7 @@ SETTLE = 3.0            # a delay run ends this many times max(a90, v90) after t
 SETTLED = 0.9           # share of the swing that ends the worst delay's offset range
 EDGES = ("rise", "fall")
 START_LEVEL = {"rise": "low", "fall": "high"}
-RECEIVERS = ("half", "full", "surface")
+RECEIVERS = ("half", "full", "surface", "surface-fit")
 SECTION_SHARE = 0.005   # doubling N may move the quiet delay and the noise peak by this share
 STILL = 1e-6            # share of VDD: a noise peak this small at N and 2N has settled
 MAX_SECTIONS = 64
@@ -65,7 +69,9 @@ class Model:
     def __init__(self, driver, wire: Wire, receiver, sections: int, step: float,
                  where: str = ""):
         self.driver, self.wire, self.sections, self.step = driver, wire, sections, step
-        self.receiver = receiver        # {edge: F}, or ("surface", {edge: F} of its ground part)
+        # {edge: F}; ("surface", {edge: F} of its ground part), whose lines take the mean of
+        # both edges; or a ReceiverFit, whose far ends take the ground part of their own edge
+        self.receiver = receiver
         self.where = where
         self.vdd = driver.vdd
         params = driver.surface.params
@@ -74,17 +80,25 @@ class Model:
 
     # NETWORK PER LANE KIND
     def _load(self, edge: str | None) -> float:
-        pins = self.receiver[1] if self._surface_receiver else self.receiver
+        if isinstance(self.receiver, ReceiverFit):
+            pins = self.receiver.ground
+        else:
+            pins = self.receiver[1] if self._surface_receiver else self.receiver
         return pins[edge] if edge else (pins["rise"] + pins["fall"]) / 2
 
     @property
     def _surface_receiver(self) -> bool:
-        return isinstance(self.receiver, tuple)
+        return isinstance(self.receiver, (tuple, ReceiverFit))
+
+    def _receiver_surface(self):
+        if isinstance(self.receiver, ReceiverFit):
+            return self.receiver.surface
+        return self.driver.surface
 
     def network(self, victim_edge, aggressor_edge, ratio: float | None = None) -> Network:
         """The network of a lane kind; `ratio` sets cc to ratio x cg at the same r and cg."""
         far = (self._load(victim_edge), self._load(aggressor_edge))
-        if self._surface_receiver:
+        if isinstance(self.receiver, tuple):
             far = (self._load(None), self._load(None))
         wire = self.wire if ratio is None else self.wire.scaled(ratio)
         return Network(wire, self.sections, far, (self.near, self.near))
@@ -94,7 +108,7 @@ class Model:
         if keys not in self._driven:
             self._driven[keys] = Driven([self.network(*key) for key in keys],
                                         self.driver.surface,
-                                        self.driver.surface if self._surface_receiver else None,
+                                        self._receiver_surface() if self._surface_receiver else None,
                                         self.step)
         return self._driven[keys]
 
@@ -388,10 +402,142 @@ def miller_share(surface, rising_input: bool, steps: int = 4000) -> float:
     return abs(charge) / v
 
 
+MILLER = ("cm", "cmn", "cmp")   # the surface's Miller capacitances, which the fit scales
+# Euler steps up to the input's 50 % point, 0.42 ps at 1 ns: at 10 000 steps the fitted
+# scale moves by under 5e-4 and each ground part by under 0.002 fF (hd inv_8, 2026-12-22)
+FIT_STEPS = 2000
+SCALE_BOUNDS = (0.0, 2.0)       # of the Miller scale
+SCALE_TOL = 1e-4                # of the Miller scale, where the bounded search stops
+FIT_SHARE = 0.10                # a fitted pin charge this far from its measurement is refused
+
+
+@dataclass(frozen=True)
+class ReceiverFit:
+    """The receiver cell's own surface at each far end, its Miller capacitances scaled by
+    `scale`, beside a ground capacitor per input edge: both fitted so that the receiver
+    takes, up to its input's 50 % point, the charge the drive deck measures at each of its
+    pin-charge slews (output into PINCAP_LOAD)."""
+    surface: object               # the scaled surface
+    scale: float
+    ground: dict                  # {edge: F}
+    slews: tuple                  # s
+    measured: dict                # {edge: [F]}, charge to 50 % over VDD/2 per slew
+    fitted: dict                  # {edge: [F]}, the same of the fitted receiver
+
+
+def scaled_surface(surface, scale: float):
+    """The surface with its Miller capacitances multiplied by `scale`."""
+    from acxpi.driver.form import Surface
+    params = dict(surface.params)
+    for name in MILLER:
+        params[name] = params[name] * scale
+    return Surface(surface.form, surface.vdd, params, surface.spline)
+
+
+def miller_charges(surface, slews, steps: int | None = None) -> dict:
+    """{edge: array over slews}: the charge the surface's Miller capacitance takes from its
+    input up to the input's 50 % point, over VDD/2, F, for a straight input ramp of each
+    20-80 % slew that makes the input edge, the output into PINCAP_LOAD from its rest
+    level. Explicit Euler on all slews and both edges at once, FIT_STEPS steps unless
+    given."""
+    steps = FIT_STEPS if steps is None else steps
+    v = surface.vdd
+    ramps = np.asarray(slews, float) / 0.6
+    rising = np.repeat([True, False], len(ramps))
+    ramps = np.tile(ramps, 2)
+    h = ramps / 2 / steps
+    before = np.where(rising, 0.0, v)
+    after = np.where(rising, v, 0.0)
+    vo = rest(surface, before)
+    vi = before.copy()
+    slope = (after - before) / ramps
+    charge = np.zeros_like(ramps)
+    for k in range(1, steps + 1):
+        vi_new = before + slope * h * k
+        current, cs, cm = surface.terms(vi_new, vo)
+        rate = (current + cm * slope) / (PINCAP_LOAD + cs + cm)
+        vo_new = vo + h * rate
+        charge += cm * ((vi_new - vi) - (vo_new - vo))
+        vi, vo = vi_new, vo_new
+    share = np.abs(charge) / (v / 2)
+    return {"rise": share[:len(slews)], "fall": share[len(slews):]}
+
+
+def _measured(record) -> tuple[tuple, dict]:
+    pin = record.driver.input
+    try:
+        found = record.report["pin_charge_F"][pin]
+        slews = tuple(float(s) for s in found["slews_s"])
+        measured = {edge: [float(q) for q in found[edge]] for edge in EDGES}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise CoupledError(f"receiver fit: the driver record has no pin charges of {pin} "
+                           f"({exc!r})") from None
+    values = [q for edge in EDGES for q in measured[edge]] + list(slews)
+    if len(slews) < 2 or any(len(measured[edge]) != len(slews) for edge in EDGES) \
+            or not all(math.isfinite(q) and q > 0 for q in values) \
+            or len(set(slews)) != len(slews):
+        raise CoupledError(f"receiver fit: the pin charges of {pin} are not two or more "
+                           f"positive values per edge at distinct slews ({found!r})")
+    return slews, measured
+
+
+def receiver_fit(record) -> ReceiverFit:
+    """The receiver's Miller scale and its ground part per edge, fitted by least squares to
+    the drive deck's pin charges at every slew of both edges; for each scale the ground
+    part of an edge is the mean of what the Miller charge leaves of its measurements."""
+    slews, measured = _measured(record)
+    key = json.dumps([record.driver.surface.to_json(), slews, measured], sort_keys=True)
+    return _fit(key)
+
+
+@lru_cache(maxsize=16)
+def _fit(key: str) -> ReceiverFit:
+    from acxpi.driver.form import Surface
+    surface_json, slews, measured = json.loads(key)
+    surface = Surface.from_json(surface_json)
+    slews = tuple(slews)
+    y = {edge: np.array(measured[edge]) for edge in EDGES}
+
+    def parts(scale):
+        miller = miller_charges(scaled_surface(surface, scale), slews)
+        ground = {edge: float(np.mean(y[edge] - miller[edge])) for edge in EDGES}
+        return miller, ground
+
+    def cost(scale):
+        miller, ground = parts(scale)
+        return float(sum(np.sum((y[edge] - miller[edge] - ground[edge]) ** 2) for edge in EDGES))
+
+    found = minimize_scalar(cost, bounds=SCALE_BOUNDS, method="bounded",
+                            options={"xatol": SCALE_TOL})
+    if not found.success:
+        raise CoupledError(f"receiver fit: the Miller scale did not settle ({found.message})")
+    scale = float(found.x)
+    miller, ground = parts(scale)
+    if min(ground.values()) <= 0:
+        raise CoupledError(f"receiver fit: the Miller charge exceeds the pin charge, ground "
+                           f"part {ground} at scale {scale:.4f}")
+    fitted = {edge: [float(m + ground[edge]) for m in miller[edge]] for edge in EDGES}
+    misses = fit_misses(measured, fitted)
+    if misses:
+        raise CoupledError(f"receiver fit: at scale {scale:.4f} the fitted pin charge misses "
+                           f"its measurement by more than {FIT_SHARE:.0%}: {'; '.join(misses)}")
+    return ReceiverFit(scaled_surface(surface, scale), scale, ground, slews,
+                       {edge: list(measured[edge]) for edge in EDGES}, fitted)
+
+
+def fit_misses(measured: dict, fitted: dict, share: float = FIT_SHARE) -> list[str]:
+    """Each (edge, slew index) whose fitted charge is further than `share` of the measured
+    one from it."""
+    return [f"{edge} [{k}] fitted {f * 1e15:.3f} fF, measured {m * 1e15:.3f} fF"
+            for edge in EDGES for k, (m, f) in enumerate(zip(measured[edge], fitted[edge]))
+            if abs(f - m) > share * abs(m)]
+
+
 def receiver_loads(record, choice: str):
     """The far-end load of each line per edge at the receiver input: the charge up to the
-    pin's own 50 % point (half), the whole pin capacitance (full), or for the receiver's
-    own surface the pin capacitance less the Miller share that the surface carries."""
+    pin's own 50 % point (half), the whole pin capacitance (full), for the receiver's own
+    surface the pin capacitance less the Miller share that the surface carries (surface),
+    or the receiver's own surface fitted to the pin charges (surface-fit, receiver_fit)."""
     pin = record.driver.input
     if choice == "half":
         return dict(record.report["pincap_half_F"][pin])
@@ -405,6 +551,8 @@ def receiver_loads(record, choice: str):
             raise CoupledError(f"receiver surface: the Miller share exceeds the pin capacitance "
                                f"({ground})")
         return ("surface", ground)
+    if choice == "surface-fit":
+        return receiver_fit(record)
     raise CoupledError(f"receiver: {choice!r} is not one of {', '.join(RECEIVERS)}")
 
 

@@ -30,14 +30,15 @@ VICTIM_SLEWS = (10e-12, 25e-12, 50e-12, 100e-12, 200e-12, 400e-12)              
 OTHER = {"rise": "fall", "fall": "rise"}
 BUILT = {"inv_8"}       # cells whose pair tables are built in this version
 LIST_PREFIX = "acxpi:table"
-RECEIVER = "half"       # far-end load of the tables' form, chosen by the coupled-form study
+# far-end load of the tables' form: the receiver's own surface, fitted to its pin charges
+RECEIVER = "surface-fit"
 PAPER_FORMS = ("matched", "exact")      # the closed form as built, and with the pi's exact poles
 # the table cache is keyed by these sources as well as by the driver and the net
 MODEL_CODE = ("coupled/circuit.py", "coupled/network.py", "coupled/integrate.py",
               "coupled/model.py", "coupled/search.py", "coupled/paper.py", "coupled/pair.py",
               "coupled/transfer.py", "coupled/response.py", "coupled/thevenin.py",
               "coupled/tables.py", "driver/__init__.py", "driver/form.py", "bounds.py")
-CACHE_VERSION = "tables-2"
+CACHE_VERSION = "tables-3"
 REFINE_SHARE = 0.2      # of the bound: a midpoint this far from the bilinear value adds a row or column
 # Each group of tables takes its own axes per victim edge. The worst, quiet and best delays
 # share theirs, so that the order between them is checked point by point. A zero-offset
@@ -449,7 +450,9 @@ def document(setup: Setup, tables: dict, study: str, command: str, noise: dict |
               for s in slews for t in [paper.thevenin(e, s)]}
           for e in EDGES}
     net, model = setup.net, setup.model
-    loads = model.receiver[1] if isinstance(model.receiver, tuple) else model.receiver
+    fit = model.receiver if isinstance(model.receiver, cs.ReceiverFit) else None
+    loads = (fit.ground if fit else model.receiver[1] if isinstance(model.receiver, tuple)
+             else model.receiver)
     return {
         "kit": setup.kit, "corner": setup.corner, "rc": setup.rc, "cell": setup.cell,
         "net": {"name": net.name, "layer": net.layer, "width_um": net.width_um,
@@ -484,6 +487,13 @@ def document(setup: Setup, tables: dict, study: str, command: str, noise: dict |
                     "sections": model.sections, "step_ps": model.step * PS,
                     "receiver": RECEIVER,
                     "receiver_fF": {e: round(loads[e] * 1e15, 4) for e in EDGES},
+                    **({"receiver_fit": {
+                        "miller_scale": round(fit.scale, 6),
+                        "slews_ps": [round(s * PS, 3) for s in fit.slews],
+                        "measured_fF": {e: [round(q * 1e15, 4) for q in fit.measured[e]]
+                                        for e in EDGES},
+                        "fitted_fF": {e: [round(q * 1e15, 4) for q in fit.fitted[e]]
+                                      for e in EDGES}}} if fit else {}),
                     "driver_fixed_fF": round(model.near * 1e15, 4),
                     "section_rule": [{"sections": n,
                                       "quiet_rise_ps": round(f[0] * PS, 4),

@@ -13,7 +13,7 @@ from acxpi.coupled.network import Wire
 from acxpi.spice import render, run_deck, SpiceError
 
 FRACTIONS = (10, 20, 30, 40, 50, 60, 70, 80, 90)   # output crossings, % of the swing
-POST_VERSION = "drive-post-4"
+POST_VERSION = "drive-post-5"
 # The predicted 80 % crossing uses a deliberately low current per square of the output
 # devices and a high self-load per micron of their width, so that ten times it always
 # holds the whole edge.
@@ -27,6 +27,10 @@ STEP_SHARE = 400          # max step = predicted 80 % crossing / STEP_SHARE, wit
 SLEW_AXIS_END = 1.5e-9    # s, the Liberty slew axis end and every output's max_transition
 LOAD_AXIS_START = 0.5e-15     # F
 STUDY_HEADROOM = 1.5      # the axis reaches this multiple of the study's heaviest load
+# input slews of the pin-charge runs: the input's charge up to its own 50 % point, from
+# which the tables' receiver is fitted (acxpi.coupled.model.receiver_fit)
+PIN_SLEWS = (25e-12, 100e-12, 200e-12, 400e-12, 1000e-12)
+PIN_GAP = 1e-9            # s, from the end of the rising ramp to the falling one
 # The receiver's pin capacitance is not measured when the axis is set, so it is predicted
 # from the gate area on its switching input. The drive decks measure about 8 fF/um^2 on
 # inv_8 in both kits; 10 keeps the axis past the heaviest load the tables will see.
@@ -231,6 +235,17 @@ def drive_deck(kit, cell, corner, points: list[Point], waves: bool = True,
         meas = render("pincap_meas.sp", point="pincap", pin=inp, pc_r0=tpc - 1e-12, pc_r1=tpc + 2e-9 - 1e-12,
                       pc_f0=tpc + 2e-9 - 1e-12, pc_f1=tpc + 4e-9 - 1e-12,
                       pc_rh=tpc + pc_ramp / 2, pc_fh=tpc + 2e-9 + pc_ramp / 2)
+        for tag, slew in enumerate(PIN_SLEWS):
+            ramp = slew / 0.6
+            down = ramp + PIN_GAP
+            pc_text += "\n" + render("pincharge.sp", pin=inp, tag=tag, pq_slew_ps=slew * 1e12,
+                                     pq_gap_ps=PIN_GAP * 1e12, pc_load_ff=1, pq_ramp_s=ramp,
+                                     pq_down_s=down, pq_end_s=down + ramp, pc_side_sources="",
+                                     pq_ports=_nodes(c, sub, f"apq{tag}", f"ypq{tag}"),
+                                     subckt=name)
+            meas += render("pincharge_meas.sp", point="pincap", pin=inp, tag=tag,
+                           pq_r0=tpc - 1e-12, pq_rh=tpc + ramp / 2,
+                           pq_f0=tpc + down - 1e-12, pq_fh=tpc + down + ramp / 2)
         blocks.append(render("drive_point.sp", point="pincap", slew_ps=0, load_ff=0,
                              t1_ps=1e12, t2_ps=2e12, slew_s=1e-10, load_f=1e-15, t1_s=1.0,
                              t2_s=2.0, tpc_s=tpc, step_s=1e-12, stop_s=tpc + 4e-9,
@@ -304,6 +319,10 @@ def run_drive(kit, cell, corner, points: list[Point], waves: bool = True, pincap
             half = cn.vdd / 2
             value["pincap_half"] = {inp: {"rise": -v["qpc_rise_half"] / half,
                                           "fall": v["qpc_fall_half"] / half}}
+            value["pin_charge"] = {inp: {
+                "slews_s": list(PIN_SLEWS),
+                "rise": [-v[f"qpq{tag}_rise"] / half for tag in range(len(PIN_SLEWS))],
+                "fall": [v[f"qpq{tag}_fall"] / half for tag in range(len(PIN_SLEWS))]}}
         return value
 
     return run_deck(deck, label, names, post=post, post_version=POST_VERSION, root=root, log=log)

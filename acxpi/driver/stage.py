@@ -18,7 +18,7 @@ from .measure import Point, deck_label, load_axis, run_drive
 # measures the switching input only) and every arc starts at the switching input.
 BUILT = {"inv_8"}
 REPORT_KEYS = ("kit", "cell", "corner", "deck", "simulator", "form", "rms", "rd_ohm",
-               "intrinsic_s", "hold_ohm", "pincap_F", "pincap_half_F")
+               "intrinsic_s", "hold_ohm", "pincap_F", "pincap_half_F", "pin_charge_F")
 FIT_LOADS = (min(p.load for p in FIT_POINTS), max(p.load for p in FIT_POINTS))    # F
 
 
@@ -72,6 +72,7 @@ def characterise(kit, cell, corner, root="build", log=print, study=None) -> Path
         "hold_ohm": {s: driver.hold(s) for s in ("low", "high")},
         "pincap_F": meas["pincap"],
         "pincap_half_F": meas["pincap_half"],
+        "pin_charge_F": meas["pin_charge"],
         "load_axis_end_F": axis.end,
         "load_axis_bounds_F": {"study": axis.study, "transition": axis.transition},
         "fit_points": [{"name": p.name, "slew_s": p.slew, "load_F": p.load} for p in points],

@@ -31,7 +31,7 @@ class Row:
     net: str
     edge: str                    # victim input edge
     check: str                   # min, typ, max or spef
-    sta: float | None            # ps, OpenSTA's arrival, or the sum of a triple left out
+    sta: float | None            # ps, OpenSTA's arrival, or the sum of a triple the list leaves out
     spice: float | None          # ps, ngspice of the same path
     error: float | None          # (OpenSTA - ngspice) / ngspice
     listed: bool                 # signoff/pending leaves it out
@@ -143,16 +143,24 @@ def timed_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
             run = spice.get(run_name(RUN[check], edge), {})
             reference = run.get(f"path_{CROSSING[check]}")
             reason = left.get((line_edge, check), "") if check != "spef" else ""
-            value = arrival[check][edge]
-            if reason:
-                # a triple left out is measured by its own sum, which OpenSTA would report
-                delay = found.get(line_edge, {}).get(check)
-                value = None if delay is None else delay.total
+            listed = item_key(k.name, net.name, edge, check) in keys
+            value = judged_value(arrival[check][edge], found.get(line_edge, {}).get(check),
+                                 bool(reason), listed)
             error = None if value is None or reference is None else path_error(value, reference)
-            rows.append(Row(k.name, net.name, edge, check, value, reference, error,
-                            item_key(k.name, net.name, edge, check) in keys, reason))
+            rows.append(Row(k.name, net.name, edge, check, value, reference, error, listed,
+                            reason))
     return {"rows": rows, "delays": found, "left": left, "spice": spice,
             "sdf": sdf, "typ": typ, "arrival": arrival}
+
+
+def judged_value(arrival: float, delay, left_out: bool, listed: bool) -> float | None:
+    """The value a check is judged on: OpenSTA's arrival on the SDF as written, which takes
+    OpenSTA's own delay for the empty place of a triple whose table is not written; for a
+    triple that the list leaves out, its own sum, which OpenSTA would report once it is
+    written (None when its table is not written either)."""
+    if left_out and listed:
+        return None if delay is None else delay.total
+    return arrival
 
 
 def judge(rows: list[Row]) -> list[str]:

@@ -48,9 +48,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
     area : 11.2608;
     pin ("A") {
       direction : input;
-      capacitance : 0.01645156;
-      rise_capacitance : 0.01645228;
-      fall_capacitance : 0.01645083;
+      capacitance : 0.01645067;
+      rise_capacitance : 0.01645017;
+      fall_capacitance : 0.01645117;
     }
     pin ("Y") {
       direction : output;
@@ -75,7 +75,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
                   "0.03914082, 0.0420159, 0.04491369, 0.04692875, 0.04941543, 0.05245075, 0.05419941, 0.05611607, 0.05821162, 0.06049728, 0.06298464, 0.06568585, 0.06861355, 0.07178109, 0.07520256, 0.07889304, 0.08286349, 0.08706094, 0.09188672, 0.09743831, 0.1038363, 0.1112006, 0.1294195, 0.1535157, 0.1853704, 0.2274885, 0.2831383, 0.3567897, 0.4542223", \
                   "0.04378231, 0.04700338, 0.05025112, 0.05251003, 0.05529806, 0.05870167, 0.06066264, 0.06281209, 0.06516222, 0.06772558, 0.07051518, 0.07354451, 0.07682767, 0.08037951, 0.08421569, 0.08835287, 0.0928088, 0.09760255, 0.1027272, 0.1082607, 0.1146271, 0.1219625, 0.1401252, 0.1641683, 0.1959907, 0.23809, 0.2937693, 0.3674169, 0.4648823", \
                   "0.04908731, 0.05269241, 0.05632996, 0.05886109, 0.06198606, 0.06580197, 0.0680009, 0.07041144, 0.07304729, 0.07592248, 0.07905158, 0.08244971, 0.08613262, 0.09011681, 0.09441972, 0.09905983, 0.1040568, 0.1094317, 0.1152071, 0.1214074, 0.1280049, 0.135309, 0.1534085, 0.1773937, 0.2091711, 0.2512455, 0.3068959, 0.3805702, 0.4780555", \
-                  "0.05517585, 0.05920429, 0.06327347, 0.06610698, 0.06960693, 0.07388281, 0.07634758, 0.07905003, 0.08200558, 0.08523004, 0.0887397, 0.09255151, 0.09668308, 0.1011529, 0.1059803, 0.1111859, 0.1167915, 0.1228204, 0.1292977, 0.1362501, 0.1437067, 0.1516988, 0.1698796, 0.1937991, 0.2255145, 0.2675372, 0.3231707, 0.396815, 0.4943242", \
+                  "0.05517585, 0.05920429, 0.06327347, 0.06610698, 0.06960693, 0.07388281, 0.07634758, 0.07905003, 0.08200558, 0.08523004, 0.08873971, 0.09255151, 0.09668308, 0.1011529, 0.1059803, 0.1111859, 0.1167915, 0.1228204, 0.1292977, 0.1362501, 0.1437067, 0.1516988, 0.1698796, 0.1937991, 0.2255145, 0.2675372, 0.3231707, 0.396815, 0.4943242", \
                   "0.0621959, 0.06668737, 0.07123146, 0.0743989, 0.07831427, 0.08310107, 0.08586168, 0.08888948, 0.09220173, 0.09581628, 0.09975143, 0.1040262, 0.1086603, 0.1136744, 0.1190902, 0.1249307, 0.13122, 0.1379841, 0.1452507, 0.1530495, 0.1614123, 0.1703738, 0.1902449, 0.2141231, 0.2457667, 0.2877206, 0.3433079, 0.416937, 0.5144154", \
                   "0.07032956, 0.07532379, 0.08038676, 0.08392074, 0.08829367, 0.09364518, 0.09673365, 0.1001226, 0.1038314, 0.1078802, 0.1122898, 0.1170813, 0.122277, 0.1279, 0.1339747, 0.1405266, 0.1475828, 0.1551721, 0.1633253, 0.1720753, 0.1814573, 0.1915096, 0.2137921, 0.2392592, 0.2708297, 0.3127025, 0.3682217, 0.4418038, 0.5392667", \
                   "0.07980135, 0.08533756, 0.09096345, 0.09489708, 0.09977077, 0.1057431, 0.109193, 0.1129809, 0.1171288, 0.1216593, 0.1265958, 0.1319623, 0.1377839, 0.1440865, 0.1508973, 0.1582449, 0.1661597, 0.1746739, 0.1838215, 0.1936392, 0.204166, 0.2154443, 0.2404398, 0.2690335, 0.3018251, 0.3436141, 0.399051, 0.4725533, 0.5699682", \
@@ -111,7 +111,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
                   "0.003176547, 0.007533384, 0.01193625, 0.01500314, 0.01879254, 0.02342326, 0.02609299, 0.02902044, 0.03222216, 0.03571515, 0.03951696, 0.04364557, 0.04811986, 0.05295931, 0.05818454, 0.06381708, 0.06987987, 0.07639705, 0.08339439, 0.09089929, 0.09894087, 0.1075503, 0.1266083, 0.1483705, 0.173183, 0.2014512, 0.2336487, 0.2703268, 0.3128675", \
                   "-0.00192419, 0.002935512, 0.007851871, 0.01127916, 0.0155164, 0.02069775, 0.02368641, 0.0269646, 0.03055112, 0.03446514, 0.03872639, 0.04335521, 0.04837282, 0.05380121, 0.05966334, 0.06598355, 0.07278748, 0.08010221, 0.08795676, 0.09638184, 0.1054104, 0.1150774, 0.1364793, 0.1609206, 0.1887859, 0.2205227, 0.2566537, 0.2977876, 0.3446302", \
                   "-0.008784167, -0.003371362, 0.002111266, 0.005936779, 0.01066973, 0.01646165, 0.01980446, 0.02347251, 0.02748715, 0.03186997, 0.03664346, 0.04183052, 0.04745503, 0.05354181, 0.06011673, 0.06720706, 0.07484149, 0.08305047, 0.09186641, 0.1013238, 0.1114594, 0.1223128, 0.146344, 0.1737908, 0.2050828, 0.2407167, 0.2812701, 0.3274154, 0.379933", \
-                  "-0.01786434, -0.01184541, -0.005740016, -0.001475633, 0.003804535, 0.01027166, 0.01400665, 0.01810697, 0.02259666, 0.02750048, 0.03284367, 0.03865226, 0.04495328, 0.05177471, 0.05914573, 0.06709706, 0.0756609, 0.08487139, 0.09476474, 0.1053796, 0.1167571, 0.1289414, 0.1559225, 0.1867418, 0.2218799, 0.2618905, 0.3074141, 0.3591942, 0.4180941", \
+                  "-0.01786434, -0.01184541, -0.005740015, -0.001475633, 0.003804535, 0.01027166, 0.01400665, 0.01810697, 0.02259666, 0.02750048, 0.03284367, 0.03865226, 0.04495328, 0.05177471, 0.05914573, 0.06709706, 0.0756609, 0.08487139, 0.09476474, 0.1053796, 0.1167571, 0.1289414, 0.1559225, 0.1867418, 0.2218799, 0.2618905, 0.3074141, 0.3591942, 0.4180941", \
                   "-0.02341049, -0.0170678, -0.01062882, -0.006129028, -0.0005547653, 0.006275821, 0.01022209, 0.0145555, 0.01930161, 0.02448675, 0.03013784, 0.03628268, 0.04295002, 0.05016959, 0.05797245, 0.06639106, 0.07545977, 0.08521469, 0.09569421, 0.106939, 0.1189928, 0.1319021, 0.1604905, 0.1931475, 0.2303818, 0.2727785, 0.3210127, 0.3758675, 0.4382507", \
                   "-0.02973573, -0.0230551, -0.01626736, -0.01152089, -0.005638353, 0.001573763, 0.005741925, 0.01032029, 0.01533608, 0.02081721, 0.0267925, 0.0332916, 0.04034489, 0.04798437, 0.05624278, 0.06515489, 0.07475706, 0.08508737, 0.09618661, 0.108098, 0.1208675, 0.1345445, 0.1648353, 0.1994392, 0.2388943, 0.2838192, 0.3349266, 0.3930409, 0.4591175", \
                   "-0.03693258, -0.02989986, -0.02274764, -0.01774315, -0.01153765, -0.003925545, 0.0004758113, 0.005311406, 0.01061059, 0.01640299, 0.02271942, 0.02959127, 0.03705138, 0.04513324, 0.05387222, 0.06330516, 0.07347037, 0.08440866, 0.09616312, 0.1087795, 0.1223064, 0.1367958, 0.1688894, 0.2055557, 0.2473638, 0.2949677, 0.34912, 0.4106896, 0.4806826", \
@@ -119,12 +119,12 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
                   "-0.05436322, -0.04658362, -0.03865511, -0.0330993, -0.0262024, -0.01773199, -0.01283011, -0.007441274, -0.001532153, 0.004931001, 0.01198302, 0.01965983, 0.02799847, 0.0370374, 0.04681653, 0.05737755, 0.06876404, 0.0810219, 0.09419969, 0.1083488, 0.1235235, 0.1397823, 0.175805, 0.2169697, 0.2639117, 0.3173623, 0.3781614, 0.4472764, 0.5258237", \
                   "-0.06483715, -0.05666336, -0.04832284, -0.04247346, -0.03520749, -0.02627797, -0.02110788, -0.01542208, -0.009185362, -0.002361712, 0.005086181, 0.01319666, 0.02200897, 0.03156437, 0.04190542, 0.05307627, 0.06512364, 0.07809633, 0.09204573, 0.1070264, 0.1230962, 0.1403167, 0.1784771, 0.2220918, 0.2718319, 0.3284696, 0.392893, 0.4661231, 0.5493374", \
                   "-0.07666587, -0.06808409, -0.05931591, -0.05316091, -0.04551009, -0.03610098, -0.03065012, -0.02465358, -0.01807355, -0.01087177, -0.003008377, 0.005557315, 0.01486764, 0.02496615, 0.0358983, 0.04771166, 0.06045524, 0.07418164, 0.08894506, 0.1048038, 0.1218189, 0.1400556, 0.1804774, 0.2266857, 0.2793895, 0.3394044, 0.4076684, 0.4852603, 0.5734218", \
-                  "-0.09000382, -0.0810013, -0.07179012, -0.0653176, -0.05726593, -0.04735641, -0.04161232, -0.03529064, -0.02835121, -0.02075308, -0.01245422, -0.003410586, 0.006422545, 0.01709191, 0.02864587, 0.04113511, 0.05461211, 0.0691324, 0.08475446, 0.1015393, 0.1195525, 0.138863, 0.1816754, 0.2306287, 0.2864714, 0.3500641, 0.4223983, 0.5046132, 0.5980191");
+                  "-0.09000382, -0.0810013, -0.07179012, -0.0653176, -0.05726593, -0.04735641, -0.04161232, -0.03529064, -0.02835121, -0.02075308, -0.01245422, -0.003410586, 0.006422544, 0.01709191, 0.02864587, 0.04113511, 0.05461211, 0.0691324, 0.08475446, 0.1015393, 0.1195525, 0.138863, 0.1816754, 0.2306287, 0.2864714, 0.3500641, 0.4223983, 0.5046132, 0.5980191");
         }
         rise_transition ("delay_template_26x29_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.04312144, 0.05313293, 0.06546878, 0.08066863, 0.09939743, 0.1224745, 0.1509093, 0.1859459, 0.2291169, 0.2823108, 0.3478548, 0.4286161, 0.5281277, 0.6507428, 0.7223449, 0.8018255, 0.8900514, 0.9879849, 1.096694, 1.217365, 1.351313, 1.5");
           index_2 ("0.0005, 0.001543677, 0.002712373, 0.00359539, 0.004765875, 0.006317412, 0.007273401, 0.008374055, 0.009641266, 0.01110024, 0.01277999, 0.01471394, 0.01694054, 0.01950408, 0.02245556, 0.02585366, 0.02976599, 0.03427036, 0.03945636, 0.04542713, 0.05230143, 0.06021599, 0.07981939, 0.1058047, 0.1402496, 0.185908, 0.2464307, 0.3266565, 0.433");
-          values ("0.007009833, 0.00835637, 0.009864174, 0.01100339, 0.01251352, 0.01451522, 0.01574862, 0.01716864, 0.01880354, 0.02068583, 0.02285299, 0.02534806, 0.02822074, 0.03152808, 0.03533596, 0.03972007, 0.04476756, 0.05057888, 0.05726966, 0.06497285, 0.07384178, 0.08405279, 0.1093443, 0.1428694, 0.1873086, 0.2462151, 0.3242987, 0.4278025, 0.5650022", \
+          values ("0.007009833, 0.00835637, 0.009864174, 0.01100339, 0.01251351, 0.01451522, 0.01574862, 0.01716864, 0.01880354, 0.02068583, 0.02285299, 0.02534806, 0.02822074, 0.03152808, 0.03533596, 0.03972007, 0.04476756, 0.05057888, 0.05726966, 0.06497285, 0.07384178, 0.08405279, 0.1093443, 0.1428694, 0.1873086, 0.2462151, 0.3242987, 0.4278025, 0.5650022", \
                   "0.007058415, 0.008356336, 0.009864141, 0.0110034, 0.01251347, 0.01451519, 0.01574857, 0.01716862, 0.01880352, 0.02068581, 0.02285299, 0.02534808, 0.02822073, 0.03152811, 0.03533597, 0.03972003, 0.04476758, 0.05057892, 0.05726963, 0.06497289, 0.07384176, 0.08405282, 0.1093443, 0.1428693, 0.1873086, 0.2462151, 0.3242986, 0.4278026, 0.5650023", \
                   "0.0086682, 0.009567546, 0.01068776, 0.01159755, 0.01285487, 0.01461851, 0.01574862, 0.01716859, 0.01880353, 0.02068582, 0.02285294, 0.02534806, 0.02822074, 0.03152811, 0.03533595, 0.03972006, 0.04476757, 0.05057892, 0.05726966, 0.06497287, 0.0738418, 0.08405281, 0.1093443, 0.1428693, 0.1873086, 0.2462151, 0.3242988, 0.4278025, 0.5650023", \
                   "0.01186673, 0.0124031, 0.01320662, 0.01391865, 0.01493236, 0.01639893, 0.01735011, 0.01849428, 0.0198431, 0.02145635, 0.023367, 0.02562485, 0.02829954, 0.0315281, 0.03533597, 0.03972004, 0.04476756, 0.0505789, 0.05726964, 0.06497282, 0.07384179, 0.08405282, 0.1093443, 0.1428694, 0.1873086, 0.2462151, 0.3242987, 0.4278025, 0.5650021", \
@@ -154,7 +154,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
         fall_transition ("delay_template_26x29_1") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.04312144, 0.05313293, 0.06546878, 0.08066863, 0.09939743, 0.1224745, 0.1509093, 0.1859459, 0.2291169, 0.2823108, 0.3478548, 0.4286161, 0.5281277, 0.6507428, 0.7223449, 0.8018255, 0.8900514, 0.9879849, 1.096694, 1.217365, 1.351313, 1.5");
           index_2 ("0.0005, 0.001543677, 0.002712373, 0.00359539, 0.004765875, 0.006317412, 0.007273401, 0.008374055, 0.009641266, 0.01110024, 0.01277999, 0.01471394, 0.01694054, 0.01950408, 0.02245556, 0.02585366, 0.02976599, 0.03427036, 0.03945636, 0.04542713, 0.05230143, 0.06021599, 0.07981939, 0.1058047, 0.1402496, 0.185908, 0.2464307, 0.3266565, 0.433");
-          values ("0.003632466, 0.003973078, 0.004414156, 0.004776586, 0.005284083, 0.005995954, 0.006487559, 0.007061056, 0.007721355, 0.008481559, 0.009356798, 0.01036448, 0.01152465, 0.01286038, 0.01439826, 0.01616885, 0.01820737, 0.02055436, 0.02325655, 0.02636761, 0.02994947, 0.03407339, 0.04428775, 0.05782742, 0.07577499, 0.09956533, 0.1311007, 0.1729025, 0.2283129", \
+          values ("0.003632466, 0.003973078, 0.004414156, 0.004776586, 0.005284083, 0.005995954, 0.006487559, 0.007061056, 0.007721354, 0.008481559, 0.009356798, 0.01036448, 0.01152465, 0.01286038, 0.01439826, 0.01616885, 0.01820737, 0.02055436, 0.02325655, 0.02636761, 0.02994947, 0.03407339, 0.04428775, 0.05782742, 0.07577499, 0.09956533, 0.1311007, 0.1729025, 0.2283129", \
                   "0.004985723, 0.005378419, 0.005642967, 0.005897252, 0.006281664, 0.006849121, 0.007228217, 0.007676289, 0.00821629, 0.008858474, 0.00961989, 0.01052537, 0.01159204, 0.01286038, 0.01439824, 0.01616884, 0.01820738, 0.02055436, 0.02325655, 0.02636763, 0.02994949, 0.03407338, 0.04428774, 0.0578274, 0.07577498, 0.09956536, 0.1311007, 0.1729025, 0.2283128", \
                   "0.006267337, 0.006799094, 0.007347638, 0.007736894, 0.008226419, 0.008818978, 0.009076341, 0.009413587, 0.009831565, 0.01034468, 0.01097782, 0.01174173, 0.01266282, 0.01376667, 0.01508261, 0.01664901, 0.01850527, 0.02069681, 0.02327607, 0.0263676, 0.02994947, 0.03407337, 0.04428776, 0.05782744, 0.07577494, 0.09956537, 0.1311008, 0.1729025, 0.2283129", \
                   "0.007962358, 0.00863702, 0.00932595, 0.009811052, 0.01041703, 0.01116844, 0.01160735, 0.0120936, 0.01263141, 0.01322534, 0.01388013, 0.01453063, 0.01524649, 0.01614223, 0.01724363, 0.01857949, 0.020192, 0.02212571, 0.02444047, 0.02719267, 0.03046125, 0.03432376, 0.04428775, 0.05782744, 0.07577496, 0.09956536, 0.1311008, 0.1729025, 0.2283129", \
@@ -166,7 +166,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80__inv_8") {
                   "0.01718882, 0.01856942, 0.01995931, 0.02092646, 0.02212208, 0.02358609, 0.02443238, 0.02536269, 0.02638343, 0.02750132, 0.02872357, 0.03005796, 0.03151281, 0.03309726, 0.03482104, 0.03669481, 0.03872995, 0.04093894, 0.04333487, 0.04593195, 0.0487453, 0.05179098, 0.05864744, 0.06832985, 0.08257772, 0.1031039, 0.1321947, 0.1729025, 0.2283129", \
                   "0.01969917, 0.02125089, 0.02281108, 0.02389554, 0.02523498, 0.02687337, 0.02781962, 0.02885921, 0.02999898, 0.03124645, 0.03260923, 0.0340958, 0.03571512, 0.03747696, 0.03939177, 0.04147094, 0.04372689, 0.04617296, 0.04882352, 0.05169414, 0.0548014, 0.0581632, 0.065728, 0.0747616, 0.08788388, 0.1071169, 0.134738, 0.1737854, 0.2283129", \
                   "0.02262696, 0.02436999, 0.02612071, 0.02733657, 0.028837, 0.03067054, 0.03172872, 0.03289059, 0.0341637, 0.03555614, 0.03707634, 0.0387335, 0.04053728, 0.04249828, 0.04462767, 0.04693776, 0.04944193, 0.05215446, 0.05509113, 0.05826873, 0.06170554, 0.06542112, 0.07377438, 0.08351676, 0.09555338, 0.1133427, 0.1393126, 0.1764925, 0.2289187", \
-                  "0.0260474, 0.02800389, 0.02996779, 0.03133072, 0.03301149, 0.03506369, 0.03624722, 0.03754598, 0.03896838, 0.04052312, 0.04221962, 0.04406773, 0.04607815, 0.04826223, 0.05063229, 0.05320157, 0.05598439, 0.05899636, 0.06225425, 0.06577656, 0.06958311, 0.0736952, 0.08293059, 0.09368974, 0.1062029, 0.1224417, 0.1465649, 0.1816374, 0.2316789", \
+                  "0.0260474, 0.02800389, 0.02996779, 0.03133072, 0.03301149, 0.03506369, 0.03624722, 0.03754598, 0.03896838, 0.04052312, 0.04221962, 0.04406772, 0.04607815, 0.04826223, 0.05063229, 0.05320157, 0.05598439, 0.05899636, 0.06225425, 0.06577656, 0.06958311, 0.0736952, 0.08293059, 0.09368974, 0.1062029, 0.1224417, 0.1465649, 0.1816374, 0.2316789", \
                   "0.03005015, 0.03224448, 0.03444656, 0.03597417, 0.03785705, 0.04015438, 0.04147835, 0.04293066, 0.04452032, 0.04625697, 0.04815083, 0.05021287, 0.05245468, 0.05488863, 0.05752824, 0.06038786, 0.06348317, 0.06683092, 0.07044944, 0.07435862, 0.07857994, 0.08313679, 0.09336007, 0.1052556, 0.1190874, 0.1351819, 0.1573023, 0.1900167, 0.2373702", \
                   "0.03474222, 0.0372012, 0.03966937, 0.04138124, 0.04349048, 0.04606277, 0.04754441, 0.04916886, 0.05094625, 0.05288698, 0.05500232, 0.05730402, 0.05980509, 0.06251892, 0.06546038, 0.06864521, 0.07209043, 0.07581445, 0.07983712, 0.08418001, 0.08886655, 0.09392204, 0.1052524, 0.1184193, 0.1337127, 0.1514708, 0.1724915, 0.202615, 0.2469552", \
                   "0.04025254, 0.04300524, 0.04576995, 0.04768779, 0.05005069, 0.05293114, 0.05458978, 0.05640775, 0.05839589, 0.06056579, 0.06292967, 0.06550064, 0.0682925, 0.07132025, 0.07460006, 0.07814921, 0.08198632, 0.08613161, 0.09060692, 0.09543565, 0.1006434, 0.1062577, 0.1188284, 0.1334187, 0.150346, 0.1699809, 0.1927582, 0.2206416, 0.2616511", \

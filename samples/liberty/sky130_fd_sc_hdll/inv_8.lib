@@ -48,9 +48,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
     area : 12.512;
     pin ("A") {
       direction : input;
-      capacitance : 0.01803653;
-      rise_capacitance : 0.01803822;
-      fall_capacitance : 0.01803483;
+      capacitance : 0.01803583;
+      rise_capacitance : 0.01803694;
+      fall_capacitance : 0.01803472;
     }
     pin ("Y") {
       direction : output;
@@ -94,7 +94,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
           index_1 ("0.01, 0.01518242, 0.02305058, 0.03499636, 0.04312144, 0.05313293, 0.06546878, 0.08066863, 0.09939743, 0.1224745, 0.1509093, 0.1859459, 0.2291169, 0.2823108, 0.3478548, 0.4286161, 0.5281277, 0.6507428, 0.8018255, 0.8900514, 0.9879849, 1.096694, 1.217365, 1.351313, 1.5");
           index_2 ("0.0005, 0.001545454, 0.002717059, 0.003602638, 0.004776856, 0.00633379, 0.007293306, 0.008398181, 0.009670434, 0.01113542, 0.01282235, 0.01476482, 0.01700157, 0.01957716, 0.02254294, 0.025958, 0.02989042, 0.03441857, 0.03963269, 0.04563671, 0.05255029, 0.06051121, 0.06967815, 0.0802338, 0.09238855, 0.1063846, 0.122501, 0.1410589, 0.1624281, 0.1870346, 0.2479953, 0.3288251, 0.436");
           values ("0.008678361, 0.00925933, 0.009893772, 0.01036158, 0.010973, 0.0117564, 0.01223059, 0.0127696, 0.01337465, 0.01407005, 0.01485187, 0.01574013, 0.01675798, 0.01790519, 0.01921861, 0.02072167, 0.02243045, 0.02438518, 0.02663363, 0.0291916, 0.0321468, 0.03552701, 0.03941125, 0.04387466, 0.04902601, 0.0549236, 0.06170202, 0.06952619, 0.07852576, 0.08887997, 0.1145131, 0.1485042, 0.193553", \
-                  "0.01004819, 0.01089789, 0.01174345, 0.01232441, 0.01297823, 0.01375478, 0.01422269, 0.01475906, 0.01536718, 0.01606231, 0.01684999, 0.01774259, 0.01876045, 0.01992047, 0.02124208, 0.02274763, 0.02447038, 0.02643302, 0.02868672, 0.03126451, 0.03421296, 0.03760771, 0.04149136, 0.04597513, 0.0511073, 0.05701467, 0.06381589, 0.07164777, 0.08064642, 0.09098693, 0.1166333, 0.1506468, 0.1957055", \
+                  "0.01004819, 0.01089789, 0.01174345, 0.01232441, 0.01297824, 0.01375478, 0.01422269, 0.01475906, 0.01536718, 0.01606231, 0.01684999, 0.01774259, 0.01876045, 0.01992047, 0.02124208, 0.02274763, 0.02447038, 0.02643302, 0.02868672, 0.03126451, 0.03421296, 0.03760771, 0.04149136, 0.04597513, 0.0511073, 0.05701467, 0.06381589, 0.07164777, 0.08064642, 0.09098693, 0.1166333, 0.1506468, 0.1957055", \
                   "0.01150484, 0.01256237, 0.0136216, 0.01435316, 0.01524956, 0.01633368, 0.01695319, 0.01762806, 0.01836119, 0.01915554, 0.01994406, 0.02084018, 0.02186175, 0.02302538, 0.02435021, 0.02586338, 0.02759086, 0.02956254, 0.03181896, 0.0344075, 0.03736924, 0.04076581, 0.04466946, 0.04914662, 0.05429204, 0.06020607, 0.06700432, 0.07483476, 0.08384036, 0.09419982, 0.1198599, 0.1538434, 0.1988934", \
                   "0.01314235, 0.01444891, 0.01576453, 0.0166773, 0.01780025, 0.01916451, 0.01994679, 0.02080094, 0.02173077, 0.0227401, 0.0238329, 0.02501332, 0.02628587, 0.02765552, 0.02912779, 0.03064438, 0.03237377, 0.03435269, 0.03661581, 0.03920812, 0.04218188, 0.04558677, 0.0494973, 0.05398182, 0.05913171, 0.06505404, 0.07186538, 0.07970013, 0.08870288, 0.09907359, 0.1247354, 0.1587402, 0.2037965", \
                   "0.01402022, 0.01547119, 0.01693466, 0.01795166, 0.01920484, 0.02073035, 0.02160655, 0.0225644, 0.02360834, 0.02474285, 0.02597247, 0.02730188, 0.02873606, 0.03028038, 0.03194078, 0.03372389, 0.03563715, 0.03763403, 0.0399012, 0.04249603, 0.04546956, 0.04887619, 0.05278887, 0.05727646, 0.06243561, 0.06836003, 0.07517834, 0.08301026, 0.09202512, 0.1023938, 0.1280584, 0.1620512, 0.2071345", \
@@ -115,7 +115,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
                   "-0.005793391, 0.001337147, 0.008584109, 0.01365395, 0.0199408, 0.02765481, 0.0321168, 0.03702096, 0.04239754, 0.04827748, 0.05469294, 0.06167646, 0.06926209, 0.07748475, 0.0863806, 0.09598729, 0.1063438, 0.1174915, 0.1294735, 0.1423357, 0.1561269, 0.1708995, 0.186709, 0.2036155, 0.2216832, 0.240981, 0.2615826, 0.2835673, 0.3070199, 0.3320312, 0.3871283, 0.4497313, 0.5208519", \
                   "-0.01067831, -0.003166666, 0.004471683, 0.00981725, 0.01644806, 0.02458685, 0.02929585, 0.03447267, 0.04014923, 0.04635891, 0.05313551, 0.06051441, 0.06853178, 0.07722503, 0.08663289, 0.09679549, 0.1077548, 0.1195546, 0.1322408, 0.1458623, 0.1604706, 0.1761208, 0.192872, 0.2107873, 0.2299344, 0.2503863, 0.272221, 0.2955222, 0.3203797, 0.3468895, 0.4052866, 0.4716343, 0.546998", \
                   "-0.01629851, -0.008388152, -0.0003399695, 0.005294831, 0.01228643, 0.02087135, 0.02583976, 0.03130291, 0.03729472, 0.04385078, 0.05100718, 0.05880168, 0.06727294, 0.07646114, 0.08640755, 0.09715538, 0.1087494, 0.1212366, 0.1346656, 0.1490884, 0.1645597, 0.1811379, 0.1988849, 0.2178678, 0.2381579, 0.2598323, 0.2829731, 0.3076691, 0.3340151, 0.3621128, 0.4240075, 0.4943251, 0.5741879", \
-                  "-0.02274382, -0.01441692, -0.005939416, -1.732525e-06, 0.007368439, 0.01642144, 0.02166241, 0.02742613, 0.03374937, 0.04066928, 0.04822478, 0.05645608, 0.06540456, 0.07511307, 0.08562602, 0.09698964, 0.1092519, 0.1224628, 0.1366748, 0.1519429, 0.1683251, 0.1858834, 0.2046836, 0.2247958, 0.2462958, 0.2692643, 0.2937888, 0.3199624, 0.3478857, 0.377666, 0.4432675, 0.5177932, 0.6024267", \
+                  "-0.02274382, -0.01441692, -0.005939416, -1.732535e-06, 0.007368439, 0.01642144, 0.02166241, 0.02742613, 0.03374937, 0.04066928, 0.04822478, 0.05645608, 0.06540456, 0.07511307, 0.08562602, 0.09698964, 0.1092519, 0.1224628, 0.1366748, 0.1519429, 0.1683251, 0.1858834, 0.2046836, 0.2247958, 0.2462958, 0.2692643, 0.2937888, 0.3199624, 0.3478857, 0.377666, 0.4432675, 0.5177932, 0.6024267", \
                   "-0.03011359, -0.02135208, -0.01242576, -0.006170662, 0.00159638, 0.0111403, 0.01666721, 0.02274675, 0.02941773, 0.03672006, 0.04469505, 0.0533855, 0.06283542, 0.07309097, 0.08419964, 0.09621101, 0.1091764, 0.1231493, 0.138186, 0.1543451, 0.1716884, 0.1902816, 0.2101942, 0.2315006, 0.2542805, 0.2786193, 0.3046088, 0.3323478, 0.3619421, 0.3935053, 0.4630352, 0.5420215, 0.631713", \
                   "-0.03851838, -0.02930403, -0.01990897, -0.01332189, -0.005139265, 0.004919576, 0.01074654, 0.0171575, 0.02419382, 0.03189782, 0.04031325, 0.04948613, 0.05946322, 0.07029378, 0.08202877, 0.09472119, 0.1084262, 0.1232012, 0.139106, 0.1562038, 0.1745604, 0.1942454, 0.2153328, 0.2379011, 0.2620346, 0.2878232, 0.3153637, 0.3447604, 0.376125, 0.4095774, 0.4832703, 0.5669847, 0.6620387");
         }
@@ -131,7 +131,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
                   "0.0166044, 0.01789954, 0.01921607, 0.02013902, 0.02128746, 0.02270452, 0.02342687, 0.02409339, 0.02493746, 0.02600096, 0.02731902, 0.02894363, 0.03091042, 0.03330647, 0.03617878, 0.03964411, 0.04377285, 0.04870216, 0.05456062, 0.06148594, 0.069761, 0.07935192, 0.09039571, 0.1031125, 0.1177559, 0.1346176, 0.1540336, 0.176391, 0.2021355, 0.23178, 0.3052219, 0.4026009, 0.531719", \
                   "0.01866591, 0.02013511, 0.02162078, 0.02265839, 0.02394528, 0.02552769, 0.02644571, 0.02745798, 0.02857219, 0.02961904, 0.03073056, 0.03214207, 0.03389654, 0.03604255, 0.03866684, 0.04185092, 0.04568278, 0.05029693, 0.05580485, 0.06237951, 0.07017376, 0.07941229, 0.09039572, 0.1031125, 0.1177559, 0.1346175, 0.1540336, 0.1763911, 0.2021354, 0.23178, 0.3052219, 0.4026009, 0.5317191", \
                   "0.02102793, 0.02269853, 0.02437975, 0.02554963, 0.02699632, 0.02876905, 0.02979504, 0.03092393, 0.03216439, 0.03352506, 0.03501575, 0.03660934, 0.03809568, 0.03998527, 0.04232452, 0.04519816, 0.04870691, 0.05296049, 0.05809425, 0.06425537, 0.0716221, 0.08039992, 0.09082588, 0.1031535, 0.1177559, 0.1346175, 0.1540336, 0.1763911, 0.2021355, 0.23178, 0.3052218, 0.4026009, 0.5317189", \
-                  "0.02373124, 0.0256356, 0.02754359, 0.02886653, 0.03049777, 0.03249008, 0.03364013, 0.03490334, 0.03628852, 0.03780514, 0.03946354, 0.04127479, 0.04325123, 0.04540634, 0.04745956, 0.0500043, 0.05315722, 0.0570286, 0.06173709, 0.06744495, 0.07433018, 0.08258963, 0.09245856, 0.1042078, 0.1181414, 0.1346196, 0.1540336, 0.176391, 0.2021355, 0.2317799, 0.3052219, 0.4026009, 0.531719", \
+                  "0.02373124, 0.0256356, 0.02754359, 0.02886653, 0.03049777, 0.03249008, 0.03364013, 0.03490334, 0.03628852, 0.03780514, 0.03946354, 0.04127479, 0.04325123, 0.04540634, 0.04745956, 0.0500043, 0.05315722, 0.0570286, 0.06173709, 0.06744495, 0.07433018, 0.08258963, 0.09245856, 0.1042078, 0.1181414, 0.1346196, 0.1540336, 0.176391, 0.2021355, 0.2317799, 0.3052219, 0.4026009, 0.5317191", \
                   "0.02681429, 0.0289912, 0.03116334, 0.03266455, 0.03451009, 0.03675695, 0.03805035, 0.03946855, 0.04102062, 0.04271678, 0.0445677, 0.0465853, 0.04878246, 0.05117349, 0.05377382, 0.05660083, 0.05939309, 0.06284823, 0.06710823, 0.07233045, 0.07867092, 0.0863564, 0.09560785, 0.1066949, 0.1199287, 0.1356679, 0.1543178, 0.176391, 0.2021354, 0.2317799, 0.3052219, 0.4026009, 0.5317191", \
                   "0.03031185, 0.03280673, 0.03528775, 0.03699719, 0.03909305, 0.04163666, 0.04309715, 0.04469544, 0.04644113, 0.04834501, 0.0504183, 0.05267358, 0.05512454, 0.05778617, 0.06067507, 0.0638093, 0.06720918, 0.07087047, 0.07464878, 0.07935046, 0.08512093, 0.09217189, 0.1007405, 0.1110921, 0.1235372, 0.1384411, 0.1562088, 0.1773066, 0.202282, 0.23178, 0.3052218, 0.402601, 0.5317191", \
                   "0.03425827, 0.03712183, 0.03996302, 0.04191606, 0.04430524, 0.04719639, 0.04885224, 0.05066078, 0.05263254, 0.05477835, 0.05711009, 0.05964113, 0.06238573, 0.06535959, 0.06858033, 0.07206735, 0.07584184, 0.07992779, 0.08435099, 0.08902659, 0.09420256, 0.1005932, 0.1084189, 0.1179692, 0.1295391, 0.1435024, 0.1602717, 0.1803137, 0.204166, 0.2324672, 0.3052219, 0.4026009, 0.5317191", \
@@ -141,8 +141,8 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
                   "0.05559459, 0.0604331, 0.06527866, 0.06862135, 0.07271182, 0.07764987, 0.08046716, 0.08353288, 0.08685874, 0.09045774, 0.09434258, 0.09852756, 0.1030286, 0.1078629, 0.1130505, 0.1186141, 0.124579, 0.1309745, 0.1378329, 0.1451912, 0.1530906, 0.1615767, 0.1707002, 0.1805175, 0.1910901, 0.2024864, 0.2147472, 0.229435, 0.2473943, 0.2693085, 0.3281119, 0.4131404, 0.5339454", \
                   "0.06278882, 0.06821459, 0.07368259, 0.07747124, 0.08212144, 0.08775104, 0.09096819, 0.09447168, 0.09827464, 0.1023903, 0.106832, 0.1116141, 0.116752, 0.1222632, 0.128167, 0.1344857, 0.1412452, 0.1484749, 0.1562083, 0.1644843, 0.1733455, 0.1828402, 0.1930226, 0.2039526, 0.2156968, 0.2283281, 0.2419272, 0.2565521, 0.2729341, 0.2929817, 0.347281, 0.4269976, 0.5417767", \
                   "0.07104431, 0.07707456, 0.08319546, 0.08745854, 0.09271208, 0.09909718, 0.1027561, 0.1067473, 0.1110856, 0.1157854, 0.1208612, 0.1263276, 0.1321998, 0.1384949, 0.1452317, 0.1524317, 0.1601201, 0.1683259, 0.1770834, 0.1864311, 0.1964141, 0.2070825, 0.2184935, 0.2307109, 0.2438055, 0.2578553, 0.2729475, 0.289177, 0.3066491, 0.3254946, 0.3752367, 0.4491375, 0.5571446", \
-                  "0.0756444, 0.0819805, 0.08843554, 0.09294397, 0.09851228, 0.1052959, 0.1091903, 0.1134423, 0.118069, 0.1230855, 0.1285071, 0.1343489, 0.1406261, 0.1473558, 0.154556, 0.1622483, 0.1704573, 0.1792111, 0.1885437, 0.1984941, 0.209107, 0.2204341, 0.2325331, 0.2454698, 0.2593175, 0.2741565, 0.2900773, 0.3071776, 0.3255675, 0.3453653, 0.3931709, 0.4640558, 0.5683979", \
-                  "0.08060699, 0.08724923, 0.09404184, 0.09879992, 0.1046902, 0.1118847, 0.1160221, 0.1205456, 0.1254733, 0.130822, 0.1366079, 0.1428471, 0.1495549, 0.1567478, 0.1644448, 0.172666, 0.1814347, 0.1907798, 0.2007339, 0.2113355, 0.22263, 0.2346689, 0.2475119, 0.2612251, 0.2758841, 0.2915723, 0.3083829, 0.3264174, 0.3457892, 0.366622, 0.4141021, 0.4819828, 0.5825011", \
+                  "0.0756444, 0.0819805, 0.08843554, 0.09294397, 0.09851228, 0.1052959, 0.1091903, 0.1134423, 0.118069, 0.1230855, 0.1285071, 0.1343489, 0.1406261, 0.1473558, 0.154556, 0.1622483, 0.1704573, 0.1792111, 0.1885437, 0.1984941, 0.209107, 0.2204341, 0.2325331, 0.2454698, 0.2593175, 0.2741566, 0.2900773, 0.3071776, 0.3255675, 0.3453653, 0.3931709, 0.4640558, 0.5683979", \
+                  "0.08060699, 0.08724923, 0.09404184, 0.09879992, 0.1046902, 0.1118847, 0.1160221, 0.1205456, 0.1254733, 0.130822, 0.1366079, 0.1428471, 0.1495549, 0.1567478, 0.1644448, 0.172666, 0.1814347, 0.1907798, 0.2007339, 0.2113355, 0.22263, 0.234669, 0.2475119, 0.2612251, 0.2758841, 0.2915723, 0.3083829, 0.3264174, 0.3457892, 0.366622, 0.4141021, 0.4819828, 0.5825011", \
                   "0.08597208, 0.09292051, 0.1000532, 0.1050638, 0.1112822, 0.1188971, 0.1232857, 0.1280903, 0.1333309, 0.1390262, 0.1451943, 0.1518516, 0.159015, 0.1667008, 0.1749273, 0.1837143, 0.1930852, 0.2030665, 0.2136911, 0.2249968, 0.237028, 0.2498372, 0.2634835, 0.2780358, 0.2935704, 0.3101733, 0.3279406, 0.3469778, 0.3674024, 0.3893422, 0.4382968, 0.5032626, 0.5998486", \
                   "0.09178762, 0.09903927, 0.1065131, 0.1117785, 0.1183294, 0.1263739, 0.1310197, 0.1361133, 0.1416777, 0.1477331, 0.1543001, 0.1613963, 0.1690389, 0.1772464, 0.186036, 0.1954272, 0.2054425, 0.2161081, 0.2274547, 0.23952, 0.2523474, 0.2659889, 0.2805044, 0.2959631, 0.312443, 0.3300327, 0.3488306, 0.368946, 0.3905004, 0.4136264, 0.4651954, 0.5282503, 0.6208565", \
                   "0.09810291, 0.105656, 0.1134699, 0.1189921, 0.1258785, 0.1343596, 0.1392682, 0.1446585, 0.1505559, 0.1569837, 0.1639648, 0.1715188, 0.1796651, 0.1884219, 0.1978073, 0.207841, 0.2185444, 0.2299425, 0.2420657, 0.2549489, 0.2686359, 0.2831768, 0.2986319, 0.3150709, 0.3325722, 0.3512269, 0.3711361, 0.3924119, 0.4151803, 0.4395791, 0.493891, 0.557296, 0.6459822", \
@@ -153,7 +153,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80__inv_8") {
           index_2 ("0.0005, 0.001545454, 0.002717059, 0.003602638, 0.004776856, 0.00633379, 0.007293306, 0.008398181, 0.009670434, 0.01113542, 0.01282235, 0.01476482, 0.01700157, 0.01957716, 0.02254294, 0.025958, 0.02989042, 0.03441857, 0.03963269, 0.04563671, 0.05255029, 0.06051121, 0.06967815, 0.0802338, 0.09238855, 0.1063846, 0.122501, 0.1410589, 0.1624281, 0.1870346, 0.2479953, 0.3288251, 0.436");
           values ("0.00372013, 0.00411351, 0.004614488, 0.005022638, 0.005645456, 0.006509315, 0.007041671, 0.00765466, 0.008360555, 0.009173377, 0.0101093, 0.01118705, 0.01242806, 0.01385706, 0.01550254, 0.01739729, 0.0195791, 0.02209142, 0.02498433, 0.02831552, 0.03215133, 0.03656825, 0.04165429, 0.04751082, 0.05425456, 0.0620199, 0.07096166, 0.08125803, 0.09311419, 0.1067665, 0.1405889, 0.1854352, 0.2448984", \
                   "0.005127108, 0.00532711, 0.005663881, 0.005962483, 0.006409619, 0.007058503, 0.007480166, 0.007988321, 0.008592137, 0.009313564, 0.01016572, 0.01118704, 0.01242805, 0.01385704, 0.01550254, 0.0173973, 0.0195791, 0.02209142, 0.02498435, 0.0283155, 0.03215131, 0.03656824, 0.04165427, 0.04751082, 0.05425456, 0.06201991, 0.07096167, 0.08125799, 0.09311418, 0.1067665, 0.1405889, 0.1854352, 0.2448984", \
-                  "0.006416127, 0.006947094, 0.007493744, 0.007881215, 0.00833049, 0.008762395, 0.009069657, 0.009461187, 0.009940457, 0.01053287, 0.01124307, 0.01210602, 0.01314144, 0.01437702, 0.01584446, 0.01758525, 0.0196416, 0.02209143, 0.02498435, 0.02831552, 0.03215134, 0.03656825, 0.04165426, 0.04751082, 0.05425456, 0.06201988, 0.07096164, 0.08125803, 0.09311419, 0.1067664, 0.1405889, 0.1854352, 0.2448984", \
+                  "0.006416126, 0.006947094, 0.007493744, 0.007881215, 0.00833049, 0.008762395, 0.009069657, 0.009461187, 0.009940457, 0.01053287, 0.01124307, 0.01210602, 0.01314144, 0.01437702, 0.01584446, 0.01758525, 0.0196416, 0.02209143, 0.02498435, 0.02831552, 0.03215134, 0.03656825, 0.04165426, 0.04751082, 0.05425456, 0.06201988, 0.07096164, 0.08125803, 0.09311419, 0.1067664, 0.1405889, 0.1854352, 0.2448984", \
                   "0.00805332, 0.00873702, 0.009432064, 0.00991998, 0.01052826, 0.01128119, 0.01172063, 0.01220726, 0.0127454, 0.0133397, 0.01386179, 0.01452298, 0.01534984, 0.01637165, 0.01761464, 0.01911885, 0.02092595, 0.02308827, 0.0256617, 0.02871589, 0.03233149, 0.03659157, 0.04165427, 0.04751078, 0.05425453, 0.06201992, 0.07096165, 0.08125802, 0.09311417, 0.1067664, 0.1405889, 0.1854352, 0.2448984", \
                   "0.009049249, 0.009827458, 0.01061479, 0.01116525, 0.01184904, 0.01269196, 0.01318229, 0.01372404, 0.0143218, 0.01498048, 0.01570547, 0.01650248, 0.01729087, 0.01817506, 0.01927604, 0.02063517, 0.02228827, 0.02429089, 0.02669838, 0.02957523, 0.03300052, 0.03706139, 0.04186892, 0.0475368, 0.05425455, 0.06201991, 0.07096163, 0.08125801, 0.09311416, 0.1067664, 0.1405889, 0.1854352, 0.2448984", \
                   "0.01018848, 0.01107371, 0.01196599, 0.01258791, 0.0133583, 0.01430474, 0.01485365, 0.01545889, 0.0161252, 0.01685782, 0.01766246, 0.01854521, 0.01951265, 0.02057187, 0.02167166, 0.02285632, 0.02433402, 0.02615189, 0.02836724, 0.03104, 0.03424814, 0.03808598, 0.04265461, 0.0480714, 0.05447739, 0.06203719, 0.07096167, 0.081258, 0.09311417, 0.1067664, 0.1405889, 0.1854352, 0.2448984", \

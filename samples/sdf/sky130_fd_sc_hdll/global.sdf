@@ -4,8 +4,7 @@
 // delay_quiet, max delay_opposite (against the victim at its worst offset). Both
 // lines carry the same values, because the pair is one cell on two equal lines.
 // min of the line's fall edge left out: the table fall/delay_same is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/global/fall/delay_same)
-// max of the line's rise edge left out: the table rise/delay_opposite is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/global/rise/delay_opposite)
-// min of the line's rise edge left out: the table rise/delay_same is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/global/rise/delay_same)
+// max of the line's rise edge left out: acxpi:sta:timed-path/sky130_fd_sc_hdll/global/fall/max stands on signoff/pending
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "pair")
@@ -20,10 +19,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (:50.110:) (:27.589:35.635))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (12.270:56.984:) (:27.588:35.469))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (:50.110:) (:27.589:35.635))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (12.270:56.984:) (:27.588:35.469))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -33,7 +32,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:231.107:) (:93.371:160.394))
+    (IOPATH A Y (71.425:230.620:) (:93.412:160.803))
    )
   )
  )
@@ -42,7 +41,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:43.299:49.053) (:12.118:))
+    (IOPATH A Y (:44.226:49.976) (17.072:11.949:))
    )
   )
  )
@@ -51,7 +50,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:231.107:) (:93.371:160.394))
+    (IOPATH A Y (71.425:230.620:) (:93.412:160.803))
    )
   )
  )
@@ -60,7 +59,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:43.299:49.053) (:12.118:))
+    (IOPATH A Y (:44.226:49.976) (17.072:11.949:))
    )
   )
  )

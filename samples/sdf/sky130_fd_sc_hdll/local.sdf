@@ -3,7 +3,6 @@
 // delay_same table (aggressor switching with the victim at its best offset), typ
 // delay_quiet, max delay_opposite (against the victim at its worst offset). Both
 // lines carry the same values, because the pair is one cell on two equal lines.
-// max of the line's rise edge left out: the table rise/delay_opposite is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/local/rise/delay_opposite)
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "pair")
@@ -18,10 +17,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (0.850:0.911:) (0.720:0.763:0.806))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (0.920:0.988:0.976) (0.662:0.699:0.748))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.850:0.911:) (0.720:0.763:0.806))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.920:0.988:0.976) (0.662:0.699:0.748))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -31,7 +30,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (66.192:75.968:) (34.594:43.209:49.459))
+    (IOPATH A Y (65.368:74.795:84.221) (34.610:42.909:48.796))
    )
   )
  )
@@ -40,7 +39,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (22.147:21.095:20.333) (13.678:13.403:))
+    (IOPATH A Y (23.132:21.538:20.776) (14.145:13.882:13.603))
    )
   )
  )
@@ -49,7 +48,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (66.192:75.968:) (34.594:43.209:49.459))
+    (IOPATH A Y (65.368:74.795:84.221) (34.610:42.909:48.796))
    )
   )
  )
@@ -58,7 +57,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (22.147:21.095:20.333) (13.678:13.403:))
+    (IOPATH A Y (23.132:21.538:20.776) (14.145:13.882:13.603))
    )
   )
  )

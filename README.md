@@ -4,7 +4,8 @@ acxpi predicts crosstalk on a pair of coupled RC wires driven by kit cells, star
 the closed-form model of "Noise and Delay Uncertainty Studies for Coupled RC
 Interconnects" (Kahng, Muddu, Vidhani). Its first product is Liberty of
 `sky130_fd_sc_hdll` drivers beside their `sky130_fd_sc_hd` twins: from a handful of
-ngspice runs per cell (one deck: the fit points and a pin-capacitance run) it fits a
+ngspice runs per cell (one deck: the fit points, a pin-capacitance run and pin-charge
+runs at five input slews) it fits a
 current-source driver and writes the cell's delay and slew tables from it. Nothing is
 copied from the kits' Liberty. Each cell's load axis, and its fit loads, run from 0.5 fF
 to its own `max_capacitance`: 1.5x the heaviest load of the study's nets, or less where
@@ -15,7 +16,8 @@ and the paper's coupled-pi closed form is coded and checked against the same pi 
 ngspice. acxpi writes victim delay tables of `inv_8` pairs on the study's nets: quiet,
 best and worst over the aggressor offset, and at zero offset. These tables integrate the
 fitted driver surfaces on the coupled network, each line as N pi sections solved through
-its exact modes, instead of the paper's ramp behind a resistance, and the paper's closed
+its exact modes, instead of the paper's ramp behind a resistance, with the receiver cell's
+own surface at each far end fitted to the input's measured charge, and the paper's closed
 form stands beside every value in the table record (both derived in `doc/method.md`).
 `acxpi verify` plays the tables back in ngspice with the kit's transistors and RC
 ladders, with ngspice searching its own worst offset by the same rule as the tables; a
@@ -31,11 +33,11 @@ played back in the same pair deck with its coupling scaled to each ratio.
 The tables leave the paper's driver, a ramp behind a resistance, because a linear source
 cannot hold a switching victim: with it the written tables met playback on 10 of 40
 `inv_8` tables (`acxpi verify ci` in the clean-clone CI run of 4da4be0), and with the
-fitted surfaces on the coupled network they meet 28 of 40 (`acxpi verify --all` on
+fitted surfaces on the coupled network they meet 33 of 40 (`acxpi verify --all` on
 2026-12-22, report "The full study's playback", at the unseen points of the refined grids
 and the tables' named points). The report "The form of the crosstalk delay tables"
 compares every form at points of its own. All eight noise tables of `inv_8` come within
-0.41 of their 0.03 VDD bound at the unseen points (the same run, report "Crosstalk noise
+0.27 of their 0.03 VDD bound at the unseen points (the same run, report "Crosstalk noise
 tables against playback"), where the paper's truncated form misses by up to 0.093 VDD.
 
 ## Commands
@@ -133,7 +135,7 @@ and the committed report for the other tables), both signoff runs, then prints
 |---|---|
 | `build/lib/<kit>/<corner>/<cell>.lib` | one cell, a whole library |
 | `build/lib/<kit>/<corner>.lib` | all built cells of that kit and corner, merged |
-| `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver, how each of its lmfit passes stopped, and its report: Rd, intrinsic delay, holding resistance, pin capacitance, simulator |
+| `build/drivers/<kit>/<corner>/<cell>.json` | the fitted driver, how each of its lmfit passes stopped, and its report: Rd, intrinsic delay, holding resistance, pin capacitance, the input's charge to its 50 % point at five slews, simulator |
 | `build/tables/<kit>/<corner>/<rc>/<cell>/<net>.json` | victim delay tables per victim edge (ps), each with its axes, offsets, the grid refinement of each edge and group of tables, the network and its number of sections, and the paper's closed-form values with the pi, Thevenin sources and zero-length ramps they used; the noise tables per victim state (share of VDD over aggressor slew and `Cc/Cg`) with the paper's truncated, matched and exact-pole values; plots beside it (`<net>.png`, `<net>.noise.png`) |
 | `build/verify/<kit>/<corner>/<rc>/<cell>/<net>.json` | playback: table and ngspice values at the unseen points, offsets, invariants, ladder check, deck hashes and wall times, and whether the values were played back or taken from the committed report |
 | `build/verify-draw/<seed>.json` | the drawn points of `acxpi verify --draw` with their table and ngspice values |

@@ -610,11 +610,16 @@ clean-clone CI run of 4da4be0, report "Crosstalk delay tables against playback" 
 run). In the coupled-form study (`python -m acxpi.reports.coupled_form`, report "The form
 of the crosstalk delay tables", run of 2026-12-21 at c4c381c) the closed form meets 6 of
 40 tables at six study points each in its matched form and 7 with the exact poles, and the
-surfaces on $N$ sections meet 33 of 40. The tables take the receiver as its input's charge
-up to its own 50 % point, which the study ranks first (33 of 40 against 17 for the whole
-pin capacitance and 27 for the receiver's own surface). At verify's unseen points this
-form meets 33 of 40 tables (`acxpi verify ci` on 2026-12-20 with the two-sided search and
-the refined grids, whose misses stand on `signoff/pending`).
+surfaces on $N$ sections meet 33 of 40. That study ranked the receiver taken as its
+input's charge up to its own 50 % point first (33 of 40 against 17 for the whole pin
+capacitance and 27 for the receiver's own surface, unfitted). The tables now take the
+receiver's own surface fitted to its pin charges (section "The receiver"), because a
+fixed charge misses where the far end is slow: the receiver then switches before its
+input reaches 50 %, and its Miller charge comes early. The drive deck's charge of a rising
+`inv_8` input up to its 50 % point grows from 13.7 fF at a 25 ps input to 19.0 fF at 1 ns
+(hd), and with a 15.7 fF capacitor in place of each receiver cell ngspice puts the quiet
+rising hd global far end 6.1 ps early, at 258.1 ps against 264.2 ps with the cell (a
+scratch pair deck at a 10 ps victim input, 2026-12-22).
 
 ### The network
 
@@ -640,8 +645,8 @@ to node $j$ of the other line. At $N = 1$, $f_1 = 1$ and this is the π's $C_g/2
 $C_c/2$ at each end. `split` in `circuit.py` gives both lists.
 
 Each end of a line carries one more capacitor to ground. The far end carries the
-receiver as a capacitor $C_L$, the load for the edge its own line makes, or the mean of
-the rise and fall values on a quiet line. The near end carries the fixed part of its
+receiver's ground part $C_L$ (section "The receiver"), the one of the edge its own line
+makes, or the mean of the rise and fall values on a quiet line. The near end carries the fixed part of its
 driver's capacitance, $C_d = C_s + C_m$ of the surface's constant terms, so that only
 the part that depends on the voltages is left to the driver. The far-end loads depend on the two
 lines' edges, so every pair of edges is a network of its own (a network kind).
@@ -794,17 +799,26 @@ moved by 0.057, 0.024 and 0.010 ps from 2 to 1, 1 to 0.5 and 0.5 to 0.25 ps with
 the kick, each move about 0.4 of the one before. With it the moves were 0.020, 0.007 and
 0.002 ps, and the ratio fell from a third to a quarter, as a second-order error's does.
 
-### The receiver's own surface
+### The receiver
 
-The form study's third receiver (`receiver_loads(..., "surface")`) is the receiver cell's
-own surface at each far end, whose Miller charge follows its output. The pair is one
-cell, so it is the driver's surface. The far ends become ports as well, four in all.
-The capacitor at each far end is then the pin's ground part, its pin capacitance less
-the Miller share $C_\mu$ that the surface carries itself (`miller_share`). $C_\mu$ is
-the charge the surface's Miller capacitance takes from its input in the drive deck's
-pin-capacitance run (100 ps input slew, output into 1 fF), integrated on the surface
-alone and divided by VDD. Both lines take the mean of the rise and fall ground parts, and
-a ground part that is not positive is refused.
+Each far end carries the receiver cell's own surface, so that its Miller charge follows
+its output (`receiver_fit` in `model.py`, receiver `surface-fit`). The pair is one cell,
+so it is the driver's surface, with its Miller capacitances $C_m$, $C_{mn}$ and $C_{mp}$
+multiplied by one scale $\kappa$, beside a capacitor to ground $C_L$ per input edge. The
+driver's timed refit sets its Miller capacitances to the output's delays and slews, not to
+the charge its input takes, so the receiver takes its own scale.
+
+The drive deck measures the input's charge up to its own 50 % point over VDD/2, per input
+edge, at input slews of 25, 100, 200, 400 and 1000 ps, with the output into 1 fF (`pin_charge_F`
+in the driver record). For a given $\kappa$ the scaled surface is integrated on the same
+ramps into the same 1 fF (`miller_charges`, explicit Euler, 2000 steps up to the 50 %
+point), and $C_L$ of an edge is the mean of what its Miller charge leaves of the five
+measurements. $\kappa$ minimizes the squared misses of all ten, by scipy's bounded scalar
+search on 0 to 2. A fit that leaves a charge more than 10 % off its measurement, or a
+ground part that is not positive, is refused. On the drivers of `acxpi run ci`
+(2026-12-22) $\kappa$ is 0.555 (hd) and 0.636 (hdll), and the fitted charges come within
+0.59 fF of the measured ones, at most 3.9 % (hdll rising, 25 ps); the table record keeps
+the scale and both sets of charges (`network.receiver_fit`).
 
 The far end gives up $C_m (\dot z_f - \dot y)$, where $y$ is the receiver's output. That
 output has no load but its own capacitance:
@@ -822,9 +836,23 @@ $$
 of the same form $\eta + \beta \dot z$, so $u_1$ solves a $4 \times 4$ system. The
 output is carried by the trapezoid rule, $y_1 = y_0 + \tfrac{h}{2}(\dot y_0 + \dot y_1)$,
 and Newton runs on six unknowns (the four port voltages and the two outputs) with a
-Jacobian taken by differences (`_newton_receivers`). The count limit is the same, and
+Jacobian taken by differences (`_newton_receivers`). Each driver depends on its own near
+end only and each receiver on its own far end and output, so three surface calls of each
+give every column. The Jacobian serves the steps after it until a step takes more than 3
+iterations (`REUSE`), and a step that does not settle on it takes a fresh one before it is
+refused. Against a fresh Jacobian at every step this moved no delay of 30 hd global table
+points by more than 0.011 ps (a scratch run, 2026-12-22). The count limit is the same, and
 the change of input slope is taken over all four ports with the Miller step at the near
 ends only.
+
+The form study's `surface` receiver is the same surface unscaled, beside the pin
+capacitance less the Miller share that the surface takes over the whole 100 ps
+pin-capacitance run, the mean of both edges on both lines.
+
+The receiver makes the table sets three to five times as long: 346 and 347 s for the local
+sets and 1193 s (hd) and 1354 s (hdll) for the global ones on one core each (`acxpi run ci`
+on 2026-12-22, the four sets at once on eight cores), against 103 to 295 s with the fixed
+charge.
 
 ### What a lane records
 

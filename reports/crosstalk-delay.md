@@ -11,7 +11,7 @@ interpolation between grid points. ngspice searches its own worst and best offse
 around each of up to 2 local extremes within max(5 % of the best, 2 ps) of the
 best. The tables' form runs the same search on 64 offsets.
 
-Made by `acxpi verify --dense` on 2026-12-22 on the development machine (8 cores shared with other runs), after `acxpi run ci` with ngspice-45, then
+Made by `acxpi verify ci` with ngspice-45, then
 `python -m acxpi.reports.crosstalk_delay`.
 
 ## Worst error per table
@@ -25,46 +25,46 @@ interpolation.
 
 | kit | net | victim edge | table | worst | at | table (ps) | ngspice (ps) | paper, matched (ps) | paper, exact poles (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | fall | delay_opposite | 0.329 | g0_0 | 124.35 | 126.43 | 186.23 | 185.16 |
-| sky130_fd_sc_hd | global | fall | delay_opposite_zero_offset | 0.822 | g0_0 | 95.36 | 99.45 | 109.61 | 104.61 |
-| sky130_fd_sc_hd | global | fall | delay_quiet | 0.412 | g0_0 | 76.24 | 77.84 | 79.23 | 77.92 |
-| sky130_fd_sc_hd | global | fall | delay_same (listed) | 6.023 | g15_13 | -30.14 | -18.09 | 164.89 | 164.49 |
-| sky130_fd_sc_hd | global | fall | delay_same_zero_offset (listed) | 1.215 | a12.04_v213.6 | -70.42 | -66.39 | 120.82 | 120.96 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | 0.827 | g4_2 | 1132.64 | 1087.67 | 833.17 | 855.14 |
-| sky130_fd_sc_hd | global | rise | delay_opposite_zero_offset (listed) | 0.593 | g38_37 | 366.47 | 377.68 | 415.72 | 413.97 |
-| sky130_fd_sc_hd | global | rise | delay_quiet | 0.572 | g0_0 | 256.67 | 264.22 | 272.32 | 271.90 |
-| sky130_fd_sc_hd | global | rise | delay_same (listed) | 1.192 | a54.6_v258 | 93.86 | 99.81 | 208.19 | 208.20 |
-| sky130_fd_sc_hd | global | rise | delay_same_zero_offset | 0.221 | g0_0 | 83.32 | 84.25 | 137.92 | 138.36 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | 0.229 | g2_2 | 29.63 | 29.17 | 27.71 | 27.70 |
-| sky130_fd_sc_hd | local | fall | delay_opposite_zero_offset | 0.149 | b33_29 | 53.96 | 54.36 | 54.53 | 54.53 |
-| sky130_fd_sc_hd | local | fall | delay_quiet | 0.251 | b5_8 | 52.94 | 53.61 | 53.71 | 53.71 |
-| sky130_fd_sc_hd | local | fall | delay_same (listed) | 1.463 | b5_8 | 38.34 | 41.37 | 52.30 | 52.30 |
-| sky130_fd_sc_hd | local | fall | delay_same_zero_offset | 0.197 | b33_29 | 53.42 | 53.95 | 54.51 | 54.51 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | 0.517 | g4_2 | 59.93 | 58.42 | 56.30 | 56.30 |
-| sky130_fd_sc_hd | local | rise | delay_opposite_zero_offset | 0.642 | g0_0 | 45.12 | 43.72 | 39.87 | 39.86 |
-| sky130_fd_sc_hd | local | rise | delay_quiet | 0.606 | g0_0 | 35.68 | 34.47 | 35.94 | 35.94 |
-| sky130_fd_sc_hd | local | rise | delay_same | 0.612 | g0_0 | 29.11 | 27.89 | 31.94 | 31.95 |
-| sky130_fd_sc_hd | local | rise | delay_same_zero_offset | 0.860 | b1_1 | 34.11 | 32.39 | 35.52 | 35.52 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | 0.399 | g16_14 | 335.84 | 329.27 | 293.08 | 291.54 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite_zero_offset | 0.804 | g0_0 | 109.13 | 113.70 | 156.50 | 142.56 |
-| sky130_fd_sc_hdll | global | fall | delay_quiet | 0.378 | g0_0 | 83.44 | 85.05 | 88.20 | 86.51 |
-| sky130_fd_sc_hdll | global | fall | delay_same (listed) | 7.618 | g16_14 | -16.61 | -1.38 | 181.92 | 181.54 |
-| sky130_fd_sc_hdll | global | fall | delay_same_zero_offset (listed) | 1.648 | a12.04_v213.6 | -60.40 | -55.80 | 132.36 | 132.52 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite (listed) | 1.252 | g4_2 | 1005.28 | 946.06 | 797.55 | 821.34 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite_zero_offset (listed) | 0.520 | b37_36 | 357.26 | 366.80 | 402.72 | 401.00 |
-| sky130_fd_sc_hdll | global | rise | delay_quiet | 0.406 | g0_0 | 238.98 | 243.94 | 256.10 | 255.52 |
-| sky130_fd_sc_hdll | global | rise | delay_same (listed) | 1.322 | a54.6_v258 | 82.48 | 88.32 | 207.69 | 207.70 |
-| sky130_fd_sc_hdll | global | rise | delay_same_zero_offset (listed) | 1.364 | a150_v375 | 86.09 | 92.39 | 358.29 | 357.92 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | 0.269 | b5_8 | 77.73 | 76.70 | 70.24 | 70.24 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite_zero_offset | 0.192 | g0_0 | 19.09 | 19.47 | 18.87 | 18.87 |
-| sky130_fd_sc_hdll | local | fall | delay_quiet | 0.150 | g0_0 | 18.36 | 18.66 | 18.40 | 18.40 |
-| sky130_fd_sc_hdll | local | fall | delay_same | 0.998 | b5_8 | 53.91 | 56.74 | 67.64 | 67.64 |
-| sky130_fd_sc_hdll | local | fall | delay_same_zero_offset | 0.094 | g4_2 | 27.18 | 27.00 | 28.13 | 28.12 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite (listed) | 1.117 | a750_v17.5 | 41.47 | 39.23 | 40.71 | 40.70 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite_zero_offset | 0.808 | g0_0 | 45.01 | 43.26 | 40.18 | 40.16 |
-| sky130_fd_sc_hdll | local | rise | delay_quiet | 0.741 | g0_0 | 36.03 | 34.55 | 36.36 | 36.36 |
-| sky130_fd_sc_hdll | local | rise | delay_same | 0.728 | g0_0 | 29.76 | 28.30 | 32.65 | 32.66 |
-| sky130_fd_sc_hdll | local | rise | delay_same_zero_offset | 0.923 | g0_0 | 31.27 | 29.42 | 33.31 | 33.31 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | 0.401 | g15_13 | 310.23 | 304.13 | 270.08 | 268.74 |
+| sky130_fd_sc_hd | global | fall | delay_opposite_zero_offset | 0.877 | g0_0 | 95.09 | 99.45 | 109.61 | 104.61 |
+| sky130_fd_sc_hd | global | fall | delay_quiet | 0.430 | g0_0 | 76.17 | 77.84 | 79.23 | 77.92 |
+| sky130_fd_sc_hd | global | fall | delay_same (listed) | 4.180 | g15_13 | -26.45 | -18.09 | 164.89 | 164.49 |
+| sky130_fd_sc_hd | global | fall | delay_same_zero_offset | 0.660 | a12.04_v213.6 | -68.58 | -66.39 | 120.82 | 120.96 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | 0.158 | g4_2 | 1096.64 | 1088.04 | 861.59 | 887.94 |
+| sky130_fd_sc_hd | global | rise | delay_opposite_zero_offset (listed) | 0.265 | g38_37 | 372.67 | 377.68 | 415.71 | 413.96 |
+| sky130_fd_sc_hd | global | rise | delay_quiet | 0.083 | b1_1 | 277.49 | 276.34 | 284.65 | 284.23 |
+| sky130_fd_sc_hd | global | rise | delay_same | 0.375 | g10_7 | 166.23 | 163.17 | 292.81 | 292.91 |
+| sky130_fd_sc_hd | global | rise | delay_same_zero_offset (listed) | 1.101 | a62.5_v393.75 | 130.67 | 123.85 | 388.04 | 387.07 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | 0.233 | g0_0 | 18.36 | 18.82 | 17.48 | 17.47 |
+| sky130_fd_sc_hd | local | fall | delay_opposite_zero_offset | 0.241 | g0_0 | 16.91 | 17.40 | 16.96 | 16.96 |
+| sky130_fd_sc_hd | local | fall | delay_quiet | 0.292 | b5_8 | 52.83 | 53.61 | 53.71 | 53.71 |
+| sky130_fd_sc_hd | local | fall | delay_same (listed) | 1.158 | b5_8 | 38.97 | 41.37 | 52.30 | 52.30 |
+| sky130_fd_sc_hd | local | fall | delay_same_zero_offset | 0.751 | a331.25_v400 | 34.56 | 36.06 | 53.58 | 53.58 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | 0.110 | b1_1 | 55.53 | 55.84 | 53.05 | 52.99 |
+| sky130_fd_sc_hd | local | rise | delay_opposite_zero_offset (listed) | 0.364 | g4_2 | 44.38 | 45.21 | 42.78 | 42.72 |
+| sky130_fd_sc_hd | local | rise | delay_quiet | 0.062 | b6_7 | 151.86 | 152.33 | 151.59 | 151.59 |
+| sky130_fd_sc_hd | local | rise | delay_same | 0.146 | g0_0 | 28.18 | 27.89 | 31.94 | 31.95 |
+| sky130_fd_sc_hd | local | rise | delay_same_zero_offset | 0.124 | b1_1 | 32.15 | 31.90 | 34.74 | 34.73 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | 0.492 | g16_15 | 337.36 | 329.27 | 293.08 | 291.55 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite_zero_offset | 0.822 | g0_0 | 109.02 | 113.70 | 156.50 | 142.56 |
+| sky130_fd_sc_hdll | global | fall | delay_quiet | 0.367 | g0_0 | 83.49 | 85.05 | 88.20 | 86.51 |
+| sky130_fd_sc_hdll | global | fall | delay_same (listed) | 5.444 | g16_15 | -12.26 | -1.38 | 181.92 | 181.54 |
+| sky130_fd_sc_hdll | global | fall | delay_same_zero_offset | 0.798 | a12.04_v213.6 | -58.02 | -55.80 | 132.36 | 132.52 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | 0.441 | g2_2 | 963.67 | 942.87 | 826.18 | 854.95 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite_zero_offset (listed) | 0.314 | g38_37 | 365.05 | 370.87 | 405.90 | 404.21 |
+| sky130_fd_sc_hdll | global | rise | delay_quiet | 0.137 | b1_1 | 258.11 | 256.35 | 268.68 | 268.10 |
+| sky130_fd_sc_hdll | global | rise | delay_same | 0.591 | g10_7 | 156.80 | 152.30 | 294.03 | 294.13 |
+| sky130_fd_sc_hdll | global | rise | delay_same_zero_offset | 0.265 | a150_v375 | 93.62 | 92.39 | 358.29 | 357.92 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | 0.379 | g0_0 | 20.21 | 20.96 | 19.37 | 19.36 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite_zero_offset | 0.396 | g0_0 | 18.68 | 19.47 | 18.87 | 18.87 |
+| sky130_fd_sc_hdll | local | fall | delay_quiet | 0.381 | g0_0 | 17.90 | 18.66 | 18.40 | 18.40 |
+| sky130_fd_sc_hdll | local | fall | delay_same | 0.807 | b5_8 | 54.45 | 56.74 | 67.64 | 67.64 |
+| sky130_fd_sc_hdll | local | fall | delay_same_zero_offset | 0.375 | g0_0 | 15.70 | 16.45 | 17.11 | 17.11 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | 0.346 | a750_v17.5 | 39.92 | 39.23 | 40.70 | 40.70 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite_zero_offset | 0.172 | g0_0 | 43.63 | 43.26 | 40.18 | 40.16 |
+| sky130_fd_sc_hdll | local | rise | delay_quiet | 0.127 | b5_7 | 152.76 | 153.73 | 153.78 | 153.78 |
+| sky130_fd_sc_hdll | local | rise | delay_same | 0.226 | b1_1 | 40.46 | 40.01 | 44.49 | 44.50 |
+| sky130_fd_sc_hdll | local | rise | delay_same_zero_offset | 0.200 | b1_1 | 33.39 | 32.99 | 36.17 | 36.17 |
 
 ## Invariants and ladder
 
@@ -76,8 +76,8 @@ interpolation.
 | sky130_fd_sc_hd | global | high/table | none |
 | sky130_fd_sc_hd | global | low/playback | none |
 | sky130_fd_sc_hd | global | low/table | none |
-| sky130_fd_sc_hd | global | rise/playback | 1: v50: worst 1087.67 ps at aggressor 200 ps > 1000.51 ps at 50 ps |
-| sky130_fd_sc_hd | global | rise/table | 16: v10: worst 1032.76 ps at aggressor 100 ps > 983.84 ps at 50 ps |
+| sky130_fd_sc_hd | global | rise/playback | 1: v50: worst 1088.04 ps at aggressor 150 ps > 1000.51 ps at 50 ps |
+| sky130_fd_sc_hd | global | rise/table | 15: v10: worst 1034.19 ps at aggressor 100 ps > 986.57 ps at 50 ps |
 | sky130_fd_sc_hd | global | ladder 50 against 100 segments | 0.000 % (624.20 against 624.20 ps) |
 | sky130_fd_sc_hd | local | fall/playback | none |
 | sky130_fd_sc_hd | local | fall/table | none |
@@ -95,7 +95,7 @@ interpolation.
 | sky130_fd_sc_hdll | global | low/playback | none |
 | sky130_fd_sc_hdll | global | low/table | none |
 | sky130_fd_sc_hdll | global | rise/playback | none |
-| sky130_fd_sc_hdll | global | rise/table | 8: v10: worst 992.18 ps at aggressor 100 ps > 947.55 ps at 50 ps |
+| sky130_fd_sc_hdll | global | rise/table | none |
 | sky130_fd_sc_hdll | global | ladder 50 against 100 segments | 0.001 % (590.83 against 590.84 ps) |
 | sky130_fd_sc_hdll | local | fall/playback | none |
 | sky130_fd_sc_hdll | local | fall/table | none |
@@ -121,22 +121,22 @@ the intervals still over the share and names their tables, each of which misses.
 
 | kit | net | victim edge | group | rows added | columns added | count spent | left over |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | rise | over_offset | 350 (0.5, delay_opposite), 750 (0.3, delay_opposite) | 150 (0.4, delay_same), 300 (0.4, delay_same) | neither | 0 (none) |
-| sky130_fd_sc_hd | global | rise | zero_offset | 750 (32.6, delay_opposite_zero_offset), 150 (2.5, delay_same_zero_offset), 350 (1.6, delay_same_zero_offset), 75 (0.6, delay_same_zero_offset), 625 (33.0, delay_opposite_zero_offset), 875 (19.4, delay_opposite_zero_offset), 125 (0.8, delay_same_zero_offset), 275 (0.7, delay_same_zero_offset), 425 (0.5, delay_same_zero_offset), 175 (0.4, delay_same_zero_offset), 562.5 (33.3, delay_opposite_zero_offset), 687.5 (27.0, delay_opposite_zero_offset), 812.5 (19.5, delay_opposite_zero_offset), 237.5 (0.3, delay_opposite_zero_offset), 593.75 (33.0, delay_opposite_zero_offset), 656.25 (27.8, delay_opposite_zero_offset), 718.75 (23.6, delay_opposite_zero_offset), 781.25 (20.5, delay_opposite_zero_offset), 843.75 (17.8, delay_opposite_zero_offset), 531.25 (7.9, delay_opposite_zero_offset), 312.5 (0.2, delay_opposite_zero_offset), 578.125 (33.1, delay_opposite_zero_offset), 609.375 (30.0, delay_opposite_zero_offset), 640.625 (28.1, delay_opposite_zero_offset), 671.875 (25.9, delay_opposite_zero_offset), 703.125 (24.1, delay_opposite_zero_offset), 765.625 (20.8, delay_opposite_zero_offset), 570.312 (33.2, delay_opposite_zero_offset), 601.562 (30.6, delay_opposite_zero_offset), 632.812 (28.2, delay_opposite_zero_offset), 566.406 (33.3, delay_opposite_zero_offset), 568.359 (32.9, delay_opposite_zero_offset) | 300 (3.0, delay_same_zero_offset), 150 (0.4, delay_opposite_zero_offset), 75 (0.2, delay_opposite_zero_offset), 250 (21.1, delay_opposite_zero_offset), 350 (0.9, delay_same_zero_offset), 125 (0.2, delay_opposite_zero_offset), 175 (0.2, delay_opposite_zero_offset), 112.5 (7.4, delay_opposite_zero_offset), 275 (6.8, delay_opposite_zero_offset), 375 (0.2, delay_same_zero_offset), 325 (0.2, delay_same_zero_offset), 17.5 (33.6, delay_opposite_zero_offset), 337.5 (18.1, delay_opposite_zero_offset), 106.25 (7.4, delay_opposite_zero_offset), 187.5 (7.1, delay_opposite_zero_offset), 262.5 (6.7, delay_opposite_zero_offset), 137.5 (26.5, delay_opposite_zero_offset), 181.25 (24.4, delay_opposite_zero_offset), 256.25 (21.0, delay_opposite_zero_offset), 21.25 (7.7, delay_opposite_zero_offset), 62.5 (7.5, delay_opposite_zero_offset), 103.125 (7.4, delay_opposite_zero_offset), 225 (6.9, delay_opposite_zero_offset), 312.5 (6.6, delay_opposite_zero_offset), 37.5 (32.2, delay_opposite_zero_offset), 56.25 (30.9, delay_opposite_zero_offset), 118.75 (27.4, delay_opposite_zero_offset), 212.5 (22.9, delay_opposite_zero_offset), 59.375 (30.7, delay_opposite_zero_offset), 68.75 (30.2, delay_opposite_zero_offset), 23.125 (33.0, delay_opposite_zero_offset), 109.375 (27.8, delay_opposite_zero_offset) | row, column | 41 (delay_opposite_zero_offset) |
-| sky130_fd_sc_hd | global | fall | over_offset | 750 (2.6, delay_same), 350 (2.3, delay_same), 150 (0.3, delay_same), 625 (1.0, delay_same), 425 (0.6, delay_same), 875 (0.6, delay_same), 275 (0.3, delay_same), 562.5 (0.3, delay_same), 687.5 (0.2, delay_same) | 300 (1.4, delay_same), 150 (1.0, delay_same), 75 (0.6, delay_same), 37.5 (0.3, delay_same), 17.5 (0.3, delay_same), 250 (0.5, delay_same), 125 (0.3, delay_same), 350 (0.3, delay_same) | neither | 0 (none) |
-| sky130_fd_sc_hd | global | fall | zero_offset | 350 (5.8, delay_same_zero_offset), 150 (2.0, delay_same_zero_offset), 75 (1.6, delay_opposite_zero_offset), 750 (1.1, delay_same_zero_offset), 35 (0.4, delay_same_zero_offset), 275 (3.5, delay_same_zero_offset), 425 (1.9, delay_opposite_zero_offset), 125 (1.4, delay_opposite_zero_offset), 175 (1.0, delay_opposite_zero_offset), 62.5 (0.8, delay_opposite_zero_offset), 625 (0.6, delay_same_zero_offset), 87.5 (0.5, delay_opposite_zero_offset), 237.5 (1.2, delay_same_zero_offset), 312.5 (1.1, delay_opposite_zero_offset), 387.5 (1.1, delay_opposite_zero_offset), 112.5 (0.6, delay_opposite_zero_offset), 162.5 (0.3, delay_opposite_zero_offset), 137.5 (0.3, delay_opposite_zero_offset), 187.5 (0.3, delay_opposite_zero_offset), 68.75 (0.2, delay_opposite_zero_offset), 81.25 (0.2, delay_opposite_zero_offset), 562.5 (0.2, delay_same_zero_offset), 218.75 (0.5, delay_opposite_zero_offset), 256.25 (0.5, delay_opposite_zero_offset), 293.75 (0.4, delay_opposite_zero_offset), 331.25 (0.3, delay_opposite_zero_offset), 368.75 (0.3, delay_opposite_zero_offset), 406.25 (0.2, delay_opposite_zero_offset) | 300 (4.2, delay_same_zero_offset), 150 (1.8, delay_same_zero_offset), 75 (1.5, delay_opposite_zero_offset), 37.5 (0.3, delay_same_zero_offset), 350 (1.4, delay_opposite_zero_offset), 250 (1.4, delay_same_zero_offset), 125 (1.1, delay_opposite_zero_offset), 175 (0.7, delay_opposite_zero_offset), 62.5 (0.3, delay_opposite_zero_offset), 87.5 (0.2, delay_same_zero_offset), 43.75 (0.2, delay_opposite_zero_offset), 275 (0.5, delay_opposite_zero_offset), 375 (0.4, delay_opposite_zero_offset), 225 (0.3, delay_same_zero_offset), 325 (0.3, delay_same_zero_offset), 137.5 (0.3, delay_opposite_zero_offset), 162.5 (0.2, delay_opposite_zero_offset), 187.5 (0.2, delay_opposite_zero_offset), 112.5 (0.4, delay_opposite_zero_offset) | neither | 0 (none) |
-| sky130_fd_sc_hd | local | rise | over_offset | none | 150 (0.3, delay_opposite), 75 (0.3, delay_same), 300 (0.3, delay_opposite) | neither | 0 (none) |
-| sky130_fd_sc_hd | local | rise | zero_offset | 350 (2.6, delay_same_zero_offset), 35 (1.6, delay_opposite_zero_offset), 150 (1.6, delay_same_zero_offset), 750 (1.2, delay_opposite_zero_offset), 75 (0.8, delay_same_zero_offset), 625 (1.0, delay_opposite_zero_offset), 275 (0.9, delay_opposite_zero_offset), 42.5 (0.7, delay_opposite_zero_offset), 62.5 (0.7, delay_opposite_zero_offset), 125 (0.6, delay_opposite_zero_offset), 27.5 (0.6, delay_opposite_zero_offset), 425 (0.5, delay_opposite_zero_offset), 175 (0.4, delay_opposite_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 237.5 (0.7, delay_opposite_zero_offset), 312.5 (0.5, delay_opposite_zero_offset), 31.25 (0.4, delay_opposite_zero_offset), 23.75 (0.4, delay_opposite_zero_offset), 562.5 (0.3, delay_opposite_zero_offset), 38.75 (0.3, delay_opposite_zero_offset), 112.5 (0.3, delay_opposite_zero_offset), 462.5 (0.2, delay_opposite_zero_offset), 387.5 (0.2, delay_opposite_zero_offset), 218.75 (0.3, delay_opposite_zero_offset), 56.25 (0.3, delay_opposite_zero_offset), 46.25 (0.2, delay_opposite_zero_offset) | 300 (1.4, delay_same_zero_offset), 150 (1.3, delay_same_zero_offset), 37.5 (1.1, delay_opposite_zero_offset), 75 (0.7, delay_opposite_zero_offset), 17.5 (0.4, delay_opposite_zero_offset), 250 (0.9, delay_same_zero_offset), 125 (0.8, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 175 (0.5, delay_opposite_zero_offset), 350 (0.4, delay_opposite_zero_offset), 21.25 (0.3, delay_opposite_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 13.75 (0.3, delay_opposite_zero_offset), 225 (0.5, delay_opposite_zero_offset), 31.25 (0.4, delay_opposite_zero_offset), 275 (0.3, delay_opposite_zero_offset), 162.5 (0.3, delay_opposite_zero_offset), 56.25 (0.3, delay_opposite_zero_offset), 137.5 (0.3, delay_opposite_zero_offset), 43.75 (0.3, delay_opposite_zero_offset), 68.75 (0.2, delay_opposite_zero_offset), 325 (0.2, delay_same_zero_offset), 375 (0.3, delay_opposite_zero_offset), 28.125 (0.2, delay_opposite_zero_offset) | neither | 0 (none) |
-| sky130_fd_sc_hd | local | fall | over_offset | none | 300 (0.6, delay_same), 150 (0.4, delay_same), 75 (0.3, delay_opposite), 37.5 (0.2, delay_quiet) | neither | 0 (none) |
-| sky130_fd_sc_hd | local | fall | zero_offset | 350 (7.2, delay_same_zero_offset), 150 (2.9, delay_same_zero_offset), 75 (1.3, delay_same_zero_offset), 35 (0.8, delay_same_zero_offset), 750 (0.4, delay_same_zero_offset), 275 (2.4, delay_opposite_zero_offset), 425 (1.1, delay_same_zero_offset), 125 (1.0, delay_opposite_zero_offset), 175 (0.5, delay_opposite_zero_offset), 62.5 (0.4, delay_opposite_zero_offset), 625 (0.3, delay_same_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 27.5 (0.3, delay_same_zero_offset), 237.5 (1.9, delay_same_zero_offset), 312.5 (1.3, delay_same_zero_offset), 112.5 (0.4, delay_same_zero_offset), 137.5 (0.4, delay_same_zero_offset), 162.5 (0.4, delay_same_zero_offset), 387.5 (0.3, delay_opposite_zero_offset), 42.5 (0.3, delay_same_zero_offset), 462.5 (0.2, delay_same_zero_offset), 187.5 (0.2, delay_same_zero_offset), 562.5 (0.2, delay_same_zero_offset), 218.75 (0.7, delay_same_zero_offset), 331.25 (0.6, delay_same_zero_offset), 293.75 (0.6, delay_same_zero_offset), 256.25 (0.5, delay_same_zero_offset), 209.375 (0.2, delay_same_zero_offset) | 300 (3.3, delay_same_zero_offset), 150 (1.9, delay_same_zero_offset), 75 (0.9, delay_same_zero_offset), 37.5 (0.5, delay_same_zero_offset), 250 (2.3, delay_same_zero_offset), 125 (0.8, delay_same_zero_offset), 350 (0.7, delay_opposite_zero_offset), 175 (0.5, delay_opposite_zero_offset), 62.5 (0.3, delay_same_zero_offset), 87.5 (0.2, delay_opposite_zero_offset), 225 (0.9, delay_same_zero_offset), 325 (0.7, delay_same_zero_offset), 275 (0.4, delay_opposite_zero_offset), 112.5 (0.3, delay_same_zero_offset), 162.5 (0.3, delay_same_zero_offset), 187.5 (0.3, delay_same_zero_offset), 137.5 (0.3, delay_same_zero_offset), 375 (0.8, delay_same_zero_offset), 237.5 (0.3, delay_same_zero_offset), 287.5 (0.3, delay_same_zero_offset), 337.5 (0.2, delay_same_zero_offset), 212.5 (0.2, delay_same_zero_offset), 312.5 (0.3, delay_same_zero_offset), 262.5 (0.2, delay_same_zero_offset), 362.5 (0.2, delay_same_zero_offset) | neither | 0 (none) |
-| sky130_fd_sc_hdll | global | rise | over_offset | 350 (0.3, delay_same), 750 (0.3, delay_same), 150 (0.2, delay_opposite), 875 (0.3, delay_opposite) | 150 (0.5, delay_same), 300 (0.4, delay_same) | neither | 0 (none) |
-| sky130_fd_sc_hdll | global | rise | zero_offset | 750 (32.3, delay_opposite_zero_offset), 350 (8.8, delay_opposite_zero_offset), 150 (3.1, delay_same_zero_offset), 75 (1.0, delay_same_zero_offset), 35 (0.2, delay_same_zero_offset), 625 (32.8, delay_opposite_zero_offset), 875 (15.2, delay_opposite_zero_offset), 425 (8.3, delay_opposite_zero_offset), 125 (1.1, delay_same_zero_offset), 275 (0.8, delay_same_zero_offset), 175 (0.5, delay_same_zero_offset), 87.5 (0.3, delay_same_zero_offset), 62.5 (0.2, delay_same_zero_offset), 562.5 (33.3, delay_opposite_zero_offset), 687.5 (22.8, delay_opposite_zero_offset), 812.5 (15.0, delay_opposite_zero_offset), 462.5 (8.0, delay_opposite_zero_offset), 112.5 (0.3, delay_same_zero_offset), 237.5 (0.3, delay_same_zero_offset), 137.5 (0.2, delay_same_zero_offset), 312.5 (0.2, delay_same_zero_offset), 387.5 (0.2, delay_opposite_zero_offset), 531.25 (33.4, delay_opposite_zero_offset), 593.75 (26.8, delay_opposite_zero_offset), 656.25 (23.0, delay_opposite_zero_offset), 718.75 (19.4, delay_opposite_zero_offset), 781.25 (15.9, delay_opposite_zero_offset), 515.625 (33.5, delay_opposite_zero_offset), 578.125 (27.5, delay_opposite_zero_offset), 609.375 (25.3, delay_opposite_zero_offset), 507.812 (33.6, delay_opposite_zero_offset), 503.906 (33.6, delay_opposite_zero_offset) | 17.5 (33.8, delay_opposite_zero_offset), 300 (3.9, delay_same_zero_offset), 150 (0.5, delay_same_zero_offset), 350 (16.3, delay_opposite_zero_offset), 21.25 (7.7, delay_opposite_zero_offset), 250 (0.8, delay_same_zero_offset), 175 (24.0, delay_opposite_zero_offset), 19.375 (7.7, delay_opposite_zero_offset), 375 (6.3, delay_opposite_zero_offset), 325 (0.3, delay_same_zero_offset), 275 (0.2, delay_same_zero_offset), 125 (0.2, delay_opposite_zero_offset), 187.5 (23.5, delay_opposite_zero_offset), 262.5 (19.8, delay_opposite_zero_offset), 18.4375 (7.7, delay_opposite_zero_offset), 112.5 (7.4, delay_opposite_zero_offset), 362.5 (6.2, delay_opposite_zero_offset), 17.9688 (33.6, delay_opposite_zero_offset), 137.5 (25.8, delay_opposite_zero_offset), 225 (21.7, delay_opposite_zero_offset), 268.75 (19.6, delay_opposite_zero_offset), 312.5 (18.1, delay_opposite_zero_offset), 356.25 (16.4, delay_opposite_zero_offset), 387.5 (15.1, delay_opposite_zero_offset), 75 (7.6, delay_opposite_zero_offset), 37.5 (32.4, delay_opposite_zero_offset), 143.75 (25.6, delay_opposite_zero_offset), 162.5 (24.7, delay_opposite_zero_offset), 271.875 (19.5, delay_opposite_zero_offset), 146.875 (25.5, delay_opposite_zero_offset), 168.75 (24.5, delay_opposite_zero_offset), 23.125 (33.3, delay_opposite_zero_offset) | row, column | 31 (delay_opposite_zero_offset) |
-| sky130_fd_sc_hdll | global | fall | over_offset | 750 (2.8, delay_same), 350 (1.5, delay_same), 150 (0.4, delay_same), 625 (1.0, delay_same), 875 (0.7, delay_same), 425 (0.6, delay_same), 275 (0.2, delay_same), 562.5 (0.3, delay_same), 687.5 (0.2, delay_same), 387.5 (0.2, delay_same) | 300 (1.5, delay_same), 150 (1.0, delay_same), 75 (0.6, delay_same), 37.5 (0.4, delay_same), 17.5 (0.3, delay_same), 250 (0.5, delay_same), 125 (0.3, delay_same), 350 (0.3, delay_same), 175 (0.2, delay_same) | neither | 0 (none) |
-| sky130_fd_sc_hdll | global | fall | zero_offset | 350 (5.2, delay_same_zero_offset), 150 (2.6, delay_opposite_zero_offset), 75 (1.6, delay_opposite_zero_offset), 750 (1.0, delay_same_zero_offset), 35 (0.2, delay_same_zero_offset), 275 (2.8, delay_same_zero_offset), 425 (2.6, delay_opposite_zero_offset), 125 (1.5, delay_opposite_zero_offset), 175 (1.2, delay_opposite_zero_offset), 62.5 (0.8, delay_opposite_zero_offset), 87.5 (0.8, delay_opposite_zero_offset), 625 (0.6, delay_same_zero_offset), 312.5 (1.3, delay_opposite_zero_offset), 237.5 (1.3, delay_same_zero_offset), 387.5 (1.1, delay_opposite_zero_offset), 112.5 (0.6, delay_opposite_zero_offset), 137.5 (0.4, delay_opposite_zero_offset), 56.25 (0.3, delay_opposite_zero_offset), 187.5 (0.3, delay_opposite_zero_offset), 93.75 (0.3, delay_opposite_zero_offset), 162.5 (0.3, delay_opposite_zero_offset), 81.25 (0.2, delay_opposite_zero_offset), 218.75 (0.5, delay_opposite_zero_offset), 256.25 (0.4, delay_opposite_zero_offset), 293.75 (0.4, delay_opposite_zero_offset), 331.25 (0.3, delay_opposite_zero_offset), 368.75 (0.3, delay_opposite_zero_offset), 406.25 (0.3, delay_opposite_zero_offset), 106.25 (0.2, delay_opposite_zero_offset), 562.5 (0.2, delay_same_zero_offset), 68.75 (0.2, delay_opposite_zero_offset) | 300 (3.6, delay_same_zero_offset), 150 (1.8, delay_same_zero_offset), 75 (1.4, delay_opposite_zero_offset), 350 (1.6, delay_opposite_zero_offset), 125 (1.2, delay_opposite_zero_offset), 250 (1.2, delay_same_zero_offset), 175 (0.9, delay_opposite_zero_offset), 37.5 (0.8, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 87.5 (0.2, delay_same_zero_offset), 275 (0.5, delay_opposite_zero_offset), 325 (0.4, delay_opposite_zero_offset), 225 (0.3, delay_same_zero_offset), 375 (0.3, delay_opposite_zero_offset), 112.5 (0.3, delay_opposite_zero_offset), 17.5 (0.3, delay_opposite_zero_offset), 56.25 (0.2, delay_opposite_zero_offset), 68.75 (0.2, delay_opposite_zero_offset), 162.5 (0.2, delay_opposite_zero_offset), 187.5 (0.2, delay_opposite_zero_offset), 137.5 (0.2, delay_opposite_zero_offset), 43.75 (0.2, delay_opposite_zero_offset), 31.25 (0.3, delay_opposite_zero_offset) | neither | 0 (none) |
-| sky130_fd_sc_hdll | local | rise | over_offset | none | 300 (0.3, delay_opposite), 150 (0.3, delay_opposite), 75 (0.3, delay_same) | neither | 0 (none) |
-| sky130_fd_sc_hdll | local | rise | zero_offset | 350 (2.4, delay_same_zero_offset), 35 (1.6, delay_opposite_zero_offset), 150 (1.4, delay_same_zero_offset), 750 (1.0, delay_opposite_zero_offset), 75 (0.7, delay_same_zero_offset), 275 (0.9, delay_same_zero_offset), 625 (0.8, delay_opposite_zero_offset), 425 (0.8, delay_opposite_zero_offset), 27.5 (0.7, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 42.5 (0.5, delay_opposite_zero_offset), 175 (0.5, delay_opposite_zero_offset), 125 (0.5, delay_opposite_zero_offset), 87.5 (0.4, delay_opposite_zero_offset), 237.5 (0.6, delay_opposite_zero_offset), 312.5 (0.4, delay_same_zero_offset), 462.5 (0.4, delay_opposite_zero_offset), 562.5 (0.4, delay_opposite_zero_offset), 31.25 (0.3, delay_opposite_zero_offset), 23.75 (0.3, delay_opposite_zero_offset), 387.5 (0.3, delay_opposite_zero_offset), 38.75 (0.2, delay_opposite_zero_offset), 293.75 (0.2, delay_opposite_zero_offset), 56.25 (0.2, delay_opposite_zero_offset) | 300 (1.5, delay_same_zero_offset), 150 (1.0, delay_same_zero_offset), 37.5 (0.9, delay_opposite_zero_offset), 75 (0.5, delay_same_zero_offset), 17.5 (0.3, delay_opposite_zero_offset), 250 (0.7, delay_same_zero_offset), 125 (0.7, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 175 (0.6, delay_opposite_zero_offset), 350 (0.4, delay_opposite_zero_offset), 87.5 (0.4, delay_opposite_zero_offset), 21.25 (0.3, delay_opposite_zero_offset), 13.75 (0.2, delay_opposite_zero_offset), 31.25 (0.5, delay_opposite_zero_offset), 225 (0.3, delay_opposite_zero_offset), 112.5 (0.3, delay_opposite_zero_offset), 375 (0.2, delay_opposite_zero_offset), 275 (0.4, delay_opposite_zero_offset), 325 (0.3, delay_opposite_zero_offset), 43.75 (0.4, delay_opposite_zero_offset) | neither | 0 (none) |
+| sky130_fd_sc_hd | global | rise | over_offset | 350 (0.4, delay_opposite), 150 (0.4, delay_opposite), 750 (0.3, delay_opposite), 175 (0.3, delay_opposite) | 150 (0.4, delay_same), 300 (0.4, delay_same) | neither | 0 (none) |
+| sky130_fd_sc_hd | global | rise | zero_offset | 750 (31.0, delay_opposite_zero_offset), 150 (2.3, delay_same_zero_offset), 350 (1.5, delay_same_zero_offset), 75 (0.5, delay_same_zero_offset), 625 (31.5, delay_opposite_zero_offset), 875 (18.8, delay_opposite_zero_offset), 125 (0.7, delay_same_zero_offset), 275 (0.6, delay_same_zero_offset), 175 (0.4, delay_same_zero_offset), 425 (0.4, delay_same_zero_offset), 562.5 (31.8, delay_opposite_zero_offset), 687.5 (25.8, delay_opposite_zero_offset), 812.5 (18.9, delay_opposite_zero_offset), 237.5 (0.3, delay_opposite_zero_offset), 593.75 (30.0, delay_opposite_zero_offset), 656.25 (26.0, delay_opposite_zero_offset), 718.75 (22.6, delay_opposite_zero_offset), 781.25 (19.5, delay_opposite_zero_offset), 843.75 (16.3, delay_opposite_zero_offset), 531.25 (7.8, delay_opposite_zero_offset), 578.125 (30.7, delay_opposite_zero_offset), 609.375 (28.4, delay_opposite_zero_offset), 640.625 (26.3, delay_opposite_zero_offset), 703.125 (22.7, delay_opposite_zero_offset), 734.375 (20.8, delay_opposite_zero_offset), 765.625 (19.6, delay_opposite_zero_offset), 570.312 (30.7, delay_opposite_zero_offset), 601.562 (28.4, delay_opposite_zero_offset), 617.188 (27.3, delay_opposite_zero_offset), 566.406 (30.7, delay_opposite_zero_offset), 597.656 (28.5, delay_opposite_zero_offset), 564.453 (30.7, delay_opposite_zero_offset) | 300 (2.7, delay_same_zero_offset), 150 (0.4, delay_opposite_zero_offset), 75 (0.2, delay_opposite_zero_offset), 250 (20.4, delay_opposite_zero_offset), 350 (0.8, delay_same_zero_offset), 125 (0.2, delay_opposite_zero_offset), 175 (0.2, delay_opposite_zero_offset), 112.5 (26.6, delay_opposite_zero_offset), 275 (6.6, delay_opposite_zero_offset), 375 (0.2, delay_same_zero_offset), 187.5 (23.1, delay_opposite_zero_offset), 262.5 (19.9, delay_opposite_zero_offset), 37.5 (7.6, delay_opposite_zero_offset), 118.75 (7.2, delay_opposite_zero_offset), 362.5 (6.3, delay_opposite_zero_offset), 62.5 (29.0, delay_opposite_zero_offset), 193.75 (22.9, delay_opposite_zero_offset), 225 (21.6, delay_opposite_zero_offset), 268.75 (19.8, delay_opposite_zero_offset), 387.5 (15.7, delay_opposite_zero_offset), 31.25 (7.5, delay_opposite_zero_offset), 115.625 (7.2, delay_opposite_zero_offset), 162.5 (7.1, delay_opposite_zero_offset), 325 (6.5, delay_opposite_zero_offset), 28.125 (30.9, delay_opposite_zero_offset), 68.75 (28.7, delay_opposite_zero_offset), 87.5 (27.8, delay_opposite_zero_offset), 212.5 (22.2, delay_opposite_zero_offset), 29.6875 (30.8, delay_opposite_zero_offset), 71.875 (28.6, delay_opposite_zero_offset), 30.4688 (30.8, delay_opposite_zero_offset), 30.8594 (30.8, delay_opposite_zero_offset) | row, column | 42 (delay_opposite_zero_offset) |
+| sky130_fd_sc_hd | global | fall | over_offset | 750 (2.6, delay_same), 350 (2.2, delay_same), 150 (0.3, delay_same), 625 (1.0, delay_same), 875 (0.7, delay_same), 425 (0.6, delay_same), 275 (0.2, delay_same), 562.5 (0.3, delay_same), 687.5 (0.2, delay_same) | 300 (1.5, delay_same), 150 (1.0, delay_same), 75 (0.6, delay_same), 37.5 (0.3, delay_same), 17.5 (0.3, delay_same), 250 (0.5, delay_same), 125 (0.3, delay_same), 350 (0.3, delay_same) | neither | 0 (none) |
+| sky130_fd_sc_hd | global | fall | zero_offset | 350 (5.7, delay_same_zero_offset), 150 (2.0, delay_same_zero_offset), 75 (1.6, delay_opposite_zero_offset), 750 (1.1, delay_same_zero_offset), 35 (0.4, delay_same_zero_offset), 275 (3.4, delay_same_zero_offset), 425 (1.9, delay_opposite_zero_offset), 125 (1.4, delay_opposite_zero_offset), 175 (1.0, delay_opposite_zero_offset), 62.5 (0.8, delay_opposite_zero_offset), 625 (0.6, delay_same_zero_offset), 87.5 (0.5, delay_opposite_zero_offset), 237.5 (1.2, delay_same_zero_offset), 312.5 (1.2, delay_opposite_zero_offset), 387.5 (1.1, delay_opposite_zero_offset), 112.5 (0.6, delay_opposite_zero_offset), 162.5 (0.3, delay_opposite_zero_offset), 137.5 (0.3, delay_opposite_zero_offset), 187.5 (0.3, delay_opposite_zero_offset), 68.75 (0.3, delay_opposite_zero_offset), 81.25 (0.2, delay_opposite_zero_offset), 562.5 (0.2, delay_same_zero_offset), 218.75 (0.5, delay_opposite_zero_offset), 256.25 (0.5, delay_opposite_zero_offset), 293.75 (0.4, delay_opposite_zero_offset), 331.25 (0.3, delay_opposite_zero_offset), 368.75 (0.3, delay_opposite_zero_offset), 406.25 (0.2, delay_opposite_zero_offset) | 300 (4.1, delay_same_zero_offset), 150 (1.8, delay_same_zero_offset), 75 (1.5, delay_opposite_zero_offset), 37.5 (0.3, delay_same_zero_offset), 350 (1.4, delay_opposite_zero_offset), 250 (1.4, delay_same_zero_offset), 125 (1.1, delay_opposite_zero_offset), 175 (0.7, delay_opposite_zero_offset), 62.5 (0.3, delay_opposite_zero_offset), 87.5 (0.2, delay_same_zero_offset), 43.75 (0.2, delay_opposite_zero_offset), 275 (0.6, delay_opposite_zero_offset), 375 (0.4, delay_opposite_zero_offset), 225 (0.3, delay_same_zero_offset), 325 (0.3, delay_same_zero_offset), 137.5 (0.3, delay_opposite_zero_offset), 162.5 (0.2, delay_opposite_zero_offset), 187.5 (0.2, delay_opposite_zero_offset), 112.5 (0.4, delay_opposite_zero_offset) | neither | 0 (none) |
+| sky130_fd_sc_hd | local | rise | over_offset | 350 (0.2, delay_opposite) | 300 (0.3, delay_opposite), 75 (0.3, delay_same), 150 (0.3, delay_opposite) | neither | 0 (none) |
+| sky130_fd_sc_hd | local | rise | zero_offset | 350 (2.4, delay_same_zero_offset), 35 (1.6, delay_opposite_zero_offset), 150 (1.5, delay_same_zero_offset), 750 (1.1, delay_opposite_zero_offset), 75 (0.8, delay_opposite_zero_offset), 27.5 (1.1, delay_opposite_zero_offset), 275 (1.0, delay_opposite_zero_offset), 42.5 (0.9, delay_opposite_zero_offset), 625 (0.8, delay_opposite_zero_offset), 125 (0.6, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 425 (0.5, delay_opposite_zero_offset), 175 (0.4, delay_opposite_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 237.5 (0.7, delay_same_zero_offset), 31.25 (0.6, delay_opposite_zero_offset), 38.75 (0.4, delay_opposite_zero_offset), 312.5 (0.4, delay_same_zero_offset), 56.25 (0.3, delay_opposite_zero_offset), 23.75 (0.3, delay_opposite_zero_offset), 562.5 (0.3, delay_opposite_zero_offset), 462.5 (0.3, delay_opposite_zero_offset), 46.25 (0.3, delay_opposite_zero_offset), 387.5 (0.4, delay_opposite_zero_offset), 68.75 (0.3, delay_opposite_zero_offset), 112.5 (0.2, delay_same_zero_offset), 33.125 (0.2, delay_opposite_zero_offset), 29.375 (0.2, delay_opposite_zero_offset), 218.75 (0.2, delay_same_zero_offset), 331.25 (0.2, delay_opposite_zero_offset), 293.75 (0.2, delay_opposite_zero_offset), 481.25 (0.2, delay_opposite_zero_offset) | 150 (1.2, delay_same_zero_offset), 300 (1.1, delay_same_zero_offset), 37.5 (1.1, delay_opposite_zero_offset), 75 (0.7, delay_opposite_zero_offset), 17.5 (0.5, delay_opposite_zero_offset), 250 (0.9, delay_same_zero_offset), 125 (0.8, delay_opposite_zero_offset), 62.5 (0.5, delay_opposite_zero_offset), 175 (0.5, delay_opposite_zero_offset), 13.75 (0.4, delay_opposite_zero_offset), 21.25 (0.3, delay_opposite_zero_offset), 31.25 (0.3, delay_opposite_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 350 (0.2, delay_same_zero_offset), 225 (0.4, delay_opposite_zero_offset), 43.75 (0.4, delay_opposite_zero_offset), 56.25 (0.3, delay_opposite_zero_offset), 325 (0.3, delay_same_zero_offset), 28.125 (0.3, delay_opposite_zero_offset), 34.375 (0.2, delay_opposite_zero_offset), 112.5 (0.2, delay_opposite_zero_offset), 19.375 (0.2, delay_opposite_zero_offset), 275 (0.3, delay_opposite_zero_offset), 375 (0.3, delay_same_zero_offset), 11.875 (0.2, delay_opposite_zero_offset) | row | 1 (delay_opposite_zero_offset) |
+| sky130_fd_sc_hd | local | fall | over_offset | none | 300 (0.6, delay_same), 150 (0.4, delay_same), 75 (0.3, delay_opposite), 37.5 (0.2, delay_same) | neither | 0 (none) |
+| sky130_fd_sc_hd | local | fall | zero_offset | 350 (6.4, delay_same_zero_offset), 150 (2.8, delay_same_zero_offset), 75 (1.1, delay_same_zero_offset), 35 (0.7, delay_same_zero_offset), 750 (0.4, delay_same_zero_offset), 275 (2.2, delay_same_zero_offset), 125 (0.8, delay_opposite_zero_offset), 425 (0.8, delay_same_zero_offset), 175 (0.5, delay_opposite_zero_offset), 62.5 (0.4, delay_same_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 625 (0.3, delay_same_zero_offset), 27.5 (0.3, delay_same_zero_offset), 237.5 (1.8, delay_same_zero_offset), 312.5 (1.6, delay_same_zero_offset), 112.5 (0.4, delay_same_zero_offset), 387.5 (0.3, delay_opposite_zero_offset), 187.5 (0.3, delay_same_zero_offset), 162.5 (0.3, delay_opposite_zero_offset), 137.5 (0.3, delay_same_zero_offset), 462.5 (0.2, delay_same_zero_offset), 42.5 (0.2, delay_opposite_zero_offset), 562.5 (0.2, delay_same_zero_offset), 218.75 (0.7, delay_same_zero_offset), 256.25 (0.7, delay_same_zero_offset), 331.25 (0.6, delay_same_zero_offset), 293.75 (0.4, delay_same_zero_offset), 209.375 (0.2, delay_same_zero_offset), 284.375 (0.2, delay_same_zero_offset) | 300 (3.3, delay_same_zero_offset), 150 (1.8, delay_same_zero_offset), 75 (0.9, delay_same_zero_offset), 37.5 (0.5, delay_same_zero_offset), 250 (1.9, delay_same_zero_offset), 350 (0.7, delay_opposite_zero_offset), 125 (0.6, delay_opposite_zero_offset), 175 (0.6, delay_opposite_zero_offset), 62.5 (0.3, delay_same_zero_offset), 87.5 (0.2, delay_same_zero_offset), 225 (0.8, delay_same_zero_offset), 275 (0.5, delay_opposite_zero_offset), 325 (0.3, delay_opposite_zero_offset), 137.5 (0.2, delay_same_zero_offset), 112.5 (0.2, delay_opposite_zero_offset), 162.5 (0.2, delay_same_zero_offset), 375 (0.6, delay_same_zero_offset), 212.5 (0.3, delay_same_zero_offset), 237.5 (0.3, delay_same_zero_offset), 337.5 (0.3, delay_same_zero_offset), 187.5 (0.2, delay_same_zero_offset), 262.5 (0.2, delay_same_zero_offset), 362.5 (0.3, delay_same_zero_offset), 387.5 (0.2, delay_same_zero_offset), 312.5 (0.2, delay_same_zero_offset) | neither | 0 (none) |
+| sky130_fd_sc_hdll | global | rise | over_offset | 350 (0.2, delay_same), 750 (0.2, delay_same), 75 (0.2, delay_opposite), 875 (0.3, delay_opposite) | 150 (0.4, delay_same), 300 (0.4, delay_same) | neither | 0 (none) |
+| sky130_fd_sc_hdll | global | rise | zero_offset | 750 (29.2, delay_opposite_zero_offset), 350 (8.7, delay_opposite_zero_offset), 150 (2.9, delay_same_zero_offset), 75 (0.8, delay_same_zero_offset), 35 (0.2, delay_same_zero_offset), 625 (30.3, delay_opposite_zero_offset), 875 (14.8, delay_opposite_zero_offset), 425 (8.2, delay_opposite_zero_offset), 125 (1.0, delay_same_zero_offset), 275 (0.7, delay_same_zero_offset), 175 (0.5, delay_same_zero_offset), 87.5 (0.2, delay_same_zero_offset), 62.5 (0.2, delay_same_zero_offset), 562.5 (30.7, delay_opposite_zero_offset), 687.5 (20.1, delay_opposite_zero_offset), 812.5 (14.6, delay_opposite_zero_offset), 462.5 (7.9, delay_opposite_zero_offset), 112.5 (0.3, delay_same_zero_offset), 237.5 (0.2, delay_same_zero_offset), 137.5 (0.2, delay_same_zero_offset), 312.5 (0.2, delay_same_zero_offset), 531.25 (30.8, delay_opposite_zero_offset), 593.75 (25.7, delay_opposite_zero_offset), 656.25 (21.3, delay_opposite_zero_offset), 718.75 (18.1, delay_opposite_zero_offset), 781.25 (15.1, delay_opposite_zero_offset), 481.25 (7.7, delay_opposite_zero_offset), 490.625 (32.7, delay_opposite_zero_offset), 515.625 (30.9, delay_opposite_zero_offset), 546.875 (27.4, delay_opposite_zero_offset), 485.938 (32.8, delay_opposite_zero_offset), 483.594 (32.8, delay_opposite_zero_offset) | 37.5 (7.6, delay_opposite_zero_offset), 300 (3.6, delay_same_zero_offset), 150 (0.5, delay_opposite_zero_offset), 31.25 (31.3, delay_opposite_zero_offset), 350 (15.8, delay_opposite_zero_offset), 250 (0.8, delay_same_zero_offset), 34.375 (31.2, delay_opposite_zero_offset), 225 (6.9, delay_opposite_zero_offset), 375 (6.0, delay_opposite_zero_offset), 325 (0.3, delay_same_zero_offset), 125 (0.2, delay_opposite_zero_offset), 275 (0.2, delay_same_zero_offset), 112.5 (26.4, delay_opposite_zero_offset), 287.5 (18.5, delay_opposite_zero_offset), 362.5 (15.4, delay_opposite_zero_offset), 35.9375 (7.5, delay_opposite_zero_offset), 212.5 (6.8, delay_opposite_zero_offset), 175 (0.2, delay_opposite_zero_offset), 75 (28.6, delay_opposite_zero_offset), 118.75 (26.1, delay_opposite_zero_offset), 162.5 (24.0, delay_opposite_zero_offset), 206.25 (22.0, delay_opposite_zero_offset), 237.5 (20.2, delay_opposite_zero_offset), 368.75 (15.2, delay_opposite_zero_offset), 35.1562 (7.5, delay_opposite_zero_offset), 17.5 (32.3, delay_opposite_zero_offset), 34.7656 (30.9, delay_opposite_zero_offset), 121.875 (26.0, delay_opposite_zero_offset), 243.75 (20.0, delay_opposite_zero_offset), 13.75 (32.5, delay_opposite_zero_offset), 21.25 (32.1, delay_opposite_zero_offset), 11.875 (32.7, delay_opposite_zero_offset) | row, column | 29 (delay_opposite_zero_offset) |
+| sky130_fd_sc_hdll | global | fall | over_offset | 750 (3.1, delay_same), 350 (1.2, delay_same), 150 (0.3, delay_same), 625 (1.0, delay_same), 875 (0.7, delay_same), 425 (0.6, delay_same), 275 (0.2, delay_same), 562.5 (0.3, delay_same), 687.5 (0.2, delay_same), 387.5 (0.2, delay_same) | 300 (1.6, delay_same), 150 (1.0, delay_same), 75 (0.6, delay_same), 37.5 (0.4, delay_same), 17.5 (0.3, delay_same), 250 (0.5, delay_same), 125 (0.3, delay_same), 350 (0.3, delay_same), 175 (0.2, delay_same), 62.5 (0.2, delay_same) | neither | 0 (none) |
+| sky130_fd_sc_hdll | global | fall | zero_offset | 350 (5.2, delay_same_zero_offset), 150 (2.6, delay_opposite_zero_offset), 75 (1.6, delay_opposite_zero_offset), 750 (1.0, delay_same_zero_offset), 35 (0.3, delay_same_zero_offset), 275 (2.8, delay_same_zero_offset), 425 (2.6, delay_opposite_zero_offset), 125 (1.5, delay_opposite_zero_offset), 175 (1.2, delay_opposite_zero_offset), 62.5 (0.8, delay_opposite_zero_offset), 87.5 (0.8, delay_opposite_zero_offset), 625 (0.6, delay_same_zero_offset), 312.5 (1.3, delay_opposite_zero_offset), 237.5 (1.3, delay_same_zero_offset), 387.5 (1.1, delay_opposite_zero_offset), 112.5 (0.6, delay_opposite_zero_offset), 137.5 (0.4, delay_opposite_zero_offset), 56.25 (0.3, delay_opposite_zero_offset), 187.5 (0.3, delay_opposite_zero_offset), 93.75 (0.3, delay_opposite_zero_offset), 162.5 (0.3, delay_opposite_zero_offset), 81.25 (0.2, delay_opposite_zero_offset), 218.75 (0.5, delay_opposite_zero_offset), 256.25 (0.4, delay_opposite_zero_offset), 293.75 (0.4, delay_opposite_zero_offset), 331.25 (0.3, delay_opposite_zero_offset), 368.75 (0.3, delay_opposite_zero_offset), 406.25 (0.3, delay_opposite_zero_offset), 106.25 (0.2, delay_opposite_zero_offset), 562.5 (0.2, delay_same_zero_offset), 68.75 (0.2, delay_opposite_zero_offset) | 300 (3.5, delay_same_zero_offset), 150 (1.8, delay_same_zero_offset), 75 (1.4, delay_opposite_zero_offset), 350 (1.6, delay_opposite_zero_offset), 125 (1.2, delay_opposite_zero_offset), 250 (1.1, delay_same_zero_offset), 175 (0.9, delay_opposite_zero_offset), 37.5 (0.8, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 87.5 (0.2, delay_same_zero_offset), 275 (0.5, delay_opposite_zero_offset), 325 (0.4, delay_opposite_zero_offset), 375 (0.3, delay_opposite_zero_offset), 225 (0.3, delay_same_zero_offset), 112.5 (0.3, delay_opposite_zero_offset), 17.5 (0.3, delay_opposite_zero_offset), 56.25 (0.2, delay_opposite_zero_offset), 68.75 (0.2, delay_opposite_zero_offset), 162.5 (0.2, delay_opposite_zero_offset), 187.5 (0.2, delay_opposite_zero_offset), 137.5 (0.2, delay_opposite_zero_offset), 43.75 (0.2, delay_opposite_zero_offset), 31.25 (0.3, delay_opposite_zero_offset) | neither | 0 (none) |
+| sky130_fd_sc_hdll | local | rise | over_offset | none | 150 (0.3, delay_opposite), 300 (0.3, delay_opposite), 75 (0.3, delay_same) | neither | 0 (none) |
+| sky130_fd_sc_hdll | local | rise | zero_offset | 350 (2.2, delay_same_zero_offset), 35 (1.7, delay_opposite_zero_offset), 150 (1.3, delay_same_zero_offset), 750 (1.0, delay_opposite_zero_offset), 75 (0.6, delay_same_zero_offset), 275 (0.8, delay_same_zero_offset), 625 (0.8, delay_opposite_zero_offset), 27.5 (0.7, delay_opposite_zero_offset), 425 (0.7, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 42.5 (0.6, delay_opposite_zero_offset), 125 (0.5, delay_opposite_zero_offset), 175 (0.4, delay_opposite_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 237.5 (0.6, delay_same_zero_offset), 23.75 (0.5, delay_opposite_zero_offset), 31.25 (0.5, delay_opposite_zero_offset), 312.5 (0.4, delay_same_zero_offset), 38.75 (0.4, delay_opposite_zero_offset), 562.5 (0.4, delay_opposite_zero_offset), 387.5 (0.3, delay_opposite_zero_offset), 462.5 (0.3, delay_opposite_zero_offset), 56.25 (0.3, delay_opposite_zero_offset) | 300 (1.3, delay_same_zero_offset), 37.5 (1.0, delay_opposite_zero_offset), 150 (1.0, delay_same_zero_offset), 75 (0.6, delay_same_zero_offset), 17.5 (0.3, delay_opposite_zero_offset), 250 (0.6, delay_same_zero_offset), 125 (0.6, delay_opposite_zero_offset), 62.5 (0.6, delay_opposite_zero_offset), 175 (0.5, delay_opposite_zero_offset), 21.25 (0.5, delay_opposite_zero_offset), 350 (0.4, delay_opposite_zero_offset), 87.5 (0.3, delay_opposite_zero_offset), 13.75 (0.3, delay_opposite_zero_offset), 31.25 (0.5, delay_opposite_zero_offset), 225 (0.3, delay_same_zero_offset), 375 (0.3, delay_opposite_zero_offset), 112.5 (0.2, delay_opposite_zero_offset), 68.75 (0.2, delay_opposite_zero_offset), 275 (0.3, delay_opposite_zero_offset), 28.125 (0.3, delay_opposite_zero_offset), 43.75 (0.4, delay_opposite_zero_offset) | neither | 0 (none) |
 | sky130_fd_sc_hdll | local | fall | over_offset | none | 300 (0.5, delay_same), 150 (0.4, delay_same), 75 (0.3, delay_same), 37.5 (0.2, delay_same) | neither | 0 (none) |
-| sky130_fd_sc_hdll | local | fall | zero_offset | 350 (5.5, delay_same_zero_offset), 150 (2.6, delay_same_zero_offset), 75 (1.3, delay_same_zero_offset), 35 (0.8, delay_same_zero_offset), 750 (0.3, delay_same_zero_offset), 275 (2.1, delay_opposite_zero_offset), 125 (0.9, delay_same_zero_offset), 425 (0.8, delay_same_zero_offset), 175 (0.4, delay_same_zero_offset), 62.5 (0.3, delay_opposite_zero_offset), 27.5 (0.3, delay_same_zero_offset), 87.5 (0.2, delay_opposite_zero_offset), 625 (0.2, delay_same_zero_offset), 237.5 (1.5, delay_same_zero_offset), 312.5 (0.9, delay_same_zero_offset), 112.5 (0.4, delay_same_zero_offset), 137.5 (0.4, delay_same_zero_offset), 162.5 (0.3, delay_same_zero_offset), 387.5 (0.3, delay_opposite_zero_offset), 42.5 (0.3, delay_same_zero_offset), 218.75 (0.5, delay_same_zero_offset), 293.75 (0.5, delay_same_zero_offset), 331.25 (0.5, delay_same_zero_offset), 256.25 (0.4, delay_same_zero_offset), 187.5 (0.3, delay_same_zero_offset) | 300 (2.5, delay_opposite_zero_offset), 150 (1.7, delay_same_zero_offset), 75 (0.9, delay_same_zero_offset), 37.5 (0.5, delay_same_zero_offset), 250 (1.9, delay_same_zero_offset), 125 (0.8, delay_same_zero_offset), 350 (0.5, delay_same_zero_offset), 175 (0.4, delay_same_zero_offset), 62.5 (0.3, delay_opposite_zero_offset), 87.5 (0.2, delay_opposite_zero_offset), 225 (0.7, delay_same_zero_offset), 325 (0.6, delay_same_zero_offset), 112.5 (0.3, delay_same_zero_offset), 275 (0.3, delay_opposite_zero_offset), 162.5 (0.3, delay_same_zero_offset), 187.5 (0.3, delay_same_zero_offset), 137.5 (0.2, delay_same_zero_offset), 375 (0.2, delay_opposite_zero_offset), 212.5 (0.2, delay_same_zero_offset), 287.5 (0.2, delay_same_zero_offset), 237.5 (0.2, delay_same_zero_offset), 262.5 (0.2, delay_same_zero_offset), 312.5 (0.2, delay_same_zero_offset) | neither | 0 (none) |
+| sky130_fd_sc_hdll | local | fall | zero_offset | 350 (4.8, delay_same_zero_offset), 150 (2.4, delay_same_zero_offset), 75 (1.1, delay_same_zero_offset), 35 (0.7, delay_same_zero_offset), 750 (0.3, delay_same_zero_offset), 275 (1.9, delay_opposite_zero_offset), 125 (0.7, delay_same_zero_offset), 425 (0.6, delay_same_zero_offset), 175 (0.4, delay_same_zero_offset), 62.5 (0.3, delay_same_zero_offset), 27.5 (0.3, delay_same_zero_offset), 87.5 (0.2, delay_opposite_zero_offset), 625 (0.2, delay_same_zero_offset), 237.5 (1.4, delay_same_zero_offset), 312.5 (1.1, delay_same_zero_offset), 112.5 (0.3, delay_same_zero_offset), 387.5 (0.3, delay_opposite_zero_offset), 137.5 (0.2, delay_same_zero_offset), 162.5 (0.2, delay_opposite_zero_offset), 187.5 (0.2, delay_same_zero_offset), 42.5 (0.2, delay_opposite_zero_offset), 218.75 (0.5, delay_same_zero_offset), 256.25 (0.5, delay_same_zero_offset), 331.25 (0.5, delay_same_zero_offset), 293.75 (0.3, delay_same_zero_offset) | 300 (2.4, delay_same_zero_offset), 150 (1.6, delay_same_zero_offset), 75 (0.9, delay_same_zero_offset), 37.5 (0.5, delay_same_zero_offset), 17.5 (0.2, delay_same_zero_offset), 250 (1.6, delay_same_zero_offset), 125 (0.6, delay_same_zero_offset), 350 (0.4, delay_opposite_zero_offset), 175 (0.4, delay_opposite_zero_offset), 62.5 (0.3, delay_same_zero_offset), 87.5 (0.2, delay_same_zero_offset), 225 (0.6, delay_same_zero_offset), 275 (0.4, delay_opposite_zero_offset), 325 (0.2, delay_same_zero_offset), 137.5 (0.2, delay_same_zero_offset), 375 (0.5, delay_same_zero_offset), 212.5 (0.2, delay_same_zero_offset), 237.5 (0.2, delay_same_zero_offset), 337.5 (0.2, delay_same_zero_offset) | neither | 0 (none) |
 
 ## Net load against max_capacitance
 
@@ -151,7 +151,7 @@ runs, not measured. A pair past it is marked in its table document under
 | sky130_fd_sc_hd | inv_8 | global | 284.72 | 433.00 | within |
 | sky130_fd_sc_hd | inv_8 | local | 23.13 | 433.00 | within |
 | sky130_fd_sc_hdll | inv_8 | global | 286.31 | 436.00 | within |
-| sky130_fd_sc_hdll | inv_8 | local | 24.72 | 436.00 | within |
+| sky130_fd_sc_hdll | inv_8 | local | 24.71 | 436.00 | within |
 
 Pairs whose net passes the driver's max_capacitance: none.
 
@@ -161,33 +161,11 @@ Where even a step behind R_d Ceff is slower than the driver's own output 20-80 %
 the paper's Thevenin source takes a step; each table document lists these under
 `paper.zero_length_ramps`.
 
-- sky130_fd_sc_hdll global, fall: input 10, 17.5, 20, 25, 31.25, 35, 37.5, 43.75, 50, 56.25, 62.5 ps, the driver's own 20-80 % 67.15 to 67.39 ps against a step's 67.41 to 67.43 ps.
+- sky130_fd_sc_hdll global, fall: input 10, 11.875, 13.75, 17.5, 20, 21.25, 25, 31.25, 34.375, 34.766, 35, 35.156, 35.938, 37.5, 43.75, 50, 56.25, 62.5 ps, the driver's own 20-80 % 67.15 to 67.39 ps against a step's 67.40 to 67.43 ps.
 
 ## Dense check of the search
 
-At one point per victim edge and searched table (the between point in the last
-interval of both axes), 121 offsets in ngspice, refined the same way, against
-the search's extreme there. A miss is a dense extreme better than the search's
-by more than max(1 % of it, 1 ps); a worse one never is.
-
-| kit | net | victim edge | table | point | search (ps at ps) | dense (ps at ps) | gain (ps) | margin (ps) | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | rise | delay_same | b7_6 | 150.83 at -1017.4 | 150.82 at -1016.0 | 0.01 | 1.51 | ok |
-| sky130_fd_sc_hd | global | rise | delay_opposite | b7_6 | 922.67 at -111.2 | 922.67 at -111.2 | 0.00 | 9.23 | ok |
-| sky130_fd_sc_hd | global | fall | delay_same | b14_12 | -16.95 at -935.0 | -16.95 at -935.2 | 0.00 | 1.00 | ok |
-| sky130_fd_sc_hd | global | fall | delay_opposite | b14_12 | 294.57 at -1070.6 | 294.57 at -1070.6 | 0.00 | 2.95 | ok |
-| sky130_fd_sc_hd | local | rise | delay_same | b5_7 | 137.02 at -504.0 | 137.02 at -503.3 | 0.00 | 1.37 | ok |
-| sky130_fd_sc_hd | local | rise | delay_opposite | b5_7 | 167.75 at -304.2 | 167.75 at -303.6 | 0.00 | 1.68 | ok |
-| sky130_fd_sc_hd | local | fall | delay_same | b5_8 | 41.37 at -410.8 | 41.37 at -410.7 | 0.00 | 1.00 | ok |
-| sky130_fd_sc_hd | local | fall | delay_opposite | b5_8 | 61.65 at -604.9 | 61.65 at -605.1 | 0.00 | 1.00 | ok |
-| sky130_fd_sc_hdll | global | rise | delay_same | b9_6 | 145.63 at -1098.5 | 145.59 at -1099.3 | 0.04 | 1.46 | ok |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | b9_6 | 819.69 at -351.0 | 819.69 at -351.2 | -0.01 | 8.20 | ok |
-| sky130_fd_sc_hdll | global | fall | delay_same | b15_13 | -1.03 at -958.0 | -1.04 at -958.5 | 0.00 | 1.00 | ok |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | b15_13 | 318.44 at -1041.4 | 318.45 at -1039.6 | 0.00 | 3.18 | ok |
-| sky130_fd_sc_hdll | local | rise | delay_same | b5_7 | 137.89 at -503.8 | 137.89 at -503.2 | 0.00 | 1.38 | ok |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | b5_7 | 169.50 at -334.4 | 169.50 at -335.0 | 0.00 | 1.70 | ok |
-| sky130_fd_sc_hdll | local | fall | delay_same | b5_8 | 56.74 at -427.2 | 56.74 at -427.4 | 0.00 | 1.00 | ok |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | b5_8 | 76.70 at -586.0 | 76.70 at -586.3 | 0.00 | 1.00 | ok |
+The run named above did not include the dense check (`acxpi verify --dense`).
 
 ## Offsets: ngspice's own against the model's
 
@@ -196,106 +174,106 @@ between grid points the model's offset comes from its own search there.
 
 | kit | net | victim edge | table | point | ngspice offset (ps) | model offset (ps) | ngspice (ps) | table (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | fall | delay_opposite | g0_0 | -168.7 | -160.1 | 126.43 | 124.35 |
-| sky130_fd_sc_hd | global | fall | delay_opposite | g15_13 | -1126.8 | -1130.6 | 304.13 | 308.67 |
-| sky130_fd_sc_hd | global | fall | delay_opposite | g2_2 | -189.7 | -189.3 | 133.39 | 132.87 |
-| sky130_fd_sc_hd | global | fall | delay_opposite | g4_2 | -323.3 | -325.6 | 133.00 | 132.57 |
-| sky130_fd_sc_hd | global | fall | delay_opposite | b1_1 | -171.9 | -175.6 | 131.43 | 130.75 |
-| sky130_fd_sc_hd | global | fall | delay_opposite | b14_12 | -1070.6 | -1069.2 | 294.57 | 298.56 |
-| sky130_fd_sc_hd | global | fall | delay_same | g0_0 | -128.1 | -127.3 | 10.50 | 9.19 |
-| sky130_fd_sc_hd | global | fall | delay_same | g15_13 | -980.4 | -982.9 | -18.09 | -30.14 |
-| sky130_fd_sc_hd | global | fall | delay_same | g2_2 | -174.0 | -169.2 | 5.65 | 4.84 |
-| sky130_fd_sc_hd | global | fall | delay_same | g4_2 | -279.8 | -289.2 | 10.49 | 9.33 |
-| sky130_fd_sc_hd | global | fall | delay_same | b1_1 | -147.9 | -153.0 | 7.26 | 6.10 |
-| sky130_fd_sc_hd | global | fall | delay_same | b14_12 | -935.0 | -937.3 | -16.95 | -28.88 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | g0_0 | 713.2 | 716.8 | 945.71 | 943.97 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | g8_7 | -237.7 | -227.3 | 916.96 | 921.21 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | g2_2 | 764.5 | 768.0 | 1000.51 | 1001.75 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | g4_2 | 725.8 | 768.0 | 1087.67 | 1132.64 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | b1_1 | 748.1 | 751.9 | 980.48 | 981.17 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | b7_6 | -111.2 | -99.5 | 922.67 | 931.35 |
-| sky130_fd_sc_hd | global | rise | delay_same | g0_0 | -93.5 | -109.1 | 69.61 | 66.97 |
-| sky130_fd_sc_hd | global | rise | delay_same | g8_7 | -1127.0 | -1124.9 | 163.17 | 157.85 |
-| sky130_fd_sc_hd | global | rise | delay_same | g2_2 | -113.3 | -128.9 | 77.25 | 74.39 |
-| sky130_fd_sc_hd | global | rise | delay_same | g4_2 | -335.5 | -334.5 | 78.65 | 75.63 |
-| sky130_fd_sc_hd | global | rise | delay_same | b1_1 | -108.0 | -115.6 | 74.71 | 71.97 |
-| sky130_fd_sc_hd | global | rise | delay_same | b7_6 | -1017.4 | -1016.1 | 150.83 | 144.65 |
-| sky130_fd_sc_hd | global | rise | delay_same | a54.6_v258 | 13.1 | 6.9 | 99.81 | 93.86 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | g0_0 | -20.5 | -28.2 | 18.82 | 18.67 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | g6_9 | -833.6 | -818.2 | 62.27 | 62.55 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | g2_2 | -47.9 | -53.1 | 29.17 | 29.63 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | g4_2 | -258.1 | -250.2 | 28.20 | 28.55 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | b1_1 | -34.4 | -39.3 | 26.95 | 27.22 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | b5_8 | -604.9 | -592.1 | 61.65 | 62.12 |
-| sky130_fd_sc_hd | local | fall | delay_same | g0_0 | -12.7 | -13.3 | 13.47 | 13.28 |
-| sky130_fd_sc_hd | local | fall | delay_same | g6_9 | -581.4 | -568.1 | 42.17 | 39.39 |
-| sky130_fd_sc_hd | local | fall | delay_same | g2_2 | -32.1 | -34.3 | 21.84 | 21.55 |
-| sky130_fd_sc_hd | local | fall | delay_same | g4_2 | -179.0 | -182.8 | 23.46 | 23.10 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | g0_0 | -168.7 | -160.5 | 126.43 | 124.15 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | g15_13 | -1126.8 | -1128.8 | 304.13 | 310.23 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | g2_2 | -189.7 | -203.4 | 133.39 | 132.69 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | g4_2 | -323.3 | -335.3 | 133.00 | 132.41 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | b1_1 | -171.9 | -185.4 | 131.43 | 130.56 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | b14_12 | -1070.6 | -1072.8 | 294.57 | 300.05 |
+| sky130_fd_sc_hd | global | fall | delay_same | g0_0 | -128.1 | -130.5 | 10.50 | 10.26 |
+| sky130_fd_sc_hd | global | fall | delay_same | g15_13 | -980.4 | -983.2 | -18.09 | -26.45 |
+| sky130_fd_sc_hd | global | fall | delay_same | g2_2 | -174.0 | -171.1 | 5.65 | 7.10 |
+| sky130_fd_sc_hd | global | fall | delay_same | g4_2 | -279.8 | -292.9 | 10.49 | 10.94 |
+| sky130_fd_sc_hd | global | fall | delay_same | b1_1 | -147.9 | -153.2 | 7.26 | 8.09 |
+| sky130_fd_sc_hd | global | fall | delay_same | b14_12 | -935.0 | -938.8 | -16.95 | -25.27 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | g0_0 | 713.2 | 719.1 | 945.71 | 948.01 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | g10_7 | -237.7 | -244.1 | 916.96 | 914.55 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | g2_2 | 764.5 | 770.3 | 1000.51 | 1004.48 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | g4_2 | 764.5 | 770.3 | 1088.04 | 1096.64 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | b1_1 | 748.1 | 754.2 | 980.48 | 984.38 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | b9_6 | -111.2 | -116.2 | 922.67 | 924.38 |
+| sky130_fd_sc_hd | global | rise | delay_same | g0_0 | -93.5 | -101.4 | 69.61 | 69.22 |
+| sky130_fd_sc_hd | global | rise | delay_same | g10_7 | -1127.0 | -1115.4 | 163.17 | 166.23 |
+| sky130_fd_sc_hd | global | rise | delay_same | g2_2 | -113.3 | -124.5 | 77.25 | 76.73 |
+| sky130_fd_sc_hd | global | rise | delay_same | g4_2 | -252.4 | -260.5 | 78.03 | 77.44 |
+| sky130_fd_sc_hd | global | rise | delay_same | b1_1 | -108.0 | -111.8 | 74.71 | 74.29 |
+| sky130_fd_sc_hd | global | rise | delay_same | b9_6 | -1017.4 | -1007.8 | 150.83 | 152.31 |
+| sky130_fd_sc_hd | global | rise | delay_same | a54.6_v258 | 13.1 | 11.3 | 99.81 | 100.29 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | g0_0 | -20.5 | -18.4 | 18.82 | 18.36 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | g6_9 | -833.6 | -836.6 | 62.27 | 62.17 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | g2_2 | -47.9 | -57.6 | 29.17 | 29.19 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | g4_2 | -258.1 | -258.5 | 28.20 | 28.20 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | b1_1 | -34.4 | -41.4 | 26.95 | 26.79 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | b5_8 | -604.9 | -606.7 | 61.65 | 61.66 |
+| sky130_fd_sc_hd | local | fall | delay_same | g0_0 | -12.7 | -13.3 | 13.47 | 13.16 |
+| sky130_fd_sc_hd | local | fall | delay_same | g6_9 | -581.4 | -578.8 | 42.17 | 40.15 |
+| sky130_fd_sc_hd | local | fall | delay_same | g2_2 | -32.1 | -34.5 | 21.84 | 21.57 |
+| sky130_fd_sc_hd | local | fall | delay_same | g4_2 | -179.0 | -184.7 | 23.46 | 23.19 |
 | sky130_fd_sc_hd | local | fall | delay_same | b1_1 | -20.4 | -22.9 | 20.23 | 19.94 |
-| sky130_fd_sc_hd | local | fall | delay_same | b5_8 | -410.8 | -400.5 | 41.37 | 38.34 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | g0_0 | 14.0 | -0.1 | 44.02 | 45.12 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | g6_8 | -467.6 | -452.5 | 179.62 | 180.16 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | g2_2 | 15.3 | 9.7 | 61.44 | 62.51 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | g4_2 | -145.3 | -145.6 | 58.42 | 59.93 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | b1_1 | 17.2 | 11.5 | 55.84 | 56.86 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | b5_7 | -304.2 | -292.2 | 167.75 | 167.94 |
-| sky130_fd_sc_hd | local | rise | delay_same | g0_0 | -12.0 | -13.3 | 27.89 | 29.11 |
-| sky130_fd_sc_hd | local | rise | delay_same | g6_8 | -713.5 | -711.6 | 149.13 | 147.68 |
-| sky130_fd_sc_hd | local | rise | delay_same | g2_2 | -30.7 | -28.7 | 44.88 | 45.66 |
-| sky130_fd_sc_hd | local | rise | delay_same | g4_2 | -218.4 | -212.7 | 46.94 | 47.76 |
-| sky130_fd_sc_hd | local | rise | delay_same | b1_1 | -24.4 | -21.5 | 39.30 | 40.25 |
-| sky130_fd_sc_hd | local | rise | delay_same | b5_7 | -504.0 | -501.2 | 137.02 | 135.00 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | g0_0 | -149.0 | -156.5 | 144.54 | 143.83 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | g16_14 | -1100.1 | -1098.8 | 329.27 | 335.84 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | g2_2 | -182.0 | -191.3 | 151.91 | 152.99 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | g4_2 | -319.4 | -321.4 | 151.46 | 152.64 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | b1_1 | -168.7 | -173.3 | 150.25 | 150.72 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | b15_13 | -1041.4 | -1038.0 | 318.44 | 324.62 |
-| sky130_fd_sc_hdll | global | fall | delay_same | g0_0 | -128.2 | -127.4 | 14.53 | 13.21 |
-| sky130_fd_sc_hdll | global | fall | delay_same | g16_14 | -1005.5 | -1013.1 | -1.38 | -16.61 |
-| sky130_fd_sc_hdll | global | fall | delay_same | g2_2 | -166.1 | -168.6 | 13.65 | 11.81 |
-| sky130_fd_sc_hdll | global | fall | delay_same | g4_2 | -291.8 | -293.5 | 16.06 | 14.31 |
-| sky130_fd_sc_hdll | global | fall | delay_same | b1_1 | -149.0 | -152.8 | 13.99 | 12.44 |
-| sky130_fd_sc_hdll | global | fall | delay_same | b15_13 | -958.0 | -965.2 | -1.03 | -16.12 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | g0_0 | 687.3 | 701.6 | 891.66 | 908.29 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | g10_7 | -384.7 | -371.0 | 826.67 | 830.01 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | g2_2 | 739.1 | 753.5 | 942.87 | 966.06 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | g4_2 | 628.5 | 696.1 | 946.06 | 1005.28 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | b1_1 | 722.6 | 737.2 | 924.75 | 945.58 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | b9_6 | -351.0 | -333.9 | 819.69 | 829.13 |
-| sky130_fd_sc_hdll | global | rise | delay_opposite | a275_v75 | 443.2 | 489.1 | 909.12 | 953.64 |
-| sky130_fd_sc_hdll | global | rise | delay_same | g0_0 | -95.1 | -109.0 | 66.11 | 63.89 |
-| sky130_fd_sc_hdll | global | rise | delay_same | g10_7 | -1135.1 | -1129.7 | 152.30 | 148.50 |
-| sky130_fd_sc_hdll | global | rise | delay_same | g2_2 | -112.9 | -128.8 | 73.35 | 71.07 |
-| sky130_fd_sc_hdll | global | rise | delay_same | g4_2 | -270.5 | -268.7 | 74.18 | 71.77 |
-| sky130_fd_sc_hdll | global | rise | delay_same | b1_1 | -110.0 | -117.4 | 70.93 | 68.73 |
-| sky130_fd_sc_hdll | global | rise | delay_same | b9_6 | -1098.5 | -1096.1 | 145.63 | 141.17 |
-| sky130_fd_sc_hdll | global | rise | delay_same | a54.6_v258 | 1.9 | 0.4 | 88.32 | 82.48 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | g0_0 | -20.4 | -26.3 | 20.96 | 20.74 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | g6_9 | -808.8 | -794.5 | 79.23 | 80.13 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | g2_2 | -47.3 | -50.9 | 31.69 | 32.21 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | g4_2 | -255.7 | -249.5 | 30.70 | 31.18 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | b1_1 | -34.2 | -37.1 | 29.22 | 29.63 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | b5_8 | -586.0 | -574.5 | 76.70 | 77.73 |
-| sky130_fd_sc_hdll | local | fall | delay_same | g0_0 | -13.3 | -13.3 | 15.12 | 14.91 |
-| sky130_fd_sc_hdll | local | fall | delay_same | g6_9 | -605.9 | -590.8 | 59.42 | 56.78 |
-| sky130_fd_sc_hdll | local | fall | delay_same | g2_2 | -32.0 | -35.1 | 24.42 | 24.32 |
-| sky130_fd_sc_hdll | local | fall | delay_same | g4_2 | -186.6 | -190.1 | 26.00 | 25.83 |
-| sky130_fd_sc_hdll | local | fall | delay_same | b1_1 | -21.0 | -22.7 | 22.55 | 22.38 |
-| sky130_fd_sc_hdll | local | fall | delay_same | b5_8 | -427.2 | -416.7 | 56.74 | 53.91 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | g0_0 | -4.5 | -2.2 | 43.40 | 45.04 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | g6_8 | -507.5 | -491.8 | 181.36 | 182.80 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | g2_2 | 9.7 | 4.0 | 61.32 | 62.70 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | g4_2 | -154.7 | -155.6 | 58.70 | 60.31 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | b1_1 | 12.4 | 5.1 | 55.51 | 56.94 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | b5_7 | -334.4 | -323.1 | 169.50 | 170.42 |
-| sky130_fd_sc_hdll | local | rise | delay_opposite | a750_v17.5 | -679.7 | -711.7 | 39.23 | 41.47 |
-| sky130_fd_sc_hdll | local | rise | delay_same | g0_0 | -13.0 | -13.3 | 28.30 | 29.76 |
-| sky130_fd_sc_hdll | local | rise | delay_same | g6_8 | -712.5 | -707.0 | 149.58 | 148.75 |
-| sky130_fd_sc_hdll | local | rise | delay_same | g2_2 | -32.7 | -28.6 | 45.72 | 46.68 |
-| sky130_fd_sc_hdll | local | rise | delay_same | g4_2 | -220.6 | -214.7 | 47.70 | 48.70 |
-| sky130_fd_sc_hdll | local | rise | delay_same | b1_1 | -25.8 | -21.5 | 40.01 | 41.15 |
-| sky130_fd_sc_hdll | local | rise | delay_same | b5_7 | -503.8 | -502.0 | 137.89 | 136.47 |
+| sky130_fd_sc_hd | local | fall | delay_same | b5_8 | -410.8 | -409.6 | 41.37 | 38.97 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | g0_0 | 14.0 | -0.5 | 44.02 | 43.87 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | g7_8 | -467.6 | -457.2 | 179.62 | 180.56 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | g2_2 | 15.3 | 6.3 | 61.44 | 61.21 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | g4_2 | -145.3 | -151.3 | 58.42 | 58.27 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | b1_1 | 17.2 | 7.6 | 55.84 | 55.53 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | b6_7 | -304.2 | -297.0 | 167.75 | 167.93 |
+| sky130_fd_sc_hd | local | rise | delay_same | g0_0 | -12.0 | -11.3 | 27.89 | 28.18 |
+| sky130_fd_sc_hd | local | rise | delay_same | g7_8 | -713.5 | -714.4 | 149.13 | 150.10 |
+| sky130_fd_sc_hd | local | rise | delay_same | g2_2 | -30.7 | -29.5 | 44.88 | 44.83 |
+| sky130_fd_sc_hd | local | rise | delay_same | g4_2 | -218.4 | -217.3 | 46.94 | 47.01 |
+| sky130_fd_sc_hd | local | rise | delay_same | b1_1 | -24.4 | -25.5 | 39.30 | 39.44 |
+| sky130_fd_sc_hd | local | rise | delay_same | b6_7 | -504.0 | -503.0 | 137.02 | 136.74 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | g0_0 | -149.0 | -150.5 | 144.54 | 143.76 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | g16_15 | -1100.1 | -1093.5 | 329.27 | 337.36 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | g2_2 | -182.0 | -187.3 | 151.91 | 152.93 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | g4_2 | -319.4 | -327.4 | 151.46 | 152.59 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | b1_1 | -168.7 | -173.5 | 150.25 | 150.65 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | b15_14 | -1041.4 | -1038.6 | 318.44 | 326.24 |
+| sky130_fd_sc_hdll | global | fall | delay_same | g0_0 | -128.2 | -133.3 | 14.53 | 14.09 |
+| sky130_fd_sc_hdll | global | fall | delay_same | g16_15 | -1005.5 | -1013.3 | -1.38 | -12.26 |
+| sky130_fd_sc_hdll | global | fall | delay_same | g2_2 | -166.1 | -170.9 | 13.65 | 13.60 |
+| sky130_fd_sc_hdll | global | fall | delay_same | g4_2 | -291.8 | -294.7 | 16.06 | 15.82 |
+| sky130_fd_sc_hdll | global | fall | delay_same | b1_1 | -149.0 | -155.2 | 13.99 | 14.00 |
+| sky130_fd_sc_hdll | global | fall | delay_same | b15_14 | -958.0 | -966.9 | -1.03 | -11.86 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | g0_0 | 687.3 | 706.1 | 891.66 | 908.84 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | g10_7 | -384.7 | -396.9 | 826.67 | 821.67 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | g2_2 | 739.1 | 758.0 | 942.87 | 963.67 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | g4_2 | 730.2 | 729.2 | 965.57 | 979.62 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | b1_1 | 722.6 | 741.7 | 924.75 | 944.38 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | b9_6 | -351.0 | -356.0 | 819.69 | 819.19 |
+| sky130_fd_sc_hdll | global | rise | delay_opposite | a275_v75 | 443.2 | 452.2 | 909.12 | 925.37 |
+| sky130_fd_sc_hdll | global | rise | delay_same | g0_0 | -95.1 | -107.1 | 66.11 | 66.06 |
+| sky130_fd_sc_hdll | global | rise | delay_same | g10_7 | -1135.1 | -1123.8 | 152.30 | 156.80 |
+| sky130_fd_sc_hdll | global | rise | delay_same | g2_2 | -112.9 | -128.9 | 73.35 | 73.31 |
+| sky130_fd_sc_hdll | global | rise | delay_same | g4_2 | -190.6 | -192.7 | 73.61 | 73.57 |
+| sky130_fd_sc_hdll | global | rise | delay_same | b1_1 | -110.0 | -119.5 | 70.93 | 70.94 |
+| sky130_fd_sc_hdll | global | rise | delay_same | b9_6 | -1098.5 | -1090.5 | 145.63 | 148.60 |
+| sky130_fd_sc_hdll | global | rise | delay_same | a54.6_v258 | 1.9 | 4.1 | 88.32 | 89.30 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | g0_0 | -20.4 | -20.4 | 20.96 | 20.21 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | g6_9 | -808.8 | -819.4 | 79.23 | 79.36 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | g2_2 | -47.3 | -43.3 | 31.69 | 31.55 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | g4_2 | -255.7 | -260.2 | 30.70 | 30.56 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | b1_1 | -34.2 | -31.1 | 29.22 | 29.00 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | b5_8 | -586.0 | -593.6 | 76.70 | 76.92 |
+| sky130_fd_sc_hdll | local | fall | delay_same | g0_0 | -13.3 | -11.3 | 15.12 | 14.47 |
+| sky130_fd_sc_hdll | local | fall | delay_same | g6_9 | -605.9 | -602.8 | 59.42 | 57.48 |
+| sky130_fd_sc_hdll | local | fall | delay_same | g2_2 | -32.0 | -31.7 | 24.42 | 24.15 |
+| sky130_fd_sc_hdll | local | fall | delay_same | g4_2 | -186.6 | -182.2 | 26.00 | 25.70 |
+| sky130_fd_sc_hdll | local | fall | delay_same | b1_1 | -21.0 | -19.0 | 22.55 | 22.18 |
+| sky130_fd_sc_hdll | local | fall | delay_same | b5_8 | -427.2 | -426.2 | 56.74 | 54.45 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | g0_0 | -4.5 | -2.4 | 43.40 | 43.73 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | g6_8 | -507.5 | -501.9 | 181.36 | 181.67 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | g2_2 | 9.7 | 0.6 | 61.32 | 61.41 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | g4_2 | -154.7 | -161.2 | 58.70 | 58.67 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | b1_1 | 12.4 | 2.0 | 55.51 | 55.63 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | b5_7 | -334.4 | -331.5 | 169.50 | 169.24 |
+| sky130_fd_sc_hdll | local | rise | delay_opposite | a750_v17.5 | -679.7 | -732.1 | 39.23 | 39.92 |
+| sky130_fd_sc_hdll | local | rise | delay_same | g0_0 | -13.0 | -9.4 | 28.30 | 28.73 |
+| sky130_fd_sc_hdll | local | rise | delay_same | g6_8 | -712.5 | -720.8 | 149.58 | 150.02 |
+| sky130_fd_sc_hdll | local | rise | delay_same | g2_2 | -32.7 | -30.3 | 45.72 | 45.97 |
+| sky130_fd_sc_hdll | local | rise | delay_same | g4_2 | -220.6 | -220.2 | 47.70 | 48.06 |
+| sky130_fd_sc_hdll | local | rise | delay_same | b1_1 | -25.8 | -22.4 | 40.01 | 40.46 |
+| sky130_fd_sc_hdll | local | rise | delay_same | b5_7 | -503.8 | -510.3 | 137.89 | 137.26 |
 
 ## Decks
 
@@ -306,87 +284,41 @@ hdll twin.
 
 | kit | net | deck | points | wall (s) | from cache |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-fixed | 837 | 217.0 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step0 | 25 | 6.2 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step1 | 25 | 7.5 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step2 | 25 | 6.8 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step3 | 25 | 8.4 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step4 | 25 | 8.1 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step5 | 25 | 7.8 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step6 | 25 | 7.4 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step7 | 25 | 7.3 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 6.8 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-ladder-n | 1 | 5.3 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 5.6 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-sweep | 488 | 86.3 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step0 | 4 | 4.3 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step1 | 4 | 6.6 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step2 | 4 | 4.6 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step3 | 4 | 4.6 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step4 | 4 | 6.7 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step5 | 4 | 6.2 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step6 | 4 | 6.0 | no |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-dense-step7 | 4 | 5.3 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-fixed | 805 | 220.1 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step0 | 27 | 10.5 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step1 | 27 | 8.1 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step2 | 27 | 7.7 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step3 | 27 | 10.8 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step4 | 27 | 10.3 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step5 | 27 | 8.5 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step6 | 27 | 10.4 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-step7 | 27 | 10.5 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-noise | 12 | 7.4 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 5.9 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 5.9 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-sweep | 488 | 150.7 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step0 | 5 | 7.4 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step1 | 5 | 5.5 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step2 | 5 | 5.6 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step3 | 5 | 7.0 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step4 | 5 | 7.3 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step5 | 5 | 7.1 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step6 | 5 | 6.6 | no |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-dense-step7 | 5 | 6.4 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-fixed | 869 | 214.4 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step0 | 26 | 6.4 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step1 | 26 | 6.1 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step2 | 26 | 6.9 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step3 | 26 | 9.1 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step4 | 26 | 5.6 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step5 | 26 | 7.0 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step6 | 26 | 8.4 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step7 | 26 | 8.7 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 6.0 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-n | 1 | 5.0 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 7.6 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-sweep | 488 | 88.8 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step0 | 4 | 6.0 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step1 | 4 | 5.2 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step2 | 4 | 5.0 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step3 | 4 | 6.1 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step4 | 4 | 5.7 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step5 | 4 | 5.8 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step6 | 4 | 5.2 | no |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-dense-step7 | 4 | 5.6 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-fixed | 836 | 194.4 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step0 | 27 | 8.1 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step1 | 27 | 9.8 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step2 | 27 | 9.2 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step3 | 27 | 8.6 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step4 | 27 | 8.9 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step5 | 27 | 8.4 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step6 | 27 | 8.1 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step7 | 27 | 9.9 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-noise | 12 | 8.8 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 5.8 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 5.5 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-sweep | 488 | 165.1 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step0 | 4 | 7.4 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step1 | 4 | 8.5 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step2 | 4 | 7.3 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step3 | 4 | 8.8 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step4 | 4 | 7.6 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step5 | 4 | 6.0 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step6 | 4 | 7.0 | no |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-dense-step7 | 4 | 8.2 | no |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-fixed | 845 | 99.7 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step0 | 25 | 6.5 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step1 | 25 | 5.0 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step2 | 25 | 4.5 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step3 | 25 | 4.6 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step4 | 25 | 4.2 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step5 | 25 | 4.1 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step6 | 25 | 4.1 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step7 | 25 | 4.2 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 3.8 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-ladder-n | 1 | 3.7 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 3.6 | yes |
+| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 3.8 | yes |
+| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 3.7 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-fixed | 869 | 147.9 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step0 | 26 | 6.0 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step1 | 26 | 4.7 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step2 | 26 | 4.8 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step3 | 26 | 4.8 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step4 | 26 | 4.7 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step5 | 26 | 4.3 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step6 | 26 | 4.2 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step7 | 26 | 4.2 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 3.8 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-n | 1 | 3.7 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 3.5 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-fixed | 836 | 158.8 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step0 | 27 | 7.2 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step1 | 27 | 6.5 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step2 | 27 | 6.1 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step3 | 27 | 6.2 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step4 | 27 | 6.1 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step5 | 27 | 6.1 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step6 | 27 | 6.1 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step7 | 27 | 6.4 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-noise | 12 | 5.2 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 3.5 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 3.4 | yes |

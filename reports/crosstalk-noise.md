@@ -8,10 +8,11 @@ aggressor or held high under a falling one, and the peak is its far end's larges
 excursion off its rest level, as a share of VDD. The judge is |table - ngspice| <=
 0.03 VDD, with the table's own bilinear interpolation between grid points.
 
-The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-22 at commit 6ac35e1 with uncommitted changes (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
+The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-22 at commit 48d09a1 with uncommitted changes (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
 `python -m acxpi.reports.crosstalk_noise`.
 
-Every setup was played back afresh.
+Played back afresh: sky130_fd_sc_hd global, sky130_fd_sc_hdll global, sky130_fd_sc_hdll local. Judged against the ngspice values of
+the committed full-study report: sky130_fd_sc_hd local.
 
 ## Worst error per table
 
@@ -25,14 +26,14 @@ table.
 
 | kit | net | victim | worst error (VDD) | x bound | at | aggressor (ps) | Cc/Cg | table (VDD) | ngspice (VDD) | truncated (VDD) | matched (VDD) | exact (VDD) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd | global | low | +0.0044 | 0.15 | b5_5 | 750 | 5.09678 | 0.1222 | 0.1178 | +0.0062 | +0.0119 | +0.0123 |
-| sky130_fd_sc_hd | global | high | +0.0098 | 0.33 | g2_2 | 50 | 1 | 0.2225 | 0.2127 | -0.0283 | -0.0031 | +0.0007 |
-| sky130_fd_sc_hd | local | low | -0.0006 | 0.02 | g6_6 | 1000 | 6 | 0.0070 | 0.0076 | -0.0016 | -0.0016 | -0.0016 |
-| sky130_fd_sc_hd | local | high | +0.0097 | 0.32 | b5_5 | 750 | 4.87839 | 0.0306 | 0.0208 | +0.0055 | +0.0055 | +0.0055 |
-| sky130_fd_sc_hdll | global | low | +0.0036 | 0.12 | b5_5 | 750 | 5.09678 | 0.1318 | 0.1281 | +0.0019 | +0.0083 | +0.0088 |
-| sky130_fd_sc_hdll | global | high | +0.0124 | 0.41 | b5_5 | 750 | 5.09678 | 0.3482 | 0.3357 | -0.0350 | -0.0100 | -0.0080 |
-| sky130_fd_sc_hdll | local | low | -0.0009 | 0.03 | g6_6 | 1000 | 6 | 0.0074 | 0.0083 | -0.0021 | -0.0021 | -0.0021 |
-| sky130_fd_sc_hdll | local | high | +0.0105 | 0.35 | b5_5 | 750 | 4.87839 | 0.0305 | 0.0200 | +0.0066 | +0.0066 | +0.0066 |
+| sky130_fd_sc_hd | global | low | +0.0035 | 0.12 | b5_5 | 750 | 5.09678 | 0.1213 | 0.1178 | +0.0062 | +0.0119 | +0.0123 |
+| sky130_fd_sc_hd | global | high | +0.0058 | 0.19 | b5_5 | 750 | 5.09678 | 0.3568 | 0.3511 | -0.0496 | -0.0245 | -0.0225 |
+| sky130_fd_sc_hd | local | low | +0.0005 | 0.02 | g2_4 | 50 | 3 | 0.0173 | 0.0168 | +0.0006 | +0.0007 | +0.0006 |
+| sky130_fd_sc_hd | local | high | +0.0078 | 0.26 | b5_5 | 750 | 4.87839 | 0.0286 | 0.0208 | +0.0055 | +0.0055 | +0.0055 |
+| sky130_fd_sc_hdll | global | low | +0.0022 | 0.07 | g2_2 | 50 | 1 | 0.0766 | 0.0744 | +0.0005 | +0.0058 | +0.0074 |
+| sky130_fd_sc_hdll | global | high | +0.0081 | 0.27 | b5_5 | 750 | 5.09678 | 0.3439 | 0.3357 | -0.0350 | -0.0100 | -0.0080 |
+| sky130_fd_sc_hdll | local | low | -0.0005 | 0.02 | g6_6 | 1000 | 6 | 0.0077 | 0.0083 | -0.0021 | -0.0021 | -0.0021 |
+| sky130_fd_sc_hdll | local | high | +0.0079 | 0.26 | b5_5 | 750 | 4.87839 | 0.0280 | 0.0200 | +0.0066 | +0.0066 | +0.0066 |
 
 ## The paper's closed form over the points
 
@@ -42,9 +43,9 @@ its point (aggressor slew in ps, Cc/Cg).
 | kit | net | victim | truncated | matched | exact |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd | global | low | +0.0062 at b5_5 (750, 5.09678) | +0.0119 at b5_5 (750, 5.09678) | +0.0129 at g2_4 (50, 3) |
-| sky130_fd_sc_hd | global | high | -0.0927 at g2_4 (50, 3) | -0.0425 at g2_4 (50, 3) | -0.0355 at g2_4 (50, 3) |
+| sky130_fd_sc_hd | global | high | -0.0927 at g2_4 (50, 3) | -0.0426 at g2_4 (50, 3) | -0.0355 at g2_4 (50, 3) |
 | sky130_fd_sc_hd | local | low | -0.0016 at g6_6 (1000, 6) | -0.0016 at g6_6 (1000, 6) | -0.0016 at g6_6 (1000, 6) |
-| sky130_fd_sc_hd | local | high | +0.0121 at g2_4 (50, 3) | +0.0127 at g2_4 (50, 3) | +0.0124 at g2_4 (50, 3) |
+| sky130_fd_sc_hd | local | high | +0.0120 at g2_4 (50, 3) | +0.0127 at g2_4 (50, 3) | +0.0124 at g2_4 (50, 3) |
 | sky130_fd_sc_hdll | global | low | -0.0032 at b1_1 (35, 0.65) | +0.0092 at g2_4 (50, 3) | +0.0113 at g2_4 (50, 3) |
 | sky130_fd_sc_hdll | global | high | -0.0750 at g2_4 (50, 3) | -0.0267 at g2_4 (50, 3) | -0.0199 at g2_4 (50, 3) |
 | sky130_fd_sc_hdll | local | low | -0.0021 at g6_6 (1000, 6) | -0.0021 at g6_6 (1000, 6) | -0.0021 at g6_6 (1000, 6) |
@@ -72,6 +73,6 @@ share an aggressor slew.
 | kit | net | deck | hash | ngspice values |
 |---|---|---|---|---|
 | sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-noise | `b8ac8e90f0803f3f68d2706d92902bbfe63caa1846af370690f71bcfd191b2dd` | played back |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-noise | `27b4d6d794f1bbe71ebdb6fb246b57b62a8b9ddc5a63f8037a31fedb7859cbc5` | played back |
+| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-noise | `27b4d6d794f1bbe71ebdb6fb246b57b62a8b9ddc5a63f8037a31fedb7859cbc5` | committed report |
 | sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-noise | `a1e829a7b918bcd24feae8a009ca844f7ea889988285a2a14f54b80c14c6021d` | played back |
 | sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-noise | `3bbb250aea9f251141723224ef5f5169ad92795eed4e2952615916fc5e4a7cef` | played back |

@@ -1,6 +1,6 @@
 # OpenSTA and the planted faults
 
-Made by `python -m acxpi.reports.sta` on 2026-12-22 at commit 6ac35e1 with uncommitted changes, OpenSTA 3.1.0, ngspice-45. The Liberty and the tables are the build of `acxpi run ci`, the parasitics the pair's SPEF (the playback ladder's own segments and values), both inputs at 100 ps.
+Made by `python -m acxpi.reports.sta` on 2026-12-22 at commit 48d09a1 with uncommitted changes, OpenSTA 3.1.0, ngspice-45. The Liberty and the tables are the build of `acxpi run ci`, the parasitics the pair's SPEF (the playback ladder's own segments and values), both inputs at 100 ps.
 
 ## Timed path
 
@@ -8,40 +8,40 @@ OpenSTA's arrival at the victim receiver's output against ngspice of the same pa
 
 | kit | net | input edge | OpenSTA from | OpenSTA (ps) | ngspice | ngspice (ps) | error | judged |
 |---|---|---|---|---:|---|---:|---:|---|
-| hdll | local | rise | crosstalk SDF, min | 57.5 | aggressor at the best offset | 58.3 | -1.5 % | yes |
-| hdll | local | rise | crosstalk SDF, typ | 65.1 | aggressor quiet | 64.8 | +0.4 % | yes |
-| hdll | local | rise | crosstalk SDF, max | 70.6 | aggressor at the worst offset | 69.9 | +1.0 % | yes |
+| hdll | local | rise | crosstalk SDF, min | 58.4 | aggressor at the best offset | 58.5 | -0.1 % | yes |
+| hdll | local | rise | crosstalk SDF, typ | 65.1 | aggressor quiet | 64.8 | +0.5 % | yes |
+| hdll | local | rise | crosstalk SDF, max | 70.3 | aggressor at the worst offset | 69.8 | +0.7 % | yes |
 | hdll | local | rise | SPEF | 69.6 | coupling grounded | 65.2 | +6.8 % | yes |
-| hdll | local | fall | crosstalk SDF, min | 80.7 | aggressor at the best offset | 81.8 | -1.3 % | yes |
-| hdll | local | fall | crosstalk SDF, typ | 90.3 | aggressor quiet | 90.8 | -0.6 % | yes |
-| hdll | local | fall | crosstalk SDF, max | - | aggressor at the worst offset | - | - | listed |
+| hdll | local | fall | crosstalk SDF, min | 80.4 | aggressor at the best offset | 81.8 | -1.6 % | yes |
+| hdll | local | fall | crosstalk SDF, typ | 89.7 | aggressor quiet | 90.8 | -1.3 % | yes |
+| hdll | local | fall | crosstalk SDF, max | 98.8 | aggressor at the worst offset | 99.8 | -1.0 % | yes |
 | hdll | local | fall | SPEF | 91.4 | coupling grounded | 91.0 | +0.5 % | yes |
 | hdll | global | rise | crosstalk SDF, min | - | aggressor at the best offset | - | - | listed |
-| hdll | global | rise | crosstalk SDF, typ | 164.3 | aggressor quiet | 163.2 | +0.6 % | yes |
-| hdll | global | rise | crosstalk SDF, max | 245.1 | aggressor at the worst offset | 239.2 | +2.5 % | yes |
+| hdll | global | rise | crosstalk SDF, typ | 165.2 | aggressor quiet | 163.2 | +1.2 % | yes |
+| hdll | global | rise | crosstalk SDF, max | 246.2 | aggressor at the worst offset | 239.0 | +3.0 % | yes |
 | hdll | global | rise | SPEF | 236.5 | coupling grounded | 237.0 | -0.2 % | yes |
-| hdll | global | fall | crosstalk SDF, min | - | aggressor at the best offset | - | - | listed |
-| hdll | global | fall | crosstalk SDF, typ | 293.3 | aggressor quiet | 300.7 | -2.5 % | yes |
-| hdll | global | fall | crosstalk SDF, max | - | aggressor at the worst offset | - | - | listed |
+| hdll | global | fall | crosstalk SDF, min | 100.8 | aggressor at the best offset | 102.2 | -1.4 % | yes |
+| hdll | global | fall | crosstalk SDF, typ | 299.6 | aggressor quiet | 300.7 | -0.4 % | yes |
+| hdll | global | fall | crosstalk SDF, max | 978.4 | aggressor at the worst offset | 264.9 | +269.4 % | listed |
 | hdll | global | fall | SPEF | 339.4 | coupling grounded | 343.3 | -1.1 % | yes |
 | hd | local | rise | crosstalk SDF, min | - | aggressor at the best offset | - | - | listed |
-| hd | local | rise | crosstalk SDF, typ | 59.1 | aggressor quiet | 59.0 | +0.2 % | yes |
-| hd | local | rise | crosstalk SDF, max | 64.7 | aggressor at the worst offset | 64.1 | +1.0 % | yes |
+| hd | local | rise | crosstalk SDF, typ | 59.6 | aggressor quiet | 59.0 | +1.0 % | yes |
+| hd | local | rise | crosstalk SDF, max | 64.8 | aggressor at the worst offset | 64.0 | +1.3 % | yes |
 | hd | local | rise | SPEF | 63.1 | coupling grounded | 59.4 | +6.3 % | yes |
-| hd | local | fall | crosstalk SDF, min | 76.8 | aggressor at the best offset | 77.9 | -1.4 % | yes |
-| hd | local | fall | crosstalk SDF, typ | 86.9 | aggressor quiet | 87.5 | -0.6 % | yes |
-| hd | local | fall | crosstalk SDF, max | 97.0 | aggressor at the worst offset | 97.1 | -0.0 % | yes |
+| hd | local | fall | crosstalk SDF, min | 76.1 | aggressor at the best offset | 77.9 | -2.3 % | yes |
+| hd | local | fall | crosstalk SDF, typ | 86.0 | aggressor quiet | 87.5 | -1.7 % | yes |
+| hd | local | fall | crosstalk SDF, max | 96.0 | aggressor at the worst offset | 97.1 | -1.1 % | yes |
 | hd | local | fall | SPEF | 88.0 | coupling grounded | 87.6 | +0.4 % | yes |
 | hd | global | rise | crosstalk SDF, min | - | aggressor at the best offset | - | - | listed |
-| hd | global | rise | crosstalk SDF, typ | 154.1 | aggressor quiet | 153.2 | +0.6 % | yes |
-| hd | global | rise | crosstalk SDF, max | 219.6 | aggressor at the worst offset | 216.6 | +1.4 % | yes |
+| hd | global | rise | crosstalk SDF, typ | 154.9 | aggressor quiet | 153.2 | +1.1 % | yes |
+| hd | global | rise | crosstalk SDF, max | 220.5 | aggressor at the worst offset | 216.4 | +1.9 % | yes |
 | hd | global | rise | SPEF | 225.3 | coupling grounded | 225.9 | -0.3 % | yes |
-| hd | global | fall | crosstalk SDF, min | - | aggressor at the best offset | - | - | listed |
-| hd | global | fall | crosstalk SDF, typ | 293.9 | aggressor quiet | 302.4 | -2.8 % | yes |
-| hd | global | fall | crosstalk SDF, max | 1004.1 | aggressor at the worst offset | 261.8 | +283.5 % | listed |
+| hd | global | fall | crosstalk SDF, min | 98.5 | aggressor at the best offset | 101.3 | -2.7 % | yes |
+| hd | global | fall | crosstalk SDF, typ | 302.1 | aggressor quiet | 302.4 | -0.1 % | yes |
+| hd | global | fall | crosstalk SDF, max | 1005.3 | aggressor at the worst offset | 261.8 | +283.9 % | listed |
 | hd | global | fall | SPEF | 338.2 | coupling grounded | 343.4 | -1.5 % | yes |
 
-The gate finds 0 faults. 8 checks stand on signoff/pending, each row with its reason: `acxpi:sta:timed-path/sky130_fd_sc_hdll/local/fall/max`, `acxpi:sta:timed-path/sky130_fd_sc_hdll/global/rise/min`, `acxpi:sta:timed-path/sky130_fd_sc_hdll/global/fall/min`, `acxpi:sta:timed-path/sky130_fd_sc_hdll/global/fall/max`, `acxpi:sta:timed-path/sky130_fd_sc_hd/local/rise/min`, `acxpi:sta:timed-path/sky130_fd_sc_hd/global/rise/min`, `acxpi:sta:timed-path/sky130_fd_sc_hd/global/fall/min`, `acxpi:sta:timed-path/sky130_fd_sc_hd/global/fall/max` (+283.5 %).
+The gate finds 0 faults. 5 checks stand on signoff/pending, each row with its reason: `acxpi:sta:timed-path/sky130_fd_sc_hdll/global/rise/min`, `acxpi:sta:timed-path/sky130_fd_sc_hdll/global/fall/max` (+269.4 %), `acxpi:sta:timed-path/sky130_fd_sc_hd/local/rise/min`, `acxpi:sta:timed-path/sky130_fd_sc_hd/global/rise/min`, `acxpi:sta:timed-path/sky130_fd_sc_hd/global/fall/max` (+283.9 %).
 
 ## Quiet against grounded
 
@@ -64,23 +64,27 @@ Each triple's parts in ps. The table value runs from the victim input's 50 % to 
 
 | kit | net | input edge | sense | offset | table | ngspice far end | driver | ngspice driver | wire | far-end slew | receiver |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| hdll | local | rise | min | -30.9 | 35.3 | 35.9 | 34.6 | 35.1 | 0.7 | 33.6 | 22.1 |
-| hdll | local | rise | typ | 0.0 | 44.0 | 43.8 | 43.2 | 42.9 | 0.8 | 30.3 | 21.1 |
-| hdll | local | rise | max | -56.5 | 50.3 | 49.3 | 49.5 | 48.4 | 0.8 | 28.0 | 20.3 |
-| hdll | local | fall | min | -40.6 | 67.0 | 66.3 | 66.2 | 65.3 | 0.9 | 47.4 | 13.7 |
-| hdll | local | fall | typ | 0.0 | 76.9 | 75.9 | 76.0 | 74.8 | 0.9 | 44.1 | 13.4 |
-| hdll | global | rise | typ | 0.0 | 121.0 | 121.5 | 93.4 | 93.1 | 27.6 | 131.5 | 43.3 |
-| hdll | global | rise | max | -172.2 | 196.0 | 192.9 | 160.4 | 156.9 | 35.6 | 167.9 | 49.1 |
-| hdll | global | fall | typ | 0.0 | 281.2 | 286.5 | 231.1 | 232.0 | 50.1 | 402.9 | 12.1 |
-| hd | local | rise | typ | 0.0 | 38.5 | 38.6 | 37.8 | 37.8 | 0.7 | 29.7 | 20.6 |
-| hd | local | rise | max | -59.9 | 44.8 | 44.2 | 44.0 | 43.3 | 0.8 | 27.3 | 19.9 |
-| hd | local | fall | min | -38.6 | 65.2 | 64.9 | 64.5 | 63.9 | 0.8 | 47.1 | 11.5 |
-| hd | local | fall | typ | 0.0 | 75.5 | 74.8 | 74.7 | 73.7 | 0.8 | 44.5 | 11.4 |
-| hd | local | fall | max | 16.8 | 85.6 | 84.5 | 84.8 | 83.5 | 0.9 | 43.4 | 11.4 |
-| hd | global | rise | typ | 0.0 | 112.5 | 112.9 | 86.8 | 86.8 | 25.8 | 118.9 | 41.6 |
-| hd | global | rise | max | -180.2 | 173.5 | 172.3 | 140.7 | 139.3 | 32.8 | 143.7 | 46.1 |
-| hd | global | fall | typ | 0.0 | 297.6 | 305.6 | 247.8 | 249.6 | 49.9 | 421.2 | -3.8 |
-| hd | global | fall | max | 832.5 | 1073.5 | 1072.2 | 209.3 | 211.4 | 864.3 | 1224.7 | -69.4 |
+| hdll | local | rise | min | -34.4 | 35.3 | 36.0 | 34.6 | 35.2 | 0.7 | 36.8 | 23.1 |
+| hdll | local | rise | typ | 0.0 | 43.6 | 43.8 | 42.9 | 42.9 | 0.7 | 31.7 | 21.5 |
+| hdll | local | rise | max | -61.1 | 49.5 | 49.4 | 48.8 | 48.5 | 0.7 | 29.3 | 20.8 |
+| hdll | local | fall | min | -42.4 | 66.3 | 66.3 | 65.4 | 65.3 | 0.9 | 53.1 | 14.1 |
+| hdll | local | fall | typ | 0.0 | 75.8 | 75.9 | 74.8 | 74.8 | 1.0 | 49.9 | 13.9 |
+| hdll | local | fall | max | 6.0 | 85.2 | 85.0 | 84.2 | 84.0 | 1.0 | 46.5 | 13.6 |
+| hdll | global | rise | typ | 0.0 | 121.0 | 121.5 | 93.4 | 93.1 | 27.6 | 137.1 | 44.2 |
+| hdll | global | rise | max | -182.2 | 196.3 | 192.8 | 160.8 | 157.0 | 35.5 | 174.0 | 50.0 |
+| hdll | global | fall | min | -160.7 | 83.7 | 83.8 | 71.4 | 70.8 | 12.3 | 161.4 | 17.1 |
+| hdll | global | fall | typ | 0.0 | 287.6 | 286.5 | 230.6 | 232.0 | 57.0 | 408.1 | 11.9 |
+| hdll | global | fall | max | 794.5 | 1003.2 | 989.1 | 196.8 | 200.2 | 806.4 | 1181.5 | -24.8 |
+| hd | local | rise | typ | 0.0 | 38.3 | 38.6 | 37.6 | 37.8 | 0.7 | 31.6 | 21.3 |
+| hd | local | rise | max | -64.4 | 44.4 | 44.2 | 43.6 | 43.4 | 0.7 | 29.1 | 20.5 |
+| hd | local | fall | min | -38.3 | 64.4 | 64.9 | 63.5 | 63.9 | 1.0 | 51.1 | 11.7 |
+| hd | local | fall | typ | 0.0 | 74.4 | 74.8 | 73.4 | 73.7 | 1.0 | 49.0 | 11.6 |
+| hd | local | fall | max | 13.7 | 84.4 | 84.5 | 83.5 | 83.5 | 1.0 | 46.7 | 11.5 |
+| hd | global | rise | typ | 0.0 | 112.5 | 112.9 | 86.7 | 86.8 | 25.7 | 123.7 | 42.5 |
+| hd | global | rise | max | -196.1 | 173.6 | 172.2 | 141.0 | 139.3 | 32.6 | 148.3 | 46.9 |
+| hd | global | fall | min | -156.8 | 87.6 | 87.9 | 74.8 | 75.1 | 12.8 | 154.9 | 10.9 |
+| hd | global | fall | typ | 0.0 | 306.1 | 305.6 | 247.0 | 249.6 | 59.2 | 424.9 | -4.0 |
+| hd | global | fall | max | 834.9 | 1075.0 | 1074.0 | 208.4 | 211.4 | 866.6 | 1228.0 | -69.7 |
 
 ## Planted faults
 
@@ -88,25 +92,25 @@ Each fault's named points, computed by the clean code and by the patched copy fr
 
 | fault | point | ngspice | clean | faulted | clean x | faulted x | paper clean | paper faulted |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| alpha-sign | hdll global rise/delay_same g0_0 | 66.11 | 63.89 | 187.10 | 0.67 | 36.60 | 91.92 | 217.82 |
-| alpha-sign | hdll global rise/delay_opposite g0_0 | 891.66 | 908.29 | 244.19 | 0.37 | 14.52 | 807.89 | 257.14 |
-| alpha-sign | hdll global fall/delay_same g0_0 | 14.53 | 13.21 | 93.83 | 0.66 | 39.65 | 36.26 | 106.82 |
-| alpha-sign | hdll global fall/delay_opposite g0_0 | 144.54 | 143.83 | 83.73 | 0.10 | 8.41 | 208.49 | 91.32 |
-| coupling-lumped | hdll global low/noise_peak g6_6 | 0.1285 | 0.1321 | 0.0000 | 0.12 | 4.28 | 0.1331 | 0.0000 |
-| coupling-lumped | hdll global high/noise_peak g6_6 | 0.3305 | 0.3372 | 0.0000 | 0.22 | 11.02 | 0.3168 | -0.0000 |
-| ramp-not-subtracted | hdll local rise/delay_quiet g6_8 | 165.70 | 165.41 | 498.74 | 0.04 | 40.20 | 166.02 | 499.35 |
-| ramp-not-subtracted | hdll local fall/delay_quiet g6_9 | 71.18 | 71.19 | 404.52 | 0.00 | 93.66 | 71.99 | 405.32 |
-| ramp-not-subtracted | hdll global rise/delay_quiet g10_7 | 430.05 | 425.73 | 759.06 | 0.20 | 15.30 | 441.55 | 774.88 |
-| ramp-not-subtracted | hdll global fall/delay_quiet g16_14 | 234.73 | 235.38 | 568.71 | 0.06 | 28.46 | 243.55 | 576.89 |
-| alpha-sign | hd global rise/delay_same g0_0 | 69.61 | 66.97 | 201.41 | 0.76 | 37.87 | 95.19 | 232.83 |
-| alpha-sign | hd global rise/delay_opposite g0_0 | 945.71 | 943.97 | 261.37 | 0.04 | 14.47 | 880.52 | 273.08 |
-| alpha-sign | hd global fall/delay_same g0_0 | 10.50 | 9.19 | 85.48 | 0.65 | 37.49 | 31.81 | 83.71 |
-| alpha-sign | hd global fall/delay_opposite g0_0 | 126.43 | 124.35 | 76.39 | 0.33 | 7.92 | 186.23 | 84.04 |
-| coupling-lumped | hd global low/noise_peak g6_6 | 0.1196 | 0.1230 | 0.0000 | 0.12 | 3.99 | 0.1269 | 0.0000 |
-| coupling-lumped | hd global high/noise_peak g6_6 | 0.3458 | 0.3500 | 0.0000 | 0.14 | 11.53 | 0.3161 | -0.0000 |
-| ramp-not-subtracted | hd local rise/delay_quiet g6_8 | 164.58 | 163.50 | 496.83 | 0.13 | 40.38 | 164.02 | 497.36 |
-| ramp-not-subtracted | hd local fall/delay_quiet g6_9 | 54.29 | 53.85 | 387.18 | 0.16 | 122.64 | 54.65 | 387.99 |
-| ramp-not-subtracted | hd global rise/delay_quiet g8_7 | 445.04 | 437.92 | 771.26 | 0.32 | 14.66 | 452.84 | 786.18 |
-| ramp-not-subtracted | hd global fall/delay_quiet g15_13 | 216.30 | 216.12 | 549.45 | 0.02 | 30.81 | 222.53 | 555.86 |
+| alpha-sign | hdll global rise/delay_same g0_0 | 66.11 | 66.06 | 190.89 | 0.01 | 37.75 | 91.92 | 217.82 |
+| alpha-sign | hdll global rise/delay_opposite g0_0 | 891.66 | 908.84 | 252.00 | 0.39 | 14.35 | 807.89 | 257.14 |
+| alpha-sign | hdll global fall/delay_same g0_0 | 14.53 | 14.09 | 93.78 | 0.22 | 39.62 | 36.26 | 106.82 |
+| alpha-sign | hdll global fall/delay_opposite g0_0 | 144.54 | 143.76 | 83.79 | 0.11 | 8.41 | 208.49 | 91.32 |
+| coupling-lumped | hdll global low/noise_peak g6_6 | 0.1285 | 0.1294 | 0.0000 | 0.03 | 4.28 | 0.1331 | 0.0000 |
+| coupling-lumped | hdll global high/noise_peak g6_6 | 0.3305 | 0.3337 | 0.0000 | 0.11 | 11.02 | 0.3168 | -0.0000 |
+| ramp-not-subtracted | hdll local rise/delay_quiet g6_8 | 165.70 | 165.23 | 498.57 | 0.06 | 40.18 | 166.02 | 499.35 |
+| ramp-not-subtracted | hdll local fall/delay_quiet g6_9 | 71.18 | 70.99 | 404.32 | 0.05 | 93.60 | 71.99 | 405.33 |
+| ramp-not-subtracted | hdll global rise/delay_quiet g10_7 | 430.05 | 431.91 | 765.24 | 0.09 | 15.59 | 441.55 | 774.88 |
+| ramp-not-subtracted | hdll global fall/delay_quiet g16_15 | 234.73 | 235.50 | 568.83 | 0.07 | 28.47 | 243.55 | 576.89 |
+| alpha-sign | hd global rise/delay_same g0_0 | 69.61 | 69.22 | 208.50 | 0.11 | 39.91 | 95.19 | 232.82 |
+| alpha-sign | hd global rise/delay_opposite g0_0 | 945.71 | 948.01 | 270.25 | 0.05 | 14.28 | 880.55 | 273.08 |
+| alpha-sign | hd global fall/delay_same g0_0 | 10.50 | 10.26 | 85.22 | 0.12 | 37.36 | 31.81 | 83.84 |
+| alpha-sign | hd global fall/delay_opposite g0_0 | 126.43 | 124.15 | 76.41 | 0.36 | 7.91 | 186.23 | 84.04 |
+| coupling-lumped | hd global low/noise_peak g6_6 | 0.1196 | 0.1218 | 0.0000 | 0.07 | 3.99 | 0.1269 | 0.0000 |
+| coupling-lumped | hd global high/noise_peak g6_6 | 0.3458 | 0.3469 | 0.0000 | 0.04 | 11.53 | 0.3161 | -0.0000 |
+| ramp-not-subtracted | hd local rise/delay_quiet g7_8 | 164.58 | 164.83 | 498.16 | 0.03 | 40.54 | 164.02 | 497.35 |
+| ramp-not-subtracted | hd local fall/delay_quiet g6_9 | 54.29 | 53.76 | 387.09 | 0.20 | 122.60 | 54.65 | 387.99 |
+| ramp-not-subtracted | hd global rise/delay_quiet g10_7 | 445.04 | 446.33 | 779.67 | 0.06 | 15.04 | 452.84 | 786.17 |
+| ramp-not-subtracted | hd global fall/delay_quiet g15_13 | 216.30 | 216.10 | 549.44 | 0.02 | 30.80 | 222.53 | 555.87 |
 
 Values are in ps for delay and in VDD for noise. `alpha-sign` fails 8 of its 8 named points. `coupling-lumped` fails 4 of its 4 named points. `ramp-not-subtracted` fails 8 of its 8 named points.
