@@ -612,10 +612,10 @@ of the crosstalk delay tables", run of 2026-12-21 at c4c381c) the closed form me
 40 tables at six study points each in its matched form and 7 with the exact poles, and the
 surfaces on $N$ sections meet 33 of 40. That study ranked the receiver taken as its
 input's charge up to its own 50 % point first (33 of 40 against 17 for the whole pin
-capacitance and 27 for the receiver's own surface, unfitted). The tables now take the
-receiver's own surface fitted to its pin charges (section "The receiver"), because a
-fixed charge misses where the far end is slow: the receiver then switches before its
-input reaches 50 %, and its Miller charge comes early. The drive deck's charge of a rising
+capacitance and 27 for the receiver's own surface, unfitted). The tables take the
+receiver's own surface fitted to its pin charges (section "The receiver"). A fixed charge
+misses where the far end is slow: the receiver then switches before its input reaches
+50 %, and its Miller charge comes early. The drive deck's charge of a rising
 `inv_8` input up to its 50 % point grows from 13.7 fF at a 25 ps input to 19.0 fF at 1 ns
 (hd), and with a 15.7 fF capacitor in place of each receiver cell ngspice puts the quiet
 rising hd global far end 6.1 ps early, at 258.1 ps against 264.2 ps with the cell (a
