@@ -382,24 +382,8 @@ PINCAP_LOAD = 1e-15         # F, its output load
 def miller_share(surface, rising_input: bool, steps: int = 4000) -> float:
     """Charge the surface's Miller capacitance takes from its input over the pin
     capacitance run (input ramp of PINCAP_SLEW, output into PINCAP_LOAD), over VDD, F."""
-    v = surface.vdd
-    ramp = PINCAP_SLEW / 0.6
-    span = ramp * 20
-    h = span / steps
-    vin_before, vin_after = (0.0, v) if rising_input else (v, 0.0)
-    vo = float(rest(surface, np.array([vin_before]))[0])
-    vi = vin_before
-    charge = 0.0
-    for k in range(1, steps + 1):
-        t = k * h
-        vi_new = vin_before + (vin_after - vin_before) * min(t / ramp, 1.0)
-        slope = (vi_new - vi) / h
-        current, cs, cm = (float(x[0]) for x in surface.terms(np.array([vi_new]), np.array([vo])))
-        rate = (current + cm * slope) / (PINCAP_LOAD + cs + cm)
-        vo_new = vo + h * rate
-        charge += cm * ((vi_new - vi) - (vo_new - vo))
-        vi, vo = vi_new, vo_new
-    return abs(charge) / v
+    charge = _miller_run(surface, [PINCAP_SLEW], 20.0, steps)
+    return float(charge[0 if rising_input else 1]) / surface.vdd
 
 
 MILLER = ("cm", "cmn", "cmp")   # the surface's Miller capacitances, which the fit scales
@@ -440,12 +424,21 @@ def miller_charges(surface, slews, steps: int | None = None) -> dict:
     20-80 % slew that makes the input edge, the output into PINCAP_LOAD from its rest
     level. Explicit Euler on all slews and both edges at once, FIT_STEPS steps unless
     given."""
-    steps = FIT_STEPS if steps is None else steps
+    charge = _miller_run(surface, slews, 0.5, FIT_STEPS if steps is None else steps)
+    share = charge / (surface.vdd / 2)
+    return {"rise": share[:len(slews)], "fall": share[len(slews):]}
+
+
+def _miller_run(surface, slews, span: float, steps: int) -> np.ndarray:
+    """|charge| the surface's Miller capacitance takes from its input, C, over `span` ramp
+    lengths of a straight input ramp of each 20-80 % slew, rising inputs first, then
+    falling, the output into PINCAP_LOAD from its rest level; explicit Euler in `steps`
+    steps on all runs at once."""
     v = surface.vdd
     ramps = np.asarray(slews, float) / 0.6
     rising = np.repeat([True, False], len(ramps))
     ramps = np.tile(ramps, 2)
-    h = ramps / 2 / steps
+    h = ramps * span / steps
     before = np.where(rising, 0.0, v)
     after = np.where(rising, v, 0.0)
     vo = rest(surface, before)
@@ -453,14 +446,15 @@ def miller_charges(surface, slews, steps: int | None = None) -> dict:
     slope = (after - before) / ramps
     charge = np.zeros_like(ramps)
     for k in range(1, steps + 1):
-        vi_new = before + slope * h * k
+        moving = h * k <= ramps
+        vi_new = np.where(moving, before + slope * h * k, after)
+        rate_in = np.where(moving, slope, (vi_new - vi) / h)
         current, cs, cm = surface.terms(vi_new, vo)
-        rate = (current + cm * slope) / (PINCAP_LOAD + cs + cm)
+        rate = (current + cm * rate_in) / (PINCAP_LOAD + cs + cm)
         vo_new = vo + h * rate
         charge += cm * ((vi_new - vi) - (vo_new - vo))
         vi, vo = vi_new, vo_new
-    share = np.abs(charge) / (v / 2)
-    return {"rise": share[:len(slews)], "fall": share[len(slews):]}
+    return np.abs(charge)
 
 
 def _measured(record) -> tuple[tuple, dict]:
