@@ -609,3 +609,22 @@ failure shows, and *low* for cost and planning.
      - high
      - The receiver's own surface, Miller scaled, fitted to pin charges at five slews.
      - Method note, section "The receiver".
+   * - Path worst
+     - The SDF's max came from the table's worst, a far-end dip the receiver does not
+       follow: hdll global falling input 59 % early.
+     - high
+     - Max is the model's greatest receiver-output delay over the offset, judged on
+       ngspice's own.
+     - Method note, section "The crosstalk SDF".
+   * - Unplayed grid
+     - Grid points of three global zero-offset tables missed playback, up to 1.75x,
+       outside every judged point.
+     - medium
+     - The points are named in playback; the three tables are left out and listed.
+     - ``acxpi/data/points.toml``, ``signoff/pending``.
+   * - Empty place
+     - The list called a min path "no triple" where OpenSTA times it without
+       crosstalk, optimistic for hold.
+     - low
+     - The list, the README and the report say what OpenSTA does with an empty place.
+     - README, ``acxpi.sta``; report "OpenSTA and the planted faults".

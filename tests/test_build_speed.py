@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from acxpi.coupled import integrate
+from acxpi.coupled import model as cs
 from acxpi.coupled.model import Lane
 from acxpi.driver import form
 from acxpi.driver.form import Surface, channel
@@ -95,6 +96,41 @@ def test_lanes_in_a_large_batch_match_each_lane_alone():
         assert alone.high == pytest.approx(together[index].high, abs=1e-7)
 
 
+def receiver_model(name="global"):
+    """The CI model with the receiver cell's surface at each far end."""
+    drv = driver()
+    loads = cs.ReceiverFit(cs.scaled_surface(drv.surface, 0.6), 0.6,
+                           {"rise": 12e-15, "fall": 11e-15}, (), {}, {})
+    plain = model(name)
+    return cs.Model(drv, plain.wire, loads, plain.sections, plain.step, plain.where)
+
+
+def test_receiver_lanes_in_a_large_batch_match_each_lane_alone():
+    # each lane leaves the receivers' Newton at its own iteration and keeps its own
+    # Jacobian, so no other lane of its batch moves its values
+    m = receiver_model()
+    lanes = [Lane(lane.victim, lane.victim_slew, lane.aggressor, lane.aggressor_slew,
+                  lane.offset + k * 1e-12, lane.stop, aggressor_held=lane.aggressor_held)
+             for k in range(40) for lane in LANES]
+    together = m.run(lanes)
+    for index in (0, 1, 2, 3, 121, 158):
+        alone = m.run([lanes[index]])[0]
+        assert alone.last == pytest.approx(together[index].last, abs=1e-16)
+        assert alone.output_last == pytest.approx(together[index].output_last, abs=1e-16)
+        assert alone.high == pytest.approx(together[index].high, abs=1e-9)
+
+
+def test_receiver_newton_against_a_tight_tolerance(monkeypatch):
+    # the settled lanes' currents come from their own equations, not from one more pass
+    m = receiver_model()
+    found = m.run(LANES)
+    monkeypatch.setattr(integrate, "TOLERANCE", 1e-10)
+    tight = receiver_model().run(LANES)
+    for got, want in zip(found, tight):
+        assert got.last == pytest.approx(want.last, abs=2e-15)
+        assert got.output_last == pytest.approx(want.output_last, abs=2e-15)
+
+
 def test_newton_names_the_lane_that_does_not_settle(monkeypatch):
     # the quiet lanes settle at every step and leave the iteration first, so the lane
     # named must be mapped back through that split
@@ -154,3 +190,23 @@ def test_moves_group_the_differences_and_keep_the_largest_in_either_order():
 def test_moves_refuse_a_garbled_number():
     with pytest.raises(ValueError):
         table_build.moves(["tables/rise/delay_same/values/1/2: rebuilt 1.2.3, committed 1.0 ("])
+
+
+# PATH DELAY
+def test_the_path_search_takes_the_receiver_outputs_greatest_delay():
+    m = receiver_model()
+    p = cs.point("rise", "delay_opposite", 100e-12, 100e-12)
+    (v90, a90), = cs._ranges(m, [p])
+    (value, offset), = cs.evaluate(m, [p], count=9, steps=2, path=True)
+    assert -a90 <= offset <= v90
+    sweep = [-a90 + k * (v90 + a90) / 8 for k in range(9)]
+    found = m.run([cs._path_lane(p, x, v90, a90) for x in sweep])
+    assert value >= max(outcome.output_last for outcome in found)
+    # every lane sees the receiver's output cross after the victim input's 50 %
+    assert all(np.isfinite(outcome.output_last) and outcome.output_last > 0 for outcome in found)
+
+
+def test_a_path_delay_needs_the_receiver_surface():
+    p = cs.point("rise", "delay_opposite", 100e-12, 100e-12)
+    with pytest.raises(integrate.CoupledError, match="receiver's surface"):
+        cs.evaluate(model("global"), [p], count=5, steps=1, path=True)

@@ -42,6 +42,35 @@ def test_first_and_last_crossing_of_a_bounce():
         (4 + 0.72 / 1.08) * 1e-10 - (1 + 0.36 / 1.2) * 1e-10)
 
 
+# a rising far end pulled back through 50 % and rising again: passes at 0.5 (up),
+# 2.5 (down) and 4.5 (up), in units of 100 ps
+DIP = (np.array([0, 1, 2, 3, 4, 5, 6]) * 1e-10, np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8]))
+
+
+@pytest.mark.parametrize("output50, want", [(0.7e-10, 0.5e-10), (4.2e-10, 4.5e-10),
+                                            (2.4e-10, 0.5e-10), (2.6e-10, 4.5e-10)])
+def test_the_followed_crossing_is_the_nearest_in_the_edge_direction(output50, want):
+    # the pull back at 2.5 is the other direction and is never taken, whichever side
+    assert xt.followed(*DIP, output50, "rise", VDD) == pytest.approx(want)
+
+
+def test_no_followed_crossing_fails():
+    times, wave = ramp(100e-12, 60e-12, rising=False)
+    with pytest.raises(StaError, match="no rise pass"):
+        xt.followed(times, wave, 150e-12, "rise", VDD)
+    with pytest.raises(StaError):
+        xt.followed(*DIP, math.nan, "rise", VDD)
+    with pytest.raises(StaError, match="neither"):
+        xt.followed(*DIP, 1e-10, "up", VDD)
+
+
+def test_a_path_delay_takes_its_own_far_crossing():
+    table = xt.Delay(100.0, 0.0, 80.0, 50.0, 12.0)
+    path = xt.Delay(100.0, 30.0, 80.0, 50.0, -20.0, far=140.0)
+    assert (table.wire, table.total) == (20.0, 112.0)
+    assert (path.wire, path.total) == (60.0, 120.0)
+
+
 def test_crossing_before_the_start_is_not_taken():
     times, wave = ramp(100e-12, 60e-12)
     with pytest.raises(StaError, match="no pass"):

@@ -115,7 +115,7 @@ def test_parse_log_unparsed_line_raises(line):
         parse_log(f"ACXPI begin p1\n{line}\nACXPI end p1\n", "d", ["p1"])
 
 
-@pytest.mark.parametrize("value", ["1.5E-1l", "nope", ""])
+@pytest.mark.parametrize("value", ["1.5E-1l", "nope", "", "nan", "inf", "-inf"])
 def test_parse_log_garbled_value_raises(value):
     text = f"ACXPI begin p1\nACXPI meas p1 A->Y_rise x {value}\nACXPI end p1\n"
     with pytest.raises(SpiceError, match=r"d: point p1, arc A->Y_rise"):

@@ -7,6 +7,7 @@ import pytest
 
 from acxpi import kit as kitmod
 from acxpi import spef
+from acxpi.coupled.search import SPICE_SWEEP
 from acxpi.samples import FLOORS, agrees
 from acxpi.sta import StaError, arrivals, check_log, path_error, session, time_pair, time_sdf
 from acxpi.sta.run import unannotated_arcs
@@ -140,6 +141,27 @@ def test_split_against_ngspice_driver_output(timed, kit, net):
     # every triple of both edges is compared unless its table stands on the list
     missing = [key for key in result["left"] if key[1] not in result["delays"].get(key[0], {})]
     assert compared >= 1 and compared + len(missing) == 6
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("net", NETS)
+def test_max_is_judged_on_ngspices_greatest_over_the_offset(timed, kit, net):
+    result = timed(kit, net)
+    rows = [row for row in result["rows"] if row.check == "max"]
+    assert len(rows) == 2
+    for row in rows:
+        worst = result["worst"][row.edge]
+        assert row.spice == worst["path_last"]
+        assert worst["lo"] < 0 < worst["hi"]
+        assert worst["lo"] <= worst["offset"] <= worst["hi"]
+        # the sweep and at least one golden-section step, and the greatest among them
+        assert len(worst["seen"]) > SPICE_SWEEP
+        assert all(math.isfinite(value) and value <= worst["path_last"]
+                   for _, value in worst["seen"])
+        assert [worst["offset"], worst["path_last"]] in worst["seen"]
+    labels = [deck["deck"] for deck in result["worst"]["decks"]]
+    assert labels[0].endswith("-path-sweep")
+    assert labels[1:] == [f"{labels[0][:-len('sweep')]}step{k}" for k in range(len(labels) - 1)]
 
 
 # COMMITTED SAMPLE

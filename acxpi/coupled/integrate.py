@@ -86,6 +86,8 @@ class Result:
     initial: np.ndarray     # V, the victim far end's rest level
     steps: int              # steps of the batch
     trace: tuple | None = None  # (times, victim near end, victim far end), steps x lanes, when asked
+    output_first: np.ndarray | None = None  # s, the victim receiver output's first 50 % crossing
+    output_last: np.ndarray | None = None   # and its last; nan without a receiver surface
 
 
 def weights(rates: np.ndarray, step: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -160,7 +162,7 @@ class Driven:
 
         # per network, stacked on a first axis
         parts = {name: [] for name in ("rates", "vectors", "port_vectors", "far_vectors", "decay",
-                                       "carry", "phi2", "P", "Q", "Q_now", "near_fixed", "C")}
+                                       "carry", "phi2", "P", "P_inv", "Q", "Q_now", "near_fixed", "C")}
         for net in networks:
             rates, vectors = net.modes
             pv = vectors[self.ports, :].T.copy()        # modes x ports
@@ -173,6 +175,7 @@ class Driven:
             parts["carry"].append(phi1 - phi2)
             parts["phi2"].append(phi2)
             parts["P"].append(pv.T @ (phi2[:, None] * pv))
+            parts["P_inv"].append(np.linalg.inv(parts["P"][-1]))
             parts["Q"].append(pv.T @ ((1 - rates * phi2)[:, None] * pv))
             parts["Q_now"].append(pv.T @ pv)    # dz/dt at the ports per unit of port current, at once
             parts["near_fixed"].append(np.array(net.near))
@@ -204,7 +207,7 @@ class Driven:
             "victim_level", "victim_sense", "aggressor_level", "aggressor_sense",
             "until_passed", "settle")), first_only[order])
         net = {name: values[which] for name, values in self.stack.items()
-               if name in ("decay", "carry", "phi2", "rates", "P", "Q", "Q_now", "near_fixed")}
+               if name in ("decay", "carry", "phi2", "rates", "P", "P_inv", "Q", "Q_now", "near_fixed")}
         lane_net = which
         matrices = {"modes": self.to_modes, "ports": self.stack["port_vectors"],
                     "far": self.stack["far_vectors"]}
@@ -237,15 +240,18 @@ class Driven:
         slope_old = np.zeros((lanes, 2))
         z_old = x[:, self.ports]
         z_older = z_old.copy()
+        z_oldest = z_old.copy()
         state = None
         if with_receiver:
             y = rest(self.receiver, x[:, self.far])
-            # y, y one step back, dy/dt, and the inverse Jacobian that the steps share
-            state = [y, y.copy(), np.zeros((lanes, 2)), None]
+            # y and y one and two steps back, dy/dt, each lane's inverse Jacobian, and
+            # whether it is to be taken afresh
+            state = [y, y.copy(), y.copy(), np.zeros((lanes, 2)), None, None]
 
         far = x[:, self.far]
         out = Result(*(np.full(lanes, np.nan) for _ in range(4)), far[:, 0].copy(),
                      far[:, 0].copy(), far[:, 0].copy(), 0)
+        out.output_first, out.output_last = np.full(lanes, np.nan), np.full(lanes, np.nan)
         passed = np.full((lanes, 2), np.nan)        # victim90, aggressor90
         alive = np.arange(lanes)
         vin_prev = vin
@@ -278,9 +284,11 @@ class Driven:
             a = ports_of(carried)
             c = -ports_of(carried * net["rates"])
 
-            guess = 2 * z_old - z_older
+            guess = (3 * (z_old - z_older) + z_oldest if with_receiver
+                     else 2 * z_old - z_older)
             try:
                 if with_receiver:
+                    y_before = state[0][:, 0]
                     z_new, u, miller, beta, state = self._newton_receivers(
                         guess, vin, slope, a, c, alive, state, net)
                 else:
@@ -290,11 +298,15 @@ class Driven:
                 raise NotConverged(str(exc), order[exc.lanes]) from None
             q = carried + modes(u) * net["phi2"]
             slope_old, vin_prev = slope, vin
-            z_older, z_old = z_old, z_new
+            z_oldest, z_older, z_old = z_older, z_old, z_new
 
             # far ends
             far_new = products("far", q)
-            self._cross(out, alive, far[:, 0], far_new[:, 0], half, t0, start[:, 0])
+            self._cross(out.first, out.last, alive, far[:, 0], far_new[:, 0], half, t0,
+                        start[:, 0])
+            if with_receiver:
+                self._cross(out.output_first, out.output_last, alive, y_before, state[0][:, 0],
+                            half, t0, start[:, 0])
             self._pass(passed, alive, far, far_new, level, sense, t0, start)
             out.high[alive] = np.maximum(out.high[alive], far_new[:, 0])
             out.low[alive] = np.minimum(out.low[alive], far_new[:, 0])
@@ -322,6 +334,7 @@ class Driven:
                     q, u, miller, beta = q[keep], u[keep], miller[keep], beta[keep]
                     slope_old, vin_prev = slope_old[keep], vin_prev[keep]
                     z_old, z_older, far = z_old[keep], z_older[keep], far[keep]
+                    z_oldest = z_oldest[keep]
                     net = {name: values[keep] for name, values in net.items()}
                     lane_net = lane_net[keep]
                     products = _Products(matrices, lane_net, len(self.networks))
@@ -329,7 +342,8 @@ class Driven:
                         state = [None if part is None else part[keep] for part in state]
         out.victim90, out.aggressor90 = passed[:, 0], passed[:, 1]
         back = np.argsort(order)
-        for name in ("first", "last", "victim90", "aggressor90", "high", "low", "initial"):
+        for name in ("first", "last", "victim90", "aggressor90", "high", "low", "initial",
+                     "output_first", "output_last"):
             setattr(out, name, getattr(out, name)[back])
         out.steps = step
         if probe:
@@ -419,17 +433,24 @@ class Driven:
         """Near and far ends and both receiver outputs at the end of a step. The receiver's
         output has no load but its own, so (Cs + Cm) dy/dt = I + Cm dvin/dt, and its input
         gives up Cm (dvin/dt - dy/dt) at the far end; its output is carried by the
-        trapezoid rule. The Jacobian is taken by differences and serves the steps after it
-        until a step needs more than REUSE iterations; a step that does not settle on it
-        takes a fresh one before it is refused."""
-        h, P, Q = self.step, net["P"], net["Q"]
-        near_fixed = net["near_fixed"]
-        y_now, y_back, y_rate, inverse = state
-        start = np.c_[z, 2 * y_now - y_back]
+        trapezoid rule. Each lane iterates until its own move is below TOLERANCE and then
+        leaves the iteration, so that its values do not depend on the other lanes of its
+        batch. Its Jacobian is taken by differences and serves its steps after it until one
+        needs more than REUSE iterations; a lane that does not settle on it takes a fresh
+        one before it is refused."""
+        h = self.step
+        y_now, y_back, y_back2, y_rate, inverse, stale = state
+        start = np.concatenate([z, 3 * (y_now - y_back) + y_back2], axis=1)
+        every = {"vin": vin, "slope": slope, "a": a, "c": c, "P": net["P"], "Q": net["Q"],
+                 "near_fixed": net["near_fixed"], "y_now": y_now, "y_rate": y_rate}
+        eye = np.eye(4)
 
-        def drivers(z):
-            current, cs, cm = self.surface.terms(vin, z)
-            return current + cm * slope, -(cs + cm - near_fixed), cm
+        def subset(lanes, keep):
+            return {name: values[keep] for name, values in lanes.items()}
+
+        def drivers(z, lanes):
+            current, cs, cm = self.surface.terms(lanes["vin"], z)
+            return current + cm * lanes["slope"], -(cs + cm - lanes["near_fixed"]), cm
 
         def receivers(zf, y):
             """(alpha, beta) of the far ends, the receivers' current and Cm, and Cs + Cm."""
@@ -437,28 +458,30 @@ class Driven:
             total = rcs + rcm
             return rcm * rcurrent / total, -rcm * rcs / total, rcurrent, rcm, total
 
-        def assemble(w, alpha, beta, rcurrent, rcm, total):
-            system = np.eye(4) - beta[..., :, None] * Q
+        def assemble(w, alpha, beta, rcurrent, rcm, total, lanes):
+            P, Q, c = lanes["P"], lanes["Q"], lanes["c"]
+            system = eye - beta[..., :, None] * Q
             u = np.linalg.solve(system, (alpha + beta * c)[..., None])[..., 0]
             zdot = c + np.einsum("...lq,lpq->...lp", u, Q)
             rate = (rcurrent + rcm * zdot[..., 2:]) / total
-            r = np.concatenate([w[..., :4] - a - np.einsum("...lq,lpq->...lp", u, P),
-                                w[..., 4:] - y_now - h / 2 * (y_rate + rate)], axis=-1)
-            return r, u, rate
+            return np.concatenate([
+                w[..., :4] - lanes["a"] - np.einsum("...lq,lpq->...lp", u, P),
+                w[..., 4:] - lanes["y_now"] - h / 2 * (lanes["y_rate"] + rate)], axis=-1)
 
-        def residual(w):
-            da, db, cm = drivers(w[:, :2])
+        def residual(w, lanes):
+            da, db, cm = drivers(w[:, :2], lanes)
             ra, rb, rcurrent, rcm, total = receivers(w[:, 2:4], w[:, 4:])
-            r, u, rate = assemble(w, np.c_[da, ra], np.c_[db, rb], rcurrent, rcm, total)
-            return r, u, cm, rate, np.c_[db, rb]
+            beta = np.concatenate([db, rb], axis=1)
+            r = assemble(w, np.concatenate([da, ra], axis=1), beta, rcurrent, rcm, total, lanes)
+            return r, cm, beta
 
-        def jacobian(w):
+        def jacobian(w, lanes):
             """The inverse Jacobian at w. Each driver depends on its own near end only, and
             each receiver on its own far end and output, so three surface calls of each
             kind give every column."""
-            da, db, _ = drivers(w[:, :2])
+            da, db, _ = drivers(w[:, :2], lanes)
             ra, rb, rcurrent, rcm, total = receivers(w[:, 2:4], w[:, 4:])
-            da1, db1, _ = drivers(w[:, :2] + DELTA)
+            da1, db1, _ = drivers(w[:, :2] + DELTA, lanes)
             far = receivers(w[:, 2:4] + DELTA, w[:, 4:])
             out = receivers(w[:, 2:4], w[:, 4:] + DELTA)
             base = (np.c_[da, ra], np.c_[db, rb], rcurrent, rcm, total)
@@ -474,32 +497,60 @@ class Driven:
                     both[:, port] = moved[4][:, port]
             for k in range(6):
                 points[1 + k][:, k] += DELTA
-            r, _, _ = assemble(points, *(np.stack([trial[i] for trial in trials])
-                                         for i in range(5)))
+            r = assemble(points, *(np.stack([trial[i] for trial in trials]) for i in range(5)),
+                         lanes)
             return np.linalg.inv(np.moveaxis((r[1:] - r[0]) / DELTA, 0, -1))
 
-        fresh = inverse is None
-        if fresh:
-            inverse = jacobian(start)
+        count = len(start)
+        fresh = np.ones(count, bool) if inverse is None else stale.copy()
+        if inverse is None:
+            inverse = jacobian(start, every)
+        elif fresh.any():
+            lanes = np.flatnonzero(fresh)
+            inverse = inverse.copy()
+            inverse[lanes] = jacobian(start[lanes], subset(every, lanes))
+        w_out, cm_out = start.copy(), np.empty((count, 2))
+        beta_out, taken = np.empty((count, 4)), np.zeros(count, int)
+        todo = np.arange(count)
         while True:
-            w = start
-            r, u, cm, rate, beta = residual(w)
-            for count in range(1, NEWTON + 1):
-                move = np.einsum("...pq,...q->...p", inverse, r)
+            lanes = every if len(todo) == count else subset(every, todo)
+            w, jac = start[todo], inverse[todo]
+            r, cm, beta = residual(w, lanes)
+            for iteration in range(1, NEWTON + 1):
+                move = np.einsum("...pq,...q->...p", jac, r)
                 w = w - move
-                r, u, cm, rate, beta = residual(w)
-                if np.abs(move).max() < TOLERANCE:
-                    kept = None if count > REUSE else inverse
-                    return w[:, :4], u, cm, beta, [w[:, 4:], y_now, rate, kept]
-            if fresh:
+                done = np.abs(move).max(axis=1) < TOLERANCE
+                if done.any():
+                    ended = todo[done]
+                    w_out[ended], cm_out[ended], beta_out[ended] = w[done], cm[done], beta[done]
+                    taken[ended] = iteration
+                    if done.all():
+                        todo = todo[:0]
+                        break
+                    keep = ~done
+                    todo, w, jac = todo[keep], w[keep], jac[keep]
+                    lanes = subset(lanes, keep)
+                r, cm, beta = residual(w, lanes)
+            if not len(todo):
                 break
-            inverse, fresh = jacobian(start), True
-        worst = np.abs(move).max(axis=1) >= TOLERANCE
-        raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[worst])
+            if fresh[todo].any():
+                worst = todo[fresh[todo]]
+                raise NotConverged(f"Newton did not settle in {NEWTON} iterations", alive[worst])
+            inverse[todo] = jacobian(start[todo], subset(every, todo))
+            fresh[todo] = True
+
+        # the settled lanes' currents and output slopes, from their own equations
+        u = np.einsum("lpq,lq->lp", net["P_inv"], w_out[:, :4] - a)
+        zdot = c + np.einsum("lq,lpq->lp", u, net["Q"])
+        _, _, rcurrent, rcm, total = receivers(w_out[:, 2:4], w_out[:, 4:])
+        rate = (rcurrent + rcm * zdot[:, 2:]) / total
+        return (w_out[:, :4], u, cm_out, beta_out,
+                [w_out[:, 4:], y_now, y_back, rate, inverse, taken > REUSE])
 
     # MEASUREMENTS
-    def _cross(self, out, alive, before, after, level, t0, start):
-        """First and last pass of `level` in either direction after each lane's start."""
+    def _cross(self, firsts, lasts, alive, before, after, level, t0, start):
+        """First and last pass of `level` in either direction after each lane's start, into
+        `firsts` and `lasts`."""
         s0, s1 = before - level, after - level
         hit = (s0 >= 0) != (s1 >= 0)
         if not hit.any():
@@ -507,9 +558,9 @@ class Driven:
         time = t0 + self.step * s0 / np.where(hit, s0 - s1, 1.0)
         hit &= time > start
         lanes = alive[hit]
-        first = out.first[lanes]
-        out.first[lanes] = np.where(np.isnan(first), time[hit], first)
-        out.last[lanes] = time[hit]
+        first = firsts[lanes]
+        firsts[lanes] = np.where(np.isnan(first), time[hit], first)
+        lasts[lanes] = time[hit]
 
     def _pass(self, passed, alive, before, after, level, sense, t0, start):
         """First pass of each line's 90 % level in its own direction after its start."""

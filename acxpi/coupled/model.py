@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 
 import numpy as np
@@ -60,6 +60,8 @@ class Outcome:
     low: float
     rest: float         # V, victim far end before anything moves
     trace: tuple | None = None  # (s from the victim input's 50 %, near end V, far end V), when asked
+    output_first: float = math.nan  # s, victim input 50 % to the victim receiver output's first
+    output_last: float = math.nan   # and last 50 % crossing; nan without a receiver surface
 
 
 class Model:
@@ -164,7 +166,8 @@ class Model:
             traces = [(times - origin[k], near[:, k], far[:, k]) for k in range(count)]
         return [Outcome(result.first[k] - origin[k], result.last[k] - origin[k],
                         result.victim90[k] - starts[k, 0], result.aggressor90[k] - starts[k, 1],
-                        result.high[k], result.low[k], result.initial[k], traces[k])
+                        result.high[k], result.low[k], result.initial[k], traces[k],
+                        result.output_first[k] - origin[k], result.output_last[k] - origin[k])
                 for k in range(count)]
 
     def _inputs(self, edges, slews, starts, held) -> Inputs:
@@ -255,34 +258,48 @@ def _value(p: Point, outcome: Outcome) -> float:
     return outcome.first if p.which == "first" else outcome.last
 
 
+def _path_value(p: Point, outcome: Outcome) -> float:
+    return outcome.output_first if p.which == "first" else outcome.output_last
+
+
+def _path_lane(p: Point, offset: float, v90: float, a90: float) -> Lane:
+    # The receiver's output crosses after its input, so the lane runs to its stop.
+    return replace(_lane(p, offset, v90, a90, short=False), settle=False)
+
+
 def point_name(p: Point) -> str:
     return (f"{p.edge}/{p.kind} at victim {p.victim_slew * 1e12:g} ps, aggressor "
             f"{p.aggressor_slew * 1e12:g} ps")
 
 
 def evaluate(model: Model, points: list[Point], count: int = MODEL_SWEEP,
-             steps: int = STEPS) -> list[tuple[float, float]]:
+             steps: int = STEPS, path: bool = False) -> list[tuple[float, float]]:
     """(delay, offset) of every point, s: the zero-offset points in one batch with every
-    point's sweep, then each golden-section step of every searched point together."""
+    point's sweep, then each golden-section step of every searched point together. With
+    `path`, the delay is to the victim receiver's output, its first or last 50 % crossing
+    as the point takes the far end's."""
+    if path and not model._surface_receiver:
+        raise CoupledError(f"{model.where}: a path delay needs the receiver's surface")
+    make_lane, value_of = (_path_lane, _path_value) if path else (_lane, _value)
     ranges = _ranges(model, points)
     lanes, owner = [], []
     searches = {}
     for index, (p, (v90, a90)) in enumerate(zip(points, ranges)):
         if p.search is None:
-            lanes.append(_lane(p, 0.0, v90, a90))
+            lanes.append(make_lane(p, 0.0, v90, a90))
             owner.append((index, None))
             continue
         search = Search(-a90, v90, p.search, count, steps, f"{model.where}: {point_name(p)}")
         searches[index] = search
         for offset in search.sweep():
-            lanes.append(_lane(p, offset, v90, a90))
+            lanes.append(make_lane(p, offset, v90, a90))
             owner.append((index, offset))
     found = model.run(lanes)
 
     values = {}
     sweeps: dict = {}
     for (index, offset), outcome in zip(owner, found):
-        value = _value(points[index], outcome)
+        value = value_of(points[index], outcome)
         if not np.isfinite(value):
             raise CoupledError(f"{model.where}: no 50 % crossing at {point_name(points[index])}, "
                                f"offset {(offset or 0.0) * 1e12:.3f} ps")
@@ -298,13 +315,13 @@ def evaluate(model: Model, points: list[Point], count: int = MODEL_SWEEP,
         batch, order = [], []
         for index, offsets in asked.items():
             for offset in offsets:
-                batch.append(_lane(points[index], offset, *ranges[index]))
+                batch.append(make_lane(points[index], offset, *ranges[index]))
                 order.append(index)
         if not batch:
             break
         told: dict = {}
         for index, outcome in zip(order, model.run(batch)):
-            told.setdefault(index, []).append(_value(points[index], outcome))
+            told.setdefault(index, []).append(value_of(points[index], outcome))
         for index, found_values in told.items():
             searches[index].tell(found_values)
     for index, search in searches.items():
@@ -313,12 +330,14 @@ def evaluate(model: Model, points: list[Point], count: int = MODEL_SWEEP,
     return [values[index] for index in range(len(points))]
 
 
-def waves(model: Model, items: list[tuple[Point, float]]) -> list[Outcome]:
+def waves(model: Model, items: list[tuple[Point, float]], path: bool = False) -> list[Outcome]:
     """The outcome of each (point, offset) item with its waveforms: the lane that
-    evaluate() runs for the point at that offset (a quiet or zero-offset point takes none)."""
+    evaluate() runs for the point at that offset (a quiet or zero-offset point takes none),
+    with `path` the lane of its path delay."""
     points = [p for p, _ in items]
     ranges = _ranges(model, points)
-    lanes = [_lane(p, 0.0 if p.search is None else offset, *r, short=False)
+    lanes = [_path_lane(p, 0.0 if p.search is None else offset, *r) if path
+             else _lane(p, 0.0 if p.search is None else offset, *r, short=False)
              for (p, offset), r in zip(items, ranges)]
     return model.run(lanes, probe=True)
 

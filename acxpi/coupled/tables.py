@@ -38,7 +38,7 @@ MODEL_CODE = ("coupled/circuit.py", "coupled/network.py", "coupled/integrate.py"
               "coupled/model.py", "coupled/search.py", "coupled/paper.py", "coupled/pair.py",
               "coupled/transfer.py", "coupled/response.py", "coupled/thevenin.py",
               "coupled/tables.py", "driver/__init__.py", "driver/form.py", "bounds.py")
-CACHE_VERSION = "tables-3"
+CACHE_VERSION = "tables-4"
 REFINE_SHARE = 0.2      # of the bound: a midpoint this far from the bilinear value adds a row or column
 # Each group of tables takes its own axes per victim edge. The worst, quiet and best delays
 # share theirs, so that the order between them is checked point by point. A zero-offset

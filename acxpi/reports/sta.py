@@ -139,17 +139,22 @@ def path_section(rows, splits, quiet_end) -> list[str]:
     checks = {"min": "crosstalk SDF, min", "typ": "crosstalk SDF, typ",
               "max": "crosstalk SDF, max", "spef": "SPEF"}
     references = {"min": "aggressor at the best offset", "typ": "aggressor quiet",
-                  "max": "aggressor at the worst offset", "spef": "coupling grounded"}
+                  "max": "greatest over the offsets", "spef": "coupling grounded"}
     out = ["## Timed path", "",
            "OpenSTA's arrival at the victim receiver's output against ngspice of the same "
-           "path in the pair deck. The crosstalk SDF's min, typ and max are the written "
-           "delay_same, delay_quiet and delay_opposite tables at the path's slews, each "
-           "split at the driver output's 50 % crossing, with the receiver's delay from its "
-           "Liberty at the far end's slew. OpenSTA 3.1.0 reads no typ value, so typ is timed "
-           "from a copy of the SDF with typ in all three places. The SPEF row is OpenSTA's "
-           f"own delay calculation. The limit is {100 * LIMIT:g} %. A row on signoff/pending "
-           "is not judged. Its triple is left out of the SDF, and its OpenSTA value is the "
-           "sum of the triple.", "",
+           "path in the pair deck. The crosstalk SDF's min and typ are the written "
+           "delay_same and delay_quiet tables at the path's slews, each split at the driver "
+           "output's 50 % crossing, with the receiver's delay from its Liberty at the far "
+           "end's slew. Its max is the model's greatest delay to the receiver's output over "
+           "the offset, with the aggressor switching against the victim, and ngspice's "
+           "reference is its own greatest over the same range. OpenSTA 3.1.0 reads no typ "
+           "value, so typ is timed from a copy of the SDF with typ in all three places. The "
+           "SPEF row is OpenSTA's own delay calculation. The limit is "
+           f"{100 * LIMIT:g} %. A row on signoff/pending is not judged, and its triple is "
+           "left out of the SDF. Its OpenSTA column holds the sum of the triple, or nothing "
+           "where the triple's table is not written either. OpenSTA fills an empty place of "
+           "the SDF with its own delay with the coupling grounded, so such a path is timed "
+           "without crosstalk and may be optimistic.", "",
            "| kit | net | input edge | OpenSTA from | OpenSTA (ps) | ngspice | ngspice (ps) "
            "| error | judged |", "|---|---|---|---|---:|---|---:|---:|---|"]
     for r in rows:
@@ -186,17 +191,18 @@ def path_section(rows, splits, quiet_end) -> list[str]:
                    f"{grounded - r.spice:+.1f} | {100 * (grounded - r.spice) / r.spice:+.1f} % | "
                    f"{_ps(end)} |")
     out += ["", "## The split", "",
-            "Each triple's parts in ps. The table value runs from the victim input's 50 % to "
-            "the far end's 50 %, and the driver part to the driver output's 50 % in the "
-            "model's own waveform. ngspice gives the driver output's and the far end's "
-            "crossing in the same runs (first crossing for min, last for typ and max).", "",
-            "| kit | net | input edge | sense | offset | table | ngspice far end | driver "
+            "Each triple's parts in ps. The far-end value runs from the victim input's 50 % "
+            "to the far end's 50 % crossing that the path takes, which is the table value for "
+            "min and typ, and the driver part to the driver output's 50 % in the model's own "
+            "waveform. ngspice gives the driver output's and the far end's crossing in the "
+            "same runs (first crossing for min, last for typ and max).", "",
+            "| kit | net | input edge | sense | offset | far end | ngspice far end | driver "
             "| ngspice driver | wire | far-end slew | receiver |",
             "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for sp in splits:
         d = sp["delay"]
         out.append(f"| {_kit(sp['kit'])} | {sp['net']} | {sp['edge']} | {sp['sense']} | "
-                   f"{d.offset:.1f} | {d.table:.1f} | {sp['far']:.1f} | {d.driver:.1f} | "
+                   f"{d.offset:.1f} | {d.at_far:.1f} | {sp['far']:.1f} | {d.driver:.1f} | "
                    f"{sp['near']:.1f} | {d.wire:.1f} | {d.far_slew:.1f} | {d.receiver:.1f} |")
     return out
 

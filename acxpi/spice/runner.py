@@ -9,6 +9,8 @@ ends raises SpiceError naming the deck, the point and the arc. Nothing failed is
 """
 from __future__ import annotations
 
+import math
+
 import os
 import re
 import shutil
@@ -82,6 +84,8 @@ def parse_log(text: str, deck: str, points: list[str]) -> Result:
                 try:
                     v = float(value)
                 except ValueError:
+                    v = math.nan
+                if not math.isfinite(v):
                     why = f" ({held})" if held else ""
                     raise SpiceError(f"{deck}: point {point}, arc {arc}: measurement {name} "
                                      f"failed (value {value!r}){why}") from None

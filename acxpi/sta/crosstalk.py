@@ -19,6 +19,7 @@ from .run import StaError
 
 SENSES = ("min", "typ", "max")
 KIND = {"min": "delay_same", "typ": "delay_quiet", "max": "delay_opposite"}
+PATH_SENSE = "max"      # timed at the path's own worst offset, not the table's
 LINE_EDGES = ("rise", "fall")
 LOWER, UPPER = 0.2, 0.8          # the written Liberty's slew thresholds
 RECEIVER_LOAD = 0.0              # F, the pair deck leaves the receiver output open
@@ -34,16 +35,21 @@ class Delay:
     table: float        # victim input 50 % to far end 50 %, the written value
     offset: float       # aggressor input start minus victim input start
     driver: float       # victim input 50 % to the driver output's 50 %
-    far_slew: float     # far end 20-80 % through its 50 % crossing
-    receiver: float     # receiver input 50 % to its output 50 %, from its Liberty
+    far_slew: float     # far end 20-80 % through the crossing that the path takes
+    receiver: float     # receiver input 50 % to its output 50 %
+    far: float | None = None    # the far end's crossing that the path takes, where not the table's
+
+    @property
+    def at_far(self) -> float:
+        return self.table if self.far is None else self.far
 
     @property
     def wire(self) -> float:
-        return self.table - self.driver
+        return self.at_far - self.driver
 
     @property
     def total(self) -> float:
-        return self.table + self.receiver
+        return self.at_far + self.receiver
 
 
 # WAVEFORMS
@@ -81,6 +87,18 @@ def crossing(times, wave, level: float, which: str, after: float) -> float:
     if not len(found):
         raise StaError(f"waveform: no pass of {level:.4g} V after {after * PS:.3f} ps")
     return float(found[0] if which == "first" else found[-1])
+
+
+def followed(times, wave, output50: float, edge: str, vdd: float) -> float:
+    """The far end's 50 % pass in its own edge's direction nearest the receiver output's
+    50 % crossing: the one that the receiver follows."""
+    if edge not in LINE_EDGES:
+        raise StaError(f"edge {edge!r} is neither rise nor fall")
+    found = crossings(times, wave, vdd / 2, 1 if edge == "rise" else -1)
+    if not len(found) or not math.isfinite(output50):
+        raise StaError(f"waveform: no {edge} pass of {vdd / 2:.4g} V near the receiver output's "
+                       f"crossing at {output50 * PS:.3f} ps")
+    return float(found[np.argmin(np.abs(found - output50))])
 
 
 def edge_slew(times, wave, t50: float, edge: str, vdd: float) -> float:
@@ -171,24 +189,48 @@ def delays(setup, doc: dict, liberty: dict, slew: float) -> tuple[dict, dict]:
     if not items:
         return found, left
 
-    points = [(cs.point(edge, KIND[sense], slew, slew), offset / PS)
-              for edge, sense, _, offset in items]
-    outcomes = cs.waves(setup.model, points)
+    # The max sense takes the path's own worst offset: a far-end dip late in the edge that
+    # the receiver does not follow moves the table's worst but not the path.
+    worst = [k for k, item in enumerate(items) if item[1] == PATH_SENSE]
+    searched = cs.evaluate(setup.model, [cs.point(items[k][0], KIND[PATH_SENSE], slew, slew)
+                                         for k in worst], path=True) if worst else []
+    paths = {k: (found * PS, at * PS) for k, (found, at) in zip(worst, searched)}
+
+    points = [(cs.point(edge, KIND[sense], slew, slew), paths.get(k, (0, offset))[1] / PS)
+              for k, (edge, sense, _, offset) in enumerate(items)]
+    plain = [k for k in range(len(items)) if k not in paths]
+    outcomes = dict(zip(plain, cs.waves(setup.model, [points[k] for k in plain])))
+    outcomes.update(zip(worst, cs.waves(setup.model, [points[k] for k in worst], path=True)))
     vdd = setup.model.vdd
-    for (edge, sense, value, offset), (p, _), outcome in zip(items, points, outcomes):
+    for k, ((edge, sense, value, offset), (p, _)) in enumerate(zip(items, points)):
+        outcome = outcomes[k]
+        path, offset = paths.get(k, (None, offset))
         label = f"{where} {edge}/{KIND[sense]}"
         times, near, far = outcome.trace
-        far50 = outcome.first if p.which == "first" else outcome.last
-        if not math.isfinite(far50) or abs(far50 * PS - value) > REWRITE_PS:
-            raise StaError(f"{label}: the model at the written offset {offset:.3f} ps gives "
-                           f"{far50 * PS:.3f} ps, the table {value:.3f} ps")
         start = -slew / 0.6 / 2
         driver = crossing(times, near, vdd / 2, p.which, start)
+        if path is None:
+            far50 = outcome.first if p.which == "first" else outcome.last
+            if not math.isfinite(far50) or abs(far50 * PS - value) > REWRITE_PS:
+                raise StaError(f"{label}: the model at the written offset {offset:.3f} ps "
+                               f"gives {far50 * PS:.3f} ps, the table {value:.3f} ps")
+        else:
+            out50 = outcome.output_last if p.which == "last" else outcome.output_first
+            if not math.isfinite(out50) or abs(out50 * PS - path) > REWRITE_PS:
+                raise StaError(f"{label}: the model's path at offset {offset:.3f} ps gives "
+                               f"{out50 * PS:.3f} ps, its search {path:.3f} ps")
+            far50 = followed(times, far, out50, edge, vdd)
         slope = edge_slew(times, far, far50, edge, vdd)
-        receiver = receiver_delay(receiver_table(liberty, cell, edge), slope,
-                                  where=f"{label} receiver")
-        found.setdefault(edge, {})[sense] = Delay(value, offset, driver * PS, slope * PS,
-                                                  receiver)
+        if path is not None and len(crossings(times, far, vdd / 2)) > 1:
+            # Liberty knows a clean edge only; a far end through 50 % more than once
+            # takes the receiver as the model integrates it
+            receiver = (out50 - far50) * PS
+        else:
+            receiver = receiver_delay(receiver_table(liberty, cell, edge), slope,
+                                      where=f"{label} receiver")
+        found.setdefault(edge, {})[sense] = Delay(
+            value, float(offset), driver * PS, slope * PS, float(receiver),
+            None if path is None else far50 * PS)
     return found, left
 
 
@@ -220,8 +262,9 @@ def sdf_text(kit, cell, net: kitmod.Net, found: dict, left: dict, slew: float,
     lines = [f"// {text}" for text in comments] + [
         f"// {name} ({k.name}) on net {net.name}, inputs at {slew * PS:g} ps: min is the",
         "// delay_same table (aggressor switching with the victim at its best offset), typ",
-        "// delay_quiet, max delay_opposite (against the victim at its worst offset). Both",
-        "// lines carry the same values, because the pair is one cell on two equal lines.",
+        "// delay_quiet, max the model's greatest delay to the receiver output over the",
+        "// offset with the aggressor switching against the victim. Both lines carry the",
+        "// same values, because the pair is one cell on two equal lines.",
     ]
     lines += [f"// {sense} of the line's {edge} edge left out: {reason}"
               for (edge, sense), reason in sorted(left.items())]

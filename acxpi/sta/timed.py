@@ -13,14 +13,16 @@ from acxpi.verify.liberty_point import written_tables
 from acxpi.verify.judge import VerifyError
 
 from . import crosstalk as xt
-from .path import LIMIT, path_error, run_name, spice_path
+from .path import LIMIT, path_error, run_name, spice_path, worst_paths
 from .run import EDGES, StaError, time_pair, time_sdf
 
 PREFIX = "acxpi:sta:timed-path"
 CHECKS = ("min", "typ", "max", "spef")
 # the ngspice run each check is judged on, and the crossing that both its table and the
-# path take
+# path take; max is judged on ngspice's own worst over the offset, and its run at the
+# model's worst offset checks the split
 RUN = {"min": "best", "typ": "quiet", "max": "worst", "spef": "grounded"}
+SEARCHED = ("max",)
 CROSSING = {**{sense: tab.KINDS[kind].which for sense, kind in xt.KIND.items()}, "spef": "last"}
 TYP_SPREAD = 0.002       # ps, the report's digits; the typ copy's min and max path must agree
 
@@ -135,13 +137,16 @@ def timed_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
                for line_edge, senses in found.items() for sense, d in senses.items()
                if sense != "typ"}
     spice = spice_path(k, c, cn, net, rc, slew, offsets, folder / "spice", log=log)
+    worst = worst_paths(k, c, cn, net, rc, slew, folder / "spice", log=log)
     keys = pending_keys(path=pending)
     rows = []
     for edge in EDGES:
         line_edge = next(e for e in xt.LINE_EDGES if input_edge(c, e) == edge)
         for check in CHECKS:
-            run = spice.get(run_name(RUN[check], edge), {})
-            reference = run.get(f"path_{CROSSING[check]}")
+            if check in SEARCHED:
+                reference = worst[edge]["path_last"]
+            else:
+                reference = spice.get(run_name(RUN[check], edge), {}).get(f"path_{CROSSING[check]}")
             reason = left.get((line_edge, check), "") if check != "spef" else ""
             listed = item_key(k.name, net.name, edge, check) in keys
             value = judged_value(arrival[check][edge], found.get(line_edge, {}).get(check),
@@ -149,7 +154,7 @@ def timed_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
             error = None if value is None or reference is None else path_error(value, reference)
             rows.append(Row(k.name, net.name, edge, check, value, reference, error, listed,
                             reason))
-    return {"rows": rows, "delays": found, "left": left, "spice": spice,
+    return {"rows": rows, "delays": found, "left": left, "spice": spice, "worst": worst,
             "sdf": sdf, "typ": typ, "arrival": arrival}
 
 

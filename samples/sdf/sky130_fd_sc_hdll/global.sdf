@@ -1,10 +1,10 @@
-// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample --sdf samples/sdf
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root build --sdf samples/sdf
 // sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net global, inputs at 100 ps: min is the
 // delay_same table (aggressor switching with the victim at its best offset), typ
-// delay_quiet, max delay_opposite (against the victim at its worst offset). Both
-// lines carry the same values, because the pair is one cell on two equal lines.
+// delay_quiet, max the model's greatest delay to the receiver output over the
+// offset with the aggressor switching against the victim. Both lines carry the
+// same values, because the pair is one cell on two equal lines.
 // min of the line's fall edge left out: the table fall/delay_same is not written (acxpi:table:sky130_fd_sc_hdll/tt_025C_1v80/nom/inv_8/global/fall/delay_same)
-// max of the line's rise edge left out: acxpi:sta:timed-path/sky130_fd_sc_hdll/global/fall/max stands on signoff/pending
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "pair")
@@ -19,10 +19,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (12.270:56.984:) (:27.588:35.469))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (12.270:56.984:654.020) (:27.588:35.512))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (12.270:56.984:) (:27.588:35.469))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (12.270:56.984:654.020) (:27.588:35.512))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -32,7 +32,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (71.425:230.620:) (:93.412:160.803))
+    (IOPATH A Y (71.425:230.620:196.755) (:93.412:160.748))
    )
   )
  )
@@ -41,7 +41,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:44.226:49.976) (17.072:11.949:))
+    (IOPATH A Y (:44.226:50.017) (17.072:11.949:-24.995))
    )
   )
  )
@@ -50,7 +50,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (71.425:230.620:) (:93.412:160.803))
+    (IOPATH A Y (71.425:230.620:196.755) (:93.412:160.748))
    )
   )
  )
@@ -59,7 +59,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:44.226:49.976) (17.072:11.949:))
+    (IOPATH A Y (:44.226:50.017) (17.072:11.949:-24.995))
    )
   )
  )

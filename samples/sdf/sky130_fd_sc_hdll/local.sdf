@@ -1,8 +1,9 @@
-// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root /tmp/sta_sample --sdf samples/sdf
+// Written by python -m acxpi.sta --kit sky130_fd_sc_hdll --root build --sdf samples/sdf
 // sky130_fd_sc_hdll__inv_8 (sky130_fd_sc_hdll) on net local, inputs at 100 ps: min is the
 // delay_same table (aggressor switching with the victim at its best offset), typ
-// delay_quiet, max delay_opposite (against the victim at its worst offset). Both
-// lines carry the same values, because the pair is one cell on two equal lines.
+// delay_quiet, max the model's greatest delay to the receiver output over the
+// offset with the aggressor switching against the victim. Both lines carry the
+// same values, because the pair is one cell on two equal lines.
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "pair")
@@ -17,10 +18,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (0.920:0.988:0.976) (0.662:0.699:0.748))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (0.920:0.988:0.980) (0.662:0.699:0.748))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.920:0.988:0.976) (0.662:0.699:0.748))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.920:0.988:0.980) (0.662:0.699:0.748))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -30,7 +31,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (65.368:74.795:84.221) (34.610:42.909:48.796))
+    (IOPATH A Y (65.368:74.795:84.214) (34.610:42.909:48.701))
    )
   )
  )
@@ -39,7 +40,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (23.132:21.538:20.776) (14.145:13.882:13.603))
+    (IOPATH A Y (23.132:21.538:20.914) (14.145:13.882:13.619))
    )
   )
  )
@@ -48,7 +49,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (65.368:74.795:84.221) (34.610:42.909:48.796))
+    (IOPATH A Y (65.368:74.795:84.214) (34.610:42.909:48.701))
    )
   )
  )
@@ -57,7 +58,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (23.132:21.538:20.776) (14.145:13.882:13.603))
+    (IOPATH A Y (23.132:21.538:20.914) (14.145:13.882:13.619))
    )
   )
  )

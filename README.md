@@ -33,8 +33,8 @@ played back in the same pair deck with its coupling scaled to each ratio.
 The tables leave the paper's driver, a ramp behind a resistance, because a linear source
 cannot hold a switching victim: with it the written tables met playback on 10 of 40
 `inv_8` tables (`acxpi verify ci` in the clean-clone CI run of 4da4be0), and with the
-fitted surfaces on the coupled network they meet 33 of 40 (`acxpi verify --all` on
-2026-12-22, report "The full study's playback", at the unseen points of the refined grids
+fitted surfaces on the coupled network they meet 30 of 40 (`acxpi verify --all` on
+2026-12-23, report "The full study's playback", at the unseen points of the refined grids
 and the tables' named points). The report "The form of the crosstalk delay tables"
 compares every form at points of its own. All eight noise tables of `inv_8` come within
 0.27 of their 0.03 VDD bound at the unseen points (the same run, report "Crosstalk noise
@@ -89,16 +89,23 @@ lists it.
 with the same segments and values as the playback ladder, beside a Verilog wrapper and an
 SDC; the tests read them in OpenSTA with the kit's merged Liberty, write SDF and read it
 back in a fresh session, and fail on any `Warning` or `Error` line.
-`.venv/bin/python -m acxpi.sta --root DIR` writes the crosstalk SDF of the pair, whose
-min:typ:max triples are the written best, quiet and worst delay tables at the path's
-input slew, and times the victim path in OpenSTA from it and from the SPEF. Each arrival
-is judged against ngspice of the same path within 10 %: the SDF's typ against the
-aggressor held quiet, min and max against the aggressor at the tables' best and worst
-offsets, and the SPEF against every coupling capacitor grounded, which is what OpenSTA
-times without crosstalk analysis. `--sdf DIR` keeps each SDF as `KIT/NET.sdf`. The tests
-run the same gate, and a check that misses stands on `signoff/pending` by name with its
-error. The method note "Coupled-RC closed form", section "The crosstalk SDF", gives the
-split of each delay.
+`.venv/bin/python -m acxpi.sta --root DIR` writes the crosstalk SDF of the pair and
+times the victim path in OpenSTA from it and from the SPEF. Its min and typ are the
+written best and quiet delay tables at the path's input slew. Its max is the model's
+greatest delay to the receiver's output over the aggressor offset, with the aggressor
+switching against the victim as in the worst table, because a far-end dip late in the
+edge can set the table's worst where the receiver does not follow it. Each arrival is
+judged against ngspice of the same path within 10 %: typ against the aggressor held
+quiet, min against the aggressor at the table's best offset, max against ngspice's own
+greatest receiver-output delay over the tables' offset range, searched as playback
+searches a table's worst, and the SPEF against every coupling capacitor grounded, which
+is what OpenSTA times without crosstalk analysis. `--sdf DIR` keeps each SDF as
+`KIT/NET.sdf`. The tests run the same gate and fail on a check that misses. A check
+whose table stands on `signoff/pending` has no triple and stands there too. Its place
+in the SDF is left empty, and OpenSTA fills an empty place with its own delay with the
+coupling grounded, so such a path is timed without crosstalk and may be optimistic. The
+method note "Coupled-RC closed form", section "The crosstalk SDF", gives the split of
+each delay.
 
 The three planted faults of the specification (the alpha sign inverted, the coupling
 lumped into ground, the ramp's delay not subtracted) are patches under `tests/faults/`,

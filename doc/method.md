@@ -836,22 +836,27 @@ $$
 of the same form $\eta + \beta \dot z$, so $u_1$ solves a $4 \times 4$ system. The
 output is carried by the trapezoid rule, $y_1 = y_0 + \tfrac{h}{2}(\dot y_0 + \dot y_1)$,
 and Newton runs on six unknowns (the four port voltages and the two outputs) with a
-Jacobian taken by differences (`_newton_receivers`). Each driver depends on its own near
-end only and each receiver on its own far end and output, so three surface calls of each
-give every column. The Jacobian serves the steps after it until a step takes more than 3
-iterations (`REUSE`), and a step that does not settle on it takes a fresh one before it is
-refused. Against a fresh Jacobian at every step this moved no delay of 30 hd global table
-points by more than 0.011 ps (a scratch run, 2026-12-22). The count limit is the same, and
-the change of input slope is taken over all four ports with the Miller step at the near
-ends only.
+Jacobian taken by differences (`_newton_receivers`), from a guess that carries each
+unknown's last three values on by a quadratic. Each driver depends on its own near end
+only and each receiver on its own far end and output, so three surface calls of each give
+every column. Each lane keeps its own Jacobian until one of its steps takes more than 3
+iterations (`REUSE`), and a lane that does not settle on it takes a fresh one before it is
+refused. A lane leaves the iteration once its own move is under 1 µV, so its values do not
+depend on the other lanes of its batch. Its port currents at the end of the step then
+follow from its port voltages through the step's weights, and its output slopes from the
+receivers' surface at that point. On 72 hd global table points the delays came within
+0.0007 ps of the same integration with a 1 nV tolerance, where a Newton that ran the
+whole batch until its slowest lane settled left them up to 0.009 ps off (scratch runs,
+2026-12-23). The count limit is the same, and the change of input slope is taken over all
+four ports with the Miller step at the near ends only.
 
 The form study's `surface` receiver is the same surface unscaled, beside the pin
 capacitance less the Miller share that the surface takes over the whole 100 ps
 pin-capacitance run, the mean of both edges on both lines.
 
-The receiver makes the table sets three to five times as long: 346 and 347 s for the local
-sets and 1193 s (hd) and 1354 s (hdll) for the global ones on one core each (`acxpi run ci`
-on 2026-12-22, the four sets at once on eight cores), against 103 to 295 s with the fixed
+With the receiver the table sets take 160 s (hdll) and 181 s (hd) for the local net and
+523 s (hdll) and 472 s (hd) for the global one on one core each (`acxpi run ci` on
+2026-12-23, the four sets at once on eight cores), against 103 to 295 s with the fixed
 charge.
 
 ### What a lane records
@@ -862,10 +867,13 @@ A lane is one integration, one table point at one offset. It records:
   the victim input starts, each placed by linear interpolation between two steps;
 - each far end's first pass of its 90 % level (0.9 VDD rising, 0.1 VDD falling) in its
   own direction after its own input starts;
-- the victim far end's highest and lowest values, and its level before anything moves.
+- the victim far end's highest and lowest values, and its level before anything moves;
+- the victim receiver output's first and last crossings of VDD/2 after the victim input
+  starts, which only the crosstalk SDF's max takes.
 
 A lane asked for its waveforms also keeps the victim's near- and far-end voltages at
-every step. Only the crosstalk SDF asks for them.
+every step. Only the crosstalk SDF asks for them, and its max lanes run to their stop,
+because the receiver's output can cross after the far ends have settled.
 
 A delay lane runs to its stop, which is the later ramp's end plus `SETTLE` (3) times the
 slower far end's 90 % time, $\max(v_{90}, a_{90})$ of "Offset search and batches", or the victim
@@ -1037,22 +1045,35 @@ every row of the written table.
 
 No timing tool here reads the crosstalk tables, so they reach OpenSTA as an SDF of the
 pair whose triples are min:typ:max of the best, quiet and worst delay. At the path's
-input slew, which must be a grid line of both axes, we take the written `delay_same`,
-`delay_quiet` and `delay_opposite` values and their offsets. The model runs each of them
+input slew, which must be a grid line of both axes, min and typ take the written
+`delay_same` and `delay_quiet` values and their offsets. The model runs each of them
 again at its written offset and keeps the waveforms. The run must give back the written
 value within 0.05 ps, or the tables were not written by this model.
+
+Max takes the path's own worst offset instead of the table's. The far end's last
+crossing that sets `delay_opposite` can come from a shallow dip late in the edge, pulled
+back just through 50 % by an aggressor that starts late, and the receiver does not
+follow such a dip. The model therefore searches the offset range of `delay_opposite`, by
+the tables' own search, for the greatest delay from the victim input's 50 % to the
+victim receiver output's last 50 % crossing, with the aggressor switching against the
+victim. It runs that offset again for the waveforms, and the far end's crossing that the
+path takes is its pass in its own direction nearest the receiver output's crossing. The
+max place is written only where `delay_opposite` is.
 
 Each delay is split into three parts:
 
 | part | SDF entry | value |
 |---|---|---|
 | driver | `IOPATH A Y` of the driver | victim input 50 % to the driver output's 50 % crossing in the model's waveform (the same first or last crossing as the table) |
-| wire | `INTERCONNECT` driver output to receiver input | the table value less the driver part |
+| wire | `INTERCONNECT` driver output to receiver input | the far end's crossing less the driver part |
 | receiver | `IOPATH A Y` of the receiver | the receiver's written Liberty table at the far end's slew and no load |
 
-The far end's slew is the 20-80 % time of the edge that passes 50 % at the table's
-crossing, from the last pass of its start level before the crossing to the first pass
-of its end level after it. The receiver's output is open in the pair deck, so the
+The far end's crossing is the table value for min and typ. The far end's slew is the
+20-80 % time of the edge that passes 50 % at that crossing, from the last pass of its
+start level before the crossing to the first pass of its end level after it. Liberty
+holds the receiver's delay of a clean edge only, so where the max run's far end passes
+50 % more than once, the receiver part is the model's own, its output's crossing less
+the far end's. The receiver's output is open in the pair deck, so the
 Liberty table is taken at zero load, below its first index, by the slope of its first
 interval as OpenSTA extrapolates. Both lines get the same triples, because the pair is
 one cell on two equal lines. A table that stands on `signoff/pending` leaves its place
@@ -1063,14 +1084,18 @@ OpenSTA 3.1.0 takes the first value of a triple for min paths and the third for 
 paths, and reads no typ value. The quiet arrival is therefore timed from a copy of the
 SDF with each triple's typ value in all three places.
 
-The timed path compares OpenSTA with ngspice of the same path in one pair deck per kit
-and net, with the receiver's output measured as well. Min runs against the aggressor
-switching with the victim at the table's best offset (the first crossing of the
-receiver's output), typ against the aggressor held at the victim's start level, and max
-against the aggressor switching the other way at the table's worst offset (the last
-crossing). OpenSTA's own arrival from the SPEF runs against the same deck with every
-coupling capacitor moved to ground at both its ends, which is the circuit that OpenSTA
-times without crosstalk analysis. The limit is 10 % of the ngspice arrival.
+The timed path compares OpenSTA with ngspice of the same path in the pair deck, with the
+receiver's output measured as well. Min runs against the aggressor switching with the
+victim at the table's best offset (the first crossing of the receiver's output), and typ
+against the aggressor held at the victim's start level. Max is judged against ngspice's
+own greatest delay to the receiver output's last crossing over the offset, with the
+aggressor switching the other way: a sweep of 31 offsets over ngspice's own range (from
+$-a_{90}$ to $+v_{90}$, as in playback) and 8 golden-section steps around up to two of its
+maxima, one deck a step (`worst_paths` in `acxpi/sta/path.py`). A run at the model's
+worst offset gives the driver output's crossing for the split. OpenSTA's own arrival
+from the SPEF runs against the same deck with every coupling capacitor moved to ground
+at both its ends, which is the circuit that OpenSTA times without crosstalk analysis.
+The limit is 10 % of the ngspice arrival.
 
 ## Check against ngspice
 
