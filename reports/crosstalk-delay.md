@@ -26,10 +26,10 @@ interpolation.
 | kit | net | victim edge | table | worst | at | table (ps) | ngspice (ps) | paper, matched (ps) | paper, exact poles (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd | global | fall | delay_opposite | 0.401 | g15_13 | 310.23 | 304.13 | 270.08 | 268.74 |
-| sky130_fd_sc_hd | global | fall | delay_opposite_zero_offset | 0.877 | g0_0 | 95.09 | 99.45 | 109.61 | 104.61 |
+| sky130_fd_sc_hd | global | fall | delay_opposite_zero_offset (listed) | 1.090 | a50_v10 | 75.81 | 80.18 | 87.03 | 84.27 |
 | sky130_fd_sc_hd | global | fall | delay_quiet | 0.430 | g0_0 | 76.17 | 77.84 | 79.23 | 77.92 |
 | sky130_fd_sc_hd | global | fall | delay_same (listed) | 4.180 | g15_13 | -26.45 | -18.09 | 164.89 | 164.49 |
-| sky130_fd_sc_hd | global | fall | delay_same_zero_offset | 0.660 | a12.04_v213.6 | -68.58 | -66.39 | 120.82 | 120.96 |
+| sky130_fd_sc_hd | global | fall | delay_same_zero_offset (listed) | 1.206 | a10_v112.5 | 1.02 | 3.43 | 67.54 | 67.57 |
 | sky130_fd_sc_hd | global | rise | delay_opposite | 0.158 | g4_2 | 1096.64 | 1088.04 | 861.59 | 887.94 |
 | sky130_fd_sc_hd | global | rise | delay_opposite_zero_offset (listed) | 0.265 | g38_37 | 372.67 | 377.68 | 415.71 | 413.96 |
 | sky130_fd_sc_hd | global | rise | delay_quiet | 0.083 | b1_1 | 277.49 | 276.34 | 284.65 | 284.23 |
@@ -54,7 +54,7 @@ interpolation.
 | sky130_fd_sc_hdll | global | rise | delay_opposite_zero_offset (listed) | 0.314 | g38_37 | 365.05 | 370.87 | 405.90 | 404.21 |
 | sky130_fd_sc_hdll | global | rise | delay_quiet | 0.137 | b1_1 | 258.11 | 256.35 | 268.68 | 268.10 |
 | sky130_fd_sc_hdll | global | rise | delay_same | 0.591 | g10_7 | 156.80 | 152.30 | 294.03 | 294.13 |
-| sky130_fd_sc_hdll | global | rise | delay_same_zero_offset | 0.265 | a150_v375 | 93.62 | 92.39 | 358.29 | 357.92 |
+| sky130_fd_sc_hdll | global | rise | delay_same_zero_offset (listed) | 1.660 | a62.5_v400 | 114.15 | 105.40 | 383.56 | 382.74 |
 | sky130_fd_sc_hdll | local | fall | delay_opposite | 0.379 | g0_0 | 20.21 | 20.96 | 19.37 | 19.36 |
 | sky130_fd_sc_hdll | local | fall | delay_opposite_zero_offset | 0.396 | g0_0 | 18.68 | 19.47 | 18.87 | 18.87 |
 | sky130_fd_sc_hdll | local | fall | delay_quiet | 0.381 | g0_0 | 17.90 | 18.66 | 18.40 | 18.40 |
@@ -161,7 +161,7 @@ Where even a step behind R_d Ceff is slower than the driver's own output 20-80 %
 the paper's Thevenin source takes a step; each table document lists these under
 `paper.zero_length_ramps`.
 
-- sky130_fd_sc_hdll global, fall: input 10, 11.875, 13.75, 17.5, 20, 21.25, 25, 31.25, 34.375, 34.766, 35, 35.156, 35.938, 37.5, 43.75, 50, 56.25, 62.5 ps, the driver's own 20-80 % 67.15 to 67.39 ps against a step's 67.40 to 67.43 ps.
+- sky130_fd_sc_hdll global, fall: input 10, 17.5, 20, 25, 31.25, 35, 37.5, 43.75, 50, 56.25, 62.5 ps, the driver's own 20-80 % 67.15 to 67.39 ps against a step's 67.41 to 67.43 ps.
 
 ## Dense check of the search
 
@@ -178,7 +178,7 @@ between grid points the model's offset comes from its own search there.
 | sky130_fd_sc_hd | global | fall | delay_opposite | g15_13 | -1126.8 | -1128.8 | 304.13 | 310.23 |
 | sky130_fd_sc_hd | global | fall | delay_opposite | g2_2 | -189.7 | -203.4 | 133.39 | 132.69 |
 | sky130_fd_sc_hd | global | fall | delay_opposite | g4_2 | -323.3 | -335.3 | 133.00 | 132.41 |
-| sky130_fd_sc_hd | global | fall | delay_opposite | b1_1 | -171.9 | -185.4 | 131.43 | 130.56 |
+| sky130_fd_sc_hd | global | fall | delay_opposite | b1_1 | -171.9 | -185.2 | 131.43 | 130.56 |
 | sky130_fd_sc_hd | global | fall | delay_opposite | b14_12 | -1070.6 | -1072.8 | 294.57 | 300.05 |
 | sky130_fd_sc_hd | global | fall | delay_same | g0_0 | -128.1 | -130.5 | 10.50 | 10.26 |
 | sky130_fd_sc_hd | global | fall | delay_same | g15_13 | -980.4 | -983.2 | -18.09 | -26.45 |
@@ -187,21 +187,21 @@ between grid points the model's offset comes from its own search there.
 | sky130_fd_sc_hd | global | fall | delay_same | b1_1 | -147.9 | -153.2 | 7.26 | 8.09 |
 | sky130_fd_sc_hd | global | fall | delay_same | b14_12 | -935.0 | -938.8 | -16.95 | -25.27 |
 | sky130_fd_sc_hd | global | rise | delay_opposite | g0_0 | 713.2 | 719.1 | 945.71 | 948.01 |
-| sky130_fd_sc_hd | global | rise | delay_opposite | g10_7 | -237.7 | -244.1 | 916.96 | 914.55 |
+| sky130_fd_sc_hd | global | rise | delay_opposite | g10_7 | -237.7 | -244.6 | 916.96 | 914.53 |
 | sky130_fd_sc_hd | global | rise | delay_opposite | g2_2 | 764.5 | 770.3 | 1000.51 | 1004.48 |
 | sky130_fd_sc_hd | global | rise | delay_opposite | g4_2 | 764.5 | 770.3 | 1088.04 | 1096.64 |
 | sky130_fd_sc_hd | global | rise | delay_opposite | b1_1 | 748.1 | 754.2 | 980.48 | 984.38 |
 | sky130_fd_sc_hd | global | rise | delay_opposite | b9_6 | -111.2 | -116.2 | 922.67 | 924.38 |
 | sky130_fd_sc_hd | global | rise | delay_same | g0_0 | -93.5 | -101.4 | 69.61 | 69.22 |
-| sky130_fd_sc_hd | global | rise | delay_same | g10_7 | -1127.0 | -1115.4 | 163.17 | 166.23 |
-| sky130_fd_sc_hd | global | rise | delay_same | g2_2 | -113.3 | -124.5 | 77.25 | 76.73 |
+| sky130_fd_sc_hd | global | rise | delay_same | g10_7 | -1127.0 | -1116.0 | 163.17 | 166.23 |
+| sky130_fd_sc_hd | global | rise | delay_same | g2_2 | -113.3 | -124.8 | 77.25 | 76.72 |
 | sky130_fd_sc_hd | global | rise | delay_same | g4_2 | -252.4 | -260.5 | 78.03 | 77.44 |
 | sky130_fd_sc_hd | global | rise | delay_same | b1_1 | -108.0 | -111.8 | 74.71 | 74.29 |
 | sky130_fd_sc_hd | global | rise | delay_same | b9_6 | -1017.4 | -1007.8 | 150.83 | 152.31 |
 | sky130_fd_sc_hd | global | rise | delay_same | a54.6_v258 | 13.1 | 11.3 | 99.81 | 100.29 |
 | sky130_fd_sc_hd | local | fall | delay_opposite | g0_0 | -20.5 | -18.4 | 18.82 | 18.36 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | g6_9 | -833.6 | -836.6 | 62.27 | 62.17 |
-| sky130_fd_sc_hd | local | fall | delay_opposite | g2_2 | -47.9 | -57.6 | 29.17 | 29.19 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | g6_9 | -833.6 | -836.9 | 62.27 | 62.17 |
+| sky130_fd_sc_hd | local | fall | delay_opposite | g2_2 | -47.9 | -55.6 | 29.17 | 29.19 |
 | sky130_fd_sc_hd | local | fall | delay_opposite | g4_2 | -258.1 | -258.5 | 28.20 | 28.20 |
 | sky130_fd_sc_hd | local | fall | delay_opposite | b1_1 | -34.4 | -41.4 | 26.95 | 26.79 |
 | sky130_fd_sc_hd | local | fall | delay_opposite | b5_8 | -604.9 | -606.7 | 61.65 | 61.66 |
@@ -210,20 +210,20 @@ between grid points the model's offset comes from its own search there.
 | sky130_fd_sc_hd | local | fall | delay_same | g2_2 | -32.1 | -34.5 | 21.84 | 21.57 |
 | sky130_fd_sc_hd | local | fall | delay_same | g4_2 | -179.0 | -184.7 | 23.46 | 23.19 |
 | sky130_fd_sc_hd | local | fall | delay_same | b1_1 | -20.4 | -22.9 | 20.23 | 19.94 |
-| sky130_fd_sc_hd | local | fall | delay_same | b5_8 | -410.8 | -409.6 | 41.37 | 38.97 |
+| sky130_fd_sc_hd | local | fall | delay_same | b5_8 | -410.8 | -409.3 | 41.37 | 38.97 |
 | sky130_fd_sc_hd | local | rise | delay_opposite | g0_0 | 14.0 | -0.5 | 44.02 | 43.87 |
-| sky130_fd_sc_hd | local | rise | delay_opposite | g7_8 | -467.6 | -457.2 | 179.62 | 180.56 |
+| sky130_fd_sc_hd | local | rise | delay_opposite | g7_8 | -467.6 | -456.9 | 179.62 | 180.55 |
 | sky130_fd_sc_hd | local | rise | delay_opposite | g2_2 | 15.3 | 6.3 | 61.44 | 61.21 |
 | sky130_fd_sc_hd | local | rise | delay_opposite | g4_2 | -145.3 | -151.3 | 58.42 | 58.27 |
 | sky130_fd_sc_hd | local | rise | delay_opposite | b1_1 | 17.2 | 7.6 | 55.84 | 55.53 |
 | sky130_fd_sc_hd | local | rise | delay_opposite | b6_7 | -304.2 | -297.0 | 167.75 | 167.93 |
-| sky130_fd_sc_hd | local | rise | delay_same | g0_0 | -12.0 | -11.3 | 27.89 | 28.18 |
+| sky130_fd_sc_hd | local | rise | delay_same | g0_0 | -12.0 | -11.4 | 27.89 | 28.18 |
 | sky130_fd_sc_hd | local | rise | delay_same | g7_8 | -713.5 | -714.4 | 149.13 | 150.10 |
 | sky130_fd_sc_hd | local | rise | delay_same | g2_2 | -30.7 | -29.5 | 44.88 | 44.83 |
 | sky130_fd_sc_hd | local | rise | delay_same | g4_2 | -218.4 | -217.3 | 46.94 | 47.01 |
 | sky130_fd_sc_hd | local | rise | delay_same | b1_1 | -24.4 | -25.5 | 39.30 | 39.44 |
 | sky130_fd_sc_hd | local | rise | delay_same | b6_7 | -504.0 | -503.0 | 137.02 | 136.74 |
-| sky130_fd_sc_hdll | global | fall | delay_opposite | g0_0 | -149.0 | -150.5 | 144.54 | 143.76 |
+| sky130_fd_sc_hdll | global | fall | delay_opposite | g0_0 | -149.0 | -150.2 | 144.54 | 143.75 |
 | sky130_fd_sc_hdll | global | fall | delay_opposite | g16_15 | -1100.1 | -1093.5 | 329.27 | 337.36 |
 | sky130_fd_sc_hdll | global | fall | delay_opposite | g2_2 | -182.0 | -187.3 | 151.91 | 152.93 |
 | sky130_fd_sc_hdll | global | fall | delay_opposite | g4_2 | -319.4 | -327.4 | 151.46 | 152.59 |
@@ -251,13 +251,13 @@ between grid points the model's offset comes from its own search there.
 | sky130_fd_sc_hdll | global | rise | delay_same | a54.6_v258 | 1.9 | 4.1 | 88.32 | 89.30 |
 | sky130_fd_sc_hdll | local | fall | delay_opposite | g0_0 | -20.4 | -20.4 | 20.96 | 20.21 |
 | sky130_fd_sc_hdll | local | fall | delay_opposite | g6_9 | -808.8 | -819.4 | 79.23 | 79.36 |
-| sky130_fd_sc_hdll | local | fall | delay_opposite | g2_2 | -47.3 | -43.3 | 31.69 | 31.55 |
+| sky130_fd_sc_hdll | local | fall | delay_opposite | g2_2 | -47.3 | -45.2 | 31.69 | 31.55 |
 | sky130_fd_sc_hdll | local | fall | delay_opposite | g4_2 | -255.7 | -260.2 | 30.70 | 30.56 |
 | sky130_fd_sc_hdll | local | fall | delay_opposite | b1_1 | -34.2 | -31.1 | 29.22 | 29.00 |
 | sky130_fd_sc_hdll | local | fall | delay_opposite | b5_8 | -586.0 | -593.6 | 76.70 | 76.92 |
-| sky130_fd_sc_hdll | local | fall | delay_same | g0_0 | -13.3 | -11.3 | 15.12 | 14.47 |
+| sky130_fd_sc_hdll | local | fall | delay_same | g0_0 | -13.3 | -11.3 | 15.12 | 14.48 |
 | sky130_fd_sc_hdll | local | fall | delay_same | g6_9 | -605.9 | -602.8 | 59.42 | 57.48 |
-| sky130_fd_sc_hdll | local | fall | delay_same | g2_2 | -32.0 | -31.7 | 24.42 | 24.15 |
+| sky130_fd_sc_hdll | local | fall | delay_same | g2_2 | -32.0 | -31.8 | 24.42 | 24.15 |
 | sky130_fd_sc_hdll | local | fall | delay_same | g4_2 | -186.6 | -182.2 | 26.00 | 25.70 |
 | sky130_fd_sc_hdll | local | fall | delay_same | b1_1 | -21.0 | -19.0 | 22.55 | 22.18 |
 | sky130_fd_sc_hdll | local | fall | delay_same | b5_8 | -427.2 | -426.2 | 56.74 | 54.45 |
@@ -284,41 +284,41 @@ hdll twin.
 
 | kit | net | deck | points | wall (s) | from cache |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-fixed | 845 | 99.7 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step0 | 25 | 6.5 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step1 | 25 | 5.0 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step2 | 25 | 4.5 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step3 | 25 | 4.6 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step4 | 25 | 4.2 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step5 | 25 | 4.1 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step6 | 25 | 4.1 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step7 | 25 | 4.2 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 3.8 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-fixed | 847 | 124.9 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step0 | 25 | 5.1 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step1 | 25 | 4.5 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step2 | 25 | 4.9 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step3 | 25 | 6.6 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step4 | 25 | 6.6 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step5 | 25 | 5.4 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step6 | 25 | 5.2 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step7 | 25 | 4.8 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 4.5 | yes |
 | sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-ladder-n | 1 | 3.7 | yes |
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 3.6 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 3.8 | yes |
-| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 3.7 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-fixed | 869 | 147.9 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step0 | 26 | 6.0 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 3.8 | yes |
+| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 4.0 | yes |
+| sky130_fd_sc_hd | local | hd-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 3.8 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-fixed | 873 | 128.0 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step0 | 26 | 4.6 | yes |
 | sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step1 | 26 | 4.7 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step2 | 26 | 4.8 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step3 | 26 | 4.8 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step4 | 26 | 4.7 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step5 | 26 | 4.3 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step6 | 26 | 4.2 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step7 | 26 | 4.2 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 3.8 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-n | 1 | 3.7 | yes |
-| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 3.5 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-fixed | 836 | 158.8 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step0 | 27 | 7.2 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step1 | 27 | 6.5 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step2 | 27 | 6.1 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step3 | 27 | 6.2 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step4 | 27 | 6.1 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step5 | 27 | 6.1 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step6 | 27 | 6.1 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step7 | 27 | 6.4 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-noise | 12 | 5.2 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 3.5 | yes |
-| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 3.4 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step2 | 26 | 5.7 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step3 | 26 | 5.6 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step4 | 26 | 6.5 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step5 | 26 | 7.0 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step6 | 26 | 5.4 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-step7 | 26 | 5.1 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-noise | 12 | 4.5 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-n | 1 | 3.8 | yes |
+| sky130_fd_sc_hdll | global | hdll-inv_8-tt_025C_1v80-nom-global-pair-ladder-2n | 1 | 3.4 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-fixed | 836 | 149.8 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step0 | 27 | 7.0 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step1 | 27 | 7.5 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step2 | 27 | 8.8 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step3 | 27 | 7.0 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step4 | 27 | 6.9 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step5 | 27 | 6.5 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step6 | 27 | 6.7 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-step7 | 27 | 6.8 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-noise | 12 | 5.5 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-n | 1 | 3.7 | yes |
+| sky130_fd_sc_hdll | local | hdll-inv_8-tt_025C_1v80-nom-local-pair-ladder-2n | 1 | 3.6 | yes |
