@@ -610,12 +610,12 @@ failure shows, and *low* for cost and planning.
      - The receiver's own surface, Miller scaled, fitted to pin charges at five slews.
      - Method note, section "The receiver".
    * - Path worst
-     - The SDF's max came from the table's worst, a far-end dip the receiver does not
-       follow: hdll global falling input 59 % early.
+     - The SDF's max took the table's worst, where the receiver ignores a far-end
+       dip: hdll global falling input 59 % early.
      - high
      - Max is the model's greatest receiver-output delay over the offset, judged on
-       ngspice's own.
-     - Method note, section "The crosstalk SDF".
+       ngspice's.
+     - ``acxpi/sta/path.py``, ``crosstalk.py``.
    * - Unplayed grid
      - Grid points of three global zero-offset tables missed playback, up to 1.75x,
        outside every judged point.
@@ -626,5 +626,5 @@ failure shows, and *low* for cost and planning.
      - The list called a min path "no triple" where OpenSTA times it without
        crosstalk, optimistic for hold.
      - low
-     - The list, the README and the report say what OpenSTA does with an empty place.
-     - README, ``acxpi.sta``; report "OpenSTA and the planted faults".
+     - The list, README and report say what OpenSTA does with an empty place.
+     - README; report "OpenSTA and the planted faults".

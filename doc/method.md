@@ -1073,12 +1073,15 @@ The far end's crossing is the table value for min and typ. The far end's slew is
 start level before the crossing to the first pass of its end level after it. Liberty
 holds the receiver's delay of a clean edge only, so where the max run's far end passes
 50 % more than once, the receiver part is the model's own, its output's crossing less
-the far end's. The receiver's output is open in the pair deck, so the
+the far end's. A clean edge keeps the Liberty delay, because the model's receiver output
+crossed 5 to 17 ps before ngspice's at twelve zero-offset points of both kits' global
+nets (scratch pair decks, 2026-12-23). The receiver's output is open in the pair deck, so the
 Liberty table is taken at zero load, below its first index, by the slope of its first
 interval as OpenSTA extrapolates. Both lines get the same triples, because the pair is
 one cell on two equal lines. A table that stands on `signoff/pending` leaves its place
 of every triple empty, and the SDF says so in a comment. OpenSTA then counts that line's
-arcs as unannotated and takes its own delay for the empty place.
+arcs as unannotated and takes its own delay for the empty place, with the coupling
+grounded, so that path is timed without crosstalk.
 
 OpenSTA 3.1.0 takes the first value of a triple for min paths and the third for max
 paths, and reads no typ value. The quiet arrival is therefore timed from a copy of the
