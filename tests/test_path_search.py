@@ -3,10 +3,11 @@ import re
 import pytest
 
 from acxpi import kit as kitmod
-from acxpi.coupled.search import SPICE_SWEEP, Search
+from acxpi.coupled.circuit import CoupledError
+from acxpi.coupled.search import SPICE_SWEEP, Search, refine
 from acxpi.spice import SpiceError
 from acxpi.sta.path import (MEASURES, measure_points, measured_deck, path_measures,
-                            path_results, refine, sweep_items)
+                            path_results, sweep_items)
 from acxpi.sta.run import EDGES
 from acxpi.verify import pairdeck
 
@@ -111,5 +112,5 @@ def test_search_takes_the_greater_peak_in_either_order():
 def test_a_step_without_values_fails():
     search = Search(-100 * PS, 100 * PS, "max", count=SPICE_SWEEP)
     search.tell_sweep([200 * PS - abs(x) for x in search.sweep()])
-    with pytest.raises(SpiceError, match="no values of the rise edge"):
+    with pytest.raises(CoupledError, match="no values for rise"):
         refine({"rise": search}, lambda step, asked: {})

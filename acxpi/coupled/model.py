@@ -13,7 +13,7 @@ from acxpi.coupled import circuit
 from acxpi.coupled.circuit import CoupledError
 from acxpi.coupled.integrate import Driven, Inputs, NotConverged, Watch, rest
 from acxpi.coupled.network import Network, Wire
-from acxpi.coupled.search import MODEL_SWEEP, STEPS, Search
+from acxpi.coupled.search import MODEL_SWEEP, STEPS, Search, refine
 
 START = 20e-12          # s, the earlier input ramp starts here, as in playback
 SETTLE = 3.0            # a delay run ends this many times max(a90, v90) after the last ramp
@@ -263,7 +263,8 @@ def _path_value(p: Point, outcome: Outcome) -> float:
 
 
 def _path_lane(p: Point, offset: float, v90: float, a90: float) -> Lane:
-    # The receiver's output crosses after its input, so the lane runs to its stop.
+    # The settle rule watches the far ends only, and the receiver's output can cross
+    # after them, so the lane runs to its stop.
     return replace(_lane(p, offset, v90, a90, short=False), settle=False)
 
 
@@ -310,20 +311,18 @@ def evaluate(model: Model, points: list[Point], count: int = MODEL_SWEEP,
     for index, search in searches.items():
         search.tell_sweep(sweeps[index])
 
-    while True:
-        asked = {index: search.asks() for index, search in searches.items()}
+    def run(_, asked):
         batch, order = [], []
         for index, offsets in asked.items():
             for offset in offsets:
                 batch.append(make_lane(points[index], offset, *ranges[index]))
                 order.append(index)
-        if not batch:
-            break
         told: dict = {}
         for index, outcome in zip(order, model.run(batch)):
             told.setdefault(index, []).append(value_of(points[index], outcome))
-        for index, found_values in told.items():
-            searches[index].tell(found_values)
+        return told
+
+    refine(searches, run)
     for index, search in searches.items():
         offset, value = search.extreme
         values[index] = (value, offset)

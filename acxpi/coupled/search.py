@@ -151,6 +151,21 @@ class Search:
         return best
 
 
+def refine(searches: dict, run: Callable) -> dict:
+    """Golden-section steps on {key: Search} told their sweeps, every search's step in one
+    call: run(step, {key: offsets}) gives {key: values at those offsets}."""
+    for step in range(max((search.steps for search in searches.values()), default=0)):
+        asked = {key: offsets for key, search in searches.items() if (offsets := search.asks())}
+        if not asked:
+            break
+        told = run(step, asked)
+        for key in asked:
+            if key not in told:
+                raise CoupledError(f"search step {step}: no values for {key}")
+            searches[key].tell(told[key])
+    return searches
+
+
 def extreme(f: Callable[[float], float], lo: float, hi: float, sense: str,
             count: int = MODEL_SWEEP, steps: int = STEPS, name: str = "search") -> Search:
     """Run the whole search on a function of the offset."""

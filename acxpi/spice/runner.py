@@ -10,7 +10,6 @@ ends raises SpiceError naming the deck, the point and the arc. Nothing failed is
 from __future__ import annotations
 
 import math
-
 import os
 import re
 import shutil
@@ -88,7 +87,7 @@ def parse_log(text: str, deck: str, points: list[str]) -> Result:
                 if not math.isfinite(v):
                     why = f" ({held})" if held else ""
                     raise SpiceError(f"{deck}: point {point}, arc {arc}: measurement {name} "
-                                     f"failed (value {value!r}){why}") from None
+                                     f"failed (value {value!r}){why}")
                 res.values.setdefault(point, {})[name] = v
                 res.arcs[(point, name)] = arc
             else:

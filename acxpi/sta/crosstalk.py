@@ -192,19 +192,20 @@ def delays(setup, doc: dict, liberty: dict, slew: float) -> tuple[dict, dict]:
     # The max sense takes the path's own worst offset: a far-end dip late in the edge that
     # the receiver does not follow moves the table's worst but not the path.
     worst = [k for k, item in enumerate(items) if item[1] == PATH_SENSE]
+    plain = [k for k in range(len(items)) if k not in worst]
     searched = cs.evaluate(setup.model, [cs.point(items[k][0], KIND[PATH_SENSE], slew, slew)
                                          for k in worst], path=True) if worst else []
     paths = {k: (found * PS, at * PS) for k, (found, at) in zip(worst, searched)}
+    offsets = [paths[k][1] if k in paths else items[k][3] for k in range(len(items))]
 
-    points = [(cs.point(edge, KIND[sense], slew, slew), paths.get(k, (0, offset))[1] / PS)
-              for k, (edge, sense, _, offset) in enumerate(items)]
-    plain = [k for k in range(len(items)) if k not in paths]
+    points = [(cs.point(edge, KIND[sense], slew, slew), offsets[k] / PS)
+              for k, (edge, sense, _, _) in enumerate(items)]
     outcomes = dict(zip(plain, cs.waves(setup.model, [points[k] for k in plain])))
     outcomes.update(zip(worst, cs.waves(setup.model, [points[k] for k in worst], path=True)))
     vdd = setup.model.vdd
-    for k, ((edge, sense, value, offset), (p, _)) in enumerate(zip(items, points)):
-        outcome = outcomes[k]
-        path, offset = paths.get(k, (None, offset))
+    for k, ((edge, sense, value, _), (p, _)) in enumerate(zip(items, points)):
+        outcome, offset = outcomes[k], offsets[k]
+        path = paths[k][0] if k in paths else None
         label = f"{where} {edge}/{KIND[sense]}"
         times, near, far = outcome.trace
         start = -slew / 0.6 / 2

@@ -10,11 +10,11 @@ from acxpi import kit as kitmod
 from acxpi.driver.measure import arc_names
 from acxpi.spice import SpiceError, render, run_deck
 from acxpi.coupled.model import START_LEVEL
-from acxpi.coupled.search import SPICE_SWEEP, Search
+from acxpi.coupled.search import SPICE_SWEEP, Search, refine
 from acxpi.coupled.tables import OTHER
 from acxpi.verify import pairdeck
 from acxpi.verify.pairdeck import WALL, Input, Run, Sweep
-from acxpi.verify.playback import _stop
+from acxpi.verify.playback import offset_run
 
 from .run import EDGES, StaError
 
@@ -52,11 +52,10 @@ def path_items(cell, slew: float, offsets: dict) -> list[Run]:
     the victim's start level (as the quiet table holds it) and at its end level, switching
     with the victim (best) or against it (worst) at `offsets[(input edge, "best" or
     "worst")]` s when given, and held with every coupling capacitor grounded."""
-    c = kitmod.cell(cell)
-    _, _, up, down = arc_names(c)
+    lines = line_edges(cell)
     items = []
     for edge in EDGES:
-        line = up if edge == "rise" else down
+        line = lines[edge]
         held = START_LEVEL[line]
         items.append(Run(run_name("quiet", edge), Input(line, slew, START),
                          Input(None, held=held)))
@@ -167,20 +166,12 @@ def sweep_items(cell, slew: float) -> list[Sweep]:
 
 def step_items(cell, slew: float, step: int, asked: dict, searches: dict) -> dict:
     """{edge: runs} of one golden-section step at the {edge: offsets} asked by {edge:
-    Search}, each run stopped by the sweep's own rule."""
+    Search}."""
     lines = line_edges(cell)
-    runs = {}
-    for edge, offsets in asked.items():
-        search = searches[edge]
-        for j, offset in enumerate(offsets):
-            victim_start = START + max(0.0, -offset)
-            victim = Input(lines[edge], slew, victim_start)
-            aggressor = Input(OTHER[lines[edge]], slew, victim_start + offset)
-            stop = _stop((victim.start + victim.ramp, aggressor.start + aggressor.ramp),
-                         (search.hi, -search.lo))
-            runs.setdefault(edge, []).append(
-                Run(f"{run_name(WORST, edge)}.g{step}.{j}", victim, aggressor, stop))
-    return runs
+    return {edge: [offset_run(f"{run_name(WORST, edge)}.g{step}.{j}", Input(lines[edge], slew),
+                              Input(OTHER[lines[edge]], slew), offset, searches[edge])
+                   for j, offset in enumerate(offsets)]
+            for edge, offsets in asked.items()}
 
 
 def number(values: dict, point: str, name: str, label: str) -> float:
@@ -223,22 +214,6 @@ def sweep_search(edge: str, values: dict, item: Sweep, label: str) -> Search:
                              f"the search's is {offset / PICO:.3f} ps")
     search.tell_sweep([number(values, point, "path_last", label) for point in points])
     return search
-
-
-def refine(searches: dict, run: Callable) -> dict:
-    """Golden-section steps on {edge: Search} told their sweeps; run(step, {edge: offsets})
-    gives {edge: path_last of each offset} from one deck per step."""
-    for step in range(max((search.steps for search in searches.values()), default=0)):
-        asked = {edge: offsets for edge, search in searches.items()
-                 if (offsets := search.asks())}
-        if not asked:
-            break
-        told = run(step, asked)
-        for edge in asked:
-            if edge not in told:
-                raise SpiceError(f"path search step {step}: no values of the {edge} edge")
-            searches[edge].tell(told[edge])
-    return searches
 
 
 def worst_paths(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root: Path | str,

@@ -22,7 +22,6 @@ CHECKS = ("min", "typ", "max", "spef")
 # path take; max is judged on ngspice's own worst over the offset, and its run at the
 # model's worst offset checks the split
 RUN = {"min": "best", "typ": "quiet", "max": "worst", "spef": "grounded"}
-SEARCHED = ("max",)
 CROSSING = {**{sense: tab.KINDS[kind].which for sense, kind in xt.KIND.items()}, "spef": "last"}
 TYP_SPREAD = 0.002       # ps, the report's digits; the typ copy's min and max path must agree
 
@@ -143,7 +142,7 @@ def timed_path(kit, cell, corner, net: kitmod.Net, rc: str, slew: float, root,
     for edge in EDGES:
         line_edge = next(e for e in xt.LINE_EDGES if input_edge(c, e) == edge)
         for check in CHECKS:
-            if check in SEARCHED:
+            if check == xt.PATH_SENSE:
                 reference = worst[edge]["path_last"]
             else:
                 reference = spice.get(run_name(RUN[check], edge), {}).get(f"path_{CROSSING[check]}")

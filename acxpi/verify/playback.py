@@ -6,7 +6,7 @@ from pathlib import Path
 
 from acxpi.coupled import noise as nz
 from acxpi.coupled import tables as tab
-from acxpi.coupled.search import SPICE_SWEEP, Search
+from acxpi.coupled.search import SPICE_SWEEP, Search, refine
 from acxpi.verify.judge import (NOISE, VerifyError, bound, growth_breaks, multiple, noise_breaks,
                                 noise_multiple, order_breaks, worst)
 from acxpi.verify.pairdeck import (WALL, WINDOW, Input, Run, Sweep, deck_hash, deck_label, pair_deck,
@@ -117,6 +117,16 @@ def _stop(ends, times) -> float:
     return max(ends) + WINDOW * max(times)
 
 
+def offset_run(name: str, victim: Input, aggressor: Input, offset: float, search: Search) -> Run:
+    """The run of a searched point at one offset, each input of its edge and slew, stopped
+    by the sweep's own rule over the search's range."""
+    victim_start = START + max(0.0, -offset)
+    ends = (victim_start + victim.slew / 0.6, victim_start + offset + aggressor.slew / 0.6)
+    return Run(name, Input(victim.edge, victim.slew, victim_start),
+               Input(aggressor.edge, aggressor.slew, victim_start + offset),
+               _stop(ends, (search.hi, -search.lo)))
+
+
 class Playback:
     """All playback runs of one setup: one deck of fixed runs and sweeps, then one deck per
     golden-section step holding every searched point."""
@@ -222,26 +232,20 @@ class Playback:
             found[name] = Search(_num(sweep, "lo", name), _num(sweep, "hi", name), k.search,
                                  count=count, name=f"playback point {name}")
             found[name].tell_sweep(_list(sweep, _measure(k), name, count))
-        for step in range(max([s.steps for s in found.values()], default=0)):
+
+        def run(step, asked):
             runs = {}
-            for name, search in found.items():
+            for name, offsets in asked.items():
                 edge, kind, p, _ = searches[name]
-                for j, offset in enumerate(search.asks()):
-                    victim_start = START + max(0.0, -offset)
-                    ends = (victim_start + p.victim_slew / 0.6,
-                            victim_start + offset + p.aggressor_slew / 0.6)
-                    runs.setdefault(name, []).append(Run(
-                        f"{name}.g{step}.{j}", Input(edge, p.victim_slew, victim_start),
-                        Input(tab.aggressor_edge(edge, tab.KINDS[kind].alpha),
-                              p.aggressor_slew, victim_start + offset),
-                        _stop(ends, (search.hi, -search.lo))))
-            if not runs:
-                break
+                other = tab.aggressor_edge(edge, tab.KINDS[kind].alpha)
+                runs[name] = [offset_run(f"{name}.g{step}.{j}", Input(edge, p.victim_slew),
+                                         Input(other, p.aggressor_slew), offset, found[name])
+                              for j, offset in enumerate(offsets)]
             step_values = self.deck(f"{tag}step{step}", [r for rs in runs.values() for r in rs])
-            for name, rs in runs.items():
-                k = tab.KINDS[searches[name][1]]
-                found[name].tell([_num(_get(step_values, r.name), _measure(k), r.name) for r in rs])
-        return found
+            return {name: [_num(_get(step_values, r.name), _measure(tab.KINDS[searches[name][1]]),
+                                r.name) for r in rs] for name, rs in runs.items()}
+
+        return refine(found, run)
 
     def noise_items(self, points: dict) -> list[Run]:
         """The runs of every noise point: {state: [NoisePoint]}; the ladder's coupling
