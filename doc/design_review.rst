@@ -628,3 +628,9 @@ failure shows, and *low* for cost and planning.
      - low
      - The list, README and report say what OpenSTA does with an empty place.
      - README; report "OpenSTA and the planted faults".
+   * - Receiver halves
+     - A ground capacitor per input edge missed whole-swing pin charge by 8.8 %;
+       unjudged hdll falling zero-offset grid points missed.
+     - high
+     - Two ground levels split at half swing; points named; both tables listed.
+     - Method note, section "The receiver".

@@ -99,8 +99,8 @@ def test_lanes_in_a_large_batch_match_each_lane_alone():
 def receiver_model(name="global"):
     """The CI model with the receiver cell's surface at each far end."""
     drv = driver()
-    loads = cs.ReceiverFit(cs.scaled_surface(drv.surface, 0.6), 0.6,
-                           {"rise": 12e-15, "fall": 11e-15}, (), {}, {})
+    loads = cs.ReceiverFit(cs.scaled_surface(drv.surface, 0.6), 0.6, 12e-15, 11e-15, (), {},
+                           {}, {})
     plain = model(name)
     return cs.Model(drv, plain.wire, loads, plain.sections, plain.step, plain.where)
 

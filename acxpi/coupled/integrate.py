@@ -149,12 +149,15 @@ class Driven:
     moves. Several networks of the same size may share one batch: each lane names its own
     network, so that every table point of a setup runs in one batch."""
 
-    def __init__(self, network, surface, receiver=None, step: float = 1e-12):
+    def __init__(self, network, surface, receiver=None, step: float = 1e-12, ground=None):
         networks = list(network) if isinstance(network, (list, tuple)) else [network]
         if not networks or len({(n.sections, n.nodes) for n in networks}) != 1:
             raise CoupledError(f"driven: networks of unequal size {[n.sections for n in networks]}")
         self.networks, self.network = networks, networks[0]
         self.surface, self.receiver, self.step = surface, receiver, step
+        # with a receiver, ground(far end voltages) is the far ends' capacitance to ground
+        # over what the network holds there, F
+        self.ground = ground
         self.vdd = surface.vdd
         near = [self.network.node(line, "near") for line in (0, 1)]
         self.far = [self.network.node(line, "far") for line in (0, 1)]
@@ -456,7 +459,10 @@ class Driven:
             """(alpha, beta) of the far ends, the receivers' current and Cm, and Cs + Cm."""
             rcurrent, rcs, rcm = self.receiver.terms(zf, y)
             total = rcs + rcm
-            return rcm * rcurrent / total, -rcm * rcs / total, rcurrent, rcm, total
+            beta = -rcm * rcs / total
+            if self.ground is not None:
+                beta = beta - self.ground(zf)
+            return rcm * rcurrent / total, beta, rcurrent, rcm, total
 
         def assemble(w, alpha, beta, rcurrent, rcm, total, lanes):
             P, Q, c = lanes["P"], lanes["Q"], lanes["c"]

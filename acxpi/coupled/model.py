@@ -4,7 +4,7 @@ from __future__ import annotations
 import json
 import math
 from dataclasses import dataclass, replace
-from functools import lru_cache
+from functools import lru_cache, partial
 
 import numpy as np
 from scipy.optimize import minimize_scalar
@@ -72,7 +72,8 @@ class Model:
                  where: str = ""):
         self.driver, self.wire, self.sections, self.step = driver, wire, sections, step
         # {edge: F}; ("surface", {edge: F} of its ground part), whose lines take the mean of
-        # both edges; or a ReceiverFit, whose far ends take the ground part of their own edge
+        # both edges; or a ReceiverFit, whose far ends carry its lower ground level in the
+        # network and the step to its upper level beside the receiver's surface
         self.receiver = receiver
         self.where = where
         self.vdd = driver.vdd
@@ -83,7 +84,7 @@ class Model:
     # NETWORK PER LANE KIND
     def _load(self, edge: str | None) -> float:
         if isinstance(self.receiver, ReceiverFit):
-            pins = self.receiver.ground
+            return self.receiver.below
         else:
             pins = self.receiver[1] if self._surface_receiver else self.receiver
         return pins[edge] if edge else (pins["rise"] + pins["fall"]) / 2
@@ -108,10 +109,12 @@ class Model:
     def driven(self, *keys) -> Driven:
         """The integrator of one or several (victim edge, aggressor edge[, ratio]) networks."""
         if keys not in self._driven:
+            fit = self.receiver if isinstance(self.receiver, ReceiverFit) else None
             self._driven[keys] = Driven([self.network(*key) for key in keys],
                                         self.driver.surface,
                                         self._receiver_surface() if self._surface_receiver else None,
-                                        self.step)
+                                        self.step,
+                                        None if fit is None else partial(ground_extra, fit))
         return self._driven[keys]
 
     # INPUT LEVELS
@@ -397,34 +400,80 @@ PINCAP_SLEW = 100e-12       # s, the input slew of the drive deck's pin-capacita
 PINCAP_LOAD = 1e-15         # F, its output load
 
 
-def miller_share(surface, rising_input: bool, steps: int = 4000) -> float:
-    """Charge the surface's Miller capacitance takes from its input over the pin
-    capacitance run (input ramp of PINCAP_SLEW, output into PINCAP_LOAD), over VDD, F."""
-    charge = _miller_run(surface, [PINCAP_SLEW], 20.0, steps)
-    return float(charge[0 if rising_input else 1]) / surface.vdd
+WHOLE_SPAN = 20.0          # ramp lengths of the pin-capacitance run's integration by the surface
+WHOLE_STEPS = 4000
+
+
+def whole_miller(surface, steps: int = WHOLE_STEPS) -> dict:
+    """{edge: F}: the charge the surface's Miller capacitance takes from its input over the
+    pin-capacitance run (input ramp of PINCAP_SLEW, output into PINCAP_LOAD), over VDD."""
+    charge = _miller_run(surface, [PINCAP_SLEW], WHOLE_SPAN, steps)
+    return {edge: float(q) / surface.vdd for edge, q in zip(EDGES, charge)}
+
+
+def miller_share(surface, rising_input: bool, steps: int = WHOLE_STEPS) -> float:
+    """whole_miller() of the edge that a rising or falling input makes."""
+    return whole_miller(surface, steps)["rise" if rising_input else "fall"]
 
 
 MILLER = ("cm", "cmn", "cmp")   # the surface's Miller capacitances, which the fit scales
 # Euler steps up to the input's 50 % point, 0.42 ps at 1 ns: at 10 000 steps the fitted
-# scale moves by under 5e-4 and each ground part by under 0.002 fF (hd inv_8, 2026-12-22)
+# scale moves by 4e-4 and the ground levels by under 0.003 fF (hd inv_8), and by 0.0026 and
+# under 0.02 fF (hdll inv_8; the CI drivers, 2026-12-23)
 FIT_STEPS = 2000
 SCALE_BOUNDS = (0.0, 2.0)       # of the Miller scale
 SCALE_TOL = 1e-4                # of the Miller scale, where the bounded search stops
 FIT_SHARE = 0.10                # a fitted pin charge this far from its measurement is refused
+STEP_WIDTH = 0.05               # V, of the logistic step between the ground part's two levels
+
+
+def ground_step(vin, vdd: float):
+    """The share of the step from the ground part below VDD/2 to the one above, at vin."""
+    x = (np.asarray(vin, float) - vdd / 2) / STEP_WIDTH
+    return 0.5 * (1 + np.tanh(x / 2))
+
+
+def step_charge(vdd: float) -> float:
+    """The integral of ground_step from 0 to VDD/2, over VDD/2: the share of the upper
+    part that a rising input's first half takes (and the lower part's in a falling
+    input's first half)."""
+    h = vdd / 2
+    return STEP_WIDTH * (math.log(2.0) - math.log1p(math.exp(-h / STEP_WIDTH))) / h
 
 
 @dataclass(frozen=True)
 class ReceiverFit:
     """The receiver cell's own surface at each far end, its Miller capacitances scaled by
-    `scale`, beside a ground capacitor per input edge: both fitted so that the receiver
-    takes, up to its input's 50 % point, the charge the drive deck measures at each of its
-    pin-charge slews (output into PINCAP_LOAD)."""
+    `scale`, beside a ground part whose charge is the input voltage's alone: `below` under
+    VDD/2 and `above` over it, joined by a logistic step of STEP_WIDTH. Scale and both
+    parts are fitted so that the receiver takes, up to its input's 50 % point, the charge
+    the drive deck measures at each of its pin-charge slews (output into PINCAP_LOAD); a
+    rising input's first half sees `below` and a falling input's `above`."""
     surface: object               # the scaled surface
     scale: float
-    ground: dict                  # {edge: F}
+    below: float                  # F, ground part with the input under VDD/2
+    above: float                  # F, and over it
     slews: tuple                  # s
     measured: dict                # {edge: [F]}, charge to 50 % over VDD/2 per slew
     fitted: dict                  # {edge: [F]}, the same of the fitted receiver
+    whole: dict                   # {edge: (measured, fitted)}, F: charge over the whole swing over VDD
+
+    def ground(self, vin):
+        """The ground part's capacitance at input voltage(s) vin, F."""
+        return self.below + ground_extra(self, vin)
+
+
+def first_halves(below: float, above: float, vdd: float) -> dict:
+    """{edge: F}: the ground part's charge over an input's first half swing, over VDD/2; a
+    rising input's first half takes the share step_charge() of the upper level, a falling
+    input's the same share of the lower."""
+    share = step_charge(vdd)
+    return {"rise": below + share * (above - below), "fall": above - share * (above - below)}
+
+
+def ground_extra(fit: ReceiverFit, vin):
+    """What the ground part of a far end at vin holds over the network's lower level, F."""
+    return (fit.above - fit.below) * ground_step(vin, fit.surface.vdd)
 
 
 def scaled_surface(surface, scale: float):
@@ -493,48 +542,74 @@ def _measured(record) -> tuple[tuple, dict]:
     return slews, measured
 
 
+def _whole(record) -> dict:
+    pin = record.driver.input
+    try:
+        whole = {edge: float(record.report["pincap_F"][pin][edge]) for edge in EDGES}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise CoupledError(f"receiver fit: the driver record has no pin capacitance of {pin} "
+                           f"({exc!r})") from None
+    if not all(math.isfinite(q) and q > 0 for q in whole.values()):
+        raise CoupledError(f"receiver fit: the pin capacitance of {pin} is not positive ({whole!r})")
+    return whole
+
+
 def receiver_fit(record) -> ReceiverFit:
-    """The receiver's Miller scale and its ground part per edge, fitted by least squares to
-    the drive deck's pin charges at every slew of both edges; for each scale the ground
-    part of an edge is the mean of what the Miller charge leaves of its measurements."""
+    """The receiver's Miller scale and the two levels of its ground part, fitted by least
+    squares to the drive deck's pin charges at every slew of both edges; for each scale
+    the two levels are those whose first halves take the mean of what the Miller charge
+    leaves of each edge's measurements. The charge over the whole swing is checked against
+    the pin-capacitance run's."""
     slews, measured = _measured(record)
-    key = json.dumps([record.driver.surface.to_json(), slews, measured], sort_keys=True)
+    key = json.dumps([record.driver.surface.to_json(), slews, measured, _whole(record)],
+                     sort_keys=True)
     return _fit(key)
 
 
 @lru_cache(maxsize=16)
 def _fit(key: str) -> ReceiverFit:
     from acxpi.driver.form import Surface
-    surface_json, slews, measured = json.loads(key)
+    surface_json, slews, measured, whole = json.loads(key)
     surface = Surface.from_json(surface_json)
     slews = tuple(slews)
     y = {edge: np.array(measured[edge]) for edge in EDGES}
+    share = step_charge(surface.vdd)
 
     def parts(scale):
         miller = miller_charges(scaled_surface(surface, scale), slews)
-        ground = {edge: float(np.mean(y[edge] - miller[edge])) for edge in EDGES}
-        return miller, ground
+        rise, fall = (float(np.mean(y[edge] - miller[edge])) for edge in EDGES)
+        # rise = below + (above - below) share, fall = above - (above - below) share
+        gap = (fall - rise) / (1 - 2 * share)
+        return miller, rise - share * gap, rise - share * gap + gap
 
     def cost(scale):
-        miller, ground = parts(scale)
-        return float(sum(np.sum((y[edge] - miller[edge] - ground[edge]) ** 2) for edge in EDGES))
+        miller, below, above = parts(scale)
+        left = first_halves(below, above, surface.vdd)
+        return float(sum(np.sum((y[edge] - miller[edge] - left[edge]) ** 2) for edge in EDGES))
 
     found = minimize_scalar(cost, bounds=SCALE_BOUNDS, method="bounded",
                             options={"xatol": SCALE_TOL})
     if not found.success:
         raise CoupledError(f"receiver fit: the Miller scale did not settle ({found.message})")
     scale = float(found.x)
-    miller, ground = parts(scale)
-    if min(ground.values()) <= 0:
+    miller, below, above = parts(scale)
+    if min(below, above) <= 0:
         raise CoupledError(f"receiver fit: the Miller charge exceeds the pin charge, ground "
-                           f"part {ground} at scale {scale:.4f}")
-    fitted = {edge: [float(m + ground[edge]) for m in miller[edge]] for edge in EDGES}
+                           f"part {below * 1e15:.3f} fF below VDD/2 and {above * 1e15:.3f} fF "
+                           f"above at scale {scale:.4f}")
+    first = first_halves(below, above, surface.vdd)
+    fitted = {edge: [float(m + first[edge]) for m in miller[edge]] for edge in EDGES}
     misses = fit_misses(measured, fitted)
+    # over the whole swing the ground part takes its mean level, whichever way it goes
+    swing = whole_miller(scaled_surface(surface, scale))
+    total = {edge: (whole[edge], swing[edge] + (below + above) / 2) for edge in EDGES}
+    misses += [f"{edge} whole swing fitted {f * 1e15:.3f} fF, measured {m * 1e15:.3f} fF"
+               for edge, (m, f) in total.items() if abs(f - m) > FIT_SHARE * abs(m)]
     if misses:
         raise CoupledError(f"receiver fit: at scale {scale:.4f} the fitted pin charge misses "
                            f"its measurement by more than {FIT_SHARE:.0%}: {'; '.join(misses)}")
-    return ReceiverFit(scaled_surface(surface, scale), scale, ground, slews,
-                       {edge: list(measured[edge]) for edge in EDGES}, fitted)
+    return ReceiverFit(scaled_surface(surface, scale), scale, below, above, slews,
+                       {edge: list(measured[edge]) for edge in EDGES}, fitted, total)
 
 
 def fit_misses(measured: dict, fitted: dict, share: float = FIT_SHARE) -> list[str]:

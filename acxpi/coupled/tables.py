@@ -38,7 +38,7 @@ MODEL_CODE = ("coupled/circuit.py", "coupled/network.py", "coupled/integrate.py"
               "coupled/model.py", "coupled/search.py", "coupled/paper.py", "coupled/pair.py",
               "coupled/transfer.py", "coupled/response.py", "coupled/thevenin.py",
               "coupled/tables.py", "driver/__init__.py", "driver/form.py", "bounds.py")
-CACHE_VERSION = "tables-4"
+CACHE_VERSION = "tables-5"
 REFINE_SHARE = 0.2      # of the bound: a midpoint this far from the bilinear value adds a row or column
 # Each group of tables takes its own axes per victim edge. The worst, quiet and best delays
 # share theirs, so that the order between them is checked point by point. A zero-offset
@@ -451,7 +451,7 @@ def document(setup: Setup, tables: dict, study: str, command: str, noise: dict |
           for e in EDGES}
     net, model = setup.net, setup.model
     fit = model.receiver if isinstance(model.receiver, cs.ReceiverFit) else None
-    loads = (fit.ground if fit else model.receiver[1] if isinstance(model.receiver, tuple)
+    loads = (None if fit else model.receiver[1] if isinstance(model.receiver, tuple)
              else model.receiver)
     return {
         "kit": setup.kit, "corner": setup.corner, "rc": setup.rc, "cell": setup.cell,
@@ -486,9 +486,15 @@ def document(setup: Setup, tables: dict, study: str, command: str, noise: dict |
                     "cc_fF": round(setup.wire.cc * 1e15, 4), "parallel": setup.wire.parallel,
                     "sections": model.sections, "step_ps": model.step * PS,
                     "receiver": RECEIVER,
-                    "receiver_fF": {e: round(loads[e] * 1e15, 4) for e in EDGES},
+                    **({"receiver_fF": {e: round(loads[e] * 1e15, 4) for e in EDGES}}
+                       if loads else {}),
                     **({"receiver_fit": {
                         "miller_scale": round(fit.scale, 6),
+                        "ground_below_half_fF": round(fit.below * 1e15, 4),
+                        "ground_above_half_fF": round(fit.above * 1e15, 4),
+                        "whole_swing_fF": {e: {"measured": round(m * 1e15, 4),
+                                               "fitted": round(f * 1e15, 4)}
+                                           for e, (m, f) in fit.whole.items()},
                         "slews_ps": [round(s * PS, 3) for s in fit.slews],
                         "measured_fF": {e: [round(q * 1e15, 4) for q in fit.measured[e]]
                                         for e in EDGES},

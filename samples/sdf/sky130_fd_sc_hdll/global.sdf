@@ -19,10 +19,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (12.270:56.984:654.020) (:27.588:35.512))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (11.822:56.571:656.262) (:27.568:35.666))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (12.270:56.984:654.020) (:27.588:35.512))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (11.822:56.571:656.262) (:27.568:35.666))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -32,7 +32,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (71.425:230.620:196.755) (:93.412:160.748))
+    (IOPATH A Y (71.130:230.764:196.836) (:93.114:160.676))
    )
   )
  )
@@ -41,7 +41,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:44.226:50.017) (17.072:11.949:-24.995))
+    (IOPATH A Y (:44.659:50.554) (17.077:12.064:-25.767))
    )
   )
  )
@@ -50,7 +50,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (71.425:230.620:196.755) (:93.412:160.748))
+    (IOPATH A Y (71.130:230.764:196.836) (:93.114:160.676))
    )
   )
  )
@@ -59,7 +59,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (:44.226:50.017) (17.072:11.949:-24.995))
+    (IOPATH A Y (:44.659:50.554) (17.077:12.064:-25.767))
    )
   )
  )

@@ -18,10 +18,10 @@
   (DELAY
    (ABSOLUTE
     (INTERCONNECT victim_in victim_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT victim_driver/Y victim_receiver/A (0.920:0.988:0.980) (0.662:0.699:0.748))
+    (INTERCONNECT victim_driver/Y victim_receiver/A (0.853:0.910:0.911) (0.726:0.769:0.817))
     (INTERCONNECT victim_receiver/Y victim_out (0.000:0.000:0.000))
     (INTERCONNECT aggressor_in aggressor_driver/A (0.000:0.000:0.000))
-    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.920:0.988:0.980) (0.662:0.699:0.748))
+    (INTERCONNECT aggressor_driver/Y aggressor_receiver/A (0.853:0.910:0.911) (0.726:0.769:0.817))
     (INTERCONNECT aggressor_receiver/Y aggressor_out (0.000:0.000:0.000))
    )
   )
@@ -31,7 +31,7 @@
   (INSTANCE victim_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (65.368:74.795:84.214) (34.610:42.909:48.701))
+    (IOPATH A Y (65.121:74.825:84.174) (34.742:42.869:48.873))
    )
   )
  )
@@ -40,7 +40,7 @@
   (INSTANCE victim_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (23.132:21.538:20.914) (14.145:13.882:13.619))
+    (IOPATH A Y (23.666:22.133:21.455) (13.946:13.691:13.433))
    )
   )
  )
@@ -49,7 +49,7 @@
   (INSTANCE aggressor_driver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (65.368:74.795:84.214) (34.610:42.909:48.701))
+    (IOPATH A Y (65.121:74.825:84.174) (34.742:42.869:48.873))
    )
   )
  )
@@ -58,7 +58,7 @@
   (INSTANCE aggressor_receiver)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (23.132:21.538:20.914) (14.145:13.882:13.619))
+    (IOPATH A Y (23.666:22.133:21.455) (13.946:13.691:13.433))
    )
   )
  )

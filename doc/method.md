@@ -644,12 +644,14 @@ $$
 to node $j$ of the other line. At $N = 1$, $f_1 = 1$ and this is the π's $C_g/2$ and
 $C_c/2$ at each end. `split` in `circuit.py` gives both lists.
 
-Each end of a line carries one more capacitor to ground. The far end carries the
-receiver's ground part $C_L$ (section "The receiver"), the one of the edge its own line
-makes, or the mean of the rise and fall values on a quiet line. The near end carries the fixed part of its
-driver's capacitance, $C_d = C_s + C_m$ of the surface's constant terms, so that only
-the part that depends on the voltages is left to the driver. The far-end loads depend on the two
-lines' edges, so every pair of edges is a network of its own (a network kind).
+Each end of a line carries one more capacitor to ground. With the tables' receiver the
+far end carries the lower level $C_{L-}$ of the receiver's ground part (section "The
+receiver"), and the step to its upper level is taken beside the receiver's surface. With
+a fixed receiver charge (the form study's receivers) it carries the charge of the edge
+its own line makes, or the mean of the rise and fall values on a quiet line, so that
+every pair of edges is a network of its own (a network kind). The near end carries the
+fixed part of its driver's capacitance, $C_d = C_s + C_m$ of the surface's constant
+terms, so that only the part that depends on the voltages is left to the driver.
 
 With $x$ the node voltages and $u = (u_v, u_a)^T$ the currents the two drivers push into
 nodes $1$ and $N+2$, the nodal equations are
@@ -804,21 +806,62 @@ the kick, each move about 0.4 of the one before. With it the moves were 0.020, 0
 Each far end carries the receiver cell's own surface, so that its Miller charge follows
 its output (`receiver_fit` in `model.py`, receiver `surface-fit`). The pair is one cell,
 so it is the driver's surface, with its Miller capacitances $C_m$, $C_{mn}$ and $C_{mp}$
-multiplied by one scale $\kappa$, beside a capacitor to ground $C_L$ per input edge. The
-driver's timed refit sets its Miller capacitances to the output's delays and slews, not to
-the charge its input takes, so the receiver takes its own scale.
+multiplied by one scale $\kappa$, beside a ground part. The driver's timed refit sets its
+Miller capacitances to the output's delays and slews, not to the charge its input takes,
+so the receiver takes its own scale.
+
+The ground part's charge is a function of the input voltage alone, as a gate's is, so a
+rising and a falling input that cross the same voltages take the same charge. It has
+two levels, $C_{L-}$ under VDD/2 and $C_{L+}$ over it, joined by a logistic step of
+50 mV (`ground_step`):
+
+$$
+C_L(v) = C_{L-} + (C_{L+} - C_{L-})\,\frac{1}{1 + e^{-(v - V_{DD}/2)/0.05\,\mathrm{V}}} .
+$$
+
+A rising input's first half sees mostly $C_{L-}$ and a falling input's mostly $C_{L+}$;
+the step leaves the share $s = 0.05\,\mathrm{V}\,(\ln 2 - \ln(1 + e^{-V_{DD}/0.1\,\mathrm{V}}))/(V_{DD}/2)$,
+0.0385 at 1.8 V, of the other level in each first half (`step_charge`). Over a whole
+swing either way the ground part takes $(C_{L-} + C_{L+})/2$.
 
 The drive deck measures the input's charge up to its own 50 % point over VDD/2, per input
 edge, at input slews of 25, 100, 200, 400 and 1000 ps, with the output into 1 fF (`pin_charge_F`
 in the driver record). For a given $\kappa$ the scaled surface is integrated on the same
 ramps into the same 1 fF (`miller_charges`, explicit Euler, 2000 steps up to the 50 %
-point), and $C_L$ of an edge is the mean of what its Miller charge leaves of the five
-measurements. $\kappa$ minimizes the squared misses of all ten, by scipy's bounded scalar
-search on 0 to 2. A fit that leaves a charge more than 10 % off its measurement, or a
-ground part that is not positive, is refused. On the drivers of `acxpi run ci`
-(2026-12-22) $\kappa$ is 0.555 (hd) and 0.636 (hdll), and the fitted charges come within
-0.59 fF of the measured ones, at most 3.9 % (hdll rising, 25 ps); the table record keeps
-the scale and both sets of charges (`network.receiver_fit`).
+point). The means $\bar r$ and $\bar f$ of what its Miller charge leaves of each edge's
+five measurements give both levels,
+$C_{L-} + s\,(C_{L+} - C_{L-}) = \bar r$ and $C_{L+} - s\,(C_{L+} - C_{L-}) = \bar f$.
+$\kappa$ minimizes the squared misses of all ten, by scipy's bounded scalar
+search on 0 to 2. The fitted receiver is then checked over the whole swing: its Miller
+charge over the drive deck's 100 ps pin-capacitance run (20 ramp lengths, 4000 steps) plus
+$(C_{L-} + C_{L+})/2$ against the charge that run measures (`pincap_F`). A fit that leaves
+a charge more than 10 % off its measurement, at any slew or over the whole swing, or a
+level that is not positive, is refused. The table record keeps the scale, both levels and
+both sets of charges (`network.receiver_fit`).
+
+On the drivers of `acxpi run ci` (2026-12-26) $\kappa$ is 0.555 (hd) and 0.636 (hdll);
+$C_{L-}$ and $C_{L+}$ are 11.61 and 9.49 fF (hd) and 12.51 and 9.05 fF (hdll). The
+whole-swing charge comes within 2.1 % of its measurement (hd, 16.11 fF against 16.45 fF
+rising) and 0.3 % (hdll). A ground part of one capacitor per input edge, the form before
+this one, fitted the same half charges but took its first half's value over the whole
+swing, and so missed the whole-swing charge by 8.7 % high rising and 8.8 % low falling
+(hdll; 3.9 % and 7.7 % hd). Where a fast aggressor drags a slow victim, the victim's
+far end crosses 50 % after the aggressor's receiver has switched, so that charge moved
+it. In `acxpi verify --all` (2026-12-26) the two levels took the hdll global rising
+`delay_same_zero_offset` at aggressor 62.5 ps, victim 400 ps from 114.15 to 111.31 ps
+(ngspice 105.40 ps), the hd global falling one at 10 and 112.5 ps from 1.02 to
+1.34 ps (ngspice 3.43 ps), the hdll global falling one at 10 and 175 ps from -32.92 to
+-32.07 ps (ngspice -29.93 ps) and the hdll global falling `delay_opposite_zero_offset`
+at 50 and 10 ps from 82.97 to 83.12 ps (ngspice 87.74 ps); all four still miss
+(`signoff/pending`). At the six named grid points of the hdll falling
+`delay_same_zero_offset` and the three of `delay_opposite_zero_offset`
+(`acxpi/data/points.toml`) the pair deck's own step limit (20 ps on the global net) puts
+ngspice up to 0.95 ps later than a 0.5 ps step does (scratch runs of the same deck,
+2026-12-26); against the 0.5 ps runs those points come within 0.86x and 0.99x of the
+bound. The judge is the deck as it stands. In a scratch pair deck
+with current probes at that hdll point, the victim's driver surface sank 2 to 5 % more
+current than the cell while the aggressor dragged its output ahead of its input, 3.1 fC
+more up to the far end's crossing, a part of the plane that no lumped fit point crosses.
 
 The far end gives up $C_m (\dot z_f - \dot y)$, where $y$ is the receiver's output. That
 output has no load but its own capacitance:
