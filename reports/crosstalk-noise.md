@@ -8,7 +8,7 @@ aggressor or held high under a falling one, and the peak is its far end's larges
 excursion off its rest level, as a share of VDD. The judge is |table - ngspice| <=
 0.03 VDD, with the table's own bilinear interpolation between grid points.
 
-The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-23 at commit cb5b2c9 (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
+The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-26 at commit ba0a140 (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
 `python -m acxpi.reports.crosstalk_noise`.
 
 Played back afresh: sky130_fd_sc_hd global, sky130_fd_sc_hdll global, sky130_fd_sc_hdll local. Judged against the ngspice values of
@@ -26,14 +26,14 @@ table.
 
 | kit | net | victim | worst error (VDD) | x bound | at | aggressor (ps) | Cc/Cg | table (VDD) | ngspice (VDD) | truncated (VDD) | matched (VDD) | exact (VDD) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd | global | low | +0.0035 | 0.12 | b5_5 | 750 | 5.09678 | 0.1213 | 0.1178 | +0.0062 | +0.0119 | +0.0123 |
-| sky130_fd_sc_hd | global | high | +0.0058 | 0.19 | b5_5 | 750 | 5.09678 | 0.3568 | 0.3511 | -0.0496 | -0.0245 | -0.0225 |
-| sky130_fd_sc_hd | local | low | +0.0005 | 0.02 | g2_4 | 50 | 3 | 0.0173 | 0.0168 | +0.0006 | +0.0007 | +0.0006 |
-| sky130_fd_sc_hd | local | high | +0.0078 | 0.26 | b5_5 | 750 | 4.87839 | 0.0286 | 0.0208 | +0.0055 | +0.0055 | +0.0055 |
-| sky130_fd_sc_hdll | global | low | +0.0022 | 0.07 | g2_2 | 50 | 1 | 0.0766 | 0.0744 | +0.0005 | +0.0058 | +0.0074 |
-| sky130_fd_sc_hdll | global | high | +0.0081 | 0.27 | b5_5 | 750 | 5.09678 | 0.3439 | 0.3357 | -0.0350 | -0.0100 | -0.0080 |
-| sky130_fd_sc_hdll | local | low | -0.0005 | 0.02 | g6_6 | 1000 | 6 | 0.0077 | 0.0083 | -0.0021 | -0.0021 | -0.0021 |
-| sky130_fd_sc_hdll | local | high | +0.0079 | 0.26 | b5_5 | 750 | 4.87839 | 0.0280 | 0.0200 | +0.0066 | +0.0066 | +0.0066 |
+| sky130_fd_sc_hd | global | low | +0.0037 | 0.12 | b5_5 | 750 | 5.09678 | 0.1215 | 0.1178 | +0.0062 | +0.0119 | +0.0123 |
+| sky130_fd_sc_hd | global | high | +0.0050 | 0.17 | b5_5 | 750 | 5.09678 | 0.3561 | 0.3511 | -0.0496 | -0.0245 | -0.0225 |
+| sky130_fd_sc_hd | local | low | +0.0007 | 0.02 | b5_5 | 750 | 4.87839 | 0.0082 | 0.0075 | -0.0012 | -0.0012 | -0.0012 |
+| sky130_fd_sc_hd | local | high | +0.0067 | 0.22 | b5_5 | 750 | 4.87839 | 0.0275 | 0.0208 | +0.0055 | +0.0055 | +0.0055 |
+| sky130_fd_sc_hdll | global | low | +0.0023 | 0.08 | b5_5 | 750 | 5.09678 | 0.1304 | 0.1281 | +0.0019 | +0.0083 | +0.0088 |
+| sky130_fd_sc_hdll | global | high | +0.0069 | 0.23 | b5_5 | 750 | 5.09678 | 0.3426 | 0.3357 | -0.0350 | -0.0100 | -0.0080 |
+| sky130_fd_sc_hdll | local | low | +0.0005 | 0.02 | b5_5 | 750 | 4.87839 | 0.0085 | 0.0081 | -0.0016 | -0.0016 | -0.0016 |
+| sky130_fd_sc_hdll | local | high | +0.0065 | 0.22 | b5_5 | 750 | 4.87839 | 0.0265 | 0.0200 | +0.0066 | +0.0066 | +0.0066 |
 
 ## The paper's closed form over the points
 
