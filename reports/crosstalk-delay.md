@@ -29,7 +29,7 @@ interpolation.
 | sky130_fd_sc_hd | global | fall | delay_opposite_zero_offset (listed) | 1.070 | a50_v10 | 75.90 | 80.18 | 87.03 | 84.27 |
 | sky130_fd_sc_hd | global | fall | delay_quiet | 0.485 | g0_0 | 75.95 | 77.84 | 79.23 | 77.92 |
 | sky130_fd_sc_hd | global | fall | delay_same (listed) | 3.254 | b14_12 | -23.46 | -16.95 | 158.40 | 158.02 |
-| sky130_fd_sc_hd | global | fall | delay_same_zero_offset (listed) | 1.047 | a10_v112.5 | 1.34 | 3.43 | 67.54 | 67.57 |
+| sky130_fd_sc_hd | global | fall | delay_same_zero_offset (listed) | 1.100 | a10_v125 | -6.94 | -4.74 | 73.28 | 73.42 |
 | sky130_fd_sc_hd | global | rise | delay_opposite | 0.130 | g4_2 | 1095.14 | 1088.04 | 861.59 | 887.94 |
 | sky130_fd_sc_hd | global | rise | delay_opposite_zero_offset (listed) | 0.272 | g38_37 | 372.53 | 377.68 | 415.71 | 413.96 |
 | sky130_fd_sc_hd | global | rise | delay_quiet | 0.071 | b1_1 | 277.32 | 276.34 | 284.65 | 284.23 |
@@ -284,7 +284,7 @@ hdll twin.
 
 | kit | net | deck | points | wall (s) | from cache |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-fixed | 847 | 222.2 | yes |
+| sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-fixed | 857 | 291.4 | yes |
 | sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step0 | 25 | 8.7 | yes |
 | sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step1 | 25 | 7.3 | yes |
 | sky130_fd_sc_hd | global | hd-inv_8-tt_025C_1v80-nom-global-pair-step2 | 25 | 6.1 | yes |

@@ -8,7 +8,7 @@ aggressor or held high under a falling one, and the peak is its far end's larges
 excursion off its rest level, as a share of VDD. The judge is |table - ngspice| <=
 0.03 VDD, with the table's own bilinear interpolation between grid points.
 
-The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-26 at commit ba0a140 (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
+The noise decks below carry the hashes of the entries in reports/verify-full.json, which `acxpi verify --all` wrote on 2026-12-26 at commit d7aafb0 (study default.toml) with ngspice-45 : Circuit level simulation program. This note was made from the results under build/verify by
 `python -m acxpi.reports.crosstalk_noise`.
 
 Played back afresh: sky130_fd_sc_hd global, sky130_fd_sc_hdll global, sky130_fd_sc_hdll local. Judged against the ngspice values of
