@@ -1,6 +1,6 @@
 # OpenSTA and the planted faults
 
-Made by `python -m acxpi.reports.sta` on 2026-12-26 at commit 908df9b, OpenSTA 3.1.0, ngspice-45. The Liberty and the tables are the build of `acxpi run ci`, the parasitics the pair's SPEF (the playback ladder's own segments and values), both inputs at 100 ps.
+Made by `python -m acxpi.reports.sta` on 2026-12-26 at commit 1895988, OpenSTA 3.1.0, ngspice-45. The Liberty and the tables are the build of `acxpi run ci`, the parasitics the pair's SPEF (the playback ladder's own segments and values), both inputs at 100 ps.
 
 ## Timed path
 
