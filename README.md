@@ -36,9 +36,10 @@ cannot hold a switching victim: with it the written tables met playback on 10 of
 fitted surfaces on the coupled network they meet 31 of 40 (`acxpi verify --all` on
 2026-12-26 with the receiver's two-level ground part, report "The full study's playback",
 at the unseen points of the refined grids and the tables' named points). The report "The
-form of the crosstalk delay tables" compares every form at points of its own. All eight noise tables of `inv_8` come within
-0.23 of their 0.03 VDD bound at the unseen points (the same run, report "Crosstalk noise
-tables against playback"), where the paper's truncated form misses by up to 0.093 VDD.
+form of the crosstalk delay tables" compares every form at points of its own. All eight
+noise tables of `inv_8` come within 0.23 of their 0.03 VDD bound at the unseen points
+(the same run, report "Crosstalk noise tables against playback"), where the paper's
+truncated form misses by up to 0.093 VDD.
 
 ## Commands
 

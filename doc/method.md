@@ -858,10 +858,11 @@ at 50 and 10 ps from 82.97 to 83.12 ps (ngspice 87.74 ps); all four still miss
 (`acxpi/data/points.toml`) the pair deck's own step limit (20 ps on the global net) puts
 ngspice up to 0.95 ps later than a 0.5 ps step does (scratch runs of the same deck,
 2026-12-26); against the 0.5 ps runs those points come within 0.86x and 0.99x of the
-bound. The judge is the deck as it stands. In a scratch pair deck
-with current probes at that hdll point, the victim's driver surface sank 2 to 5 % more
-current than the cell while the aggressor dragged its output ahead of its input, 3.1 fC
-more up to the far end's crossing, a part of the plane that no lumped fit point crosses.
+bound. The judge is the deck as it stands. In a scratch pair deck with current probes
+at the hdll rising point (62.5 and 400 ps, 2026-12-23), the victim's driver surface sank
+2 to 5 % more current than the cell while the aggressor dragged its output ahead of its
+input, 3.1 fC more up to the far end's crossing, a part of the plane that no lumped fit
+point crosses.
 
 The far end gives up $C_m (\dot z_f - \dot y)$, where $y$ is the receiver's output. That
 output has no load but its own capacitance:
